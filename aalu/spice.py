@@ -76,7 +76,7 @@ def cells_text():
 
 
 def spiceinit_text():
-    lines = [f"osdi '{OSDI}/{name}'" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines = [f"osdi '{OSDI}/{name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     lines.append("set num_threads=1")
     lines.append("set ngbehavior=hsa")
     return "\n".join(lines) + "\n"
@@ -116,17 +116,18 @@ def run(workdir, deck, params=None, corner=None, extra=None, timeout=1800):
     try:
         done = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=workdir, env=env, timeout=timeout,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
         )
     except subprocess.TimeoutExpired as error:
         raise SpiceError(f"{workdir}: ngspice timed out after {timeout} s") from error
     log = done.stdout
     (workdir / "ngspice.log").write_text(log)
+    (workdir / "ngspice.err").write_text(done.stderr)
     if done.returncode != 0:
         raise SpiceError(f"{workdir}: ngspice exited {done.returncode}; see ngspice.log")
-    fatal = [line for line in log.splitlines()
-             if re.search(r"(?i)\berror\b|could not find|unknown subckt|singular matrix|timestep too small", line)
-             and "errors = 0" not in line]
+    # gmin stepping recovers from a singular matrix, so only aborts count
+    fatal = [line for line in (log + done.stderr).splitlines()
+             if re.search(r"(?i)^\s*error\b|could not find|unknown subckt|timestep too small|simulation\(s\) aborted", line)]
     if fatal:
         raise SpiceError(f"{workdir}: {fatal[0].strip()}")
     return parse_figures(log)

@@ -112,8 +112,56 @@ edges of stage 0. At the end of each window the held state is captured:
 - bits [6:0] are the seven stage outputs, stage 0 in bit 0;
 - bits [9:7] are the counter.
 
-The decode turns the stage levels into a phase index from 0 to 13 (one
-step per stage transition) and gives ``14 * counter + index`` modulo 112.
-Window lengths are differences of decoded captures modulo 112, and the
-correlator forms ``D = 2 capA(k) - capB(k-1) - capB(k)`` on those
-differences, so one LSB of D is one gated-ring stage delay.
+Stage k is driven by stage k-1, and stage 0 by stage 6. In every held state
+exactly one stage still equals its input, and that stage switches next, so
+the ring steps through 14 patterns. The decode turns the pattern into a phase
+index from 0 to 13 and gives ``14 * counter + index`` modulo 112. Index 0 is
+the pattern right after stage 0 rises, which is also where the counter
+increments. The counter and the pattern are captured together, so a count
+never straddles the increment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - raw[6:0]
+     - Index
+     - raw[6:0]
+   * - 0
+     - ``0101011``
+     - 7
+     - ``1010100``
+   * - 1
+     - ``0101001``
+     - 8
+     - ``1010110``
+   * - 2
+     - ``0101101``
+     - 9
+     - ``1010010``
+   * - 3
+     - ``0100101``
+     - 10
+     - ``1011010``
+   * - 4
+     - ``0110101``
+     - 11
+     - ``1001010``
+   * - 5
+     - ``0010101``
+     - 12
+     - ``1101010``
+   * - 6
+     - ``1010101``
+     - 13
+     - ``0101010``
+
+The other 114 patterns are no ring state. The Python decode raises on them,
+and ``tdc_decode`` gives 127, which no valid capture reaches.
+
+Window lengths are differences of decoded captures modulo 112. Window A of
+frame k runs from the state captured at the end of B in frame k-1, and
+window B from the state captured at the end of A in frame k. The correlator
+forms ``D = 2 capA(k) - capB(k-1) - capB(k)`` on the decoded captures, wrapped
+to -56 to 55, which equals the A length minus the B length, so one LSB of D
+is one gated-ring stage delay.

@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CORNER ?= tt
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all tables loop loop-behavioural test signoff pending clean
+
+all: test
+
+tables:
+	$(PYTHON) -m aalu.tables --corner $(CORNER) --out tables
+
+loop:
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop/$(CORNER) $(PYTHON) -m aalu.bench loop
+
+loop-behavioural:
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop_behavioural/$(CORNER) $(PYTHON) -m aalu.bench behavioural
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/aalu_relock.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

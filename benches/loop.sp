@@ -1,0 +1,27 @@
+closed loop on transistors with the loop logic in d_cosim
+.include header.spice
+.param tref=1.5n vtune0=1.5 tstop=0.2u tsettle=0.15u
+.include params.spice
+.include cells.spice
+.include stdcell.spice
+.include lane_load.spice
+.include logic.spice
+.include loop_top.spice
+
+.csparam tstop={tstop}
+.csparam vdddlevel={vddd}
+
+* PRESET FILTER VOLTAGE
+.ic v(vtune)={vtune0} v(xdac.vdac)={vtune0}
+
+.options method=trap rshunt=1e12 itl1=300 itl6=100
+.tran 8p {tstop} 0 8p
+
+.control
+run
+let ring = v(ph0) - v(ph4)
+let corr = (v(corr0) + 2*v(corr1) + 4*v(corr2) + 8*v(corr3) + 16*v(corr4) + 32*v(corr5) - 64*v(corr6)) / vdddlevel
+let codeval = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / vdddlevel
+wrdata loop.txt v(ref) v(refclk) ring v(vtune) codeval corr v(en_a) v(en_b) v(injrep) v(endet) v(clk78) i(vvdda) i(vvddd) v(capa0) v(capa1) v(capa2) v(capa3) v(capa4) v(capa5) v(capa6) v(capa7) v(capa8) v(capa9) v(capb0) v(capb1) v(capb2) v(capb3) v(capb4) v(capb5) v(capb6) v(capb7) v(capb8) v(capb9)
+.endc
+.end

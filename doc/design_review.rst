@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn.
+Each entry below is a fault shown with a concrete case, the fix taken into
+the plan, and the test or run that covers it. Entries DR-13 to DR-16 came
+from a second reading of the plan against the specification. No limit was
+eased for any of them.
+
+Where the covering run is not built yet, the entry says so and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With resistive loads a CML stage's delay is 0.69 RC whatever its tail
+       current, and the npn13G2 transit time is under 0.5% of a 50 ps stage,
+       so tail-only tuning gives far less than the 2 to 4% fine range the
+       band overlap needs.
+     - serious
+     - A constant tail current is steered between each stage's signal pair
+       and a cross-coupled pair into the same loads. More cross-coupled
+       current lowers the frequency, so range and sign are set by design.
+     - Ring fits print the fine range per band (``band_overlap`` row). The
+       transistor loop run prints the sign of the tracking correction.
+   * - DR-2
+     - At ff and -40 C the RC product is 0.80 of typical and the lowest
+       frequency of a 1.9 to 3.4 GHz ring is 2.37 GHz. At ss and 125 C it is
+       1.24 and the top is about 2.7 GHz. Both miss 2.3 to 2.7 GHz.
+     - serious
+     - 64 bands covering 1.75 to 3.6 GHz at typical with wire loads.
+     - ``natural_frequency_low``, ``natural_frequency_high`` and
+       ``band_overlap`` at every corner. The crossings and the extracted
+       ring are not run yet.
+   * - DR-3
+     - A binary search stops on the band beside the target, leaving up to
+       one step plus one count (2.3% at tt, 2.7% at ss). That needs 145 to
+       173 ps of correction per injection, more than the switch gives.
+     - serious
+     - Keep the nearer of the two bracketing bands, then pretune the DAC on
+       1024-cycle counts to under 0.3% before injection starts.
+     - Not built yet: band search, pretune and the model's cold start.
+   * - DR-4
+     - capA changes 0.4 to 1.5 ns after the even reference edge, the same
+       time the logic clock rises, so a 10-bit capture is torn every frame.
+     - serious
+     - Windows A and B both lie in the even reference cycle and the logic
+       clock rises on the odd edge, so both captures are at least 2 ns old
+       when sampled.
+     - The transistor loop run prints the capture-to-sample margin.
+   * - DR-5
+     - Pairwise subtraction removes the GRO's noise shaping, so one
+       threshold on D cannot flag lock both correctly and within 2 us.
+     - serious
+     - Slips are seen exactly on endet, lock needs 16 slip-free frames and
+       a sliding mean of D over 32 frames under an enter threshold, loss of
+       lock has its own exit threshold, and the acquire gear runs every
+       cycle.
+     - Not built yet: lock detection, ``wake_lock`` and the model cases.
+   * - DR-6
+     - A swallow moves the windows by 400 ps, so a search stops with the
+       injection at A's closing edge, where D reads zero whatever the error.
+       At wake-up the divider restarts in any of 16 states.
+     - serious
+     - endet samples with injrep, a 1.2 V replica of the switch gate, and
+       the divider leaves reset on an injection so the stored swallow
+       offset centres the injection in A with no search.
+     - The transistor loop run prints where the injection falls inside A.
+       The logic-bench case from all 16 divider states is not built yet.
+   * - DR-7
+     - Standby switched off the receiver that makes the logic clock, so the
+       bias wait could not be timed and a stopped reference froze the lock
+       flag.
+     - serious
+     - refrx, the divide-by-two, a two-flop standby synchroniser and the
+       clock gate stay on in vddd, the exit order is fixed, and a divclk
+       watchdog raises loss of lock when refclk stops.
+     - Not built yet: standby logic, its logic-bench cases and the standby
+       bench.
+   * - DR-8
+     - At 4%/V of supply pushing, 10 mV of ripple gives 2.6 ps of correction
+       per injection with opposite signs, 5 to 7 ps peak to peak alone.
+     - serious
+     - At most 1.2%/V for the ring with its bias and DAC, and a separate
+       0.7 ps share for the pulse path.
+     - Not built yet: the injection bench (``deterministic_jitter_1mhz``,
+       ``deterministic_jitter_20mhz``). The ring bench prints its pushing.
+   * - DR-9
+     - With 2 ps sigma per buffer, ten samples of eight spacings all pass
+       4 ps with a chance of 0.4%.
+     - serious
+     - 0.8 ps sigma per phase, ring stage, buffer and edges together.
+     - Not built yet: the phases bench (``phase_spacing``).
+   * - DR-10
+     - Typical codes put the ring at 2.02 GHz at ss and 3.1 GHz at ff, so
+       a loop bench preset at typical fails every other corner for the
+       wrong reason.
+     - serious
+     - The loop bench presets band, code and vtune from its own fits at
+       the corner.
+     - ``lock_corners``.
+   * - DR-11
+     - The 1 MHz ripple run at 2 ps steps needs about 600k points, and the
+       loop bench reran every block bench.
+     - minor
+     - The ripple run starts just before a peak and lasts at most 0.7 us.
+       The loop bench runs only the fits it needs.
+     - The loop run prints its CPU seconds. CI's duration is recorded.
+   * - DR-12
+     - The band search takes 8.2 us or more, and the delta-sigma ripple
+       grows past 1 ps if the RC pole rises above about 4 MHz.
+     - minor
+     - Cold-start budget of 29 us, DAC pole held at 3 to 4 MHz.
+     - The DAC bench prints its pole. ``cold_start_lock`` is not built yet.
+   * - DR-13
+     - During the band search injection is off, so injrep is still. A
+       divider that leaves reset only on an injection never runs, every
+       count reads zero, and the search ends on an end band.
+     - serious
+     - The divider has an ``arm`` input. With ``arm`` low it leaves reset
+       as soon as ``rst`` falls, which band search and pretune use. The
+       aligner asserts ``rst`` again with ``arm`` high, so the divider is
+       released on an injection.
+     - The divider bench releases the reset both ways. The sequencer that
+       drives ``arm`` is not built yet.
+   * - DR-14
+     - The enable generator sees only signals that repeat every reference
+       cycle, so its own toggle picks the even edge at random. In half of
+       starts window A straddles the odd edge and capA changes 0.4 ns after
+       the logic samples it. The odd injection also rewrites endet.
+     - serious
+     - The enable generator takes the logic clock ``clk78`` and opens
+       windows only around the edge where it falls (the even edge). endet
+       is updated only on even injections.
+     - The enable bench and the transistor loop run (capture-to-sample
+       margin).
+   * - DR-15
+     - A 10 ps stretch of window A over B (unequal CML-to-CMOS edges)
+       moves the tracking null by 10 ps of real correction per injection,
+       about 15 ps of deterministic jitter. Benches preset at the fitted
+       null never see it.
+     - serious
+     - Measure the A/B window offset on transistors, and run the jitter and
+       spur benches at the code where the captured D averages zero.
+     - Still open. The enable bench reports the A/B length mismatch. The
+       injection bench at the D null is not built yet.
+   * - DR-16
+     - Standby asserted before the first lock freezes reset codes or a
+       half-finished trial band, and the exit always goes to tracking, so
+       lock is impossible with the ring 10% off.
+     - serious
+     - A codes-valid bit, cleared by reset and at the start of a search and
+       set at lock. Standby exit with it clear runs the whole cold start.
+     - Not built yet: sequencer and its logic-bench case.

@@ -1,0 +1,51 @@
+* MOS junction areas and perimeters are left at 0, so the kit models compute them.
+
+* Each bias output sums a PTAT and a CTAT share, weighted for a flat current at 27 C
+.subckt bias_out out core_g ctat_g en_off vdda
+Xp_ptat src core_g vdda vdda sg13_hv_pmos w=31.4u l=4u ng=4
+Xp_ctat src ctat_g vdda vdda sg13_hv_pmos w=107u l=2u ng=8
+Xp_sw out en_off src vdda sg13_hv_pmos w=4u l=0.45u
+.ends bias_out
+
+.subckt bias en ib_ring ib_buf ib_pg ib_div ib_en ib_dac vdda vddd vss
+
+* PTAT CORE
+* 54 mV of delta-Vbe across 10.8 kohm sets 5 uA a branch. The cascode holds the
+* eight-emitter collector near one Vbe, like the diode's, to keep vdda out of the ratio
+Xq_core1 core_a core_a vss vss npn13G2 Nx=1
+Xq_core8 core_c core_a core_e vss npn13G2 Nx=8
+Xq_cas core_g vbe_c core_c vss npn13G2 Nx=8
+Xr_core core_e vss vss rppd w=0.5u l=20.8u
+Xp_core_a core_a core_g vdda vdda sg13_hv_pmos w=4u l=4u
+Xp_core_b core_g core_g vdda vdda sg13_hv_pmos w=4u l=4u $ long for low channel-length modulation
+Xc_core core_g vdda cap_cmim w=5u l=5u
+
+* STARTUP
+* about 0.5 uA into core_a and into vbe_c lifts the core out of its zero-current state
+Xp_start core_a vss vdda vdda sg13_hv_pmos w=0.3u l=40u
+Xp_start2 vbe_c vss vdda vdda sg13_hv_pmos w=0.3u l=40u
+
+* CTAT CELL
+* q_vbe holds its own Vbe across r_vbe, and the follower's current comes back through p_ctat
+Xp_feed vbe_c core_g vdda vdda sg13_hv_pmos w=4u l=4u
+Xq_vbe vbe_c vbe_b vss vss npn13G2 Nx=8
+Xq_fol ctat_g vbe_c vbe_b vss npn13G2 Nx=8
+Xr_vbe vbe_b vss vss rppd w=0.5u l=144u $ 75 kohm, 10 uA at 27 C
+Xp_ctat ctat_g ctat_g vdda vdda sg13_hv_pmos w=16u l=2u ng=4 $ gate above the follower's base
+Xc_ctat ctat_g vdda cap_cmim w=5u l=5u
+Xc_vbe vbe_c vss cap_cmim w=3u l=3u
+
+* ENABLE LEVEL SHIFT
+* en_off sits at vdda in standby and opens every output switch
+Xn_en en_off en vss vss sg13_hv_nmos w=2u l=0.45u
+Xp_en en_off vss vdda vdda sg13_hv_pmos w=0.3u l=40u
+
+* OUTPUT MIRRORS
+Xo1 ib_ring core_g ctat_g en_off vdda bias_out
+Xo2 ib_buf core_g ctat_g en_off vdda bias_out
+Xo3 ib_pg core_g ctat_g en_off vdda bias_out
+Xo4 ib_div core_g ctat_g en_off vdda bias_out
+Xo5 ib_en core_g ctat_g en_off vdda bias_out
+Xo6 ib_dac core_g ctat_g en_off vdda bias_out
+
+.ends bias

@@ -1,0 +1,108 @@
+* MOS junction areas and perimeters are left at 0, so the kit models compute them.
+
+* LATCH
+.subckt enable_latch dp dn cp cn qp qn nb vdda vss nx=1 lload=6u
+xrp vdda qp vss rppd w=0.5u l={lload}
+xrn vdda qn vss rppd w=0.5u l={lload}
+xq1 qn dp track vss npn13G2 Nx=1
+xq2 qp dn track vss npn13G2 Nx=1
+xq3 qn qp hold vss npn13G2 Nx=1
+xq4 qp qn hold vss npn13G2 Nx=1
+xq5 track cp tail vss npn13G2 Nx=1
+xq6 hold cn tail vss npn13G2 Nx=1
+xqt tail nb emitter vss npn13G2 Nx={nx}
+xre emitter vss vss rppd w={nx*0.5u} l=3.12u
+.ends enable_latch
+
+* AND GATE
+.subckt enable_and ap an bp bn qp qn nb vdda vss
+xrp vdda qp vss rppd w=0.5u l=6u
+xrn vdda qn vss rppd w=0.5u l=6u
+xq1 qn ap pass vss npn13G2 Nx=1
+xq2 qp an pass vss npn13G2 Nx=1
+xq3 qp vdda block vss npn13G2 Nx=1
+xq5 pass bp tail vss npn13G2 Nx=1
+xq6 block bn tail vss npn13G2 Nx=1
+xqt tail nb emitter vss npn13G2 Nx=1
+xre emitter vss vss rppd w=0.5u l=3.12u
+.ends enable_and
+
+* LEVEL SHIFT
+.subckt enable_follower ip in op on nb vdda vss
+xqp vdda ip op vss npn13G2 Nx=1
+xqn vdda in on vss npn13G2 Nx=1
+xsp op nb ep vss npn13G2 Nx=1
+xsn on nb en vss npn13G2 Nx=1
+xrp ep vss vss rppd w=0.5u l=7.66u
+xrn en vss vss rppd w=0.5u l=7.66u
+.ends enable_follower
+
+* CML TO CMOS
+* Followers with a 0.73 V resistor drop bring the CML pair to about 0.8 V for an
+* NMOS pair on vddd. The MIM capacitors bypass the drop for the edges.
+.subckt enable_exit ip in out nb en vdda vddd vss
+xqp vdda ip fp vss npn13G2 Nx=1
+xqn vdda in fn vss npn13G2 Nx=1
+xrsp fp gp vss rppd w=0.5u l=27.5u
+xrsn fn gn vss rppd w=0.5u l=27.5u
+xcsp fp gp cap_cmim w=4u l=4u
+xcsn fn gn cap_cmim w=4u l=4u
+xsp gp nb ep vss npn13G2 Nx=1
+xsn gn nb esn vss npn13G2 Nx=1
+xrep ep vss vss rppd w=0.5u l=7.66u
+xren esn vss vss rppd w=0.5u l=7.66u
+xmp mirror gp tail vss sg13_lv_nmos w=2u l=0.13u
+xmn amp gn tail vss sg13_lv_nmos w=2u l=0.13u
+xlp mirror mirror vddd vddd sg13_lv_pmos w=2u l=0.13u
+xln amp mirror vddd vddd sg13_lv_pmos w=2u l=0.13u
+xrt tail foot vss rppd w=0.5u l=9u
+xmt foot en vss vss sg13_lv_nmos w=2u l=0.13u
+xinv1 ampb amp vddd vss sg13g2_inv_1
+xinv2 out ampb vddd vss sg13g2_inv_2
+.ends enable_exit
+
+.subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet vdda vddd vss
+
+* BIAS
+xqref ibias ibias eref vss npn13G2 Nx=1
+xrref eref vss vss rppd w=0.5u l=3.12u
+xinven enb en vddd vss sg13g2_inv_1
+xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
+
+* WINDOW DECODE
+xckl ckp ckn ckpl cknl ibias vdda vss enable_follower
+xd8l d8p d8n d8pl d8nl ibias vdda vss enable_follower
+xwin d4p d4n d8nl d8pl winp winn ibias vdda vss enable_and
+
+* RETIMING
+* Sampled on the falling ring edge, 400 ps after the divider state changes.
+xwm winp winn ckpl cknl wmp wmn ibias vdda vss enable_latch
+xws wmp wmn cknl ckpl wsp wsn ibias vdda vss enable_latch
+* A third latch delays both windows by half a ring period to centre the injection in A.
+xwd wsp wsn ckpl cknl wrp wrn ibias vdda vss enable_latch
+
+* TO CMOS
+xwexit wrp wrn window ibias en vdda vddd vss enable_exit
+xdexit d16p d16n d16 ibias en vdda vddd vss enable_exit
+xdiv divclk d16 vddd vss sg13g2_buf_2
+xd16b d16b d16 vddd vss sg13g2_inv_1
+
+* EVEN CYCLE
+* clk78 is sampled where d16 enters the level of window A, three ring periods ahead of it.
+xeven even evenb d16b clk78 en vddd vss sg13g2_dfrbp_1
+xsela sela even d16b vddd vss sg13g2_and2_1
+xselb selb even d16 vddd vss sg13g2_and2_1
+
+* WINDOWS
+* Both windows take their edges from the same window signal on the same pin of equal gates.
+xena en_a window sela vddd vss sg13g2_and2_2
+xenb en_b window selb vddd vss sg13g2_and2_2
+
+* INJECTION DETECT
+xdetmux detnext endet en_a even vddd vss sg13g2_mux2_1
+* The injrep pulse is stretched before it clocks the flop, because a 100 ps
+* clock pulse is too short for the kit flop at the slow corner.
+xinjdly injdly injrep vddd vss sg13g2_dlygate4sd3_1
+xinjclk injclk injrep injdly vddd vss sg13g2_or2_1
+xdet endet detb injclk detnext en vddd vss sg13g2_dfrbp_1
+.ends enable

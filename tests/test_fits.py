@@ -1,0 +1,59 @@
+import pytest
+
+from aalu import fits
+
+
+def synthetic_table(bands=8, base=2.0e9, step=0.015, fine=0.03):
+    table = {}
+    for band in range(bands):
+        middle = base * (1 + step) ** band
+        table[band] = {1.0: middle * (1 - fine / 2), 1.5: middle, 2.0: middle * (1 + fine / 2)}
+    return table
+
+
+def test_fine_range_is_relative_and_positive():
+    ranges = fits.fine_range(synthetic_table(fine=0.03))
+    assert all(value == pytest.approx(0.03) for value in ranges.values())
+
+
+def test_band_overlap_known_answer():
+    # fine range 3% against a 1.5% step leaves about one step of overlap
+    overlap = fits.band_overlap(synthetic_table(step=0.015, fine=0.03))
+    assert overlap == pytest.approx(1.0, abs=0.03)
+
+
+def test_band_overlap_gap_is_negative():
+    assert fits.band_overlap(synthetic_table(step=0.02, fine=0.01)) < 0
+
+
+def test_band_overlap_wrong_sign_step():
+    table = synthetic_table()
+    table[4], table[5] = table[5], table[4]
+    assert fits.band_overlap(table) == -1.0
+
+
+def test_failed_point_is_skipped_by_limits():
+    table = synthetic_table(step=0.015, fine=0.01)
+    table[0][1.0] = None
+    assert fits.fnat_low(table) == pytest.approx(table[0][1.5])
+    assert fits.fnat_high(table) == pytest.approx(table[7][2.0])
+
+
+def test_null_prefers_mid_vtune():
+    table = synthetic_table(bands=8, base=2.4e9, step=0.015, fine=0.03)
+    null = fits.null_from_table(table, f_target=2.5e9)
+    assert abs(null["vtune"] - 1.5) < 0.5
+    row = table[null["band"]]
+    assert row[1.0] <= 2.5e9 <= row[2.0]
+    assert null["code"] == round((null["vtune"] - 1.0) * 63)
+    assert null["kvco"] > 0
+
+
+def test_null_outside_every_band():
+    assert fits.null_from_table(synthetic_table(), f_target=10e9) is None
+
+
+def test_staircase_holds_each_level_until_the_next_edge():
+    text = fits._staircase([(0.0, 1.0), (1e-9, 1.5)])
+    values = [float(x) for x in text.split()]
+    assert values == pytest.approx([0.0, 1.0, 1e-9, 1.0, 1e-9 + fits.EDGE, 1.5])
