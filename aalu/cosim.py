@@ -49,7 +49,7 @@ DEFAULTS = {
 # and a first reference edge that meets the ring about 105 degrees from its
 # final phase.
 BEHAVIOURAL_PRESETS = {"band": 37, "code": 36.5, "pw": 3}
-BEHAVIOURAL_TREF = "1.9n"
+BEHAVIOURAL_TREF = "1.75n"
 
 
 class CosimError(RuntimeError):

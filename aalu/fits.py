@@ -263,6 +263,13 @@ def supply_pushing(corner, workdir, band=32, vtune=1.5, delta=0.05):
     return (high - low) / (0.5 * (high + low)) / (2 * delta)
 
 
+def ring_free(corner, workdir, **params):
+    """One free-running point of benches/ring_free.sp (band, vtune, dvdd, tstop, tmeas) as its figures."""
+    deck = spice.ROOT / "benches" / "ring_free.sp"
+    return spice.run(workdir, deck, params=params, corner=corner,
+                     extra={"lane_load.spice": LANE_LOAD.read_text()})
+
+
 def write_table(table, path):
     """The frequency table as CSV, one row a band and one column a vtune."""
     vtunes = sorted({v for row in table.values() for v in row})

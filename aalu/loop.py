@@ -8,6 +8,7 @@ from aalu import cosim, fits, measure, spice
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "loop.sp"
+WARM_DECK = ROOT / "benches" / "loop_warm.sp"
 BEHAVIOURAL_DECK = ROOT / "benches" / "loop_behavioural.sp"
 
 FREF = 156.25e6
@@ -27,6 +28,42 @@ COLUMNS = (["v(ref)", "v(refclk)", "ring", "v(vtune)", "codeval", "corr", "v(en_
 
 class LoopError(RuntimeError):
     pass
+
+
+def last_point(raw):
+    """Node voltages at the last point of an ASCII rawfile."""
+    lines = Path(raw).read_text().splitlines()
+    try:
+        start = lines.index("Variables:")
+        values = lines.index("Values:")
+    except ValueError as error:
+        raise LoopError(f"{raw}: not an ASCII rawfile") from error
+    names = [line.split()[1] for line in lines[start + 1:values]]
+    kinds = [line.split()[2] for line in lines[start + 1:values]]
+    numbers = []
+    for line in lines[values + 1:]:
+        fields = line.split()
+        if len(fields) == 2 and fields[0].isdigit():
+            numbers = [fields[1]]
+        elif len(fields) == 1:
+            numbers.append(fields[0])
+    if len(numbers) != len(names):
+        raise LoopError(f"{raw}: last point has {len(numbers)} of {len(names)} values")
+    voltages = {}
+    for name, value, kind in zip(names, numbers, kinds):
+        if kind == "voltage":
+            if name.startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            voltages[name] = float(value)
+    return voltages
+
+
+def nodeset_text(voltages, forced=()):
+    """.nodeset lines for every circuit node, so the operating point keeps the warm-up's latch states."""
+    skip = {"vdda", "vddd", "en", "refsource", "ref", "logic_rst_n", *forced}
+    lines = [f".nodeset v({name})={value:.5g}" for name, value in sorted(voltages.items())
+             if "#" not in name and name not in skip and not name.startswith("l_")]
+    return "\n".join(lines) + "\n"
 
 
 def waveforms(path):
@@ -145,11 +182,22 @@ def run(corner, workdir, emit, behavioural=False):
     expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
     presets = {"band": null["band"], "code": code, "pw": 3, "release_cycles": 1}
     params = {"vtune0": f"{vtune:.4f}", "tstop": f"{CYCLES * TREF:.4e}", "tref": "1.5n"}
-    deck = BEHAVIOURAL_DECK if behavioural else DECK
-    cosim.run_loop(workdir / "deck", deck, presets=presets, params=params, corner=corner,
-                   behavioural=behavioural, timeout=2400)
+    deck_folder = workdir / "deck"
+    if behavioural:
+        cosim.run_loop(deck_folder, BEHAVIOURAL_DECK, presets=presets, params=params, corner=corner,
+                       behavioural=True, timeout=2400)
+    else:
+        # latch states from a supply ramp, then the loop from its operating point
+        warm_params = dict(params, tstop="6n", supply_start=0)
+        cosim.run_loop(workdir / "warm", WARM_DECK, presets=presets, params=warm_params, corner=corner,
+                       behavioural=False, timeout=600)
+        deck_folder.mkdir(parents=True, exist_ok=True)
+        (deck_folder / "nodeset.spice").write_text(
+            nodeset_text(last_point(workdir / "warm" / "warm.raw"), forced=("vtune", "xdac.vdac", "s0p", "s0n")))
+        cosim.run_loop(deck_folder, DECK, presets=presets, params=params, corner=corner,
+                       behavioural=False, timeout=2400)
 
-    time, wave = waveforms(workdir / "deck" / "loop.txt")
+    time, wave = waveforms(deck_folder / "loop.txt")
     figures = analyse(time, wave, vdd, vddd, expected_sign)
     for name, value in figures.items():
         emit(name, value)

@@ -1,5 +1,3 @@
-"""Decode of the gated-ring TDC captures, window lengths and the period-difference correlator."""
-
 STAGES = 7
 STEPS = 2 * STAGES
 MODULUS = 8 * STEPS
@@ -166,15 +164,24 @@ def bench(corner=None, workdir=None):
         changes = np.flatnonzero(np.diff(word[window]) != 0)
         return time[window][changes[-1] + 1] - after if len(changes) else float("nan")
 
+    stages = [columns[:, 2]] + [columns[:, column] for column in range(11, 17)]
+    run = columns[:, 7]
+    steps = []
+    for start, stop in zip(crossings(run, True), crossings(run, False)):
+        edges = np.sort(np.concatenate([crossings(stage, rising) for stage in stages for rising in (True, False)]))
+        edges = edges[(edges > start + 100e-12) & (edges < stop)]
+        steps.extend(np.diff(edges))
+
     close_a = crossings(en_a, False)
     close_b = crossings(en_b, False)
     clock_a_edges = crossings(clock_a, True)
     clock_b_edges = crossings(clock_b, True)
     frame = 1
     result = {
-        "gain_counts_per_ps": gain,
-        "stage_delay_ps": 1 / gain,
-        "offset_b_minus_a_counts": b_step,
+        "stage_delay_ps": np.mean(steps) * 1e12 if steps else float("nan"),
+        "fitted_gain_counts_per_ps": gain,
+        "fitted_offset_b_minus_a_counts": b_step,
+        "intercept_counts": intercept,
         "lengths_a": lengths_a,
         "lengths_b": lengths_b,
         "capa": capa,
@@ -183,9 +190,9 @@ def bench(corner=None, workdir=None):
         "clock_after_close_b_ps": (clock_b_edges[clock_b_edges > close_b[frame]][0] - close_b[frame]) * 1e12,
         "capture_after_close_a_ps": settle(word_a, close_a[frame], close_a[frame] + 3e-9) * 1e12,
         "capture_after_close_b_ps": settle(word_b, close_b[frame], close_b[frame] + 3e-9) * 1e12,
-        "enable_a_cap_ff": abs(figures["charge_a"]) / supply * 1e15,
-        "enable_b_cap_ff": abs(figures["charge_b"]) / supply * 1e15,
-        "power_mw": abs(figures["supply_avg"]) * supply * 1e3,
+        "enable_a_cap_ff": abs(figures["enable_charge_a"]) / supply * 1e15,
+        "enable_b_cap_ff": abs(figures["enable_charge_b"]) / supply * 1e15,
+        "power_mw": figures["supply_current"] * supply * 1e3,
     }
     return result
 

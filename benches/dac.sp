@@ -15,12 +15,17 @@ ibias vdda ibias 100u
 rbias vdda ibias 10meg
 
 * CODE AND CONTROL DRIVERS
-vs0 s0 0 0
-vs1 s1 0 0
-vs2 s2 0 0
-vs3 s3 0 0
-vs4 s4 0 0
-vs5 s5 0 pwl(0 0 1u 0 1.01u {vddd})
+* vcode is the code as a voltage for the static sweep. Bench-side sources
+* split it into bits, and bit 5 also steps from 0 to 1 at 1 us for the pole.
+vcode vcode 0 0
+vstep vstep 0 pwl(0 0 1u 0 1.001u {vddd})
+.func bit(k) {floor((v(vcode)+0.5)/2**k) - 2*floor((v(vcode)+0.5)/2**(k+1))}
+bs0 s0 0 v = {vddd}*bit(0)
+bs1 s1 0 v = {vddd}*bit(1)
+bs2 s2 0 v = {vddd}*bit(2)
+bs3 s3 0 v = {vddd}*bit(3)
+bs4 s4 0 v = {vddd}*bit(4)
+bs5 s5 0 v = {vddd}*bit(5) + v(vstep)
 vshold shold 0 0
 vsen sen 0 {vddd}
 .subckt driver in out vlogic vss
@@ -40,57 +45,42 @@ xde sen en vlogic 0 driver
 xdac code0 code1 code2 code3 code4 code5 hold ibias en vtune vdda vddd 0 dac
 
 * TUNE STAGE LOAD
-* Stand-in for the ring's tune stage: gates of hv nmos pairs, about 60 fF.
+* Stand-in for the ring's tune stage: four sg13_hv_nmos gates of 10 um by 0.5 um.
 xload1 0 vtune 0 0 sg13_hv_nmos w=10u l=0.5u m=4
+xwire vtune 0 cparasitic c=10f                          $ about 100 um of route to the ring
 
 .options method=trap reltol=1e-4
 .control
 * STATIC TRANSFER
-op
-let vd = v(vddd)
-let code = 0
-while code < 64
-  let rest = code
-  let bit = 0
-  foreach src vs0 vs1 vs2 vs3 vs4 vs5
-    let level = (rest - 2*floor(rest/2)) * vd
-    alter $src dc = $&level
-    let rest = floor(rest/2)
-  end
-  op
-  let vt = v(vtune)
-  let iv = -i(vsupplya)
-  let codeint = code
-  echo "vtune_$&codeint = $&vt"
-  if code = 32
-    echo "dac_current_mid = $&iv"
-  end
-  let code = code + 1
-end
+dc vcode 0 63 1
+let vt = v(vtune)
+let steps = vt[1,63] - vt[0,62]
+let lsb = (vt[63] - vt[0])/63
+let dnl_max = vecmax(steps)/lsb - 1
+let dnl_min = vecmin(steps)/lsb - 1
+let vzero = vt[0]
+let vfull = vt[63]
+let imid = -i(vsupplya)[32]
+echo "vtune_code0 = $&vzero"
+echo "vtune_code63 = $&vfull"
+echo "lsb_v = $&lsb"
+echo "dnl_max_lsb = $&dnl_max"
+echo "dnl_min_lsb = $&dnl_min"
+echo "supply_code32 = $&imid"
+let vbias = v(ibias)[32]
+echo "ibias_pin_v = $&vbias"
+wrdata dac_static.txt v(vtune)
 
-* STEP 31 TO 32
-alter vs0 dc = $&vd
-alter vs1 dc = $&vd
-alter vs2 dc = $&vd
-alter vs3 dc = $&vd
-alter vs4 dc = $&vd
-alter vs5 dc = 0
-alter vs5 pwl = [ 0 0 1u 0 1.001u $&vd ]
-alter vs0 pwl = [ 0 $&vd 1u $&vd 1.001u 0 ]
-alter vs1 pwl = [ 0 $&vd 1u $&vd 1.001u 0 ]
-alter vs2 pwl = [ 0 $&vd 1u $&vd 1.001u 0 ]
-alter vs3 pwl = [ 0 $&vd 1u $&vd 1.001u 0 ]
-alter vs4 pwl = [ 0 $&vd 1u $&vd 1.001u 0 ]
+* STEP 0 TO 32
 tran 2n 3u
 let vstart = v(vtune)[0]
 meas tran vfinal find v(vtune) at=2.9u
 let target = vstart + 0.632*(vfinal - vstart)
-meas tran tcross when v(vtune)=target cross=1
-let tau = tcross - 1.0005u
+meas tran tcross when v(vtune)=$&target cross=1
+let tau = tcross - 1.0005e-6
 let pole = 1/(2*3.14159265*tau)
 echo "step_start = $&vstart"
 echo "step_final = $&vfinal"
 echo "pole_hz = $&pole"
-meas tran supply_avg avg i(vsupplya) from=2u to=3u
 .endc
 .end

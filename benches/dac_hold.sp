@@ -10,7 +10,8 @@ vsupplyd vddd 0 {vddd}
 vlogic vlogic 0 {vddd}
 
 * BIAS
-ibias vdda ibias 100u
+* The bias block's mirror stops with en, as it does in standby.
+ibias vdda ibias pwl(0 100u 2.5u 100u 2.51u 0)
 rbias vdda ibias 10meg
 
 * CONTROL
@@ -29,6 +30,7 @@ xde sen en vlogic 0 driver
 * DAC
 xdac code code code code code code hold ibias en vtune vdda vddd 0 dac
 xload1 0 vtune 0 0 sg13_hv_nmos w=10u l=0.5u m=4
+xwire vtune 0 cparasitic c=10f                          $ about 100 um of route to the ring
 
 .options method=trap
 .tran 10n 103u 0 20n
@@ -37,5 +39,6 @@ xload1 0 vtune 0 0 sg13_hv_nmos w=10u l=0.5u m=4
 .meas tran held_end find v(vtune) at=103u
 .meas tran hold_step param='held_start-held_before'
 .meas tran hold_droop param='held_start-held_end'
-.meas tran standby_current avg i(vsupplya) from=50u to=100u
+.meas tran standby_avg avg i(vsupplya) from=50u to=100u
+.meas tran standby_current param='-standby_avg'
 .end

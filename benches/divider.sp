@@ -6,14 +6,14 @@ divider testbench: division by 16, swallow and reset release
 
 * SUPPLIES
 * The supplies ramp from zero because the latch loops have no unique operating point.
-vdda vdda 0 pwl(0 0 300p {vdd})
-vdrive vdrive 0 pwl(0 0 300p {vdd})
-vdden vdden 0 pwl(0 0 300p {vdd})
-vddd vddd 0 pwl(0 0 300p {vddd})
-ibias vdrive ibias pwl(0 0 300p 0 600p 100u)
+vdda vdda 0 pwl(0 0 1n {vdd})
+vdrive vdrive 0 pwl(0 0 1n {vdd})
+vdden vdden 0 pwl(0 0 1n {vdd})
+vddd vddd 0 pwl(0 0 1n {vddd})
+ibias vdrive ibias pwl(0 0 1n 0 1.5n 100u)
 
 * RING CLOCK
-* Stands in for the ph0/ph4 buffer: 2 mA pair on 175 ohm loads, inputs with 30 ps edges.
+* A 2 mA pair on 170 ohm loads stands in for the ph0/ph4 buffer, with 30 ps input edges.
 vinp inp 0 pulse({vdd-0.45} {vdd-0.05} 0 30p 30p 170p 400p)
 vinn inn 0 pulse({vdd-0.05} {vdd-0.45} 0 30p 30p 170p 400p)
 xqa ckn inp ckt 0 npn13G2 Nx=4
@@ -43,7 +43,7 @@ vsep ckp ckpen 0
 vsen ckn cknen 0
 xdut ckpdiv ckndiv swallow rst arm injrep ibias den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
 xload d2p d2n d4p d4n d8p d8n d16p d16n ckpen cknen clk78 injrep ibiasen den en_a en_b divclk endet vdden vddd 0 enable
-ibiasen vdrive ibiasen pwl(0 0 300p 0 600p 100u)
+ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
 vclk78 clk78 0 0
 xtdca en_a 0 cparasitic c=10f
 xtdcb en_b 0 cparasitic c=10f

@@ -6,13 +6,13 @@ enable testbench: windows, endet and divclk behind the divider, TDC input load
 
 * SUPPLIES
 * The supplies ramp from zero because the latch loops have no unique operating point.
-vdda vdda 0 pwl(0 0 300p {vdd})
-vdrive vdrive 0 pwl(0 0 300p {vdd})
-vdden vdden 0 pwl(0 0 300p {vdd})
-vddd vddd 0 pwl(0 0 300p {vddd})
+vdda vdda 0 pwl(0 0 1n {vdd})
+vdrive vdrive 0 pwl(0 0 1n {vdd})
+vdden vdden 0 pwl(0 0 1n {vdd})
+vddd vddd 0 pwl(0 0 1n {vddd})
 
 * RING CLOCK
-* Stands in for the ph0/ph4 buffer: 2 mA pair on 175 ohm loads, inputs with 30 ps edges.
+* A 2 mA pair on 170 ohm loads stands in for the ph0/ph4 buffer, with 30 ps input edges.
 vinp inp 0 pulse({vdd-0.45} {vdd-0.05} 0 30p 30p 170p 400p)
 vinn inn 0 pulse({vdd-0.05} {vdd-0.45} 0 30p 30p 170p 400p)
 xqa ckn inp ckt 0 npn13G2 Nx=4
@@ -38,8 +38,8 @@ xbinj injrep injsrc vddd 0 sg13g2_buf_4
 xbclk clk78 clksrc vddd 0 sg13g2_buf_4
 
 * DIVIDER AND ENABLE
-ibiasdiv vdrive ibiasdiv pwl(0 0 300p 0 600p 100u)
-ibiasen vdrive ibiasen pwl(0 0 300p 0 600p 100u)
+ibiasdiv vdrive ibiasdiv pwl(0 0 1n 0 1.5n 100u)
+ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
 xdiv ckp ckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
 xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet vdden vddd 0 enable
 
@@ -64,13 +64,21 @@ xwd divclk 0 cparasitic c=10f
 .meas tran bopen when v(en_b)={vddd/2} rise=1 from={tmeas}
 .meas tran bclose when v(en_b)={vddd/2} fall=1 from={tmeas}
 .meas tran injrise when v(injrep)={vddd/2} rise=1 from={tmeas}
-.meas tran ckfall when v(ckp)=v(ckn) fall=1 from={tmeas-600p}
+.meas tran aopen2 when v(en_a)={vddd/2} rise=2 from={tmeas}
+.meas tran bopen2 when v(en_b)={vddd/2} rise=2 from={tmeas}
+.meas tran a_repeat_ns param='(aopen2-aopen)*1e9'
+.meas tran b_repeat_ns param='(bopen2-bopen)*1e9'
 .meas tran window_a_ps param='(aclose-aopen)*1e12'
 .meas tran window_b_ps param='(bclose-bopen)*1e12'
 .meas tran mismatch_ps param='(aclose-aopen-bclose+bopen)*1e12'
 .meas tran b_after_a_ps param='(bopen-aopen)*1e12'
 .meas tran inj_in_a_ps param='(injrise-aopen)*1e12'
 .meas tran a_open_ns param='aopen*1e9'
+* The bench clock crosses upwards 22 ps after every multiple of 400 ps.
+.meas tran clock_to_a_open_ps param='(aopen-22p-floor((aopen-22p)/400p)*400p)*1e12'
+.meas tran clock_to_a_close_ps param='(aclose-22p-floor((aclose-22p)/400p)*400p)*1e12'
+.meas tran clock_to_b_open_ps param='(bopen-22p-floor((bopen-22p)/400p)*400p)*1e12'
+.meas tran clock_to_b_close_ps param='(bclose-22p-floor((bclose-22p)/400p)*400p)*1e12'
 .meas tran current_ma param='-idda*1000'
 .meas tran endet_level find v(endet) at={tstop-100p}
 .meas tran ahigh max v(en_a) from={tmeas} to={tstop}

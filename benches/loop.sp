@@ -1,6 +1,6 @@
 closed loop on transistors with the loop logic in d_cosim
 .include header.spice
-.param tref=1.5n vtune0=1.5 tstop=0.2u tsettle=0.15u
+.param tref=1.5n vtune0=1.5 tstop=0.2u tramp=1n supply_start=0
 .include params.spice
 .include cells.spice
 .include stdcell.spice
@@ -11,11 +11,15 @@ closed loop on transistors with the loop logic in d_cosim
 .csparam tstop={tstop}
 .csparam vdddlevel={vddd}
 
-* PRESET FILTER VOLTAGE
+* PRESETS
+* The supplies ramp from zero with uic, because the divider and enable latches
+* have no unique operating point. The filter starts at the null's vtune, and
+* stage 0 starts unbalanced so the ring oscillates as soon as its tail is on.
 .ic v(vtune)={vtune0} v(xdac.vdac)={vtune0}
+.ic v(s0p)=0.1 v(s0n)=0
 
-.options method=trap rshunt=1e12 itl1=300 itl6=100
-.tran 8p {tstop} 0 8p
+.options method=trap rshunt=1e12
+.tran 8p {tstop} 0 8p uic
 
 .control
 run

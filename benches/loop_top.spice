@@ -1,7 +1,9 @@
 * SUPPLIES
-vvdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
-ven en 0 {vddd}
+* The warm-up run ramps the supplies from zero (supply_start=0) to find the
+* latch states that the loop run then takes as its operating-point guess.
+vvdda vdda 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
+vvddd vddd 0 pwl(0 {supply_start*vddd} {tramp} {vddd})
+ven en 0 pwl(0 {supply_start*vddd} {tramp} {vddd})
 
 * REFERENCE
 * 50 ohm source with 50 ps edges, tref sets the phase of the first edge.
@@ -24,22 +26,11 @@ xtdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
 xdac code0 code1 code2 code3 code4 code5 hold ib_dac en vtune vdda vddd 0 dac
 
 * LANE LOADS
-xlane00 ph0 ph4 vdda 0 lane_load
-xlane01 ph0 ph4 vdda 0 lane_load
-xlane02 ph0 ph4 vdda 0 lane_load
-xlane03 ph0 ph4 vdda 0 lane_load
-xlane10 ph1 ph5 vdda 0 lane_load
-xlane11 ph1 ph5 vdda 0 lane_load
-xlane12 ph1 ph5 vdda 0 lane_load
-xlane13 ph1 ph5 vdda 0 lane_load
-xlane20 ph2 ph6 vdda 0 lane_load
-xlane21 ph2 ph6 vdda 0 lane_load
-xlane22 ph2 ph6 vdda 0 lane_load
-xlane23 ph2 ph6 vdda 0 lane_load
-xlane30 ph3 ph7 vdda 0 lane_load
-xlane31 ph3 ph7 vdda 0 lane_load
-xlane32 ph3 ph7 vdda 0 lane_load
-xlane33 ph3 ph7 vdda 0 lane_load
+* One lane_load stands for the four lane inputs and the route of a phase pair.
+xlane0 ph0 ph4 vdda 0 lane_load
+xlane1 ph1 ph5 vdda 0 lane_load
+xlane2 ph2 ph6 vdda 0 lane_load
+xlane3 ph3 ph7 vdda 0 lane_load
 
 * LOGIC
 * d_cosim needs the .model line that the logic build writes (logic_cosim).

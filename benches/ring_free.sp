@@ -58,6 +58,8 @@ tran $&tstep $&tstop
 let dring = v(s0p)-v(s0n)
 let dbuf = v(ph0)-v(ph4)
 let dstage1 = v(s1p)-v(s1n)
+let dphase1 = v(ph1)-v(ph5)
+let dphase3 = v(ph3)-v(ph7)
 let bcsig = v(s0p)-v(s1n)
 let bccross = v(s0p)-v(s0n)
 let vcetail = v(xring.sig0)-v(xring.ef0)
@@ -73,6 +75,8 @@ meas tran ibuf avg i(Vbuf) from=$&tmeas to=$&tstop
 meas tran tzero when dring=0 rise=1 td=$&tmeas
 meas tran tone when dstage1=0 rise=1 td=$&tzero
 meas tran tbufzero when dbuf=0 rise=1 td=$&tzero
+meas tran tphase1 when dphase1=0 rise=1 td=$&tbufzero
+meas tran tphase3 when dphase3=0 rise=1 td=$&tbufzero
 meas tran vbcsig max bcsig from=$&tmeas to=$&tstop
 meas tran vbccross max bccross from=$&tmeas to=$&tstop
 meas tran tailvce min vcetail from=$&tmeas to=$&tstop
@@ -81,10 +85,12 @@ let fring = 3/tring
 let fbuf = 3/tbuf
 let stage_ps = 1e12*(tone-tzero)
 let buffer_ps = 1e12*(tbufzero-tzero)
+let phase1_ps = 1e12*(tphase1-tbufzero)
+let phase3_ps = 1e12*(tphase3-tbufzero)
 let swing = nodehi-nodelo
 let bufswing = bufhi-buflo
 let ring_ma = -1000*iring
 let buf_ma = -1000*ibuf
-print fring fbuf swing nodehi bufswing bufhi buflo ring_ma buf_ma vbcsig vbccross tailvce crossvce stage_ps buffer_ps
+print fring fbuf swing nodehi bufswing bufhi buflo ring_ma buf_ma vbcsig vbccross tailvce crossvce stage_ps buffer_ps phase1_ps phase3_ps
 .endc
 .end

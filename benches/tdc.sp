@@ -32,8 +32,8 @@ xib2 drvb nb vdrv 0 sg13g2_inv_2
 vdrv vdrv 0 {vddd}
 vsensea drva en_a 0
 vsenseb drvb en_b 0
-cwirea en_a 0 2f
-cwireb en_b 0 2f
+xwirea en_a 0 cparasitic c=2f                          $ about 20 um of route from the enable block
+xwireb en_b 0 cparasitic c=2f
 
 * TDC
 xtdc en_a en_b a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 vddd 0 tdc
@@ -84,17 +84,22 @@ brawb rawb 0 v = bit(v(b0)) + 2*bit(v(b1)) + 4*bit(v(b2)) + 8*bit(v(b3))
 
 * SUPPLY AND ENABLE CHARGE
 .meas tran supply_avg avg i(vsupply) from={opena(1)} to={opena(2)}
+.meas tran supply_current param='-supply_avg'
 .meas tran charge_a integ i(vsensea) from={opena(1)-0.2n} to={opena(1)+0.3n}
 .meas tran charge_b integ i(vsenseb) from={openb(1)-0.2n} to={openb(1)+0.3n}
+.meas tran enable_charge_a param='charge_a'
+.meas tran enable_charge_b param='charge_b'
 
 .options method=trap
 .save v(en_a) v(en_b) v(rawa) v(rawb) i(vsupply) i(vsensea) i(vsenseb)
 + v(xtdc.r0) v(xtdc.r1) v(xtdc.r2) v(xtdc.r3) v(xtdc.r4) v(xtdc.r5) v(xtdc.r6)
 + v(xtdc.clka) v(xtdc.clkb) v(xtdc.en) v(xtdc.q0) v(xtdc.q1) v(xtdc.q2) v(xtdc.count_clock)
-.tran 1p {opena(3)+7n} 0 5p
 
 .control
-run
+* One run only: batch mode with a .tran card would run the transient twice.
+* The maximum step of 5 ps is also what keeps the PWL breakpoints clear of a
+* time-step collapse seen at 4 ps.
+tran 1p 46.4n 0 5p
 wrdata tdc_wave.txt v(en_a) v(en_b) v(xtdc.r0) v(xtdc.clka) v(xtdc.clkb) v(rawa) v(rawb) v(xtdc.en) v(xtdc.q0) v(xtdc.q1) v(xtdc.q2) v(xtdc.r1) v(xtdc.r2) v(xtdc.r3) v(xtdc.r4) v(xtdc.r5) v(xtdc.r6)
 .endc
 .end

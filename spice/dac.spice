@@ -25,9 +25,9 @@ xoff  vss off_b drain vdda sg13_hv_pmos w=1u l=0.4u m={weight}
 * A quarter of ibias at equal current density, so the ratio is set by the
 * emitter count and the emitter resistors together.
 xqin   ibias ibias emin vss npn13G2 Nx=4
-rein   emin vss vss rppd w=1u l=7.2u                    $ 2 kohm, 0.2 V at 100 uA
+xrein  emin vss vss rppd w=1u l=7.2u                    $ 2 kohm, 0.2 V at 100 uA
 xqref  ref ibias emref vss npn13G2 Nx=1
-reref  emref vss vss rppd w=0.5u l=14.8u                $ 8 kohm
+xreref emref vss vss rppd w=0.5u l=14.8u                $ 8 kohm
 xnen   pgate en_hv ref vss sg13_hv_nmos w=2u l=0.45u
 xdiode pgate pgate vdda vdda sg13_hv_pmos w=4u l=2u m=32
 xpoff  pgate en_hv vdda vdda sg13_hv_pmos w=0.5u l=0.4u   $ shuts the mirror while en is low
@@ -54,8 +54,8 @@ xbase  pgate vss vdda vdac vdda vss dac_cell weight=63    $ sets 1.0 V at code 0
 * FILTER
 * The load resistor and the capacitor on vtune form the pole, so the filter
 * capacitor is also the hold capacitor and carries no DC current.
-rload  vdac vss vss rppd w=0.5u l=37.2u                 $ 20 kohm
-xhn    vdac hb vtune vss sg13_hv_nmos w=1u l=0.45u
-xhp    vdac h vtune vdda sg13_hv_pmos w=1u l=0.4u
-xcf    vtune vss cap_cmim w=38u l=38u                   $ 2.2 pF
+xrload vdac vss vss rppd w=0.5u l=39.5u                 $ about 20.4 kohm, 1.0 V at code 0
+xhn    vdac hb vtune vss sg13_hv_nmos w=4u l=0.45u        $ about 2 kohm against 20 kohm of load
+xhp    vdac h vtune vdda sg13_hv_pmos w=4u l=0.4u
+xcf    vtune vss cap_cmim w=32.5u l=32.5u               $ 1.6 pF, 3.5 MHz with the load resistor and switch
 .ends

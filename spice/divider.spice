@@ -3,16 +3,16 @@
 * LATCH
 * Data pair on top, clock pair below, tail of nx units of 100 uA.
 .subckt divider_latch dp dn cp cn qp qn nb vdda vss nx=1 lload=6u
-xrp vdda qp vss rppd w=0.5u l={lload}
+xrp vdda qp vss rppd w=0.5u l={lload}   $ 6u is 3.5 kohm for 350 mV at 100 uA
 xrn vdda qn vss rppd w=0.5u l={lload}
-xq1 qn dp track vss npn13G2 Nx=1
+xq1 qn dp track vss npn13G2 Nx=1   $ single emitter, fT 96 to 153 GHz at 100 to 200 uA, table npn13g2
 xq2 qp dn track vss npn13G2 Nx=1
 xq3 qn qp hold vss npn13G2 Nx=1
 xq4 qp qn hold vss npn13G2 Nx=1
 xq5 track cp tail vss npn13G2 Nx=1
 xq6 hold cn tail vss npn13G2 Nx=1
-xqt tail nb emitter vss npn13G2 Nx={nx}
-xre emitter vss vss rppd w={nx*0.5u} l=3.12u
+xqt tail nb emitter vss npn13G2 Nx={nx}   $ nx copies of the 100 uA reference
+xre emitter vss vss rppd w={nx*0.5u} l=3.12u   $ 2 kohm over nx, 0.2 V drop
 .ends divider_latch
 
 * AND GATE
@@ -36,7 +36,7 @@ xqp vdda ip op vss npn13G2 Nx=1
 xqn vdda in on vss npn13G2 Nx=1
 xsp op nb ep vss npn13G2 Nx=1
 xsn on nb en vss npn13G2 Nx=1
-xrp ep vss vss rppd w=0.5u l={lsink}
+xrp ep vss vss rppd w=0.5u l={lsink}   $ 4.4 kohm for 50 uA
 xrn en vss vss rppd w=0.5u l={lsink}
 .ends divider_follower
 
@@ -48,14 +48,14 @@ xrp vdda qp vss rppd w=0.5u l=6u
 xrn vdda qn vss rppd w=0.5u l=6u
 xq1 qn a tail vss npn13G2 Nx=1
 xq2 qp ab tail vss npn13G2 Nx=1
-xrt tail foot vss rppd w=0.5u l=7.16u
+xrt tail foot vss rppd w=0.5u l=7.16u   $ 4.1 kohm, 100 uA from a 1.2 V input
 xmt foot en vss vss sg13_lv_nmos w=2u l=0.13u
 .ends divider_entry
 
 * RESET CLAMP
 * Pulls one latch output about 1.5 latch currents below the rail while hold is high.
 .subckt divider_clamp node hold vss lclamp=16.6u
-xm node hold drain vss sg13_hv_nmos w=2u l=0.45u
+xm node hold drain vss sg13_hv_nmos w=2u l=0.45u   $ thick oxide, its drain sits near 1.6 V
 xr drain vss vss rppd w=0.5u l={lclamp}
 .ends divider_clamp
 
@@ -74,19 +74,21 @@ xfired fired rst firedb vddd vss sg13g2_nor2_1
 xfiredb firedb injrep fired vddd vss sg13g2_nor2_1
 xholdb holdb arm firedb rst vddd vss sg13g2_a21oi_1
 xinvhold hold holdb vddd vss sg13g2_inv_2
+xinvrun holdc holdb vddd vss sg13g2_inv_1   $ unloaded copy for the converter
 xinvsw swallowb swallow vddd vss sg13g2_inv_1
 
 * CMOS INPUTS
-xrunin holdb hold runp runn en vdda vss divider_entry
+xrunin holdb holdc runp runn en vdda vss divider_entry
 xswin swallow swallowb swp swn en vdda vss divider_entry
 
 * RING CLOCK TO LOWER LEVEL
 xckl ckp ckn ckpl cknl ibias vdda vss divider_follower
 
 * RUN SYNCHRONISER
-* Sampled on the falling ring edge, so the release lands away from the injection.
-xrunm runp runn ckpl cknl runmp runmn ibias vdda vss divider_latch
-xruns runmp runmn cknl ckpl runsp runsn ibias vdda vss divider_latch
+* Sampled on the rising ring edge. At tt the release path then lands the sample
+* between the two ring phases at which the injection can lock.
+xrunm runp runn cknl ckpl runmp runmn ibias vdda vss divider_latch
+xruns runmp runmn ckpl cknl runsp runsn ibias vdda vss divider_latch
 
 * SWALLOW EDGE
 xs1m swp swn cknl ckpl s1mp s1mn ibias vdda vss divider_latch
@@ -109,14 +111,14 @@ xgckl gckp gckn gckpl gcknl ibias vdda vss divider_follower lsink=3.12u
 * STAGE 1
 xm1 d2n d2p gckpl gcknl m1p m1n ibias vdda vss divider_latch nx=2 lload=2.64u
 xs1 m1p m1n gcknl gckpl d2p d2n ibias vdda vss divider_latch nx=2 lload=2.64u
-xcm1 m1p hold vss divider_clamp lclamp=6.97u
-xcs1 d2p hold vss divider_clamp lclamp=6.97u
+xcm1 m1n hold vss divider_clamp lclamp=6.97u
+xcs1 d2n hold vss divider_clamp lclamp=6.97u
 
 * STAGE 2
 xc2 d2p d2n c2pl c2nl ibias vdda vss divider_follower
 xm2 d4n d4p c2pl c2nl m2p m2n ibias vdda vss divider_latch
 xs2 m2p m2n c2nl c2pl d4p d4n ibias vdda vss divider_latch
-xcm2 m2n hold vss divider_clamp
+xcm2 m2p hold vss divider_clamp
 xcs2 d4n hold vss divider_clamp
 
 * STAGE 3

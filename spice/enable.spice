@@ -43,19 +43,19 @@ xrn en vss vss rppd w=0.5u l=7.66u
 .subckt enable_exit ip in out nb en vdda vddd vss
 xqp vdda ip fp vss npn13G2 Nx=1
 xqn vdda in fn vss npn13G2 Nx=1
-xrsp fp gp vss rppd w=0.5u l=27.5u
+xrsp fp gp vss rppd w=0.5u l=27.5u   $ 14.7 kohm at 50 uA
 xrsn fn gn vss rppd w=0.5u l=27.5u
-xcsp fp gp cap_cmim w=4u l=4u
+xcsp fp gp cap_cmim w=4u l=4u   $ 24 fF, several times the pair gate
 xcsn fn gn cap_cmim w=4u l=4u
 xsp gp nb ep vss npn13G2 Nx=1
 xsn gn nb esn vss npn13G2 Nx=1
 xrep ep vss vss rppd w=0.5u l=7.66u
 xren esn vss vss rppd w=0.5u l=7.66u
-xmp mirror gp tail vss sg13_lv_nmos w=2u l=0.13u
+xmp mirror gp tail vss sg13_lv_nmos w=2u l=0.13u   $ switches fully with 350 mV a side
 xmn amp gn tail vss sg13_lv_nmos w=2u l=0.13u
 xlp mirror mirror vddd vddd sg13_lv_pmos w=2u l=0.13u
 xln amp mirror vddd vddd sg13_lv_pmos w=2u l=0.13u
-xrt tail foot vss rppd w=0.5u l=9u
+xrt tail foot vss rppd w=0.5u l=9u   $ about 100 uA from a 0.5 V source node
 xmt foot en vss vss sg13_lv_nmos w=2u l=0.13u
 xinv1 ampb amp vddd vss sg13g2_inv_1
 xinv2 out ampb vddd vss sg13g2_inv_2
@@ -88,7 +88,7 @@ xdiv divclk d16 vddd vss sg13g2_buf_2
 xd16b d16b d16 vddd vss sg13g2_inv_1
 
 * EVEN CYCLE
-* clk78 is sampled where d16 enters the level of window A, three ring periods ahead of it.
+* clk78 is sampled where d16 enters the level of window A, three and a half ring periods ahead of it.
 xeven even evenb d16b clk78 en vddd vss sg13g2_dfrbp_1
 xsela sela even d16b vddd vss sg13g2_and2_1
 xselb selb even d16 vddd vss sg13g2_and2_1

@@ -6,12 +6,12 @@
 * is closed only while the ring is stopped, so it never fights a running edge.
 .subckt tdc_stage in out en enb vddd vss
 xpen   ptop enb vddd vddd sg13_lv_pmos w=8u l=0.13u      $ header, four times the input device
-xpin   out  in  ptop vddd sg13_lv_pmos w=2u l=0.13u
-xnin   out  in  nbot vss  sg13_lv_nmos w=1u l=0.13u
+xpin   out  in  ptop vddd sg13_lv_pmos w=2u l=0.13u      $ twice the NMOS for equal edges
+xnin   out  in  nbot vss  sg13_lv_nmos w=1u l=0.13u      $ 41 ps a stage at tt, wider only adds self-load
 xnen   nbot en  vss  vss  sg13_lv_nmos w=4u l=0.13u      $ footer, four times the input device
 
 * KEEPER
-xpkf   fb   out vddd vddd sg13_lv_pmos w=0.3u l=0.13u
+xpkf   fb   out vddd vddd sg13_lv_pmos w=0.3u l=0.13u    $ minimum, only holds a stopped node
 xnkf   fb   out vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 xpkb   out  fb  pkeep vddd sg13_lv_pmos w=0.3u l=0.13u
 xpks   pkeep en vddd vddd sg13_lv_pmos w=0.3u l=0.13u
@@ -22,8 +22,8 @@ xnks   nkeep enb vss  vss  sg13_lv_nmos w=0.15u l=0.13u
 * TAP
 * Every stage carries one tap, so the counter and the captures load the ring evenly.
 .subckt tdc_tap in out vddd vss
-xp out in vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xn out in vss  vss  sg13_lv_nmos w=0.15u l=0.13u
+xp out in vddd vddd sg13_lv_pmos w=0.6u l=0.13u    $ drives two capture inputs and, on stage 0, the counter clock
+xn out in vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 .subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
@@ -55,7 +55,7 @@ xt6 r6 t6 vddd vss tdc_tap
 * COUNTER
 * Synchronous, so every bit settles one clock-to-output after the last edge
 * of stage 0 and the capture delay does not grow with the bit count.
-xclk   count_clock t0 vddd vss sg13g2_inv_2
+xclk   count_clock t0 vddd vss sg13g2_inv_1
 xc0    q0 q0b count_clock q0b vddd vddd vss sg13g2_dfrbp_1
 xsum1  d1 q1 q0 vddd vss sg13g2_xor2_1
 xc1    q1 q1b count_clock d1 vddd vddd vss sg13g2_dfrbp_1
@@ -65,13 +65,18 @@ xc2    q2 q2b count_clock d2 vddd vddd vss sg13g2_dfrbp_1
 
 * CAPTURE CLOCKS
 * The delay covers the enable buffers, a keeper resolving a stage caught
-* mid-edge, and the counter's clock-to-output, with margin.
+* mid-edge, the tap and counter clock buffer, and the counter's
+* clock-to-output (together about 0.85 ns at ss), with margin.
 xda0   closea en_a   vddd vss sg13g2_inv_1
 xda1   lata   closea vddd vss sg13g2_dlygate4sd3_1
-xda2   clka   lata   vddd vss sg13g2_buf_4
+xda2   latea  lata   vddd vss sg13g2_dlygate4sd2_1
+xda3   lastea latea  vddd vss sg13g2_buf_1
+xda4   clka   lastea vddd vss sg13g2_buf_4
 xdb0   closeb en_b   vddd vss sg13g2_inv_1
 xdb1   latb   closeb vddd vss sg13g2_dlygate4sd3_1
-xdb2   clkb   latb   vddd vss sg13g2_buf_4
+xdb2   lateb  latb   vddd vss sg13g2_dlygate4sd2_1
+xdb3   lasteb lateb  vddd vss sg13g2_buf_1
+xdb4   clkb   lasteb vddd vss sg13g2_buf_4
 
 * CAPTURE A
 * The taps are inverted, so the stage levels come from Q_N.
