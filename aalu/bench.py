@@ -34,7 +34,9 @@ def model():
     from aalu import fits
 
     corner = spice.corner_name()
-    table = fits.ring_table(corner, run_folder("ring_table"), processes=2)
+    folder = run_folder("ring_table")
+    table = fits.ring_table(corner, folder, processes=2)
+    fits.write_table(table, folder / "ring_table.csv")
     emit("fnat_low_ghz", fits.fnat_low(table) / 1e9)
     emit("fnat_high_ghz", fits.fnat_high(table) / 1e9)
     emit("band_overlap", fits.band_overlap(table))

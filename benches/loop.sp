@@ -1,7 +1,8 @@
 closed loop on transistors with the loop logic in d_cosim
 .include header.spice
-.param tref=1.5n vtune0=1.5 tstop=0.2u tramp=1n supply_start=0
+.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n
 .include params.spice
+.param supply_start={max(0.7, (vtune0+0.25)/vdd)}
 .include cells.spice
 .include stdcell.spice
 .include lane_load.spice
@@ -12,10 +13,15 @@ closed loop on transistors with the loop logic in d_cosim
 .csparam vdddlevel={vddd}
 
 * PRESETS
-* The supplies ramp from zero with uic, because the divider and enable latches
-* have no unique operating point. The filter starts at the null's vtune, and
-* stage 0 starts unbalanced so the ring oscillates as soon as its tail is on.
-.ic v(vtune)={vtune0} v(xdac.vdac)={vtune0}
+* The run starts from uic, because the divider and enable latches have no
+* unique operating point. The supplies step to supply_start of their value
+* and ramp from there, so vdda stays above vtune and the DAC's PMOS junctions
+* cannot discharge the filter. The filter is preset on the capacitor's inner
+* node, because uic takes a capacitor's start from its own nodes. Stage 0
+* starts unbalanced, and the ring starts once the bias reaches its tails.
+* The DAC's mirror gate carries several pF fed by 25 uA, so it starts from its
+* operating point too, or the DAC would still be off when the hold switch closes.
+.ic v(vtune)={vtune0} v(xdac.vdac)={vtune0} v(xdac.xcf.1)={vtune0} v(xdac.pgate)={dac_gate}
 .ic v(s0p)=0.1 v(s0n)=0
 
 .options method=trap rshunt=1e12

@@ -71,10 +71,14 @@ Lane load
    Nx=4 pair with its loads and tail at a quarter of their value, and
    400 um of route a side.
 
-Loop start
-   The CML latches have no unique operating point with the supplies up.
-   The loop deck therefore starts from a supply ramp, and the bias, ring and
-   filter are preset as described in ``doc/notes/startup.rst``.
+Loop start and bias fast start
+   The CML latches have no unique operating point with the supplies up, so
+   the loop deck starts from ``uic`` with the supplies stepped to 0.7 of
+   their value and ramped over 1 ns, vtune preset on the filter capacitor,
+   and stage 0 unbalanced. The bias block has a fast start: a small replica
+   of its PTAT core pulls the mirror gate lines down until the core reaches
+   its operating point, so the mirrors come up within 10 to 15 ns instead of
+   about a microsecond. Details are in ``doc/notes/startup.rst``.
 
 Known shortfalls of the first cut
 ---------------------------------
@@ -87,4 +91,6 @@ Known shortfalls of the first cut
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
 - The phase buffers draw 21.6 mW against their 20 mW share, and the enable
   generator 0.78 mA against 0.5 mA.
-- The bias core takes about a microsecond to start from a supply ramp.
+- After the fast start the bias outputs still drift by up to 12% over the
+  first 200 ns, because the kick sets the sum of the PTAT and CTAT shares
+  and not each share.

@@ -4,8 +4,10 @@ Design review
 The plan was read against the specification before any circuit was drawn.
 Each entry below is a fault shown with a concrete case, the fix taken into
 the plan, and the test or run that covers it. Entries DR-13 to DR-16 came
-from a second reading of the plan against the specification. No limit was
-eased for any of them.
+from a second reading of the plan against the specification. Entries DR-17 to
+DR-24 came from a reading of the changed plan (``doc/architecture.rst``)
+against the specification, worked by hand from the documents' figures with
+no simulation. No limit was eased for any of them.
 
 Where the covering run is not built yet, the entry says so and the item
 stands in ``signoff/pending``.
@@ -159,3 +161,77 @@ stands in ``signoff/pending``.
      - A codes-valid bit, cleared by reset and at the start of a search and
        set at lock. Standby exit with it clear runs the whole cold start.
      - Not built yet: sequencer and its logic-bench case.
+   * - DR-17
+     - The short acts the same on both polarities, so the ring locks at
+       either of two phases 200 ps apart. At ss the early phase puts the
+       injection 89 ps into window A and ``endet`` misses. A stored swallow
+       offset from a cold start in one phase puts the injection 111 ps from
+       A's end after a wake-up in the other, and a hop between phases moves
+       all eight phases by 200 ps without a slip on ``endet``.
+     - serious
+     - Learn the lock phase at align (sample ``ckp`` with the even
+       ``injrep``), retime the windows by it, redo it at every wake-up and
+       treat a change as a slip. Release the divider only after about 16
+       reference cycles of injection.
+     - Still open. The enable bench ran one phase a corner. No bench presets
+       each phase yet.
+   * - DR-18
+     - With the fixed injection delay of 22 to 55 ps and a pull that repeats
+       every 200 ps, a ring 1% slow needs 87 to 120 ps of correction, beyond
+       what a partial short gives, so the 1% slow wake-up step cannot lock.
+       Out of lock D averages the wrong sign while the injection stays in A.
+     - serious
+     - Bring the switch close to a full reset (about 80 ohm) and redo the
+       band coverage, or drive the acquire gear from a ``divclk`` count with
+       the injection off for the first 0.2 us after wake-up.
+     - Still open. Needs the injection bench and the model's wake-up runs.
+   * - DR-19
+     - Acquisition uses the widest pulse, whose pull is weakest, so a ring
+       left 0.3% off by the pretune never locks.
+     - serious
+     - Acquire and track with the narrowest pulse, or choose the width per
+       corner from the measured pull. The loop bench runs with ``pw = 0``.
+     - The transistor loop run at ``pw = 0``. The logic's width choice is not
+       built yet.
+   * - DR-20
+     - The transistor phase response does not follow the specification's
+       exponential law of width against switch resistance times node
+       capacitance. A 150 ps reference step moves the model 150 ps but the
+       ring 50 ps the other way, to its other lock point.
+     - serious
+     - Make the switch a near-full reset, where the law holds, or fit the law
+       at ``pw = 0`` with a constant delay and a half-period fold, stated as a
+       departure in the datasheet. Keep the agreement step under 50 ps.
+     - Still open. The injection phase-step bench exists. The model and
+       ``model_agreement`` are not built yet.
+   * - DR-21
+     - The final hv inverter of the pulse generator sees a 1.2 V input, so its
+       PMOS keeps 1.1 to 1.5 V of drive while the NMOS pulls down. Worked
+       with a square-law estimate, equal devices do not switch at ss, 1.14 V
+       and 2.625 V, and 10 mV of vdda ripple moves the net pull-down by 70%.
+     - serious
+     - Set the width with a CML delay and gate, convert to 1.2 V CMOS and put
+       a high-voltage level shifter before the final inverter.
+     - Still open. The pulse generator bench ran at ss and ff nominal supply
+       only. The crossings and the ripple case are not run.
+   * - DR-22
+     - One TDC count is 41 ps, so the acquire gear cycles with up to 8 ps of
+       residue and the 32-frame mean of D swings by up to 21 ps in tracking.
+       An enter threshold under 12 ps or an exit threshold under 21 ps fails.
+     - serious
+     - Set the lock thresholds near 20 ps to enter and 40 ps to exit, or
+       shorten the TDC stage.
+     - Still open. The lock detector is not built yet.
+   * - DR-23
+     - At ff the DAC pole is 4.7 MHz and the delta-sigma ripple gives up to
+       1.1 ps of jitter against its 0.5 ps share.
+     - minor
+     - A second RC section near 10 MHz, or the pole near 2 MHz at ff.
+     - Still open. The injection bench is not built yet.
+   * - DR-24
+     - The tune current is (vtune minus Vgs) over 20 kohm, so the tune
+       transistor's Vgs drift over temperature uses 17 to 26 of the 63 codes.
+     - serious if the fine range is near its 1.3-step minimum
+     - Subtract a matched reference transistor held at 1.0 V. The ring has a
+       fine range of 1.17 to 1.84 steps of overlap at the corners.
+     - Still open. The ring bench at -40, 27 and 125 C is not run.

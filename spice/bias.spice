@@ -26,21 +26,28 @@ Xp_start core_a vss vdda vdda sg13_hv_pmos w=0.3u l=40u
 Xp_start2 vbe_c vss vdda vdda sg13_hv_pmos w=0.3u l=40u
 
 * FAST START
-* The mirror gates carry a few pF, which the 0.5 uA start current alone slews
-* for about a microsecond. A replica of the eight-emitter branch is compared with
-* a 10 % larger copy of the mirror current, and while the replica wins, the kick
-* devices pull both gate lines down. en gates the replica and the kick, so
-* standby current is unchanged.
-Xp_sense sense core_g vdda vdda sg13_hv_pmos w=4.4u l=4u
-Xq_rep sense core_a rep_e vss npn13G2 Nx=8
-Xr_rep rep_e rep_s vss rppd w=0.5u l=20.8u
+* The output mirror gates carry a few pF, which the 0.5 uA start current alone
+* slews for about a microsecond. A small replica of the core, fed 20 % more than
+* the mirror current, pulls sense low while the core is below its operating
+* point, and kick then discharges both gate lines through rppd resistors. The
+* resistors set the kick current rather than the hv NMOS, which keeps the
+* release point alike at the three corners. en and en_off gate the replica and
+* the kick, so standby current is unchanged.
+Xp_feed_rep rep_f core_g vdda vdda sg13_hv_pmos w=4.8u l=4u $ 1.2 times p_core_a
+Xp_rep_sw rep_a en_off rep_f vdda sg13_hv_pmos w=2u l=0.45u
+Xq_rep1 rep_a rep_a vss vss npn13G2 Nx=1
+Xq_rep8 sense rep_a rep_e vss npn13G2 Nx=8
+Xr_rep rep_e rep_s vss rppd w=0.5u l=20.8u $ 10.8 kohm like r_core
 Xn_rep rep_s en vss vss sg13_hv_nmos w=2u l=0.45u
+Xp_sense sense core_g vdda vdda sg13_hv_pmos w=4u l=4u $ same as p_core_b
 Xp_inv_en inv_s en_off vdda vdda sg13_hv_pmos w=1u l=0.45u
 Xp_inv kick sense inv_s vdda sg13_hv_pmos w=0.5u l=0.45u
 Xn_inv kick sense vss vss sg13_hv_nmos w=0.5u l=0.45u
 Xn_hold kick en_off vss vss sg13_hv_nmos w=0.5u l=0.45u
-Xn_kick_core core_g kick vss vss sg13_hv_nmos w=2u l=1u
-Xn_kick_ctat ctat_g kick vss vss sg13_hv_nmos w=1u l=1u $ sized for the tt release, see the start-up notes
+Xn_kick_core kick_core kick vss vss sg13_hv_nmos w=4u l=0.45u
+Xr_kick_core core_g kick_core vss rppd w=0.5u l=5u $ 2.6 kohm
+Xn_kick_ctat kick_ctat kick vss vss sg13_hv_nmos w=4u l=0.45u
+Xr_kick_ctat ctat_g kick_ctat vss rppd w=0.5u l=26u $ 13.5 kohm
 
 * CTAT CELL
 * q_vbe holds its own Vbe across r_vbe, and the follower's current comes back through p_ctat

@@ -1,0 +1,35 @@
+bias and DAC operating point, for the presets of the closed-loop deck
+.include header.spice
+.include params.spice
+.include cells.spice
+.include stdcell.spice
+
+vvdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+ven en 0 {vddd}
+vcode code 0 {vddd}
+vhold hold 0 0
+
+* BIAS AND ITS BLOCK LOADS
+* Each output other than the DAC's ends in the diode and emitter resistor
+* that every block puts on its ibias pin.
+xbias en ib_ring ib_buf ib_pg ib_div ib_en ib_dac vdda vddd 0 bias
+xq1 ib_ring ib_ring e1 0 npn13G2
+xr1 e1 0 0 rppd w=1u l=7.5u
+xq2 ib_buf ib_buf e2 0 npn13G2
+xr2 e2 0 0 rppd w=1u l=7.5u
+xq3 ib_pg ib_pg e3 0 npn13G2
+xr3 e3 0 0 rppd w=1u l=7.5u
+xq4 ib_div ib_div e4 0 npn13G2
+xr4 e4 0 0 rppd w=1u l=7.5u
+xq5 ib_en ib_en e5 0 npn13G2
+xr5 e5 0 0 rppd w=1u l=7.5u
+
+xdac code 0 0 0 0 code hold ib_dac en vtune vdda vddd 0 dac
+
+.control
+op
+echo "dac_gate = $&v(xdac.pgate)"
+echo "dac_out = $&v(vtune)"
+.endc
+.end

@@ -1,0 +1,193 @@
+Start-up of the transistor loop deck
+===================================
+
+Method
+------
+
+The closed-loop transistor deck (``benches/loop.sp`` with the shared top level
+``benches/loop_top.spice``) starts from ``uic`` and takes no operating point:
+
+- The supplies step at t = 0 to ``supply_start`` of their value and ramp to
+  full value over ``tramp`` (1 ns). ``supply_start`` is 0.7, or more where the
+  preset vtune needs it, so that vdda always stays 0.25 V above vtune.
+- vtune is preset on the filter capacitor's inner node (``xdac.xcf.1``) as
+  well as on ``vtune`` and ``xdac.vdac``.
+- Stage 0 of the ring starts 0.1 V unbalanced. The ring then starts by itself
+  as soon as the bias reaches its tails.
+- The bias block has a fast start (below), so the mirrors come up within
+  about 15 ns of the ramp instead of about a microsecond.
+
+The divider and enable latches start wherever the ramp leaves them. The logic
+holds the divider in reset until its first injection, and the windows are
+decoded from the divider, so the start state is lost by the first window.
+
+The vtune preset relies on the DAC's filter capacitor being the instance
+``xcf`` of cap_cmim, whose inner node the kit names ``1``. A renamed capacitor
+needs the same change in the deck.
+
+Fast start of the bias block
+----------------------------
+
+The output mirror gate lines (``core_g``, ``ctat_g``) carry a few pF, and the
+0.5 uA start devices alone slew them for about a microsecond. We added a kick
+circuit:
+
+- A small replica of the PTAT core (one-emitter diode, eight-emitter device
+  with the same 10.8 kohm emitter resistor) is fed 1.2 times the core mirror
+  current and compared with a plain copy of that current on the node
+  ``sense``.
+- While the core is below its operating point, the replica wins, ``sense``
+  is low and an hv inverter drives ``kick`` high. Two hv NMOS then discharge
+  ``core_g`` and ``ctat_g`` through 2.6 kohm and 13.5 kohm rppd resistors.
+- ``en`` switches the replica's emitter and ``en_off`` its feed and the
+  inverter's supply. Standby current is therefore unchanged, and no kick can
+  fire in standby.
+
+The resistors set the kick current. With the hv NMOS alone, the -40 C fast
+corner kicked too hard and the 125 C slow corner too little, so one sizing
+left the outputs 25 % high at ff and 33 % low at ss.
+
+Measured figures
+----------------
+
+All figures are from the schematic. The start figures come from a testbench
+with supplies stepped to 0.7 of their value and ramped over 1 ns, with each
+output in a diode-connected npn13G2 with 1.5 kohm of emitter resistance. The
+figures are the ring output current as a fraction of its settled value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (125 C)
+     - ff (-40 C)
+   * - Output at 10 ns
+     - 0.85
+     - 0.21
+     - 1.07
+   * - Output at 15 ns
+     - 1.03
+     - 0.92
+     - 1.03
+   * - Output at 20 ns
+     - 1.02
+     - 1.09
+     - 1.00
+   * - Output at 50 ns
+     - 0.98
+     - 1.09
+     - 0.93
+   * - Output at 200 ns
+     - 1.09
+     - 1.12
+     - 1.11
+   * - Output at 400 ns
+     - 1.07
+     - 1.09
+     - 1.07
+   * - Output at 800 ns
+     - 1.02
+     - 1.02
+     - 1.01
+   * - Standby power, en low (``benches/bias.sp``)
+     - 64 uW
+     - 61 uW
+     - 70 uW
+   * - Output pushing (``benches/bias.sp``)
+     - 2.2 %/V
+     - 3.1 %/V
+     - 2.3 %/V
+
+The settled output currents, their temperature drift and the standby power
+from ``benches/bias.sp`` are the same as before the kick was added, to within
+0.1 %.
+
+Loop deck figures
+~~~~~~~~~~~~~~~~~
+
+From the schematic, ``benches/loop.sp`` with presets band 35, code 30, one
+release cycle, pw 0, vtune0 1.47 V and tref 1.5 ns at every corner. The ring
+counts as running once its period is within 5 % of its final period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (125 C)
+     - ff (-40 C)
+   * - Ring running
+     - 9.5 ns
+     - 13 ns
+     - 6.4 ns
+   * - Stage 0 swing at 90 % of final
+     - 10 ns
+     - 15.5 ns
+     - 7.5 ns
+   * - Ring period at 20 ns
+     - 412 ps
+     - 507 ps
+     - 319 ps
+   * - CPU time per ns of simulated time
+     - 7.7 s
+     - 5.6 s
+     - 13 s
+
+The tt CPU figure comes from a 95 ns run (729 s of CPU), the others from
+20 ns runs. A 200 ns run at tt therefore needs about 26 minutes of CPU. The ss
+and ff periods differ from tt because the presets are those of the tt null.
+
+At tt the logic holds the divider in reset and injects first after four logic
+clock cycles, at 66 ns. The enable windows follow from 78.9 ns (A, 0.84 ns
+long) and 82.2 ns (B, 0.84 ns long), and A repeats at 92.1 ns. The wait comes
+from the logic's start sequence, not from the deck's start. ss and ff were not
+run long enough to reach their windows.
+
+Open points
+-----------
+
+- The kick brings the sum of the two shares close to its settled value, but
+  not each share. At tt the core gate is left at 0.86 V (settled 1.22 V) and
+  the CTAT gate at 1.86 V (settled 1.58 V). Both then relax with a time
+  constant of a few hundred ns, because the core's own 5 uA and the follower's
+  10 uA drive a few pF. The outputs rise to about 1.1 times their settled value
+  near 200 ns, so the closed-loop run sees ring and divider tail currents that
+  still move by several percent.
+- The long-channel (L = 4 um) mirrors respond to a gate step with a delay of a
+  few ns, which sets a floor of about 10 ns on any start that relies on them.
+- vtune reads 1.513 V from 1 ns on at tt for a 1.47 V preset, because the
+  supply step and ramp couple into the filter node. The 43 mV is about three
+  DAC codes.
+- ``benches/loop_warm.sp`` and the operating-point guess built from it are no
+  longer used by ``benches/loop.sp``.
+
+Failures met
+------------
+
+- Operating point with the supplies up. ngspice fails with gmin and source
+  stepping after about 60 s. The CML latches of the divider and enable have no
+  unique operating point.
+- Operating point with ``.ic`` on the outputs of the divider's and enable's CML
+  latches, the divider's reset SR latch and the ring's stage 0. It still fails after
+  about 120 s, ending with NaN on every node of the bias block.
+- ``.ic`` on the bias nodes at their operating point with ``uic`` and the
+  supplies up at t = 0. The run stops at the initial time point ("Timestep too
+  small; initial timepoint: trouble with xbias.xq_core1").
+- vtune preset with ``.ic v(vtune)`` alone. vtune is at 0.05 V after 1 ns,
+  because ``uic`` takes the cap_cmim start from its inner node, which was at
+  zero. The preset now goes on the inner node as well. vdda starts at 0.7 of
+  its value, because at 0 V the preset would forward-bias the DAC's PMOS
+  junctions.
+- The first kick compared a copy of the mirror current with a fixed hv NMOS
+  sink. The sink does not track the PTAT current over corners, and the release
+  point moved from 70 % to 150 % of the settled output.
+- Kicks through a wide hv NMOS alone (8 um) pulled the core gate to 0.45 V
+  (settled value 1.22 V) before the release, and the outputs started 60 % high
+  at tt and twice the settled value at ff. The L = 4 um mirrors answer the gate
+  a few ns late, so the replica sees the current only after the gate has gone
+  too far. A faster or larger replica did not help, and the rppd-limited kick
+  did.
+- The first own-diode replica pulled its feed to ground in standby and added
+  16 uW of standby power. The feed now has a series hv PMOS switch on
+  ``en_off``.
