@@ -20,7 +20,10 @@ INJECT_AFTER = 1        # logic cycles of free running before the first injectio
 START = 22e-9           # the ring runs and the first injection comes before this
 CYCLES = 16             # reference cycles simulated after START
 SETTLED = 8             # cycles judged for drift, spur and power
-CODE_OFFSET = 2         # codes above the null
+# Each injection advances the ring by a fixed 20 to 25 ps on top of its phase
+# pull, so the ring holds lock only while it runs about 0.3% slow. The run
+# therefore starts that far below the null.
+CODE_OFFSET = -6
 PULSE_WIDTH = 0         # the narrowest pulse pulls hardest on this ring
 
 # First reference edge at each corner, chosen from a recorded run so that the
@@ -142,6 +145,15 @@ def analyse(time, wave, vdd, vddd, expected_sign):
     return figures
 
 
+def dac_point(folder, corner, code):
+    """Operating point of the bias and DAC at one code: the DAC output and its mirror gate."""
+    operating = spice.run(folder, PRESET_DECK, params={"code": code}, corner=corner)
+    for name in ("dac_out", "dac_gate"):
+        if name not in operating:
+            raise LoopError(f"{folder}: the preset deck printed no {name}")
+    return operating
+
+
 def run(corner, workdir, emit, behavioural=False):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
@@ -151,19 +163,29 @@ def run(corner, workdir, emit, behavioural=False):
     for name in ("band", "vtune", "code", "kvco"):
         emit(f"null_{name}", null[name])
 
-    # start a few codes off the null, so the tracking correction has a known sign
-    code = min(63, null["code"] + CODE_OFFSET)
-    vtune = fits.VTUNE_LOW + code * fits.DAC_LSB
-    expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
-    presets = {"band": null["band"], "code": code, "pw": PULSE_WIDTH,
-               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
-    tstop = START + CYCLES * TREF
-    params = {"vtune0": f"{vtune:.4f}", "tstop": f"{tstop:.4e}", "tref": TREF_START.get(corner, "1.5n")}
-    if not behavioural:
-        operating = spice.run(workdir / "preset", PRESET_DECK, corner=corner)
-        if "dac_gate" not in operating:
-            raise LoopError("the preset deck printed no dac_gate")
+    # the DAC's own transfer at this corner turns the null's vtune into a code
+    if behavioural:
+        low, high = fits.VTUNE_LOW, fits.VTUNE_HIGH
+    else:
+        low, high = (dac_point(workdir / f"dac{code}", corner, code)["dac_out"] for code in (0, 63))
+    null_code = 63 * (null["vtune"] - low) / (high - low)
+    emit("null_dac_code", null_code)
+
+    # the run starts in the track gear, as a loop that has already acquired
+    code = int(min(63, max(0, round(null_code) + CODE_OFFSET)))
+    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START.get(corner, "1.5n")}
+    if behavioural:
+        vtune = low + code * (high - low) / 63
+    else:
+        operating = dac_point(workdir / "preset", corner, code)
+        vtune = operating["dac_out"]
         params["dac_gate"] = f"{operating['dac_gate']:.4f}"
+    params["vtune0"] = f"{vtune:.4f}"
+    expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
+    # The bias and the DAC mirror settle over several hundred ns after the
+    # supply step, so the hold switch stays open and vtune stays at its preset.
+    presets = {"band": null["band"], "code": code, "pw": PULSE_WIDTH, "track_after": 1, "hold": 1,
+               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
     deck_folder = workdir / "deck"
     cosim.run_loop(deck_folder, BEHAVIOURAL_DECK if behavioural else DECK, presets=presets, params=params,
                    corner=corner, behavioural=behavioural, timeout=3000)

@@ -23,6 +23,11 @@ closed loop on transistors with the loop logic in d_cosim
 * operating point too, or the DAC would still be off when the hold switch closes.
 .ic v(vtune)={vtune0} v(xdac.vdac)={vtune0} v(xdac.xcf.1)={vtune0} v(xdac.pgate)={dac_gate}
 .ic v(s0p)=0.1 v(s0n)=0
+* The DAC's level shifters start in the state of code 0 with hold high, which
+* the logic drives at reset, or the preset mirror can trap them mid-swing.
+.ic v(xdac.c0)=0 v(xdac.c0b)={supply_start*vdd} v(xdac.c1)=0 v(xdac.c1b)={supply_start*vdd} v(xdac.c2)=0 v(xdac.c2b)={supply_start*vdd}
+.ic v(xdac.c3)=0 v(xdac.c3b)={supply_start*vdd} v(xdac.c4)=0 v(xdac.c4b)={supply_start*vdd} v(xdac.c5)=0 v(xdac.c5b)={supply_start*vdd}
+.ic v(xdac.h)={supply_start*vdd} v(xdac.hb)=0 v(xdac.en_hv)={supply_start*vdd} v(xdac.en_hvb)=0
 
 .options method=trap rshunt=1e12
 .tran 8p {tstop} 0 8p uic

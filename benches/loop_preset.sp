@@ -1,5 +1,6 @@
 bias and DAC operating point, for the presets of the closed-loop deck
 .include header.spice
+.param code=0
 .include params.spice
 .include cells.spice
 .include stdcell.spice
@@ -7,7 +8,12 @@ bias and DAC operating point, for the presets of the closed-loop deck
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 ven en 0 {vddd}
-vcode code 0 {vddd}
+vcode0 code0 0 {vddd*(code - 2*floor(code/2))}
+vcode1 code1 0 {vddd*(floor(code/2) - 2*floor(code/4))}
+vcode2 code2 0 {vddd*(floor(code/4) - 2*floor(code/8))}
+vcode3 code3 0 {vddd*(floor(code/8) - 2*floor(code/16))}
+vcode4 code4 0 {vddd*(floor(code/16) - 2*floor(code/32))}
+vcode5 code5 0 {vddd*floor(code/32)}
 vhold hold 0 0
 
 * BIAS AND ITS BLOCK LOADS
@@ -25,7 +31,7 @@ xr4 e4 0 0 rppd w=1u l=7.5u
 xq5 ib_en ib_en e5 0 npn13G2
 xr5 e5 0 0 rppd w=1u l=7.5u
 
-xdac code 0 0 0 0 code hold ib_dac en vtune vdda vddd 0 dac
+xdac code0 code1 code2 code3 code4 code5 hold ib_dac en vtune vdda vddd 0 dac
 
 .control
 op

@@ -14,7 +14,7 @@ XQ4 outp outn crs vss npn13G2 Nx=1
 * The off switch drains float and settle near vss through leakage, which keeps the sg13_lv switches inside their limits.
 * After a band change their charge moves the frequency by under 0.1 % for the first few nanoseconds.
 .subckt ring_bank node b0 b1 b2 b3 b4 b5 vss
-XCfix node vss cap_cmim w=5.4u l=5.4u $ 45 fF, places band 63 near 3.6 GHz
+XCfix node vss cap_cmim w=3.2u l=3.2u $ 15 fF, with the switch junctions places band 63 near 3.6 GHz
 XC0 node m0 cap_cmim w=1.42u l=1.42u m=1 $ 3.25 fF unit, 1.7 % step at band 63
 XC1 node m1 cap_cmim w=1.42u l=1.42u m=2
 XC2 node m2 cap_cmim w=1.42u l=1.42u m=4
@@ -122,10 +122,10 @@ Xb3n s3n bb0 bb1 bb2 bb3 bb4 bb5 vss ring_bank
 
 * injection switch and dummies
 * The dummies are the same device with the gate at vdda, so every stage carries the same load.
-XPinj s0p inj_b s0n vdda sg13_hv_pmos w=40u l=0.4u ng=8 $ 160 ohm on, 63 fF gate
-XPdum1 s1p vdda s1n vdda sg13_hv_pmos w=40u l=0.4u ng=8
-XPdum2 s2p vdda s2n vdda sg13_hv_pmos w=40u l=0.4u ng=8
-XPdum3 s3p vdda s3n vdda sg13_hv_pmos w=40u l=0.4u ng=8
+XPinj s0p inj_b s0n vdda sg13_hv_pmos w=120u l=0.4u ng=24 $ about 55 ohm on, so the pull beats the fixed advance
+XPdum1 s1p vdda s1n vdda sg13_hv_pmos w=120u l=0.4u ng=24
+XPdum2 s2p vdda s2n vdda sg13_hv_pmos w=120u l=0.4u ng=24
+XPdum3 s3p vdda s3n vdda sg13_hv_pmos w=120u l=0.4u ng=24
 
 * wire loads, 250 um of route a node
 XW0p s0p vss cparasitic c=25f

@@ -159,8 +159,6 @@ Open points
 - vtune reads 1.513 V from 1 ns on at tt for a 1.47 V preset, because the
   supply step and ramp couple into the filter node. The 43 mV is about three
   DAC codes.
-- ``benches/loop_warm.sp`` and the operating-point guess built from it are no
-  longer used by ``benches/loop.sp``.
 
 Failures met
 ------------
@@ -191,3 +189,17 @@ Failures met
 - The first own-diode replica pulled its feed to ground in standby and added
   16 uW of standby power. The feed now has a series hv PMOS switch on
   ``en_off``.
+- The DAC's mirror gate (``xdac.pgate``) carries several pF of hv PMOS gate
+  fed by 25 uA, and it took about 150 ns to come down from vdda. The hold
+  switch closed after about 45 ns onto a DAC that was still off, and vtune
+  fell from 1.56 V to 0.75 V, about 3% of ring frequency, so the first
+  closed-loop run at tt and ss never locked. The loop bench now runs a short
+  operating point of the bias and DAC alone (``benches/loop_preset.sp``) and
+  presets ``xdac.pgate`` from it. A product DAC wants a fast start of its own,
+  because the wake-up sequence closes the hold switch after a counted wait.
+- With ``xdac.pgate`` preset, ss stopped at 1.25 fs with "Timestep too small"
+  on the DAC's level shifter for code bit 4. The shifters now start in the
+  state that the logic drives at reset (code 0, hold high, enabled).
+- The shared top level first put four ``lane_load`` fixtures on each phase
+  pair, but one fixture already stands for the four lane inputs of a pair, so
+  the phases carried four times their load. It now has one a pair.
