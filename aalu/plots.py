@@ -42,9 +42,14 @@ def lock_transient(loop_txt, corner, target):
     ref_edges = measure.crossings(time, wave["v(ref)"], level)
     ring_edges = measure.crossings(time, wave["ring"], 0.0)
     delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=16)
+    cycles = ref_edges[:delays.size]
+
+    # the first reference edge comes before the ring runs
+    running = cycles > loop.START - 2 * loop.TREF
+    cycles, delays = cycles[running], delays[running]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-    top.plot(ref_edges[:delays.size] * 1e9, delays * 1e12, marker=".", linewidth=0.8)
+    top.plot(cycles * 1e9, delays * 1e12, marker=".", linewidth=0.8)
     top.set_ylabel("ref to ph0 delay (ps)")
     top.set_title(f"Closed loop on transistors, schematic, {corner}")
     top.grid(alpha=0.3)

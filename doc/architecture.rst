@@ -20,15 +20,19 @@ Ring fine tune
    constant. The sign and range are still set by design, as DR-1 asks.
 
 Injection switch and pulse widths
-   The switch is an sg13_hv PMOS of 40 um by 0.4 um (158 ohm on) across
-   280 ohm loads. It pulls stage 0 to about a quarter of its swing rather
-   than resetting it. The phase response on transistors is therefore not the
-   plan's exponential law. It repeats every half ring period, because the
-   short acts the same on both output polarities, and each injection also
-   adds a fixed delay of 22 to 55 ps over the four widths. The pull is
-   strongest for the narrowest pulse (83 ps) and weakest near half a ring
-   period (165 ps). The loop runs use the narrowest pulse. The ring can lock
-   at either of two phases half a ring period apart.
+   The switch is an sg13_hv PMOS of 120 um by 0.4 um (about 55 ohm on)
+   across 280 ohm loads, with matching dummies on stages 1 to 3. It pulls
+   stage 0 towards the middle of its swing rather than resetting it. The
+   phase response on transistors is therefore not the plan's exponential
+   law. It repeats every half ring period, because the short acts the same
+   on both output polarities, and each injection also advances the ring by a
+   fixed step (21 ps at the narrowest pulse). The largest pull is 25 ps, so
+   the ring holds lock while it runs between about 0 and 0.7% slow, and the
+   period-difference null, where the pull cancels the fixed step, exists.
+   The first 40 um switch pulled at most 19 ps against a 22 ps step, so that
+   null did not exist. The pull is strongest for the narrowest pulse, which
+   the loop runs use. The ring can lock at either of two phases half a ring
+   period apart.
 
 Pulse generator
    An npn13G2 collector cannot swing low enough to drive the hv switch's gate

@@ -9,7 +9,8 @@ frequency on the 16th harmonic from the period difference of two windows
 measured by one gated ring oscillator TDC.
 
 Every figure below is from the schematic with estimated wire loads (no
-layout is drawn yet) and names the testbench and corner that produced it.
+layout is drawn yet) and names the testbench that produced it. "model" and
+"loop" are the command benches that ``signoff run`` runs at each corner.
 Rows of the specification that are not met or not measured stand in
 ``signoff/pending``.
 
@@ -46,41 +47,41 @@ Ring and phases
      - ff
      - Testbench
    * - Lowest free-running frequency
-     - 1.754 GHz
-     - 1.401 GHz
-     - 2.175 GHz
-     - ring_sweep (``aalu.fits``)
+     - 1.760 GHz
+     - 1.409 GHz
+     - 2.169 GHz
+     - model (ring sweep)
    * - Highest free-running frequency
-     - 3.671 GHz
-     - 2.862 GHz
-     - 4.589 GHz
-     - ring_sweep
+     - 3.697 GHz
+     - 2.896 GHz
+     - 4.564 GHz
+     - model (ring sweep)
    * - Least band overlap, in band steps
-     - 1.41
-     - 1.17
+     - 1.31
+     - 0.98
      - 1.84
-     - ring_sweep
+     - model (ring sweep)
    * - Null for 2.5 GHz (band, vtune)
-     - 35, 1.48 V
-     - 54, 1.66 V
-     - 13, 1.54 V
-     - ring_sweep
+     - 35, 1.37 V
+     - 54, 1.34 V
+     - 14, 1.42 V
+     - loop (ring null fit)
    * - Fine-tune gain at the null
-     - 103 MHz/V
-     - 86 MHz/V
-     - 134 MHz/V
-     - ring_sweep
-   * - Supply pushing, ideal bias
+     - 114 MHz/V
+     - 98 MHz/V
+     - 135 MHz/V
+     - loop (ring null fit)
+   * - Supply pushing, ideal bias, 40 um switch
      - +0.21 %/V
      - +0.74 %/V
      - +0.27 %/V
      - ring_sweep
-   * - Swing per side
+   * - Swing per side, 40 um switch
      - 0.34 V
      - 0.31 V
      -
      - ring_free
-   * - Ring and phase buffer current
+   * - Ring and phase buffer current, 40 um switch
      - 5.87 mA and 8.63 mA
      -
      -
@@ -97,7 +98,7 @@ Injection and windows
      - ss
      - ff
      - Testbench
-   * - Switch conduction, pw 0 to 3
+   * - Switch conduction, pw 0 to 3, 40 um switch
      - 83, 127, 165, 202 ps
      - 69 to 289 ps (gate)
      - 90 to 169 ps (gate)
@@ -156,4 +157,46 @@ analog block is not built yet.
 Closed loop
 -----------
 
-LOOP_TABLE
+The loop bench runs every analog block as transistors with the loop logic in
+d_cosim, 124 ns from a supply step, starting 0.3% slow of the null with the
+hold switch open (``doc/notes/loop.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Phase error at the first injection
+     - 132 degrees
+     - 155 degrees
+     - 122 degrees
+   * - Lock drift, last 8 reference cycles
+     - 11.1 ps
+     - 12.2 ps
+     - 86 ps
+   * - Reference spur, last 8 reference cycles
+     - -35.1 dBc
+     - -22.1 dBc
+     - -17.6 dBc
+   * - Analog power, both supplies
+     - 67.1 mW
+     - 54.4 mW
+     - 82.2 mW
+   * - Injection position in window A
+     - 588 ps
+     - 111 ps
+     - 547 ps
+   * - Capture-to-sample margin
+     - 1.74 ns
+     - 0.65 ns
+     - 2.02 ns
+   * - CPU time of the run
+     - 1149 s
+     - 1061 s
+     - 1844 s
+
+The capture margin is under the 2 ns of the design review at tt and ss. The
+TDC's D is not usable in the loop yet (``signoff/pending``). Power is
+specified at tt only.

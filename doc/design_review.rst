@@ -184,7 +184,10 @@ stands in ``signoff/pending``.
      - Bring the switch close to a full reset (about 80 ohm) and redo the
        band coverage, or drive the acquire gear from a ``divclk`` count with
        the injection off for the first 0.2 us after wake-up.
-     - Still open. Needs the injection bench and the model's wake-up runs.
+     - Partly fixed. The switch is now 120 um (about 55 ohm): its pull of
+       25 ps beats the fixed 21 ps advance, so a zero-step null exists. The
+       1% step is still outside the lock window, and the model's wake-up
+       runs are not built yet.
    * - DR-19
      - Acquisition uses the widest pulse, whose pull is weakest, so a ring
        left 0.3% off by the pretune never locks.

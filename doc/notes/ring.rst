@@ -30,8 +30,9 @@ Every ring node carries the following loads.
 - A 6-bit binary bank of cap_cmim units (1.42 um square, about 3.25 fF) with
   sg13_lv switches of 0.6 um a unit. A set band bit switches its capacitors
   out through a local inverter, so a higher code gives a higher frequency.
-- A fixed cap_cmim of 5.4 um square (about 45 fF) that places the top band.
-- One hv PMOS switch (W=40u, L=0.4u, ng=8). On stage 0 its gate is
+- A fixed cap_cmim of 3.2 um square (about 15 fF) that, with the switch
+  junctions, places the top band.
+- One hv PMOS switch (W=120u, L=0.4u, ng=24). On stage 0 its gate is
   ``inj_b``, and on stages 1 to 3 the gate sits at ``vdda``.
 - One phase-buffer input pair (Nx=4) and 250 um of route (cparasitic, 25 fF).
 
@@ -157,10 +158,10 @@ All figures are from the schematic with estimated wire loads.
    * - ph1 and ph3 after ph0 at 2.505 GHz (band 35, 1.48 V)
      - 50.04 ps and 149.78 ps
      - ring_free
-   * - Injection switch gate charge over 2.5 V
+   * - Injection switch gate charge over 2.5 V, 40 um switch
      - 63 fF equivalent (60 fF at ss)
      - ring_switch
-   * - Injection switch on resistance
+   * - Injection switch on resistance, 40 um switch
      - 158 ohm (234 ohm at ss)
      - ring_switch
 
@@ -207,3 +208,9 @@ Open points
   budget line.
 - The sweep has only been run with one process at a time. It takes 3.5 to
   4.5 CPU minutes at tt and ss and 6 at ff.
+
+The injection switch and its dummies were later widened from 40 um to
+120 um, and the fixed capacitor cut from 45 fF to 15 fF, because the narrow
+switch's pull was smaller than the fixed advance of each injection (see the
+closed-loop notes). The tables above, apart from the range rows of the
+datasheet, were measured with the 40 um switch and are not rerun yet.

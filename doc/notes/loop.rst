@@ -1,0 +1,121 @@
+Closed loop on transistors
+==========================
+
+The loop bench (``python3 -m aalu.bench loop``) fits the ring at the corner,
+finds the band and vtune of the 2.5 GHz null, turns that vtune into a DAC
+code with the DAC's own transfer at the corner (``benches/loop_preset.sp``),
+and runs ``benches/loop.sp``: every analog block as transistors, the loop
+logic in d_cosim, and the start method of ``doc/notes/startup.rst``. It
+prints the lock drift over the last eight reference cycles, the reference
+spur of the last eight cycles, the analog power, the capture-to-sample
+margin, where the injection falls in window A, and the run's CPU seconds.
+
+Lock window of the injection
+----------------------------
+
+The injection phase-step bench (``aalu.injfit``, tt, band 35) fits each
+injection as a fixed step plus a pull that repeats every half ring period.
+The fixed step advances the ring, so the ring holds lock only while it runs
+slow by about the fixed step a reference cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch (hv PMOS, L 0.4 um)
+     - Narrow pulse at the gate
+     - Correction fraction
+     - Largest pull
+     - Fixed advance
+   * - 40 um, 8 fingers
+     - 95 ps
+     - 0.59
+     - 19 ps
+     - 22 ps
+   * - 80 um, 16 fingers
+     - 78 ps
+     - 0.61
+     - 19 ps
+     - 26 ps
+   * - 120 um, 24 fingers
+     - 60 ps
+     - 0.78
+     - 25 ps
+     - 21 ps
+
+With the 40 um switch the largest pull is smaller than the fixed advance, so
+no phase gives a zero net step and the period-difference null cannot be
+reached. The ring now has the 120 um switch and matching dummies. Its fixed
+cap_cmim shrank from 45 fF to 15 fF to make up for the switch junctions, and
+the ring sweep still covers 1.76 to 3.70 GHz at tt, 1.41 to 2.90 GHz at ss
+and 2.17 to 4.56 GHz at ff with at least 0.98 steps of band overlap (model
+bench, schematic).
+
+Failures met
+------------
+
+- The first runs preset the ring two codes above the null, so it ran fast,
+  and each injection advanced it further. The reference-to-ring delay slid
+  by 20 to 60 ps a cycle at tt and ss and the ring slipped. The runs now start
+  six codes below the null, about 0.3% slow.
+- At ss the DAC gives 1.11 to 2.18 V over its codes, not 1.0 to 2.0 V, so a
+  code taken from the ideal transfer put vtune 0.2 V high and the ring 0.8%
+  fast. The code now comes from the DAC's own operating point at the corner.
+- After the hold switch closed, vtune wandered by about 70 mV over 100 ns
+  while the bias outputs and the DAC mirror settled, and the lock drift
+  followed it (5 to 7 ps a cycle at tt). The run now keeps the hold switch
+  open, so vtune stays at its preset and the tracking path through the DAC
+  is open for the run. The tracking loop's bandwidth (10 to 30 kHz in the
+  track gear) could not move the code within the run anyway.
+- In the loop the TDC captures are not consistent. At tt the counter
+  advanced by four within one 800 ps window, and at ss every capture held
+  the same stage pattern with the counter one higher, so D read zero. The
+  correlator therefore gives no usable D yet, and the sign of the tracking
+  correction is not shown by the transistor run.
+- ``numpy.trapz`` is gone from numpy 2, and a glitch on ``injrep`` while the
+  supplies ramp looked like an injection. The analysis integrates by hand and
+  ignores injections before the first reference edge.
+
+Attempts on the typical lock row
+--------------------------------
+
+The row asks for at most 2 ps of cycle-to-cycle change of the
+reference-to-ring delay over the last eight reference cycles. Every run below
+is the loop bench at tt on the schematic, 124 ns long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock drift
+     - Spur
+     - What limited it
+   * - 40 um switch, two codes above the null, hold closing after reset
+     - 203 ps
+     - -12 dBc
+     - the DAC mirror was still off when the hold closed, vtune fell to
+       0.75 V and the ring slipped
+   * - 40 um switch, six codes below the null, code from the DAC's transfer
+     - 6.6 ps
+     - -35.8 dBc
+     - locked, but vtune wandered by 70 mV as the DAC mirror settled
+   * - 120 um switch, as above
+     - 5.2 ps
+     - -34.8 dBc
+     - locked from 113 degrees, with the same vtune wander
+   * - 120 um switch, hold switch kept open (``signoff run``)
+     - 11.1 ps
+     - -35.1 dBc
+     - locked from 132 degrees, vtune fixed, but the ring speeds up by about
+       0.3% as the bias outputs settle, and the lock point slides towards the
+       edge of the lock window
+
+In every locked run the delay moves smoothly a few picoseconds a cycle, with
+no slip, and the drift follows the slow settling of the bias after the
+supply step. The bias fast start gets the sum of its PTAT and CTAT shares
+right but not each share, so its outputs keep moving by several percent for
+several hundred nanoseconds. The ring's cross-coupled tail current is a
+fixed bias current less the tune current, so a 10% bias change moves the
+natural frequency by close to 1%. Both want fixing in the circuits (a bias
+start that settles each share, and a tune current derived from the same
+bias), not in the bench. The row stays open in ``signoff/pending`` with its
+best figure of 5.2 ps.

@@ -22,11 +22,40 @@ the delta-sigma accumulator and the filter voltage.
 
 ## Results
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lowest natural frequency | at most 2.3 GHz | 1.760 GHz | 1.409 GHz | 2.169 GHz | model bench, ring sweep, schematic |
+| Highest natural frequency | at least 2.7 GHz | 3.697 GHz | 2.896 GHz | 4.564 GHz | model bench, ring sweep, schematic |
+| Band overlap | at least 0.30 step | 1.31 | 0.98 | 1.84 | model bench, ring sweep, schematic |
+| Lock drift, last 8 reference cycles | at most 2 ps | 11.1 ps (unmet) | 12.2 ps (unmet) | 86 ps (unmet) | loop bench, transistor deck, schematic |
+| Reference spur | at most -30 dBc | -35.1 dBc | -22.1 dBc (unmet) | -17.6 dBc (unmet) | loop bench, transistor deck, schematic |
+| Analog power | at most 70 mW | 67.1 mW | | | loop bench, transistor deck, schematic |
 
-Every figure names the run that made it and whether it comes from the model,
-the schematic or an extracted layout. No layout is drawn yet, so every
-transistor figure here is from the schematic with estimated wire loads.
+The transistor loop captures the reference from a phase error of 132 degrees
+at tt and holds it with no cycle slip, and its spur meets the limit there.
+The lock row is not met yet: after the supply step the bias outputs settle for
+several hundred nanoseconds, the ring's natural frequency follows them, and
+the reference-to-ring delay slides by up to 11 ps a cycle
+(`doc/notes/loop.rst`).
+
+The figures come from `signoff run signoff/aalu_relock.toml` on a clean clone
+(the model and loop command benches at each corner). Random jitter, cold
+start, wake-up, deterministic jitter, phase spacing, standby, the model's
+agreement and the logic's flow are not built yet; they stand in
+`signoff/pending`, with every other open item. Block figures are in the
+datasheet (`doc/datasheet.rst`), the design review in
+`doc/design_review.rst`, and the departures of the first transistor cut
+from the plan in `doc/architecture.rst`.
+
+![Ring tuning at tt](doc/plots/tuning_tt.png)
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The tuning plot is from the model bench's ring sweep at tt and the lock
+transient from the loop bench at tt, both on the schematic and both drawn by
+`python3 -m aalu.plots` from those runs' outputs.
+
+No layout is drawn yet, so every transistor figure here is from the
+schematic with estimated wire loads.
 
 ## Set-up and use
 
@@ -45,7 +74,8 @@ Run the tests:
     make test
 
 `bash .ci/run` installs the Python packages, runs the tests, runs
-`signoff run signoff/aalu_relock.toml` and prints `signoff/pending`.
+`signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. On a
+clean clone with 8 cores it took 35 minutes, most of it the ff closed loop.
 
 ## Layout of the repository
 
