@@ -26,10 +26,9 @@ SETTLED = 8             # cycles judged for drift, spur and power
 CODE_OFFSET = -6
 PULSE_WIDTH = 0         # the narrowest pulse pulls hardest on this ring
 
-# First reference edge at each corner, chosen from a recorded run so that the
-# free-running ring meets its first injection at least 90 degrees from the
-# phase it locks at.
-TREF_START = {"tt": "1.5n", "ss": "1.5n", "ff": "1.5n"}
+# First reference edge. In the recorded runs the free-running ring met its
+# first injection 122 to 155 degrees from the phase it locked at.
+TREF_START = "1.5n"
 
 COLUMNS = (["v(ref)", "v(refclk)", "ring", "v(vtune)", "codeval", "corr", "v(en_a)", "v(en_b)",
             "v(injrep)", "v(endet)", "v(clk78)", "i(vvdda)", "i(vvddd)"]
@@ -173,7 +172,7 @@ def run(corner, workdir, emit, behavioural=False):
 
     # the run starts in the track gear, as a loop that has already acquired
     code = int(min(63, max(0, round(null_code) + CODE_OFFSET)))
-    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START.get(corner, "1.5n")}
+    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START}
     if behavioural:
         vtune = low + code * (high - low) / 63
     else:

@@ -30,8 +30,10 @@ stands in ``signoff/pending``.
      - A constant tail current is steered between each stage's signal pair
        and a cross-coupled pair into the same loads. More cross-coupled
        current lowers the frequency, so range and sign are set by design.
-     - Ring fits print the fine range per band (``band_overlap`` row). The
-       transistor loop run prints the sign of the tracking correction.
+     - Ring fits print the fine range per band (``band_overlap`` row, met at
+       every corner). The transistor loop run prints the sign of the
+       tracking correction, but the TDC's D is not usable in the loop yet,
+       so the sign is not shown on transistors (listed).
    * - DR-2
      - At ff and -40 C the RC product is 0.80 of typical and the lowest
        frequency of a 1.9 to 3.4 GHz ring is 2.37 GHz. At ss and 125 C it is
@@ -56,7 +58,9 @@ stands in ``signoff/pending``.
      - Windows A and B both lie in the even reference cycle and the logic
        clock rises on the odd edge, so both captures are at least 2 ns old
        when sampled.
-     - The transistor loop run prints the capture-to-sample margin.
+     - The transistor loop run prints the capture-to-sample margin: 1.74 ns
+       at tt, 0.65 ns at ss and 2.02 ns at ff, so tt and ss are short of
+       2 ns (listed).
    * - DR-5
      - Pairwise subtraction removes the GRO's noise shaping, so one
        threshold on D cannot flag lock both correctly and within 2 us.
@@ -74,8 +78,9 @@ stands in ``signoff/pending``.
      - endet samples with injrep, a 1.2 V replica of the switch gate, and
        the divider leaves reset on an injection so the stored swallow
        offset centres the injection in A with no search.
-     - The transistor loop run prints where the injection falls inside A.
-       The logic-bench case from all 16 divider states is not built yet.
+     - The transistor loop run prints where the injection falls inside A:
+       588 ps at tt, 111 ps at ss and 547 ps at ff of about 800 ps. The
+       logic-bench case from all 16 divider states is not built yet.
    * - DR-7
      - Standby switched off the receiver that makes the logic clock, so the
        bias wait could not be timed and a stopped reference froze the lock
@@ -107,14 +112,16 @@ stands in ``signoff/pending``.
      - serious
      - The loop bench presets band, code and vtune from its own fits at
        the corner.
-     - ``lock_corners``.
+     - ``lock_corners``. The loop bench fits the null at each corner and
+       takes the DAC code from the DAC's own transfer there.
    * - DR-11
      - The 1 MHz ripple run at 2 ps steps needs about 600k points, and the
        loop bench reran every block bench.
      - minor
      - The ripple run starts just before a peak and lasts at most 0.7 us.
        The loop bench runs only the fits it needs.
-     - The loop run prints its CPU seconds. CI's duration is recorded.
+     - The loop run prints its CPU seconds (1149 s at tt, 1844 s at ff). A
+       whole CI run took 35 minutes on 8 cores.
    * - DR-12
      - The band search takes 8.2 us or more, and the delta-sigma ripple
        grows past 1 ps if the RC pole rises above about 4 MHz.
