@@ -31,15 +31,29 @@ def cpu_seconds():
 
 # MODEL BENCH
 def model():
-    from aalu import fits
+    from aalu import model as loop_model
+    from benches.logic import run as logic_bench
 
     corner = spice.corner_name()
-    folder = run_folder("ring_table")
-    table = fits.ring_table(corner, folder, processes=2)
-    fits.write_table(table, folder / "ring_table.csv")
-    emit("fnat_low_ghz", fits.fnat_low(table) / 1e9)
-    emit("fnat_high_ghz", fits.fnat_high(table) / 1e9)
-    emit("band_overlap", fits.band_overlap(table))
+    folder = run_folder("model")
+    params, _, _ = loop_model.run_bench(corner, folder, emit, processes=2)
+
+    # lock times from the RTL closed around the model just fitted
+    params_file = folder / f"model_{corner}.json"
+    params.to_json(params_file)
+    os.environ["LOGIC_PARAMS"] = str(params_file)
+    os.environ["LOGIC_PLANT"] = "model"
+    locks = logic_bench.lock_figures(corner, folder / "logic")
+    # A case that never locked leaves its figure out, so the row fails.
+    for name, prefix in (("cold_lock_us", "cold_"), ("wake_lock_us", "wake_")):
+        missed = [case for case in locks["missed"] if case.startswith(prefix)]
+        if missed or locks[name] is None:
+            print(f"{name}: not printed, cases missed: {', '.join(missed) or 'every case'}", file=sys.stderr)
+        else:
+            emit(name, locks[name])
+    if locks["missed"]:
+        print(f"lock cases missed: {', '.join(locks['missed'])}", file=sys.stderr)
+    emit("lock_cases_missed", len(locks["missed"]))
     emit("cpu_s", cpu_seconds())
 
 
@@ -52,9 +66,12 @@ def loop():
 
 
 def behavioural():
-    from aalu import loop as closed_loop
+    from aalu import cosim
 
-    closed_loop.run(spice.corner_name(), run_folder("loop_behavioural"), emit, behavioural=True)
+    figures = cosim.run_loop(run_folder("loop_behavioural"), ROOT / "benches" / "loop_behavioural.sp",
+                             cosim.BEHAVIOURAL_PRESETS, cosim.behavioural_params(), corner=spice.corner_name())
+    for name, value in figures.items():
+        emit(name, value)
     emit("cpu_s", cpu_seconds())
 
 

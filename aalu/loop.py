@@ -4,12 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from aalu import cosim, fits, measure, spice
+from aalu import cosim, fits, injfit, measure, spice, tdc
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "loop.sp"
 PRESET_DECK = ROOT / "benches" / "loop_preset.sp"
-BEHAVIOURAL_DECK = ROOT / "benches" / "loop_behavioural.sp"
 
 FREF = 156.25e6
 TREF = 1 / FREF
@@ -20,18 +19,18 @@ INJECT_AFTER = 1        # logic cycles of free running before the first injectio
 START = 22e-9           # the ring runs and the first injection comes before this
 CYCLES = 16             # reference cycles simulated after START
 SETTLED = 8             # cycles judged for drift, spur and power
-# Each injection advances the ring by a fixed 20 to 25 ps on top of its phase
-# pull, so the ring holds lock only while it runs about 0.3% slow. The run
-# therefore starts that far below the null.
-CODE_OFFSET = -6
-PULSE_WIDTH = 0         # the narrowest pulse pulls hardest on this ring
+CODE_OFFSET = 0         # the injection's margin lets the run start at the null
 
 # First reference edge. In the recorded runs the free-running ring met its
 # first injection 122 to 155 degrees from the phase it locked at.
 TREF_START = "1.5n"
 
+BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
+BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
+
 COLUMNS = (["v(ref)", "v(refclk)", "ring", "v(vtune)", "codeval", "corr", "v(en_a)", "v(en_b)",
-            "v(injrep)", "v(endet)", "v(clk78)", "i(vvdda)", "i(vvddd)"]
+            "v(injrep)", "v(endet)", "v(clk78)", "v(hold)", "i(vvdda)", "i(vvddd)", "i(vvlane)"]
+           + [f"i(va_{name})" for name in BLOCKS_VDDA] + [f"i(vd_{name})" for name in BLOCKS_VDDD]
            + [f"v(capa{k})" for k in range(10)] + [f"v(capb{k})" for k in range(10)])
 
 
@@ -93,12 +92,69 @@ def capture_margin(time, wave, vddd, after):
     return min(margins)
 
 
-def analyse(time, wave, vdd, vddd, expected_sign):
+def mean_over(time, signal, window):
+    """Time average of a signal over the samples where window is true."""
+    t, v = time[window], signal[window]
+    if t.size < 2:
+        raise LoopError("too few samples to average")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def captures_at(time, wave, vddd, samples):
+    """capa and capb as integers at each sample time."""
+    words = {"a": [], "b": []}
+    for side in words:
+        bits = [np.interp(samples, time, wave[f"v(cap{side}{k})"]) > vddd / 2 for k in range(10)]
+        for index in range(len(samples)):
+            words[side].append(sum(int(bits[k][index]) << k for k in range(10)))
+    return words["a"], words["b"]
+
+
+def window_check(time, wave, vddd, after):
+    """D from the TDC captures against D from the window lengths on en_a and en_b.
+
+    Each logic clock edge samples the captures of the A and B windows that
+    closed before it. The stage delay is the least-squares ratio of the
+    measured window lengths to their counts.
+    """
+    samples = measure.crossings(time, wave["v(clk78)"], vddd / 2, rising=True)
+    samples = samples[samples > after]
+    windows_a = pulses(time, wave["v(en_a)"], vddd / 2)
+    windows_b = pulses(time, wave["v(en_b)"], vddd / 2)
+    frames = []
+    for sample in samples:
+        closed_a = [fall - rise for rise, fall in windows_a if fall < sample]
+        closed_b = [fall - rise for rise, fall in windows_b if fall < sample]
+        if closed_a and closed_b:
+            frames.append((sample, closed_a[-1], closed_b[-1]))
+    if len(frames) < 3:
+        raise LoopError(f"only {len(frames)} frames with both windows closed")
+    capa, capb = captures_at(time, wave, vddd, np.array([frame[0] for frame in frames]))
+    try:
+        counts_a, counts_b = tdc.window_counts(capa, capb)
+        d_tdc = np.array(tdc.correlate(capa, capb), dtype=float)
+    except tdc.CaptureError as error:
+        raise LoopError(f"a TDC capture in the loop is no ring state: {error}") from error
+    length_a = np.array([frame[1] for frame in frames])
+    length_b = np.array([frame[2] for frame in frames])
+    counts = np.concatenate([counts_a, counts_b]).astype(float)
+    lengths = np.concatenate([length_a[1:], length_b[1:]])
+    if not np.any(counts):
+        raise LoopError("every TDC window count is zero")
+    stage = float(np.dot(lengths, counts) / np.dot(counts, counts))
+    d_windows = (2 * length_a[1:] - length_b[:-1] - length_b[1:]) / stage
+    return {
+        "tdc_stage_ps": stage * 1e12,
+        "d_error_counts": float(np.max(np.abs(d_tdc - d_windows))),
+        "d_frames": len(d_tdc),
+    }
+
+
+def analyse(time, wave, vdd, vddd, expected_sign, logic_start):
     figures = {}
     ref_edges = measure.crossings(time, wave["v(ref)"], vddd / 2, rising=True)
     ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
     injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
-    # a glitch on injrep while the supplies ramp is no injection
     injections = injections[injections > ref_edges[0]]
     if injections.size < SETTLED + 2:
         raise LoopError(f"only {injections.size} injections in the run")
@@ -112,12 +168,22 @@ def analyse(time, wave, vdd, vddd, expected_sign):
         phase_error_deg(ring_edges, injections[0], first_reference, delays[-1] % T0))
 
     # spur and power over the settled cycles
-    settle = time[-1] - SETTLED * TREF
+    window = time >= time[-1] - SETTLED * TREF
     figures["spur_dbc"] = measure.spur_dbc(time, wave["ring"], FREF, F0, cycles=SETTLED)
-    window = time >= settle
-    supply = -(vdd * wave["i(vvdda)"] + vddd * wave["i(vvddd)"])
-    energy = np.sum(0.5 * (supply[window][1:] + supply[window][:-1]) * np.diff(time[window]))
-    figures["analog_power_mw"] = energy / (time[window][-1] - time[window][0]) * 1e3
+    total = 0.0
+    for name in BLOCKS_VDDA:
+        power = vdd * mean_over(time, wave[f"i(va_{name})"], window) * 1e3
+        figures[f"power_{name}_vdda_mw"] = power
+        total += power
+    for name in BLOCKS_VDDD:
+        power = vddd * mean_over(time, wave[f"i(vd_{name})"], window) * 1e3
+        figures[f"power_{name}_vddd_mw"] = power
+        total += power
+    figures["analog_power_mw"] = -vdd * mean_over(time, wave["i(vvdda)"], window) * 1e3 \
+        - vddd * mean_over(time, wave["i(vvddd)"], window) * 1e3
+    figures["lane_power_mw"] = -vdd * mean_over(time, wave["i(vvlane)"], window) * 1e3
+    if abs(total - figures["analog_power_mw"]) > 0.01 * figures["analog_power_mw"]:
+        raise LoopError(f"block powers add to {total:.2f} mW against {figures['analog_power_mw']:.2f} mW")
 
     # windows against the injection
     positions, lengths_a, lengths_b = [], [], []
@@ -133,14 +199,19 @@ def analyse(time, wave, vdd, vddd, expected_sign):
     figures["injection_in_a_ps"] = float(np.median(positions)) * 1e12
     figures["window_a_ps"] = float(np.median(lengths_a)) * 1e12
     figures["window_b_ps"] = float(np.median(lengths_b)) * 1e12
-    figures["capture_margin_ns"] = capture_margin(time, wave, vddd, time[0] + 4 * TREF) * 1e9
+    figures["capture_margin_ns"] = capture_margin(time, wave, vddd, logic_start) * 1e9
+    figures.update(window_check(time, wave, vddd, logic_start))
 
-    # tracking correction: a fast ring lengthens window A, so D must come out positive
-    late = time >= time[-1] - 2 * SETTLED * TREF
+    # tracking: a fast ring lengthens window A, so D must come out positive
+    running = time >= logic_start
+    late = time >= time[-1] - SETTLED * TREF
     figures["d_mean"] = float(np.mean(wave["corr"][late]))
+    figures["d_first"] = float(np.mean(wave["corr"][running & (time < logic_start + 2 * TREF)]))
     code = wave["codeval"]
-    figures["code_move"] = float(np.mean(code[late]) - code[time >= 4 * TREF][0])
-    figures["tracking_sign"] = float(np.sign(figures["d_mean"]) * expected_sign)
+    figures["code_move"] = float(np.mean(code[late]) - code[running][0])
+    figures["tracking_sign"] = float(np.sign(figures["d_first"]) * expected_sign)
+    hold_high = wave["v(hold)"][running] > vddd / 2
+    figures["hold_open_share"] = float(np.mean(hold_high))
     return figures
 
 
@@ -153,44 +224,47 @@ def dac_point(folder, corner, code):
     return operating
 
 
-def run(corner, workdir, emit, behavioural=False):
-    workdir = Path(workdir)
-    entry = spice.corners()[corner]
-    vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
-
+def null_preset(corner, workdir, emit):
+    """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer."""
     null = fits.ring_null(corner, workdir / "null", processes=1)
     for name in ("band", "vtune", "code", "kvco"):
         emit(f"null_{name}", null[name])
-
-    # the DAC's own transfer at this corner turns the null's vtune into a code
-    if behavioural:
-        low, high = fits.VTUNE_LOW, fits.VTUNE_HIGH
-    else:
-        low, high = (dac_point(workdir / f"dac{code}", corner, code)["dac_out"] for code in (0, 63))
+    low, high = (dac_point(workdir / f"dac{code}", corner, code)["dac_out"] for code in (0, 63))
     null_code = 63 * (null["vtune"] - low) / (high - low)
     emit("null_dac_code", null_code)
+    return null, null_code
+
+
+def run(corner, workdir, emit):
+    workdir = Path(workdir)
+    entry = spice.corners()[corner]
+    vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
+    null, null_code = null_preset(corner, workdir, emit)
+
+    # the track width comes from the phase transfer at this corner's null
+    transfer = injfit.phase_transfer(corner, workdir / "injection", processes=2, null=null)
+    pulse_width = int(transfer["track_code"])
+    for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
+        emit(f"transfer_{name}", transfer[name])
 
     # the run starts in the track gear, as a loop that has already acquired
     code = int(min(63, max(0, round(null_code) + CODE_OFFSET)))
-    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START}
-    if behavioural:
-        vtune = low + code * (high - low) / 63
-    else:
-        operating = dac_point(workdir / "preset", corner, code)
-        vtune = operating["dac_out"]
-        params["dac_gate"] = f"{operating['dac_gate']:.4f}"
-    params["vtune0"] = f"{vtune:.4f}"
+    operating = dac_point(workdir / "preset", corner, code)
+    vtune = operating["dac_out"]
+    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START,
+              "vtune0": f"{vtune:.4f}", "dac_gate": f"{operating['dac_gate']:.4f}"}
+    # a ring that runs fast lengthens window A, so D comes out positive
     expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
     # The bias and the DAC mirror settle over several hundred ns after the
     # supply step, so the hold switch stays open and vtune stays at its preset.
-    presets = {"band": null["band"], "code": code, "pw": PULSE_WIDTH, "track_after": 1, "hold": 1,
+    presets = {"band": null["band"], "code": code, "pw": pulse_width, "track_after": 1, "hold": 1,
                "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
     deck_folder = workdir / "deck"
-    cosim.run_loop(deck_folder, BEHAVIOURAL_DECK if behavioural else DECK, presets=presets, params=params,
-                   corner=corner, behavioural=behavioural, timeout=3000)
+    cosim.run_loop(deck_folder, DECK, presets=presets, params=params, corner=corner,
+                   behavioural=False, timeout=3000)
 
     time, wave = waveforms(deck_folder / "loop.txt")
-    figures = analyse(time, wave, vdd, vddd, expected_sign)
+    figures = analyse(time, wave, vdd, vddd, expected_sign, logic_start=time[0] + 4 * TREF)
     for name, value in figures.items():
         emit(name, value)
     return figures

@@ -1,3 +1,6 @@
+import math
+from pathlib import Path
+
 STAGES = 7
 STEPS = 2 * STAGES
 MODULUS = 8 * STEPS
@@ -115,90 +118,351 @@ def correlate(capa, capb):
             for frame in range(1, len(counts_a))]
 
 
+# SWEEP CHECK
+
+def unwrapped(counts):
+    """Counts modulo 112 made continuous, each step taken as the nearest wrap."""
+    if counts is None or len(counts) == 0:
+        raise CaptureError("no counts")
+    total = [int(counts[0])]
+    for previous, current in zip(counts, counts[1:]):
+        total.append(total[-1] + wrap(int(current) - int(previous)))
+    return total
+
+
+def _sorted_sweep(lengths, counts):
+    if lengths is None or counts is None:
+        raise CaptureError("missing lengths or counts")
+    if len(lengths) != len(counts):
+        raise CaptureError(f"{len(lengths)} lengths against {len(counts)} counts")
+    if len(lengths) < 3:
+        raise CaptureError("a sweep needs at least three windows")
+    for length, count in zip(lengths, counts):
+        if length is None or count is None or length != length:
+            raise CaptureError("a window has no length or no count")
+    order = sorted(range(len(lengths)), key=lambda index: lengths[index])
+    return [float(lengths[index]) for index in order], unwrapped([counts[index] for index in order])
+
+
+def fit_stage(lengths, counts):
+    """Stage delay (length units per count) and offset of the least-squares line."""
+    x, y = _sorted_sweep(lengths, counts)
+    mean_x = sum(x) / len(x)
+    mean_y = sum(y) / len(y)
+    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / sum((a - mean_x) ** 2 for a in x)
+    if slope <= 0:
+        raise CaptureError("the counts do not grow with the window")
+    return 1 / slope, mean_y - slope * mean_x
+
+
+def sweep_errors(lengths, counts, stage=None):
+    """Missing and repeated counts of a window sweep.
+
+    Windows are ordered by length and the counts unwrapped. A step of k > 1
+    between neighbours misses k - 1 counts, and a step back by k repeats k.
+    A count held while the window grows by a span s (first to last window
+    reading it) of more than 1.5 stage delays repeats floor(s / stage - 0.5).
+    """
+    x, y = _sorted_sweep(lengths, counts)
+    stage = stage or fit_stage(lengths, counts)[0]
+    missing = 0
+    repeated = 0
+    for step in (b - a for a, b in zip(y, y[1:])):
+        missing += max(0, step - 1)
+        repeated += max(0, -step)
+    start = 0
+    for index in range(1, len(y) + 1):
+        if index == len(y) or y[index] != y[start]:
+            span = (x[index - 1] - x[start]) / stage
+            repeated += max(0, math.floor(span - 0.5))
+            start = index
+    return missing, repeated
+
+
+# RAW FILES
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file (real data), by lower-case name."""
+    import numpy as np
+
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise CaptureError(f"{path} is no binary raw file")
+    header = blob[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    names = []
+    reading = False
+    for line in header:
+        if reading:
+            parts = line.split()
+            if len(parts) >= 2 and parts[0].isdigit():
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            reading = True
+    if "complex" in fields.get("flags", ""):
+        raise CaptureError(f"{path} holds complex data")
+    count = int(fields["no. variables"])
+    points = int(fields["no. points"])
+    if len(names) != count:
+        raise CaptureError(f"{path} names {len(names)} of {count} vectors")
+    data = np.frombuffer(blob[marker + 8:], dtype="<f8")
+    if data.size < count * points:
+        raise CaptureError(f"{path} is cut short")
+    data = data[:count * points].reshape(points, count)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
 # BENCH
 
-BENCH_WINDOWS = {
-    "wa0": 800, "wb0": 800,
-    "wa1": 800, "wb1": 800,
-    "wa2": 820, "wb2": 850,
-    "wa3": 900, "wb3": 800,
-}
-BENCH_FRAMES = 4
+GAP = 1.0e-9                        # from A closing to B opening
+B_LENGTH = 800e-12
+B_TO_ODD_EDGE = 2.8e-9              # B closes 3.6 ns after the even edge, the logic samples at 6.4 ns
+TAIL = 2.9e-9                       # from B closing to the next A, past the odd edge
+START = 0.5e-9
+EDGE = 30e-12
+NOMINAL_STAGE = {"tt": 39.6e-12, "ss": 55.3e-12, "ff": 28.9e-12}
+SHORTEST_COUNTS = 16
+SWEEP_POINTS = 20
+SEED = 28
 
 
-def bench(corner=None, workdir=None):
-    """Run the TDC testbench and turn its captures into gain, offset and timing figures."""
+def sweep_lengths(stage, points=SWEEP_POINTS, shortest=SHORTEST_COUNTS):
+    """Window A lengths in quarter-count steps from the shortest, in a fixed shuffled order."""
+    import random
+
+    lengths = [(shortest + step / 4) * stage for step in range(points)]
+    random.Random(SEED).shuffle(lengths)
+    return lengths
+
+
+def frame_starts(lengths_a):
+    """Opening time of every A window: each frame is A, a gap, B and a tail past the odd edge."""
+    starts = []
+    time = START
+    for length in lengths_a:
+        starts.append(time)
+        time += length + GAP + B_LENGTH + TAIL
+    return starts, time
+
+
+def windows_text(lengths_a):
+    """PWL sources for one run: A of the given lengths, each followed by a B window as in the loop."""
+    def pulse(name, node, opens):
+        points = ["0 0"]
+        for start, length in opens:
+            points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vddd}} "
+                          f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
+        return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
+
+    starts, _ = frame_starts(lengths_a)
+    text = pulse("vsrca", "srca", list(zip(starts, lengths_a)))
+    text += pulse("vsrcb", "srcb", [(start + length + GAP, B_LENGTH) for start, length in zip(starts, lengths_a)])
+    return text
+
+
+SAVED = (["v(en_a)", "v(en_b)"] + [f"v(a{bit})" for bit in range(WIDTH)] + [f"v(b{bit})" for bit in range(WIDTH)]
+         + ["i(vsupply)", "i(vsensea)", "i(vsenseb)", "v(xtdc.en)", "v(xtdc.enb)", "v(xtdc.gate)"]
+         + [f"v(xtdc.r{stage})" for stage in range(STAGES)])
+
+
+def run_text(stop, largest_step):
+    return (".control\n"
+            f"save {' '.join(SAVED)}\n"
+            f"tran 1p {stop:.6e} 0 {largest_step:.6e}\n"
+            "set filetype=binary\n"
+            "write tdc.raw\n"
+            ".endc\n")
+
+
+def _crossings(time, wave, level, rising):
+    import numpy as np
+
+    above = wave > level
+    index = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frames_from_raw(vectors, supply, frames):
+    """Per frame: A and B lengths at en_a/en_b, raw captures and their margin to the odd edge.
+
+    The odd edge is taken 2.8 ns after B closes, as in the loop, and every
+    frame must last past it.
+    """
+    import numpy as np
+
+    time = vectors["time"]
+    level = supply / 2
+    opens_a = _crossings(time, vectors["v(en_a)"], level, True)
+    closes_a = _crossings(time, vectors["v(en_a)"], level, False)
+    opens_b = _crossings(time, vectors["v(en_b)"], level, True)
+    closes_b = _crossings(time, vectors["v(en_b)"], level, False)
+    for name, edges in (("A opening", opens_a), ("A closing", closes_a), ("B opening", opens_b), ("B closing", closes_b)):
+        if len(edges) != frames:
+            raise CaptureError(f"{len(edges)} {name} edges in {frames} frames")
+
+    bits = {side: [vectors[f"v({side}{bit})"] for bit in range(WIDTH)] for side in "ab"}
+    changes = np.sort(np.concatenate([_crossings(time, wave, level, rising)
+                                      for side in "ab" for wave in bits[side] for rising in (True, False)]))
+    result = []
+    for frame in range(frames):
+        odd = closes_b[frame] + B_TO_ODD_EDGE
+        end = opens_a[frame + 1] if frame + 1 < frames else time[-1]
+        if end < odd:
+            raise CaptureError(f"frame {frame} ends {(odd - end) * 1e12:.0f} ps before its odd edge")
+        inside = changes[(changes > opens_a[frame]) & (changes < odd)]
+        sample = np.searchsorted(time, odd)
+        words = {side: sum(int(wave[sample] > level) << bit for bit, wave in enumerate(bits[side])) for side in "ab"}
+        result.append({
+            "length_a": closes_a[frame] - opens_a[frame],
+            "length_b": closes_b[frame] - opens_b[frame],
+            "opens_a": opens_a[frame],
+            "capa": words["a"],
+            "capb": words["b"],
+            "ready": odd - (inside.max() if len(inside) else opens_a[frame]),
+        })
+    return result
+
+
+def stage_spacings(time, ring, enable, level, settle=100e-12):
+    """Spacing of successive stage edges while the ring runs, from settle after each start."""
+    import numpy as np
+
+    starts = _crossings(time, enable, level, True)
+    stops = _crossings(time, enable, level, False)
+    edges = np.sort(np.concatenate([_crossings(time, wave, level, rising) for wave in ring for rising in (True, False)]))
+    spacings = []
+    for start in starts:
+        later = stops[stops > start]
+        if not len(later):
+            continue
+        inside = edges[(edges > start + settle) & (edges < later[0])]
+        spacings.extend(np.diff(inside))
+    if not spacings:
+        raise CaptureError("no stage edges while the ring runs")
+    return np.array(spacings)
+
+
+def _one_run(folder, corner, lengths, stage):
+    from aalu import spice
+
+    _, stop = frame_starts(lengths)
+    stop += 0.5e-9                  # the drivers delay the last odd edge past the last frame
+    spice.run(folder, "benches/tdc.sp", corner=corner,
+              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, 14 * stage / 50)})
+    return read_raw(Path(folder) / "tdc.raw")
+
+
+def _shares(corner, processes):
+    lengths = sweep_lengths(NOMINAL_STAGE[corner])
+    runs = max(1, int(processes))
+    return [lengths[run::runs] for run in range(runs)]
+
+
+def characterise(corner=None, workdir=None, processes=2):
+    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
+    import resource
+    from concurrent.futures import ThreadPoolExecutor
+
+    from aalu import spice
+
+    corner = corner or spice.corner_name()
+    workdir = Path(workdir or spice.ROOT / "build" / "tdc" / corner)
+    shares = _shares(corner, processes)
+    stage = NOMINAL_STAGE[corner]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, shares[run], stage), range(len(shares))))
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    figures = analyse(corner, workdir, processes)
+    figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
+    return figures
+
+
+def analyse(corner, workdir, processes=2):
+    """TDC figures from the raw files of a finished sweep."""
     import numpy as np
 
     from aalu import spice
 
-    workdir = workdir or spice.ROOT / "build" / "tdc" / (corner or spice.corner_name())
-    params = {name: f"{length}p" for name, length in BENCH_WINDOWS.items()}
-    figures = spice.run(workdir, "benches/tdc.sp", params=params, corner=corner)
-
-    capa = [int(round(figures[f"rawa_{frame}"])) for frame in range(BENCH_FRAMES)]
-    capb = [int(round(figures[f"rawb_{frame}"])) for frame in range(BENCH_FRAMES)]
-    lengths_a, lengths_b = window_counts(capa, capb)
-    widths = [BENCH_WINDOWS[f"wa{frame}"] for frame in range(1, BENCH_FRAMES)]
-    widths += [BENCH_WINDOWS[f"wb{frame}"] for frame in range(1, BENCH_FRAMES)]
-    counts = lengths_a + lengths_b
-    is_b = [0] * len(lengths_a) + [1] * len(lengths_b)
-
-    # counts = gain * width + offset + step * is_b
-    design = np.column_stack([widths, np.ones(len(widths)), is_b])
-    gain, intercept, b_step = np.linalg.lstsq(design, np.array(counts, float), rcond=None)[0]
-
-    supply = spice.corners()[corner or spice.corner_name()].get("params", {}).get("vddd", 1.2)
-    time, columns = spice.read_wrdata(workdir / "tdc_wave.txt")
-    en_a, en_b, clock_a, clock_b = columns[:, 0], columns[:, 1], columns[:, 3], columns[:, 4]
-    word_a, word_b = columns[:, 5], columns[:, 6]
+    workdir = Path(workdir)
+    supply = spice.corners()[corner].get("params", {}).get("vddd", 1.2)
     level = supply / 2
+    shares = _shares(corner, processes)
+    outputs = [read_raw(workdir / f"run{run}" / "tdc.raw") for run in range(len(shares))]
 
-    def crossings(wave, rising):
-        above = wave > level
-        edges = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
-        return time[edges + 1]
+    windows_a, counts_a, counts_b, readies, energies, loads, holds, spacings = [], [], [], [], [], [], [], []
+    invalid = 0
+    for share, vectors in zip(shares, outputs):
+        frames = frames_from_raw(vectors, supply, len(share))
+        readies.extend(frame["ready"] for frame in frames)
+        time = vectors["time"]
+        current = -vectors["i(vsupply)"]
+        for index in range(1, len(frames)):
+            try:
+                start = decode(frames[index - 1]["capb"])
+                middle = decode(frames[index]["capa"])
+                end = decode(frames[index]["capb"])
+            except CaptureError:
+                invalid += 1
+                continue
+            windows_a.append(frames[index]["length_a"])
+            counts_a.append((middle - start) % MODULUS)
+            counts_b.append((end - middle) % MODULUS)
+            begin = frames[index]["opens_a"]
+            end = frames[index + 1]["opens_a"] if index + 1 < len(frames) else time[-1]
+            inside = (time >= begin) & (time < end)
+            energies.append((frames[index]["length_a"], np.trapezoid(current[inside], time[inside]) * supply))
 
-    def settle(word, after, before):
-        window = (time > after) & (time < before)
-        changes = np.flatnonzero(np.diff(word[window]) != 0)
-        return time[window][changes[-1] + 1] - after if len(changes) else float("nan")
+        ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
+        spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
 
-    stages = [columns[:, 2]] + [columns[:, column] for column in range(11, 17)]
-    run = columns[:, 7]
-    steps = []
-    for start, stop in zip(crossings(run, True), crossings(run, False)):
-        edges = np.sort(np.concatenate([crossings(stage, rising) for stage in stages for rising in (True, False)]))
-        edges = edges[(edges > start + 100e-12) & (edges < stop)]
-        steps.extend(np.diff(edges))
+        # enable load, bench wire included
+        for side in "ab":
+            opens = _crossings(time, vectors[f"v(en_{side})"], level, True)[-1]
+            inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
+            loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
 
-    close_a = crossings(en_a, False)
-    close_b = crossings(en_b, False)
-    clock_a_edges = crossings(clock_a, True)
-    clock_b_edges = crossings(clock_b, True)
-    frame = 1
-    result = {
-        "stage_delay_ps": np.mean(steps) * 1e12 if steps else float("nan"),
-        "fitted_gain_counts_per_ps": gain,
-        "fitted_offset_b_minus_a_counts": b_step,
-        "intercept_counts": intercept,
-        "lengths_a": lengths_a,
-        "lengths_b": lengths_b,
-        "capa": capa,
-        "capb": capb,
-        "clock_after_close_a_ps": (clock_a_edges[clock_a_edges > close_a[frame]][0] - close_a[frame]) * 1e12,
-        "clock_after_close_b_ps": (clock_b_edges[clock_b_edges > close_b[frame]][0] - close_b[frame]) * 1e12,
-        "capture_after_close_a_ps": settle(word_a, close_a[frame], close_a[frame] + 3e-9) * 1e12,
-        "capture_after_close_b_ps": settle(word_b, close_b[frame], close_b[frame] + 3e-9) * 1e12,
-        "enable_a_cap_ff": abs(figures["enable_charge_a"]) / supply * 1e15,
-        "enable_b_cap_ff": abs(figures["enable_charge_b"]) / supply * 1e15,
-        "power_mw": figures["supply_current"] * supply * 1e3,
+        # capture latch closing against the first stage bit to move in B
+        closing = _crossings(time, vectors["v(xtdc.gate)"], level, False)
+        moves = np.sort(np.concatenate([_crossings(time, vectors[f"v(b{bit})"], level, rising)
+                                        for bit in range(STAGES) for rising in (True, False)]))
+        for opens in _crossings(time, vectors["v(en_b)"], level, True):
+            closed = closing[closing > opens - 0.2e-9]
+            moved = moves[moves > opens]
+            if len(closed) and len(moved):
+                holds.append(moved[0] - closed[0])
+
+    measured_stage = float(np.mean(spacings))
+    fitted_stage, _ = fit_stage(windows_a, counts_a)
+    missing, repeated = sweep_errors(windows_a, counts_a, measured_stage)
+    loop_like = min(energies, key=lambda item: abs(item[0] - B_LENGTH))
+    return {
+        "tdc_missing_counts": missing,
+        "tdc_repeated_counts": repeated,
+        "tdc_invalid_captures": invalid,
+        "tdc_ready_ns": min(readies) * 1e9,
+        "tdc_stage_ps": measured_stage * 1e12,
+        "tdc_fitted_stage_ps": fitted_stage * 1e12,
+        "tdc_step_counts": NOMINAL_STAGE[corner] / 4 / measured_stage,
+        "tdc_windows": len(counts_a),
+        "tdc_shortest_counts": min(windows_a) / measured_stage,
+        "tdc_longest_counts": max(windows_a) / measured_stage,
+        "tdc_b_spread_counts": max(counts_b) - min(counts_b),
+        "tdc_power_mw": loop_like[1] / 12.8e-9 * 1e3,
+        "tdc_enable_load_ff": max(loads) * 1e15,
+        "tdc_capture_hold_ps": min(holds) * 1e12 if holds else float("nan"),
     }
-    return result
 
 
 if __name__ == "__main__":
     import sys
 
-    for name, value in bench(sys.argv[1] if len(sys.argv) > 1 else None).items():
-        print(f"{name} = {value}" if not isinstance(value, list) else f"{name}: {value}")
+    for name, value in characterise(sys.argv[1] if len(sys.argv) > 1 else None).items():
+        print(f"{name} = {value}")

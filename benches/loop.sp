@@ -1,6 +1,6 @@
 closed loop on transistors with the loop logic in d_cosim
 .include header.spice
-.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n
+.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n trst=2n
 .include params.spice
 .param supply_start={max(0.7, (vtune0+0.25)/vdd)}
 .include cells.spice
@@ -8,6 +8,7 @@ closed loop on transistors with the loop logic in d_cosim
 .include lane_load.spice
 .include logic.spice
 .include loop_top.spice
+.include loop_logic_pins.spice
 
 .csparam tstop={tstop}
 .csparam vdddlevel={vddd}
@@ -37,6 +38,11 @@ run
 let ring = v(ph0) - v(ph4)
 let corr = (v(corr0) + 2*v(corr1) + 4*v(corr2) + 8*v(corr3) + 16*v(corr4) + 32*v(corr5) - 64*v(corr6)) / vdddlevel
 let codeval = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)) / vdddlevel
-wrdata loop.txt v(ref) v(refclk) ring v(vtune) codeval corr v(en_a) v(en_b) v(injrep) v(endet) v(clk78) i(vvdda) i(vvddd) v(capa0) v(capa1) v(capa2) v(capa3) v(capa4) v(capa5) v(capa6) v(capa7) v(capa8) v(capa9) v(capb0) v(capb1) v(capb2) v(capb3) v(capb4) v(capb5) v(capb6) v(capb7) v(capb8) v(capb9)
+wrdata loop.txt v(ref) v(refclk) ring v(vtune) codeval corr v(en_a) v(en_b) v(injrep) v(endet) v(clk78) v(hold)
++ i(vvdda) i(vvddd) i(vvlane)
++ i(va_bias) i(va_ring) i(va_buf) i(va_pg) i(va_div) i(va_en) i(va_dac)
++ i(vd_bias) i(vd_refrx) i(vd_ring) i(vd_buf) i(vd_pg) i(vd_div) i(vd_en) i(vd_tdc) i(vd_dac)
++ v(capa0) v(capa1) v(capa2) v(capa3) v(capa4) v(capa5) v(capa6) v(capa7) v(capa8) v(capa9)
++ v(capb0) v(capb1) v(capb2) v(capb3) v(capb4) v(capb5) v(capb6) v(capb7) v(capb8) v(capb9)
 .endc
 .end

@@ -1,11 +1,12 @@
 behavioural reference loop with the loop logic in d_cosim
 .include header.spice
-.param tref=1.9n vtune0=1.58 tstop=1.1u tramp=1n supply_start=1
+.param tref=1.9n vtune0=1.58 tstop=1.1u tramp=1n supply_start=1 trst=2n
 .include params.spice
 .include behavioural.spice
 .include lane_load.spice
 .include logic.spice
 .include loop_top.spice
+.include loop_logic_pins.spice
 
 .csparam tstop={tstop}
 .csparam tref={tref}

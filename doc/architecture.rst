@@ -5,7 +5,7 @@ The macro follows the plan of the design review: a four-stage npn13G2 CML
 ring at 2.5 GHz, shorted across stage 0 once per 156.25 MHz reference cycle,
 with a period-difference tracking loop that measures two-period windows A
 (with the injection) and B (without) on one gated ring oscillator TDC. This
-note records where the first transistor cut departs from that plan, and why.
+note records where the transistor design departs from that plan, and why.
 Port orders and signal conventions are in ``doc/blocks.rst``.
 
 Changes from the plan
@@ -19,29 +19,37 @@ Ring fine tune
    from a fixed current for the cross-coupled tails, so the steered sum stays
    constant. The sign and range are still set by design, as DR-1 asks.
 
-Injection switch and pulse widths
+Injection switch and tail cut
    The switch is an sg13_hv PMOS of 120 um by 0.4 um (about 55 ohm on)
-   across 280 ohm loads, with matching dummies on stages 1 to 3. It pulls
-   stage 0 towards the middle of its swing rather than resetting it. The
-   phase response on transistors is therefore not the plan's exponential
-   law. It repeats every half ring period, because the short acts the same
-   on both output polarities, and each injection also advances the ring by a
-   fixed step (21 ps at the narrowest pulse). The largest pull is 25 ps, so
-   the ring holds lock while it runs between about 0 and 0.7% slow, and the
-   period-difference null, where the pull cancels the fixed step, exists.
-   The first 40 um switch pulled at most 19 ps against a 22 ps step, so that
-   null did not exist. The pull is strongest for the narrowest pulse, which
-   the loop runs use. The ring can lock at either of two phases half a ring
-   period apart.
+   across 280 ohm loads, with matching dummies on stages 1 to 3. On its own
+   it only pulls stage 0 towards the middle of its swing, and each injection
+   then gave a fixed advance of 21 ps against a restoring step of at most
+   25 ps, too little margin (DR-25). A 20 um sg13_hv PMOS with its gate on
+   ``inj_b`` now feeds about 2 mA into the emitter resistor of stage 0's
+   fixed tail while the switch is on, which cuts that tail by 87 to 99%.
+   This is the plan's lever of taking stage 0's drive away for the pulse,
+   done by lifting the tail's emitter rather than steering the current to a
+   dummy load, so no ring node gains load and no port is added. Stages 1 to
+   3 carry the same device with its gate at ``vdda``. The phase response
+   repeats every half ring period, and the ring can lock at either of two
+   phases half a ring period apart. The fitted correction fraction runs
+   above 1 at wider pulses, which the exponential law cannot give, so the
+   model uses the measured transfer and states the law's misfit
+   (``doc/notes/injection.rst``).
 
 Pulse generator
-   An npn13G2 collector cannot swing low enough to drive the hv switch's gate
-   rail to rail from a CML stage on ``vdda``. The width is therefore set in
-   the 1.2 V domain by three sg13_lv inverters with cap_cmim switched by
-   ``pw[1:0]`` and a NAND gate, and only the final hv inverter runs on
-   ``vdda``. ``inj_en`` and ``en`` are latched while ``refclk`` is low, so the
-   logic never cuts a pulse. The ``ibias`` pin is kept for the interface but
-   its current is unused.
+   A level-up of ``refclk``, two CML delay buffers with cap_cmim switched by
+   ``pw[1:0]`` and an npn13G2 AND gate on ``vdda`` set the width, with every
+   tail mirrored from ``ibias``. The plan's CML-to-rail stage was tried three
+   ways and lost every pulse under about 150 ps, because an hv inverter
+   takes about 30 ps per unit of fanout and the chain put three hv stages on
+   the release edge. The gate output is therefore coupled through cap_cmim
+   onto an sg13_lv pair on ``vddd`` biased from a replica, turned into a
+   1.2 V pulse by mirrors and lv inverters, and coupled again onto the gates
+   of the one sg13_hv driver (NMOS 96 um, PMOS 200 um), whose gates rest at
+   replica biases so that its PMOS is nearly off while the NMOS pulls
+   ``inj_b`` down. ``inj_en`` and ``en`` are latched while ``refclk`` is low,
+   so the logic never cuts a pulse (``doc/notes/pulsegen.rst``).
 
 Divider reset (DR-13)
    The divider has an ``arm`` input. With ``arm`` low it leaves reset as soon
@@ -57,12 +65,15 @@ Window parity (DR-14)
    injection towards the middle of window A.
 
 TDC format
-   The gated ring has seven stacked-inverter stages with gated header and
-   footer devices and a hold latch per stage. A three-bit counter of kit
-   flip-flops counts rising edges of stage 0. Each capture is the counter
-   and the seven held stage levels, decoded to a count modulo 112. The held
-   stage needs the stacked devices, so one count is about 41 ps at tt, not
-   the planned 20 ps.
+   The gated ring has seven stages with a hold latch per stage. When the
+   ring stops, each stage's tap becomes a latch and drives the stage keeper,
+   so the stage pattern, the ring state and the counter follow one decision.
+   The three-bit counter is clocked from tap 0 through an inverter with
+   hysteresis. ``capb`` is the held state itself, and ``capa`` is latched
+   when window B opens, while the ring is still stopped, so the captures are
+   timed from the stopped state (DR-28). B must open at least 1 ns after A
+   closes. Each capture decodes to a count modulo 112, and one count is
+   about 40 ps at tt, not the planned 20 ps.
 
 DAC filter
    The filter capacitor sits on ``vtune`` and is also the hold capacitor.
@@ -76,25 +87,30 @@ Lane load
    400 um of route a side.
 
 Loop start and bias fast start
-   The CML latches have no unique operating point with the supplies up, so
-   the loop deck starts from ``uic`` with the supplies stepped to 0.7 of
-   their value and ramped over 1 ns, vtune preset on the filter capacitor,
-   and stage 0 unbalanced. The bias block has a fast start: a small replica
-   of its PTAT core pulls the mirror gate lines down until the core reaches
-   its operating point, so the mirrors come up within 10 to 15 ns instead of
-   about a microsecond. Details are in ``doc/notes/startup.rst``.
+   The plan starts the loop deck from its operating point. ngspice finds
+   none for the whole deck, because the enable generator's CML section and
+   its CML-to-CMOS stages do not converge together, and ``uic`` from the
+   other blocks' operating point fails because ``.ic`` cannot reach the
+   devices' internal nodes (``doc/notes/startup.rst``). The deck therefore
+   still starts from ``uic`` with the supplies stepped to 0.7 of their value
+   and ramped over 1 ns, vtune preset on the filter capacitor, stage 0
+   unbalanced and the hold switch open. The bias block has a fast start: a
+   small replica of its PTAT core pulls the mirror gate lines down until the
+   core reaches its operating point, so the mirrors come up within 10 to
+   15 ns instead of about a microsecond.
 
-Known shortfalls of the first cut
----------------------------------
+Known shortfalls
+----------------
 
-- The TDC captures are ready 1.9 ns (tt) and 1.5 ns (ss) before the odd
-  reference edge, short of the 2 ns of DR-4.
-- At ss, with the ring locked at the phase whose injection lands early in
-  window A, the injection falls 89 ps into A and inside the ``endet``
-  flip-flop's setup time, so ``endet`` reads low.
+- The TDC captures are ready 2.30 ns (tt), 2.08 ns (ss) and 2.37 ns (ff)
+  before the odd reference edge in the TDC sweep, but two other ss sweeps
+  gave 1.98 and 1.89 ns against the 2 ns of DR-4.
+- The pulse generator fails to switch at ff with 125 C and the low
+  supplies, its narrowest conduction is 95 ps at tt, and its release edge
+  moves 0.96 ps for 10 mV of vdda at the narrowest code at tt.
+- The ring's supply pushing is 0.76%/V at ss against 0.6%/V.
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
-- The phase buffers draw 21.6 mW against their 20 mW share, and the enable
-  generator 0.78 mA against 0.5 mA.
+- The phase buffers draw 21.4 mW against their 20 mW share.
 - After the fast start the bias outputs still drift by up to 12% over the
   first 200 ns, because the kick sets the sum of the PTAT and CTAT shares
   and not each share.

@@ -107,18 +107,26 @@ TDC capture format
 
 The TDC runs a seven-stage gated ring only while ``en_a`` or ``en_b`` is
 high, and holds its state in between. A three-bit counter counts rising
-edges of stage 0. At the end of each window the held state is captured:
+edges of stage 0. Both captures carry the state held after a window:
 
 - bits [6:0] are the seven stage outputs, stage 0 in bit 0;
 - bits [9:7] are the counter.
+
+``capb`` is the held state itself, so it follows the ring while a window is
+open, settles after ``en_b`` falls and holds until ``en_a`` next rises. It
+must have settled 0.8 ns after ``en_b`` falls to be 2 ns old at the odd
+reference edge. ``capa`` follows the ring from ``en_a`` rising and is
+latched when ``en_b`` rises, while the ring still rests at the end of A.
+It then holds until ``en_a`` next rises. Window B must therefore open at
+least 1 ns after A closes.
 
 Stage k is driven by stage k-1, and stage 0 by stage 6. In every held state
 exactly one stage still equals its input, and that stage switches next, so
 the ring steps through 14 patterns. The decode turns the pattern into a phase
 index from 0 to 13 and gives ``14 * counter + index`` modulo 112. Index 0 is
 the pattern right after stage 0 rises, which is also where the counter
-increments. The counter and the pattern are captured together, so a count
-never straddles the increment.
+increments. The counter is clocked by the same tap that gives bit 0, so a
+count never straddles the increment.
 
 .. list-table::
    :header-rows: 1

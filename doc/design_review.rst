@@ -7,7 +7,14 @@ the plan, and the test or run that covers it. Entries DR-13 to DR-16 came
 from a second reading of the plan against the specification. Entries DR-17 to
 DR-24 came from a reading of the changed plan (``doc/architecture.rst``)
 against the specification, worked by hand from the documents' figures with
-no simulation. No limit was eased for any of them.
+no simulation. Entries DR-25 to DR-30 came from a reading of the first
+transistor loop (its netlists, its loop deck and its waveforms at tt), and
+DR-31 to DR-35 from a reading of the plan changed for them, worked by hand.
+DR-36 to DR-43 came from a reading of the departures of the transistor design
+(``doc/architecture.rst``: the tail cut, the pulse generator's coupled
+driver, the TDC's capture and the loop start) against the specification, by
+one reader who had no part in them, worked by hand with no simulation. No
+limit was eased for any of them.
 
 Where the covering run is not built yet, the entry says so and the item
 stands in ``signoff/pending``.
@@ -245,3 +252,211 @@ stands in ``signoff/pending``.
      - Subtract a matched reference transistor held at 1.0 V. The ring has a
        fine range of 1.17 to 1.84 steps of overlap at the corners.
      - Still open. The ring bench at -40, 27 and 125 C is not run.
+   * - DR-25
+     - Each injection gave a fixed advance of 21 ps and a restoring step of
+       at most 25 ps (120 um switch, tt), so the ring held lock only from 0
+       to 0.7% slow and sat 4 ps from the window's edge at the tracking
+       null, with a phase-transfer slope of 0.43.
+     - serious
+     - Stage 0's tail is cut for the length of the pulse by a 20 um sg13_hv
+       PMOS that lifts its emitter (doc/notes/injection.rst), so the switch
+       empties the stage. The track width is the code with the smallest
+       fixed step that meets 8 ps and 0.5.
+     - The phase-transfer bench (``aalu.injfit.phase_transfer``) in the
+       model and loop benches. With a full-swing gate every corner meets the
+       margin (25 to 37 ps at 50 ps). Through the pulse generator tt and ff
+       meet it, and ss depends on the pulse generator's swing there (listed).
+   * - DR-26
+     - Out of lock, D averages the fixed step, so a ring out of lock on the
+       side that the fixed step does not correct is driven further away.
+     - serious
+     - A reference-timed ring count places the ring before injection, D
+       enters the integrator only in slip-free frames, and a slip returns
+       the loop to the count.
+     - Logic bench cases (``benches/logic``), run around the model: a ring
+       out of lock on the far side, and wake-up at +1% and -1%.
+   * - DR-27
+     - The loop deck started from a supply step with ``uic``, the bias moved
+       by up to 12% over 200 ns and the ring's natural frequency followed,
+       and the hold switch was left open, so the tracking path was cut.
+     - serious
+     - Start from an operating point with the latch outputs and a stage-0
+       unbalance held by ``.ic``, the hold closed and the acquire gear on.
+     - Not done. ngspice finds no operating point of the whole deck: the
+       enable generator's CML section together with its CML-to-CMOS stages
+       does not converge, and ``uic`` from the operating point of the other
+       blocks fails because ``.ic`` cannot reach the devices' internal nodes
+       (doc/notes/startup.rst). The loop run keeps the supply-step start
+       with the hold open, and the item is listed.
+   * - DR-28
+     - The TDC's captures were inconsistent in the loop: at ss every capture
+       held one stage pattern, and the captures were ready only 0.65 ns
+       before the odd edge.
+     - serious
+     - The counter settles and the captures are taken after the gated ring
+       has stopped, with the capture clock timed from the stopped state
+       (doc/notes/tdc.rst).
+     - The TDC sweep (``aalu.tdc.characterise``) in the model bench at every
+       corner, and the loop run's D against the window lengths measured on
+       en_a and en_b (``d_error_counts``, 0.28 counts at tt in the run with
+       the supply-step start).
+   * - DR-29
+     - The pulse width was set by sg13_lv inverters, and the sg13_hv driver
+       took a 1.2 V input, so it fought itself and failed to switch at ss
+       with the low digital and high analog supply.
+     - serious
+     - A CML delay and gate on vdda set the width, and a CML-to-rail stage
+       with PMOS loads sized for their gate drive gives the hv inverter a
+       full swing (doc/notes/pulsegen.rst).
+     - The pulse-generator bench (``aalu.pulsegen``) at the corners, the
+       crossings and with 10 mV of vdda ripple.
+   * - DR-30
+     - The lane samplers hung on the IP's vdda source, so about 17 mW of the
+       reported 67.1 mW belonged to the lanes.
+     - moderate
+     - The lane loads have their own source, and each block has its own
+       ammeter on each supply.
+     - The loop run prints the power of each block and the lane power
+       (51.6 mW for the IP and 18.9 mW for the lanes at tt, supply-step
+       start).
+   * - DR-31
+     - The changed plan placed the ring on the fast side of the window's
+       centre, but the first cut's fixed step is an advance, so the ring
+       slipped every dozen cycles and cold start never completed.
+     - serious
+     - The side and the offset come from registers written from the
+       phase-step fit at each corner, never assumed.
+     - Logic bench cold starts from each side of the target at each
+       corner's parameter set.
+   * - DR-32
+     - A wake-up 0.15% on the weak side read as on target in a 32-cycle
+       count, drifted 9.6 ps a cycle against 4 ps of pull and slipped, and
+       the count started while the bias was still moving.
+     - serious
+     - After the count the DAC always moves by the measured error plus the
+       offset to the window's centre, and the count starts once the bias is
+       within 0.5%.
+     - Logic bench wake-up cases at +1% and -1%, and ``wake_lock_us`` from
+       the model bench.
+   * - DR-33
+     - A hop to the other lock point half a ring period away kept endet high
+       and moved D by a few ps, so every phase moved by 200 ps with the lock
+       flag high.
+     - serious
+     - A ring phase sampled by the even injection is checked every frame,
+       and a change counts as a slip.
+     - Logic bench case with a forced hop. The enable generator's transistors
+       do not yet take the lock-phase sample (listed).
+   * - DR-34
+     - At a slope of 0.43 a drift of d ps a cycle moves the lock point by
+       2.3 d, so supply ripple and a lone delta-sigma step used more than
+       the jitter budget.
+     - serious
+     - Each frequency term is budgeted as its drift over the slope, with the
+       slope at least 0.5, the ring's pushing at most 0.6%/V and a lone
+       delta-sigma step at most 0.4 ps a cycle.
+     - The phase-transfer slope in the model and loop benches. The ring's
+       pushing is 0.76%/V at ss (listed). The injection bench for the
+       jitter rows is not built yet.
+   * - DR-35
+     - A binary divider state sampled by refclk across its bit skew reads
+       0000 or 1111 on the 7-to-8 and 15-to-0 steps, an error of eight ring
+       cycles in about 1% of counts.
+     - serious
+     - The state is retimed by the ring and Gray-coded before it leaves the
+       CML domain, and sampled with a Gray-coded divclk count on one refclk
+       edge.
+     - Logic bench case that sweeps refclk across each divider step. The
+       enable generator's transistors do not yet give the Gray-coded state
+       (listed).
+   * - DR-36
+     - With stage 0's tail cut by 87 to 99%, the residue on stage 0 during
+       the pulse falls to a few mV, and buffer 0 gives 3 to 34 mV, under its
+       own offset. ph0 and ph4 then sit near zero for about 80 ps of every
+       injection, so the divider, the enable latches, the lock-phase sample
+       and the lane samplers see a runt clock.
+     - serious
+     - Clock the divider, the enable latches and the lock-phase sampler from
+       ph2/ph6, with dummy loads for equal spacing, or limit the cut to where
+       buffer 0 still saturates.
+     - None yet. A divider and enable bench with injection at ff and -40 C
+       over the mismatch samples, and the lane fixture on ph0/ph4, are
+       listed.
+   * - DR-37
+     - The TDC's taps decide the stage in flight when the ring stops, so
+       each window counts floor(t/L + d) with no residue carried, and D has a
+       dead zone one count wide (40 ps at tt). A ring placed at s = c can
+       read D = 0, raise the lock flag and stay with a 21 ps sawtooth.
+     - serious
+     - Keep the in-flight phase (freeze the stage currents and read the taps
+       into separate latches), or dither each window's start over one count
+       alike for A and B. Set the lock thresholds in ps of s.
+     - None yet. A TDC bench that steps A minus B by an eighth of a count
+       over 64 frames each, and a loop run started at s = c, are listed.
+   * - DR-38
+     - capa is latched when en_b rises, which also restarts the ring, so the
+       capture races the first tap by about one stage delay. One lost race
+       adds 2 counts to D. A missing B window gives D of about 52 counts,
+       which the acquire gear turns into a slip.
+     - moderate
+     - Clock capa a fixed 1.2 ns after A closes. Give the TDC a toggle bit
+       per completed B, and drop from the correlator every frame without it
+       and the first frame after any gap.
+     - None yet. A TDC bench with each ring state next in line at ss and ff,
+       and logic bench cases with a suppressed B and a scrambled TDC state
+       after standby, are listed.
+   * - DR-39
+     - The pulse generator does not switch at ff with 125 C, 2.375 V and
+       1.14 V, so nothing locks over that part of the specified range, and
+       the three CI corners do not include it.
+     - serious
+     - Find the cause, take the coupled drive from a stage on vdda with a
+       swing set by current and resistance, clamp each driver gate's rest
+       level to its rail, and keep the crossing as a row.
+     - The pulse-generator bench at the crossing (``python3 -m aalu.pulsegen
+       --corner ff_hot``) shows the failure. Listed.
+   * - DR-40
+     - The coupled driver gates settle at their bias less duty times swing,
+       so the release edge moves with the width code and after a gap in the
+       pulses. At 20 MHz a bias network slower than about 8 ns leaves most
+       of the ripple on the PMOS's gate drive, and in standby the driver's
+       levels are not defined.
+     - moderate
+     - Clamp each gate's rest level to its own rail, or state and hold the
+       network's time constant near 10 ns, and hold inj_b at vdda with en
+       low.
+     - None yet. A pulse-generator bench that restarts after 1 us without
+       pulses, separate 1 MHz and 20 MHz ripple runs and the standby current
+       are listed.
+   * - DR-41
+     - The pulse path now has about 60 ps of delay on vddd, beside the
+       logic, whose clock rises with the odd injection. D measures only the
+       even injection, so an odd-even offset of about 1.6 ps stays as a
+       two-cycle sawtooth.
+     - moderate
+     - Feed the lv section from its own supply or take the drive from vdda,
+       or clock the logic on the falling reference edge.
+     - None yet. An injection-bench case with the logic's and the TDC's
+       vddd current on a real source impedance is listed.
+   * - DR-42
+     - With the hold switch open the loop deck shows injection lock only. A
+       planted inversion of D's sign would pass it, the supply step gives no
+       controlled phase error, and the bias still moves by 12% over the
+       first 200 ns.
+     - serious
+     - Reach a DC state with the logic in reset and injection off, close the
+       hold with the DAC at the preset until the bias is within 0.5%, then
+       inject at an edge chosen for 90 degrees or more with the code off the
+       null, and time every figure from that edge.
+     - Not done (DR-27). The loop run prints the hold state
+       (``hold_open_share``). Listed.
+   * - DR-43
+     - The phase-transfer slope can exceed 1 at wider pulses and has no upper
+       bound. At 1.8 the noise gain is 2.8, and at 2 the null is unstable.
+     - minor
+     - Bound the slope to 1.5 at every corner and code, and drop the codes
+       that exceed it.
+     - The track code is now chosen among codes with a slope from 0.5 to 1.5
+       (``aalu.injfit.track_code``, known-answer test in both orders), and
+       the phase-transfer bench prints the slope of every code.
+

@@ -6,10 +6,12 @@ module correlator #(
   input  logic                        clk,
   input  logic                        rst_n,
   input  logic                        slow,
+  input  logic                        admit,
   input  logic [9:0]                  capa,
   input  logic [9:0]                  capb,
   output logic signed [6:0]           d,
   output logic                        d_valid,
+  output logic [6:0]                  length,
   output logic signed [SUM_WIDTH-1:0] sum,
   output logic                        dump
 );
@@ -40,6 +42,8 @@ module correlator #(
     else if (difference < -(MODULUS / 2))
       wrapped = difference + MODULUS;
   end
+
+  assign length = length_b[6:0];
 
   // A capture the decode rejects (count 127) drops its frames instead of adding a false D.
   logic garbled;
@@ -74,7 +78,7 @@ module correlator #(
       frame       <= '0;
       accumulator <= '0;
       dump        <= 1'b0;
-    end else if (d_valid) begin
+    end else if (d_valid && admit) begin
       frame <= frame + 1'b1;
       if (&frame) begin
         sum         <= accumulator + SUM_WIDTH'(d);

@@ -5,10 +5,10 @@ module dsm #(
   input  logic                  clk,
   input  logic                  rst_n,
   input  logic [5+FRACTION:0]   value,
-  output logic [5:0]            code
+  output logic [5:0]            code,
+  output logic [FRACTION-1:0]   accumulator
 );
 
-  logic [FRACTION-1:0] accumulator;
   logic [FRACTION:0]   total;
   logic [5:0]          whole;
 

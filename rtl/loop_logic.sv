@@ -88,8 +88,8 @@ module loop_logic #(
   logic                        d_valid, dump;
 
   correlator #(.DUMP_LOG2(DUMP_LOG2), .SUM_WIDTH(SUM_WIDTH)) correlate (
-    .clk(clk78), .rst_n(run_n), .slow(track), .capa(capa), .capb(capb),
-    .d(d), .d_valid(d_valid), .sum(sum), .dump(dump)
+    .clk(clk78), .rst_n(run_n), .slow(track), .admit(1'b1), .capa(capa), .capb(capb),
+    .d(d), .d_valid(d_valid), .length(), .sum(sum), .dump(dump)
   );
 
   // INTEGRATOR AND MODULATOR
@@ -103,7 +103,7 @@ module loop_logic #(
   );
 
   dsm #(.FRACTION(FRACTION)) modulate (
-    .clk(clk78), .rst_n(rst_n), .value(integrator), .code(code)
+    .clk(clk78), .rst_n(rst_n), .value(integrator), .code(code), .accumulator()
   );
 
 endmodule

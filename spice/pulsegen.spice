@@ -1,86 +1,191 @@
 * MOS junction areas and perimeters are left at 0, so the kit models compute them.
 
+* CML BUFFER
+.subckt pulsegen_buffer inp inn outp outn ibias vdda vss
+XRp vdda outp vss rppd w=0.5u l=6.4u $ 3.5 kohm, 0.35 V swing at 100 uA
+XRn vdda outn vss rppd w=0.5u l=6.4u
+XQp outn inp tail vss npn13G2 Nx=1
+XQn outp inn tail vss npn13G2 Nx=1
+XQt tail ibias emitter vss npn13G2 Nx=1 $ 100 uA, same as the pin diode
+XRe emitter vss vss rppd w=1u l=7.5u
+.ends pulsegen_buffer
+
+* EMITTER FOLLOWERS
+.subckt pulsegen_follower inp inn outp outn ibias vdda vss
+XQp vdda inp outp vss npn13G2 Nx=1
+XQn vdda inn outn vss npn13G2 Nx=1
+XQsp outp ibias emitter_p vss npn13G2 Nx=1 $ about 50 uA
+XQsn outn ibias emitter_n vss npn13G2 Nx=1
+XRp emitter_p vss vss rppd w=1u l=15u
+XRn emitter_n vss vss rppd w=1u l=15u
+.ends pulsegen_follower
+
 .subckt pulsegen refclk pw0 pw1 inj_en ibias en inj_b injrep vdda vddd vss
 
-* ENABLE AND CLOCK GATING
+* ENABLE
+Xn_enb en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xp_enb en_b en vddd vddd sg13_lv_pmos w=1u l=0.13u
+
+* CLOCK GATING
+Xn_ck1 clock_b refclk clock_x vss sg13_lv_nmos w=1u l=0.13u
+Xn_ck2 clock_x en vss vss sg13_lv_nmos w=1u l=0.13u
+Xp_ck1 clock_b refclk vddd vddd sg13_lv_pmos w=1u l=0.13u
+Xp_ck2 clock_b en vddd vddd sg13_lv_pmos w=1u l=0.13u
+Xn_ck clock clock_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+Xp_ck clock clock_b vddd vddd sg13_lv_pmos w=1u l=0.13u
+
+* INJECTION ENABLE LATCH
+* inj_en is latched while refclk is low, because the logic moves it while refclk is high
 Xn_na1 gate_d inj_en gate_x vss sg13_lv_nmos w=1u l=0.13u
 Xn_na2 gate_x en vss vss sg13_lv_nmos w=1u l=0.13u
 Xp_na1 gate_d inj_en vddd vddd sg13_lv_pmos w=1u l=0.13u
 Xp_na2 gate_d en vddd vddd sg13_lv_pmos w=1u l=0.13u
-Xn_ckb ckb refclk vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp_ckb ckb refclk vddd vddd sg13_lv_pmos w=1u l=0.13u
-
-* inj_en is latched while refclk is low, because the logic moves it while refclk is high
-Xn_tg1 gate_d ckb latch_m vss sg13_lv_nmos w=0.5u l=0.13u
-Xp_tg1 gate_d refclk latch_m vddd sg13_lv_pmos w=0.5u l=0.13u
+Xn_tg1 gate_d clock_b latch_m vss sg13_lv_nmos w=0.5u l=0.13u
+Xp_tg1 gate_d clock latch_m vddd sg13_lv_pmos w=0.5u l=0.13u
 Xn_li latch_q latch_m vss vss sg13_lv_nmos w=0.5u l=0.13u
 Xp_li latch_q latch_m vddd vddd sg13_lv_pmos w=1u l=0.13u
 Xn_lf latch_f latch_q vss vss sg13_lv_nmos w=0.3u l=0.5u
 Xp_lf latch_f latch_q vddd vddd sg13_lv_pmos w=0.3u l=0.5u
-Xn_tg2 latch_f refclk latch_m vss sg13_lv_nmos w=0.3u l=0.13u
-Xp_tg2 latch_f ckb latch_m vddd sg13_lv_pmos w=0.3u l=0.13u
+Xn_tg2 latch_f clock latch_m vss sg13_lv_nmos w=0.3u l=0.13u
+Xp_tg2 latch_f clock_b latch_m vddd sg13_lv_pmos w=0.3u l=0.13u
 
+* GATED CLOCK
 * latch_m is low while injection is enabled
-Xn_t1 true ckb vss vss sg13_lv_nmos w=1u l=0.13u
+Xn_t1 true clock_b vss vss sg13_lv_nmos w=1u l=0.13u
 Xn_t2 true latch_m vss vss sg13_lv_nmos w=1u l=0.13u
-Xp_t1 true_x ckb vddd vddd sg13_lv_pmos w=4u ng=2 l=0.13u
+Xp_t1 true_x clock_b vddd vddd sg13_lv_pmos w=4u ng=2 l=0.13u
 Xp_t2 true latch_m true_x vddd sg13_lv_pmos w=4u ng=2 l=0.13u
+Xn_tb true_b true vss vss sg13_lv_nmos w=1u l=0.13u
+Xp_tb true_b true vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+* BIAS
+Xq_ref ibias ibias ref_e vss npn13G2 Nx=1
+Xr_ref ref_e vss vss rppd w=1u l=7.5u $ 2 kohm, pin near 0.97 V
+Xn_off ibias en_b vss vss sg13_lv_nmos w=2u l=0.13u
+Xq_nb pbias ibias nb_e vss npn13G2 Nx=1 $ about 50 uA
+Xr_nb nb_e vss vss rppd w=1u l=15u
+Xp_pb pbias pbias vdda vdda sg13_hv_pmos w=4u l=0.45u
+Xp_nb nbias pbias vdda vdda sg13_hv_pmos w=4u l=0.45u
+Xn_nb nbias nbias vss vss sg13_hv_nmos w=5u l=0.45u $ 10 uA/um, table hv_nmos
+
+* LEVEL-UP
+Xn_upp up_n true up_s vss sg13_hv_nmos w=10u l=0.45u
+Xn_upn up_p true_b up_s vss sg13_hv_nmos w=10u l=0.45u
+Xr_upp vdda up_p vss rppd w=0.5u l=6.4u
+Xr_upn vdda up_n vss rppd w=0.5u l=6.4u
+Xn_upt up_s nbias vss vss sg13_hv_nmos w=10u l=0.45u $ 100 uA
 
 * WIDTH DELAY
-* The width is the delay of three small inverters, each loaded by switched cap_cmim
-Xn_dl1 dl1 true vss vss sg13_lv_nmos w=1u l=0.13u $ about 13 ps a stage per 4.5 fF
-Xp_dl1 dl1 true vddd vddd sg13_lv_pmos w=2u l=0.13u ng=2
-Xn_dl2 dl2 dl1 vss vss sg13_lv_nmos w=1u l=0.13u
-Xp_dl2 dl2 dl1 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=2
-Xn_dl3 dl3 dl2 vss vss sg13_lv_nmos w=1u l=0.13u
-Xp_dl3 dl3 dl2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=2
+Xd1 up_p up_n d1p d1n ibias vdda vss pulsegen_buffer
+Xd2 d1p d1n d2p d2n ibias vdda vss pulsegen_buffer
 
 * WIDTH CAPACITORS
-* 4.5 fF per node on pw0 and 9 fF on pw1
-Xc_10 dl1 sw_10 cap_cmim w=1.73u l=1.73u
-Xc_20 dl2 sw_20 cap_cmim w=1.73u l=1.73u
-Xc_30 dl3 sw_30 cap_cmim w=1.73u l=1.73u
-Xs_10 sw_10 pw0 vss vss sg13_lv_nmos w=1u l=0.13u
-Xs_20 sw_20 pw0 vss vss sg13_lv_nmos w=1u l=0.13u
-Xs_30 sw_30 pw0 vss vss sg13_lv_nmos w=1u l=0.13u
-Xc_11 dl1 sw_11 cap_cmim w=2.45u l=2.45u
-Xc_21 dl2 sw_21 cap_cmim w=2.45u l=2.45u
-Xc_31 dl3 sw_31 cap_cmim w=2.45u l=2.45u
-Xs_11 sw_11 pw1 vss vss sg13_lv_nmos w=2u l=0.13u
-Xs_21 sw_21 pw1 vss vss sg13_lv_nmos w=2u l=0.13u
-Xs_31 sw_31 pw1 vss vss sg13_lv_nmos w=2u l=0.13u
+Xc_1pf d1p vss cap_cmim w=3.37u l=3.37u $ 17 fF fixed
+Xc_1nf d1n vss cap_cmim w=3.37u l=3.37u
+Xc_2pf d2p vss cap_cmim w=3.37u l=3.37u
+Xc_2nf d2n vss cap_cmim w=3.37u l=3.37u
+Xc_1p0 d1p s_1p0 cap_cmim w=2.2u l=2.2u $ 7.3 fF, about 40 ps of conduction for both buffers
+Xc_1n0 d1n s_1n0 cap_cmim w=2.2u l=2.2u
+Xc_2p0 d2p s_2p0 cap_cmim w=2.2u l=2.2u
+Xc_2n0 d2n s_2n0 cap_cmim w=2.2u l=2.2u
+Xs_1p0 s_1p0 pw0 vss vss sg13_lv_nmos w=2u l=0.13u
+Xs_1n0 s_1n0 pw0 vss vss sg13_lv_nmos w=2u l=0.13u
+Xs_2p0 s_2p0 pw0 vss vss sg13_lv_nmos w=2u l=0.13u
+Xs_2n0 s_2n0 pw0 vss vss sg13_lv_nmos w=2u l=0.13u
+Xc_1p1 d1p s_1p1 cap_cmim w=3.2u l=3.2u $ 15.4 fF
+Xc_1n1 d1n s_1n1 cap_cmim w=3.2u l=3.2u
+Xc_2p1 d2p s_2p1 cap_cmim w=3.2u l=3.2u
+Xc_2n1 d2n s_2n1 cap_cmim w=3.2u l=3.2u
+Xs_1p1 s_1p1 pw1 vss vss sg13_lv_nmos w=4u l=0.13u
+Xs_1n1 s_1n1 pw1 vss vss sg13_lv_nmos w=4u l=0.13u
+Xs_2p1 s_2p1 pw1 vss vss sg13_lv_nmos w=4u l=0.13u
+Xs_2n1 s_2n1 pw1 vss vss sg13_lv_nmos w=4u l=0.13u
 
-* AND GATE
-Xn_and1 pulse_b true and_x vss sg13_lv_nmos w=4u ng=2 l=0.13u
-Xn_and2 and_x dl3 vss vss sg13_lv_nmos w=4u ng=2 l=0.13u
-Xp_and1 pulse_b true vddd vddd sg13_lv_pmos w=3u ng=2 l=0.13u
-Xp_and2 pulse_b dl3 vddd vddd sg13_lv_pmos w=3u ng=2 l=0.13u
+* GATE
+Xf_up up_p up_n low_p low_n ibias vdda vss pulsegen_follower
+Xr_gp vdda gate_p vss rppd w=1u l=4.2u $ 1.17 kohm, 0.35 V swing at 300 uA
+Xr_gn vdda gate_n vss rppd w=1u l=4.2u
+Xq_g1 gate_n d2n pass vss npn13G2 Nx=1
+Xq_g2 gate_p d2p pass vss npn13G2 Nx=1
+Xq_g3 gate_p vdda block vss npn13G2 Nx=1
+Xq_g5 pass low_p gate_s vss npn13G2 Nx=1
+Xq_g6 block low_n gate_s vss npn13G2 Nx=1
+Xn_gt gate_s nbias vss vss sg13_hv_nmos w=30u l=0.45u ng=2 $ 300 uA, so a narrow pulse reaches its full swing
 
-* DRIVER CHAIN
-Xn_pd1 pulse_a pulse_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-Xp_pd1 pulse_a pulse_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=4
-Xn_pd2 pulse_c pulse_a vss vss sg13_lv_nmos w=6u l=0.13u ng=6
-Xp_pd2 pulse_c pulse_a vddd vddd sg13_lv_pmos w=12u l=0.13u ng=12
-Xn_pd3 pulse pulse_c vss vss sg13_lv_nmos w=16u l=0.13u ng=16 $ about 200 fF of driver gate
-Xp_pd3 pulse pulse_c vddd vddd sg13_lv_pmos w=32u l=0.13u ng=32
+* CML TO CMOS
+* The gate output is coupled onto the sg13_lv pair, whose two inputs rest 0.2 V apart
+* around a replica of the pair's own gate voltage. The pair then sees no vdda and no
+* Vbe, and between pulses it leans 0.2 V to the idle side.
+Xc_sp gate_p shift_p cap_cmim w=6u l=6u $ 54 fF against about 12 fF of gate
+Xc_sn gate_n shift_n cap_cmim w=6u l=6u
+Xr_sp shift_p ref_lo vss rppd w=0.5u l=96u $ 50 kohm, 3 ns
+Xr_sn shift_n ref_hi vss rppd w=0.5u l=96u
+Xp_rf ref_hi pbias vdda vdda sg13_hv_pmos w=2u l=0.45u $ 25 uA
+Xr_rh ref_hi ref_lo vss rppd w=0.5u l=15.4u $ 8 kohm, 0.2 V
+Xr_rl ref_lo ref_d vss rppd w=0.5u l=11.5u $ 6 kohm, 0.15 V
+Xn_rd ref_d ref_d vss vss sg13_lv_nmos w=2u l=0.13u $ same current density as the pair
+Xp_lb lv_bias pbias vdda vdda sg13_hv_pmos w=4u l=0.45u
+Xn_lb lv_bias lv_bias vss vss sg13_lv_nmos w=2u l=0.5u
+Xn_ct cmos_s lv_bias vss vss sg13_lv_nmos w=8u l=0.5u ng=2 $ 200 uA from vddd
+Xn_cp load_p shift_p cmos_s vss sg13_lv_nmos w=8u l=0.13u ng=4
+Xn_cn load_n shift_n cmos_s vss sg13_lv_nmos w=8u l=0.13u ng=4
+Xp_lp load_p load_p vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xp_ln load_n load_n vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xn_kp load_p lv_bias vss vss sg13_lv_nmos w=2.4u l=0.5u $ 60 uA keeps the diode awake
+Xn_kn load_n lv_bias vss vss sg13_lv_nmos w=2.4u l=0.5u
+Xp_mp mirror load_n vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xn_mm mirror mirror vss vss sg13_lv_nmos w=2u l=0.13u
+Xn_mo cmos_o mirror vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+Xp_mo cmos_o load_p vddd vddd sg13_lv_pmos w=12u l=0.13u ng=6
+Xn_co cmos_o en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* PULSE BUFFER
+Xn_b1 pulse_a cmos_o vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ low trip point, so a narrow pulse still switches it
+Xp_b1 pulse_a cmos_o vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2
+Xn_b2 pulse_b pulse_a vss vss sg13_lv_nmos w=3.3u l=0.13u ng=2
+Xp_b2 pulse_b pulse_a vddd vddd sg13_lv_pmos w=6.6u l=0.13u ng=3
+Xn_b3 pulse_c pulse_b vss vss sg13_lv_nmos w=7.3u l=0.13u ng=4
+Xp_b3 pulse_c pulse_b vddd vddd sg13_lv_pmos w=14.6u l=0.13u ng=7
+Xn_b4 pulse_d pulse_c vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xp_b4 pulse_d pulse_c vddd vddd sg13_lv_pmos w=32u l=0.13u ng=16
+Xn_b5 pulse_e pulse_d vss vss sg13_lv_nmos w=35u l=0.13u ng=18
+Xp_b5 pulse_e pulse_d vddd vddd sg13_lv_pmos w=70u l=0.13u ng=35
+Xn_b6 pulse pulse_e vss vss sg13_lv_nmos w=77u l=0.13u ng=38
+Xp_b6 pulse pulse_e vddd vddd sg13_lv_pmos w=154u l=0.13u ng=77
+
+* SWITCH-ON DELAY
+* The NMOS gate gets the pulse ANDed with a copy two inverters late, so the switch
+* turns on after the PMOS has let go and the narrowest code needs no narrower pulse
+* through the buffers.
+Xn_l1 late_a pulse_d vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+Xp_l1 late_a pulse_d vddd vddd sg13_lv_pmos w=6u l=0.13u ng=3
+Xn_l2 late late_a vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+Xp_l2 late late_a vddd vddd sg13_lv_pmos w=16u l=0.13u ng=8
+Xn_nd1 narrow_b pulse_d narrow_x vss sg13_lv_nmos w=24u l=0.13u ng=12
+Xn_nd2 narrow_x late vss vss sg13_lv_nmos w=24u l=0.13u ng=12
+Xp_nd1 narrow_b pulse_d vddd vddd sg13_lv_pmos w=16u l=0.13u ng=8
+Xp_nd2 narrow_b late vddd vddd sg13_lv_pmos w=16u l=0.13u ng=8
+Xn_pn pulse_n narrow_b vss vss sg13_lv_nmos w=32u l=0.13u ng=16
+Xp_pn pulse_n narrow_b vddd vddd sg13_lv_pmos w=64u l=0.13u ng=32
 
 * SWITCH DRIVER
-* The driver runs on vdda with a 1.2 V input. Its NMOS outruns the partly-on PMOS while
-* pulse is high, and the PMOS pulls inj_b to vdda with its full gate drive otherwise.
-Xp_drv inj_b pulse vdda vdda sg13_hv_pmos w=40u l=0.45u ng=16 $ 4.3 mA at 2.5 V, 0.8 mA at 1.3 V, table hv_pmos
-Xn_drv inj_b pulse vss vss sg13_hv_nmos w=80u l=0.45u ng=32 $ 4.3 mA at 1.2 V, table hv_nmos
-
-* BIAS TERMINATION
-* The pulse path needs no tail current, so ibias only ends in the usual diode load
-Xq_bd ibias ibias bias_e vss npn13G2 Nx=1 $ pin near 0.95 V at 100 uA
-Xr_bd bias_e vss vss rppd w=0.5u l=2.9u
+* Both gates are coupled from the 1.2 V pulse and rest at replica biases, so between
+* pulses the PMOS is on and the NMOS off. During the pulse the PMOS gate sits within
+* 0.85 V of vdda while the NMOS pulls inj_b down.
+Xc_n pulse_n drive_n cap_cmim w=20u l=20u $ 600 fF against about 200 fF of gate
+Xc_p pulse drive_p cap_cmim w=31u l=31u $ 1.4 pF against about 450 fF of gate
+Xr_n drive_n bias_n vss rppd w=0.5u l=19u $ 10 kohm
+Xr_p drive_p bias_p vss rppd w=0.5u l=19u $ 10 kohm
+Xp_bn bias_n pbias vdda vdda sg13_hv_pmos w=0.5u l=4u
+Xn_bn bias_n bias_n vss vss sg13_hv_nmos w=4u l=0.45u $ about 0.3 uA/um, at the threshold, table hv_nmos
+Xn_bp bias_p nbias vss vss sg13_hv_nmos w=2u l=0.45u $ 20 uA
+Xp_bp bias_p bias_p vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ 40 uA/um puts the gate 1.7 V below vdda, table hv_pmos
+Xn_drv inj_b drive_n vss vss sg13_hv_nmos w=96u l=0.45u ng=16 $ 9.6 mA at 1.45 V, table hv_nmos
+Xp_drv inj_b drive_p vdda vdda sg13_hv_pmos w=200u l=0.45u ng=32 $ 8.8 mA at 1.7 V, table hv_pmos
 
 * REPLICA
-* injrep is taken from the driver input through two inverters, which roughly match the
-* driver's own delay, because an hv receiver on vddd trips only near 0.6 V of inj_b
-Xn_rb rep_b pulse vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xp_rb rep_b pulse vddd vddd sg13_lv_pmos w=1u l=0.13u
-Xn_ro injrep rep_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-Xp_ro injrep rep_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=4
+Xn_rep injrep narrow_b vss vss sg13_lv_nmos w=2u l=0.13u
+Xp_rep injrep narrow_b vddd vddd sg13_lv_pmos w=3u l=0.13u ng=2
+Xc_rep injrep vss cap_cmim w=2.3u l=2.3u $ 8 fF on the weak pull-up, so injrep rises with the switch
 
 .ends pulsegen

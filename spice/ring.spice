@@ -104,6 +104,15 @@ XRs3 es3 vss vss rppd w=1u l=9.6u
 XQx3 crs3 x ex3 vss npn13G2 Nx=1
 XRx3 ex3 vss vss rppd w=1u l=9.6u
 
+* tail steering
+* While inj_b is low, XPst0 feeds about 2 mA into the emitter resistor of stage 0's fixed
+* tail, which cuts that tail's current by 87 to 99 % over the corners, so the switch meets
+* almost no drive. The dummies load the tail emitters of stages 1 to 3 alike.
+XPst0 ef0 inj_b vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4 $ 2.2 mA at full gate drive, table hv_pmos
+XPst1 ef1 vdda vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+XPst2 ef2 vdda vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+XPst3 ef3 vdda vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+
 * stages
 Xst0 s3n s3p s0p s0n sig0 crs0 vdda vss ring_stage
 Xst1 s0p s0n s1p s1n sig1 crs1 vdda vss ring_stage

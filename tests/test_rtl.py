@@ -51,8 +51,8 @@ module rtl_bench;
   logic signed [10:0] sum;
 
   correlator #(.DUMP_LOG2(4)) correlate (
-    .clk(clk), .rst_n(corr_rst_n), .slow(slow), .capa(capa), .capb(capb),
-    .d(d), .d_valid(d_valid), .sum(sum), .dump(dump)
+    .clk(clk), .rst_n(corr_rst_n), .slow(slow), .admit(1'b1), .capa(capa), .capb(capb),
+    .d(d), .d_valid(d_valid), .length(), .sum(sum), .dump(dump)
   );
 
   task automatic capture(input int a, input int b);
@@ -95,7 +95,7 @@ module rtl_bench;
   logic [17:0] dsm_value = '0;
   logic [5:0]  code;
 
-  dsm #(.FRACTION(12)) modulate (.clk(clk), .rst_n(dsm_rst_n), .value(dsm_value), .code(code));
+  dsm #(.FRACTION(12)) modulate (.clk(clk), .rst_n(dsm_rst_n), .value(dsm_value), .code(code), .accumulator());
 
   task automatic mean_code(input int whole, input int fraction);
     longint total = 0;

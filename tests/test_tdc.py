@@ -1,7 +1,10 @@
+import math
+import random
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from aalu import tdc
@@ -186,3 +189,262 @@ endmodule
         except tdc.CaptureError:
             expected = tdc.INVALID
         assert count == expected, f"raw {raw:010b}"
+
+
+# SWEEP CHECK
+
+def ideal_sweep(stage=40.0, start_counts=14, points=40, offset=0.3, first=5):
+    lengths = [(start_counts + step / 4) * stage for step in range(points)]
+    counts = [(first + math.floor(length / stage + offset)) % 112 for length in lengths]
+    return lengths, counts
+
+
+def test_ideal_sweep_has_no_errors():
+    lengths, counts = ideal_sweep()
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
+
+
+def test_fitted_stage_is_the_slope():
+    lengths, counts = ideal_sweep(stage=40.0, points=80)
+    stage, _ = tdc.fit_stage(lengths, counts)
+    assert stage == pytest.approx(40.0, rel=0.02)
+    lengths, counts = ideal_sweep(stage=20.0, points=80)
+    assert tdc.fit_stage(lengths, counts)[0] == pytest.approx(20.0, rel=0.02)
+
+
+def test_sweep_across_the_wrap():
+    lengths, counts = ideal_sweep(first=90, points=60)
+    assert max(counts) == 111 and min(counts) < 10
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
+
+
+def test_order_of_windows_does_not_matter():
+    lengths, counts = ideal_sweep()
+    pairs = list(zip(lengths, counts))
+    random.Random(3).shuffle(pairs)
+    shuffled_lengths, shuffled_counts = zip(*pairs)
+    assert tdc.sweep_errors(list(shuffled_lengths), list(shuffled_counts), 40.0) == (0, 0)
+
+
+def test_skipped_count_is_missing():
+    lengths, counts = ideal_sweep()
+    # from window 23, where a new count begins, every count reads one high
+    counts = counts[:23] + [(count + 1) % 112 for count in counts[23:]]
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (1, 0)
+    counts = counts[:31] + [(count + 2) % 112 for count in counts[31:]]
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (3, 0)
+
+
+def test_step_back_is_repeated():
+    lengths, counts = ideal_sweep()
+    counts = counts[:20] + [(count - 1) % 112 for count in counts[20:]]
+    missing, repeated = tdc.sweep_errors(lengths, counts, 40.0)
+    assert missing == 0
+    assert repeated >= 1
+
+
+def test_torn_capture_of_fourteen_counts():
+    lengths, counts = ideal_sweep()
+    counts[17] = (counts[17] + 14) % 112
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (13, 14)
+
+
+def test_held_count_over_two_stages_is_repeated():
+    # one count held over eight quarter steps (two counts of window), then on by one a count
+    lengths = [(14 + step / 4) * 40.0 for step in range(40)]
+    counts = []
+    for step in range(40):
+        value = 14 + step // 4
+        if 8 <= step < 12:
+            value = 15
+        elif step >= 12:
+            value -= 1
+        counts.append(value)
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 1)
+
+
+def test_a_count_one_and_a_half_stages_wide_passes():
+    lengths = [(14 + step / 4) * 40.0 for step in range(24)]
+    counts = [14] * 6 + [15] * 2 + [16] * 4 + [17] * 4 + [18] * 4 + [19] * 4
+    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
+
+
+@pytest.mark.parametrize("lengths, counts", [
+    (None, [1, 2, 3]),
+    ([1.0, 2.0, 3.0], None),
+    ([1.0, 2.0], [1, 2]),
+    ([1.0, 2.0, 3.0], [1, 2]),
+    ([1.0, None, 3.0], [1, 2, 3]),
+    ([1.0, float("nan"), 3.0], [1, 2, 3]),
+    ([1.0, 2.0, 3.0], [1, None, 3]),
+])
+def test_sweep_with_missing_input_raises(lengths, counts):
+    with pytest.raises(tdc.CaptureError):
+        tdc.sweep_errors(lengths, counts, 40.0)
+
+
+def test_counts_that_fall_with_length_raise():
+    lengths = [(14 + step / 4) * 40.0 for step in range(20)]
+    counts = [60 - step // 4 for step in range(20)]
+    with pytest.raises(tdc.CaptureError):
+        tdc.fit_stage(lengths, counts)
+
+
+# FRAMES FROM A WAVEFORM
+
+def synthetic_frames(changes, supply=1.2, length_a=0.8e-9):
+    """Waveforms of frames with given capture bit changes (s after B closes), one dict a frame."""
+    step = 1e-12
+    lengths = [length_a] * len(changes)
+    starts, stop = tdc.frame_starts(lengths)
+    time = np.arange(0, stop + 1e-9, step)
+    vectors = {"time": time}
+
+    def pulse(opens, length):
+        wave = np.zeros_like(time)
+        for start in opens:
+            wave[(time >= start) & (time < start + length)] = supply
+        return wave
+
+    opens_b = [start + length_a + tdc.GAP for start in starts]
+    vectors["v(en_a)"] = pulse(starts, length_a)
+    vectors["v(en_b)"] = pulse(opens_b, tdc.B_LENGTH)
+    for side in "ab":
+        for bit in range(tdc.WIDTH):
+            vectors[f"v({side}{bit})"] = np.zeros_like(time)
+    for frame, opens in enumerate(opens_b):
+        closes_b = opens + tdc.B_LENGTH
+        for (side, bit), delay in changes[frame].items():
+            wave = vectors[f"v({side}{bit})"]
+            wave[time >= closes_b + delay] = supply - wave[time >= closes_b + delay]
+    return vectors
+
+
+def test_ready_is_taken_from_the_last_change():
+    vectors = synthetic_frames([{("b", 3): 300e-12, ("a", 8): 100e-12}, {("a", 2): 500e-12, ("b", 9): 200e-12}])
+    frames = tdc.frames_from_raw(vectors, 1.2, 2)
+    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 300e-12, abs=2e-12)
+    assert frames[1]["ready"] == pytest.approx(2.8e-9 - 500e-12, abs=2e-12)
+    assert frames[0]["capb"] == 1 << 3 and frames[0]["capa"] == 1 << 8
+    assert frames[1]["capa"] == (1 << 8) | (1 << 2)
+    assert frames[1]["capb"] == (1 << 3) | (1 << 9)
+
+
+def test_window_lengths_come_from_the_enables():
+    frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
+    assert frames[0]["length_a"] == pytest.approx(0.8e-9, abs=2e-12)
+    assert frames[1]["length_b"] == pytest.approx(tdc.B_LENGTH, abs=2e-12)
+
+
+def test_a_missing_window_raises():
+    vectors = synthetic_frames([{}, {}])
+    with pytest.raises(tdc.CaptureError):
+        tdc.frames_from_raw(vectors, 1.2, 3)
+    vectors["v(en_b)"][:] = 0
+    with pytest.raises(tdc.CaptureError):
+        tdc.frames_from_raw(vectors, 1.2, 2)
+
+
+# RAW FILES
+
+def write_raw(path, names, rows):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    blob = ("\n".join(header) + "\nBinary:\n").encode()
+    return path.write_bytes(blob + np.array(rows, dtype="<f8").tobytes())
+
+
+def test_raw_file_round_trip(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(en_a)", "V(B3)"], [[0, 1, 2], [1e-12, 3, 4]])
+    vectors = tdc.read_raw(tmp_path / "a.raw")
+    assert list(vectors) == ["time", "v(en_a)", "v(b3)"]
+    assert list(vectors["v(b3)"]) == [2, 4]
+    assert list(vectors["time"]) == [0, 1e-12]
+
+
+def test_cut_or_foreign_raw_file_raises(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(x)"], [[0, 1], [1, 2]])
+    blob = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(blob[:-8])
+    with pytest.raises(tdc.CaptureError):
+        tdc.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 0\n")
+    with pytest.raises(tdc.CaptureError):
+        tdc.read_raw(tmp_path / "text.raw")
+
+
+# BENCH INPUTS
+
+def test_windows_follow_the_frames():
+    text = tdc.windows_text([700e-12, 900e-12])
+    source_a, source_b = text.strip().split("\nvsrcb")
+    assert source_a.startswith("vsrca srca 0 pwl(")
+    second = tdc.START + 700e-12 + tdc.GAP + tdc.B_LENGTH + tdc.TAIL
+    assert tdc.frame_starts([700e-12, 900e-12]) == (pytest.approx([tdc.START, second]),
+                                                     pytest.approx(second + 900e-12 + tdc.GAP + tdc.B_LENGTH + tdc.TAIL))
+    for time in (tdc.START, tdc.START + 700e-12, second, second + 900e-12):
+        assert f"{time:.6e}" in source_a
+    for time in (tdc.START + 700e-12 + tdc.GAP, second + 900e-12 + tdc.GAP + tdc.B_LENGTH):
+        assert f"{time:.6e}" in source_b
+    assert f"{second:.6e}" not in source_b
+
+
+def test_sweep_lengths_are_quarter_counts():
+    lengths = sorted(tdc.sweep_lengths(40e-12, points=12, shortest=14))
+    steps = np.diff(lengths)
+    assert np.allclose(steps, 10e-12)
+    assert lengths[0] == pytest.approx(14 * 40e-12)
+    assert tdc.sweep_lengths(40e-12, points=12) == tdc.sweep_lengths(40e-12, points=12)
+
+
+def test_tdc_ports_are_the_interface():
+    text = (ROOT / "spice" / "tdc.spice").read_text()
+    start = text.index(".subckt tdc en_a")
+    line = text[start:text.index("\n\n", start)].replace("\n+", " ")
+    ports = line.split()[2:]
+    expected = ["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)] + ["vddd", "vss"]
+    assert ports == expected
+
+
+def test_a_frame_with_no_change_is_ready_from_its_opening():
+    frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
+    expected = 0.8e-9 + tdc.GAP + tdc.B_LENGTH + tdc.B_TO_ODD_EDGE
+    assert frames[0]["ready"] == pytest.approx(expected, abs=2e-12)
+
+
+def test_a_late_capb_change_is_kept_with_its_frame():
+    # a change 1.05 ns after B closes lies inside the frame, whose tail runs past the odd edge
+    vectors = synthetic_frames([{("b", 4): 1.05e-9}, {}, {}])
+    frames = tdc.frames_from_raw(vectors, 1.2, 3)
+    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 1.05e-9, abs=2e-12)
+
+
+def test_a_change_after_the_odd_edge_is_not_counted():
+    vectors = synthetic_frames([{("b", 4): 2.85e-9, ("a", 1): 0.2e-9}, {}, {}])
+    frames = tdc.frames_from_raw(vectors, 1.2, 3)
+    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 0.2e-9, abs=2e-12)
+
+
+def test_a_frame_shorter_than_the_odd_edge_raises():
+    vectors = synthetic_frames([{}, {}])
+    cut = vectors["time"] < vectors["time"][-1] - 1.2e-9
+    with pytest.raises(tdc.CaptureError):
+        tdc.frames_from_raw({name: wave[cut] for name, wave in vectors.items()}, 1.2, 2)
+
+
+def test_stage_spacing_while_running_only():
+    step = 1e-12
+    time = np.arange(0, 3e-9, step)
+    enable = np.where((time > 0.5e-9) & (time < 1.5e-9), 1.2, 0.0)
+    ring = []
+    for stage in range(7):
+        # stage k toggles every 14 stage delays of 40 ps, offset by k delays, only while enabled
+        phase = np.floor((time - 0.5e-9 - stage * 40e-12) / 280e-12)
+        wave = np.where(phase % 2 == 0, 1.2, 0.0)
+        wave[(time <= 0.5e-9) | (time >= 1.5e-9)] = wave[np.searchsorted(time, 0.5e-9)]
+        ring.append(wave)
+    spacings = tdc.stage_spacings(time, ring, enable, 0.6)
+    assert np.mean(spacings) == pytest.approx(40e-12, rel=0.02)
+    with pytest.raises(tdc.CaptureError):
+        tdc.stage_spacings(time, ring, np.zeros_like(time), 0.6)

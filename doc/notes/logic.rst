@@ -1,29 +1,280 @@
 Loop logic
 ==========
 
-The loop logic runs on clk78, which an always-on flop makes from refclk. The
-first reference edge after reset is odd by definition, so clk78 rises on odd
-edges and both TDC captures of the even cycle are at least 2 ns old when they
-are sampled. Every module is synthesisable SystemVerilog under ``rtl/``.
+The loop logic is ``relock_logic`` with the modules below, synthesisable
+SystemVerilog under ``rtl/``, one module a file. It runs on clk78, which an
+always-on flop makes from refclk. The first reference edge after reset is odd
+by definition, so clk78 rises on odd edges and both TDC captures of the even
+cycle are at least 2 ns old when they are sampled. ``loop_logic`` is the
+smaller top level that the transistor loop deck runs through d_cosim (below).
 
 .. list-table::
    :header-rows: 1
 
    * - Module
      - Job
-   * - clock_divider
-     - refclk divided by two into clk78
+   * - always_on
+     - refclk divided by two into clk78 (``clock_divider``), the two-flop
+       standby synchroniser, the clock gate (``clock_gate``) and the power
+       order of standby entry and exit
+   * - watchdog
+     - raises ``stopped`` when 32 divclk cycles see no reference activity
+   * - sequencer
+     - reset, counted bias wait, band search, pretune, align, acquire,
+       locked, loss of lock, standby exit and calibration failure
+   * - freq_counter
+     - ring cycles over 32 or 256 reference cycles from a Gray-coded divclk
+       count and the Gray-coded divstate, both sampled on one refclk edge
+   * - band_search
+     - six-step binary search on 256-cycle counts, keeping the nearer of the
+       two bracketing bands
+   * - pretune
+     - moves the DAC on 32-cycle counts to the centre of the lock window, and
+       makes the single placement of a wake-up or a slip
+   * - aligner
+     - injects for 16 cycles, releases the divider on an injection, applies
+       the swallow offset, learns the lock phase and checks endet
    * - correlator
-     - decodes capA and capB, forms D each cycle, sums D over 2^m cycles in
-       the track gear
+     - decodes capA and capB, forms D each cycle, sums admitted D over 2^m
+       cycles in the track gear
    * - tracking
      - saturating integrator (6 integer and 12 fraction bits) with an acquire
        gear and a track gear, preset by a synchronous load
    * - dsm
      - first-order delta-sigma from the integrator fraction to code[5:0]
-   * - loop_logic
-     - top level with the presets, the reset synchroniser and the divider
-       controls
+   * - lock_detect
+     - slips, the sliding 32-frame sum of D and the lock flag
+   * - regs
+     - register port, readback and the retained state
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ``refclk``, ``rst_n``
+     - in
+     - reference clock, asynchronous active-low reset
+   * - ``standby``
+     - in
+     - standby pin, asynchronous
+   * - ``divclk``, ``divstate[3:0]``
+     - in
+     - divider output and the ring-retimed Gray-coded divider state
+   * - ``capa[9:0]``, ``capb[9:0]``
+     - in
+     - TDC captures
+   * - ``endet``, ``lock_phase``
+     - in
+     - injection inside window A, and the ring phase sampled by the even
+       injrep
+   * - ``reg_write``, ``reg_address[4:0]``, ``reg_write_data[15:0]``
+     - in
+     - register port, sampled on the rising edge of clk78
+   * - ``reg_read_data[15:0]``
+     - out
+     - the addressed register, registered one clk78 cycle after the address
+   * - ``clk78``
+     - out
+     - gated logic clock for the enable generator
+   * - ``band[5:0]``, ``code[5:0]``, ``hold``
+     - out
+     - ring band, DAC code and hold switch (high opens it)
+   * - ``inj_en``, ``pw[1:0]``
+     - out
+     - injection enable and width
+   * - ``div_rst``, ``div_arm``, ``swallow``
+     - out
+     - divider controls
+   * - ``analog_en``
+     - out
+     - low in standby, for every analog block but the bias core and refrx
+   * - ``lock``, ``loss_of_lock``, ``out_of_range``
+     - out
+     - flags
+
+Start-up and calibration
+------------------------
+
+After reset the sequencer waits 24 clk78 cycles (0.3 us) for the bias, sets
+the integrator to code 32.0 and searches the band with the divider running
+free (``arm`` low) and the injection off. Each of the six trials counts the
+ring cycles over 256 reference cycles, for a target of 4096. A count at or
+under the target keeps the trial's bit. The last rejected trial is always one
+band above the result, so both bracketing bands have been counted, and we keep
+the one whose count lies nearer the target (DR-3).
+
+Pretune then counts over 32 reference cycles (target 512, one count is 0.2%)
+and moves the integrator by the error times ``COUNT_GAIN``. A count one off
+moves it by half that. It repeats until a count reads exactly 512, so the ring
+is within 0.2% of 16 fref, and then adds ``WINDOW_OFFSET``. Each move is
+followed by 24 clk78 cycles for the DAC filter. After 12 moves without
+convergence the sequencer stops in the failed state with
+``calibration_failed`` set and never injects.
+
+``WINDOW_OFFSET`` holds the DAC codes from the null to the centre of the lock
+window. Its sign is the side that the fixed step c corrects, taken from the
+phase-step fit (an advance gives a negative offset, a slow ring). Its reset
+value is 0, so the side is never assumed (DR-31).
+
+Alignment
+---------
+
+The aligner turns the injection on with the divider held in reset and ``arm``
+high, waits 16 injections, and releases the reset, so the divider starts on
+the next injection with a fixed count. It then applies ``SWALLOW_OFFSET``
+swallows, one pulse of one clk78 cycle high and one low each, waits 3 frames,
+learns the lock phase and needs endet high for 4 frames. If endet is low or
+the lock phase moves, it swallows once more and checks again, up to 15 times,
+and stores the offset that worked. The divider's start state does not matter,
+because the armed release fixes the count (DR-6).
+
+Tracking and lock
+-----------------
+
+In the acquire state D enters the integrator every frame in the acquire gear,
+and in the locked state the track gear adds the 16-frame sums. A frame enters
+only if it is slip-free. A slip is endet low or a lock phase different from
+the one learned at alignment, so a half-period hop is a slip although endet
+stays high (DR-17, DR-33).
+
+``lock_detect`` keeps the last 32 values of D. The lock flag rises after 16
+slip-free frames once the sum of the 32 is under the enter threshold, and the
+flag falls on a slip or a sum over the exit threshold. The thresholds follow
+the measured window length. ``TDC_COUNT`` is loaded at every alignment with
+the length of window B in TDC counts (two ring periods), so one count of D is
+800 ps over ``TDC_COUNT``. The enter threshold is 13/16 and the exit threshold
+26/16 of ``TDC_COUNT``, which are 20 ps and 41 ps of mean correction (DR-22).
+
+A slip, a sum over the exit threshold or a stopped reference moves the
+sequencer to a placement: the injection goes off, one 32-cycle count measures
+the ring, the integrator moves by the error times ``COUNT_GAIN`` plus
+``WINDOW_OFFSET``, and the aligner and the acquire gear follow. Out of lock D
+averages the fixed step, so a ring on the wrong side would run away if D kept
+entering (DR-26). The acquire state gives up after 255 frames without lock and
+places again, and 8 placements without a lock end in the failed state.
+
+When the integrator saturates at either end of the DAC, or a placement is
+clipped there, ``out_of_range`` and ``loss_of_lock`` are raised, the lock flag
+falls and the integrator holds. Writing ``rerun`` starts the band search
+again.
+
+Standby and wake-up
+-------------------
+
+refrx, the divide-by-2, the standby synchroniser, the clock gate, the
+watchdog's reference side and the freq_counter's sample flops stay on vddd.
+On entry the hold switch opens and the clock is gated on the same reference
+edge, so the code, the integrator and the modulator's accumulator freeze while
+the DAC still drives. Four reference cycles later ``analog_en`` falls.
+
+On exit ``analog_en`` rises, 48 reference cycles (0.3 us) let the bias
+settle, the hold switch closes with the DAC driving the stored code, and four
+cycles later the clock is ungated. The sequencer then makes one placement
+from a 32-cycle count (DR-32) if the codes-valid bit is set, and otherwise
+runs the whole cold start (DR-16). The codes-valid bit is cleared by reset and
+at the start of a search, and set at lock.
+
+While the reference is stopped the ring keeps running, and the watchdog
+counts divclk cycles in which a reference divide-by-8 toggle does not change.
+``lock`` is masked and ``loss_of_lock`` raised directly from the watchdog,
+because the logic clock has stopped with the reference (DR-7).
+
+Register map
+------------
+
+Every write to an address not listed, and every write while standby is
+entered, held or left, is dropped. Reads of an unlisted address give 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - 0x0010
+     - [0] rerun (reads 0), [1] manual, [2] inj_en, [3] hold, [4] div_rst,
+       [5] div_arm, [6] track gear, [7] freeze (no D enters); bits 2 to 7
+       drive the pins only in manual mode
+   * - 0x01
+     - STATUS
+     - r
+     - 0x0000
+     - [0] manual, [1] standby active, [2] lock, [3] loss_of_lock,
+       [4] out_of_range, [5] calibration failed, [6] codes valid, [7] endet,
+       [8] stored lock phase, [15:12] sequencer state
+   * - 0x02
+     - BAND
+     - rw, retained
+     - 32
+     - [5:0] band
+   * - 0x03
+     - INTEGRATOR
+     - rw, retained
+     - 0
+     - [15:0] integrator bits [17:2], six integer bits; a write loads it
+   * - 0x04
+     - RESIDUE
+     - r, retained
+     - 0
+     - [11:0] delta-sigma accumulator
+   * - 0x05
+     - SWALLOW_OFFSET
+     - rw, retained
+     - 0
+     - [3:0] swallows after the divider release
+   * - 0x06
+     - LOCK_PHASE
+     - rw, retained
+     - 0
+     - [0] lock phase learned at the last alignment
+   * - 0x07
+     - WINDOW_OFFSET
+     - rw
+     - 0
+     - [7:0] signed DAC codes from the null to the window's centre
+   * - 0x08
+     - COUNT_GAIN
+     - rw
+     - 48
+     - [7:0] DAC codes per count of error, 4 fraction bits
+   * - 0x09
+     - TDC_COUNT
+     - rw
+     - 27
+     - [6:0] window B length in TDC counts, loaded at every alignment
+   * - 0x0A
+     - PULSE_WIDTH
+     - rw
+     - 0
+     - [1:0] pw in the acquire state, [3:2] pw in the locked state
+   * - 0x0B
+     - LAST_COUNT
+     - r
+     - 0
+     - [12:0] last ring count
+   * - 0x0C
+     - D_SUM
+     - r
+     - 0
+     - [11:0] sum of the last 32 values of D, signed
+
+Manual mode is how a transistor deck presets the loop: it writes BAND,
+INTEGRATOR and PULSE_WIDTH and drives the injection, the hold and the divider
+from CONTROL, with the gear chosen by bit 6. Clearing manual mode starts the
+band search.
+
+Sequencer states, as read in STATUS: 0 bias wait, 1 band search, 2 pretune,
+3 placement, 4 align, 5 acquire, 6 locked, 7 out of range, 8 failed, 9 manual.
 
 Period difference
 -----------------
@@ -226,6 +477,130 @@ where the injection lies 690 ps into the 800 ps window A instead of 470 ps.
 The pulse then touches the closing edge of A, and the loop settles about two
 codes higher (30.3). Centring the injection in A is the aligner's job.
 
+
+Logic bench
+-----------
+
+``python3 -m benches.logic.run`` closes ``relock_logic`` in Icarus around a
+plant through cocotb, runs the reset test, and prints each case, the worst
+``cold_lock_us`` and ``wake_lock_us``, ``failures``, ``reset_unknowns`` and
+``cpu_s``. It exits non-zero only when it could not run. ``--corner NAME``
+runs the two cold starts and the two wake-ups of one corner, and
+``benches.logic.run.lock_figures(corner, workdir)`` gives the same figures to
+other scripts.
+
+The adapter drives refclk at 156.25 MHz, reads the logic's pins just after
+each rising edge, calls ``plant.step`` once a reference cycle, drives the
+divclk edges at their times inside the cycle and sets the captures, endet,
+the lock phase and divstate 400 ps before the next edge. ``even`` is the
+inverse of clk78 after the edge. The plant is ``aalu.model.Plant`` with the
+fitted set ``tests/cases/model_NAME.json`` of each corner where it exists,
+and otherwise the stand-in plant of ``benches/logic/standin_plant.py``, whose
+hand-written corner sets keep the band ends of the ring sweep, a fixed step
+of 10 to 14 ps with a pull of 22 to 26 ps, and a TDC stage of 22 to 41 ps.
+``LOGIC_PLANT`` forces one (``model``, ``model-handmade`` or ``stand-in``).
+The calibration registers are written after reset from the plant's set: the
+window offset from the fixed step and the fine gain, the count gain from the
+fine gain, the swallow offset from a run of the plant (below), and the widths.
+
+Every case is a count of reference cycles. The cold limit is 9375 cycles
+(60 us), and a wake-up must lock within 313 cycles (2 us).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What must happen
+   * - ``cold_C_fast``, ``cold_C_slow``
+     - at corner C, with the nearest band's mid-code frequency 0.35 step
+       above or below the target: lock within 60 us, the ring placed within
+       0.2% plus one code of the window's centre, and 400 cycles of lock with
+       no slip
+   * - ``wake_C_plus_1pct``, ``wake_C_minus_1pct``
+     - lock, standby, natural frequency moved 1%, lock within 2 us of the
+       standby pin falling, then 200 cycles with no slip
+   * - ``target_between_bands``
+     - target at the geometric middle of two bands, as the cold cases
+   * - ``lock_holds``
+     - 20000 cycles (128 us) in lock with no slip and no loss of lock, and
+       the ring within 1.5 codes of 16 fref at the end
+   * - ``calibration_fails``
+     - every band 60% fast: calibration-failed flag set, lock never reached
+   * - ``lock_phase_first``, ``lock_phase_second``, ``either_lock_phase``
+     - the same start, with the ring moved half a period at the first
+       injection in the second: both lock, the stored lock phase matches the
+       ring, and the two phases differ
+   * - ``forced_hop``
+     - half-period move of a locked ring: lock falls, loss of lock rises,
+       and the loop relocks
+   * - ``far_side_no_runaway``
+     - locked ring moved 1% fast: the code never rises more than 3 above its
+       lock value, and the loop relocks
+   * - ``refclk_sweep``
+     - manual mode, hold open, ring at 16 fref plus 1/1024, so each refclk
+       edge moves 1/64 ring period across every divider step: the sampled
+       ring count errs by under two cycles at every edge over 1100 edges,
+       and all 16 states are sampled (DR-35)
+   * - ``standby_mid_search``, ``standby_before_lock``
+     - standby pin asserted and released at odd times inside a reference
+       cycle during the band search and during the first acquire: the exit
+       runs the band search and locks
+   * - ``reference_stopped``
+     - locked, reference stopped: lock falls and loss of lock rises, then the
+       loop relocks once the reference returns
+   * - ``standby_then_reference_stop``, ``reference_stop_then_standby``
+     - the standby pin and a stopped reference in either order, each ending
+       with the reference back: the exit relocks from the stored codes
+       (DR-7)
+   * - ``range_top``, ``range_bottom``
+     - natural frequency ramped until the DAC ends: out_of_range and loss of
+       lock raised, lock low, code at 63 or 0
+   * - ``unmapped_writes``
+     - writes to every unmapped address change no retained register
+   * - ``standby_writes``
+     - writes to every address in standby change no retained state, and the
+       loop relocks afterwards
+   * - ``divider_state_NN``
+     - after one lock, 16 wake-ups with the divider restarting in state NN:
+       lock within 2 us with endet high
+
+The reset test (``benches/logic/reset_test.sv``) holds reset with every input
+unknown and no clock, then runs the clock with random inputs and releases the
+reset, and counts the output bits still unknown at either point.
+
+The planted fault ``tests/faults/logic_correlator_sign.patch`` swaps the
+correlator's subtraction. The bench then misses 21 of its 46 cases, among
+them two cold starts, the long lock, the far-side case and most wake-ups.
+
+Results
+~~~~~~~
+
+From ``python3 -m benches.logic.run`` with the stand-in plant (the fitted
+model sets were not there yet), which is the RTL closed around the stand-in,
+not around the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - failures
+     - 0 of 46 cases
+   * - reset_unknowns
+     - 0
+   * - cold lock, worst of the cold cases
+     - 13.7 us
+   * - wake lock, every wake-up and divider start state
+     - 1.77 us (tt, ss), 1.74 us (ff)
+   * - ring placed before injection, from 16 fref
+     - -0.09 to -0.29%, window centres -0.16 to -0.22%
+   * - bench CPU time
+     - 50 to 61 s
+
+The wake-up time is 2 synchroniser cycles, the 0.31 us bias wait, the
+32-cycle count, the 0.31 us DAC settling, about 0.36 us of alignment and the
+32 frames of the sliding mean (0.41 us).
+
 Limits
 ------
 
@@ -240,10 +615,49 @@ Limits
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
-- Only typical conditions were run.
+- The behavioural loop ran at typical conditions only.
+- The logic bench's figures come from the stand-in plant. With
+  ``aalu.model.Plant`` and hand-made parameters (``LOGIC_PLANT=model-handmade``)
+  37 of the 46 cases pass, among them every tt case but ``lock_holds``. At ss
+  the loop ends out of range after its alignment, and at ff and in
+  ``lock_holds`` the plant reports a slip while the lock flag is high. We
+  traced the ss case to a window A that opens before the reference edge and
+  closes after it. The model then takes that capture one reference period
+  short, which reads as D of -44 (6.4 ns over 41 ps, modulo 112) with endet
+  high. These runs are not counted in the results above.
+- The swallow offset must place both lock points where the closing ring edge
+  of window A still follows the injection. Because en_a lags the ring edges
+  that time it, endet can read high with the injection past that edge, where D
+  does not see the injection. The bench therefore finds the offset on the
+  plant itself, at both lock points with the ring 0.3% off on the side that
+  the fixed step corrects, and takes the fewest swallows that give endet high
+  and a D that reads the step.
+- A reference that stops while the divider is held in reset (during the 16
+  injections of an alignment) is not seen by the watchdog until the divider
+  runs again.
+- By analysis, not run, pretune overshoots and ends in the failed state when
+  ``COUNT_GAIN`` is more than twice the ring's true value.
+
 
 Failures met
 ------------
+
+- After a wake-up the lock flag frozen before standby showed for one clk78
+  cycle before the sequencer took the wake-up (wake lock read 0.36 us). The
+  standby-active signal now lasts until the wake-up is taken, and it masks
+  ``lock``.
+- The slip check compared the lock phase with the stored register, which
+  loads one cycle after the alignment ends, so every acquire state began with
+  a slip when the ring had locked at the other phase (wake lock 2.7 to 5.6 us).
+  The check now uses the phase the aligner holds.
+- With a full step of the count gain for a count one off, pretune flipped the
+  ring between 511 and 513 counts and failed after 8 counts (aalu.model with
+  hand-made parameters, tt). A count one off now moves half the gain, and
+  pretune allows 12 counts.
+- The modulator's accumulator kept running for four reference cycles after
+  the hold opened, so the retained residue moved in standby. The clock is now
+  gated on the edge that opens the hold.
+
 
 - Flops whose reset was low from time 0 stayed unknown in Icarus, because no
   falling edge occurred. The testbench and the cosim wrapper now drive a

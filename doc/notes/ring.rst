@@ -36,6 +36,13 @@ Every ring node carries the following loads.
   ``inj_b``, and on stages 1 to 3 the gate sits at ``vdda``.
 - One phase-buffer input pair (Nx=4) and 250 um of route (cparasitic, 25 fF).
 
+Stage 0's fixed tail has an sg13_hv PMOS (W = 20 um, L = 0.45 um) from
+``vdda`` to its emitter, with the gate on ``inj_b``. While the switch is on it
+lifts that emitter and cuts the tail current, so the switch empties the stage
+instead of fighting it. Stages 1 to 3 carry the same PMOS with the gate at
+``vdda``. It loads no ring node. Its design and the phase transfer it gives
+are in the injection notes.
+
 From the stage delay (0.69 R C) the effective node capacitance is about
 175 fF in band 63 and 355 fF in band 0 at tt. This is an estimate, not an AC
 measurement.
@@ -212,5 +219,38 @@ Open points
 The injection switch and its dummies were later widened from 40 um to
 120 um, and the fixed capacitor cut from 45 fF to 15 fF, because the narrow
 switch's pull was smaller than the fixed advance of each injection (see the
-closed-loop notes). The tables above, apart from the range rows of the
-datasheet, were measured with the 40 um switch and are not rerun yet.
+closed-loop notes). Stage 0's tail steering came after that. The tables
+above were measured with the 40 um switch. The rows below were rerun with
+the 120 um switch and the tail steering, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Testbench
+   * - Lowest frequency
+     - 1.760 GHz
+     - 1.409 GHz
+     - 2.169 GHz
+     - model bench, ring_sweep
+   * - Highest frequency
+     - 3.697 GHz
+     - 2.896 GHz
+     - 4.564 GHz
+     - model bench, ring_sweep
+   * - Least band overlap
+     - 1.31 steps
+     - 0.98 steps
+     - 1.84 steps
+     - model bench, ring_sweep
+   * - Supply pushing (band 32, 1.5 V)
+     - +0.26 %/V
+     - +0.73 %/V
+     - +0.10 %/V
+     - ring_sweep, +/-50 mV
+
+The range rows are the same as before the steering to the last digit,
+because the steering device loads no ring node.

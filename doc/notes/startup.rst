@@ -160,6 +160,57 @@ Open points
   supply step and ramp couple into the filter node. The 43 mV is about three
   DAC codes.
 
+Operating-point start
+---------------------
+
+The plan asks for a deck that starts from its operating point, with ``.ic``
+holding the latch outputs and a stage-0 unbalance during the operating point
+only, so that the bias, the DAC and vtune start settled and the hold switch
+can be closed. We tried it again with the per-block supplies of the loop
+deck, at tt. Each run below is the loop deck or a part of it, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - Operating point of the whole deck, logic in d_cosim
+     - gmin and source stepping fail, then the transient operating point
+       stops with NaN on the bias core (over 10 min of CPU)
+   * - The same with the logic pins as sources at their start values
+     - fails the same way
+   * - Every block but the divider and the enable generator, logic pins as
+       sources
+     - converges in a few seconds
+   * - Divider alone, inputs driven (ring phases unbalanced, reset high)
+     - converges
+   * - Enable generator alone, inputs driven, ``.nodeset`` on its three CML
+       latches, or its flip-flops held in reset
+     - no convergence in 60 s
+   * - Enable generator's CML section alone, or its CML-to-CMOS stages and
+       flip-flops alone with their CML inputs driven
+     - each converges, but any CML-to-CMOS stage together with the CML
+       section does not
+   * - Whole deck with ``.ic`` on every node, values from the converged part
+       and from a 6 ns settling run of the divider and enable generator
+     - gmin stepping starts and does not finish within 100 s
+   * - Whole deck with ``.nodeset`` on every node from the same values, and
+       stage 0 held by ``.ic``
+     - the same
+   * - ``uic`` with ``.ic`` on every node from the converged part
+     - stops at the first time point with NaN in the bias core's
+       temperature limiter, because ngspice ignores ``.ic`` on the devices'
+       internal nodes and the VBIC transistors start with those at zero
+
+The enable generator is what keeps the whole deck from an operating point,
+and within it the CML section and the CML-to-CMOS stages together, which
+share the block's one bias diode. We have not isolated it further. The
+enable generator is to be reworked for the Gray-coded divider state anyway,
+and its operating point is a test for that rework. Until
+then the loop deck keeps the supply-step start above, with the hold switch
+open, and the item stays in ``signoff/pending``.
+
 Failures met
 ------------
 

@@ -7,42 +7,147 @@ Design
 The ring has seven sg13_lv stages. Each stage is an inverter with its own
 header and footer (four times the input devices) on the rail side, so the
 input pair sits at the output and the enable devices stay static while the
-ring runs. A small latch keeps every stage output while the ring is
-stopped. Its feedback inverter is gated by the enables, so it never fights a
-running edge, and a stage caught mid-edge resolves to one side.
+ring runs. The ring stops where it is when both windows are low, and a stage
+caught mid-edge is frozen there.
 
-- ``en`` is ``en_a`` or ``en_b`` (kit or2, inv_4, inv_16), and ``enb`` is its
-  complement (inv_16).
-- Every stage drives one small tap inverter (0.3 um and 0.6 um), so the
-  ring nodes carry equal loads. The taps feed the capture flip-flops, and
-  tap 0 also feeds the counter clock buffer.
-- The counter is a synchronous three-bit counter of kit flip-flops with an
-  xor/and carry, clocked by the rising edge of stage 0. Every bit settles
-  one clock-to-output after the last edge, whatever the count.
-- Window A's falling edge, delayed by an inverter, dlygate4sd3,
-  dlygate4sd2, buf_1 and buf_4 (680 ps at tt), clocks ten kit flip-flops
-  that take the stage levels and the counter into ``capa``. Window B does
-  the same into ``capb``.
+Every stage has a tap, an inverter of 0.6 um and 0.3 um followed by a kit
+inv_1. While the ring runs the tap simply follows its stage. When the ring
+stops, two things close at once:
 
-The decode and the capture format are in the TDC section of the block
-interfaces. Index 0 is the pattern right after stage 0 rises, where the
-counter increments.
+- a feedback inverter in the tap (a quarter of the tap's input inverter)
+  turns the tap into a latch, which decides a frozen stage;
+- the stage keeper, driven from the tap's hold node rather than from a
+  feedback inverter of its own, drives the ring node to the level that the
+  tap reports.
 
-At the DC operating point with both windows low, every stage output settles
-low. That is no ring state, and the first window starts from it. In the
-testbench the ring left it within the first window at tt and ss, and every
-capture from the first window on was a valid ring state. In simulation the
-only asymmetry that breaks the tie is the counter clock on tap 0, so any
-change to the taps must be checked for this again. The first frame's
-captures are not a window length, since they have no earlier B capture, and
-the capture flip-flops have no reset, so their value before the first
-window is arbitrary.
+The tap is therefore the single place where a frozen edge is decided. The
+stage pattern, the ring state that the next window starts from and the
+counter all follow that one decision, so they cannot disagree.
+
+The counter is a synchronous three-bit counter of three transistor-level
+master-slave flip-flops (transmission gates, no reset) with kit xor2/and2
+logic. Its clock comes from the hold node of tap 0 through an inverter with
+a weak long feedback inverter, which trips at 0.34 V and 0.80 V of the hold
+node (tt). A hold node that wanders while its latch decides cannot clock
+the counter with a runt, so the counter is never torn. Each flip-flop has
+separate inverters for its output and for the counter logic.
+
+The enable is a kit nor2_2 of ``en_a`` and ``en_b``. The footers (``en``)
+are driven through inv_2, inv_4 and inv_8, and the headers (``enb``)
+through an inv_2 and an inv_1 in parallel and an inv_16. The two edges
+arrive within 5 ps of each other at every corner, so a window does not
+depend on whether the stage due to switch rises or falls.
+
+A stage stopped with its output low discharges its header node through its
+input device, and one stopped high charges its footer node, so the first
+edge of the next window waits for that node to be restored. An 11 fF
+cap_cmim on every footer node makes a falling first edge as slow as a
+rising one.
+
+Captures
+--------
+
+``capb`` is the held state itself. The taps drive bits 0 to 6 and the
+counter flip-flops bits 7 to 9, and the ring holds window B's state until
+A opens in the next frame.
+
+``capa`` comes from ten static latches. A set-reset pair of nor2_1 gates
+is set when A opens and cleared when B opens. The latches follow the ring
+through A and its stop, close on B's opening edge while the ring is still
+at rest, and open again when the next A opens. The gate closes one NOR
+after ``en_b`` rises, while the ring moves no tap before the enable chain,
+a stage and the tap have switched. Window B must open at least 1 ns after
+A closes.
+
+The decode and the capture format are unchanged. They are in the TDC
+section of the block interfaces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay (schematic, tdc bench)
+     - tt
+     - ss
+     - ff
+   * - ``en_a`` rising to ``en`` / ``enb`` at 50%
+     - 151 / 153 ps
+     - 210 / 211 ps
+     - 111 / 112 ps
+   * - ``en_a`` falling to ``en`` / ``enb`` at 50%
+     - 206 / 209 ps
+     - 283 / 287 ps
+     - 149 / 151 ps
+
+Testbench
+---------
+
+``aalu.tdc.characterise(corner, workdir, processes=2)`` runs the testbench
+``benches/tdc.sp`` and returns the figures below. The windows come from
+PWL sources through two kit inverters each (the enable block's last stage),
+with 30 ps edges and 2 fF of route on each input. Every capture bit drives
+a kit inv_1 as the logic input.
+
+- A frame is window A, a 1 ns gap, window B of 800 ps and a 2.9 ns tail.
+  The odd reference edge is taken 2.8 ns after B closes, as in the loop,
+  so every change of a capture before it falls inside its own frame. The
+  gap from A to B is shorter than the loop's 2.4 ns, and the rest of the
+  loop's odd cycle, which holds no window, is left out.
+- Window A is swept in quarter-count steps, 20 lengths from 16 counts up,
+  in a fixed shuffled order (seed 28) so that every window starts from a
+  different state. The sweep is split into two runs of 10 frames, one per
+  process. The first frame of a run only sets its start state.
+- The ring starts at index 0 by ``.ic``, because with every stage stopped
+  the symmetric operating point is no ring state.
+- Each run is one transient with trap and a maximum step of 1/50 of the
+  ring period at the corner, written to a binary raw file.
+
+The captures are read at the odd edge and decoded. A window's count is
+the difference of the decoded captures that bound it,
+modulo 112, and its length is measured at the 50% crossings of ``en_a``
+or ``en_b``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``tdc_missing_counts``
+     - Windows are ordered by length and their counts unwrapped. A step of
+       k > 1 between neighbours misses k - 1 counts.
+   * - ``tdc_repeated_counts``
+     - A step back by k repeats k counts, and a count read over a span of
+       window lengths s (first to last window that reads it) longer than
+       1.5 stage delays repeats floor(s / stage - 0.5).
+   * - ``tdc_ready_ns``
+     - Least time over the sweep from the last change of any capture bit
+       to the odd edge.
+   * - ``tdc_stage_ps``
+     - Mean spacing of successive stage edges while the ring runs, from
+       100 ps after each start. The repeated-count rule uses it.
+   * - ``tdc_fitted_stage_ps``
+     - Slope of the least-squares line of window length against count, a
+       check on the above.
+   * - ``tdc_capture_hold_ps``
+     - Least time from the capture gate closing to the first tap moving
+       in B.
+   * - ``tdc_power_mw``
+     - vddd energy of the frame whose A window is closest to 800 ps, over
+       the loop's 12.8 ns frame.
+   * - ``tdc_enable_load_ff``
+     - Charge into ``en_a`` or ``en_b`` on its rising edge over the supply,
+       2 fF of bench route included.
+   * - ``cpu_s``
+     - CPU seconds of all ngspice runs of the corner.
+
+Every limit is checked at every corner: no missing and no repeated count,
+no capture that decodes to no ring state, ready at least 2 ns before the
+odd edge, and at most 4 CPU minutes a corner.
 
 Measured figures
 ----------------
 
-All figures are from the schematic, testbench tdc (frames of 12.8 ns, B
-opening 3.2 ns after A, captures read 6.8 ns after A opens).
+All figures are from the schematic, tdc bench, through
+``aalu.tdc.characterise`` with its defaults.
 
 .. list-table::
    :header-rows: 1
@@ -51,86 +156,182 @@ opening 3.2 ns after A, captures read 6.8 ns after A opens).
      - tt
      - ss
      - ff
-   * - Stage delay
-     - 41.2 ps
-     - 46 ps (ring period over 14)
-     - 31.5 ps
-   * - Window A lengths at 800, 820, 900 ps
-     - 20, 20, 22 counts
-     - 14, 15, 16 counts
-     - 26, 28, 30 counts
-   * - Window B lengths at 800, 850, 800 ps
-     - 20, 22, 20 counts
-     - 14, 15, 14 counts
-     - 26, 28, 26 counts
-   * - Fitted gain
-     - 0.0257 counts per ps
-     - 0.0183 counts per ps
-     - 0.0367 counts per ps
-   * - Fitted offset, B minus A
-     - +0.6 counts
-     - -0.2 counts
-     - -0.5 counts
-   * - Capture clock after a window closes
-     - 680 ps
-     - 960 ps
-     - 495 ps
-   * - Captures settled after a window closes
-     - 900 ps
-     - 1265 ps
-     - 650 ps
-   * - Charge into ``en_a`` / ``en_b`` per 1.2 V, 2 fF of bench wire included
-     - 8.4 fF / 8.5 fF
-     - 8.3 fF / 8.4 fF
-     - 8.6 fF / 8.7 fF
-   * - vddd power over one frame with both windows
-     - 0.26 mW
-     - 0.18 mW
-     - 0.34 mW
+   * - Missing / repeated counts
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Captures with no ring state
+     - 0
+     - 0
+     - 0
+   * - Windows in the sweep
+     - 18
+     - 18
+     - 18
+   * - Window A range
+     - 16.1 to 20.9 counts
+     - 16.1 to 20.8 counts
+     - 16.1 to 20.9 counts
+   * - Stage delay (one count), edge spacing
+     - 39.6 ps
+     - 55.4 ps
+     - 28.9 ps
+   * - Stage delay, fitted slope
+     - 39.3 ps
+     - 54.8 ps
+     - 28.7 ps
+   * - Ready before the odd edge
+     - 2.30 ns
+     - 2.08 ns
+     - 2.37 ns
+   * - Capture gate hold margin
+     - 213 ps
+     - 287 ps
+     - 156 ps
+   * - Spread of the 800 ps B windows
+     - 0 counts
+     - 0 counts
+     - 1 count
+   * - vddd power, loop frame
+     - 0.19 mW
+     - 0.15 mW
+     - 0.25 mW
+   * - Enable input load, 2 fF route included
+     - 12.1 fF
+     - 11.8 fF
+     - 12.5 fF
+   * - CPU
+     - 141 s
+     - 118 s
+     - 191 s
 
-The stage delay at tt and ff is the mean spacing of stage transitions while
-the ring runs, and at ss it is the ring period over 14. At tt the ring
-enable follows ``en_a`` by 170 ps on the rising edge and by
-235 ps on the falling edge. The ring therefore runs for less than the window
-(about 0.2 ns less at ss), which is the same for A and B and drops out of D.
+The fitted slope spans under five counts, so it carries a few percent of
+quantisation, and it agrees with the edge spacing within that.
+
+The ready margin is set by two paths. The counter clocks once more when
+stage 0 rises just before the stop, and its last bit then settles about
+0.45 ns (tt) to 0.6 ns (ss) after B closes. A stage frozen close to its
+tap's trip point is decided slowly, because the tap's input inverter sees
+only part of the swing and must overcome the tap latch. In the ss sweep
+above the latest change came 0.72 ns after B closed. Other ss sweeps on
+the same netlist found later ones. With the sweep planned on a stage of
+54.9 ps instead of 55.3 ps, one window's counter bit changed 0.82 ns after
+B closed (margin 1.98 ns), and a sweep of 28 lengths from 14 counts, with
+1 ns from B to the next A, found one at 0.91 ns (margin 1.89 ns).
 
 Limits of this cut
 ------------------
 
-- The stage delay is about 41 ps at tt, not the 15 to 25 ps aimed at. A
-  stacked stage is the price of holding the state, and the kit's own inv_1
-  ring runs at 28.7 ps a stage with no stack and no keeper. One LSB of D is
-  therefore about 41 ps.
-- The captures settle 0.90 ns (tt) and 1.27 ns (ss) after each window
-  closes. With B closing 3.6 ns after the even reference edge, that leaves
-  1.9 ns (tt) and 1.5 ns (ss) before the odd edge, short of 2 ns, and every
-  delay added by the enable block comes off that margin.
-- The windows resolve the gain only to a count, so the fitted gain and
-  offset carry about one count of quantization. A finer check needs windows
-  stepped across one stage delay.
+- The ss margin is met by the sweep but not in every window that can
+  occur. Its worst case comes from a stage frozen close to its tap's trip
+  point, which is a metastable decision, so other sweeps find later
+  changes (1.98 ns and 1.89 ns above). A faster decision needs a stronger tap latch on
+  a lighter hold node. The margin does not include any delay that the
+  enable block adds to ``en_b``.
+- The sweep covers window lengths of 16 to 21 counts in quarter-count
+  steps. That holds the loop's windows at tt (20 counts) but not at ss
+  (15 counts) or ff (29 counts). Over the sweep the captures pass through
+  every counter value five to eight times. A sweep of the window length
+  itself over 224 counts would take about 900 frames, several CPU hours a
+  corner on this netlist, against the 4 CPU minutes allowed.
+- The input load is about 10 fF on each enable input, more than one kit
+  gate. The enable block's testbench loads each output with two nand2_1
+  inputs and should be rerun with this load.
+- The stage delay is 40 ps at tt, the same as the first cut (38.9 ps from
+  its fitted gain, 41.2 ps from its edge spacing), not the 20 ps planned. A faster ring was not tried in
+  this cut. Every stage sits between a header and a footer and carries a
+  keeper and a tap, so a faster stage needs wider devices and more enable
+  load.
+- The bench's gap from A to B is 1 ns, against 2.4 ns in the loop, so a
+  stage that its keeper has not finished restoring can start B a few
+  picoseconds early. This only makes the bench harder.
+
+Design attempts
+---------------
+
+Each attempt was run on the tdc bench at the corners named, from the
+schematic, in runs of four to six frames unless a sweep is named. The
+sweeps before the final one had 28 to 36 lengths from 14 counts and
+1.2 ns or less from B to the next A.
+
+1. The first cut, rerun on this bench at ss: no missing count, one
+   repeated count, a margin of 1.54 ns to the odd edge, 57.3 ps a count
+   (fitted slope), 8.5 fF of enable load and 327 CPU seconds. On the
+   longer sweep with 1 ns from B to the next A it read 44 missing and 48
+   repeated counts and two captures with no ring state in 26 windows,
+   partly because its capture clock for B came after the next A had
+   opened.
+2. Schmitt trigger taps of minimum devices (trips 0.78 V and 0.44 V, tt).
+   The taps took 240 ps to follow a stage and never reached the rails, so
+   the counter clock was a runt. Window B read 6 counts for 805 ps at tt.
+3. Schmitt taps of 0.6 um and 0.3 um with keepers twice as wide. The ring
+   slowed by 6% at tt, and at ss a stage frozen at 0.79 V took 600 ps to be
+   resolved. The margin to the odd edge fell to 1.7 ns at ss.
+4. Taps with fixed hysteresis (an inverter held by a weak long one, trips
+   0.80 V and 0.34 V at tt) and the keeper driven from the tap. The counts
+   were right, but the tap fought every edge, and a hold node near the trip
+   point took 925 ps to settle at ss (margin 1.88 ns).
+5. The footers driven from the NOR through one inv_8. ``en`` fell 13 ps
+   sooner at ss, but ``enb`` trailed it by 80 to 95 ps and a capture at ss
+   decoded to no ring state. Dropped.
+6. A tap latch with devices twice as wide as the tap's input inverter. It
+   overrode settled inputs, so tap 0 followed its stage only about 300 ps
+   after the stop, and window A read 7 counts at tt.
+7. A Schmitt trigger with feedback as strong as its stack on the counter
+   clock. It switched so slowly that it missed clock edges (window B read
+   7 counts at tt). It was replaced by the inverter with a weak long
+   feedback inverter.
+8. The counter on kit dfrbp_2 flip-flops. Clock to output was 346 ps at ss,
+   so the counter bits settled 0.8 ns after B closed (margin 2.0 ns in four
+   frames). The transistor-level flip-flops brought this to about 220 ps.
+9. The tap latch at half strength (ss sweep of 32 lengths, margin
+   2.01 ns), or closed two gates after the stop (four frames at ss, a stage
+   bit 670 ps after B closed). Neither shortened the slowest decisions.
+10. ``enb`` through an inv_4 and an inv_16 (``en`` 12 to 21 ps late), or an
+    inv_2 and an inv_16 (``enb`` 25 to 37 ps late). The parallel inv_2 and
+    inv_1 brought the skew under 5 ps.
+11. Without the footer capacitor the first edge after a stop came 10 ps
+    later for a rising stage than for a falling one at ss (67 ps against
+    57 ps). A window read 0.2 counts more when it started on a falling
+    stage, and the ss sweep read one count back. 6 fF halved the
+    difference, and 11 fF removed it (ss sweep, no missing or repeated
+    count).
+12. A tap 0 latch at half strength and a counter clock cell of half size
+    buffered by inv_2 and inv_4, to settle the hold node of tap 0 sooner.
+    In the ss sweep of 28 lengths one capture was torn by a full ring
+    period (13 missing and 14 repeated counts) and the capture gate's hold
+    margin fell to 97 ps. Dropped.
 
 Design failures
 ---------------
 
 - The first ring used half-size stacked stages and ran at 75 ps a stage.
   Wider input devices and enable devices four times the input brought it
-  to about 38 ps, and 41 ps with the final taps.
+  to about 38 ps, and 41 ps with the first taps.
 - One shared header and footer for all seven stages was tried and dropped.
   With the rails floating or swapped while stopped, the pending stage and
   the PMOS devices of the high outputs discharge through the shared rail,
   so the held state drifts.
-- The capture clock came with the ring's own enable, before the ring stopped
-  and before a ripple counter had settled, and a capture was 14 counts off.
-  The counter is now synchronous and the capture clock comes later.
-- At ss a capture still missed the counter's last increment when the ring
-  stopped just after stage 0 rose (tap 0 into the clock buffer and the
-  flip-flop took 490 ps). The taps were doubled, the clock buffer made
-  smaller and a buf_1 added to the capture delay.
-- The enable buffer (or2 into buf_8) took 220 ps to stop the ring. It is now
-  or2, inv_4 and two inv_16.
-- The bench's capture words were built with a step function of the bit
-  voltages, and a later PWL breakpoint collapsed the time step. The words
-  now use a steep tanh, and the maximum step is 5 ps (4 ps also failed).
+- In the transistor loop the captures of the first cut were not
+  consistent. The counter of kit flip-flops was clocked by a plain tap of
+  stage 0, so a stage frozen mid-edge at the stop gave a runt clock, which
+  can change some bits of a synchronous counter and not others (an
+  advance of four in one window at tt). The keeper decided the frozen
+  stage on its own, at a threshold different from the counter clock's.
+  The capture clock was a fixed delay from the window's falling edge and
+  came 0.65 ns before the odd edge at ss. The tap now decides the frozen
+  stage for the ring, the pattern and the counter, the counter clock has
+  hysteresis, and ``capb`` is the held state itself.
+- At ss the first cut's 800 ps windows read 14 counts, one ring period, so
+  every capture held the same stage pattern with the counter one higher.
+  That is a true reading and was not a fault in itself.
+- A tap and its clock cell were connected with the clock cell's ports
+  swapped, so the clock cell drove ``capb0``. Every frame read the same
+  count until the order was fixed.
+- The bench's capture words were once built with a step function of the
+  bit voltages, and a later PWL breakpoint collapsed the time step. The
+  bench now writes the bits to a binary raw file and thresholds them in
+  Python.
 - With a ``.tran`` card and a ``run`` in the control block, batch ngspice
   ran the transient twice. The control block now runs the one transient.
 - An and2 instance named ``xa2`` clashed with the capture flip-flop of the

@@ -1,72 +1,0 @@
-injection phase step: ring, buffers and lane loads, pulse generator on a reference
-.include header.spice
-.param band=35 vtune=1.4724 pw0=0 pw1=0 tref=3.29n tfirst=2.2n tstop=28n
-.include params.spice
-.include cells.spice
-.include lane_load.spice
-.csparam tstop={tstop}
-
-* BAND BITS
-.param bit0={floor(band/1)-2*floor(band/2)}
-.param bit1={floor(band/2)-2*floor(band/4)}
-.param bit2={floor(band/4)-2*floor(band/8)}
-.param bit3={floor(band/8)-2*floor(band/16)}
-.param bit4={floor(band/16)-2*floor(band/32)}
-.param bit5={floor(band/32)-2*floor(band/64)}
-
-* SUPPLIES
-Vring vdda 0 {vdd}
-Vdig vddd 0 {vddd}
-
-* CONTROLS
-Vb0 band0 0 {bit0*vddd}
-Vb1 band1 0 {bit1*vddd}
-Vb2 band2 0 {bit2*vddd}
-Vb3 band3 0 {bit3*vddd}
-Vb4 band4 0 {bit4*vddd}
-Vb5 band5 0 {bit5*vddd}
-Vtune vtune 0 {vtune}
-Vpw0 pw0 0 {pw0*vddd}
-Vpw1 pw1 0 {pw1*vddd}
-Ven en 0 {vddd}
-Iring vdda ibring 100u
-Ibuf vdda ibbuf 100u
-Ipg vdda ibpg 100u
-
-* REFERENCE
-* The first edge comes at tfirst. tref is eight ring periods at the null plus 100 ps, so the
-* injections walk through every phase of the ring in one run. It is half the 156.25 MHz
-* period to fit more injections into the run, which assumes the ring settles within 1 ns.
-Vref src 0 pulse(0 {vddd} {tfirst} 50p 50p {tref/2-50p} {tref})
-Rsource src pad 50
-Xpad pad 0 cparasitic c=300f   $ bond pad and ESD
-Xrefrx pad refclk vddd 0 refrx
-
-* injection is enabled while refclk is low, just before the first edge
-Vinj inj_en 0 pulse(0 {vddd} {tfirst-1n} 50p 50p 1 2)
-
-* DEVICES UNDER TEST
-Xpg refclk pw0 pw1 inj_en ibpg en inj_b injrep vdda vddd 0 pulsegen
-Xinjroute inj_b 0 cparasitic c=15f $ 150 um route to the ring
-Xring band0 band1 band2 band3 band4 band5 vtune inj_b ibring en s0p s0n s1p s1n s2p s2n s3p s3n vdda vddd 0 ring
-Xbuf s0p s0n s1p s1n s2p s2n s3p s3n ibbuf en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdda vddd 0 phasebuf
-
-* LOADS
-Xl0 ph0 ph4 vdda 0 lane_load
-Xl1 ph1 ph5 vdda 0 lane_load
-Xl2 ph2 ph6 vdda 0 lane_load
-Xl3 ph3 ph7 vdda 0 lane_load
-Xdiv ph0 ph4 dtail vdda 0 phasebuf_divin
-XRdiv dtail 0 0 rppd w=2u l=28u
-
-* A short kick starts the ring from its balanced operating point.
-Ikick s0p 0 PULSE(0 0.5m 0 20p 20p 60p 1)
-
-.control
-option method=trap
-tran 5p $&tstop
-let dring = v(s0p)-v(s0n)
-wrdata injection.txt dring v(inj_b) v(vdda)
-rusage totalcputime
-.endc
-.end

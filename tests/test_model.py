@@ -1,0 +1,443 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aalu import model, tdc
+
+PERIOD = 1 / 2.5e9
+BAND = 32
+CODE = 31          # 1.5 V on the test DAC, where band 32 runs exactly at 16 fref
+
+
+def sine(alpha):
+    """Sine and cosine terms of a restoring step alpha T / (4 pi) sin(4 pi e / T)."""
+    return [[alpha * PERIOD / (4 * math.pi), 0.0]] * 4, [[0.0, 0.0]] * 4
+
+
+def synthetic(alpha=0.8, **changes):
+    """A hand-made parameter set: band 32 at 1.5 V is exactly 2.5 GHz, bands 1.5% apart."""
+    rows = []
+    for band in range(64):
+        middle = 2.5e9 * 1.015 ** (band - BAND)
+        rows.append([middle * 0.985, middle, middle * 1.015])
+    values = dict(
+        corner="tt", ring_vtunes=[1.0, 1.5, 2.0], ring_table_hz=rows,
+        dac_vtune=[1.0 + code / 62 for code in range(64)], dac_pole_hz=3.4e6, tdc_stage_s=41e-12,
+        pulse_width_s=[60e-12, 120e-12, 170e-12, 220e-12], advance_s=[0.0] * 4,
+        transfer_sin=sine(alpha)[0], transfer_cos=sine(alpha)[1], alpha=[alpha] * 4, fit_rms_s=[1e-12] * 4,
+        tau_s=100e-12,
+        law_rms=0.4, fraction_source="bench", track_pw=0, injection_delay_s=0.5e-9,
+        window_lag_s=0.175e-9, window_a_extra_s=0.0, window_b_extra_s=0.0, release_s=1.2e-9,
+        ring_jitter_s=0.0, source="hand-made for tests",
+    )
+    values.update(changes)
+    return model.CornerParams(**values)
+
+
+def pins(**changes):
+    values = {"band": BAND, "code": CODE, "hold": 0, "inj_en": 1, "pw": 0, "div_rst": 0, "div_arm": 0,
+              "swallow": 0, "analog_en": 1, "even": 0}
+    values.update(changes)
+    return values
+
+
+def settled(params, **options):
+    plant = model.Plant(params, **options)
+    plant.vtune = params.dac_vtune[CODE]
+    return plant
+
+
+def run(plant, cycles, **changes):
+    outputs = []
+    for cycle in range(cycles):
+        outputs.append(plant.step(pins(even=cycle % 2, **changes)))
+    return outputs
+
+
+# PHASE TRANSFER
+
+def test_net_step_known_answer_and_sign():
+    # advance positive for a late ring, and a cosine term shifts the null
+    reach = 0.8 * PERIOD / (4 * math.pi)
+    sines, cosines = [reach, 0.0], [0.0, 0.0]
+    assert model.net_step(PERIOD / 8, PERIOD, 0.0, sines, cosines) == pytest.approx(reach)
+    assert model.net_step(-PERIOD / 8, PERIOD, 0.0, sines, cosines) == pytest.approx(-reach)
+    assert model.net_step(0.0, PERIOD, 3e-12, sines, [2e-12, 0.0]) == pytest.approx(5e-12)
+    assert model.net_step(PERIOD / 8, PERIOD, 0.0, [0.0, 4e-12], cosines) == pytest.approx(0.0, abs=1e-20)
+    assert model.net_step(PERIOD / 8, PERIOD, 0.0, sines, cosines, scale=0.5) == pytest.approx(reach / 2)
+
+
+def test_step_repeats_every_half_period():
+    for error in (-90e-12, 13e-12, 150e-12):
+        first = model.net_step(error, PERIOD, 20e-12, [25e-12, 3e-12], [-4e-12, 1e-12])
+        second = model.net_step(error + PERIOD / 2, PERIOD, 20e-12, [25e-12, 3e-12], [-4e-12, 1e-12])
+        assert second == pytest.approx(first, abs=1e-18)
+
+
+def test_lock_margin_and_slope_known_answer():
+    params = synthetic(advance_s=[20e-12] * 4)
+    reach = 0.8 * PERIOD / (4 * math.pi)
+    margin, slope = params.lock_window(0, PERIOD)
+    assert margin == pytest.approx(reach - 20e-12, rel=1e-3)
+    assert slope == pytest.approx(0.8 * math.sqrt(1 - (20e-12 / reach) ** 2), rel=1e-2)
+    retard = synthetic(advance_s=[-20e-12] * 4)
+    assert retard.lock_window(0, PERIOD)[0] == pytest.approx(margin, rel=1e-3)
+    assert synthetic(advance_s=[30e-12] * 4).lock_window(0, PERIOD) == (pytest.approx(reach - 30e-12, rel=1e-3), 0.0)
+
+
+def test_fraction_follows_the_law_only_when_chosen():
+    params = synthetic(fraction_source="law", tau_s=100e-12)
+    assert params.fraction(1) == pytest.approx(1 - math.exp(-1.2))
+    # the fitted restoring step is scaled from the measured fraction to the law's
+    expected = (1 - math.exp(-1.2)) * PERIOD / (4 * math.pi)
+    assert params.step(PERIOD / 8, PERIOD, 1) == pytest.approx(expected)
+    assert synthetic(alpha=0.3).fraction(2) == 0.3
+    assert synthetic(alpha=0.3).step(PERIOD / 8, PERIOD, 2) == pytest.approx(0.3 * PERIOD / (4 * math.pi))
+
+
+def test_advance_locks_a_slow_ring_and_not_a_fast_one():
+    params = synthetic(advance_s=[20e-12] * 4)
+    period, error = model.locked_error(params, BAND, CODE, fnat_scale=1 / 1.003)
+    drift = 16 * period - model.REFERENCE_S
+    assert drift > 0
+    assert params.step(error, period, 0) == pytest.approx(drift, abs=1e-16)
+    with pytest.raises(model.ParameterError):
+        model.locked_error(params, BAND, CODE, fnat_scale=1.003)
+
+
+def test_phase_step_response_decays_by_the_fraction():
+    params = synthetic(alpha=0.5)
+    delays = model.phase_step_response(params, BAND, CODE, 1e-12, 6)
+    moved = [d - delays[0] for d in delays]
+    # a late reference shortens the delay first, then each injection removes half of the rest
+    assert moved[1] == pytest.approx(-1e-12)
+    assert moved[2] == pytest.approx(-0.5e-12, rel=0.01)
+    assert moved[3] == pytest.approx(-0.25e-12, rel=0.02)
+    assert model.phase_step_response(params, BAND, CODE, -1e-12, 3)[1] - delays[0] == pytest.approx(1e-12)
+
+
+def test_linear_step_of_a_sine_transfer():
+    # the response departs from the linear one by alpha (1 - sin y / y) of the step, y = 4 pi x / T
+    assert 30e-12 <= model.linear_step(synthetic(alpha=0.5), BAND, CODE) <= 40e-12
+    assert 20e-12 <= model.linear_step(synthetic(alpha=0.9), BAND, CODE) <= 30e-12
+
+
+def test_agreement_known_answer_both_orders():
+    first = [100e-12, 90e-12, 95e-12, 97.5e-12]
+    second = [300e-12, 290e-12, 294e-12, 297.5e-12]
+    assert model.agreement_pct(first, second, 10e-12) == pytest.approx(10.0)
+    assert model.agreement_pct(second, first, 10e-12) == pytest.approx(10.0)
+    assert model.agreement_pct(first, second, -10e-12) == pytest.approx(10.0)
+
+
+def test_agreement_refuses_bad_input():
+    with pytest.raises(ValueError):
+        model.agreement_pct([0.0, 1.0], [0.0], 1e-12)
+    with pytest.raises(ValueError):
+        model.agreement_pct([0.0, float("nan")], [0.0, 1.0], 1e-12)
+    with pytest.raises(ValueError):
+        model.agreement_pct([0.0, 1.0], [0.0, 1.0], 0.0)
+
+
+# PLANT
+
+def test_ring_on_target_with_no_step_keeps_its_phase():
+    plant = settled(synthetic(), start_phase_s=123e-12)
+    errors = [out["phase_error_s"] for out in run(plant, 50, inj_en=0)]
+    assert max(errors) - min(errors) < 1e-15
+    assert errors[0] == pytest.approx(model.wrap(123e-12 - 0.5e-9, PERIOD))
+
+    plant = settled(synthetic(), start_phase_s=0.5e-9)
+    outputs = run(plant, 50)
+    assert all(abs(out["net_step_s"]) < 1e-18 for out in outputs)
+    assert all(abs(out["phase_error_s"]) < 1e-15 for out in outputs)
+
+
+@pytest.mark.parametrize("scale, drift", [(1.001, -6.4e-12), (0.999, 6.4e-12)])
+def test_free_ring_drifts_by_its_frequency_error(scale, drift):
+    plant = settled(synthetic(), fnat_scale=scale)
+    errors = [out["phase_error_s"] for out in run(plant, 80, inj_en=0)]
+    steps = [model.wrap(b - a, PERIOD / scale) for a, b in zip(errors, errors[1:])]
+    expected = 16 / (2.5e9 * scale) - model.REFERENCE_S
+    assert expected == pytest.approx(drift, rel=0.002)
+    assert all(step == pytest.approx(expected, abs=1e-16) for step in steps)
+
+
+def test_half_period_fold_gives_two_lock_points():
+    params = synthetic(advance_s=[5e-12] * 4)
+    locks, phases = [], []
+    for start in (0.5e-9 + 30e-12, 0.5e-9 + 230e-12):
+        plant = settled(params, start_phase_s=start)
+        out = run(plant, 200)[-1]
+        locks.append(out["phase_error_s"])
+        phases.append(out["lock_phase"])
+        assert abs(out["net_step_s"]) < 1e-15
+    assert abs(model.wrap(locks[1] - locks[0], PERIOD)) == pytest.approx(200e-12, abs=0.1e-12)
+    assert sorted(phases) == [0, 1]
+
+
+def test_slip_is_flagged_outside_the_lock_window_only():
+    params = synthetic(advance_s=[5e-12] * 4)
+    locked = run(settled(params, start_phase_s=0.5e-9), 100)
+    assert not any(out["slipped"] for out in locked)
+    drifting = run(settled(params, fnat_scale=1.02), 100)
+    assert sum(out["slipped"] for out in drifting) > 10
+
+
+def aligned_plant(params, cycles=40):
+    plant = settled(params, start_phase_s=0.5e-9)
+    run(plant, 4, div_rst=1, div_arm=1)
+    run(plant, cycles, div_arm=1)
+    return plant
+
+
+def test_tdc_words_decode_to_the_window_lengths_with_the_residue_carried():
+    params = synthetic(window_a_extra_s=13e-12, window_b_extra_s=-7e-12)
+    plant = aligned_plant(params)
+    capa, capb = [], []
+    for cycle in range(400):
+        even = cycle % 2
+        out = plant.step(pins(even=even, div_arm=1))
+        if even:
+            capa.append(out["capa"])
+            capb.append(out["capb"])
+        else:
+            assert (out["capa"], out["capb"]) == (capa[-1], capb[-1]) if capa else True
+    lengths_a, lengths_b = tdc.window_counts(capa, capb)
+    true_a = (2 * PERIOD + 13e-12) / params.tdc_stage_s
+    true_b = (2 * PERIOD - 7e-12) / params.tdc_stage_s
+    assert all(abs(count - true_a) < 1 for count in lengths_a)
+    assert all(abs(count - true_b) < 1 for count in lengths_b)
+    # the residue is carried, so the sum over many windows keeps the fraction
+    assert abs(sum(lengths_a) - true_a * len(lengths_a)) < 1
+    assert abs(sum(lengths_b) - true_b * len(lengths_b)) < 1
+
+
+def test_endet_high_with_the_injection_inside_a_and_low_after_three_swallows():
+    plant = aligned_plant(synthetic())
+    assert all(out["endet"] for out in run(plant, 20, div_arm=1)[1::2])
+    for _ in range(3):
+        run(plant, 1, div_arm=1, swallow=1)
+        run(plant, 1, div_arm=1)
+    assert not any(out["endet"] for out in run(plant, 20, div_arm=1)[1::2])
+
+
+def test_window_a_sees_the_injection_step():
+    # an advance of 10 ps shortens A by 10 ps and leaves B, so D reads about -10 ps in counts
+    params = synthetic(advance_s=[10e-12] * 4, alpha=0.8)
+    plant = aligned_plant(params)
+    plant.fnat_scale = 1 / (1 + 10e-12 / model.REFERENCE_S)
+    capa, capb = [], []
+    for cycle in range(800):
+        out = plant.step(pins(even=cycle % 2, div_arm=1))
+        if cycle > 100 and cycle % 2:
+            capa.append(out["capa"])
+            capb.append(out["capb"])
+    assert out["net_step_s"] == pytest.approx(10e-12, rel=0.01)
+    d = np.mean(tdc.correlate(capa, capb))
+    assert d == pytest.approx(-10e-12 / params.tdc_stage_s, abs=0.05)
+
+
+def test_swallow_moves_divclk_by_one_ring_period():
+    plant = aligned_plant(synthetic())
+    before = run(plant, 2, div_arm=1)[-1]["divclk_edges"]
+    plant.step(pins(swallow=1, div_arm=1))
+    after = run(plant, 2, div_arm=1, swallow=1)[-1]["divclk_edges"]
+    assert len(before) == len(after) == 1
+    assert after[0] - before[0] == pytest.approx(PERIOD, abs=1e-15)
+
+
+def test_divstate_is_gray_coded():
+    assert [model.gray(k) for k in range(5)] == [0, 1, 3, 2, 6]
+    plant = aligned_plant(synthetic())
+    states = [out["divstate"] for out in run(plant, 4, div_arm=1)]
+    assert all(0 <= state < 16 for state in states)
+
+
+def test_standby_holds_vtune_and_the_tdc_phase():
+    plant = aligned_plant(synthetic())
+    run(plant, 40, code=50, div_arm=1)
+    held = plant.vtune
+    capture = plant.capa
+    outputs = run(plant, 20, code=50, hold=1, analog_en=0)
+    assert all(out["divclk_edges"] == [] for out in outputs)
+    assert plant.vtune == held and plant.capa == capture
+    out = plant.step(pins(code=50, hold=1))
+    assert out["fnat_hz"] > 0
+
+
+def test_filter_settles_with_its_pole():
+    params = synthetic()
+    plant = settled(params)
+    plant.vtune = params.dac_vtune[0]
+    plant.step(pins(code=63, inj_en=0))
+    tau = 1 / (2 * math.pi * params.dac_pole_hz)
+    expected = params.dac_vtune[63] + (params.dac_vtune[0] - params.dac_vtune[63]) * math.exp(-model.REFERENCE_S / tau)
+    assert plant.vtune == pytest.approx(expected)
+
+
+def test_stopped_reference_injects_nothing_but_divclk_runs():
+    plant = aligned_plant(synthetic(advance_s=[20e-12] * 4))
+    plant.reference_running = False
+    outputs = run(plant, 4, div_arm=1)
+    assert all(out["net_step_s"] == 0 for out in outputs)
+    assert all(len(out["divclk_edges"]) == 1 for out in outputs)
+
+
+def test_missing_pin_fails():
+    plant = settled(synthetic())
+    values = pins()
+    del values["even"]
+    with pytest.raises(model.ParameterError):
+        plant.step(values)
+
+
+# PARAMETER FILES
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "model_tt.json"
+    synthetic().to_json(path)
+    assert "generated" in json.loads(path.read_text())["comment"]
+    assert model.CornerParams.from_json(path) == synthetic()
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ParameterError):
+        model.CornerParams.from_json(tmp_path / "model_nokit.json")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace('"tdc_stage_s"', '"tdc_stage"'),
+    lambda text: text.replace('"fraction_source": "bench"', '"fraction_source": "guess"'),
+    lambda text: text.replace('"tau_s": 1e-10', '"tau_s": "fast"'),
+])
+def test_garbled_parameter_file_fails(tmp_path, garble):
+    path = tmp_path / "model_tt.json"
+    synthetic().to_json(path)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(model.ParameterError):
+        model.CornerParams.from_json(path)
+
+
+def test_short_ring_table_fails():
+    with pytest.raises(model.ParameterError):
+        synthetic(ring_table_hz=synthetic().ring_table_hz[:63]).check()
+
+
+# NOISE ESTIMATE
+
+def test_injection_transfers_at_the_band_edges():
+    ring, reference = model.injection_transfers(np.array([1e3, 1 / (2 * model.REFERENCE_S)]), 0.5)
+    assert ring[0] < 1e-6 and reference[0] == pytest.approx(1.0, rel=1e-3)
+    assert ring[1] == pytest.approx(4 / 1.5 ** 2)
+    assert reference[1] == pytest.approx(0.25 / 1.5 ** 2)
+
+
+def test_reference_noise_meets_its_point_and_floor():
+    assert model.reference_noise(np.array(100e3)) == pytest.approx(-130.0, abs=0.05)
+    assert model.reference_noise(np.array(50e6)) == pytest.approx(-150.0, abs=0.05)
+    assert model.reference_noise(np.array(10e3)) == pytest.approx(-110.0, abs=0.05)
+
+
+def test_ring_timing_noise_of_white_sources():
+    phases = np.linspace(0, 1, 32, endpoint=False)
+    sensitivity = np.full(32, 2e-12 / 2e-15)
+    frequencies = np.geomspace(1e4, 1e9, 51)
+    densities = np.full((8, 51), 1e-22)
+    f = np.array([1e5, 1e6])
+    result = model.ring_timing_noise(f, phases, sensitivity, frequencies, densities)
+    expected = 4 * (1e3) ** 2 * 1e-22 / (2 * np.pi * f) ** 2
+    assert result == pytest.approx(expected)
+
+
+def test_kick_responses_find_a_known_shift_of_either_sign():
+    period = 400e-12
+    time = np.arange(0, 30e-9, 1e-12)
+    kicks = model.kick_times(period, 4e-9)[:4]
+    shifts = np.array([1.5e-12, -0.7e-12, 0.3e-12, 2.0e-12])
+    delay = np.zeros_like(time)
+    for kick, shift in zip(kicks, shifts):
+        delay[time > kick + model.KICK_WIDTH] += shift
+    ring = np.sin(2 * np.pi * (time - delay) / period)
+    phases, found = model.kick_responses(time, ring, kicks, period)
+    assert found == pytest.approx(shifts, abs=0.02e-12)
+    expected = [((k + model.KICK_WIDTH / 2) / period) % 1.0 for k in kicks]
+    assert phases == pytest.approx(expected, abs=0.01)
+
+
+def test_phase_average_weights_uneven_samples():
+    phases = np.array([0.0, 0.1, 0.2, 0.5])
+    assert model.phase_average(phases, np.ones(4)) == pytest.approx(1.0)
+    # a ramp sampled unevenly still averages to its mean
+    phases = np.array([0.05, 0.1, 0.3, 0.35, 0.8])
+    values = np.sin(2 * np.pi * phases) + 2
+    assert model.phase_average(phases, values) == pytest.approx(2.0, abs=0.15)
+    assert model.phase_average(phases[::-1], values[::-1]) == pytest.approx(model.phase_average(phases, values))
+
+
+def test_track_shift_read_from_rtl_and_missing_fails(tmp_path):
+    path = tmp_path / "tracking.sv"
+    path.write_text("module tracking #(parameter int TRACK_SHIFT   = 9) ();\nendmodule\n")
+    assert model.track_shift(path) == 9
+    path.write_text("module tracking ();\nendmodule\n")
+    with pytest.raises(model.ParameterError):
+        model.track_shift(path)
+
+
+def test_track_bandwidth_known_answer():
+    params = synthetic(dac_vtune=[1.0 + code * 0.0157 for code in range(64)])
+    # 2^-7 code a count, 15.7 mV a code, 75 MHz/V, 6.4 ns / 2.5 GHz a hertz, 41 ps a count
+    gain = 2 ** -7 * 0.0157 * 75e6 * 6.4e-9 / (2.5e9 * 41e-12)
+    expected = gain / (2 * math.pi) * 78.125e6
+    assert model.track_bandwidth(params, BAND, CODE, 7) == pytest.approx(expected, rel=1e-3)
+    assert model.track_bandwidth(params, BAND, CODE, 8) == pytest.approx(expected / 2, rel=1e-3)
+
+
+def test_noisy_ring_keeps_every_edge():
+    # edges that the noise moves across a reference edge are neither lost nor counted twice
+    plant = aligned_plant(synthetic(advance_s=[5e-12] * 4, ring_jitter_s=3e-12))
+    times = []
+    for cycle, out in enumerate(run(plant, 2000, div_arm=1)):
+        assert not out["slipped"]
+        times += [cycle * model.REFERENCE_S + edge for edge in out["divclk_edges"]]
+    spacing = np.diff(times)
+    assert np.all(np.abs(spacing - model.REFERENCE_S) < 50e-12)
+
+
+def test_jitter_estimate_needs_a_steady_lock():
+    params = synthetic(dac_vtune=[1.0 + code * 0.0157 for code in range(64)])
+    isf = {"phases": np.linspace(0, 1, 32, endpoint=False), "sensitivity": np.full(32, 1e3)}
+    frequencies = np.geomspace(1e4, 1e9, 51)
+    noise = (frequencies, np.full((8, 51), 1e-22))
+    dac = (frequencies, np.full(51, 1e-14))
+    small = model.rj_estimate(params, isf, noise, dac, BAND, CODE, slope=0.5)
+    large = model.rj_estimate(params, isf, noise, dac, BAND, CODE, slope=1.0)
+    # a stronger pull removes more of the ring's own noise
+    assert large["rms"]["ring"] < small["rms"]["ring"]
+    assert small["rms"]["total"] ** 2 == pytest.approx(sum(small["rms"][name] ** 2 for name in
+                                                           ("ring", "reference", "dac", "tdc")))
+    for slope in (0.0, 2.0, 2.17):
+        with pytest.raises(model.ParameterError):
+            model.rj_estimate(params, isf, noise, dac, BAND, CODE, slope=slope)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_generated_parameter_set_locks_at_its_null(corner):
+    path = Path(__file__).parent / "cases" / f"model_{corner}.json"
+    params = model.CornerParams.from_json(path)
+    band, code = params.null()
+    plant = model.Plant(params, seed=5)
+    plant.vtune = params.dac_vtune[code]
+    outputs = []
+    for cycle in range(400):
+        outputs.append(plant.step({"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw,
+                                   "div_rst": int(cycle < 4), "div_arm": 1, "swallow": 0, "analog_en": 1,
+                                   "even": cycle % 2}))
+    settled = outputs[100:]
+    assert not any(out["slipped"] for out in settled)
+    assert all(out["endet"] for out in settled[1::2])
+    assert abs(settled[-1]["fnat_hz"] - 2.5e9) < 0.002 * 2.5e9
