@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables loop loop-behavioural logic test signoff pending clean
+.PHONY: all tables loop loop-behavioural logic model model-params test signoff pending clean
 
 all: test
 
@@ -14,6 +14,12 @@ loop:
 
 loop-behavioural:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop_behavioural/$(CORNER) $(PYTHON) -m aalu.bench behavioural
+
+model:
+	$(PYTHON) -m aalu.model --corner $(CORNER)
+
+model-params:
+	$(PYTHON) -m aalu.model --corner $(CORNER) --write tests/cases/model_$(CORNER).json
 
 logic:
 	$(PYTHON) -m benches.logic.run

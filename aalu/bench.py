@@ -36,7 +36,14 @@ def model():
 
     corner = spice.corner_name()
     folder = run_folder("model")
-    params, _, _ = loop_model.run_bench(corner, folder, emit, processes=2)
+    try:
+        params, _, _ = loop_model.run_bench(corner, folder, emit, processes=2)
+    except (loop_model.ParameterError, ValueError) as error:
+        # The simulations ran but a fit could not be made. The figures printed
+        # so far stand, and the rows of the missing ones fail.
+        print(f"model bench stopped after the fits it printed: {error}", file=sys.stderr)
+        emit("cpu_s", cpu_seconds())
+        return
 
     # lock times from the RTL closed around the model just fitted
     params_file = folder / f"model_{corner}.json"
@@ -87,6 +94,9 @@ def main(argv=None):
         BENCHES[args.bench]()
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"bench stopped: {error}", file=sys.stderr)
         return 1
     print(f"wall_s = {time.time() - start:.1f}")
     return 0

@@ -626,10 +626,13 @@ def fit_dac(corner, workdir):
     return transfer, figures["pole_hz"]
 
 
-def fit_tdc(corner, workdir, processes):
-    stage = tdc.characterise(corner, workdir, processes=processes)["tdc_stage_ps"]
+def fit_tdc(corner, workdir, processes, report=None):
+    figures = tdc.characterise(corner, workdir, processes=processes)
+    stage = figures["tdc_stage_ps"]
     if not (isinstance(stage, (int, float)) and math.isfinite(stage) and 5 < stage < 500):
         raise ParameterError(f"{workdir}: TDC stage delay {stage!r} ps")
+    if report:
+        report("tdc", figures)
     return stage * 1e-12
 
 
@@ -1016,10 +1019,12 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def fit_corner(corner, workdir, processes=2, details=None):
+def fit_corner(corner, workdir, processes=2, details=None, report=None):
     """Run the block benches at a corner and return its parameter set.
 
     details, when a dict, receives the intermediate fits and the CPU seconds of each group of runs.
+    report, when given, is called with a block's name and figures as soon as that block is fitted,
+    so a later failure does not lose them.
     """
     from concurrent.futures import ThreadPoolExecutor
 
@@ -1034,6 +1039,9 @@ def fit_corner(corner, workdir, processes=2, details=None):
 
     # ring table and null
     table, vtunes, rows = fit_ring(corner, workdir / "ring", processes)
+    if report:
+        report("ring", {"fnat_low_ghz": fits.fnat_low(table) / 1e9, "fnat_high_ghz": fits.fnat_high(table) / 1e9,
+                        "band_overlap": fits.band_overlap(table)})
     null = fits.null_from_table(table, F_TARGET)
     if null is None:
         raise ParameterError(f"{corner}: no band reaches {F_TARGET / 1e9:.2f} GHz")
@@ -1041,7 +1049,7 @@ def fit_corner(corner, workdir, processes=2, details=None):
     cpu["ring"], mark = _children_cpu() - mark, _children_cpu()
 
     # block benches
-    stage = fit_tdc(corner, workdir / "tdc", processes)
+    stage = fit_tdc(corner, workdir / "tdc", processes, report)
     injection = fit_injection(corner, workdir / "injection", processes, null)
     with ThreadPoolExecutor(max_workers=processes) as pool:
         dac_job = pool.submit(fit_dac, corner, workdir / "dac")
@@ -1121,7 +1129,13 @@ def run_bench(corner, workdir, emit, processes=2):
     from aalu import fits
 
     details = {}
-    params = fit_corner(corner, workdir, processes=processes, details=details)
+
+    def report(block, figures):
+        for name, value in figures.items():
+            if isinstance(value, (int, float)):
+                emit(name if block == "ring" or name.startswith("tdc_") else f"tdc_{name}", value)
+
+    params = fit_corner(corner, workdir, processes=processes, details=details, report=report)
     mark = _children_cpu()
     model_start = process_time()
     table = details["table"]
@@ -1130,9 +1144,6 @@ def run_bench(corner, workdir, emit, processes=2):
     track = params.track_pw
 
     # ring
-    emit("fnat_low_ghz", fits.fnat_low(table) / 1e9)
-    emit("fnat_high_ghz", fits.fnat_high(table) / 1e9)
-    emit("band_overlap", fits.band_overlap(table))
     emit("null_band", band)
     emit("null_code", code)
     emit("kvco_mhz_per_v", params.kvco(band, params.dac_vtune[code]) / 1e6)
@@ -1149,7 +1160,6 @@ def run_bench(corner, workdir, emit, processes=2):
     emit("model_lock_slope", slope)
 
     # TDC, DAC, windows
-    emit("tdc_stage_ps", params.tdc_stage_s * 1e12)
     emit("dac_pole_mhz", params.dac_pole_hz / 1e6)
     emit("dac_lsb_mv", (params.dac_vtune[-1] - params.dac_vtune[0]) / 63 * 1e3)
     emit("window_a_extra_ps", params.window_a_extra_s * 1e12)

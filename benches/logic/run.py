@@ -95,6 +95,7 @@ def main(argv=None):
     parser.add_argument("--cases", help="comma-separated case names (default every case)")
     parser.add_argument("--corner", help="only the cold starts and wake-ups at this corner")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case misses")
     arguments = parser.parse_args(argv)
 
     workdir = Path(arguments.workdir)
@@ -128,7 +129,7 @@ def main(argv=None):
     print(f"reset_unknowns = {unknowns}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
-    return 0
+    return 1 if arguments.strict and misses else 0
 
 
 if __name__ == "__main__":

@@ -223,22 +223,22 @@ is an estimate.
      - 14, 37, 124 MHz/V
    * - Track width code, its gate width
      - 0, 80 ps
-     - 2, 140 ps
+     - 2, 107 ps (pw 0 never switched the gate)
    * - Fixed step c at the track code (advance positive)
      - +12.5 ps
-     - -50.5 ps
+     - -13.4 ps
    * - Lock margin and slope, from the bench's points
      - 42.1 ps, 1.01
-     - 28.8 ps, 1.57
+     - 94.4 ps, 1.47
    * - Lock margin and slope of the model's fit
      - 37.4 ps, 0.80
-     - 28.8 ps, 2.17
+     - 94.4 ps, 2.62
    * - Width law: tau, rms misfit of the fraction
      - 0.5 ps, 0.070 (law used)
-     - 0.5 ps, 0.37 (per-code transfers used)
+     - 0.5 ps, 0.34 (per-code transfers used)
    * - TDC stage delay
      - 39.1 ps
-     - 29.1 ps
+     - 28.9 ps
    * - DAC pole, DAC step
      - 3.38 MHz, 15.7 mV
      - 4.66 MHz, 14.2 mV
@@ -256,21 +256,22 @@ is an estimate.
      - 1.75 ps
    * - D error at lock, track gear bandwidth
      - 0.76 counts, 10.8 kHz
-     - 0.79 counts, 15.0 kHz
+     - 0.92 counts, 15.1 kHz
    * - Random jitter estimate: ring, reference, DAC, TDC
      - 1.68, 0.61, 0.11, 0.44 ps
-     - 1.66, 0.90, 0.08, 0.29 ps
+     - 1.58, 0.81, 0.09, 0.35 ps
    * - Random jitter estimate, total (specification: at most 4 ps)
      - 1.85 ps
-     - 1.91 ps
+     - 1.81 ps
    * - Plant.step CPU
      - 37 us
-     - 31 us
+     - 40 us
 
-The ff column comes from a run made before the jitter estimate took its
-slope from the bench's points. That run printed 2.51 ps with the fit's slope
-of 2.17, at which no steady lock exists. The ff jitter figures above were
-recomputed from the same run's outputs with the slope of 1.57.
+The ff column is the second ff run. The first ff run, on an earlier pulse
+generator netlist, tracked at pw 2 with c = -50.5 ps, a
+margin of 28.8 ps and slopes of 1.57 (points) and 2.17 (fit). It printed
+2.51 ps with the fit's slope, at which no steady lock exists, and 1.91 ps
+when its outputs were recomputed with the points' slope.
 
 At tt the ring noise dominates the estimate. The free-running ring gathers
 about 1.9 ps of timing jitter every reference cycle, and the injection
@@ -288,16 +289,16 @@ CPU of one corner
      - ff
    * - Ring table (64 bands, three vtunes)
      - 472 s
-     - 837 s
+     - 711 s
    * - TDC sweep, phase transfer, DAC and enable
      - 486 s
-     - 904 s
+     - 776 s
    * - Impulse sensitivity, ring and DAC noise
      - 260 s
-     - 343 s
+     - 317 s
    * - Whole model bench
      - 1221 s
-     - 2087 s
+     - 1807 s
 
 The noise benches stay under the 6 CPU minutes allowed. The TDC sweep takes
 most of the block time.
@@ -309,13 +310,13 @@ Limits
   ends on the lower bound of its scan (0.5 ps), where alpha is 1 at every
   width, and every measured fraction lies between 0.99 and 1.10. Under the
   law each code's fitted restoring step is scaled from its measured fraction
-  to 1. At ff the misfit is 0.37, and each code keeps its own fitted
+  to 1. At ff the misfit is 0.34, and each code keeps its own fitted
   transfer.
 - The two-harmonic fit follows a near sawtooth in level but not in slope.
-  At ff the fit's slope at the null of the track code is 2.17 against 1.57
+  At ff the fit's slope at the null of the track code is 2.62 against 1.47
   read from the bench's points, so the model's lock rings with a period of
-  two reference cycles (about 12 ps either way), and ``linear_step_ps`` is
-  0 there. The jitter estimate uses the slope read from the points.
+  two reference cycles, ``linear_step_ps`` is 0 and a 20 ps step does not
+  settle. The jitter estimate uses the slope read from the points.
 - The ring noise bench holds stage 3 at static levels, so each bias point
   is quasi-static. The bias block's own noise is not in the ring term (see
   the failures below). The refrx and pulse generator noise is not in the
@@ -332,8 +333,9 @@ Runs
 - tt, first run: the parameter set was written and the logic bench took
   it. Its window model was blind to the step (first failure below), and it
   printed 1.94 ps of random jitter with the fit's slope of 0.88.
-- ff: written, figures above.
+- ff, first run: written, then replaced (see below the results table).
 - tt, second run: written, figures above. It replaces the first set.
+- ff, second run: written, figures above.
 - ss: stopped three times, first at the enable check and then twice in the
   phase transfer (last two failures below). No ss set exists.
 
