@@ -71,10 +71,10 @@ Ring and phases
      - 98 MHz/V
      - 135 MHz/V
      - loop (ring null fit)
-   * - Supply pushing, ideal bias, 40 um switch
-     - +0.21 %/V
-     - +0.74 %/V
-     - +0.27 %/V
+   * - Supply pushing, ideal bias, 120 um switch and tail cut
+     - +0.16 %/V
+     - +0.76 %/V
+     - +0.01 %/V
      - ring_sweep
    * - Swing per side, 40 um switch
      - 0.34 V
@@ -90,6 +90,11 @@ Ring and phases
 Injection and windows
 ---------------------
 
+The pulse-generator figures come from its own testbench
+(``python3 -m aalu.pulsegen --corner NAME``), driven through refrx and
+loaded by the ring's 120 um switch and 150 um of route. The conduction width
+is the time the switch current stays above half its peak.
+
 .. list-table::
    :header-rows: 1
 
@@ -98,26 +103,47 @@ Injection and windows
      - ss
      - ff
      - Testbench
-   * - Switch conduction, pw 0 to 3, 40 um switch
-     - 83, 127, 165, 202 ps
-     - 69 to 289 ps (gate)
-     - 90 to 169 ps (gate)
+   * - Switch conduction, pw 0 to 3
+     - 95, 134, 168, 198 ps
+     - 135, 175, 216, 249 ps
+     - 45, 87, 119, 139 ps
+     - pulsegen
+   * - Release-edge pushing for 10 mV of vdda, worst code
+     - 0.96 ps (pw 0)
+     - 0.14 ps
+     - 0.30 ps
      - pulsegen
    * - Delay, refclk to switch on
-     - 378 to 385 ps
-     - 542 to 578 ps
-     - 267 ps
+     - 0.80 ns
+     - 1.09 ns
+     - 0.62 ns
      - pulsegen
-   * - Window A length, A minus B
-     - 809 ps, -1.2 ps
-     - 786 ps, -1.3 ps
-     - 825 ps, -0.9 ps
-     - enable
+   * - vdda current, worst code
+     - 1.20 mA
+     - 1.12 mA
+     - 1.30 mA
+     - pulsegen
+   * - Phase transfer at the track width: code, fixed step c (advance
+       positive), lock margin, slope
+     - pw 0, +12.5 ps, 42.1 ps, 1.02
+     - not fitted (the gate width drifts from 162 to 82 ps in the run)
+     - pw 2, -13.4 ps, 94.4 ps, 1.47
+     - model (phase_transfer)
    * - TDC stage delay (one count)
-     - 41.2 ps
-     - 46 ps
-     - 31.5 ps
-     - tdc
+     - 39.6 ps
+     - 55.4 ps
+     - 28.9 ps
+     - tdc sweep
+   * - TDC missing and repeated counts over the sweep
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - tdc sweep
+   * - TDC captures ready before the odd reference edge
+     - 2.30 ns
+     - 2.08 ns
+     - 2.37 ns
+     - tdc sweep
    * - DAC range, code 0 to 63
      - 1.00 to 1.99 V
      - 1.11 to 2.18 V
@@ -128,6 +154,23 @@ Injection and windows
      - 2.40 MHz
      - 4.66 MHz
      - dac
+
+The pulse generator was also run at ss with -40 C, where it works (134 to
+254 ps), and at ff with 125 C and the low supplies, where inj_b falls only
+to 0.36 V at pw 3 and the switch does not turn fully on. The TDC sweep spans
+windows of 16 to 21 counts in quarter-count steps, and two other ss sweeps
+of the same netlist gave a ready time of 1.98 and 1.89 ns.
+
+The phase transfer by width at tt is drawn below, from the phase-transfer
+testbench with the switch gate driven rail to rail through 50 ps edges
+(``benches/phase_transfer_gate.sp``). The figures in the table come from the
+same testbench driven through the pulse generator. The exponential law of width against
+switch resistance times node capacitance does not describe it: the
+correction fraction runs from 0.99 to 1.42, above what the law allows, so
+the model uses each code's own measured transfer and states the law's
+misfit.
+
+.. image:: plots/phase_transfer_tt.png
 
 Bias and standby
 ----------------
@@ -158,8 +201,11 @@ Closed loop
 -----------
 
 The loop bench runs every analog block as transistors with the loop logic in
-d_cosim, 124 ns from a supply step, starting 0.3% slow of the null with the
-hold switch open (``doc/notes/loop.rst``).
+d_cosim, 124 ns from a supply step, at the null code with the track width
+from the phase transfer and the hold switch open (``doc/notes/loop.rst``).
+An operating-point start with the hold closed does not converge in ngspice
+yet (``doc/notes/startup.rst``), so the tracking path through the DAC is not
+exercised by this run.
 
 .. list-table::
    :header-rows: 1
@@ -168,35 +214,136 @@ hold switch open (``doc/notes/loop.rst``).
      - tt
      - ss
      - ff
+   * - Track width from the phase transfer
+     - pw 0
+     - fit stops (DR-40)
+     - pw 2
    * - Phase error at the first injection
-     - 132 degrees
-     - 155 degrees
-     - 122 degrees
+     - 102 degrees
+     -
+     - 43 degrees
    * - Lock drift, last 8 reference cycles
-     - 11.1 ps
-     - 12.2 ps
-     - 86 ps
+     - 28.8 ps
+     -
+     - 97.9 ps
    * - Reference spur, last 8 reference cycles
-     - -35.1 dBc
-     - -22.1 dBc
-     - -17.6 dBc
-   * - Analog power, both supplies
-     - 67.1 mW
-     - 54.4 mW
-     - 82.2 mW
+     - -28.1 dBc
+     -
+     - -15.2 dBc
+   * - Analog power of the IP, both supplies
+     - 51.7 mW
+     -
+     - 63.1 mW
+   * - Lane loads, own source
+     - 18.9 mW
+     -
+     - 23.3 mW
    * - Injection position in window A
-     - 588 ps
-     - 111 ps
-     - 547 ps
+     - 428 ps
+     -
+     - 804 ps
    * - Capture-to-sample margin
-     - 1.74 ns
-     - 0.65 ns
-     - 2.02 ns
-   * - CPU time of the run
-     - 1149 s
-     - 1061 s
-     - 1844 s
+     - 1.93 ns
+     -
+     - 2.45 ns
+   * - D from the captures against D from the window lengths
+     - within 0.12 counts
+     -
+     - within 0.09 counts
+   * - CPU time of the bench
+     - 1606 s
+     -
+     - 2486 s
 
-The capture margin is under the 2 ns of the design review at tt and ss. The
-TDC's D is not usable in the loop yet (``signoff/pending``). Power is
-specified at tt only.
+At tt the ring locks from 102 degrees and settles near 320 ps by the fifth
+cycle, then slides as the bias settles with vtune 59 mV above the null after
+the supply step. At ff the injection falls at the closing edge of window A.
+The figures are from the ``signoff run`` on a clean clone.
+
+Power is specified at tt only, and covers the IP's own supplies. The lane
+loads hang on their own source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - vdda
+     - vddd
+   * - Phase buffers
+     - 21.40 mW
+     -
+   * - Ring
+     - 14.45 mW
+     -
+   * - Divider
+     - 7.69 mW
+     -
+   * - Pulse generator
+     - 2.40 mW
+     - 1.50 mW
+   * - Enable generator
+     - 1.95 mW
+     - 0.17 mW
+   * - Bias
+     - 1.64 mW
+     -
+   * - DAC
+     - 0.31 mW
+     -
+   * - TDC
+     -
+     - 0.17 mW
+   * - Reference receiver
+     -
+     - 0.01 mW
+
+Model
+-----
+
+The model bench fits the edge-by-edge model to the block benches at each
+corner and runs the logic's RTL in cocotb around it for the lock times. The
+random jitter is an estimate from the ring's impulse sensitivity (charge
+kicks in one transient) and .noise at the cycle's bias points, the
+reference's phase noise times 16 shaped by the injection, and the TDC and DAC
+through the loop. ngspice has no periodic noise analysis, so it is not a
+measured jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Random jitter, 10 kHz to 78 MHz (estimate)
+     - 1.88 ps
+     - not run
+     - 1.81 ps
+   * - of which ring, reference x16, DAC, TDC
+     - 1.68, 0.61, 0.11, 0.55 ps
+     -
+     - 1.58, 0.81, 0.09, 0.35 ps
+   * - Cold-start lock, worse of the two sides (RTL around the model)
+     - 12.5 us
+     - not run
+     - 13.1 us
+   * - Wake-up lock, 1% above and below (RTL around the model)
+     - 1.66 us
+     - not run
+     - lock falls about 33 cycles after it rises (listed)
+   * - Width law, rms misfit of the correction fraction
+     - 0.09
+     -
+     - 0.34
+   * - Model's own fitted slope at the null
+     - 0.80
+     -
+     - 2.62
+
+At ff the model's two-harmonic fit of the phase transfer has a slope of 2.62
+at the null, where the bench's points give 1.47, so the model's lock rings
+from cycle to cycle there, and its wake-up cases lose the lock flag. At ss
+the phase-transfer fit stops, so the model has no parameter set there and
+the logic bench keeps its stand-in plant at ss.
+
+.. image:: plots/phase_noise_tt.png

@@ -38,9 +38,10 @@ stands in ``signoff/pending``.
        and a cross-coupled pair into the same loads. More cross-coupled
        current lowers the frequency, so range and sign are set by design.
      - Ring fits print the fine range per band (``band_overlap`` row, met at
-       every corner). The transistor loop run prints the sign of the
-       tracking correction, but the TDC's D is not usable in the loop yet,
-       so the sign is not shown on transistors (listed).
+       every corner). In the transistor loop D now reads the window lengths
+       within a fraction of a count, but the run keeps the hold switch open
+       (DR-27), so the sign of the tracking correction is not shown on
+       transistors (listed).
    * - DR-2
      - At ff and -40 C the RC product is 0.80 of typical and the lowest
        frequency of a 1.9 to 3.4 GHz ring is 2.37 GHz. At ss and 125 C it is
@@ -264,8 +265,10 @@ stands in ``signoff/pending``.
        fixed step that meets 8 ps and 0.5.
      - The phase-transfer bench (``aalu.injfit.phase_transfer``) in the
        model and loop benches. With a full-swing gate every corner meets the
-       margin (25 to 37 ps at 50 ps). Through the pulse generator tt and ff
-       meet it, and ss depends on the pulse generator's swing there (listed).
+       margin (25 to 37 ps at 50 ps). Through the pulse generator tt (pw 0,
+       42.1 ps, slope 1.02) and ff (pw 2, 94.4 ps, 1.47) meet it, and at ss
+       the fit stops because the pulse width drifts through the run
+       (DR-40, listed).
    * - DR-26
      - Out of lock, D averages the fixed step, so a ring out of lock on the
        side that the fixed step does not correct is driven further away.
@@ -297,19 +300,23 @@ stands in ``signoff/pending``.
        has stopped, with the capture clock timed from the stopped state
        (doc/notes/tdc.rst).
      - The TDC sweep (``aalu.tdc.characterise``) in the model bench at every
-       corner, and the loop run's D against the window lengths measured on
-       en_a and en_b (``d_error_counts``, 0.28 counts at tt in the run with
-       the supply-step start).
+       corner (no missing or repeated count at tt, ss and ff, captures ready
+       2.30, 2.08 and 2.37 ns before the odd edge), and the loop run's D
+       against the window lengths measured on en_a and en_b
+       (``d_error_counts``, 0.12 counts at tt and 0.09 at ff).
    * - DR-29
      - The pulse width was set by sg13_lv inverters, and the sg13_hv driver
        took a 1.2 V input, so it fought itself and failed to switch at ss
        with the low digital and high analog supply.
      - serious
-     - A CML delay and gate on vdda set the width, and a CML-to-rail stage
-       with PMOS loads sized for their gate drive gives the hv inverter a
-       full swing (doc/notes/pulsegen.rst).
+     - A CML delay and gate on vdda set the width. The plan's CML-to-rail
+       stage lost every pulse under about 150 ps, so the driver's gates are
+       reached by a capacitive level shift instead (doc/architecture.rst,
+       reviewed as DR-39 to DR-41).
      - The pulse-generator bench (``aalu.pulsegen``) at the corners, the
-       crossings and with 10 mV of vdda ripple.
+       crossings and with 10 mV of vdda ripple. It switches at tt, ss, ff
+       and ss at -40 C, but not at ff with 125 C and the low supplies, and
+       the release edge moves 0.96 ps for 10 mV at pw 0 at tt (listed).
    * - DR-30
      - The lane samplers hung on the IP's vdda source, so about 17 mW of the
        reported 67.1 mW belonged to the lanes.

@@ -13,42 +13,12 @@ margin, where the injection falls in window A, and the run's CPU seconds.
 Lock window of the injection
 ----------------------------
 
-The injection phase-step bench (``aalu.injfit``, tt, band 35) fits each
-injection as a fixed step plus a pull that repeats every half ring period.
-The fixed step advances the ring, so the ring holds lock only while it runs
-slow by about the fixed step a reference cycle.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Switch (hv PMOS, L 0.4 um)
-     - Narrow pulse at the gate
-     - Correction fraction
-     - Largest pull
-     - Fixed advance
-   * - 40 um, 8 fingers
-     - 95 ps
-     - 0.59
-     - 19 ps
-     - 22 ps
-   * - 80 um, 16 fingers
-     - 78 ps
-     - 0.61
-     - 19 ps
-     - 26 ps
-   * - 120 um, 24 fingers
-     - 60 ps
-     - 0.78
-     - 25 ps
-     - 21 ps
-
-With the 40 um switch the largest pull is smaller than the fixed advance, so
-no phase gives a zero net step and the period-difference null cannot be
-reached. The ring now has the 120 um switch and matching dummies. Its fixed
-cap_cmim shrank from 45 fF to 15 fF to make up for the switch junctions, and
-the ring sweep still covers 1.76 to 3.70 GHz at tt, 1.41 to 2.90 GHz at ss
-and 2.17 to 4.56 GHz at ff with at least 0.98 steps of band overlap (model
-bench, schematic).
+The loop bench now runs the phase-transfer bench at the corner's null
+(``aalu.injfit.phase_transfer``) and takes its track width. With stage 0's
+tail cut during the pulse (``doc/notes/injection.rst``) the tt track width
+is pw 0, with a lock margin of 42.1 ps, a slope of 1.02 and a fixed advance
+of 12.5 ps, against 4 ps and 0.43 on the first cut. The run therefore starts
+at the null code rather than six codes slow of it.
 
 Failures met
 ------------
@@ -74,6 +44,58 @@ Failures met
 - ``numpy.trapz`` is gone from numpy 2, and a glitch on ``injrep`` while the
   supplies ramp looked like an injection. The analysis integrates by hand and
   ignores injections before the first reference edge.
+
+Power by block
+--------------
+
+Every block now has its own zero-volt ammeter on each supply, and the lane
+loads have their own source, so the run prints the IP's power by block.
+The last recorded run at tt (supply-step start, averaged over the last eight
+reference cycles) gives 51.7 mW for the IP and 18.9 mW for the lane loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - vdda
+     - vddd
+   * - Ring
+     - 14.45 mW
+     - under 0.01 mW
+   * - Phase buffers
+     - 21.40 mW
+     - under 0.01 mW
+   * - Divider
+     - 7.69 mW
+     - under 0.01 mW
+   * - Pulse generator
+     - 2.40 mW
+     - 1.50 mW
+   * - Enable generator
+     - 1.95 mW
+     - 0.17 mW
+   * - Bias
+     - 1.64 mW
+     - under 0.01 mW
+   * - DAC
+     - 0.31 mW
+     - under 0.01 mW
+   * - TDC
+     -
+     - 0.17 mW
+   * - Reference receiver
+     -
+     - 0.01 mW
+
+TDC in the loop
+---------------
+
+The loop run samples capa and capb at every logic clock edge and compares D
+with the D that the window lengths on en_a and en_b give, with the stage
+delay fitted to the run's own counts. With the TDC captured from its stopped
+state, D agreed within 0.12 counts over six frames at tt (38.6 ps a count),
+and the captures were ready 1.93 ns before the logic clock edge. With the
+first-cut TDC, D was unusable in the loop.
 
 Attempts on the typical lock row
 --------------------------------
@@ -108,6 +130,15 @@ is the loop bench at tt on the schematic, 124 ns long.
      - locked from 132 degrees, vtune fixed, but the ring speeds up by about
        0.3% as the bias outputs settle, and the lock point slides towards the
        edge of the lock window
+   * - Stage 0's tail cut, CML pulse generator, pw 0 from the phase
+       transfer, at the null code, hold open
+     - 28.8 ps
+     - -28.1 dBc
+     - locked from 102 degrees and settled near 320 ps by the fifth cycle,
+       but vtune sits at 1.432 V after the supply step against the null's
+       1.374 V, so the ring runs about 0.3% fast, and the settling bias
+       speeds it further until the lock point slides by up to 29 ps a cycle
+       in the last cycles
 
 In every locked run the delay moves smoothly a few picoseconds a cycle, with
 no slip, and the drift follows the slow settling of the bias after the
@@ -118,4 +149,6 @@ fixed bias current less the tune current, so a 10% bias change moves the
 natural frequency by close to 1%. Both want fixing in the circuits (a bias
 start that settles each share, and a tune current derived from the same
 bias), not in the bench. The row stays open in ``signoff/pending`` with its
-best figure of 5.2 ps.
+best figure of 5.2 ps. The start from an operating point with the hold
+closed, which the closed-loop figures need, does not converge in ngspice yet
+(``doc/notes/startup.rst``).

@@ -198,6 +198,10 @@ schematic.
    * - Whole deck with ``.nodeset`` on every node from the same values, and
        stage 0 held by ``.ic``
      - the same
+   * - Transient operating point of the whole deck (``optran`` with
+       0.2 ns steps for 1 us, no Newton, gmin or source stepping first),
+       ``.ic`` on stage 0 and the latches
+     - stops with "timestep too small" and NaN in the bias core
    * - ``uic`` with ``.ic`` on every node from the converged part
      - stops at the first time point with NaN in the bias core's
        temperature limiter, because ngspice ignores ``.ic`` on the devices'

@@ -27,35 +27,78 @@ the delta-sigma accumulator and the filter voltage.
 | Lowest natural frequency | at most 2.3 GHz | 1.760 GHz | 1.409 GHz | 2.169 GHz | model bench, ring sweep, schematic |
 | Highest natural frequency | at least 2.7 GHz | 3.697 GHz | 2.896 GHz | 4.564 GHz | model bench, ring sweep, schematic |
 | Band overlap | at least 0.30 step | 1.31 | 0.98 | 1.84 | model bench, ring sweep, schematic |
-| Lock drift, last 8 reference cycles | at most 2 ps | 11.1 ps (unmet) | 12.2 ps (unmet) | 86 ps (unmet) | loop bench, transistor deck, schematic |
-| Reference spur | at most -30 dBc | -35.1 dBc | -22.1 dBc (unmet) | -17.6 dBc (unmet) | loop bench, transistor deck, schematic |
-| Analog power | at most 70 mW | 67.1 mW | | | loop bench, transistor deck, schematic |
+| Lock drift, last 8 reference cycles | at most 2 ps | 28.8 ps (unmet) | no run (unmet) | 97.9 ps (unmet) | loop bench, transistor deck, schematic |
+| Reference spur | at most -30 dBc | -28.1 dBc (unmet) | no run (unmet) | -15.2 dBc (unmet) | loop bench, transistor deck, schematic |
+| Analog power | at most 70 mW | 51.7 mW | | | loop bench, transistor deck, schematic |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.88 ps | no run (unmet) | 1.81 ps | model bench, estimate from ISF and .noise |
+| Cold-start lock | at most 60 us | 12.5 us | no run (unmet) | 13.1 us | model bench, RTL around the model |
+| Wake-up lock, 1% either side | at most 2 us | 1.66 us | no run (unmet) | lock lost (unmet) | model bench, RTL around the model |
+| Logic bench failures | 0 | 2 of 46 (unmet) | | | logic bench, RTL around the model |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 
-The transistor loop captures the reference from a phase error of 132 degrees
-at tt and holds it with no cycle slip, and its spur meets the limit there.
-The lock row is not met yet: after the supply step the bias outputs settle for
-several hundred nanoseconds, the ring's natural frequency follows them, and
-the reference-to-ring delay slides by up to 11 ps a cycle
-(`doc/notes/loop.rst`).
+The ss model and loop runs stop at the phase-transfer fit, because the pulse
+generator's width drifts through the run there (DR-40). The injection,
+phases, standby and flow benches and the model's agreement are not built
+yet, so their rows have no figure.
 
-The figures come from `signoff run signoff/aalu_relock.toml` on a clean clone
-(the model and loop command benches at each corner). Random jitter, cold
-start, wake-up, deterministic jitter, phase spacing, standby, the model's
-agreement and the logic's flow are not built yet; they stand in
-`signoff/pending`, with every other open item. Block figures are in the
-datasheet (`doc/datasheet.rst`), the design review in
-`doc/design_review.rst`, and the departures of the first transistor cut
-from the plan in `doc/architecture.rst`.
+Every transistor figure is from the schematic with estimated wire loads (no
+layout is drawn yet). The figures come from `signoff run
+signoff/aalu_relock.toml` on a clean clone: the model bench and the loop
+bench at each corner, and the logic bench once. Random jitter is an estimate
+from the ring's impulse sensitivity and .noise, not a measured jitter.
+
+The injection now cuts stage 0's tail for the length of the pulse, so the
+switch empties the stage. At the tt track width each injection corrects with
+a slope of 1.0 and leaves 42 ps of lock margin, against 4 ps and 0.43 on the
+first cut, and the TDC, captured from its stopped state, reads D within a
+fraction of a count of the window lengths in the loop. The lock row is still
+not met. The loop deck cannot yet start from an operating point with the
+hold switch closed, because ngspice does not converge on the enable
+generator (`doc/notes/startup.rst`), so it starts from a supply step with the
+hold open, and the bias settling moves the lock point. At ss the pulse
+generator's width drifts through a run, so the phase-transfer fit, and with
+it the model's lock and jitter figures and the ss loop run, stop there.
+
+Everything not met or not built stands in `signoff/pending` with its reason:
+the injection, phases and standby benches, the logic's flow, the model's
+agreement with the transistor loop, the layout and three of the four faults.
+Block figures are in the datasheet (`doc/datasheet.rst`), the design review
+in `doc/design_review.rst` (DR-1 to DR-43), and the departures of the
+transistor design from the plan in `doc/architecture.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
+![Phase transfer by width at tt](doc/plots/phase_transfer_tt.png)
+![Estimated phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The tuning plot is from the model bench's ring sweep at tt and the lock
-transient from the loop bench at tt, both on the schematic and both drawn by
-`python3 -m aalu.plots` from those runs' outputs.
+transient from the loop bench at tt, both drawn by `python3 -m aalu.plots`.
+The phase transfer is from the phase-transfer testbench at tt with the switch
+gate driven rail to rail (`python3 -m aalu.injfit --plot`), and the phase
+noise from the model bench at tt (`python3 -m aalu.model_plots`). All are from
+the schematic, and the phase noise is a model estimate.
 
-No layout is drawn yet, so every transistor figure here is from the
-schematic with estimated wire loads.
+## Power by block
+
+Loop bench at tt, transistor deck on the schematic, averaged over the last
+eight reference cycles. The lane loads (18.9 mW) hang on their own source
+and are not counted.
+
+| Block | vdda | vddd |
+|---|---|---|
+| Phase buffers | 21.40 mW | |
+| Ring | 14.45 mW | |
+| Divider | 7.69 mW | |
+| Pulse generator | 2.40 mW | 1.50 mW |
+| Enable generator | 1.95 mW | 0.17 mW |
+| Bias | 1.64 mW | |
+| DAC | 0.31 mW | |
+| TDC | | 0.17 mW |
+| Reference receiver | | 0.01 mW |
+| Total | 49.84 mW | 1.85 mW |
+
+The total is 51.7 mW against the specification's 70 mW, before the logic's
+own power, which needs the flow.
 
 ## Set-up and use
 
@@ -73,18 +116,22 @@ Run the tests:
 
     make test
 
+Other targets: `make model` (the model bench at `CORNER`), `make logic` (the
+logic bench and the reset test), `make model-params` (rewrites the model's
+parameter set for `CORNER` in `tests/cases`) and `make tables`.
+
 `bash .ci/run` installs the Python packages, runs the tests, runs
 `signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. On a
-clean clone with 8 cores it took 35 minutes, most of it the ff closed loop.
+clean clone with 8 cores it took 44 minutes, most of it the ff closed loop.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per analog block |
-| benches/ | ngspice benches, the shared loop top level, behavioural reference blocks |
-| rtl/ | SystemVerilog loop logic |
-| aalu/ | Python: ngspice runner, device tables, fits, measurement code, command benches |
+| benches/ | ngspice benches, the shared loop top level, behavioural reference blocks; benches/logic holds the cocotb logic bench around the model and the Icarus reset test |
+| rtl/ | SystemVerilog loop logic (relock_logic and its modules; loop_logic is the first-cut top that the transistor deck still runs) |
+| aalu/ | Python: ngspice runner, device tables, fits, measurement code, the edge-by-edge model, command benches |
 | tables/ | generated device tables (gm/ID, fT, delay) |
 | tests/ | pytest known-answer tests; tests/cases holds inputs written here |
 | doc/ | block interfaces, design review, design notes and failures |
