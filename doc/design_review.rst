@@ -312,7 +312,7 @@ stands in ``signoff/pending``.
      - A CML delay and gate on vdda set the width. The plan's CML-to-rail
        stage lost every pulse under about 150 ps, so the driver's gates are
        reached by a capacitive level shift instead (doc/architecture.rst,
-       reviewed as DR-39 to DR-41).
+       with its faults in DR-39 to DR-41).
      - The pulse-generator bench (``aalu.pulsegen``) at the corners, the
        crossings and with 10 mV of vdda ripple. It switches at tt, ss, ff
        and ss at -40 C, but not at ff with 125 C and the low supplies, and
