@@ -204,64 +204,17 @@ pw = 0 does not reach 0 V, so its half-peak level moves with the peak.
 Injection phase step
 --------------------
 
-``benches/injection_step.sp`` runs the ring at the tt null (band 35, vtune
-1.4724 V) with its buffers, lane loads and divider input, and the pulse
-generator on a reference through refrx. The reference period is eight ring
-periods plus 100 ps, so eight injections in one 28 ns run walk through every
-phase of the ring. ``aalu/injfit.py`` fits each injection's phase step against
-the error before it, then the fraction against the width. The run takes about
-2 CPU minutes for the four codes.
-
-The step has two parts:
-
-- a pause c that every injection adds whatever the error, from -22 ps at pw = 0
-  to -55 ps at pw = 3, roughly a quarter of the width;
-- a restoring part that repeats every half ring period, because the switch
-  acts alike on both polarities of the stage. A sine fits it better than the
-  folded error, with a small-signal correction fraction alpha.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - pw = 0
-     - pw = 1
-     - pw = 2
-     - pw = 3
-   * - inj_b below vdda/2 in the ring (ps)
-     - 95
-     - 148
-     - 188
-     - 225
-   * - Correction fraction alpha (sine form)
-     - 0.59
-     - 0.45
-     - 0.07
-     - 0.42
-   * - Pause c (ps)
-     - -22
-     - -33
-     - -45
-     - -55
-
-The plan's law, alpha = 1 - exp(-w / (R C)), does not fit (rms 0.25). The
-switch leaves about a quarter of the swing on stage 0 while it is on (the stage
-drives it through its 273 ohm loads), so it attenuates the stage instead of
-resetting it. The correction is then the ring's sensitivity averaged over the
-pulse, and alpha = A |sin(2 pi w / T)| fits best (A = 0.64, rms 0.09). A pulse of
-half a ring period (pw = 2) corrects almost nothing.
+The first injection-step bench and its fit are replaced by the
+phase-transfer bench (``benches/phase_transfer.sp`` through the pulse
+generator, ``benches/phase_transfer_gate.sp`` with the gate driven directly)
+and ``aalu.injfit.phase_transfer``. Its design, figures and attempts are in
+``doc/notes/injection.rst``. On the first cut the step had a fixed part of
+-22 ps at pw = 0 to -55 ps at pw = 3 and a restoring part with a correction
+fraction of 0.07 to 0.59, because the switch only attenuated stage 0.
 
 Open points
 -----------
 
-- The widest pulse does not give the strongest pull, which the acquisition
-  plan assumes. Either the switch must reset the stage (lower on resistance
-  against the stage loads, after which the exponential law should hold) or the
-  widths must stay below a quarter period.
-- The largest restoring step, alpha T / (4 pi), is 19 ps at pw = 0, below the
-  22 ps pause. A loop that nulls the whole step per injection asks the
-  injection for more than it can give, so the model and the tracking null must
-  carry the pause.
 - The pulse generator's narrowest conduction is 95 ps at tt against the 50 ps
   aimed for. Narrower pulses are lost between the CML gate and the driver at ff,
   so the fixed capacitor keeps pw = 0 above that edge.
@@ -270,9 +223,10 @@ Open points
   idle gate drive) with a wider PMOS to keep the release edge is the next step.
 - ``injrep`` rises up to 48 ps before the switch turns on at ss, against about
   30 ps, because the switch gate falls slowest there.
-- The injection step above was run with the 1.2 V pulse generator and has not
-  been rerun with the CML one.
-- The fit's measurement code has no known-answer tests yet.
+- At ss the conduction width drifts through a run (from 162 to 82 ps at pw 0
+  in the phase-transfer bench), so the phase-transfer fit finds too few equal
+  pulses there. The coupled driver gates settle with the pulse duty (design
+  review DR-40), which is the likely cause.
 
 Design failures
 ---------------
