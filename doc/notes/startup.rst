@@ -192,6 +192,13 @@ schematic.
        flip-flops alone with their CML inputs driven
      - each converges, but any CML-to-CMOS stage together with the CML
        section does not
+   * - Enable generator alone, ``.nodeset`` on its inner nodes from the two
+       converged halves
+     - converges in 6 s
+   * - Whole deck, logic pins as sources, stage 0 held by ``.ic``,
+       ``.nodeset`` on every node from the converged part, the divider alone
+       and the enable generator above
+     - gmin stepping starts and does not finish within 150 s
    * - Whole deck with ``.ic`` on every node, values from the converged part
        and from a 6 ns settling run of the divider and enable generator
      - gmin stepping starts and does not finish within 100 s
