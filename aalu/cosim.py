@@ -161,20 +161,19 @@ def lane_load_text(fixture=True):
 
 
 def run_loop(workdir, deck, presets=None, params=None, corner=None, behavioural=True,
-             fixture=True, timeout=1800, extra=None):
+             fixture=True, timeout=1800):
     """Run a loop deck: logic built with presets, the shared top level and the lane loads."""
     workdir = Path(workdir)
     lines = build(workdir, presets)
-    files = dict(extra or {})
-    files.update({
+    extra = {
         "logic.spice": "\n".join(lines) + "\n",
         "loop_top.spice": (BENCHES / "loop_top.spice").read_text(),
         "loop_logic_pins.spice": (BENCHES / "loop_logic_pins.spice").read_text(),
         "lane_load.spice": lane_load_text(fixture),
-    })
+    }
     if behavioural:
-        files["behavioural.spice"] = (BENCHES / "behavioural.spice").read_text()
-    return spice.run(workdir, deck, params=params, corner=corner, extra=files, timeout=timeout)
+        extra["behavioural.spice"] = (BENCHES / "behavioural.spice").read_text()
+    return spice.run(workdir, deck, params=params, corner=corner, extra=extra, timeout=timeout)
 
 
 def behavioural_params(tstop="1.1u"):

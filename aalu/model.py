@@ -269,6 +269,7 @@ class Plant:
     """Everything analog, one reference cycle a step."""
 
     REFERENCE_S = REFERENCE_S
+    divider_state = None    # state forced on the divider at the next power-up
 
     def __init__(self, params, seed=1, fnat_scale=1.0, start_phase_s=0.0):
         params.check()
@@ -312,6 +313,17 @@ class Plant:
         self.capb = self.capa
         self.endet = 0
         self.lock_phase = 0
+
+    def shift_ring_phase(self, seconds):
+        """Move the ring's next edge, as a phase kick would."""
+        self._edge += seconds
+
+    def _power_up_state(self):
+        # A forced state takes no draw, so the random sequence is the same either way.
+        if self.divider_state is None:
+            return self._random.randrange(16)
+        state, self.divider_state = self.divider_state, None
+        return state
 
     def _frequency(self, band, vtune):
         points = self._rows[band]
@@ -357,7 +369,7 @@ class Plant:
         if not self._powered:
             self._powered = True
             self._edge = self._random.uniform(0, period)
-            self._state = self._random.randrange(16)
+            self._state = self._power_up_state()
             self._counting = True
 
         # ring noise

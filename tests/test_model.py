@@ -269,6 +269,28 @@ def test_standby_holds_vtune_and_the_tdc_phase():
     assert out["fnat_hz"] > 0
 
 
+def test_forced_divider_state_takes_the_next_power_up_only():
+    low, high = model.Plant(synthetic(), seed=5), model.Plant(synthetic(), seed=5)
+    low.divider_state, high.divider_state = 3, 11
+    for plant in (low, high):
+        run(plant, 2, analog_en=0)
+        assert plant.divider_state in (3, 11)
+        run(plant, 1)
+        assert plant.divider_state is None
+    # a forced state takes no random draw, so both plants go on alike
+    assert low._random.getstate() == high._random.getstate()
+    assert low._state != high._state
+
+
+def test_ring_phase_shift_moves_the_next_edge_both_ways():
+    plant = settled(synthetic())
+    edge = plant._edge
+    plant.shift_ring_phase(30e-12)
+    assert plant._edge == pytest.approx(edge + 30e-12)
+    plant.shift_ring_phase(-50e-12)
+    assert plant._edge == pytest.approx(edge - 20e-12)
+
+
 def test_filter_settles_with_its_pole():
     params = synthetic()
     plant = settled(params)

@@ -94,7 +94,9 @@ class ModelSet:
         self.name = name
 
     def make(self, seed=1, fnat_scale=1.0, start_phase_s=0.0):
-        return bench_plant(self.params, seed, fnat_scale, start_phase_s)
+        from aalu import model
+
+        return model.Plant(self.params, seed=seed, fnat_scale=fnat_scale, start_phase_s=start_phase_s)
 
     def band_hz(self, band):
         return self.params.frequency(band, self.params.dac_vtune[32])
@@ -142,34 +144,6 @@ class StandinSet:
 
     def tdc_stage_s(self):
         return self.params["tdc_stage_s"]
-
-
-def bench_plant(params, seed, fnat_scale, start_phase_s):
-    """aalu.model.Plant with the two hooks the bench needs: a forced divider start and a ring phase kick."""
-    from aalu import model
-
-    class BenchPlant(model.Plant):
-        divider_state = None
-
-        def shift_ring_phase(self, seconds):
-            self._edge += seconds
-
-    plant = BenchPlant(params, seed=seed, fnat_scale=fnat_scale, start_phase_s=start_phase_s)
-    generator = plant._random
-
-    # The divider state is drawn once at every power-up, so a forced state is used up there.
-    class Draws:
-        def randrange(self, count):
-            if count == 16 and plant.divider_state is not None:
-                state, plant.divider_state = plant.divider_state, None
-                return state
-            return generator.randrange(count)
-
-        def __getattr__(self, name):
-            return getattr(generator, name)
-
-    plant._random = Draws()
-    return plant
 
 
 def choose(corner, source=None):
