@@ -1,7 +1,6 @@
 pulsegen testbench: switch conduction, gate and replica timing, vdda ripple, supply currents
 .include header.spice
-.param pw=0 ripple=10m fripple=20meg ripple_phase=7.9 switch_w=120u switch_ng=24 running=1
-.param inject=1 inj_on=1u inj_off=2u tstop=16n
+.param ripple=10m fripple=20meg ripple_phase=60 running=1 tstop=9n first_edge=0.3n
 .include params.spice
 .include cells.spice
 .csparam tstop={tstop}
@@ -30,32 +29,34 @@ Xr5 e5 0 0 rppd w=1u l=7.5u
 Xq6 ib_dac ib_dac e6 0 npn13G2
 Xr6 e6 0 0 rppd w=1u l=7.5u
 Vsense_b ib_pg ibias 0
-* The bias block starts from its own operating point at the corner, because at
-* -40 C the operating point otherwise ends in NaN inside its core.
+* The bias block starts from its own operating point at the corner.
 .include nodeset.spice
 
 * REFERENCE
-Vref src 0 pulse(0 {vddd} 1n 50p 50p {period/2-50p} {period})
+Vref src 0 pulse(0 {vddd} {first_edge} 50p 50p {period/2-50p} {period})
 Rsource src pad 50
 Xpad pad 0 cparasitic c=300f $ bond pad and ESD
 Xrefrx pad refclk vddd 0 refrx
 Xrefroute refclk 0 cparasitic c=30f $ 300 um route
 
 * CONTROLS
-Vpw0 pw0 0 {vddd*(pw - 2*floor(pw/2))}
-Vpw1 pw1 0 {vddd*floor(pw/2)}
-Vinj inj_en 0 pwl(0 {inject*vddd} {inj_on} {inject*vddd} {inj_on+50p} {vddd} {inj_off} {vddd} {inj_off+50p} 0)
+* codes.spice and enable.spice hold the sources of pw0, pw1 and inj_en
+.include codes.spice
+.include enable.spice
 
 Xdut refclk pw0 pw1 inj_en ibias en inj_b injrep vdda_pg vddd_pg 0 pulsegen
 
 * SWITCH LOAD
 * The ring's stage-0 switch with both sides held 0.17 V below vdda and 10 mV apart.
 * Half the difference of the two side currents is the conduction current, because
-* the gate's displacement current leaves through both sides alike.
+* the gate's displacement current leaves through both sides alike. The tail-steering
+* device feeds a resistor like the emitter resistor of stage 0's fixed tail.
 Xroute inj_b 0 cparasitic c=15f $ 150 um route to the ring
-Xswitch sw_d inj_b sw_s vdda sg13_hv_pmos w={switch_w} l=0.4u ng={switch_ng}
+Xswitch sw_d inj_b sw_s vdda sg13_hv_pmos w=120u l=0.4u ng=24
 Vsw_p vdda sw_s 0.17
 Vsw_n vdda sw_d 0.18
+Xsteer steer inj_b vdda vdda sg13_hv_pmos w=20u l=0.45u ng=4
+Xsteer_r steer 0 0 rppd w=4u l=1.5u
 
 * REPLICA LOAD
 * injrep goes to the divider and the enable block
@@ -63,11 +64,12 @@ Xn_rep rep_load injrep 0 0 sg13_lv_nmos w=1u l=0.13u
 Xp_rep rep_load injrep vddd vddd sg13_lv_pmos w=2u l=0.13u ng=2
 Xrep_wire injrep 0 cparasitic c=20f $ 200 um route
 
-* options.spice holds the method and tolerances that the driver chose for the operating point
+* options.spice holds the solver set that the driver is trying
 .include options.spice
 .tran 2p {tstop} 0 8p
 
 .control
+option method=trap
 run
 let conduction = (i(Vsw_p) - i(Vsw_n))/2
 wrdata pulsegen.txt v(inj_b) v(injrep) conduction v(vdda) i(Vsense_a) i(Vsense_b) i(Vsense_d) v(src)

@@ -420,8 +420,12 @@ stands in ``signoff/pending``.
      - Find the cause, take the coupled drive from a stage on vdda with a
        swing set by current and resistance, clamp each driver gate's rest
        level to its rail, and keep the crossing as a row.
-     - The pulse-generator bench at the crossing (``python3 -m aalu.pulsegen
-       --corner ff_hot``) shows the failure. Listed.
+     - Each driver gate now rests at a replica level held by a one-way
+       follower, and the PMOS gate rests 1.46 V below vdda at tt. The
+       pulse-generator bench at the crossing (``python3 -m aalu.pulsegen
+       --corner ff_hot``, schematic) switches at every code, with a
+       conduction of 77 to 160 ps. The crossing is not yet a row of the
+       sign-off corners.
    * - DR-40
      - The coupled driver gates settle at their bias less duty times swing,
        so the release edge moves with the width code and after a gap in the
@@ -432,9 +436,14 @@ stands in ``signoff/pending``.
      - Clamp each gate's rest level to its own rail, or state and hold the
        network's time constant near 10 ns, and hold inj_b at vdda with en
        low.
-     - None yet. A pulse-generator bench that restarts after 1 us without
-       pulses, separate 1 MHz and 20 MHz ripple runs and the standby current
-       are listed.
+     - Fixed by a DC restore on each driver gate (a follower that can only
+       pull towards its replica level, and a mirrored sink). The
+       pulse-generator bench (schematic, tt, ss, ff and both crossings) gives
+       a width spread of at most 0.66 ps over a 12-pulse train, the first
+       pulse after a two-cycle gap within 2.9 ps of the train, release
+       pushing of 0.11 to 0.73 ps for 10 mV at 20 MHz, and 0.16 uA in
+       standby at tt with inj_b at vdda. A gap of 1 us and 1 MHz ripple are
+       not run.
    * - DR-41
      - The pulse path now has about 60 ps of delay on vddd, beside the
        logic, whose clock rises with the odd injection. D measures only the

@@ -169,19 +169,44 @@ Xn_pn pulse_n narrow_b vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 Xp_pn pulse_n narrow_b vddd vddd sg13_lv_pmos w=64u l=0.13u ng=32
 
 * SWITCH DRIVER
-* Both gates are coupled from the 1.2 V pulse and rest at replica biases, so between
-* pulses the PMOS is on and the NMOS off. During the pulse the PMOS gate sits within
-* 0.85 V of vdda while the NMOS pulls inj_b down.
-Xc_n pulse_n drive_n cap_cmim w=20u l=20u $ 600 fF against about 200 fF of gate
-Xc_p pulse drive_p cap_cmim w=31u l=31u $ 1.4 pF against about 450 fF of gate
-Xr_n drive_n bias_n vss rppd w=0.5u l=19u $ 10 kohm
-Xr_p drive_p bias_p vss rppd w=0.5u l=19u $ 10 kohm
-Xp_bn bias_n pbias vdda vdda sg13_hv_pmos w=0.5u l=4u
-Xn_bn bias_n bias_n vss vss sg13_hv_nmos w=4u l=0.45u $ about 0.3 uA/um, at the threshold, table hv_nmos
-Xn_bp bias_p nbias vss vss sg13_hv_nmos w=2u l=0.45u $ 20 uA
-Xp_bp bias_p bias_p vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ 40 uA/um puts the gate 1.7 V below vdda, table hv_pmos
+* Both gates are coupled from the 1.2 V pulse. Between pulses each gate is held at
+* its replica level by a follower near its threshold, which can only pull one way,
+* so the rest level does not move with the pulse duty or after a gap. The PMOS rests
+* about 1.45 V below vdda and is driven about 0.9 V towards vdda during the pulse,
+* which leaves it off at every corner while the NMOS pulls inj_b down.
+Xc_n pulse_n drive_n cap_cmim w=28u l=28u $ 1.2 pF against about 200 fF of gate
+Xc_p pulse drive_p cap_cmim w=40u l=40u $ 2.4 pF against about 600 fF of gate
 Xn_drv inj_b drive_n vss vss sg13_hv_nmos w=96u l=0.45u ng=16 $ 9.6 mA at 1.45 V, table hv_nmos
-Xp_drv inj_b drive_p vdda vdda sg13_hv_pmos w=200u l=0.45u ng=32 $ 8.8 mA at 1.7 V, table hv_pmos
+Xp_drv inj_b drive_p vdda vdda sg13_hv_pmos w=300u l=0.45u ng=48 $ 8.3 mA at 1.45 V, table hv_pmos
+
+* NMOS GATE REST
+* rest_n is a replica of the driver NMOS near its threshold, and clamp_n sits one
+* follower gate-source voltage above it
+Xp_rn clamp_n pbias vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ 6 uA
+Xn_rfn clamp_n clamp_n rest_n vss sg13_hv_nmos w=12u l=0.45u ng=2 $ 0.5 uA/um, as the follower
+Xn_rn rest_n rest_n vss vss sg13_hv_nmos w=12u l=0.45u ng=2 $ 0.5 uA/um, at the threshold, table hv_nmos
+Xc_cn clamp_n vss cap_cmim w=10u l=10u $ 150 fF holds the follower gate against the pulse
+Xn_fn vddd clamp_n drive_n vss sg13_hv_nmos w=120u l=0.45u ng=12 $ follower, 60 uA from vddd, wide for its gm
+Xn_sn drive_n nbias vss vss sg13_hv_nmos w=6u l=0.45u $ 60 uA
+
+* PMOS GATE REST
+* rest_p is a replica of the driver PMOS at its rest current density, and clamp_p
+* sits one follower gate-source voltage above it
+Xp_rp rest_p rest_p vdda vdda sg13_hv_pmos w=0.4u l=0.45u $ 9 uA, vdda less 1.47 V at tt, table hv_pmos
+Xp_fp clamp_p pbias vdda vdda sg13_hv_pmos w=0.5u l=0.45u $ 6 uA
+Xc_cp clamp_p vdda cap_cmim w=10u l=10u $ 150 fF holds the follower gate against the pulse
+Xn_rfp clamp_p clamp_p rest_p vss sg13_hv_nmos w=12u l=0.45u ng=2 $ 0.5 uA/um, as the follower
+Xn_rp rest_p nbias vss vss sg13_hv_nmos w=1.5u l=0.45u $ 15 uA, the replica and the follower leg
+Xn_fp vdda clamp_p drive_p vss sg13_hv_nmos w=100u l=0.45u ng=10 $ follower, 50 uA, wide for its gm
+Xn_sp drive_p nbias vss vss sg13_hv_nmos w=5u l=0.45u $ 50 uA
+
+* STANDBY
+* With en low both driver gates and both follower gates are pulled to vss, so the PMOS
+* holds inj_b at vdda and no follower conducts
+Xn_offp drive_p en_b vss vss sg13_hv_nmos w=1u l=0.45u
+Xn_offn drive_n en_b vss vss sg13_hv_nmos w=1u l=0.45u
+Xn_offcp clamp_p en_b vss vss sg13_hv_nmos w=1u l=0.45u
+Xn_offcn clamp_n en_b vss vss sg13_hv_nmos w=1u l=0.45u
 
 * REPLICA
 Xn_rep injrep narrow_b vss vss sg13_lv_nmos w=2u l=0.13u
