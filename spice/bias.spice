@@ -64,6 +64,35 @@ Xc_vbe vbe_c vss cap_cmim w=3u l=3u
 Xn_en en_off en vss vss sg13_hv_nmos w=2u l=0.45u
 Xp_en en_off vss vdda vdda sg13_hv_pmos w=0.3u l=40u
 
+* LINE DRIVERS
+* While en is high, a copy of the core and the CTAT cell at five times their
+* current drives each gate line through a five-times diode, which cuts the
+* lines' settling time about sixfold. The copy shares only gates with the
+* core, so the core and the lines keep their standby operating point. Its
+* emitters return through n_drv_g on en, and in standby it floats at zero
+* current while both diode switches are open.
+Xp_on en_on en_off vdda vdda sg13_hv_pmos w=1u l=0.45u
+Xn_on en_on en_off vss vss sg13_hv_nmos w=1u l=0.45u
+Xn_drv_g drv_g en vss vss sg13_hv_nmos w=20u l=0.45u $ every copy emitter returns here, so its drop cancels
+Xp_drv_a drv_a core_g vdda vdda sg13_hv_pmos w=4u l=4u m=5
+Xp_drv_start drv_a vss vdda vdda sg13_hv_pmos w=0.3u l=40u m=5 $ p_start is part of the core's balance
+Xq_drv1 drv_a drv_a drv_g vss npn13G2 Nx=1 m=5
+Xq_drv8 drv_c drv_a drv_e vss npn13G2 Nx=8 m=5
+Xr_drv drv_e drv_g vss rppd w=0.5u l=20.8u m=5
+Xq_drv_cas drv_d drv_vc drv_c vss npn13G2 Nx=8 m=5
+Xp_drv_core drv_d core_g vdda vdda sg13_hv_pmos w=4u l=4u m=5
+Xn_drv_dsw drv_d en_on core_g vss sg13_hv_nmos w=4u l=0.45u
+Xp_drv_dsw drv_d en_off core_g vdda sg13_hv_pmos w=4u l=0.45u
+Xp_drv_feed drv_vc core_g vdda vdda sg13_hv_pmos w=4u l=4u m=5
+Xp_drv_start2 drv_vc vss vdda vdda sg13_hv_pmos w=0.3u l=40u m=5
+Xq_drv_vbe drv_vc drv_vb drv_g vss npn13G2 Nx=8 m=5
+Xq_drv_fol drv_t drv_vc drv_vb vss npn13G2 Nx=8 m=5
+Xr_drv_vbe drv_vb drv_g vss rppd w=0.5u l=144u m=5
+Xc_drv_vbe drv_vc vss cap_cmim w=3u l=3u m=5
+Xp_drv_ctat drv_t ctat_g vdda vdda sg13_hv_pmos w=16u l=2u ng=4 m=5
+Xn_drv_tsw drv_t en_on ctat_g vss sg13_hv_nmos w=4u l=0.45u
+Xp_drv_tsw drv_t en_off ctat_g vdda sg13_hv_pmos w=4u l=0.45u
+
 * OUTPUT MIRRORS
 Xo1 ib_ring core_g ctat_g en_off vdda bias_out
 Xo2 ib_buf core_g ctat_g en_off vdda bias_out

@@ -95,6 +95,26 @@ In the hold testbench ``ibias`` stops with ``en``, as in standby, and the
 vdda current then is 0.2 uA, most of it the 10 Mohm output resistance of the
 stand-in source.
 
+Start and wake-up
+-----------------
+
+In standby ``xpoff`` holds the mirror gate (``pgate``) at ``vdda``. After
+``en`` rises, the 25 uA reference branch slews about 10 pF of hv PMOS gate
+down by 0.7 to 0.8 V, so the cells stay off for 50 to 70 ns and the output
+settles within 1 mV only after 250 to 430 ns. The figures by corner are in
+the start-up notes (start testbench, schematic). This misses the 300 ns
+target at tt and ss.
+
+One attempt at a faster start was simulated at tt (code 32, start testbench)
+and not kept. A four-unit replica diode fed about 3 uA from ``ibias`` set a
+level one PMOS gate-source voltage below it, and a 1 um hv PMOS from
+``pgate`` to ``vss`` with its gate on that level was to pull ``pgate`` down
+while it stood above the replica. The pull-down was too weak to matter (wake-up
+326 ns against 326 ns without it), and at rest it took enough current to move
+``vtune`` at code 32 by 5 mV (0.35 %). A pull-down that is strong while far
+from the target and off at it needs more than one device, and it was not
+tried further.
+
 Design failures
 ---------------
 

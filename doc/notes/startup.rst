@@ -47,6 +47,139 @@ The resistors set the kick current. With the hv NMOS alone, the -40 C fast
 corner kicked too hard and the 125 C slow corner too little, so one sizing
 left the outputs 25 % high at ff and 33 % low at ss.
 
+The kick brings the sum of the two shares near its settled value within about
+15 ns, but not each share. The lines were then left to the core's 5 uA and
+the follower's 10 uA, and relaxed over several hundred ns. While ``en`` is
+high, a five-times copy of the core and the CTAT cell now drives both lines
+(bias generator notes, Design), which shortens that relaxation about sixfold. The
+kick is still needed: without it the outputs start near zero and settle only
+after 580 ns, and with the kick on ``core_g`` alone they start 40 % low.
+
+Start testbench
+~~~~~~~~~~~~~~~
+
+``python3 -m aalu.settle --corner NAME`` runs the start testbench
+(``benches/bias_start.sp``, ``benches/bias_wake.sp`` and the operating point
+``benches/bias_settled.sp`` around the fixture ``benches/bias_loads.sp``). The
+bias block drives five diode loads as in ``benches/bias.sp`` and the DAC as in
+``benches/loop_preset.sp``, whose ``vtune`` carries the tune-stage gates.
+Every control input comes through two kit inverters. At each of the codes 0,
+32 and 63 it runs:
+
+- the operating point with ``en`` high and the hold switch closed, which
+  gives the settled values, and with ``en`` low for the standby power,
+- a start from a supply step as in the loop deck (0.7 of the supplies or
+  more, 1 ns ramp, ``uic``) with ``vtune`` preset and the hold switch closed,
+- a wake-up from the standby operating point, ``en`` rising at 20 ns with the
+  hold switch open, so that the DAC's own output (``xdac.vdac``) shows when
+  the switch may close.
+
+An output has settled from the time after which it stays within 0.5 % of its
+operating point. The DAC has settled once ``vtune`` (start) or ``vdac``
+(wake-up) stays within 1 mV. The traces are averaged over neighbouring time
+steps first, because at ff the trapezoidal rule leaves a step-to-step ringing
+of 1 % on the output currents. A run that stops is reported and counted in
+``failed_runs``, and a trace still outside its band at the end prints as
+``inf``.
+
+Start figures
+~~~~~~~~~~~~~
+
+From the schematic, the start testbench at each corner, with the line drivers.
+Bias figures are the worst of the six outputs over the codes that ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - tt
+     - ss (125 C)
+     - ff (-40 C)
+   * - Outputs settled after the supply step
+     - 30 ns
+     - 228 ns
+     - 272 ns
+     - 206 ns
+   * - Largest output error after 30 ns
+     - 0.5 %
+     - 11.6 %
+     - 10.9 %
+     - 12.0 %
+   * - Outputs settled after ``en`` rises
+     - 300 ns
+     - 182 ns
+     - 230 ns
+     - 159 ns
+   * - ``vtune`` within 1 mV after the supply step, codes 0 / 32 / 63
+     - 300 ns
+     - 360 / 376 / no run
+     - no run / 425 / no run
+     - 333 / 291 / 382
+   * - ``vdac`` within 1 mV after ``en`` rises, codes 0 / 32 / 63
+     - 300 ns
+     - 289 / 326 / 349
+     - 358 / 400 / 428
+     - 254 / 287 / 308
+   * - Bias vdda and vddd power, ``en`` high
+     - 
+     - 1.91 mW
+     - 1.68 mW
+     - 2.19 mW
+   * - Bias standby power
+     - 64 uW at tt
+     - 64.1 uW
+     - 60.7 uW
+     - 69.9 uW
+   * - CPU time of the testbench
+     - 180 s
+     - 117 s
+     - 117 s
+     - 144 s
+
+"No run" marks a start that ngspice stopped at its first time points
+("timestep too small" on an npn13G2 of the bias core). At code 63 the start
+steps from 0.9 of the supplies, and it stops at tt with the bias block as it
+was before the line drivers too (on the DAC's ``xqref``). At ss and code 0 the
+start steps from 0.7, and it runs with the earlier block but stops at its
+initial time point with the line drivers in place. It still stops without the
+copy's filter capacitor, with a capacitor on ``drv_g``, with copies of three,
+four or six times, and with either half of each transmission gate. It runs
+with either half of the copy (core or CTAT cell) removed. The cause is not
+found, and the loop deck at ss may stop the same way.
+
+Before the line drivers, the wake-up took 956 ns at tt (code 32), because the
+six output switches pull about 0.4 pC out of each line as they close, and the
+start left the outputs 9 % high at 200 ns and 0.6 % high at 1 us. The
+remaining start error comes from the kick's split between the two lines in
+the first 30 ns, which the drivers cannot undo faster than their own time
+constant of about 50 ns on ``core_g``. The DAC figures follow its mirror gate,
+which still slews down from ``vdda`` with 25 uA (tuning DAC notes, Start and wake-up).
+
+The attempts, each on the schematic at tt and code 32 of the start testbench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Result
+   * - Kick only, as before
+     - start settled after more than 1 us (0.6 % high at 1 us), wake-up 956 ns
+   * - Ten-times copies of the eight-emitter branch and of the follower,
+       bases on the core's nodes, emitter switches on ``en``
+     - outputs 4.2 % low, standby 28 uW with the core nearly off, 64 % error
+       after 30 ns, start 191 ns, wake-up 402 ns
+   * - Five-times copy of the core and the CTAT cell through transmission
+       gates (kept)
+     - start 228 ns, 11.6 % error after 30 ns, wake-up 182 ns
+   * - The same without the kick
+     - outputs near zero until 100 ns, start 577 ns
+   * - The same with the kick on ``core_g`` only
+     - 43 % error after 30 ns, start 220 ns
+
+The switched variants between the second and third rows failed the standby
+operating point (bias generator notes, Design failures).
+
 Measured figures
 ----------------
 
@@ -214,13 +347,50 @@ schematic.
        temperature limiter, because ngspice ignores ``.ic`` on the devices'
        internal nodes and the VBIC transistors start with those at zero
 
-The enable generator is what keeps the whole deck from an operating point,
-and within it the CML section and the CML-to-CMOS stages together, which
-share the block's one bias diode. We have not isolated it further. The
-enable generator is to be reworked for the Gray-coded divider state anyway,
-and its operating point is a test for that rework. Until
-then the loop deck keeps the supply-step start above, with the hold switch
-open, and the item stays in ``signoff/pending``.
+A second series of runs at tt, on the same deck with the logic pins as
+sources and stage 0 held by a 2 mA current source into ``s0n`` (the start
+kick), narrowed the failure down. It is not the enable generator alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - Bias, reference receiver, ring, phase buffers, lane loads and DAC
+     - converges, through dynamic gmin stepping
+   * - The same with the pulse generator, or with the TDC
+     - converges
+   * - The same with the enable generator, powered down by its own ``en``
+     - converges
+   * - The same with the enable generator on, or with the divider on or
+       powered down
+     - fails: gmin, source stepping and the transient operating point
+   * - The divider alone, clocks and ``ibias`` from sources
+     - converges, but only through true gmin stepping (dynamic gmin stepping
+       fails)
+   * - The first set with the divider beside it, every divider input from
+       its own source, so that the two circuits share only ideal supplies
+     - fails every method
+   * - The same with ``.nodeset`` on every node from the two separate
+       operating points
+     - fails every method
+   * - The whole deck with the divider's nodes held by ``.ic`` at their own
+       operating point
+     - dynamic and true gmin stepping fail, over 6 min of CPU
+   * - The whole deck with ``rshunt`` 1e8, ``gmin`` 1e-10, ``gminfactor``
+       1.5 to 3, ``itl1`` 1000, ``gminsteps`` 10, 50 or 100, or KLU
+     - fails
+   * - ``optran`` with its supply ramp of 30 ns or 100 ns
+     - the transient operating point stops with "timestep too small"
+
+Two circuits that each converge fail together, even with exact node sets,
+because each needs a different stepping method and ngspice applies one to
+the whole matrix. The node sets do not reach the devices' internal nodes,
+which ngspice starts at zero. We did not find a setting that converges both.
+The loop deck therefore keeps the supply-step start above, and the bias block
+and the DAC are designed to settle from it within a few tens of ns, so that
+the hold switch can close after a counted wait as it does at wake-up. The
+item stays in ``signoff/pending``.
 
 Failures met
 ------------
