@@ -42,7 +42,8 @@ vsdn ckn ckndiv 0
 vsep ckp ckpen 0
 vsen ckn cknen 0
 xdut ckpdiv ckndiv swallow rst arm injrep ibias den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
-xload d2p d2n d4p d4n d8p d8n d16p d16n ckpen cknen clk78 injrep ibiasen den en_a en_b divclk endet vdden vddd 0 enable
+xload d2p d2n d4p d4n d8p d8n d16p d16n ckpen cknen clk78 injrep ibiasen den en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
 vclk78 clk78 0 0
 xtdca en_a 0 cparasitic c=10f

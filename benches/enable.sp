@@ -41,7 +41,8 @@ xbclk clk78 clksrc vddd 0 sg13g2_buf_4
 ibiasdiv vdrive ibiasdiv pwl(0 0 1n 0 1.5n 100u)
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
 xdiv ckp ckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
-xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet vdden vddd 0 enable
+xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
 
 * TDC INPUT LOAD
 * Two gated-ring enable gates on each window and 80 um of route.
@@ -52,6 +53,19 @@ xlb2 tdcb2 en_b vddd vddd 0 sg13g2_nand2_1
 xwa en_a 0 cparasitic c=10f
 xwb en_b 0 cparasitic c=10f
 xwd divclk 0 cparasitic c=10f
+
+* LOGIC INPUT LOAD
+* One flop input and 80 um of route on each state bit and on the lock phase.
+xls0 ls0 divstate0 vddd vddd 0 sg13g2_nand2_1
+xls1 ls1 divstate1 vddd vddd 0 sg13g2_nand2_1
+xls2 ls2 divstate2 vddd vddd 0 sg13g2_nand2_1
+xls3 ls3 divstate3 vddd vddd 0 sg13g2_nand2_1
+xlp lp lock_phase vddd vddd 0 sg13g2_nand2_1
+xws0 divstate0 0 cparasitic c=10f
+xws1 divstate1 0 cparasitic c=10f
+xws2 divstate2 0 cparasitic c=10f
+xws3 divstate3 0 cparasitic c=10f
+xwp lock_phase 0 cparasitic c=10f
 
 .option method=trap
 .tran 2p {tstop} 0 8p uic
@@ -84,5 +98,6 @@ xwd divclk 0 cparasitic c=10f
 .meas tran ahigh max v(en_a) from={tmeas} to={tstop}
 .meas tran divclk_high max v(divclk) from={tmeas} to={tstop}
 .meas tran divclk_low min v(divclk) from={tmeas} to={tstop}
+.meas tran lock_phase_level find v(lock_phase) at={tstop-100p}
 
 .end

@@ -40,7 +40,7 @@ Ports
    * - divider
      - ``ckp ckn swallow rst arm injrep ibias en d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd vss``
    * - enable
-     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet vdda vddd vss``
+     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet divstate0 .. divstate3 lock_phase vdda vddd vss``
    * - tdc
      - ``en_a en_b capa0 .. capa9 capb0 .. capb9 vddd vss``
    * - dac

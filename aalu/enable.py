@@ -1,0 +1,565 @@
+"""Enable generator cases: Gray state sweep, lock phase, runt ring clock and operating point."""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from aalu import spice
+from aalu.measure import crossings
+
+PS = 1e-12
+NS = 1e-9
+
+PERIOD = 400 * PS            # bench ring clock
+STATES = 16
+REFERENCE = STATES * PERIOD
+EDGE = 30 * PS               # ring clock input edge, end to end
+SWING = 0.2                  # half the input difference, as the pulse sources of benches/enable.sp
+TRST = 2.5 * NS
+INJECTION_WIDTH = 120 * PS   # flat top, plus 30 ps edges
+CROSSING_AFTER_INJECTION = 215 * PS   # input crossing that the lock cases place after each injection start
+RUNT = 80 * PS
+
+# STATE SAMPLERS
+BANKS = 2
+SAMPLES = 32
+SAMPLE_STEP = 600 * PS       # gcd with the divider period is 200 ps, so 32 samples cover it in 200 ps steps
+SAMPLE_START = 8 * NS
+READ_DELAY = 1.0 * NS        # a bank clocks every 1.2 ns or more
+FINE = (-8 * PS, 8 * PS)     # around each state change
+
+# LOCK PHASE SWEEP
+SWEEP_START = 12 * NS
+SWEEP_SPACING = 800 * PS
+SWEEP_POINTS = 32
+SWEEP_STEP = PERIOD / SWEEP_POINTS
+
+TOLERANCE = PERIOD / 2       # an edge moved this far by a runt is a mis-step
+COMPARED = ("divclk", "en_a", "en_b", "endet", "lock_phase",
+            "divstate0", "divstate1", "divstate2", "divstate3")
+
+WAVES = ["ring", "injrep", "divclk", "en_a", "en_b", "endet", "lock_phase",
+         "divstate0", "divstate1", "divstate2", "divstate3"] \
+    + [f"smp{bank}" for bank in range(BANKS)] \
+    + [f"q{bank}{bit}" for bank in range(BANKS) for bit in range(4)] + ["idd"]
+
+
+class EnableError(RuntimeError):
+    pass
+
+
+# STIMULUS
+
+def ring_points(stop, runt_crossings=()):
+    """PWL points of the half input difference: rising crossings at 15 ps plus multiples of the period.
+
+    Each crossing listed in runt_crossings is replaced by a runt: the input goes to zero 80 ps early,
+    stays there, and finishes its edge on time.
+    """
+    runts = [float(time) for time in runt_crossings]
+    points = [(0.0, -SWING)]
+    count = int(stop / (PERIOD / 2)) + 1
+    for k in range(count):
+        crossing = EDGE / 2 + k * PERIOD / 2
+        old, new = (-SWING, SWING) if k % 2 == 0 else (SWING, -SWING)
+        if any(abs(crossing - runt) < 1 * PS for runt in runts):
+            points += [(crossing - RUNT - EDGE / 2, old), (crossing - RUNT, 0.0),
+                       (crossing, 0.0), (crossing + EDGE / 2, new)]
+        else:
+            points += [(crossing - EDGE / 2, old), (crossing + EDGE / 2, new)]
+    return increasing([(time, value) for time, value in points if time <= stop])
+
+
+def increasing(points, name="pwl"):
+    """Points with repeated times dropped; a time that goes back is an error."""
+    kept = []
+    for time, value in points:
+        if kept and time <= kept[-1][0]:
+            if time < kept[-1][0] - 1e-15:
+                raise ValueError(f"{name}: time {time:.4e} goes back")
+            continue
+        kept.append((time, value))
+    return kept
+
+
+def pulse_points(starts, width, edge, level):
+    points = [(0.0, 0.0)]
+    for start in sorted(starts):
+        points += [(start, 0.0), (start + edge, level), (start + edge + width, level),
+                   (start + 2 * edge + width, 0.0)]
+    return points
+
+
+def pwl(name, plus, minus, points, level=None):
+    """A PWL source; level turns values into multiples of vddd. Repeated times are dropped."""
+    kept = increasing(points, name)
+    words = [f"{time:.6e} {value:.4f}" if level is None else f"{time:.6e} {{{value / level:.0f}*vddd}}"
+             for time, value in kept]
+    rows = [" ".join(words[k:k + 8]) for k in range(0, len(words), 8)]
+    return f"{name} {plus} {minus} pwl(" + "\n+ ".join(rows) + ")\n"
+
+
+def coarse_samples(shift):
+    return [SAMPLE_START + shift + k * SAMPLE_STEP for k in range(SAMPLES)]
+
+
+def fine_samples(first_rise, changes):
+    """Sample times at each offset of FINE around each state change.
+
+    Every divider period takes one offset at every second change, so the two banks each get
+    two changes' time to settle.
+    """
+    times = []
+    for index, offset in enumerate(FINE):
+        for half in (0, 1):
+            period = 2 * index + half
+            times += [first_rise + period * REFERENCE + change + offset
+                      for number, change in enumerate(changes) if number % 2 == half]
+    return sorted(times)
+
+
+def samplers(times):
+    """Sample clock sources and flop banks, taking the times in turn; 0 V on their nodes for no times."""
+    lines = []
+    if not times:
+        for bank in range(BANKS):
+            lines.append(f"vsmp{bank} smp{bank} 0 0\n")
+            lines += [f"vq{bank}{bit} q{bank}{bit} 0 0\n" for bit in range(4)]
+        lines += [f"xls{bit} ls{bit} divstate{bit} vddd vddd 0 sg13g2_nand2_1\n" for bit in range(4)]
+        return "".join(lines)
+    times = sorted(times)
+    if any(np.min(np.diff(times[bank::BANKS])) < READ_DELAY + 150 * PS for bank in range(BANKS)):
+        raise ValueError("samples too close for a bank to settle")
+    lines.append(".subckt enable_sampler clk s0 s1 s2 s3 q0 q1 q2 q3 vddd vss\n")
+    lines += [f"xf{bit} q{bit} qb{bit} clk s{bit} vddd vddd vss sg13g2_dfrbp_1\n" for bit in range(4)]
+    lines.append(".ends enable_sampler\n")
+    for bank in range(BANKS):
+        starts = [time - 25 * PS for k, time in enumerate(times) if k % BANKS == bank]
+        points = pulse_points(starts, 500 * PS, 50 * PS, 1.0)
+        lines.append(pwl(f"vsmp{bank}", f"smpsrc{bank}", "0", points, 1.0))
+        lines.append(f"xbs{bank} smp{bank} smpsrc{bank} vddd 0 sg13g2_buf_4\n")
+        lines.append(f"xsa{bank} smp{bank} divstate0 divstate1 divstate2 divstate3 "
+                     f"q{bank}0 q{bank}1 q{bank}2 q{bank}3 vddd 0 enable_sampler\n")
+    return "".join(lines)
+
+
+def stimulus(case):
+    """Sources for one case: the ring clock inputs, injrep and clk78."""
+    stop = case["tstop"]
+    # the input common mode ramps with the supplies, so the stand-in pair never starts saturated
+    lines = ["vmid mid 0 pwl(0 0 1n {vdd-0.25})\n"]
+    points = ring_points(stop, case.get("runts", ()))
+    lines.append(pwl("vinp", "inp", "mid", points))
+    lines.append(pwl("vinn", "inn", "mid", [(time, -value) for time, value in points]))
+    lines.append(pwl("vinj", "injsrc", "0", pulse_points(case["injections"], INJECTION_WIDTH, EDGE, 1.0), 1.0))
+    if case["clk78"] == "high":
+        lines.append("vclk clksrc 0 {vddd}\n")
+    else:
+        lines.append("vclk clksrc 0 pulse(0 {vddd} %.6e 50p 50p 6.35n 12.8n)\n" % case["clk78"])
+    return "".join(lines)
+
+
+def cases(names=None):
+    """The lock points clean and with runts, and the lock phase sweep; the clean ones take state samples."""
+    table = {}
+    # the rise case's samples fall halfway between the fall case's in the divider cycle
+    for name, start, shift in (("fall", 4.0 * NS, 0.0), ("rise", 4.2 * NS, 100 * PS)):
+        injections = [start + k * REFERENCE for k in range(5)]
+        stop = start + 4 * REFERENCE + 1.6 * NS
+        base = {"injections": injections, "clk78": start + 7 * NS, "tstop": stop, "tinj": start}
+        table[name] = dict(base, samples=coarse_samples(shift))
+        table[name + "_runt"] = dict(base, runts=[time + CROSSING_AFTER_INJECTION for time in injections],
+                                     samples=[])
+    sweep = [SWEEP_START + k * (SWEEP_SPACING + SWEEP_STEP) for k in range(SWEEP_POINTS)]
+    # the fine samples are placed once the fall case has given the state changes
+    table["sweep"] = {"injections": [4.0 * NS] + sweep, "clk78": "high", "samples": [],
+                      "tstop": sweep[-1] + SWEEP_SPACING, "tinj": 4.0 * NS}
+    return {name: table[name] for name in (names or table)}
+
+
+# MEASUREMENT
+
+def gray_to_binary(bits):
+    """State of a Gray word given as bits, least significant first."""
+    value = 0
+    state = 0
+    for bit in reversed(list(bits)):
+        if bit not in (0, 1):
+            raise ValueError(f"bit {bit!r} is not 0 or 1")
+        value ^= bit
+        state = (state << 1) | value
+    return state
+
+
+def binary_to_gray(state):
+    return [((state ^ (state >> 1)) >> bit) & 1 for bit in range(4)]
+
+
+def level_at(time, value, when, supply):
+    """Logic level of a CMOS node at a time; a node between 20 and 80 % of the supply is garbled."""
+    if not time[0] <= when <= time[-1]:
+        raise EnableError(f"no waveform at {when * 1e9:.3f} ns")
+    level = float(np.interp(when, time, value))
+    if 0.2 * supply < level < 0.8 * supply:
+        raise EnableError(f"node at {level:.3f} V of {supply:.2f} V at {when * 1e9:.3f} ns")
+    return int(level > supply / 2)
+
+
+def sampled_codes(time, clock, bits, supply, read_delay=READ_DELAY):
+    """(sample time, state) for each rising clock edge of one bank, read read_delay later."""
+    reads = []
+    for edge in crossings(time, clock, supply / 2, rising=True):
+        if edge + read_delay > time[-1]:
+            raise EnableError(f"sample at {edge * 1e9:.3f} ns has no read before the end")
+        levels = [level_at(time, bit, edge + read_delay, supply) for bit in bits]
+        reads.append((float(edge), gray_to_binary(levels)))
+    return reads
+
+
+def true_state(when, divclk_rises, period, entered=8):
+    """State held at a time, counted in ring periods from the last divclk rise, or None before the first."""
+    rises = np.asarray(divclk_rises, dtype=float)
+    earlier = rises[rises <= when]
+    if earlier.size == 0:
+        return None
+    cycles = (when - earlier[-1]) / period
+    if cycles >= STATES + 0.5:
+        raise EnableError(f"no divclk rise in the {STATES} periods before {when * 1e9:.3f} ns")
+    return (entered + int(np.floor(cycles))) % STATES
+
+
+def state_distance(first, second):
+    step = abs(first - second) % STATES
+    return min(step, STATES - step)
+
+
+def gray_errors(reads, divclk_rises, period):
+    """Reads more than one state from the count, reads scored, and the offsets of the scored reads."""
+    errors, offsets = [], []
+    for when, state in reads:
+        expected = true_state(when, divclk_rises, period)
+        if expected is None:
+            continue
+        earlier = np.asarray(divclk_rises)[np.asarray(divclk_rises) <= when][-1]
+        offsets.append(when - earlier)
+        if state_distance(state, expected) > 1:
+            errors.append((when, state, expected))
+    return errors, offsets
+
+
+def largest_gap(offsets, span):
+    """Largest step between sorted offsets taken round a circle of length span."""
+    points = np.sort(np.mod(np.asarray(offsets, dtype=float), span))
+    if points.size == 0:
+        raise ValueError("no offsets")
+    gaps = np.diff(np.concatenate([points, [points[0] + span]]))
+    return float(gaps.max())
+
+
+def flip_phases(phases, levels, period):
+    """Phases where a level read at sorted phases round one period changes, midway between the two reads."""
+    order = np.argsort(np.mod(phases, period))
+    phase = np.mod(np.asarray(phases, dtype=float)[order], period)
+    level = np.asarray(levels)[order]
+    flips = []
+    for k in range(phase.size):
+        after = (k + 1) % phase.size
+        if level[k] != level[after]:
+            end = phase[after] + (period if after == 0 else 0.0)
+            flips.append(float(np.mod((phase[k] + end) / 2, period)))
+    return sorted(flips)
+
+
+def circular_distance(first, second, period):
+    step = abs(first - second) % period
+    return min(step, period - step)
+
+
+def phase_margin(nulls, flips, period):
+    """Smallest distance from a lock point's injection phase to a phase where the sample flips."""
+    if not flips:
+        raise EnableError("the lock phase never changes over the sweep")
+    return min(circular_distance(null, flip, period) for null in nulls for flip in flips)
+
+
+def edges(time, value, supply, start):
+    rising = crossings(time, value, supply / 2, rising=True)
+    falling = crossings(time, value, supply / 2, rising=False)
+    return {True: rising[rising >= start], False: falling[falling >= start]}
+
+
+def mismatched_edges(clean, runt, tolerance=TOLERANCE):
+    """Edges of either run with no edge of the same sense in the other within tolerance, and the largest shift."""
+    missing, shift = 0, 0.0
+    for sense in (True, False):
+        first, second = np.asarray(clean[sense]), np.asarray(runt[sense])
+        for own, other in ((first, second), (second, first)):
+            for when in own:
+                nearest = np.min(np.abs(other - when)) if other.size else np.inf
+                if nearest > tolerance:
+                    missing += 1
+                else:
+                    shift = max(shift, float(nearest))
+    return missing, shift
+
+
+# RUNS
+
+def load(folder):
+    path = Path(folder) / "waves.txt"
+    if not path.exists():
+        raise EnableError(f"{folder}: no waves.txt")
+    time, columns = spice.read_wrdata(path)
+    if columns.shape[1] != len(WAVES):
+        raise EnableError(f"{folder}: waves.txt has {columns.shape[1]} columns, not {len(WAVES)}")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return time[keep], {name: columns[keep, k] for k, name in enumerate(WAVES)}
+
+
+def supply_of(folder):
+    text = (Path(folder) / "header.spice").read_text()
+    for line in text.splitlines():
+        if line.replace(" ", "").startswith(".paramvddd="):
+            return float(line.split("=", 1)[1])
+    raise EnableError(f"{folder}: the header sets no vddd")
+
+
+def simulate(workdir, name, case, corner):
+    folder = Path(workdir) / name
+    params = {"trst": f"{TRST * 1e9:.3f}n", "tstop": f"{case['tstop'] * 1e9:.4f}n"}
+    spice.run(folder, spice.ROOT / "benches" / "enable_cases.sp", params=params, corner=corner,
+              extra={"stimulus.spice": stimulus(case), "samplers.spice": samplers(case["samples"])},
+              timeout=900)
+    return folder
+
+
+def ring_period(time, ring):
+    rising = crossings(time, ring, 0.0, rising=True)
+    if rising.size < 10:
+        raise EnableError("the ring clock has fewer than 10 rising crossings")
+    return float(np.median(np.diff(rising)))
+
+
+def case_figures(folder, case):
+    """Gray reads, lock phase reads and edges of one run."""
+    time, wave = load(folder)
+    supply = supply_of(folder)
+    period = ring_period(time, wave["ring"])
+    if abs(period - PERIOD) > 2 * PS:
+        raise EnableError(f"{folder}: ring period {period / PS:.1f} ps")
+    divclk_rises = crossings(time, wave["divclk"], supply / 2, rising=True)
+    reads = []
+    if case["samples"]:
+        for bank in range(BANKS):
+            bits = [wave[f"q{bank}{bit}"] for bit in range(4)]
+            reads += sampled_codes(time, wave[f"smp{bank}"], bits, supply)
+    if len(reads) != len(case["samples"]):
+        raise EnableError(f"{folder}: {len(reads)} samples read, {len(case['samples'])} placed")
+    errors, offsets = gray_errors(reads, divclk_rises, period)
+    changes = state_changes(time, [wave[f"divstate{bit}"] for bit in range(4)], divclk_rises, supply)
+
+    starts = np.asarray(case["injections"])
+    injrep_rises = crossings(time, wave["injrep"], supply / 2, rising=True)
+    if injrep_rises.size != starts.size:
+        raise EnableError(f"{folder}: {injrep_rises.size} injrep pulses, {starts.size} placed")
+    # each read is taken just before the next pulse, or at the end
+    reads_at = list(starts[1:] - 50 * PS) + [case["tstop"] - 50 * PS]
+    phase_reads = [level_at(time, wave["lock_phase"], when, supply) for when in reads_at]
+
+    # window A around the even injections
+    open_a = crossings(time, wave["en_a"], supply / 2, rising=True)
+    inside, endet = [], []
+    for pulse in (2, 4):
+        if pulse < len(injrep_rises) and case["clk78"] != "high":
+            before = open_a[open_a < injrep_rises[pulse]]
+            inside.append(float(injrep_rises[pulse] - before[-1]) if before.size else float("nan"))
+            endet.append(level_at(time, wave["endet"], reads_at[pulse], supply))
+
+    # state 3 rise against divclk rise
+    state3 = crossings(time, wave["divstate3"], supply / 2, rising=True)
+    skews = [float(np.min(np.abs(state3 - rise))) for rise in divclk_rises if state3.size]
+    settle = starts[0] + 1.0 * NS
+    window = (time >= case["tstop"] - 2 * REFERENCE) & (time <= case["tstop"])
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    current = -float(integrate(wave["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
+    return {
+        "reads": reads, "errors": errors, "offsets": offsets, "phase_reads": phase_reads,
+        "injrep_rises": injrep_rises,
+        "edges": {name: edges(time, wave[name], supply, settle) for name in COMPARED},
+        "skew": max(skews) if skews else None, "current": current,
+        "divclk_rises": divclk_rises, "changes": changes, "inj_in_a": inside, "endet": endet,
+    }
+
+
+def characterise(corner, workdir, jobs=2, names=None, rerun=True):
+    """Figures of the cases; with rerun False the waveforms of an earlier run are read again."""
+    table = cases(names)
+    first = [name for name in ("fall", "rise") if name in table]
+    rest = sorted((name for name in table if name not in first), key=lambda name: name != "sweep")
+    results = {}
+
+    def one(name):
+        folder = simulate(workdir, name, table[name], corner) if rerun else Path(workdir) / name
+        return name, case_figures(folder, table[name])
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results.update(pool.map(one, first))
+        if "sweep" in table:
+            if "fall" not in results:
+                raise EnableError("the sweep's fine samples need the fall case")
+            rises = results["fall"]["divclk_rises"]
+            table["sweep"]["samples"] = fine_samples(rises[rises > 5 * NS][0],
+                                                     results["fall"]["changes"])
+        results.update(pool.map(one, rest))
+    return summarise(results, table)
+
+
+def state_changes(time, bits, divclk_rises, supply):
+    """Offsets of the state bit edges after the last divclk rise, one per ring period of the divider cycle."""
+    rises = np.asarray(divclk_rises)
+    offsets = []
+    for bit in bits:
+        for sense in (True, False):
+            for edge in crossings(time, bit, supply / 2, rising=sense):
+                earlier = rises[rises <= edge + PERIOD / 2]
+                if earlier.size and edge - earlier[-1] < REFERENCE - PERIOD / 2:
+                    offsets.append(float(edge - earlier[-1]))
+    offsets = np.sort(np.mod(offsets, REFERENCE))
+    groups = []
+    for offset in offsets:
+        if groups and offset - groups[-1][-1] < PERIOD / 4:
+            groups[-1].append(offset)
+        else:
+            groups.append([offset])
+    return [float(np.median(group)) for group in groups]
+
+
+def lock_level(result):
+    """Lock phase after the even injections (the third and fifth pulse), which must agree."""
+    first, second = result["phase_reads"][2], result["phase_reads"][4]
+    if first != second:
+        raise EnableError(f"lock phase read {first} and then {second} at one lock point")
+    return first
+
+
+def summarise(results, table):
+    figures = {}
+    clean = [name for name in ("fall", "rise", "sweep") if name in results]
+    offsets = [offset for name in clean for offset in results[name]["offsets"]]
+    figures["gray_errors"] = sum(len(results[name]["errors"]) for name in clean)
+    figures["gray_offsets"] = len(offsets)
+    figures["gray_largest_step_ps"] = largest_gap(offsets, REFERENCE) / PS if offsets else float("nan")
+    skews = [results[name]["skew"] for name in clean if results[name]["skew"] is not None]
+    if skews:
+        figures["divclk_to_divstate3_ps"] = max(skews) / PS
+    if "fall" in results:
+        figures["state_changes"] = len(results["fall"]["changes"])
+    for name in ("fall", "rise"):
+        if name in results:
+            figures[f"lock_phase_{name}"] = lock_level(results[name])
+            figures[f"inj_in_a_{name}_ps"] = results[name]["inj_in_a"][-1] / PS
+            figures[f"endet_{name}"] = min(results[name]["endet"])
+    if "fall" in results and "rise" in results:
+        figures["lock_phase_differs"] = int(figures["lock_phase_fall"] != figures["lock_phase_rise"])
+    if "sweep" in results:
+        sweep, case = results["sweep"], table["sweep"]
+        starts = np.asarray(case["injections"][1:])
+        levels = sweep["phase_reads"][1:]
+        flips = flip_phases(np.mod(starts, PERIOD), levels, PERIOD)
+        figures["lock_phase_flips"] = len(flips)
+        # the lock cases start their injections at phase 0 (fall) and half a period (rise)
+        figures["lock_phase_margin_ps"] = phase_margin([0.0, PERIOD / 2], flips, PERIOD) / PS
+        for k, flip in enumerate(flips):
+            figures[f"lock_phase_flip{k}_ps"] = flip / PS
+    runt_errors, runt_shift, runt_gray = 0, 0.0, 0
+    for name in ("fall", "rise"):
+        if name in results and name + "_runt" in results:
+            runt = results[name + "_runt"]
+            for signal in COMPARED:
+                missing, shift = mismatched_edges(results[name]["edges"][signal], runt["edges"][signal])
+                runt_errors += missing
+                runt_shift = max(runt_shift, shift)
+            runt_gray += len(runt["errors"])
+            if lock_level(runt) != lock_level(results[name]):
+                runt_errors += 1
+    if any(name.endswith("_runt") for name in results):
+        figures["runt_errors"] = runt_errors + runt_gray
+        figures["runt_gray_errors"] = runt_gray
+        figures["runt_largest_shift_ps"] = runt_shift / PS
+    if "fall" in results:
+        figures["current_ma"] = results["fall"]["current"] * 1e3
+    return figures
+
+
+# OPERATING POINT
+
+OP_OPTIONS = {
+    "plain": "",
+    "ibias": ".nodeset v(ibias)=1.0\n",
+    "gmin": ".option gminsteps=100\n",
+    "source": ".option srcsteps=100\n",
+}
+
+
+def operating_point(corner, workdir, options="plain", timeout=600):
+    """Whether the enable generator alone reaches its plain operating point; its figures when it does."""
+    folder = Path(workdir) / f"op_{options}"
+    params = {}
+    try:
+        figures = spice.run(folder, spice.ROOT / "benches" / "enable_op.sp", params=params, corner=corner,
+                            extra={"options.spice": OP_OPTIONS[options]}, timeout=timeout)
+    except spice.SpiceError as error:
+        return {"op_converged": 0}, str(error)
+    if "op_vdda_ma" not in figures:
+        return {"op_converged": 0}, "no operating point printed"
+    return dict(figures, op_converged=1), ""
+
+
+def standby(corner, workdir):
+    """Supply currents with en low after the supplies have ramped."""
+    figures = spice.run(Path(workdir) / "standby", spice.ROOT / "benches" / "enable_off.sp", corner=corner)
+    for name in ("off_vdda_ua", "off_vddd_ua"):
+        if name not in figures:
+            raise EnableError(f"the standby run printed no {name}")
+    return {name: figures[name] for name in ("off_vdda_ua", "off_vddd_ua")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=spice.corner_name())
+    parser.add_argument("--workdir", help="run folder, build/enable2/CORNER by default")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--read", action="store_true", help="read the waveforms of an earlier run again")
+    parser.add_argument("--standby", action="store_true", help="only the supply currents with en low")
+    parser.add_argument("--cases", nargs="*", help="some of: " + ", ".join(cases()))
+    parser.add_argument("--op", nargs="*", help="operating point only, with these option sets: "
+                        + ", ".join(OP_OPTIONS))
+    args = parser.parse_args(argv)
+    if args.corner not in spice.corners():
+        parser.error(f"unknown corner {args.corner}")
+    workdir = Path(args.workdir or spice.ROOT / "build" / "enable2" / args.corner)
+    if args.standby:
+        for name, value in standby(args.corner, workdir).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    if args.op is not None:
+        for options in args.op or ["plain"]:
+            figures, reason = operating_point(args.corner, workdir, options)
+            print(f"op_{options}_converged = {figures['op_converged']}")
+            if reason:
+                print(f"* {reason}")
+            for name, value in figures.items():
+                if name != "op_converged":
+                    print(f"{name} = {value:.6g}")
+        return 0
+    figures = characterise(args.corner, workdir, args.jobs, args.cases, rerun=not args.read)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

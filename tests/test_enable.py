@@ -1,0 +1,241 @@
+import numpy as np
+import pytest
+
+from aalu import enable
+from aalu.measure import crossings
+
+PS = 1e-12
+NS = 1e-9
+PERIOD = 400 * PS
+SUPPLY = 1.2
+
+
+def square(t, edges, start_high=False):
+    """CMOS level that toggles at each edge time, with 20 ps ramps."""
+    level = np.full_like(t, float(start_high))
+    for k, edge in enumerate(edges):
+        ramp = np.clip((t - edge) / (20 * PS) + 0.5, 0, 1)
+        level = level + (ramp if (k % 2 == 0) != start_high else -ramp)
+    return SUPPLY * level
+
+
+# GRAY CODE
+
+def test_gray_round_trip_and_known_word():
+    for state in range(16):
+        assert enable.gray_to_binary(enable.binary_to_gray(state)) == state
+    assert enable.gray_to_binary([0, 0, 1, 1]) == 8     # 1100 enters state 8
+    assert enable.gray_to_binary([0, 0, 1, 0]) == 7     # 0100
+    assert enable.binary_to_gray(15) == [0, 0, 0, 1]
+
+
+def test_neighbouring_states_differ_in_one_bit():
+    for state in range(16):
+        first, second = enable.binary_to_gray(state), enable.binary_to_gray((state + 1) % 16)
+        assert sum(a != b for a, b in zip(first, second)) == 1
+
+
+def test_garbled_bit_fails():
+    with pytest.raises(ValueError):
+        enable.gray_to_binary([0, 2, 1, 0])
+
+
+# TRUE COUNT
+
+def test_true_state_counts_from_divclk():
+    rises = [10 * NS, 10 * NS + 16 * PERIOD]
+    assert enable.true_state(9 * NS, rises, PERIOD) is None
+    assert enable.true_state(10 * NS + 0.5 * PERIOD, rises, PERIOD) == 8
+    assert enable.true_state(10 * NS + 3.5 * PERIOD, rises, PERIOD) == 11
+    assert enable.true_state(10 * NS + 8.2 * PERIOD, rises, PERIOD) == 0
+    assert enable.true_state(10 * NS + 16.2 * PERIOD, rises, PERIOD) == 8
+
+
+def test_missing_divclk_rise_fails():
+    with pytest.raises(enable.EnableError):
+        enable.true_state(10 * NS + 17 * PERIOD, [10 * NS], PERIOD)
+
+
+def test_state_distance_wraps():
+    assert enable.state_distance(15, 0) == 1
+    assert enable.state_distance(0, 15) == 1
+    assert enable.state_distance(3, 5) == 2
+    assert enable.state_distance(5, 3) == 2
+    assert enable.state_distance(0, 8) == 8
+
+
+def test_gray_errors_allow_one_state_either_way():
+    rises = [10 * NS]
+    at = 10 * NS + 4.5 * PERIOD                      # state 12
+    reads = [(at, 12), (at, 11), (at, 13), (at, 14), (at, 10), (9 * NS, 3)]
+    errors, offsets = enable.gray_errors(reads, rises, PERIOD)
+    assert [state for _, state, _ in errors] == [14, 10]
+    assert all(expected == 12 for _, _, expected in errors)
+    assert len(offsets) == 5                          # the read before divclk is not scored
+    assert offsets[0] == pytest.approx(4.5 * PERIOD)
+
+
+# SAMPLED CODES
+
+def test_sampled_codes_read_each_edge():
+    t = np.linspace(0, 12 * NS, 24001)
+    clock = square(t, [2 * NS, 2.6 * NS, 5 * NS, 5.6 * NS])
+    # state 5 (gray 0111) until 4 ns, then 6 (0101): bit 1 falls
+    bits = [square(t, []) + SUPPLY, square(t, [4 * NS], start_high=True), square(t, []) + SUPPLY, square(t, [])]
+    reads = enable.sampled_codes(t, clock, bits, SUPPLY, read_delay=1 * NS)
+    assert [state for _, state in reads] == [5, 6]
+    assert reads[0][0] == pytest.approx(2 * NS, abs=1 * PS)
+
+
+def test_garbled_read_fails():
+    t = np.linspace(0, 6 * NS, 6001)
+    clock = square(t, [2 * NS, 2.6 * NS])
+    half = np.full_like(t, SUPPLY / 2)
+    with pytest.raises(enable.EnableError):
+        enable.sampled_codes(t, clock, [half, half, half, half], SUPPLY, read_delay=1 * NS)
+
+
+def test_read_after_the_end_fails():
+    t = np.linspace(0, 2.9 * NS, 2901)
+    clock = square(t, [2 * NS, 2.6 * NS])
+    low = np.zeros_like(t)
+    with pytest.raises(enable.EnableError):
+        enable.sampled_codes(t, clock, [low] * 4, SUPPLY, read_delay=1 * NS)
+
+
+# LOCK PHASE SWEEP
+
+def sweep(flip_low, flip_high, step=12.5 * PS):
+    phases = np.arange(0, PERIOD, step)
+    levels = [int(flip_low <= phase < flip_high) for phase in phases]
+    return phases, levels
+
+
+def test_flips_and_margin():
+    phases, levels = sweep(112.5 * PS, 312.5 * PS)
+    flips = enable.flip_phases(phases, levels, PERIOD)
+    assert flips == pytest.approx([106.25 * PS, 306.25 * PS])
+    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(93.75 * PS)
+
+
+def test_margin_is_the_nearer_flip_in_either_sense():
+    phases, levels = sweep(50 * PS, 250 * PS)
+    flips = enable.flip_phases(phases, levels, PERIOD)
+    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(43.75 * PS)
+    inverted = [1 - level for level in levels]
+    assert enable.flip_phases(phases, inverted, PERIOD) == pytest.approx(flips)
+    phases, levels = sweep(150 * PS, 350 * PS)
+    flips = enable.flip_phases(phases, levels, PERIOD)
+    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(56.25 * PS)
+    assert enable.phase_margin([PERIOD / 2, 0.0], flips, PERIOD) == pytest.approx(56.25 * PS)
+
+
+def test_flip_across_the_wrap():
+    phases, levels = sweep(0.0, 200 * PS)
+    flips = enable.flip_phases(phases, levels, PERIOD)
+    assert flips == pytest.approx([193.75 * PS, 393.75 * PS])
+
+
+def test_constant_lock_phase_fails():
+    with pytest.raises(enable.EnableError):
+        enable.phase_margin([0.0], [], PERIOD)
+
+
+# RUNT COMPARISON
+
+def test_mismatched_edges():
+    clean = {True: np.array([1, 5, 9]) * NS, False: np.array([3, 7]) * NS}
+    same = {True: clean[True] + 50 * PS, False: clean[False] - 30 * PS}
+    assert enable.mismatched_edges(clean, same) == (0, pytest.approx(50 * PS))
+    stepped = {True: clean[True] + PERIOD, False: clean[False]}
+    assert enable.mismatched_edges(clean, stepped)[0] == 6
+    extra = {True: np.array([1, 5, 9, 11]) * NS, False: clean[False]}
+    assert enable.mismatched_edges(clean, extra)[0] == 1
+    assert enable.mismatched_edges(extra, clean)[0] == 1
+    flipped = {True: clean[False], False: clean[True]}
+    assert enable.mismatched_edges(clean, flipped)[0] == 10
+
+
+def test_largest_gap_round_the_period():
+    span = 6.4 * NS
+    offsets = np.arange(128) * 50 * PS
+    assert enable.largest_gap(offsets, span) == pytest.approx(50 * PS)
+    assert enable.largest_gap(np.delete(offsets, 7), span) == pytest.approx(100 * PS)
+    assert enable.largest_gap(offsets[1:], span) == pytest.approx(100 * PS)
+
+
+# STIMULUS
+
+def test_ring_clock_crossings_and_runt():
+    points = enable.ring_points(4 * NS)
+    t, v = np.array(points).T
+    rising = crossings(t, v, 0.0, rising=True)
+    assert rising[:3] == pytest.approx([15 * PS, 415 * PS, 815 * PS])
+    runt = enable.ring_points(4 * NS, runt_crossings=[2.215 * NS])
+    t, v = np.array(runt).T
+    flat = (t >= 2.135 * NS) & (t <= 2.215 * NS)
+    assert np.all(v[flat] == 0)
+    assert np.interp(2.11 * NS, t, v) > 0.1
+    assert np.interp(2.23 * NS, t, v) < -0.1
+    assert np.interp(2.175 * NS, t, v) == 0
+
+
+def test_stimulus_places_every_sample_and_sweep_phase():
+    table = enable.cases()
+    text = enable.samplers(table["fall"]["samples"])
+    assert text.count("sg13g2_dfrbp_1") == 4 and text.count("0 enable_sampler\n") == enable.BANKS
+    offsets = np.mod(np.array(table["fall"]["samples"]) - enable.SAMPLE_START, 6.4 * NS)
+    assert enable.largest_gap(offsets, 6.4 * NS) == pytest.approx(200 * PS)
+    both = np.concatenate([offsets, np.mod(np.array(table["rise"]["samples"]) - enable.SAMPLE_START
+                                           - PERIOD / 2, 6.4 * NS)])
+    assert enable.largest_gap(both, 6.4 * NS) == pytest.approx(100 * PS)
+    assert "dfrbp" not in enable.samplers([])
+    sweep = np.mod(table["sweep"]["injections"][1:], PERIOD)
+    assert np.sort(sweep) == pytest.approx(np.arange(enable.SWEEP_POINTS) * 12.5 * PS, abs=0.01 * PS)
+    assert table["rise"]["tinj"] - table["fall"]["tinj"] == pytest.approx(PERIOD / 2)
+
+
+def test_pwl_rejects_time_going_back():
+    with pytest.raises(ValueError):
+        enable.pwl("v1", "a", "0", [(0.0, 0.0), (2e-9, 1.0), (1e-9, 0.0)])
+
+
+def test_missing_or_short_waves_fail(tmp_path):
+    with pytest.raises(enable.EnableError):
+        enable.load(tmp_path)
+    np.savetxt(tmp_path / "waves.txt", np.ones((4, 6)))
+    with pytest.raises(enable.EnableError):
+        enable.load(tmp_path)
+
+
+def test_header_without_vddd_fails(tmp_path):
+    (tmp_path / "header.spice").write_text("* nokit\n.param vdd=2.5\n")
+    with pytest.raises(enable.EnableError):
+        enable.supply_of(tmp_path)
+    (tmp_path / "header.spice").write_text("* tt\n.param vdd=2.5\n.param vddd=1.2\n")
+    assert enable.supply_of(tmp_path) == 1.2
+
+
+def test_fine_samples_straddle_each_change():
+    changes = [k * PERIOD + 150 * PS for k in range(16)]
+    times = enable.fine_samples(6 * NS, changes)
+    assert len(times) == 32
+    for bank in range(enable.BANKS):
+        assert min(np.diff(times[bank::enable.BANKS])) > enable.READ_DELAY + 150 * PS
+    enable.samplers(times)
+    offsets = sorted(np.mod(np.array(times) - 6 * NS, 6.4 * NS))
+    assert offsets[:4] == pytest.approx([142 * PS, 158 * PS, 542 * PS, 558 * PS])
+    with pytest.raises(ValueError):
+        enable.samplers([1 * NS, 1.1 * NS, 1.2 * NS, 1.3 * NS, 1.4 * NS])
+
+
+def test_state_changes_group_the_bit_edges():
+    t = np.linspace(0, 20 * NS, 40001)
+    rises = [2 * NS, 2 * NS + 6.4 * NS, 2 * NS + 12.8 * NS]
+    # bit 0 toggles 250 ps after every second ring period, bit 1 30 ps later on the others
+    bit0 = square(t, [2 * NS + k * 2 * PERIOD + 250 * PS for k in range(22)])
+    bit1 = square(t, [2 * NS + (2 * k + 1) * PERIOD + 280 * PS for k in range(22)])
+    changes = enable.state_changes(t, [bit0, bit1], rises, SUPPLY)
+    assert len(changes) == 16
+    assert changes[0] == pytest.approx(250 * PS, abs=1 * PS)
+    assert changes[1] == pytest.approx(PERIOD + 280 * PS, abs=1 * PS)
