@@ -4,6 +4,7 @@ import argparse
 import os
 import resource
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -166,6 +167,11 @@ def band_steps(table):
     return steps
 
 
+def band_reversals(table):
+    """Adjacent band pairs whose step at the middle vtune does not raise the frequency."""
+    return {band: step for band, step in sorted(band_steps(table).items()) if not step > 0}
+
+
 def band_overlap(table):
     """Least overlap of adjacent bands' fine ranges, as a fraction of the local band step."""
     least = None
@@ -286,6 +292,8 @@ def main():
     parser.add_argument("--workdir", default=str(spice.ROOT / "build" / "ring"))
     parser.add_argument("--processes", type=int, default=4)
     parser.add_argument("--target", type=float, default=2.5e9)
+    parser.add_argument("--strict", action="store_true",
+                        help="exit non-zero when a band step does not raise the frequency")
     args = parser.parse_args()
 
     workdir = Path(args.workdir) / args.corner
@@ -304,6 +312,10 @@ def main():
     print(f"fine_range_min = {min(ranges.values()):.5f}")
     print(f"fine_range_max = {max(ranges.values()):.5f}")
     print(f"band_step_max = {max(steps.values()):.5f}")
+    reversals = band_reversals(table)
+    print(f"band_reversals = {len(reversals)}")
+    for band, step in reversals.items():
+        print(f"band code not monotonic: band {band} to {band + 1} steps {100 * step:+.3f} %")
     print(f"missing_points = {missing}")
     print(f"sweep_cpu_s = {cpu:.1f}")
     print(f"sweep_wall_s = {time.time() - wall:.1f}")
@@ -313,6 +325,8 @@ def main():
         print(f"null_vtune = {null['vtune']:.4f}")
         print(f"null_code = {null['code']}")
         print(f"kvco_hz_per_v = {null['kvco']:.4e}")
+    if args.strict and (reversals or missing):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

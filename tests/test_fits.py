@@ -57,3 +57,21 @@ def test_staircase_holds_each_level_until_the_next_edge():
     text = fits._staircase([(0.0, 1.0), (1e-9, 1.5)])
     values = [float(x) for x in text.split()]
     assert values == pytest.approx([0.0, 1.0, 1e-9, 1.0, 1e-9 + fits.EDGE, 1.5])
+
+
+def test_band_reversals_none_in_a_monotonic_table():
+    assert fits.band_reversals(synthetic_table()) == {}
+
+
+def test_band_reversals_names_the_falling_step():
+    table = synthetic_table(bands=6)
+    table[3], table[4] = table[4], table[3]
+    reversals = fits.band_reversals(table)
+    assert sorted(reversals) == [3]
+    assert reversals[3] == pytest.approx(1 / 1.015 - 1, rel=1e-6)
+
+
+def test_band_reversals_flat_step_counts():
+    table = synthetic_table(bands=4)
+    table[2] = dict(table[1])
+    assert sorted(fits.band_reversals(table)) == [1]
