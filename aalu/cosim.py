@@ -35,6 +35,7 @@ DEFAULTS = {
     "pw": 3,
     "inj_en": 1,
     "hold": 0,
+    "hold_cycles": 0,        # clk78 cycles the hold switch stays open after reset, as at wake-up
     "arm": 1,
     "inject_after": 4,       # clk78 cycles of free running before the first injection
     "release_cycles": 12,    # clk78 cycles the divider stays in reset
@@ -110,6 +111,7 @@ def presets_text(presets):
         f"localparam logic        INJ_EN = 1'b{int(values['inj_en'])};",
         f"localparam logic        HOLD = 1'b{int(values['hold'])};",
         f"localparam logic        ARM = 1'b{int(values['arm'])};",
+        f"localparam int HOLD_CYCLES = {int(values['hold_cycles'])};",
         f"localparam int INJECT_AFTER = {int(values['inject_after'])};",
         f"localparam int RELEASE_CYCLES = {int(values['release_cycles'])};",
         f"localparam int TRACK_AFTER = {int(values['track_after'])};",

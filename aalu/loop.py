@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from aalu import cosim, fits, injfit, measure, spice, tdc
+from aalu import cosim, fits, injfit, measure, model, spice, tdc
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "loop.sp"
@@ -12,18 +12,31 @@ PRESET_DECK = ROOT / "benches" / "loop_preset.sp"
 
 FREF = 156.25e6
 TREF = 1 / FREF
-F0 = 16 * FREF
+RATIO = 16
+F0 = RATIO * FREF
 T0 = 1 / F0
 
 INJECT_AFTER = 1        # logic cycles of free running before the first injection
 START = 22e-9           # the ring runs and the first injection comes before this
-CYCLES = 16             # reference cycles simulated after START
+CYCLES = 17             # reference cycles simulated after START
 SETTLED = 8             # cycles judged for drift, spur and power
-CODE_OFFSET = 0         # the injection's margin lets the run start at the null
+# The reference steps late by STEP_S before the settled cycles, and the ring's
+# response over RESPONSE_CYCLES is compared with the model's from the corner's
+# own phase transfer. 15 ps keeps the error inside the transfer's linear part at
+# every corner (a quarter of the lock margin or less), and is still seven times
+# the lock drift limit, so the delta-sigma dither does not swamp it.
+STEP_S = 15e-12
+RESPONSE_CYCLES = 3
+# The DAC's mirror gate still takes about 300 ns to settle after the supply step,
+# and a run that closed the hold after three logic cycles lost lock, so the hold
+# stays open for the whole run (hold_cycles is there for the day it can close).
+HOLD_OPEN = 1
 
-# First reference edge. In the recorded runs the free-running ring met its
-# first injection 122 to 155 degrees from the phase it locked at.
-TREF_START = "1.5n"
+# First reference edge at each corner. At tt, 1.4 ns put the free-running ring
+# 38 degrees from the phase it locked at, so the edge is 124 ps later for about
+# 150 degrees. ss and ff have no recorded run with this start yet.
+TREF_START = {"tt": 1.52e-9, "ss": 1.4e-9, "ff": 1.4e-9}
+COUPLING_RUN = 10e-9    # the supply step has coupled onto vtune well within this
 
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
@@ -150,7 +163,66 @@ def window_check(time, wave, vddd, after):
     }
 
 
-def analyse(time, wave, vdd, vddd, expected_sign, logic_start):
+class TransferStep:
+    """The corner's phase-transfer fit in the model's step(error, period, pw) form."""
+
+    def __init__(self, fit):
+        self.fit = fit
+
+    def step(self, error_s, period_s=None, pw=None):
+        return float(injfit.transfer_curve(self.fit, [error_s])[0][0])
+
+
+def step_edge(tref, tstop):
+    """Index and time of the first stepped reference edge, so that the response ends before the settled cycles."""
+    edges = int(np.floor((tstop - tref) / TREF)) + 1
+    # the last edge has no ring edge 16 periods on, so the delays stop one short
+    index = edges - 1 - SETTLED - RESPONSE_CYCLES
+    if index < 2:
+        raise LoopError(f"a run of {tstop * 1e9:.1f} ns leaves no room for the phase step")
+    return index, tref + index * TREF
+
+
+def model_response(fit, period_s, step_s, cycles):
+    """Delays of the model ring at period_s, locked through the fitted transfer, after a reference step."""
+    transfer = TransferStep(fit)
+    drift = RATIO * period_s - TREF
+    locked = model.stable_error(transfer, period_s, None, drift)
+    if locked is None:
+        raise LoopError(f"the model ring drifts {drift * 1e12:.1f} ps a cycle, outside its lock window")
+    return model.step_response(transfer.step, period_s, locked, step_s, cycles)
+
+
+def step_agreement(time, wave, ref_edges, delays, step):
+    """Transistor and model responses to the reference step and the largest difference in % of the step.
+
+    Each delay runs to the ring edge just after the next reference edge, so it already
+    holds the correction of its own injection. The model's entry for the moved ring
+    before that injection is therefore left out. The delay's drift over the two
+    cycles before the step (the lock point still following the bias) is taken out
+    of the transistor response.
+    """
+    index = int(np.searchsorted(ref_edges, step["at"] - TREF / 2))
+    if index < 3 or index + RESPONSE_CYCLES > delays.size:
+        raise LoopError("the run holds no whole response to the reference step")
+    trend = (delays[index - 1] - delays[index - 3]) / 2
+    transistor = delays[index - 1:index + RESPONSE_CYCLES] - trend * np.arange(RESPONSE_CYCLES + 1)
+    before = (time >= ref_edges[index - 1] - 2 * TREF) & (time < ref_edges[index - 1])
+    vtune = mean_over(time, wave["v(vtune)"], before)
+    period = 1.0 / (F0 + step["kvco"] * (vtune - step["null_vtune"]))
+    modelled = model_response(step["fit"], period, step["size"], RESPONSE_CYCLES + 2)
+    modelled = [modelled[0]] + modelled[2:]
+    return {
+        "agreement_pct": model.agreement_pct(modelled, transistor, step["size"]),
+        "step_ps": step["size"] * 1e12,
+        "step_edge": float(index),
+        "step_trend_ps": float(trend) * 1e12,
+        "step_response_ps": [float(d - transistor[0]) * 1e12 for d in transistor],
+        "model_response_ps": [float(d - modelled[0]) * 1e12 for d in modelled],
+    }
+
+
+def analyse(time, wave, vdd, vddd, expected_sign, logic_start, step=None):
     figures = {}
     ref_edges = measure.crossings(time, wave["v(ref)"], vddd / 2, rising=True)
     ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
@@ -162,6 +234,15 @@ def analyse(time, wave, vdd, vddd, expected_sign, logic_start):
     # lock
     delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=16)
     figures["lock_drift_ps"] = measure.lock_drift(delays, last=SETTLED) * 1e12
+    if step is not None:
+        agreement = step_agreement(time, wave, ref_edges, delays, step)
+        figures["agreement_pct"] = agreement["agreement_pct"]
+        figures["step_ps"] = agreement["step_ps"]
+        figures["step_edge"] = agreement["step_edge"]
+        figures["step_trend_ps"] = agreement["step_trend_ps"]
+        for k, (t, m) in enumerate(zip(agreement["step_response_ps"], agreement["model_response_ps"])):
+            figures[f"step_response_{k}_ps"] = t
+            figures[f"model_response_{k}_ps"] = m
     figures["locked_delay_ps"] = delays[-1] * 1e12
     first_reference = ref_edges[ref_edges < injections[0]][-1]
     figures["initial_phase_error_deg"] = abs(
@@ -230,16 +311,27 @@ def null_preset(corner, workdir, emit):
     for name in ("band", "vtune", "code", "kvco"):
         emit(f"null_{name}", null[name])
     low, high = (dac_point(workdir / f"dac{code}", corner, code)["dac_out"] for code in (0, 63))
-    null_code = 63 * (null["vtune"] - low) / (high - low)
+    volts_per_code = (high - low) / 63
+    null_code = (null["vtune"] - low) / volts_per_code
     emit("null_dac_code", null_code)
-    return null, null_code
+    return null, null_code, volts_per_code
+
+
+def coupling_offset(corner, workdir, presets, params):
+    """vtune's move away from its preset through the supply step, from a short run with the hold open."""
+    short = dict(params, tstop=f"{COUPLING_RUN:.4e}")
+    held = dict(presets, hold=1, hold_cycles=0, inj_en=0)
+    cosim.run_loop(workdir, DECK, presets=held, params=short, corner=corner, behavioural=False, timeout=900)
+    time, wave = waveforms(Path(workdir) / "loop.txt")
+    late = time >= COUPLING_RUN - 2e-9
+    return mean_over(time, wave["v(vtune)"], late) - float(params["vtune0"])
 
 
 def run(corner, workdir, emit):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
     vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
-    null, null_code = null_preset(corner, workdir, emit)
+    null, null_code, volts_per_code = null_preset(corner, workdir, emit)
 
     # the track width comes from the phase transfer at this corner's null
     transfer = injfit.phase_transfer(corner, workdir / "injection", processes=2, null=null)
@@ -247,24 +339,39 @@ def run(corner, workdir, emit):
     for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
         emit(f"transfer_{name}", transfer[name])
 
-    # the run starts in the track gear, as a loop that has already acquired
-    code = int(min(63, max(0, round(null_code) + CODE_OFFSET)))
+    # The run starts where the calibration leaves the ring: at the lock window's
+    # centre on the side that the fixed step corrects, so the injection does only
+    # its fixed step and D reads it. The acquire gear then walks the code to the null.
+    centre = -transfer["c_ps"] * 1e-12 / TREF
+    offset = centre * F0 / (null["kvco"] * volts_per_code)
+    code = int(min(63, max(0, round(null_code + offset))))
+    emit("start_offset_codes", code - null_code)
     operating = dac_point(workdir / "preset", corner, code)
     vtune = operating["dac_out"]
-    params = {"tstop": f"{START + CYCLES * TREF:.4e}", "tref": TREF_START,
-              "vtune0": f"{vtune:.4f}", "dac_gate": f"{operating['dac_gate']:.4f}"}
+    tstop = START + CYCLES * TREF
+    tref = TREF_START[corner]
+    _, step_at = step_edge(tref, tstop)
+    params = {"tstop": f"{tstop:.4e}", "tref": f"{tref:.4e}",
+              "vtune0": f"{vtune:.4f}", "dac_gate": f"{operating['dac_gate']:.4f}",
+              "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
     # a ring that runs fast lengthens window A, so D comes out positive
     expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
-    # The bias and the DAC mirror settle over several hundred ns after the
-    # supply step, so the hold switch stays open and vtune stays at its preset.
-    presets = {"band": null["band"], "code": code, "pw": pulse_width, "track_after": 1, "hold": 1,
+    presets = {"band": null["band"], "code": code, "pw": pulse_width, "track_after": 0, "hold": HOLD_OPEN,
                "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
+    # The supply step couples some 50 mV onto the filter capacitor, so the preset
+    # is moved by the coupling that a short run measures, and vtune sits at the
+    # code's DAC output once the supplies are up.
+    coupling = coupling_offset(corner, workdir / "coupling", presets, params)
+    emit("vtune_coupling_mv", coupling * 1e3)
+    params["vtune0"] = f"{vtune - coupling:.4f}"
     deck_folder = workdir / "deck"
     cosim.run_loop(deck_folder, DECK, presets=presets, params=params, corner=corner,
-                   behavioural=False, timeout=3000)
+                   behavioural=False, timeout=4500)
 
     time, wave = waveforms(deck_folder / "loop.txt")
-    figures = analyse(time, wave, vdd, vddd, expected_sign, logic_start=time[0] + 4 * TREF)
+    fit = transfer["codes"][pulse_width]["fit"]
+    step = {"at": step_at, "size": STEP_S, "fit": fit, "kvco": null["kvco"], "null_vtune": null["vtune"]}
+    figures = analyse(time, wave, vdd, vddd, expected_sign, logic_start=time[0] + 4 * TREF, step=step)
     for name, value in figures.items():
         emit(name, value)
     return figures

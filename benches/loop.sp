@@ -1,6 +1,6 @@
 closed loop on transistors with the loop logic in d_cosim
 .include header.spice
-.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n trst=2n
+.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n trst=2n step_size=0 step_at=1
 .include params.spice
 .param supply_start={max(0.7, (vtune0+0.25)/vdd)}
 .include cells.spice

@@ -89,3 +89,103 @@ def test_waveforms_rejects_a_wrong_column_count(tmp_path):
     np.savetxt(path, np.tile([0.0, 1.0], (4, 3)))
     with pytest.raises(loop.LoopError):
         loop.waveforms(path)
+
+
+# REFERENCE STEP AGAINST THE MODEL
+
+def unit_slope_fit(slope=1.0, advance=0.0, period=loop.T0):
+    """A one-harmonic transfer whose slope at zero error is `slope`."""
+    return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period}
+
+
+def test_step_edge_leaves_the_settled_cycles_after_the_response():
+    index, at = loop.step_edge(1.5e-9, 1.5e-9 + 20 * loop.TREF)
+    assert index == 20 - loop.SETTLED - loop.RESPONSE_CYCLES
+    assert at == pytest.approx(1.5e-9 + index * loop.TREF)
+
+
+def test_step_edge_refuses_a_short_run():
+    with pytest.raises(loop.LoopError):
+        loop.step_edge(1.5e-9, 1.5e-9 + 10 * loop.TREF)
+
+
+def test_model_response_full_correction_in_one_cycle():
+    step = 2e-12
+    delays = loop.model_response(unit_slope_fit(1.0), loop.T0, step, 5)
+    moved = [d - delays[0] for d in delays]
+    assert moved[1] == pytest.approx(-step, abs=1e-15)
+    for value in moved[2:]:
+        assert abs(value) < 0.01 * step
+
+
+def test_model_response_half_slope_halves_each_cycle():
+    step = 2e-12
+    moved = [d - loop.model_response(unit_slope_fit(0.5), loop.T0, step, 4)[0]
+             for d in loop.model_response(unit_slope_fit(0.5), loop.T0, step, 4)]
+    assert moved[1:] == pytest.approx([-step, -step / 2, -step / 4], rel=0.02)
+
+
+def test_model_response_early_step_moves_the_other_way():
+    moved = loop.model_response(unit_slope_fit(0.5), loop.T0, -2e-12, 3)
+    assert moved[1] - moved[0] == pytest.approx(2e-12, rel=1e-3)
+
+
+def test_model_response_outside_the_window_fails():
+    # a 1% slow ring drifts 64 ps a cycle against at most 4 ps of correction
+    with pytest.raises(loop.LoopError):
+        loop.model_response(unit_slope_fit(0.1), loop.T0 * 1.01, 2e-12, 3)
+
+
+def test_transfer_step_reads_the_fit():
+    fit = unit_slope_fit(1.0, advance=3e-12)
+    assert loop.TransferStep(fit).step(0.0) == pytest.approx(3e-12)
+    assert loop.TransferStep(fit).step(1e-13) == pytest.approx(3e-12 + 1e-13, rel=1e-3)
+
+
+def step_case(recovery, trend=0.0):
+    """Reference edges, delays whose first stepped entry already holds one correction, and a flat vtune.
+
+    The ring moves by the step less `recovery` of it at each injection, on top of a
+    steady drift of `trend` a cycle.
+    """
+    step = 3e-12
+    edges = 1.5e-9 + loop.TREF * np.arange(20)
+    delays = 100e-12 + trend * np.arange(19)
+    error = -step
+    for k in range(10, 19):
+        error = error * (1 - recovery)
+        delays[k] += error
+    time = np.linspace(0, 130e-9, 1301)
+    wave = {"v(vtune)": np.full(time.size, 1.4)}
+    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "kvco": 1e8, "null_vtune": 1.4}
+    return time, wave, edges, delays, spec
+
+
+def test_step_agreement_matching_response():
+    figures = loop.step_agreement(*step_case(1.0))
+    assert figures["agreement_pct"] < 1.0
+    assert figures["step_response_ps"][1] == pytest.approx(0.0, abs=0.01)
+
+
+def test_step_agreement_unrecovered_response_is_a_full_miss():
+    figures = loop.step_agreement(*step_case(0.0))
+    assert figures["agreement_pct"] == pytest.approx(100.0, abs=1.0)
+    assert figures["step_response_ps"][1] == pytest.approx(-3.0)
+
+
+def test_step_agreement_takes_out_the_drift_before_the_step():
+    figures = loop.step_agreement(*step_case(1.0, trend=2e-12))
+    assert figures["agreement_pct"] < 1.0
+    assert figures["step_trend_ps"] == pytest.approx(2.0)
+
+
+def test_step_agreement_half_recovery_against_full():
+    # the model corrects fully, the ring half: 1.5 ps off on a 3 ps step
+    figures = loop.step_agreement(*step_case(0.5))
+    assert figures["agreement_pct"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_step_agreement_needs_the_whole_response():
+    time, wave, edges, delays, spec = step_case(1.0)
+    with pytest.raises(loop.LoopError):
+        loop.step_agreement(time, wave, edges, delays[:12], spec)

@@ -30,7 +30,7 @@ module loop_cosim (
       rst_n = rst_pin;
 
   // PRESET SEQUENCE
-  logic        clk78, track, rst_request, inject;
+  logic        clk78, track, rst_request, inject, hold_request;
   logic [15:0] cycles;
 
   always_ff @(posedge clk78 or negedge rst_n)
@@ -42,6 +42,7 @@ module loop_cosim (
   assign rst_request = cycles < RELEASE_CYCLES;
   assign track       = TRACK_AFTER != 0 && cycles >= TRACK_AFTER;
   assign inject      = INJ_EN && cycles >= INJECT_AFTER;
+  assign hold_request = HOLD || cycles < HOLD_CYCLES;
 
   // LOGIC
   logic [5:0]  band, code;
@@ -55,7 +56,7 @@ module loop_cosim (
   ) logic_top (
     .refclk(refclk), .rst_n(rst_n), .capa(capa), .capb(capb), .track(track),
     .band_preset(BAND), .integrator_preset(INTEGRATOR), .pw_preset(PW),
-    .inj_en_preset(inject), .hold_preset(HOLD), .rst_preset(rst_request),
+    .inj_en_preset(inject), .hold_preset(hold_request), .rst_preset(rst_request),
     .arm_preset(ARM), .swallow_preset(1'b0),
     .clk78(clk78), .band(band), .code(code), .pw(pw), .inj_en(inj_en), .hold(hold),
     .div_rst(div_rst), .div_arm(div_arm), .swallow(swallow), .out_of_range(out_of_range),
