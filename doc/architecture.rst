@@ -46,16 +46,27 @@ Pulse generator
    the release edge. The gate output is therefore coupled through cap_cmim
    onto an sg13_lv pair on ``vddd`` biased from a replica, turned into a
    1.2 V pulse by mirrors and lv inverters, and coupled again onto the gates
-   of the one sg13_hv driver (NMOS 96 um, PMOS 200 um), whose gates rest at
-   replica biases so that its PMOS is nearly off while the NMOS pulls
-   ``inj_b`` down. ``inj_en`` and ``en`` are latched while ``refclk`` is low,
-   so the logic never cuts a pulse (``doc/notes/pulsegen.rst``).
+   of the one sg13_hv driver (NMOS 96 um, PMOS 300 um). Between pulses each
+   driver gate is held at a replica level by an hv NMOS follower that can
+   only pull one way, against a mirrored sink, so the rest level does not
+   follow the pulse duty or a gap in the pulses (DR-40). During the pulse the
+   PMOS gate rises about 0.9 V towards ``vdda``, so the PMOS is off while the
+   NMOS pulls ``inj_b`` down. ``inj_en`` and ``en`` are latched while
+   ``refclk`` is low, so the logic never cuts a pulse
+   (``doc/notes/pulsegen.rst``).
 
 Divider reset (DR-13)
    The divider has an ``arm`` input. With ``arm`` low it leaves reset as soon
    as ``rst`` falls, for the band search and pretune. With ``arm`` high it
    leaves reset on the first ``injrep`` edge after ``rst`` falls. The reset
    state is state 7 of 16.
+
+Divider state and lock phase (DR-33, DR-35)
+   Each bit of ``divstate`` is the XOR of two neighbouring divider outputs in
+   CML, with ``d16`` as the top bit, retimed by a latch pair on the falling
+   ring edge before its CML-to-CMOS stage. ``divclk`` comes from the retimed
+   ``d16``, so it rises with the step into state 8. ``lock_phase`` is a CML
+   flip-flop that samples the ring clock as the even ``injrep`` falls.
 
 Window parity (DR-14)
    The enable generator takes the logic clock ``clk78``, sampled on the
@@ -88,16 +99,19 @@ Lane load
 
 Loop start and bias fast start
    The plan starts the loop deck from its operating point. ngspice finds
-   none for the whole deck, because the enable generator's CML section and
-   its CML-to-CMOS stages do not converge together, and ``uic`` from the
-   other blocks' operating point fails because ``.ic`` cannot reach the
-   devices' internal nodes (``doc/notes/startup.rst``). The deck therefore
-   still starts from ``uic`` with the supplies stepped to 0.7 of their value
-   and ramped over 1 ns, vtune preset on the filter capacitor, stage 0
-   unbalanced and the hold switch open. The bias block has a fast start: a
-   small replica of its PTAT core pulls the mirror gate lines down until the
-   core reaches its operating point, so the mirrors come up within 10 to
-   15 ns instead of about a microsecond.
+   none for the whole deck: the divider and the rest of the deck each
+   converge alone but not together, even with exact node sets
+   (``doc/notes/startup.rst``). The deck therefore still starts from ``uic``
+   with the supplies stepped to 0.7 of their value and ramped over 1 ns,
+   stage 0 unbalanced and vtune preset on the filter capacitor, less the
+   coupling of the supply step that a short run at the corner measures. The
+   bias block has a fast start (a replica of its PTAT core kicks the mirror
+   gate lines) and, while ``en`` is high, drivers at five times the core's
+   current on both gate lines. The hold switch stays open through the run,
+   because the DAC's mirror gate still takes about 300 ns to settle. The run
+   starts at the lock window's centre on the side that the fixed step
+   corrects, and the reference steps 15 ps late before the settled cycles
+   for the comparison with the model.
 
 Known shortfalls
 ----------------
@@ -105,12 +119,15 @@ Known shortfalls
 - The TDC captures are ready 2.30 ns (tt), 2.08 ns (ss) and 2.37 ns (ff)
   before the odd reference edge in the TDC sweep, but two other ss sweeps
   gave 1.98 and 1.89 ns against the 2 ns of DR-4.
-- The pulse generator fails to switch at ff with 125 C and the low
-  supplies, its narrowest conduction is 95 ps at tt, and its release edge
-  moves 0.96 ps for 10 mV of vdda at the narrowest code at tt.
+- The pulse generator's narrowest conduction is 115 ps at tt, its release
+  edge moves 0.73 ps for 10 mV of vdda at the narrowest code at ff, and it
+  draws 1.53 mA from vdda at ff.
+- The enable generator reads 8 of 64 divider-state samples more than one
+  state off at ss, and draws 2.77 mA from vdda against the planned 0.8 mA.
 - The ring's supply pushing is 0.76%/V at ss against 0.6%/V.
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
 - The phase buffers draw 21.4 mW against their 20 mW share.
-- After the fast start the bias outputs still drift by up to 12% over the
-  first 200 ns, because the kick sets the sum of the PTAT and CTAT shares
-  and not each share.
+- After a supply step the bias outputs are still about 11% off at 30 ns and
+  within 0.5% only after 206 to 272 ns, because the kick sets the sum of the
+  PTAT and CTAT shares and not each share. After ``en`` rises they settle in
+  159 to 230 ns.

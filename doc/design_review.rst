@@ -286,11 +286,15 @@ stands in ``signoff/pending``.
      - Start from an operating point with the latch outputs and a stage-0
        unbalance held by ``.ic``, the hold closed and the acquire gear on.
      - Not done. ngspice finds no operating point of the whole deck: the
-       enable generator's CML section together with its CML-to-CMOS stages
-       does not converge, and ``uic`` from the operating point of the other
-       blocks fails because ``.ic`` cannot reach the devices' internal nodes
-       (doc/notes/startup.rst). The loop run keeps the supply-step start
-       with the hold open, and the item is listed.
+       divider and the rest of the deck each converge alone but not
+       together, even with exact node sets, and ``uic`` from the operating
+       point of the other blocks fails because ``.ic`` cannot reach the
+       devices' internal nodes (doc/notes/startup.rst). The bias block now
+       has gate-line drivers and settles within 0.5% 159 to 230 ns after
+       ``en`` rises, but 206 to 272 ns after a supply step, and the DAC takes
+       about 300 ns. The loop run keeps the supply-step start with the hold
+       open and vtune preset less the step's coupling, which a short run at
+       the corner measures. Listed.
    * - DR-28
      - The TDC's captures were inconsistent in the loop: at ss every capture
        held one stage pattern, and the captures were ready only 0.65 ns
@@ -464,8 +468,11 @@ stands in ``signoff/pending``.
        hold with the DAC at the preset until the bias is within 0.5%, then
        inject at an edge chosen for 90 degrees or more with the code off the
        null, and time every figure from that edge.
-     - Not done (DR-27). The loop run prints the hold state
-       (``hold_open_share``). Listed.
+     - Partly. The run starts at the lock window's centre on the side that
+       the fixed step corrects, and the first reference edge is chosen at tt
+       for about 150 degrees from the locked phase. The hold stays open
+       (DR-27), and the run prints the hold state (``hold_open_share``).
+       Listed.
    * - DR-43
      - The phase-transfer slope can exceed 1 at wider pulses and has no upper
        bound. At 1.8 the noise gain is 2.8, and at 2 the null is unstable.

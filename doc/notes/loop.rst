@@ -140,6 +140,43 @@ is the loop bench at tt on the schematic, 124 ns long.
        speeds it further until the lock point slides by up to 29 ps a cycle
        in the last cycles
 
+The runs below use the bias block with its gate-line drivers, the pulse
+generator with its driver gates held at replica levels (tt track width pw 0,
+margin 72.9 ps, slope 1.27, fixed step -5.4 ps) and the start at the lock
+window's centre (one code fast of the null). Each is 150 ns long with a 15 ps
+reference step at the eleventh edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock drift
+     - Spur
+     - What limited it
+   * - Old pulse generator, hold closing three logic cycles after reset,
+       vtune preset without the coupling
+     - 16.6 ps
+     - -36.1 dBc
+     - vtune started 80 mV above the preset after the supply step and rose to
+       1.47 V when the hold closed, because the DAC's mirror gate was still
+       far from its operating point; D read zero in every frame
+   * - Hold closing three logic cycles after reset, vtune preset less the
+       53 mV coupling measured by a 10 ns run
+     - 15.8 ps
+     - -14.6 dBc
+     - vtune held its preset until the hold closed and then rose from 1.384
+       to 1.512 V on the DAC's start, the ring ran 0.8% fast and slipped
+   * - Hold open, vtune preset less the coupling
+     - 3.9 ps
+     - -21.6 dBc
+     - vtune stayed at 1.384 V through the run, but the lock point followed
+       the settling bias by 10 to 18 ps a cycle at 60 ns and 2 ps a cycle at
+       the end; the step response to the 15 ps reference step was swamped by
+       that drift (183% after taking out the two cycles before the step)
+
+The loop bench now keeps the hold open and shortens the run to 131 ns with
+the step at the tenth edge, to keep the corner runs inside the CI budget.
+
 In every locked run the delay moves smoothly a few picoseconds a cycle, with
 no slip, and the drift follows the slow settling of the bias after the
 supply step. The bias fast start gets the sum of its PTAT and CTAT shares
