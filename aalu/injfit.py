@@ -30,6 +30,15 @@ EDGE = 50e-12
 GATE_EDGE = 40e-12
 GATE_DELAY = 0.5e-9          # where the pulse generator's own delay would put the first pulse
 GATE_WIDTHS = (50e-12, 100e-12, 150e-12, 200e-12)
+# The operating point of the pulse generator beside the ring fails at some corners with
+# the plain settings (NaN in an HBT's self-heating node, then every stepping method), so
+# each run tries these in order and keeps the first that completes.
+SOLVER_OPTIONS = (
+    "",
+    "rshunt=1e12",
+    "rshunt=1e12 vntol=1e-5 abstol=1e-10 gmin=1e-11",
+    "vntol=1e-5 abstol=1e-10 gmin=1e-11",
+)
 TSTOP = 30e-9
 TMAX = 8e-12                 # 50 steps a ring cycle
 SEED = 20261
@@ -100,7 +109,16 @@ def simulate(workdir, code, corner=None, band=35, vtune=1.48, driver="pulsegen",
     else:
         raise ValueError(f"unknown driver {driver}")
     folder = Path(workdir) / f"pw{code}"
-    figures = spice.run(folder, DECKS[driver], params=params, corner=corner, extra=extra)
+    failures = []
+    for options in SOLVER_OPTIONS:
+        extra["options.spice"] = f".options {options}\n" if options else "* plain settings\n"
+        try:
+            figures = spice.run(folder, DECKS[driver], params=params, corner=corner, extra=extra)
+            break
+        except spice.SpiceError as error:
+            failures.append(f"[{options or 'plain'}] {error}")
+    else:
+        raise spice.SpiceError(f"{folder}: no solver setting completed: " + "; ".join(failures))
     data = np.loadtxt(folder / "transfer.txt")
     if data.ndim != 2 or data.shape[1] < 6:
         raise ValueError(f"{folder}: transfer.txt holds no waveform")

@@ -57,6 +57,9 @@ XRdiv dtail 0 0 rppd w=2u l=28u
 * A short kick starts the ring from its balanced operating point.
 Ikick s0p 0 PULSE(0 0.5m 0 20p 20p 60p 1)
 
+* solver settings, tried in a fixed order by the bench driver
+.include options.spice
+
 .control
 option method=trap
 tran $&tmax $&tstop 0 $&tmax

@@ -104,24 +104,24 @@ is the time the switch current stays above half its peak.
      - ff
      - Testbench
    * - Switch conduction, pw 0 to 3
-     - 95, 134, 168, 198 ps
-     - 135, 175, 216, 249 ps
-     - 45, 87, 119, 139 ps
+     - 115, 151, 184, 215 ps
+     - 167, 208, 250, 284 ps
+     - 68, 103, 134, 163 ps
      - pulsegen
-   * - Release-edge pushing for 10 mV of vdda, worst code
-     - 0.96 ps (pw 0)
-     - 0.14 ps
-     - 0.30 ps
+   * - Width spread over a 12-pulse train, pw 0
+     - 0.62 ps
+     - 0.66 ps
+     - 0.18 ps
      - pulsegen
-   * - Delay, refclk to switch on
-     - 0.80 ns
-     - 1.09 ns
-     - 0.62 ns
+   * - Release-edge pushing for 10 mV of vdda at 20 MHz, worst code
+     - 0.26 ps (pw 0)
+     - 0.26 ps (pw 0)
+     - 0.73 ps (pw 0)
      - pulsegen
-   * - vdda current, worst code
-     - 1.20 mA
-     - 1.12 mA
-     - 1.30 mA
+   * - vdda current
+     - 1.36 mA
+     - 1.23 mA
+     - 1.53 mA
      - pulsegen
    * - Phase transfer at the track width: code, fixed step c (advance
        positive), lock margin, slope
@@ -155,9 +155,11 @@ is the time the switch current stays above half its peak.
      - 4.66 MHz
      - dac
 
-The pulse generator was also run at ss with -40 C, where it works (134 to
-254 ps), and at ff with 125 C and the low supplies, where inj_b falls only
-to 0.36 V at pw 3 and the switch does not turn fully on. The TDC sweep spans
+The pulse generator was also run at ss with -40 C (conduction 139 to
+273 ps) and at ff with 125 C and the low supplies (77 to 160 ps), and
+switches at every code at both. Between pulses each driver gate is held at
+a replica level, so the first pulse after a gap of two reference cycles is
+within 2.9 ps of the train at every corner. The TDC sweep spans
 windows of 16 to 21 counts in quarter-count steps, and two other ss sweeps
 of the same netlist gave a ready time of 1.98 and 1.89 ns.
 
@@ -193,9 +195,55 @@ Bias and standby
      - 61 uW
      - 70 uW
      - bias
+   * - Bias block power, ``en`` high
+     - 1.91 mW
+     - 1.68 mW
+     - 2.19 mW
+     - settle
+   * - Outputs within 0.5%, after ``en`` rises
+     - 182 ns
+     - 230 ns
+     - 159 ns
+     - settle
+   * - Outputs within 0.5%, after a supply step from 0.7 of the supplies
+     - 228 ns
+     - 272 ns
+     - 206 ns
+     - settle
 
 The standby figure covers the bias block alone. The standby bench of every
-analog block is not built yet.
+analog block is not built yet. The settle figures come from
+``python3 -m aalu.settle --corner NAME``, with each output in its block's
+input diode.
+
+Enable generator
+----------------
+
+The enable generator's own testbench (``python3 -m aalu.enable --corner
+NAME``) drives it from a CML ring clock and the divider, samples
+``divstate`` with a kit flip-flop at offsets across each of the 16 ring
+cycles of a divider period, and checks the lock-phase sample at the two
+ring phases at which the injection can lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Samples more than one state off
+     - 0 of 96
+     - 8 of 64
+     - 0 of 96
+   * - Lock-phase sample after the ring crossing
+     - 69 ps
+     - not run
+     - 31 ps
+   * - vdda current
+     - 2.77 mA
+     - 2.61 mA
+     - 2.84 mA
 
 Closed loop
 -----------

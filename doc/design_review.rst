@@ -13,8 +13,11 @@ DR-31 to DR-35 from a reading of the plan changed for them, worked by hand.
 DR-36 to DR-43 came from a reading of the departures of the transistor design
 (``doc/architecture.rst``: the tail cut, the pulse generator's coupled
 driver, the TDC's capture and the loop start) against the specification, by
-one reader who had no part in them, worked by hand with no simulation. No
-limit was eased for any of them.
+one reader who had no part in them, worked by hand with no simulation.
+DR-44 to DR-52 came the same way from a reading of the next changes (the
+pulse generator's held driver gates, the enable generator's Gray-coded state
+and lock-phase sample, the bias block's gate-line drivers and the loop
+bench's start and reference step). No limit was eased for any of them.
 
 Where the covering run is not built yet, the entry says so and the item
 stands in ``signoff/pending``.
@@ -482,4 +485,96 @@ stands in ``signoff/pending``.
      - The track code is now chosen among codes with a slope from 0.5 to 1.5
        (``aalu.injfit.track_code``, known-answer test in both orders), and
        the phase-transfer bench prints the slope of every code.
-
+   * - DR-44
+     - The divider is a ripple counter, so on the 7-to-8 and 15-to-0 steps
+       its bits settle one after another. At ss d16 and the XOR for bit 2
+       arrive after the next falling ring edge, where they are retimed, and
+       the state reads 8 states off on those two steps (2 in 16, the 8 of 64
+       samples of the enable bench at ss).
+     - serious
+     - Make the ripple finish well before the sample at ss hot and cold (for
+       example stages 2 to 4 at stage 1's current and loads), or read a
+       synchronous count, and print the settle-to-sample margin of d16 and
+       bit 2 at every corner.
+     - The enable bench's sweep shows the failure at ss. Listed.
+   * - DR-45
+     - With the hold switch open through the loop run, the DAC and every
+       correction of the logic never reach the ring, so the lock rows are
+       judged with the period-difference loop cut open.
+     - serious
+     - Preset the bias gate lines and the DAC's mirror gate so the DAC
+       settles early, then close the hold after a counted wait as the
+       wake-up does, or show the correction's sign on the DAC output in a
+       second run and name the lock figure as injection lock only.
+     - None yet (DR-27). Listed.
+   * - DR-46
+     - The 15 ps reference step lands while the lock point still follows the
+       settling bias. Holding the drift under 3 ps over the compared cycles
+       at a slope of 1.27 needs the natural frequency steady to about 0.06%,
+       and a step after the bias has settled (206 to 272 ns) costs 28 to 52
+       CPU minutes a corner.
+     - moderate
+     - Preset the bias lines so the step can come near 100 ns, or subtract a
+       twin run without the step, which the deterministic deck allows, and
+       state the ring's sensitivity to its bias current.
+     - The loop bench takes out the drift of the two cycles before the step.
+       Listed with the model agreement row.
+   * - DR-47
+     - With the gate-line drivers, the start bench stops at its first time
+       point at ss with code 0 (and at tt and ss with code 63), and the loop
+       deck and its coupling run use the same start.
+     - moderate
+     - Start with the bias block's ``en`` low and raise it a few ns after the
+       ramp, as in the wake-up runs, which completed at every code and
+       corner.
+     - The loop bench at ss in the sign-off run shows whether the deck runs.
+       Listed.
+   * - DR-48
+     - After standby the restore followers' gates charge from 6 uA into about
+       0.3 pF, so the driver barely switches for some 70 to 90 ns after
+       ``en`` rises, while ``injrep``, taken from the driver's input, reports
+       whole pulses to the divider, ``endet`` and the lock-phase sample.
+     - moderate
+     - Pull both follower gates up with a short strong current when ``en``
+       rises, or have the logic hold ``inj_en`` and ignore ``injrep`` for a
+       counted wait that the model carries, and add a wake-from-standby case
+       to the pulse-generator bench.
+     - None yet. Listed.
+   * - DR-49
+     - The phase-transfer bench injects every 2 ns, and the gate widths there
+       are 23 to 42 ps narrower than at the 6.4 ns reference interval. By
+       interpolation c moves about 0.73 ps per ps of width, so the model's
+       transfer and the loop start's window centre can be 17 ps off.
+     - moderate
+     - Run the phase transfer at the reference interval, or show that the
+       width at 2 ns equals that at 6.4 ns now that the driver gates are
+       held.
+     - None yet. Listed.
+   * - DR-50
+     - The lock-phase sample falls 69 ps after the ring crossing at tt and
+       31 ps at ff. The lock point moves by about c over the slope with the
+       width code and by about 50 ps for a 1% offset, so at ff with a 1%
+       offset the sample falls before the crossing and reads the wrong
+       phase.
+     - moderate
+     - Sweep the lock point over the restoring range at every corner and
+       code on the enable bench, take the sample instant from the CML gate
+       on vdda, or sample two ring phases 90 degrees apart and use the one
+       farther from its crossing.
+     - The enable bench prints the margin at the two lock points at tt and
+       ff. Listed.
+   * - DR-51
+     - The lock-phase sampler's entry pair is driven by an AND2 and a NAND2,
+       so its two inputs cross one inverter delay apart and the sample
+       instant moves with the corner.
+     - minor
+     - Drive both polarities through paths with the same number of stages,
+       or one edge against a fixed level.
+     - None yet. Listed.
+   * - DR-52
+     - After ``en`` rises the DAC output is within 1 mV only after 358 to
+       428 ns at ss, because its mirror gate still slews on 25 uA.
+     - minor
+     - Give the DAC's mirror gate its own fast start, or lengthen the counted
+       wait at ss and carry it into the model's wake-up.
+     - The start bench (``python3 -m aalu.settle``) prints it. Listed.
