@@ -125,9 +125,9 @@ is the time the switch current stays above half its peak.
      - pulsegen
    * - Phase transfer at the track width: code, fixed step c (advance
        positive), lock margin, slope
-     - pw 0, +12.5 ps, 42.1 ps, 1.02
-     - not fitted (the gate width drifts from 162 to 82 ps in the run)
-     - pw 2, -13.4 ps, 94.4 ps, 1.47
+     - pw 0, -5.2 ps, 73.0 ps, 1.27
+     - pw 0, -13.0 ps, 56.6 ps, 1.17
+     - pw 1, -6.2 ps, 85.8 ps, 1.49
      - model (phase_transfer)
    * - TDC stage delay (one count)
      - 39.6 ps
@@ -249,11 +249,16 @@ Closed loop
 -----------
 
 The loop bench runs every analog block as transistors with the loop logic in
-d_cosim, 124 ns from a supply step, at the null code with the track width
+d_cosim, 131 ns from a supply step, from the lock window's centre (on the
+side that the fixed step corrects) in the acquire gear, with the track width
 from the phase transfer and the hold switch open (``doc/notes/loop.rst``).
+vtune is preset less the supply step's coupling, which a 10 ns run at the
+corner measures. The reference steps 15 ps late at the tenth edge, and the
+ring's response is compared with the model's from the same phase transfer.
 An operating-point start with the hold closed does not converge in ngspice
-yet (``doc/notes/startup.rst``), so the tracking path through the DAC is not
-exercised by this run.
+(``doc/notes/startup.rst``), so the tracking path through the DAC is not
+exercised by this run. The figures are from the ``signoff run`` on a clean
+clone.
 
 .. list-table::
    :header-rows: 1
@@ -262,51 +267,70 @@ exercised by this run.
      - tt
      - ss
      - ff
-   * - Track width from the phase transfer
-     - pw 0
-     - fit stops (DR-40)
-     - pw 2
+   * - Track width from the phase transfer (margin, slope, fixed step)
+     - pw 0 (72.9 ps, 1.27, -5.4 ps)
+     - pw 0 (57.1 ps, 1.15, -12.6 ps)
+     - pw 1 (85.8 ps, 1.49, -6.3 ps)
+   * - Start, codes from the null
+     - +1.0
+     - +3.0
+     - +1.4
+   * - Supply step's coupling onto vtune
+     - 52.9 mV
+     - 45.8 mV
+     - run stops at its first time point
    * - Phase error at the first injection
-     - 102 degrees
+     - 35 degrees
+     - no injection inside window A
      -
-     - 43 degrees
    * - Lock drift, last 8 reference cycles
-     - 28.8 ps
+     - 5.06 ps
      -
-     - 97.9 ps
+     -
    * - Reference spur, last 8 reference cycles
-     - -28.1 dBc
+     - -18.6 dBc
      -
-     - -15.2 dBc
+     -
+   * - Response to the 15 ps step against the model
+     - 93% of the step apart
+     -
+     -
+   * - D in the last cycles, and the code's move
+     - +1 count, -0.65 code
+     -
+     -
    * - Analog power of the IP, both supplies
-     - 51.7 mW
+     - 61.0 mW
      -
-     - 63.1 mW
+     -
    * - Lane loads, own source
      - 18.9 mW
      -
-     - 23.3 mW
+     -
    * - Injection position in window A
-     - 428 ps
+     - 312 ps
      -
-     - 804 ps
+     -
    * - Capture-to-sample margin
-     - 1.93 ns
+     - 1.61 ns
      -
-     - 2.45 ns
+     -
    * - D from the captures against D from the window lengths
-     - within 0.12 counts
+     - within 1.57 counts
      -
-     - within 0.09 counts
+     -
    * - CPU time of the bench
-     - 1606 s
+     - 1846 s
      -
-     - 2486 s
+     -
 
-At tt the ring locks from 102 degrees and settles near 320 ps by the fifth
-cycle, then slides as the bias settles with vtune 59 mV above the null after
-the supply step. At ff the injection falls at the closing edge of window A.
-The figures are from the ``signoff run`` on a clean clone.
+At tt the lock point still follows the settling bias through the run, by
+about 2 ps a cycle at the end, which hides the 15 ps step. D reads +1 count
+for a ring one code fast and the logic moves the code towards the null, but
+the hold switch is open. At ss the enable generator's CMOS window path is
+150 ps slower and the deck's first-cut logic applies no swallow offset, so
+the injection falls outside window A. At ff the run stops at its first time
+point on a DAC level shifter with the DAC's mirror gate preset.
 
 Power is specified at tt only, and covers the IP's own supplies. The lane
 loads hang on their own source.
@@ -318,25 +342,25 @@ loads hang on their own source.
      - vdda
      - vddd
    * - Phase buffers
-     - 21.40 mW
+     - 22.54 mW
      -
    * - Ring
-     - 14.45 mW
+     - 15.26 mW
      -
    * - Divider
-     - 7.69 mW
+     - 8.04 mW
      -
-   * - Pulse generator
-     - 2.40 mW
-     - 1.50 mW
    * - Enable generator
-     - 1.95 mW
-     - 0.17 mW
+     - 7.26 mW
+     - 0.45 mW
+   * - Pulse generator
+     - 3.24 mW
+     - 1.70 mW
    * - Bias
-     - 1.64 mW
+     - 2.02 mW
      -
    * - DAC
-     - 0.31 mW
+     - 0.34 mW
      -
    * - TDC
      -
@@ -364,34 +388,34 @@ measured jitter.
      - ss
      - ff
    * - Random jitter, 10 kHz to 78 MHz (estimate)
-     - 1.88 ps
-     - not run
-     - 1.81 ps
+     - 1.86 ps
+     - 1.95 ps
+     - 1.84 ps
    * - of which ring, reference x16, DAC, TDC
-     - 1.68, 0.61, 0.11, 0.55 ps
-     -
-     - 1.58, 0.81, 0.09, 0.35 ps
+     - 1.67, 0.70, 0.08, 0.43 ps
+     - 1.80, 0.66, 0.06, 0.31 ps
+     - 1.59, 0.82, 0.08, 0.39 ps
    * - Cold-start lock, worse of the two sides (RTL around the model)
      - 12.5 us
-     - not run
-     - 13.1 us
+     - 13.7 us
+     - 13.6 us
    * - Wake-up lock, 1% above and below (RTL around the model)
-     - 1.66 us
-     - not run
-     - lock falls about 33 cycles after it rises (listed)
+     - 1.69 us
+     - lock lost 1% above (listed)
+     - 1.69 us
    * - Width law, rms misfit of the correction fraction
-     - 0.09
-     -
-     - 0.34
+     - 0.24
+     - 0.07
+     - 0.38
    * - Model's own fitted slope at the null
-     - 0.80
-     -
-     - 2.62
+     - 1.62
+     - 1.70
+     - 2.49
 
-At ff the model's two-harmonic fit of the phase transfer has a slope of 2.62
-at the null, where the bench's points give 1.47, so the model's lock rings
-from cycle to cycle there, and its wake-up cases lose the lock flag. At ss
-the phase-transfer fit stops, so the model has no parameter set there and
-the logic bench keeps its stand-in plant at ss.
+The model's two-harmonic fit of the phase transfer gives a steeper slope at
+the null than the bench's points (1.17 at ss and 1.49 at ff), and at ss its
+lock rings after the wake-up 1% above the stored code, so that case loses
+the lock flag. The logic bench still runs around the parameter sets stored
+in ``tests/cases`` for tt and ff and a stand-in plant at ss.
 
 .. image:: plots/phase_noise_tt.png

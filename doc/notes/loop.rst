@@ -175,7 +175,13 @@ reference step at the eleventh edge.
        that drift (183% after taking out the two cycles before the step)
 
 The loop bench now keeps the hold open and shortens the run to 131 ns with
-the step at the tenth edge, to keep the corner runs inside the CI budget.
+the step at the tenth edge, to keep the corner runs inside the CI budget. In
+the clean-clone ``signoff run`` with the reworked enable generator (Gray-coded
+state and lock-phase sample), tt gave a lock drift of 5.06 ps, a spur of
+-18.6 dBc and a step response 93% of the step away from the model's, with D
+at +1 count in the last cycles and the code 0.65 code towards the null. The
+ss run stopped with no injection inside window A, and the ff run stopped at
+its first time point on a DAC level shifter (``signoff/pending``).
 
 In every locked run the delay moves smoothly a few picoseconds a cycle, with
 no slip, and the drift follows the slow settling of the bias after the

@@ -27,19 +27,18 @@ the delta-sigma accumulator and the filter voltage.
 | Lowest natural frequency | at most 2.3 GHz | 1.760 GHz | 1.409 GHz | 2.169 GHz | model bench, ring sweep, schematic |
 | Highest natural frequency | at least 2.7 GHz | 3.697 GHz | 2.896 GHz | 4.564 GHz | model bench, ring sweep, schematic |
 | Band overlap | at least 0.30 step | 1.31 | 0.98 | 1.84 | model bench, ring sweep, schematic |
-| Lock drift, last 8 reference cycles | at most 2 ps | 28.8 ps (unmet) | no run (unmet) | 97.9 ps (unmet) | loop bench, transistor deck, schematic |
-| Reference spur | at most -30 dBc | -28.1 dBc (unmet) | no run (unmet) | -15.2 dBc (unmet) | loop bench, transistor deck, schematic |
-| Analog power | at most 70 mW | 51.7 mW | | | loop bench, transistor deck, schematic |
-| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.88 ps | no run (unmet) | 1.81 ps | model bench, estimate from ISF and .noise |
-| Cold-start lock | at most 60 us | 12.5 us | no run (unmet) | 13.1 us | model bench, RTL around the model |
-| Wake-up lock, 1% either side | at most 2 us | 1.66 us | no run (unmet) | lock lost (unmet) | model bench, RTL around the model |
+| Lock drift, last 8 reference cycles | at most 2 ps | 5.06 ps (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck, schematic |
+| Reference spur | at most -30 dBc | -18.6 dBc (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck, schematic |
+| Model agreement, 15 ps reference step | at most 20% | 93% (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck and model |
+| Analog power | at most 70 mW | 61.0 mW | | | loop bench, transistor deck, schematic |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 1.95 ps | 1.84 ps | model bench, estimate from ISF and .noise |
+| Cold-start lock | at most 60 us | 12.5 us | 13.7 us | 13.6 us | model bench, RTL around the model |
+| Wake-up lock, 1% either side | at most 2 us | 1.69 us | +1% lock lost (unmet) | 1.69 us | model bench, RTL around the model |
 | Logic bench failures | 0 | 2 of 46 (unmet) | | | logic bench, RTL around the model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 
-The ss model and loop runs stop at the phase-transfer fit, because the pulse
-generator's width drifts through the run there (DR-40). The injection,
-phases, standby and flow benches and the model's agreement are not built
-yet, so their rows have no figure.
+The injection, phases, standby and flow benches are not built yet, so their
+rows have no figure.
 
 Every transistor figure is from the schematic with estimated wire loads (no
 layout is drawn yet). The figures come from `signoff run
@@ -47,23 +46,26 @@ signoff/aalu_relock.toml` on a clean clone: the model bench and the loop
 bench at each corner, and the logic bench once. Random jitter is an estimate
 from the ring's impulse sensitivity and .noise, not a measured jitter.
 
-The injection now cuts stage 0's tail for the length of the pulse, so the
-switch empties the stage. At the tt track width each injection corrects with
-a slope of 1.0 and leaves 42 ps of lock margin, against 4 ps and 0.43 on the
-first cut, and the TDC, captured from its stopped state, reads D within a
-fraction of a count of the window lengths in the loop. The lock row is still
-not met. The loop deck cannot yet start from an operating point with the
-hold switch closed, because ngspice does not converge on the enable
-generator (`doc/notes/startup.rst`), so it starts from a supply step with the
-hold open, and the bias settling moves the lock point. At ss the pulse
-generator's width drifts through a run, so the phase-transfer fit, and with
-it the model's lock and jitter figures and the ss loop run, stop there.
+The injection cuts stage 0's tail for the length of the pulse, and the pulse
+generator holds its driver's gates at replica levels between pulses, so the
+width no longer drifts through a run. At the tt track width each injection
+corrects with a slope of 1.27 and leaves 73 ps of lock margin, and the model's
+figures now run at every corner. The lock rows are still not met. ngspice
+finds no operating point of the whole loop deck (`doc/notes/startup.rst`),
+so the deck starts from a supply step with the hold switch open, and the
+bias outputs, which settle within 0.5% only some 230 ns after the step, move
+the lock point by 2 to 15 ps a cycle through the run. In the last cycles at
+tt D reads +1 count for a ring one code fast and the logic's code moves
+0.65 code towards the null, but with the hold open the DAC does not reach
+the ring. At ss the injection falls outside window A, because the first-cut
+logic of the deck applies no swallow offset, and at ff the deck stops at its
+first time point.
 
 Everything not met or not built stands in `signoff/pending` with its reason:
-the injection, phases and standby benches, the logic's flow, the model's
-agreement with the transistor loop, the layout and three of the four faults.
-Block figures are in the datasheet (`doc/datasheet.rst`), the design review
-in `doc/design_review.rst` (DR-1 to DR-43), and the departures of the
+the injection, phases and standby benches, the logic's flow, the layout and
+two of the four faults. Block figures are in the datasheet
+(`doc/datasheet.rst`), the design review in `doc/design_review.rst` (DR-1 to
+DR-52), and the departures of the
 transistor design from the plan in `doc/architecture.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
@@ -86,18 +88,18 @@ and are not counted.
 
 | Block | vdda | vddd |
 |---|---|---|
-| Phase buffers | 21.40 mW | |
-| Ring | 14.45 mW | |
-| Divider | 7.69 mW | |
-| Pulse generator | 2.40 mW | 1.50 mW |
-| Enable generator | 1.95 mW | 0.17 mW |
-| Bias | 1.64 mW | |
-| DAC | 0.31 mW | |
+| Phase buffers | 22.54 mW | |
+| Ring | 15.26 mW | |
+| Divider | 8.04 mW | |
+| Enable generator | 7.26 mW | 0.45 mW |
+| Pulse generator | 3.24 mW | 1.70 mW |
+| Bias | 2.02 mW | |
+| DAC | 0.34 mW | |
 | TDC | | 0.17 mW |
 | Reference receiver | | 0.01 mW |
-| Total | 49.84 mW | 1.85 mW |
+| Total | 58.70 mW | 2.33 mW |
 
-The total is 51.7 mW against the specification's 70 mW, before the logic's
+The total is 61.0 mW against the specification's 70 mW, before the logic's
 own power, which needs the flow.
 
 ## Set-up and use
