@@ -232,7 +232,7 @@ def analyse(time, wave, vdd, vddd, expected_sign, logic_start, step=None):
         raise LoopError(f"only {injections.size} injections in the run")
 
     # lock
-    delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=16)
+    delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=RATIO)
     figures["lock_drift_ps"] = measure.lock_drift(delays, last=SETTLED) * 1e12
     if step is not None:
         agreement = step_agreement(time, wave, ref_edges, delays, step)
