@@ -1,4 +1,4 @@
-// Counts ring cycles over 32 or 256 reference cycles from the divider's Gray-coded state.
+// Counts ring cycles over 32 or 256 reference cycles from two divclk counts and the divider state.
 module freq_counter #(
   parameter int DIVCLK_STATE = 8    // divider state entered on the rising edge of divclk
 ) (
@@ -14,29 +14,37 @@ module freq_counter #(
   output logic [13:0] total
 );
 
-  // GRAY DIVCLK COUNT
-  logic [9:0] divclk_binary, divclk_gray;
+  // DIVCLK EDGE COUNTS
+  // divstate changes with divclk, but a count changes a flop delay later, so
+  // a count is never read near its own edge. The rise count is read while the
+  // divider is 4 to 11 states past the rise. The fall word, a copy of the rise
+  // count taken on each fall, is read in the other half.
+  logic [9:0] rise_binary, rise_gray, fall_gray;
 
   always_ff @(posedge divclk or negedge rst_n)
     if (!rst_n) begin
-      divclk_binary <= '0;
-      divclk_gray   <= '0;
+      rise_binary <= '0;
+      rise_gray   <= '0;
     end else begin
-      divclk_binary <= divclk_binary + 1'b1;
-      divclk_gray   <= (divclk_binary + 1'b1) ^ ((divclk_binary + 1'b1) >> 1);
+      rise_binary <= rise_binary + 1'b1;
+      rise_gray   <= (rise_binary + 1'b1) ^ ((rise_binary + 1'b1) >> 1);
     end
 
+  always_ff @(negedge divclk or negedge rst_n)
+    if (!rst_n)
+      fall_gray <= '0;
+    else
+      fall_gray <= rise_gray;
+
   // SAMPLE ON ONE REFCLK EDGE
-  // Both Gray words go through the same two flops, so a sample taken during a
-  // change reads the old or the new value of one bit and errs by one ring cycle.
-  logic [13:0] sampled, settled;
+  logic [23:0] sampled, settled;
 
   always_ff @(posedge refclk or negedge rst_n)
     if (!rst_n) begin
       sampled <= '0;
       settled <= '0;
     end else begin
-      sampled <= {divclk_gray, divstate};
+      sampled <= {rise_gray, fall_gray, divstate};
       settled <= sampled;
     end
 
@@ -48,12 +56,19 @@ module freq_counter #(
     return binary;
   endfunction
 
+  // COMBINE COUNT AND STATE
+  // Before the rise (phase 12 to 15) the fall word equals the rise count, and
+  // after it (phase 0 to 3) it is one behind.
+  logic [3:0] state, phase;
   logic [9:0] cycles16;
-  logic [3:0] state;
+  logic       read_rise;
 
-  assign cycles16 = gray_to_binary(settled[13:4]);
-  assign state    = {settled[3], ^settled[3:2], ^settled[3:1], ^settled[3:0]};
-  assign total    = {cycles16, 4'd0} + 14'(4'(state - 4'(DIVCLK_STATE)));
+  assign state     = {settled[3], ^settled[3:2], ^settled[3:1], ^settled[3:0]};
+  assign phase     = state - 4'(DIVCLK_STATE);
+  assign read_rise = phase[3] ^ phase[2];
+  assign cycles16  = read_rise ? gray_to_binary(settled[23:14])
+                               : gray_to_binary(settled[13:4]) + 10'(!phase[3]);
+  assign total     = {cycles16, phase};
 
   // WINDOW
   logic [13:0] first;

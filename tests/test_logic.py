@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from aalu import tdc
-from benches.logic import plants, run, standin_plant
+from benches.logic import cases, plants, run, standin_plant
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULT = ROOT / "tests" / "faults" / "logic_correlator_sign.patch"
@@ -127,6 +127,77 @@ def test_placements_straddle_the_target():
 def test_unknown_plant_source_fails():
     with pytest.raises(ValueError):
         plants.choose("tt", "nokit")
+
+
+# REFCLK SWEEP
+def sweep(wrong_at=None, error=16, cycles=40):
+    # ring at 16 + 1/64 cycles a reference cycle, totals near the 14-bit wrap
+    samples = []
+    for index in range(cycles):
+        elapsed = index * (16 + 1 / 64)
+        total = (16370 + math.floor(elapsed)) % (1 << 14)
+        described = {"after_rise_ps": 5000, "after_fall_ps": 1800}
+        if index == wrong_at:
+            total = (total - error) % (1 << 14)
+            described = {"after_rise_ps": 100, "after_fall_ps": 3300}
+        samples.append((total, elapsed, described))
+    return samples
+
+
+def test_sweep_counts_a_sample_sixteen_off_in_either_place():
+    for place in (0, 39):
+        judged = cases.sweep_errors(sweep(place), 450)
+        assert judged["wrong_counts"] == 1 and judged["wrong_in_gap"] == 1
+        assert 15.5 < judged["worst_error_cycles"] < 16.5
+        assert judged["samples_in_rise_gap"] == 1 and judged["samples_in_fall_gap"] == 0
+    assert cases.sweep_errors(sweep(20, error=-16), 450)["wrong_counts"] == 1
+    # two wrong samples of unequal error, in both orders
+    for first, second in ((16, 3), (3, 16)):
+        samples = sweep(10, error=first)
+        total, elapsed, described = samples[30]
+        samples[30] = ((total - second) % (1 << 14), elapsed, described)
+        judged = cases.sweep_errors(samples, 450)
+        assert judged["wrong_counts"] == 2 and 15.5 < judged["worst_error_cycles"] < 16.5
+
+
+def test_sweep_takes_one_cycle_as_quantisation_and_two_as_wrong():
+    assert cases.sweep_errors(sweep(), 450)["wrong_counts"] == 0
+    assert cases.sweep_errors(sweep(20, error=1), 450)["wrong_counts"] == 0
+    assert cases.sweep_errors(sweep(20, error=2), 450)["wrong_counts"] == 1
+    assert cases.sweep_errors(sweep(20, error=0), 450)["worst_error_cycles"] < 1
+
+
+def test_sweep_tells_the_fall_gap_from_the_rise_gap():
+    samples = sweep()
+    total, elapsed, _ = samples[5]
+    samples[5] = (total, elapsed, {"after_rise_ps": 3300, "after_fall_ps": 450})
+    judged = cases.sweep_errors(samples, 450)
+    assert judged["samples_in_fall_gap"] == 1 and judged["samples_in_rise_gap"] == 0
+
+
+def test_sweep_with_a_missing_total_or_too_few_samples_fails():
+    samples = sweep()
+    samples[7] = (None, samples[7][1], samples[7][2])
+    with pytest.raises(ValueError):
+        cases.sweep_errors(samples, 450)
+    with pytest.raises(ValueError):
+        cases.sweep_errors(sweep()[:2], 450)
+
+
+def test_a_corner_whose_set_does_not_load_is_named_and_still_fails(monkeypatch):
+    original = plants.choose
+
+    def choose(corner):
+        if corner == "ff":
+            raise ValueError("nokit set")
+        return original(corner, "stand-in")
+
+    monkeypatch.setattr(cases, "SETS", {})
+    monkeypatch.setattr(cases.plants, "choose", choose)
+    names = cases.plant_names()
+    assert names["tt"] == "stand-in" and names["ff"] == "none: nokit set"
+    with pytest.raises(ValueError):
+        cases.plant_set("ff")
 
 
 # REPORT

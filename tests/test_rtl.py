@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -263,14 +265,14 @@ endmodule
 """
 
 
-def run_bench(tmp_path, sources, text, top="rtl_bench"):
+def run_bench(tmp_path, sources, text, top="rtl_bench", options=()):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp are needed for the RTL bench")
     bench = tmp_path / "bench.sv"
     bench.write_text(text)
     image = tmp_path / "bench.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), str(bench), *map(str, sources)],
+        ["iverilog", "-g2012", "-Wall", *options, "-s", top, "-o", str(image), str(bench), *map(str, sources)],
         check=True, capture_output=True, text=True,
     )
     done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
@@ -338,3 +340,207 @@ def test_behavioural_loop_locks(tmp_path):
     assert figures["code_end"] < cosim.BEHAVIOURAL_PRESETS["code"] - 5
     assert abs(figures["drift_ps_per_cycle"]) < 0.5
     assert figures["lock_time_us"] < 1.0
+
+
+# FREQUENCY COUNTER
+# A divider of 400 ps ring periods gives divstate on each ring edge and divclk
+# a count delay later, as the count flops see it. refclk moves 5 ps against the
+# divider each cycle, so 1300 samples cover every divider state and both gaps.
+# Reset falls before the first ring edge with the divider in state 0, so a
+# sample must read exactly the ring edges before it plus 8.
+COUNTER_BENCH = r"""
+`timescale 1ps/1ps
+module counter_bench;
+
+  parameter int RING_PS = 400;
+  parameter int COUNT_DELAY_PS = 450;
+  parameter int REFCLK_PS = 6405;
+  parameter int SAMPLES = 1300;
+  parameter int GARBLE = 0;           // 1 drives the binary state, 2 the Gray state with bits reversed
+
+  logic        clk = 0, refclk = 0, rst_n = 1, divider_clock = 0, divclk = 0;
+  logic [3:0]  position = 0, divstate = 0;
+  logic        start = 0, long_window = 0, done;
+  logic [12:0] count;
+  logic [13:0] total;
+
+  freq_counter counter (.*);
+
+  // DIVIDER
+  int     ring_edges = 0;
+  longint rise_at = -1000000, fall_at = -1000000;
+
+  function automatic logic [3:0] coded(input logic [3:0] state);
+    logic [3:0] gray;
+    gray = state ^ (state >> 1);
+    case (GARBLE)
+      1: return state;
+      2: return {gray[0], gray[1], gray[2], gray[3]};
+      default: return gray;
+    endcase
+  endfunction
+
+  initial forever begin
+    #(RING_PS);
+    position = position + 1'b1;
+    ring_edges++;
+    divstate = coded(position);
+    if (position == 8) rise_at = $time;
+    if (position == 0) fall_at = $time;
+    divider_clock = position[3];
+  end
+
+  always @(divider_clock) divclk <= #(COUNT_DELAY_PS) divider_clock;
+
+  // REFERENCE
+  initial begin
+    #1 rst_n = 0;
+    #100 rst_n = 1;
+    #903;
+    forever begin
+      refclk = 1;
+      #(REFCLK_PS / 2) refclk = 0;
+      #(REFCLK_PS - REFCLK_PS / 2);
+    end
+  end
+
+  always @(posedge refclk) clk <= ~clk;
+
+  // SAMPLES
+  // The total after an edge holds the sample of the edge before.
+  int truth[$];
+  bit in_rise_gap[$], in_fall_gap[$];
+  int samples = 0, wrong = 0, rise_gap = 0, fall_gap = 0;
+
+  always @(posedge refclk) begin
+    truth.push_back(ring_edges + 8);
+    in_rise_gap.push_back($time - rise_at < COUNT_DELAY_PS);
+    in_fall_gap.push_back($time - fall_at < COUNT_DELAY_PS);
+    #1;
+    if (truth.size() == 2 && samples < SAMPLES) begin
+      int expected;
+      expected = truth.pop_front();
+      rise_gap += in_rise_gap.pop_front();
+      fall_gap += in_fall_gap.pop_front();
+      samples++;
+      if (total !== 14'(expected)) begin
+        wrong++;
+        if (wrong <= 4)
+          $display("WRONG total %0d, expected %0d", total, 14'(expected));
+      end
+    end else if (truth.size() == 2) begin
+      void'(truth.pop_front());
+      void'(in_rise_gap.pop_front());
+      void'(in_fall_gap.pop_front());
+    end
+  end
+
+  initial begin
+    wait (samples == SAMPLES);
+    $display("counter samples=%0d wrong=%0d rise_gap=%0d fall_gap=%0d", samples, wrong, rise_gap, fall_gap);
+
+    // windows of 16 and 128 logic cycles
+    for (int window = 0; window < 2; window++) begin
+      long_window = window;
+      @(posedge clk) #2 start = 1;
+      @(posedge clk) #2 start = 0;
+      @(posedge done) #1;
+      $display("window %0d count=%0d", window, count);
+    end
+    $finish;
+  end
+
+  initial begin
+    #(64'(REFCLK_PS) * (SAMPLES + 400));
+    $display("counter bench timed out");
+    $finish;
+  end
+
+endmodule
+"""
+
+
+def counter_figures(log):
+    """Samples, wrong samples, gap samples and window counts from the counter bench's log."""
+    found = re.search(r"^counter samples=(\d+) wrong=(\d+) rise_gap=(\d+) fall_gap=(\d+)$", log, re.M)
+    windows = dict(re.findall(r"^window (\d) count=(\d+)$", log, re.M))
+    if not found or set(windows) != {"0", "1"}:
+        raise ValueError(f"counter bench log has no figures:\n{log}")
+    samples, wrong, rise_gap, fall_gap = map(int, found.groups())
+    return {"samples": samples, "wrong": wrong, "rise_gap": rise_gap, "fall_gap": fall_gap,
+            "short": int(windows["0"]), "long": int(windows["1"])}
+
+
+def run_counter(tmp_path, source=None, garble=0):
+    counter = source or ROOT / "rtl" / "freq_counter.sv"
+    log = run_bench(tmp_path, [counter], COUNTER_BENCH, top="counter_bench",
+                    options=[f"-Pcounter_bench.GARBLE={garble}"])
+    return counter_figures(log)
+
+
+def test_counter_reads_every_sample_phase(tmp_path):
+    figures = run_counter(tmp_path)
+    assert figures["samples"] == 1300
+    assert figures["wrong"] == 0
+    # 450 ps of each gap at 5 ps a sample
+    assert figures["rise_gap"] == 90 and figures["fall_gap"] == 90
+    # 32 and 256 reference cycles of 6405 ps hold 512.4 and 4099.2 ring cycles
+    assert figures["short"] in (512, 513)
+    assert figures["long"] in (4099, 4100)
+
+
+COUNTER_FAULTS = {
+    "rise count only": ("assign read_rise = phase[3] ^ phase[2];", "assign read_rise = 1'b1;"),
+    "fall word 16 off": ("gray_to_binary(settled[13:4]) + 10'(!phase[3])", "gray_to_binary(settled[13:4])"),
+    "halves swapped": ("assign read_rise = phase[3] ^ phase[2];", "assign read_rise = !(phase[3] ^ phase[2]);"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(COUNTER_FAULTS))
+def test_counter_bench_catches_a_fault(tmp_path, fault):
+    old, new = COUNTER_FAULTS[fault]
+    text = (ROOT / "rtl" / "freq_counter.sv").read_text()
+    assert old in text
+    broken = tmp_path / "freq_counter.sv"
+    broken.write_text(text.replace(old, new))
+    assert run_counter(tmp_path, broken)["wrong"] > 0
+
+
+@pytest.mark.parametrize("garble", [1, 2])
+def test_counter_bench_catches_a_garbled_state(tmp_path, garble):
+    assert run_counter(tmp_path, garble=garble)["wrong"] > 0
+
+
+def test_counter_figures_need_every_line():
+    good = "counter samples=5 wrong=0 rise_gap=1 fall_gap=2\nwindow 0 count=512\nwindow 1 count=4099\n"
+    assert counter_figures(good)["long"] == 4099
+    with pytest.raises(ValueError):
+        counter_figures(good.replace("window 1 count=4099\n", ""))
+    with pytest.raises(ValueError):
+        counter_figures(good.replace("wrong=0", "wrong=x"))
+    with pytest.raises(ValueError):
+        counter_figures("")
+
+
+# YOSYS
+def yosys_read(tmp_path, sources, top):
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is needed to read the RTL")
+    script = (f"read_slang {' '.join(map(str, sources))} --top {top}; "
+              f"hierarchy -check -top {top}; proc; check -assert")
+    # a short TMPDIR, because the ABC step of Yosys can hang on a long one
+    return subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120, env=dict(os.environ, TMPDIR="/tmp"))
+
+
+@pytest.mark.parametrize("top", ["relock_logic", "loop_logic"])
+def test_yosys_reads_every_file(tmp_path, top):
+    done = yosys_read(tmp_path, RTL, top)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_yosys_read_fails_on_a_broken_file(tmp_path):
+    broken = tmp_path / "freq_counter.sv"
+    broken.write_text((ROOT / "rtl" / "freq_counter.sv").read_text().replace("endmodule", ""))
+    sources = [path for path in RTL if path.name != "freq_counter.sv"] + [broken]
+    assert yosys_read(tmp_path, sources, "relock_logic").returncode != 0

@@ -4,7 +4,12 @@ from cocotb.triggers import ReadOnly, Timer
 REFERENCE_PS = 6400
 HALF_PS = REFERENCE_PS // 2
 DRIVE_PS = REFERENCE_PS - 400       # plant results and register port set up before the edge
-DIVCLK_HIGH_PS = 1000
+DIVCLK_HIGH_CYCLES = 8              # the retimed d16 falls as the divider enters state 0
+# The logic's divclk counts change a flop delay after divclk, while divstate
+# changes with it. The bench drives divclk that much later than divstate, which
+# puts the same gap into a simulation without delays. sg13g2_dfrbp_1 clock to Q,
+# slow liberty (1.08 V, 125 C), 0.17 ns clock slope, 39 fF.
+COUNT_DELAY_PS = 450
 
 PIN_NAMES = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en")
 
@@ -22,7 +27,9 @@ class PlantDriver:
         self.dut = dut
         self.plant = plant
         self.cycle = 0
-        self.divclk_fall_ps = None
+        self.divclk_pending = []        # (ps from reset, level) on the divclk pin
+        self.divider_changes = []       # (ps from reset, level) of the divider state's own edges
+        self.next_sample = {}
         self.writes = []
         self.write_phase = 0
         self.standby_at_ps = None
@@ -63,18 +70,18 @@ class PlantDriver:
         for observer in self.observers:
             observer(self)
 
-        events = []
-        if self.divclk_fall_ps is not None:
-            events.append((self.divclk_fall_ps, "divclk", 0))
-            self.divclk_fall_ps = None
+        # divclk edges, late by the count delay, some falling in the next cycle
+        base = self.cycle * REFERENCE_PS
         for edge_s in result["divclk_edges"]:
-            rise = min(max(int(round(edge_s * 1e12)), 1), REFERENCE_PS - 1)
-            events.append((rise, "divclk", 1))
-            fall = rise + DIVCLK_HIGH_PS
-            if fall < REFERENCE_PS:
-                events.append((fall, "divclk", 0))
-            else:
-                self.divclk_fall_ps = fall - REFERENCE_PS
+            rise = base + min(max(int(round(edge_s * 1e12)), 1), REFERENCE_PS - 1)
+            fall = rise + int(round(DIVCLK_HIGH_CYCLES / result["fnat_hz"] * 1e12))
+            self.divider_changes += [(rise, 1), (fall, 0)]
+            self.divclk_pending += [(rise + COUNT_DELAY_PS, 1), (fall + COUNT_DELAY_PS, 0)]
+        end = base + REFERENCE_PS
+        events = [(at - base, "divclk", level) for at, level in self.divclk_pending if at < end]
+        self.divclk_pending = [(at, level) for at, level in self.divclk_pending if at >= end]
+        self.describe_sample(end)
+
         if running:
             events.append((HALF_PS, "refclk", 0))
         events.append((DRIVE_PS, "inputs", None))
@@ -93,6 +100,16 @@ class PlantDriver:
                 getattr(dut, what).value = level
         await Timer(REFERENCE_PS - now, unit="ps")
         self.cycle += 1
+
+    def describe_sample(self, at):
+        """Time from the divider's last rise and fall to the refclk edge at the given time."""
+        self.divider_changes = [(time, level) for time, level in self.divider_changes
+                                if time > at - 2 * REFERENCE_PS]
+        sample = {}
+        for level, name in ((1, "after_rise_ps"), (0, "after_fall_ps")):
+            before = [at - time for time, edge in self.divider_changes if edge == level and time <= at]
+            sample[name] = min(before) if before else None
+        self.next_sample = sample
 
     def drive_inputs(self, result):
         dut = self.dut
@@ -149,3 +166,5 @@ class PlantDriver:
         dut.rst_n.value = 1
         await Timer(REFERENCE_PS - 1, unit="ps")
         self.cycle = 0
+        self.divclk_pending = []
+        self.divider_changes = []

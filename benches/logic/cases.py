@@ -4,7 +4,7 @@ import random
 
 import cocotb
 
-from benches.logic import plants
+from benches.logic import adapter, plants
 from benches.logic.adapter import PlantDriver, value
 
 REFERENCE_US = 6.4e-3
@@ -229,25 +229,62 @@ async def case_refclk_sweep(dut, results):
     fnat = driver.result["fnat_hz"]
     driver.plant.fnat_scale *= plants.TARGET_HZ * (1 + 1 / 1024) / fnat
     await driver.run(100)
-    errors = 0
-    worst = 0.0
+
+    # The total read after an edge is the sample of the edge before, which the
+    # adapter described one cycle earlier still. Each sample is judged against
+    # the ring cycles summed since the sweep began, so a run of samples inside
+    # one gap counts sample by sample.
+    described = []
+    elapsed = [0.0]
+    samples = []
     states = set()
-    previous = None
-    for _ in range(1100):
+    for step in range(1102):
         await driver.step()
-        total = driver.last["total"]
-        truth = driver.result["fnat_hz"] * plants.REFERENCE_S
-        if previous is not None:
-            difference = (total - previous) % (1 << 14)
-            worst = max(worst, abs(difference - truth))
-            if abs(difference - truth) >= 2:
-                errors += 1
-        previous = total
+        described.append(driver.next_sample)
+        elapsed.append(elapsed[-1] + driver.result["fnat_hz"] * plants.REFERENCE_S)
+        if step >= 2:
+            samples.append((driver.last["total"], elapsed[-3], described[-3]))
         states.add(int(dut.counter.state.value))
-    results["worst_error_cycles"] = round(worst, 3)
-    results["sample_errors"] = errors
+    judged = sweep_errors(samples, adapter.COUNT_DELAY_PS)
+    results.update(judged)
     check(len(states) == 16, f"only {len(states)} divider states sampled")
-    check(errors == 0, f"{errors} samples erred by two ring cycles or more (worst {worst:.2f})")
+    check(judged["samples_in_rise_gap"] > 0 and judged["samples_in_fall_gap"] > 0,
+          f"no sample within {adapter.COUNT_DELAY_PS} ps of both divclk edges")
+    check(judged["wrong_counts"] == 0,
+          f"{judged['wrong_counts']} samples erred by two ring cycles or more "
+          f"(worst {judged['worst_error_cycles']:.2f}, {judged['wrong_in_gap']} of them in a gap)")
+
+
+def sweep_errors(samples, gap_ps, modulus=1 << 14):
+    """Judges each (total, elapsed ring cycles, sample description) of a refclk sweep.
+
+    A sample is wrong when its total strays two ring cycles or more from the
+    median offset between the totals and the elapsed cycles.
+    """
+    if len(samples) < 3:
+        raise ValueError(f"{len(samples)} samples are too few to judge a sweep")
+    first_total, first_elapsed, _ = samples[0]
+    offsets = []
+    for total, elapsed, _ in samples:
+        if total is None:
+            raise ValueError("a sampled total is unknown")
+        count = (total - first_total) % modulus
+        offsets.append((count - (elapsed - first_elapsed) + modulus / 2) % modulus - modulus / 2)
+    centre = sorted(offsets)[len(offsets) // 2]
+    judged = {"wrong_counts": 0, "wrong_in_gap": 0, "worst_error_cycles": 0.0,
+              "samples_in_rise_gap": 0, "samples_in_fall_gap": 0}
+    for offset, (_, _, sample) in zip(offsets, samples):
+        in_gap = False
+        for name, key in (("after_rise_ps", "samples_in_rise_gap"), ("after_fall_ps", "samples_in_fall_gap")):
+            if sample.get(name) is not None and sample[name] <= gap_ps:
+                judged[key] += 1
+                in_gap = True
+        error = abs(offset - centre)
+        judged["worst_error_cycles"] = max(judged["worst_error_cycles"], round(error, 3))
+        if error >= 2:
+            judged["wrong_counts"] += 1
+            judged["wrong_in_gap"] += in_gap
+    return judged
 
 
 async def case_wake(dut, corner, scale, results):
@@ -425,10 +462,21 @@ def plan():
     return cases
 
 
+def plant_names():
+    # A corner whose set does not load is named with its error, and its cases miss.
+    names = {}
+    for corner in CORNERS:
+        try:
+            names[corner] = plant_set(corner).name
+        except (OSError, ValueError) as error:
+            names[corner] = f"none: {error}"
+    return names
+
+
 @cocotb.test()
 async def logic_bench(dut):
     chosen = os.environ.get("LOGIC_CASES")
-    report = {"plant": {corner: plant_set(corner).name for corner in CORNERS}, "cases": {}}
+    report = {"plant": plant_names(), "cases": {}}
     cases = report["cases"]
 
     for name, body in plan():

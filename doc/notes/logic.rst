@@ -23,8 +23,9 @@ smaller top level that the transistor loop deck runs through d_cosim (below).
      - reset, counted bias wait, band search, pretune, align, acquire,
        locked, loss of lock, standby exit and calibration failure
    * - freq_counter
-     - ring cycles over 32 or 256 reference cycles from a Gray-coded divclk
-       count and the Gray-coded divstate, both sampled on one refclk edge
+     - ring cycles over 32 or 256 reference cycles from two Gray-coded
+       divclk counts (one kept on each edge) and the Gray-coded divstate, all
+       sampled on one refclk edge
    * - band_search
      - six-step binary search on 256-cycle counts, keeping the nearer of the
        two bracketing bands
@@ -120,6 +121,64 @@ convergence the sequencer stops in the failed state with
 window. Its sign is the side that the fixed step c corrects, taken from the
 phase-step fit (an advance gives a negative offset, a slow ring). Its reset
 value is 0, so the side is never assumed (DR-31).
+
+Ring count
+----------
+
+``freq_counter`` counts ring cycles for the band search and the placements.
+divclk is the retimed ``d16``, so it rises as the divider enters state 8 and
+falls as it enters state 0, and ``divstate3`` rises with it (3.7 ps later at
+tt in the enable cases bench, schematic). A single Gray count of divclk
+rises changes a flop delay after divclk, while divstate is already 8. A
+refclk sample in that gap reads state 8 with the old count, 16 ring cycles
+low. The kit's ``sg13g2_dfrbp_1`` takes 0.25 to 0.29 ns from clock to Q at
+light load in the typical liberty and up to about 0.45 ns in the slow one,
+so 4 to 7% of the samples land in the gap when refclk and the ring are
+unrelated.
+
+We therefore keep two words. The rise count is a Gray counter clocked by the
+rising edge of divclk. The fall word takes a copy of the rise count on every
+falling edge, when the rise count has been steady for eight ring periods.
+Both words and divstate pass together through a two-flop synchroniser on
+refclk. The decoded state gives the phase p, the ring periods since divclk
+rose (state minus 8), and the total is
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase p
+     - Word read
+     - Total
+   * - 4 to 11
+     - rise count R
+     - 16 R + p
+   * - 12 to 15
+     - fall word F, equal to R there
+     - 16 F + p
+   * - 0 to 3
+     - fall word F, one behind R there
+     - 16 (F + 1) + p
+
+Each word is read only in the half of the divider cycle that lies four ring
+periods (1.6 ns) or more from its own change, so a clock-to-output delay of
+up to 1.6 ns is tolerated. The choice between the words is the Gray bit
+``divstate2``, which changes only at the steps 3 to 4 and 11 to 12. There
+both words are steady and agree, so a sample caught in either of those steps
+still gives a right total. Because the fall word is a copy, the two words
+cannot drift apart. If divclk is high when reset is released, the total
+can read 16 high until the first fall of divclk. Every count starts after the
+24-cycle bias wait, well past that.
+
+The counter is checked alone in Icarus by
+``test_counter_reads_every_sample_phase`` (``tests/test_rtl.py``). A divider
+of 400 ps ring periods moves divstate on each ring edge and divclk 450 ps
+later, and refclk moves 5 ps against the divider in each of 1300 cycles, so
+90 samples fall in each gap. Every total must equal the ring edges before
+its sample plus 8, and the 32-cycle and 256-cycle windows must read 512 or
+513 and 4099 or 4100. The same bench must fail with the rise count alone
+(the previous design, 90 wrong samples), with the fall word's correction
+left out (320 wrong), with the halves swapped (180 wrong), and with divstate
+driven in binary or with its bits reversed.
 
 Alignment
 ---------
@@ -491,17 +550,23 @@ other scripts.
 
 The adapter drives refclk at 156.25 MHz, reads the logic's pins just after
 each rising edge, calls ``plant.step`` once a reference cycle, drives the
-divclk edges at their times inside the cycle and sets the captures, endet,
-the lock phase and divstate 400 ps before the next edge. ``even`` is the
-inverse of clk78 after the edge. The plant is ``aalu.model.Plant`` with the
-fitted set ``tests/cases/model_NAME.json`` of each corner where it exists,
-and otherwise the stand-in plant of ``benches/logic/standin_plant.py``, whose
+divclk edges and sets the captures, endet, the lock phase and divstate 400
+ps before the next edge. divstate is the state at that edge. divclk falls
+eight ring periods after it rises, as the retimed ``d16`` does, and both of
+its edges are driven 450 ps late (``COUNT_DELAY_PS``), which puts the
+clock-to-output delay of the logic's count flops between divclk and divstate
+in a simulation that has no delays. ``even`` is the inverse of clk78 after
+the edge. The plant is ``aalu.model.Plant`` with the fitted set
+``tests/cases/model_NAME.json`` of each corner where it exists, and
+otherwise the stand-in plant of ``benches/logic/standin_plant.py``, whose
 hand-written corner sets keep the band ends of the ring sweep, a fixed step
 of 10 to 14 ps with a pull of 22 to 26 ps, and a TDC stage of 22 to 41 ps.
 ``LOGIC_PLANT`` forces one (``model``, ``model-handmade`` or ``stand-in``).
-The calibration registers are written after reset from the plant's set: the
-window offset from the fixed step and the fine gain, the count gain from the
-fine gain, the swallow offset from a run of the plant (below), and the widths.
+A corner whose set does not load is reported with the error, and each of its
+cases misses. The calibration registers are written after reset from the
+plant's set: the window offset from the fixed step and the fine gain, the
+count gain from the fine gain, the swallow offset from a run of the plant
+(below), and the widths.
 
 Every case is a count of reference cycles. The cold limit is 9375 cycles
 (60 us), and a wake-up must lock within 313 cycles (2 us).
@@ -538,9 +603,11 @@ Every case is a count of reference cycles. The cold limit is 9375 cycles
        lock value, and the loop relocks
    * - ``refclk_sweep``
      - manual mode, hold open, ring at 16 fref plus 1/1024, so each refclk
-       edge moves 1/64 ring period across every divider step: the sampled
-       ring count errs by under two cycles at every edge over 1100 edges,
-       and all 16 states are sampled (DR-35)
+       edge moves 1/64 ring period across every divider step: over 1100
+       edges no sampled total strays two ring cycles or more from the ring
+       cycles elapsed (judged against their median offset), all 16 states
+       are sampled, and samples fall within 450 ps after both divclk edges
+       (DR-35)
    * - ``standby_mid_search``, ``standby_before_lock``
      - standby pin asserted and released at odd times inside a reference
        cycle during the band search and during the first acquire: the exit
@@ -575,27 +642,55 @@ them two cold starts, the long lock, the far-side case and most wake-ups.
 Results
 ~~~~~~~
 
-From ``python3 -m benches.logic.run`` with the stand-in plant (the fitted
-model sets were not there yet), which is the RTL closed around the stand-in,
-not around the schematic:
+Every figure below is the RTL in Icarus closed around a plant, not around
+the schematic, and the corners are the plant's. The runs are
+``python3 -m benches.logic.run`` with the two-word counter and the bench's
+450 ps count delay. The fitted run uses ``aalu.model.Plant`` with the fitted
+sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Fitted sets at every corner
+     - Stand-in at every corner
    * - failures
-     - 0 of 46 cases
+     - 1 of 46 (``target_between_bands``)
+     - 0 of 46
    * - reset_unknowns
+     - 0
      - 0
    * - cold lock, worst of the cold cases
      - 13.7 us
+     - 13.7 us
    * - wake lock, every wake-up and divider start state
-     - 1.77 us (tt, ss), 1.74 us (ff)
-   * - ring placed before injection, from 16 fref
-     - -0.09 to -0.29%, window centres -0.16 to -0.22%
+     - 1.69 us (tt, ff), 1.66 us (ss)
+     - 1.77 us
+   * - ``refclk_sweep``: wrong samples, samples in the rise and fall gaps
+     - 0, 69, 142
+     - 0, 72, 72
    * - bench CPU time
-     - 50 to 61 s
+     - 79 s
+     - 65 s
+
+In ``target_between_bands`` the plant slips with the lock flag high (cycle
+1952, -38.2 ps). The previous counter with the previous bench misses the
+same case at the same cycle, and nothing else. The previous counter with
+this bench misses 7 cases: the sweep (69 samples 16 cycles low, every one
+in the gap), both ss wake-ups, ``standby_writes`` and two divider start
+states, all with no lock after the wake-up, and ``target_between_bands``.
+
+Two earlier runs, with older sets, gave the same picture:
+
+- With the previous fitted tt and ff sets and the stand-in at ss, 2 of 46
+  missed (the two ff wake-ups, lock falling 32 and 34 cycles after it
+  rose). The previous counter missed 6 there, adding the sweep (69 wrong
+  samples), ``wake_tt_plus_1pct``, ``far_side_no_runaway`` (code from 26 up
+  to 55) and ``cold_ff_slow``.
+- With the model's hand-made parameters (``LOGIC_PLANT=model-handmade``) 21
+  missed: the ss cold start and wake-ups slip in lock, and the tt wake-ups
+  and the 16 divider start states lock in 2.05 us. The previous counter and
+  bench give the same 21 misses with the same figures.
 
 The wake-up time is 2 synchroniser cycles, the 0.31 us bias wait, the
 32-cycle count, the 0.31 us DAC settling, about 0.36 us of alignment and the
@@ -616,15 +711,19 @@ Limits
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
 - The behavioural loop ran at typical conditions only.
-- The logic bench's figures come from the stand-in plant. With
-  ``aalu.model.Plant`` and hand-made parameters (``LOGIC_PLANT=model-handmade``)
-  37 of the 46 cases pass, among them every tt case but ``lock_holds``. At ss
-  the loop ends out of range after its alignment, and at ff and in
-  ``lock_holds`` the plant reports a slip while the lock flag is high. We
-  traced the ss case to a window A that opens before the reference edge and
-  closes after it. The model then takes that capture one reference period
-  short, which reads as D of -44 (6.4 ns over 41 ps, modulo 112) with endet
-  high. These runs are not counted in the results above.
+- An earlier run with the hand-made parameters passed 37 of the 46 cases.
+  At ss the loop then ended out of range after its alignment. We traced that
+  to a window A that opens before the reference edge and closes after it.
+  The model then takes that capture one reference period short, which reads
+  as D of -44 (6.4 ns over 41 ps, modulo 112) with endet high.
+- The count delay of 450 ps in the bench is the slow liberty's clock to Q of
+  one flop. The delay of the laid-out logic is not known until the flow
+  runs. The flow must treat the refclk sample flops as asynchronous inputs,
+  and the fall word's capture of the rise count as a path of half a divclk
+  cycle (3.2 ns).
+- The bench's divclk falls exactly eight ring periods after it rises, also
+  across a swallow, where the real ``d16`` falls one period later. The
+  sequencer never runs a count during an alignment, where the swallows are.
 - The swallow offset must place both lock points where the closing ring edge
   of window A still follows the injection. Because en_a lags the ring edges
   that time it, endet can read high with the injection past that edge, where D
@@ -657,6 +756,19 @@ Failures met
 - The modulator's accumulator kept running for four reference cycles after
   the hold opened, so the retained residue moved in standby. The clock is now
   gated on the edge that opens the hold.
+- The ring count was first kept by one Gray counter on the rising edge of
+  divclk. A refclk sample that falls after divstate has moved to 8 but before
+  the counter's flops have changed reads 16 ring cycles low. The bench did
+  not show it, because its divclk changed in the same instant as the count
+  and fell 1000 ps after it rose. Once divclk was driven 450 ps after
+  divstate and high for eight ring periods, the refclk sweep read 72 of 1100
+  samples 16 cycles low with the stand-in plant, 73 with the hand-made model
+  parameters and 69 with the fitted model, every one of them inside the gap.
+  The sweep then judged the difference between successive samples, so a run
+  of wrong samples counted only at its two ends (2 errors). The counter now
+  keeps a fall word as well (Ring count, above), and the sweep judges every
+  sample against the ring cycles elapsed. It reads no wrong sample in any of
+  the three.
 
 
 - Flops whose reset was low from time 0 stayed unknown in Icarus, because no
