@@ -17,8 +17,10 @@ REFERENCE_S = 6.4e-9
 RATIO = 16
 F_TARGET = RATIO / REFERENCE_S
 CODES = 4
-LAW_TOLERANCE = 0.1          # rms misfit of the width law above which each code keeps its own fraction
 BANDS = 64
+TABLE_POINTS = 2048         # net step table over half a ring period
+NULL_POINTS = 5             # measured points behind the slope at a null, as the phase-transfer bench reads it
+MIN_POINTS = 8              # fewest points of a code that injects, the two-harmonic fit's own minimum
 DAC_CODES = 64
 
 PINS = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en", "even")
@@ -46,12 +48,7 @@ def gray(value):
 
 # INJECTION LAW
 
-def correction_fraction(width_s, tau_s):
-    """The exponential law: alpha = 1 - exp(-w / tau), tau set by switch resistance and node capacitance."""
-    return 1.0 - math.exp(-width_s / tau_s)
-
-
-def net_step(error_s, period_s, advance_s, sines, cosines, scale=1.0):
+def net_step(error_s, period_s, advance_s, sines, cosines):
     """Net advance of the ring at one injection: the fixed step plus the restoring step.
 
     error_s is the time from the switch release to the nearest rising ring crossing, positive
@@ -62,7 +59,138 @@ def net_step(error_s, period_s, advance_s, sines, cosines, scale=1.0):
     restoring = 0.0
     for k, (a, b) in enumerate(zip(sines, cosines), start=1):
         restoring += a * math.sin(k * x) + b * math.cos(k * x)
-    return advance_s + scale * restoring
+    return advance_s + restoring
+
+
+def rising_costs(values):
+    """Squared error of the least-squares rising fit of every prefix of values, empty prefix first."""
+    blocks = []          # sum, sum of squares, count
+    costs = [0.0]
+    total = 0.0
+    for value in values:
+        block = [value, value * value, 1]
+        while blocks and blocks[-1][0] / blocks[-1][2] > block[0] / block[2]:
+            last = blocks.pop()
+            total -= last[1] - last[0] ** 2 / last[2]
+            block = [block[0] + last[0], block[1] + last[1], block[2] + last[2]]
+        blocks.append(block)
+        total += block[1] - block[0] ** 2 / block[2]
+        costs.append(total)
+    return costs
+
+
+def split_fold(errors_s, steps_s, fold_s):
+    """The points as a rising and a falling arc of (error, step) pairs, unwrapped from the rising arc's start.
+
+    The split is that of the least-squares fit which rises once and falls once over the
+    fold, so a point that lands on the wrong side of the fold joins the arc it fits.
+    """
+    order = sorted(range(len(errors_s)), key=lambda i: errors_s[i])
+    errors = [errors_s[i] for i in order]
+    steps = [steps_s[i] * 1e12 for i in order]
+    count = len(errors)
+    # exact ties differ only by rounding, so they go to the first split found
+    tolerance = 1e-9 * sum(v * v for v in steps)
+    best = None
+    for start in range(count):
+        values = steps[start:] + steps[:start]
+        rising = rising_costs(values)
+        falling = rising_costs(values[::-1])
+        for length in range(1, count + 1):
+            cost = rising[length] + falling[count - length]
+            if best is None or cost < best[0] - tolerance:
+                best = (cost, start, length)
+    _, start, length = best
+    indices = [(start + k) % count for k in range(count)]
+    points = [(errors[i] + (fold_s if k and errors[i] < errors[start] else 0.0), steps_s[order[i]])
+              for k, i in enumerate(indices)]
+    return points[:length], points[length:]
+
+
+def local_parabola(arc, index, count=NULL_POINTS):
+    """Coefficients of the parabola through the count points of an arc nearest to its point index."""
+    import numpy as np
+
+    positions = np.array([p for p, _ in arc])
+    values = np.array([v for _, v in arc])
+    nearest = np.argsort(np.abs(positions - positions[index]), kind="stable")[:count]
+    return np.polyfit(positions[nearest], values[nearest], min(2, nearest.size - 1))
+
+
+def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS):
+    """Net step of one code on a grid of errors -T/4 + k T / (2 points), from its measured points.
+
+    Along each arc of split_fold the step blends, between neighbouring points, the parabolas
+    through the five points nearest to each, which is how the phase-transfer bench reads its
+    slope. The two ends of an arc keep their measured levels, and the step is held within
+    the arc's measured range, so the window is the points' own. Between the arcs (the fold)
+    it passes from one end level to the next along a smooth step.
+    """
+    import numpy as np
+
+    fold = period_s / 2
+    spacing = fold / points
+    table = [0.0] * points
+    if not errors_s:
+        return table
+    rising, falling = split_fold(errors_s, steps_s, fold)
+    pieces = []
+    ends = []
+    for arc in (rising, falling):
+        if not arc:
+            continue
+        parabolas = [local_parabola(arc, j) for j in range(len(arc))]
+        low, high = min(v for _, v in arc), max(v for _, v in arc)
+
+        def level(e, j, arc=arc, low=low, high=high, parabolas=parabolas):
+            # each end of an arc keeps its own measured level, on its parabola's slope
+            if j in (0, len(arc) - 1):
+                position, value = arc[j]
+                value += float(np.polyval(np.polyder(parabolas[j]), position)) * (e - position)
+            else:
+                value = float(np.polyval(parabolas[j], e))
+            return min(high, max(low, value))
+
+        for j in range(len(arc) - 1):
+            start, stop = arc[j][0], arc[j + 1][0]
+            if stop > start:
+                pieces.append((start, stop, lambda e, j=j, start=start, stop=stop, level=level:
+                               level(e, j) + (level(e, j + 1) - level(e, j)) * (e - start) / (stop - start)))
+        ends.append(((arc[0][0], level(arc[0][0], 0)), (arc[-1][0], level(arc[-1][0], len(arc) - 1))))
+    for k, (_, (start, first)) in enumerate(ends):
+        stop, last = ends[(k + 1) % len(ends)][0]
+        while stop <= start:
+            stop += fold
+        pieces.append((start, stop, lambda e, start=start, stop=stop, first=first, last=last:
+                       first + (last - first) * (3 - 2 * (e - start) / (stop - start)) * ((e - start) / (stop - start)) ** 2))
+
+    origin = -fold / 2
+    for start, stop, step in pieces:
+        for k in range(math.ceil((start - origin) / spacing), math.ceil((stop - origin) / spacing)):
+            table[k % points] = step(origin + k * spacing)
+    return table
+
+
+def unstable_fraction(table):
+    """Error, as a fraction of the period in [-1/4, 1/4), where a net step table falls steepest through zero.
+
+    Without a falling zero it is the table's peak, where the fold begins.
+    """
+    points = len(table)
+    falls = [(table[(k + 1) % points] - table[k], k + table[k] / (table[k] - table[(k + 1) % points]))
+             for k in range(points) if table[k] >= 0 > table[(k + 1) % points]]
+    position = min(falls)[1] if falls else max(range(points), key=lambda k: table[k])
+    return -0.25 + position / (2 * points)
+
+
+def table_step(table, error_s, period_s):
+    """Net step from a transfer table at an error in a ring of period_s, linear between the grid points."""
+    points = len(table)
+    position = ((error_s / period_s + 0.25) % 0.5) * 2 * points
+    index = int(position)
+    fraction = position - index
+    index %= points
+    return table[index] + (table[(index + 1) % points] - table[index]) * fraction
 
 
 def transfer_window(step, period_s, points=2048):
@@ -102,9 +230,11 @@ class CornerParams:
     transfer_cos: list
     alpha: list                  # correction fraction measured at each code
     fit_rms_s: list              # rms misfit of each code's phase-step fit
+    point_period_s: list         # ring period of each code's phase-transfer run, 0 where the gate never switched
+    point_errors_s: list         # measured error before each injection, folded into [-T/4, T/4)
+    point_steps_s: list          # net step measured after it
     tau_s: float                 # exponential law of the fraction against the width
     law_rms: float
-    fraction_source: str         # "law" where the law fits the bench, else "bench"
     track_pw: int                # width code of the lock
     injection_delay_s: float     # reference edge to switch release
     window_lag_s: float          # retiming edge to the window edge (the CMOS path)
@@ -193,10 +323,26 @@ class CornerParams:
                         or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not abs(v) < 1e-9
                                for v in code):
                     raise ParameterError(f"{name} holds {code!r}")
+        for name in ("point_errors_s", "point_steps_s"):
+            if not isinstance(getattr(self, name), list) or len(getattr(self, name)) != CODES:
+                raise ParameterError(f"{name} must hold {CODES} codes")
+        numbers("point_period_s", CODES, 0.0, 2e-9)
+        for pw in range(CODES):
+            errors, steps = self.point_errors_s[pw], self.point_steps_s[pw]
+            if not isinstance(errors, list) or not isinstance(steps, list) or len(errors) != len(steps):
+                raise ParameterError(f"code {pw}: phase-transfer errors and steps must be lists of equal count")
+            if self.pulse_width_s[pw] == 0 and not errors:
+                continue
+            if len(errors) < MIN_POINTS or not self.point_period_s[pw] > 0:
+                raise ParameterError(f"code {pw}: {len(errors)} phase-transfer points at a period of "
+                                     f"{self.point_period_s[pw]!r} s")
+            for value in errors + steps:
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not abs(value) < 1e-9:
+                    raise ParameterError(f"code {pw}: phase-transfer point {value!r}")
+            if any(abs(e) > self.point_period_s[pw] / 4 * (1 + 1e-9) for e in errors):
+                raise ParameterError(f"code {pw}: a phase-transfer error lies outside a quarter period")
         number("tau_s", 1e-13, 1e-7)
         number("law_rms", 0.0, 10.0)
-        if self.fraction_source not in ("law", "bench"):
-            raise ParameterError(f"fraction_source is {self.fraction_source!r}")
         if self.track_pw not in range(CODES) or isinstance(self.track_pw, bool):
             raise ParameterError(f"track_pw is {self.track_pw!r}")
         number("injection_delay_s", 0.0, REFERENCE_S)
@@ -217,18 +363,40 @@ class CornerParams:
         (v0, f0), (v1, f1) = points[index], points[index + 1]
         return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
 
-    def fraction(self, pw):
-        if self.fraction_source == "law" and self.pulse_width_s[pw] > 0:
-            return correction_fraction(self.pulse_width_s[pw], self.tau_s)
-        return self.alpha[pw]
-
-    def scale(self, pw):
-        """Factor on the fitted restoring step: the law's fraction over the measured one, where the law is used."""
-        return self.fraction(pw) / self.alpha[pw] if self.alpha[pw] > 0 else 1.0
+    def tables(self):
+        """Net step table of each code (transfer_table), made once."""
+        # Keyed on the lists themselves, so a field set anew rebuilds the tables but a list
+        # changed in place does not.
+        key = (id(self.point_period_s), id(self.point_errors_s), id(self.point_steps_s))
+        cached = self.__dict__.get("_tables")
+        if cached is None or cached[0] != key:
+            tables = [transfer_table(self.point_errors_s[pw], self.point_steps_s[pw],
+                                     self.point_period_s[pw] or 1 / F_TARGET) for pw in range(CODES)]
+            cached = (key, tables)
+            self.__dict__["_tables"] = cached
+        return cached[1]
 
     def step(self, error_s, period_s, pw):
-        return net_step(error_s, period_s, self.advance_s[pw], self.transfer_sin[pw], self.transfer_cos[pw],
-                        self.scale(pw))
+        return table_step(self.tables()[pw], error_s, period_s)
+
+    def fit_step(self, error_s, period_s, pw):
+        """The bench's two-harmonic fit alone."""
+        return net_step(error_s, period_s, self.advance_s[pw], self.transfer_sin[pw], self.transfer_cos[pw])
+
+    def bench_window(self, pw=None):
+        """Lock margin of the measured points and the slope at the null as the phase-transfer bench reads it.
+
+        The bench's own lock_margin_ps is the fit's (fit_step).
+        """
+        from aalu import injfit
+
+        pw = self.track_pw if pw is None else pw
+        steps = self.point_steps_s[pw]
+        if not steps:
+            raise ParameterError(f"code {pw} injected nothing at the bench")
+        fit = {"c": self.advance_s[pw], "sin": self.transfer_sin[pw], "cos": self.transfer_cos[pw],
+               "period": self.point_period_s[pw], "errors": self.point_errors_s[pw], "advances": steps}
+        return min(max(steps), -min(steps)), injfit.transfer_figures(fit)["lock_slope"]
 
     def null(self):
         """Band and code whose natural frequency comes nearest 16 fref, with the code nearest mid range."""
@@ -282,8 +450,8 @@ class Plant:
         self._mean_gain = (1 - self._decay) / x
         self._rows = [[(v, f) for v, f in zip(params.ring_vtunes, row) if f is not None]
                       for row in params.ring_table_hz]
-        self._transfers = [(params.advance_s[pw], params.transfer_sin[pw], params.transfer_cos[pw], params.scale(pw))
-                           for pw in range(CODES)]
+
+        self._tables = params.tables()
 
         # ring and filter
         self.vtune = params.dac_vtune[DAC_CODES // 2]
@@ -292,8 +460,7 @@ class Plant:
         stable = stable_error(params, 1 / F_TARGET, params.track_pw)
         self._stable = 0.0 if stable is None else stable
         self._phase_select = round(((-self._stable * F_TARGET - 0.25) % 1.0) * 8) / 8 % 1.0
-        self._error = None
-        self._unfolded = 0.0
+        self._boundary = unstable_fraction(self._tables[params.track_pw])
         self._basin = None
 
         # divider and enable
@@ -362,7 +529,7 @@ class Plant:
             self._powered = False
             self._events = []
             self._open = {"a": None, "b": None}
-            self._error = None
+            self._basin = None
             self._last_rst, self._last_swallow = pin["div_rst"], pin["swallow"]
             return self._outputs([], self._state, None, 0.0, 0, None)
         period = 1.0 / self._frequency(pin["band"], mean)
@@ -383,12 +550,8 @@ class Plant:
         t_inject = p.injection_delay_s
         error = wrap(edge - t_inject, period)
         slipped = 0
-        if self._error is not None:
-            self._unfolded += wrap(error - self._error, period)
-        else:
-            self._unfolded = error
-        self._error = error
-        basin = math.floor((self._unfolded - self._stable + period / 4) / (period / 2))
+        # the unstable points, half a period apart, split the period into two basins
+        basin = math.floor((error / period - self._boundary) % 1.0 * 2)
         if self._basin is not None and basin != self._basin:
             slipped = 1
         self._basin = basin
@@ -412,7 +575,7 @@ class Plant:
         inject = self.reference_running and bool(pin["inj_en"])
         advance = 0.0
         if inject:
-            advance = net_step(error, period, *self._transfers[pin["pw"]])
+            advance = table_step(self._tables[pin["pw"]], error, period)
             if self._armed:
                 self._armed = False
                 self._release_at = t_inject + p.release_s
@@ -662,11 +825,13 @@ def fit_injection(corner, workdir, processes, null):
         if figures is None:
             # the gate never switched, so the code injects nothing
             codes[code] = {"width": 0.0, "advance": 0.0, "sin": [0.0] * harmonics, "cos": [0.0] * harmonics,
-                           "alpha": 0.0, "rms": 0.0}
+                           "alpha": 0.0, "rms": 0.0, "period": 0.0, "errors": [], "steps": []}
             continue
-        codes[code] = {"width": figures["width_ps"] * 1e-12, "advance": figures["fit"]["c"],
-                       "sin": list(figures["fit"]["sin"]), "cos": list(figures["fit"]["cos"]),
-                       "alpha": figures["alpha"], "rms": figures["fit_rms_ps"] * 1e-12}
+        fit = figures["fit"]
+        codes[code] = {"width": figures["width_ps"] * 1e-12, "advance": fit["c"],
+                       "sin": list(fit["sin"]), "cos": list(fit["cos"]),
+                       "alpha": figures["alpha"], "rms": figures["fit_rms_ps"] * 1e-12,
+                       "period": fit["period"], "errors": list(fit["errors"]), "steps": list(fit["advances"])}
 
     # reference edges at the source, mid ramp, against the switch releases of the track code
     track = int(result["track_code"])
@@ -1072,7 +1237,6 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
 
     # width law over the codes
     codes = [injection["codes"][code] for code in range(CODES)]
-    source = "law" if injection["law_rms"] <= LAW_TOLERANCE else "bench"
     null_code = int(np.argmin(np.abs(np.array(transfer) - null["vtune"])))
 
     # noise benches at the null
@@ -1088,8 +1252,10 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
         corner=corner, ring_vtunes=vtunes, ring_table_hz=rows, dac_vtune=transfer, dac_pole_hz=pole,
         tdc_stage_s=stage, pulse_width_s=[c["width"] for c in codes], advance_s=[c["advance"] for c in codes],
         transfer_sin=[c["sin"] for c in codes], transfer_cos=[c["cos"] for c in codes],
-        alpha=[c["alpha"] for c in codes], fit_rms_s=[c["rms"] for c in codes], tau_s=injection["tau"],
-        law_rms=injection["law_rms"], fraction_source=source, track_pw=injection["track"],
+        alpha=[c["alpha"] for c in codes], fit_rms_s=[c["rms"] for c in codes],
+        point_period_s=[c["period"] for c in codes], point_errors_s=[c["errors"] for c in codes],
+        point_steps_s=[c["steps"] for c in codes], tau_s=injection["tau"],
+        law_rms=injection["law_rms"], track_pw=injection["track"],
         injection_delay_s=injection["delay"], window_lag_s=enable["window_lag_s"],
         window_a_extra_s=enable["window_a_extra_s"], window_b_extra_s=enable["window_b_extra_s"],
         release_s=enable["release_s"], ring_jitter_s=ring_cycle_jitter(isf, noise_points),
@@ -1134,11 +1300,40 @@ def injection_in_window(params, cycles=200):
     return min(opened)
 
 
+def transfer_figures(params, emit):
+    """The model's lock margin and slope at the track code beside the points' and the fit's, and its phase-step figures."""
+    track = params.track_pw
+    period = 1 / F_TARGET
+    margin, slope = params.lock_window(track, period)
+    emit("model_lock_margin_ps", margin * 1e12)
+    emit("model_lock_slope", slope)
+    try:
+        points_margin, points_slope = params.bench_window(track)
+    except ParameterError as error:
+        print(f"bench transfer: {error}", file=sys.stderr)
+    else:
+        emit("points_lock_margin_ps", points_margin * 1e12)
+        emit("points_lock_slope", points_slope)
+    fit_margin, fit_slope = transfer_window(lambda e: params.fit_step(e, period, track), period)
+    emit("fit_lock_margin_ps", fit_margin * 1e12)
+    emit("fit_lock_slope", fit_slope)
+    band, code = params.null()
+    try:
+        emit("linear_step_ps", linear_step(params, band, code) * 1e12)
+        response = phase_step_response(params, band, code, 20e-12, 24)
+        remaining = [abs(d - response[0]) for d in response[1:]]
+        settled = [k for k, r in enumerate(remaining) if r < 2e-12]
+        if settled:
+            emit("step_20ps_cycles_to_10pct", settled[0])
+        else:
+            print("phase step: a 20 ps step does not settle within 24 cycles", file=sys.stderr)
+    except ParameterError as error:
+        print(f"phase step: {error}", file=sys.stderr)
+
+
 def run_bench(corner, workdir, emit, processes=2):
     """Fit the corner, then print the fit figures and the model figures through emit(name, value)."""
     import numpy as np
-
-    from aalu import fits
 
     details = {}
 
@@ -1150,8 +1345,6 @@ def run_bench(corner, workdir, emit, processes=2):
     params = fit_corner(corner, workdir, processes=processes, details=details, report=report)
     mark = _children_cpu()
     model_start = process_time()
-    table = details["table"]
-    period = 1 / F_TARGET
     band, code = params.null()
     track = params.track_pw
 
@@ -1166,10 +1359,6 @@ def run_bench(corner, workdir, emit, processes=2):
     for name, value in injfit.figures(details["transfer"]).items():
         emit(name, value)
     emit("c_ps", params.advance_s[track] * 1e12)
-    emit("law_used", int(params.fraction_source == "law"))
-    margin, slope = params.lock_window(track, period)
-    emit("model_lock_margin_ps", margin * 1e12)
-    emit("model_lock_slope", slope)
 
     # TDC, DAC, windows
     emit("dac_pole_mhz", params.dac_pole_hz / 1e6)
@@ -1179,17 +1368,7 @@ def run_bench(corner, workdir, emit, processes=2):
     emit("bench_injection_in_a_ps", details["enable"]["inj_in_a_s"] * 1e12)
 
     # model
-    try:
-        emit("linear_step_ps", linear_step(params, band, code) * 1e12)
-        response = phase_step_response(params, band, code, 20e-12, 24)
-        remaining = [abs(d - response[0]) for d in response[1:]]
-        settled = [k for k, r in enumerate(remaining) if r < 2e-12]
-        if settled:
-            emit("step_20ps_cycles_to_10pct", settled[0])
-        else:
-            print("phase step: a 20 ps step does not settle within 24 cycles", file=sys.stderr)
-    except ParameterError as error:
-        print(f"phase step: {error}", file=sys.stderr)
+    transfer_figures(params, emit)
     emit("model_endet_locked", injection_in_window(params))
     emit("plant_step_us", plant_speed(params))
 
@@ -1227,12 +1406,21 @@ def main(argv=None):
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--write", default=None, help="parameter file to write")
     parser.add_argument("--processes", type=int, default=2)
+    parser.add_argument("--params", default=None, help="print the transfer figures of this stored set and stop")
     args = parser.parse_args(argv)
     corner = args.corner or spice.corner_name()
     workdir = Path(args.workdir or spice.ROOT / "build" / "model" / corner)
 
     def emit(name, value):
         print(f"{name} = {value:.5g}", flush=True)
+
+    if args.params:
+        try:
+            transfer_figures(CornerParams.from_json(args.params), emit)
+        except (ParameterError, ValueError) as error:
+            print(f"model figures failed: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         params, _, _ = run_bench(corner, workdir, emit, processes=args.processes)

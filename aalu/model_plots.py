@@ -1,4 +1,4 @@
-"""Phase noise by source from a model bench run."""
+"""Phase noise by source from a model bench run, and the model's phase transfer of a stored set."""
 
 import argparse
 import json
@@ -37,12 +37,43 @@ def phase_noise(data_json, target):
     figure.savefig(target)
 
 
+def transfer(params_json, target):
+    from aalu import model
+
+    params = model.CornerParams.from_json(params_json)
+    pw = params.track_pw
+    period = params.point_period_s[pw]
+    if not params.point_errors_s[pw]:
+        raise ValueError(f"{params_json}: the track code has no phase-transfer points")
+    grid = np.linspace(-period / 4, period / 4, 801)
+    figure, axis = plt.subplots(figsize=(5.4, 3.6), dpi=100)
+    axis.plot(np.array(params.point_errors_s[pw]) * 1e12, np.array(params.point_steps_s[pw]) * 1e12, "o",
+              markersize=4, label="bench points")
+    axis.plot(grid * 1e12, [params.fit_step(e, period, pw) * 1e12 for e in grid], "--", linewidth=0.8,
+              label="two-harmonic fit")
+    margin, slope = params.lock_window(pw, period)
+    axis.plot(grid * 1e12, [params.step(e, period, pw) * 1e12 for e in grid], linewidth=1.4,
+              label=f"model, margin {margin * 1e12:.1f} ps, slope {slope:.2f}")
+    axis.axhline(0, color="0.3", linewidth=0.6)
+    axis.set_xlabel("phase error before the injection (ps, ring late positive)")
+    axis.set_ylabel("net step (ps, advance positive)")
+    axis.set_title(f"Model phase transfer, {params.corner}, pw {pw}, from the schematic bench", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", help="phase_noise.json of a model bench run")
+    parser.add_argument("data", help="phase_noise.json of a model bench run, or a parameter set with --transfer")
     parser.add_argument("target", nargs="?", default=str(ROOT / "doc" / "plots" / "phase_noise_tt.png"))
+    parser.add_argument("--transfer", action="store_true", help="draw the track code's phase transfer of a set")
     args = parser.parse_args(argv)
-    phase_noise(args.data, args.target)
+    if args.transfer:
+        transfer(args.data, args.target)
+    else:
+        phase_noise(args.data, args.target)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aalu import model, tdc
+from aalu import injfit, model, tdc
 
 PERIOD = 1 / 2.5e9
 BAND = 32
@@ -17,8 +18,17 @@ def sine(alpha):
     return [[alpha * PERIOD / (4 * math.pi), 0.0]] * 4, [[0.0, 0.0]] * 4
 
 
+def measured(advance, sines, cosines, count=96):
+    """Phase-transfer points of a fitted transfer, evenly over the fold."""
+    errors = [-PERIOD / 4 + k * PERIOD / 2 / count for k in range(count)]
+    return errors, [model.net_step(e, PERIOD, advance, sines, cosines) for e in errors]
+
+
 def synthetic(alpha=0.8, **changes):
-    """A hand-made parameter set: band 32 at 1.5 V is exactly 2.5 GHz, bands 1.5% apart."""
+    """A hand-made parameter set: band 32 at 1.5 V is exactly 2.5 GHz, bands 1.5% apart.
+
+    Its phase-transfer points lie on its own fit unless they are given.
+    """
     rows = []
     for band in range(64):
         middle = 2.5e9 * 1.015 ** (band - BAND)
@@ -28,12 +38,16 @@ def synthetic(alpha=0.8, **changes):
         dac_vtune=[1.0 + code / 62 for code in range(64)], dac_pole_hz=3.4e6, tdc_stage_s=41e-12,
         pulse_width_s=[60e-12, 120e-12, 170e-12, 220e-12], advance_s=[0.0] * 4,
         transfer_sin=sine(alpha)[0], transfer_cos=sine(alpha)[1], alpha=[alpha] * 4, fit_rms_s=[1e-12] * 4,
-        tau_s=100e-12,
-        law_rms=0.4, fraction_source="bench", track_pw=0, injection_delay_s=0.5e-9,
+        point_period_s=[PERIOD] * 4, point_errors_s=None, point_steps_s=None, tau_s=100e-12,
+        law_rms=0.4, track_pw=0, injection_delay_s=0.5e-9,
         window_lag_s=0.175e-9, window_a_extra_s=0.0, window_b_extra_s=0.0, release_s=1.2e-9,
         ring_jitter_s=0.0, source="hand-made for tests",
     )
     values.update(changes)
+    points = [measured(*terms) for terms in zip(values["advance_s"], values["transfer_sin"], values["transfer_cos"])]
+    for name, index in (("point_errors_s", 0), ("point_steps_s", 1)):
+        if values[name] is None:
+            values[name] = [point[index] for point in points]
     return model.CornerParams(**values)
 
 
@@ -67,7 +81,6 @@ def test_net_step_known_answer_and_sign():
     assert model.net_step(-PERIOD / 8, PERIOD, 0.0, sines, cosines) == pytest.approx(-reach)
     assert model.net_step(0.0, PERIOD, 3e-12, sines, [2e-12, 0.0]) == pytest.approx(5e-12)
     assert model.net_step(PERIOD / 8, PERIOD, 0.0, [0.0, 4e-12], cosines) == pytest.approx(0.0, abs=1e-20)
-    assert model.net_step(PERIOD / 8, PERIOD, 0.0, sines, cosines, scale=0.5) == pytest.approx(reach / 2)
 
 
 def test_step_repeats_every_half_period():
@@ -88,14 +101,121 @@ def test_lock_margin_and_slope_known_answer():
     assert synthetic(advance_s=[30e-12] * 4).lock_window(0, PERIOD) == (pytest.approx(reach - 30e-12, rel=1e-3), 0.0)
 
 
-def test_fraction_follows_the_law_only_when_chosen():
-    params = synthetic(fraction_source="law", tau_s=100e-12)
-    assert params.fraction(1) == pytest.approx(1 - math.exp(-1.2))
-    # the fitted restoring step is scaled from the measured fraction to the law's
-    expected = (1 - math.exp(-1.2)) * PERIOD / (4 * math.pi)
-    assert params.step(PERIOD / 8, PERIOD, 1) == pytest.approx(expected)
-    assert synthetic(alpha=0.3).fraction(2) == 0.3
-    assert synthetic(alpha=0.3).step(PERIOD / 8, PERIOD, 2) == pytest.approx(0.3 * PERIOD / (4 * math.pi))
+def test_width_law_does_not_scale_the_measured_transfer():
+    for tau in (1e-12, 100e-12):
+        params = synthetic(alpha=0.3, tau_s=tau)
+        assert params.step(PERIOD / 8, PERIOD, 2) == pytest.approx(0.3 * PERIOD / (4 * math.pi), rel=1e-3)
+
+
+def sawtooth(slope, count=24, rise=140e-12):
+    """Points of a sawtooth that rises at slope through zero over rise and falls over the rest of the fold."""
+    errors = [-PERIOD / 4 + (k + 0.5) * PERIOD / 2 / count for k in range(count)]
+    fall = PERIOD / 2 - rise
+    steps = [slope * e if abs(e) <= rise / 2 else slope * rise / 2 * (1 - 2 * (abs(e) - rise / 2) / fall)
+             * (1 if e > 0 else -1) for e in errors]
+    return errors, steps
+
+
+def sawtooth_params(slope, **changes):
+    errors, steps = sawtooth(slope, **changes)
+    fit = injfit.fit_transfer(errors, steps, PERIOD)
+    return synthetic(advance_s=[fit["c"]] * 4, transfer_sin=[fit["sin"]] * 4, transfer_cos=[fit["cos"]] * 4,
+                     point_errors_s=[errors] * 4, point_steps_s=[steps] * 4), fit
+
+
+def test_rising_costs_pool_violators():
+    assert model.rising_costs([1.0, 3.0, 2.0, 4.0]) == [0.0, 0.0, 0.0, 0.5, 0.5]
+    assert model.rising_costs([4.0, 2.0]) == [0.0, 0.0, 2.0]
+    assert model.rising_costs([2.0, 4.0]) == [0.0, 0.0, 0.0]
+
+
+def test_split_fold_gives_a_rising_and_a_falling_arc():
+    errors, steps = sawtooth(1.2)
+    rising, falling = model.split_fold(errors, steps, PERIOD / 2)
+    assert rising[0][1] < 0 < rising[-1][1]
+    assert max(v for _, v in rising + falling) == max(steps) and min(v for _, v in rising + falling) == min(steps)
+    assert all(b[0] > a[0] and b[1] >= a[1] for a, b in zip(rising, rising[1:]))
+    assert all(b[0] > a[0] and b[1] <= a[1] for a, b in zip(falling, falling[1:]))
+    assert len(rising) + len(falling) == len(errors)
+
+
+def test_stray_point_in_the_fold_leaves_one_null():
+    errors, steps = sawtooth(1.2)
+    stray = list(steps)
+    fall = min(range(len(errors)), key=lambda k: abs(errors[k] - 88e-12))
+    stray[fall] = -stray[fall]
+    table = model.transfer_table(errors, stray, PERIOD)
+    rising = [k for k in range(len(table)) if table[k] < 0 <= table[(k + 1) % len(table)]]
+    assert len(rising) == 1
+    assert model.transfer_window(lambda e: model.table_step(table, e, PERIOD), PERIOD)[1] == pytest.approx(1.2, rel=0.02)
+
+
+@pytest.mark.parametrize("slope", [1.2, 0.6])
+def test_transfer_takes_the_points_slope_at_the_null_and_their_window(slope):
+    params, fit = sawtooth_params(slope)
+    errors, steps = sawtooth(slope)
+    fit_margin, fit_slope = model.transfer_window(lambda e: params.fit_step(e, PERIOD, 0), PERIOD)
+    # the two-harmonic fit misses the sawtooth's slope, which the check needs to see
+    assert abs(fit_slope / slope - 1) > 0.15
+    margin, model_slope = params.lock_window(0, PERIOD)
+    assert model_slope == pytest.approx(slope, rel=0.02)
+    assert margin == pytest.approx(min(max(steps), -min(steps)), abs=0.05e-12)
+    assert params.bench_window(0) == (pytest.approx(max(steps)), pytest.approx(slope, rel=0.02))
+    assert abs(fit_margin - max(steps)) > 1e-12
+    assert model.stable_error(params, PERIOD, 0) == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_transfer_follows_a_smooth_curve():
+    errors, steps = measured(10e-12, [40e-12, 5e-12], [0.0, -6e-12], count=24)
+    table = model.transfer_table(errors, steps, PERIOD)
+    for error in (-93e-12, -41e-12, 3e-12, 58e-12, 97e-12):
+        expected = model.net_step(error, PERIOD, 10e-12, [40e-12, 5e-12], [0.0, -6e-12])
+        assert model.table_step(table, error, PERIOD) == pytest.approx(expected, abs=1.5e-12)
+
+
+def test_code_that_never_switched_steps_nothing():
+    assert model.transfer_table([], [], PERIOD) == [0.0] * model.TABLE_POINTS
+
+
+def test_transfer_advances_a_late_ring_and_retards_an_early_one():
+    params, _ = sawtooth_params(1.2)
+    assert params.step(5e-12, PERIOD, 0) == pytest.approx(6e-12, rel=0.02)
+    assert params.step(-5e-12, PERIOD, 0) == pytest.approx(-6e-12, rel=0.02)
+    # the same fraction of a slower ring's period gives the same step
+    assert params.step(5.5e-12, PERIOD * 1.1, 0) == pytest.approx(params.step(5e-12, PERIOD, 0), rel=1e-3)
+
+
+def test_transfer_does_not_depend_on_the_order_of_the_points():
+    params, _ = sawtooth_params(1.2)
+    errors, steps = params.point_errors_s[0], params.point_steps_s[0]
+    reverse = dataclasses.replace(params, point_errors_s=[errors[::-1]] * 4, point_steps_s=[steps[::-1]] * 4)
+    for error in (-80e-12, -3e-12, 4e-12, 60e-12):
+        assert reverse.step(error, PERIOD, 0) == pytest.approx(params.step(error, PERIOD, 0), abs=1e-18)
+
+
+@pytest.mark.parametrize("changes", [
+    {"point_errors_s": [[]] * 4, "point_steps_s": [[]] * 4},
+    {"point_steps_s": [[0.0] * 95] * 4},
+    {"point_errors_s": [[float("nan")] * 96] * 4},
+    {"point_steps_s": [["fast"] * 96] * 4},
+    {"point_errors_s": [[-PERIOD / 4 + k * 1e-12 for k in range(7)]] * 4, "point_steps_s": [[0.0] * 7] * 4},
+    {"point_errors_s": [[PERIOD / 3] * 96] * 4},
+    {"point_period_s": [0.0] * 4},
+    {"point_errors_s": [[0.0] * 96] * 3},
+])
+def test_missing_or_garbled_points_fail(changes):
+    with pytest.raises(model.ParameterError):
+        synthetic(**changes).check()
+
+
+def test_points_file_without_points_fails(tmp_path):
+    path = tmp_path / "model_tt.json"
+    synthetic().to_json(path)
+    data = json.loads(path.read_text())
+    del data["point_steps_s"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.CornerParams.from_json(path)
 
 
 def test_advance_locks_a_slow_ring_and_not_a_fast_one():
@@ -185,6 +305,37 @@ def test_slip_is_flagged_outside_the_lock_window_only():
     assert not any(out["slipped"] for out in locked)
     drifting = run(settled(params, fnat_scale=1.02), 100)
     assert sum(out["slipped"] for out in drifting) > 10
+
+
+def test_unstable_point_is_the_steepest_fall_in_either_order():
+    table = [1.0, -1.0, -2.0, 2.0, 3.0, -3.0, -4.0, 4.0]
+    assert model.unstable_fraction(table) == pytest.approx(-0.25 + 4.5 / 16)
+    assert model.unstable_fraction(table[4:] + table[:4]) == pytest.approx(-0.25 + 0.5 / 16)
+    assert model.unstable_fraction([1.0, 2.0, 3.0, 2.5]) == pytest.approx(-0.25 + 2 / 8)
+
+
+def test_points_margin_is_the_nearer_edge_either_way():
+    errors = [-PERIOD / 4 + k * PERIOD / 2 / 10 for k in range(10)]
+    steps = [-70e-12, -40e-12, -10e-12, 10e-12, 30e-12, 50e-12, 20e-12, -20e-12, -50e-12, -60e-12]
+    for sign in (1, -1):
+        params = synthetic(point_errors_s=[errors] * 4, point_steps_s=[[sign * v for v in steps]] * 4)
+        assert params.bench_window(0)[0] == pytest.approx(50e-12)
+
+
+def test_slip_is_flagged_where_the_fold_falls_through_zero():
+    # rises from -40 ps at -70 ps to +100 ps at +70 ps, then falls back, so the falling zero
+    # lies at +112.9 ps and -87.1 ps rather than a quarter period from the null at -30 ps
+    errors = [-PERIOD / 4 + k * PERIOD / 2 / 40 for k in range(40)]
+    steps = [(-40e-12 + (e + 70e-12)) if abs(e) <= 70e-12
+             else 100e-12 - 140e-12 * ((e if e > 0 else e + PERIOD / 2) - 70e-12) / 60e-12 for e in errors]
+    params = synthetic(point_errors_s=[errors] * 4, point_steps_s=[steps] * 4)
+    assert model.unstable_fraction(params.tables()[0]) * PERIOD == pytest.approx(112.9e-12 - PERIOD / 2, abs=0.3e-12)
+    outputs = run(settled(params, fnat_scale=0.9995), 300, inj_en=0)
+    flagged = [out["phase_error_s"] for out in outputs if out["slipped"]]
+    assert len(flagged) >= 4
+    for error in flagged:
+        past = min((model.wrap(error - fold, PERIOD) for fold in (112.9e-12, -87.1e-12)), key=abs)
+        assert 0 <= past < 3.5e-12
 
 
 def aligned_plant(params, cycles=40):
@@ -334,7 +485,6 @@ def test_missing_parameter_file_fails(tmp_path):
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
     lambda text: text.replace('"tdc_stage_s"', '"tdc_stage"'),
-    lambda text: text.replace('"fraction_source": "bench"', '"fraction_source": "guess"'),
     lambda text: text.replace('"tau_s": 1e-10', '"tau_s": "fast"'),
 ])
 def test_garbled_parameter_file_fails(tmp_path, garble):
@@ -447,7 +597,23 @@ def test_jitter_estimate_needs_a_steady_lock():
             model.rj_estimate(params, isf, noise, dac, BAND, CODE, slope=slope)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ff"])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_generated_transfer_follows_the_bench_at_the_null(corner):
+    params = model.CornerParams.from_json(Path(__file__).parent / "cases" / f"model_{corner}.json")
+    margin, slope = params.lock_window()
+    bench_margin, bench_slope = params.bench_window()
+    assert bench_slope > 0
+    assert abs(slope / bench_slope - 1) <= 0.1
+    assert abs(margin - bench_margin) <= 1e-12
+
+
+# At ss the enable bench puts the injection 51 ps before A opens, and at the exact null the
+# model's lock point leaves it there, so endet stays low without a swallow (a listed miss).
+@pytest.mark.parametrize("corner", [
+    "tt",
+    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="injection before window A at the ss null")),
+    "ff",
+])
 def test_generated_parameter_set_locks_at_its_null(corner):
     path = Path(__file__).parent / "cases" / f"model_{corner}.json"
     params = model.CornerParams.from_json(path)

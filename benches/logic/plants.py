@@ -63,14 +63,19 @@ def handmade_params(corner):
         rows.append([middle * (1 - h["fine"]), middle, middle * (1 + h["fine"])])
     alphas = [h["alpha"] * (1 - 0.1 * code) for code in range(4)]
     reach = [alpha / (4 * math.pi * TARGET_HZ) for alpha in alphas]
+    advances = [h["advance_s"] * (1 + 0.25 * code) for code in range(4)]
+    period = 1 / TARGET_HZ
+    errors = [period * (k / 48 - 0.25) for k in range(24)]
+    steps = [[advance + step * math.sin(4 * math.pi * e / period) for e in errors]
+             for advance, step in zip(advances, reach)]
     values = dict(
         corner=corner, ring_vtunes=[1.0, 1.5, 2.0], ring_table_hz=rows,
         dac_vtune=[1.0 + code / 63 for code in range(64)], dac_pole_hz=h["dac_pole_hz"],
         tdc_stage_s=h["tdc_stage_s"], pulse_width_s=[60e-12, 120e-12, 170e-12, 220e-12],
-        advance_s=[h["advance_s"] * (1 + 0.25 * code) for code in range(4)],
+        advance_s=advances,
         transfer_sin=[[step, 0.0] for step in reach], transfer_cos=[[0.0, 0.0] for _ in reach],
-        alpha=alphas, lock_phase_s=[0.0] * 4, fraction_form=["sine"] * 4, fit_rms_s=[1e-12] * 4,
-        tau_s=100e-12, law_rms=0.4, fraction_source="bench", track_pw=0,
+        alpha=alphas, fit_rms_s=[1e-12] * 4, point_period_s=[period] * 4, point_errors_s=[errors] * 4,
+        point_steps_s=steps, tau_s=100e-12, law_rms=0.4, track_pw=0,
         injection_delay_s=h["injection_delay_s"], window_lag_s=h["window_lag_s"], window_a_extra_s=0.0,
         window_b_extra_s=0.0, release_s=h["release_s"], ring_jitter_s=0.3e-12,
         source="hand-made for the logic bench",

@@ -9,9 +9,9 @@ call a reference cycle, so the lock times come from the RTL itself.
 Every parameter comes from a block simulation at the corner, made by
 ``fit_corner`` in the same run (``python3 -m aalu.model --corner NAME``).
 Nothing is carried between runs. ``--write FILE`` also stores the parameter
-set. ``tests/cases/model_tt.json`` and ``model_ff.json`` are written that
-way for the logic bench and the tests. The ss set is missing, because the
-phase-transfer bench does not complete at ss (see the failures below).
+set. ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``
+are written that way for the logic bench and the tests, and
+``--params FILE`` prints the transfer figures of a stored set.
 
 Equations
 ---------
@@ -25,18 +25,14 @@ injection falls at the switch release, ``injection_delay_s`` later.
   cycle at the mean of vtune over that cycle.
 - Injection. The error e is the time from the release to the nearest rising
   ring crossing, positive when the ring is late. Each injection advances
-  every later crossing by the net step
-
-  s(e) = c + r(e),  r(e) = sum over k of a_k sin(k x) + b_k cos(k x),  x = 4 pi e / T,
-
-  the fit of the phase-transfer bench with two harmonics. Because r repeats
-  every half period, the ring has two stable lock points 200 ps apart. The
-  error of the next cycle is e - s(e) + 16 T - Tref.
+  every later crossing by the net step s(e), and the error of the next
+  cycle is e - s(e) + 16 T - Tref. s repeats every half period, so the ring
+  has two stable lock points 200 ps apart. s is built for each width code
+  from the phase-transfer bench, as described below.
 - Width law. The correction fraction of each code is fitted to
-  alpha = 1 - exp(-w / tau) over the four widths. Where the law's rms
-  misfit is at most 0.1, r of each code is scaled to the law's fraction.
-  Where it is larger, each code keeps its own measured transfer and the law
-  is only reported.
+  alpha = 1 - exp(-w / tau) over the four widths, and tau and the rms misfit
+  are printed (``law_tau_ps``, ``law_rms``). The model does not use the law,
+  because every code has its own measured transfer.
 - TDC. The gated ring's phase, in stage delays, grows by the window length
   over the stage delay in every captured window and is never reset, so the
   residue of one window is carried into the next. A capture is
@@ -64,6 +60,43 @@ injection falls at the switch release, ``injection_delay_s`` later.
 - Noise. The ring's free-running timing takes a Gaussian step of
   ``ring_jitter_s`` every reference cycle (seeded), which is the white part
   of the jitter estimate below.
+
+Phase transfer
+--------------
+
+The phase-transfer bench gives 8 to 13 points a width code over one half
+period, and its two-harmonic fit
+
+  f(e) = c + sum over k of a_k sin(k x) + b_k cos(k x),  x = 4 pi e / T
+
+follows a near sawtooth neither in slope nor at its peaks. The model
+therefore steps the ring by a curve through the points themselves. The fit
+is kept for its fixed step c, which the logic bench's calibration takes as
+the centre of the lock window, and for comparison.
+
+- The points are split into one rising and one falling arc over the half
+  period, choosing the split whose least-squares monotone fit (rising on
+  one arc, falling on the other) leaves the least error. A point that lands
+  on the wrong side of the fold then joins the arc that it fits, and the
+  curve rises once and falls once.
+- Along an arc, the step between two neighbouring points blends linearly
+  the parabolas through the five points of the arc nearest to each. This is
+  how the bench reads its slope at the null, so the model's slope follows
+  the points' own. The two ends of an arc keep their measured levels, and
+  the step is held within the arc's measured range, so the lock window is
+  that of the points.
+- Between the arcs (the fold) the step moves from one end level to the
+  next along a smooth step, 3 t^2 - 2 t^3.
+- The curve is tabulated at 2048 errors over the half period of the bench's
+  ring, in fractions of the period, and read by linear interpolation at the
+  running ring's period.
+
+The set stores c, a_k, b_k and the points (``point_errors_s``,
+``point_steps_s``, ``point_period_s``), and the table is made when the set
+is loaded. The bench prints ``lock_margin_ps`` from its fit and
+``lock_slope`` from its points. ``bench_window`` gives the points' margin
+and the bench's slope, and the tests hold every stored set to a model slope
+within 10% and a model margin within 1 ps of them.
 
 Plant interface
 ---------------
@@ -107,11 +140,13 @@ between steps. ``step(pins)`` takes one reference cycle.
      - times of ``divclk`` rising edges inside the cycle, in s
    * - ``fnat_hz``, ``vtune``, ``phase_error_s``, ``net_step_s``, ``slipped``
      - for checks only: natural frequency, filter voltage, e of this cycle,
-       s of this cycle (0 without injection), 1 when the phase crossed the
-       unstable point between two lock points
+       s of this cycle (0 without injection), 1 when e crossed a falling
+       zero of the track code's transfer (an unstable point) since the last
+       cycle
 
-One step takes 30 to 40 us of CPU (figure ``plant_step_us``), so a 60 us
-cold start of 9400 reference cycles costs under half a second in the model.
+One step takes 27 to 58 us of CPU (figure ``plant_step_us``, depending on
+the load of the machine), so a 60 us cold start of 9400 reference cycles
+costs under a second in the model.
 
 Phase step
 ----------
@@ -181,7 +216,8 @@ Each field of ``CornerParams`` comes from one block bench of the same run.
    * - ``tdc_stage_s``
      - TDC sweep, ``aalu.tdc.characterise``
    * - ``pulse_width_s``, ``advance_s``, ``transfer_sin``, ``transfer_cos``,
-       ``alpha``, ``fit_rms_s``, ``tau_s``, ``law_rms``, ``track_pw``
+       ``alpha``, ``fit_rms_s``, ``point_period_s``, ``point_errors_s``,
+       ``point_steps_s``, ``tau_s``, ``law_rms``, ``track_pw``
      - phase transfer, ``aalu.injfit.phase_transfer`` at the ring null
    * - ``injection_delay_s``
      - the same runs, reference edge at the source to the switch release of
@@ -202,81 +238,130 @@ window A.
 Results
 -------
 
-All figures are from the model bench, ``python3 -m aalu.model --corner NAME``
-with two processes, on the schematic blocks of the corner. The random jitter
-is an estimate.
+The block figures are from the third model bench run at each corner,
+``python3 -m aalu.model --corner NAME --processes 1``, on the schematic
+blocks of the corner. The transfer and phase-step figures come from
+``--params`` on the set that run wrote, with the transfer described above,
+and the lock times from the logic bench around the same set. The random
+jitter is an estimate.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss
      - ff
    * - Natural frequency, lowest and highest
      - 1.760 and 3.697 GHz
+     - 1.409 and 2.896 GHz
      - 2.169 and 4.564 GHz
    * - Least band overlap, in band steps
      - 1.31
+     - 0.98
      - 1.84
    * - Null (band, code), fine gain there
-     - 34, 40, 108 MHz/V
+     - 35, 24, 104 MHz/V
+     - 53, 35, 85 MHz/V
      - 14, 37, 124 MHz/V
    * - Track width code, its gate width
-     - 0, 80 ps
-     - 2, 107 ps (pw 0 never switched the gate)
-   * - Fixed step c at the track code (advance positive)
-     - +12.5 ps
-     - -13.4 ps
-   * - Lock margin and slope, from the bench's points
-     - 42.1 ps, 1.01
-     - 94.4 ps, 1.47
-   * - Lock margin and slope of the model's fit
-     - 37.4 ps, 0.80
-     - 94.4 ps, 2.62
-   * - Width law: tau, rms misfit of the fraction
-     - 0.5 ps, 0.070 (law used)
-     - 0.5 ps, 0.34 (per-code transfers used)
+     - 0, 107 ps
+     - 0, 164 ps
+     - 1, 91 ps
+   * - Fixed step c of the fit at the track code (advance positive)
+     - -5.2 ps
+     - -13.0 ps
+     - -6.2 ps
+   * - Lock margin and slope of the bench's points
+     - 69.1 ps, 1.27
+     - 51.0 ps, 1.17
+     - 75.5 ps, 1.49
+   * - Lock margin and slope of the model
+     - 69.1 ps, 1.24
+     - 51.0 ps, 1.06
+     - 75.5 ps, 1.37
+   * - Lock margin and slope of the two-harmonic fit
+     - 73.0 ps, 1.62
+     - 56.6 ps, 1.87
+     - 85.8 ps, 2.49
+   * - Width law: tau, rms misfit of the fraction (printed only)
+     - 0.5 ps, 0.24
+     - 0.5 ps, 0.073
+     - 0.5 ps, 0.38
+   * - Largest linear reference step, cycles to settle a 20 ps step
+     - 20 ps, 2
+     - 15 ps, 1
+     - 15 ps, 3
    * - TDC stage delay
-     - 39.1 ps
+     - 39.6 ps
+     - 55.4 ps
      - 28.9 ps
    * - DAC pole, DAC step
-     - 3.38 MHz, 15.7 mV
+     - 3.44 MHz, 15.7 mV
+     - 2.46 MHz, 16.8 mV
      - 4.66 MHz, 14.2 mV
    * - Window A and B less two ring periods
-     - +9.3 ps, +10.3 ps
-     - +24.9 ps, +25.8 ps
-   * - Largest linear reference step
-     - 5 ps
-     - 0 (the fit rings, see the limits)
+     - +9.1 ps, +10.8 ps
+     - -11.2 ps, -9.6 ps
+     - +24.3 ps, +25.5 ps
    * - Peak impulse sensitivity
      - 1.38 ps/fC
+     - 1.52 ps/fC
      - 1.33 ps/fC
    * - Free-running jitter over one reference cycle
      - 1.92 ps
+     - 2.08 ps
      - 1.75 ps
    * - D error at lock, track gear bandwidth
-     - 0.76 counts, 10.8 kHz
-     - 0.92 counts, 15.1 kHz
+     - 0.97 counts, 10.3 kHz
+     - 0.71 counts, 6.4 kHz
+     - 0.94 counts, 15.1 kHz
    * - Random jitter estimate: ring, reference, DAC, TDC
-     - 1.68, 0.61, 0.11, 0.44 ps
-     - 1.58, 0.81, 0.09, 0.35 ps
+     - 1.67, 0.70, 0.07, 0.44 ps
+     - 1.80, 0.66, 0.06, 0.33 ps
+     - 1.59, 0.82, 0.08, 0.36 ps
    * - Random jitter estimate, total (specification: at most 4 ps)
-     - 1.85 ps
-     - 1.81 ps
-   * - Plant.step CPU
-     - 37 us
-     - 40 us
+     - 1.86 ps
+     - 1.95 ps
+     - 1.83 ps
+   * - Cold-start lock, fast and slow placement (specification: at most 60 us)
+     - 12.50 and 12.50 us
+     - 12.47 and 13.73 us
+     - 13.05 and 13.60 us
+   * - Wake-up lock, +1% and -1% (specification: at most 2 us)
+     - 1.69 and 1.69 us
+     - 1.66 and 1.66 us
+     - 1.69 and 1.69 us
 
-The ff column is the second ff run. The first ff run, on an earlier pulse
-generator netlist, tracked at pw 2 with c = -50.5 ps, a
-margin of 28.8 ps and slopes of 1.57 (points) and 2.17 (fit). It printed
-2.51 ps with the fit's slope, at which no steady lock exists, and 1.91 ps
-when its outputs were recomputed with the points' slope.
+The random jitter takes the slope of the bench's points, as before. At every
+corner the model's slope lies within 10% of the points' (0.97 at tt, 0.91
+at ss, 0.92 at ff) and its margin equals the points'. The
+two-harmonic fit's margin, which the phase-transfer bench prints as
+``lock_margin_ps``, is 3.8 ps (tt), 5.6 ps (ss) and 10.4 ps (ff)
+wider, because the fit overshoots the points at the fold.
+
+At ss both wake-ups leave the window (the ring locks 0.06% fast, and 1% is
+64 ps a reference cycle against a window of -59 to +51 ps), so the logic
+counts and places the ring again, which it does within 1.66 us. ``endet``
+at the exact ss null stays low without a swallow, because the enable bench
+puts the injection 51 ps before A opens and the model's lock point leaves
+it there. The logic's swallow offset of 0 puts it inside A at the 0.3%
+placement, and every ss case of the logic bench passes with the stored set.
+
+The ss +1% wake-up is marginal all the same. A fourth ss run, through the
+sign-off model bench (``python3 -m aalu.bench model``, two processes),
+fitted the same transfer with a DAC pole of 2.40 MHz and the injection
+49.0 ps before A. Its rj_ps was 1.95 ps and its cold starts 12.47 and
+13.73 us, but the +1% wake-up took 2.92 us (-1%: 1.66 us). After the new
+placement the aligner read endet low for about 220 reference cycles,
+stepping the windows one ring period a retry, and spent 240 cycles in
+alignment against 44 with the stored set. The model places the injection in A only to within half
+a ring period (see the limits), so it cannot tell which of the two the
+transistors would do.
 
 At tt the ring noise dominates the estimate. The free-running ring gathers
 about 1.9 ps of timing jitter every reference cycle, and the injection
-removes it only at the slope of the phase transfer. The phase noise by
-source at tt is in ``doc/plots/phase_noise_tt.png``.
+removes it only at the slope of the phase transfer.
 
 CPU of one corner
 -----------------
@@ -284,39 +369,41 @@ CPU of one corner
 .. list-table::
    :header-rows: 1
 
-   * - Runs
+   * - Runs (one process)
      - tt
+     - ss
      - ff
    * - Ring table (64 bands, three vtunes)
-     - 472 s
-     - 711 s
+     - 437 s
+     - 490 s
+     - 554 s
    * - TDC sweep, phase transfer, DAC and enable
-     - 486 s
-     - 776 s
+     - 622 s
+     - 628 s
+     - 838 s
    * - Impulse sensitivity, ring and DAC noise
-     - 260 s
-     - 317 s
+     - 221 s
+     - 256 s
+     - 284 s
    * - Whole model bench
-     - 1221 s
-     - 1807 s
+     - 1282 s
+     - 1376 s
+     - 1680 s
 
-The noise benches stay under the 6 CPU minutes allowed. The TDC sweep takes
-most of the block time.
+The noise benches stay under the 6 CPU minutes allowed.
 
 Limits
 ------
 
-- The width law says little. At tt its misfit is 0.070 only because tau
-  ends on the lower bound of its scan (0.5 ps), where alpha is 1 at every
-  width, and every measured fraction lies between 0.99 and 1.10. Under the
-  law each code's fitted restoring step is scaled from its measured fraction
-  to 1. At ff the misfit is 0.34, and each code keeps its own fitted
-  transfer.
-- The two-harmonic fit follows a near sawtooth in level but not in slope.
-  At ff the fit's slope at the null of the track code is 2.62 against 1.47
-  read from the bench's points, so the model's lock rings with a period of
-  two reference cycles, ``linear_step_ps`` is 0 and a 20 ps step does not
-  settle. The jitter estimate uses the slope read from the points.
+- The bench's points are 8 to 13 a code, and the fold falls between two of
+  them. The true peak of the transfer lies between those two points, so
+  the window taken from the points is a lower bound. The fit's margin is
+  no better estimate, because its overshoot is set by the fit and not by
+  the ring. More injections near the fold would settle it.
+- The width law says little. Its tau ends on the lower bound of its scan
+  (0.5 ps) at every corner, where alpha is 1 at every width, and the
+  measured fractions lie between 0.94 and 1.46. The law is printed with
+  its misfit and the model uses each code's measured points.
 - The ring noise bench holds stage 3 at static levels, so each bias point
   is quasi-static. The bias block's own noise is not in the ring term (see
   the failures below). The refrx and pulse generator noise is not in the
@@ -333,15 +420,59 @@ Runs
 - tt, first run: the parameter set was written and the logic bench took
   it. Its window model was blind to the step (first failure below), and it
   printed 1.94 ps of random jitter with the fit's slope of 0.88.
-- ff, first run: written, then replaced (see below the results table).
-- tt, second run: written, figures above. It replaces the first set.
-- ff, second run: written, figures above.
+- ff, first run: written, then replaced. It tracked at pw 2 with
+  c = -50.5 ps, a margin of 28.8 ps and slopes of 1.57 (points) and 2.17
+  (fit), and printed 2.51 ps of random jitter with the fit's slope.
+- tt and ff, second runs: written, with the two-harmonic fit as the
+  transfer. At ff the fit's slope at the null was 2.62 against 1.47 from the
+  points, so ``linear_step_ps`` was 0 and a 20 ps step did not settle.
 - ss: stopped three times, first at the enable check and then twice in the
-  phase transfer (last two failures below). No ss set exists.
+  phase transfer (failures below).
+- Transfer, first attempt, on the ss set that a sign-off run of the model
+  bench wrote: the fit bent onto the tangent of the points at its null,
+  which kept the fit's margin (56.6 ps) and gave the points' slope (1.17).
+  The logic bench passed the cold starts (12.47 and 13.73 us) and the +1%
+  wake-up (1.66 us) and missed the -1% wake-up (2.92 us, see the failures).
+- Transfer, second attempt (the present one), on the same set: margin
+  51.0 ps and slope 1.06. The -1% wake-up locked in 1.66 us and the +1%
+  one missed in 2.92 us, by way of a count, a new placement and a long
+  alignment.
+- Third runs at tt, ss and ff (one process each): written, figures above.
+  They replace every earlier set and give the first ss set. The whole
+  logic bench around the three sets (``LOGIC_PLANT=model``) first missed
+  ``target_between_bands`` on a false slip (last failure below), and with
+  the slip flag mended it passes all 46 cases.
+- Fourth ss run, the sign-off model bench in the build folder: not written
+  to the tests, +1% wake-up missed at 2.92 us (above).
 
 Design failures
 ---------------
 
+- The two-harmonic fit of the ss phase transfer has a slope of 1.87 at the
+  null (1.70 after the width law's scaling) against 1.17 from the points,
+  and at ff 2.62 against 1.47, where every phase step rang and
+  ``linear_step_ps`` was 0. The transfer now follows the points. A sign-off
+  run of the model bench with the scaled fit missed the ss +1% wake-up at
+  2.92 us. The points' transfer gives the same 2.92 us whenever the aligner
+  takes the long way round (see the results), so the slope was not the
+  only cause of that miss.
+- The first transfer kept the fit and bent it onto the points' tangent over
+  a span bounded by half the fit's next extremes. At ss the fit has a
+  shelf of -26 ps around an error of -80 ps, so the bend ended 11 ps below
+  the lock point, and its taper reached a slope of 2.6 at -62 ps. After the
+  -1% wake-up the ring locked there, the lock alternated between two phases
+  18 ps apart, and the lock flag took 2.92 us. Between -65 and -50 ps the
+  fit also lies up to 14 ps below the curve through the points, and the
+  ring meets that part of the arc whenever it locks off the null. The
+  transfer is now a curve through the points over the whole half period.
+- The slip flag put the unstable points a quarter period from the null of
+  zero drift and followed the phase unfolded over every ring period that
+  the ring had run at. Through the band search the unfolded phase moved
+  away from the wrapped one, and after a placement between bands at tt the
+  flag's boundary sat at -37 ps, where the ring had locked. The logic bench
+  saw a slip with the lock flag high that never happened. The flag now
+  marks a crossing of the falling zero of the track code's transfer (56 ps
+  at tt) on the wrapped error.
 - The first window model opened A one and a half periods plus the CMOS path
   after the rising edge that enters state 2. Both edges that set its length
   then came before the injection, so D read zero at every frequency. The
@@ -370,4 +501,6 @@ Design failures
 - At ss the phase-transfer bench stops with "only 6 pulses within 10% of the
   median width" (gate widths from 74 to 110 ps), and on a later pulse
   generator netlist with "only 4 pulses" (82 to 162 ps). The pulse widths
-  at ss wander from pulse to pulse, so no ss parameter set was written.
+  at ss wandered from pulse to pulse. The present pulse generator holds its
+  driver's gates at replica levels between pulses, and the third ss run
+  kept 8 to 12 points a code.
