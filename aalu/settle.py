@@ -15,9 +15,11 @@ SETTLED_DECK = BENCHES / "bias_settled.sp"
 START_DECK = BENCHES / "bias_start.sp"
 WAKE_DECK = BENCHES / "bias_wake.sp"
 FIXTURE = BENCHES / "bias_loads.sp"
+ALONE_DECK = BENCHES / "dac_wake.sp"
 
 OUTPUTS = ("ring", "buf", "pg", "div", "en", "dac")
 TRACES = tuple(f"i_{name}" for name in OUTPUTS) + ("vtune", "vdac", "core_g", "ctat_g", "pgate")
+ALONE_TRACES = ("vdac", "pgate")
 CODES = (0, 32, 63)
 
 BIAS_TOLERANCE = 0.005     # relative, every bias output
@@ -26,6 +28,9 @@ EARLY = 30e-9              # error window after the supply step starts here
 START_STOP = 1e-6
 WAKE_AT = 20e-9
 WAKE_STOP = 0.8e-6
+ALONE_STOP = 0.6e-6
+FINAL_WINDOW = 200e-9     # the DAC-alone run must end flat over this span
+FINAL_FLATNESS = 1e-4     # volts, a tenth of the DAC tolerance
 
 
 class SettleError(RuntimeError):
@@ -78,15 +83,30 @@ def largest_error(time, values, final, start):
     return float(np.max(np.abs(values[keep] / final - 1)) * 100)
 
 
-def load(path):
-    """Columns of a start or wake run's wrdata file, by name."""
+def final_value(time, values, window=FINAL_WINDOW, flatness=FINAL_FLATNESS):
+    """Mean of values over the last window of the run, which must stay within flatness."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.size < 2 or time.size != values.size or not np.all(np.isfinite(values)):
+        raise SettleError("no usable trace")
+    keep = time >= time[-1] - window
+    if np.count_nonzero(keep) < 5 or time[-1] - time[0] < 2 * window:
+        raise SettleError("the run is too short for a settled value")
+    tail = values[keep]
+    if np.ptp(tail) > flatness:
+        raise NotSettled(f"still moving by {np.ptp(tail):.3g} over the last {window * 1e9:.0f} ns")
+    return float(np.mean(tail))
+
+
+def load(path, traces=TRACES):
+    """Columns of a run's wrdata file, by name."""
     path = Path(path)
     if not path.exists():
         raise SettleError(f"{path}: the run wrote no waveform")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(TRACES) or data.shape[0] < 10:
-        raise SettleError(f"{path}: expected {len(TRACES)} traces, found shape {data.shape}")
-    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(TRACES)}
+    if data.shape[1] != 2 * len(traces) or data.shape[0] < 10:
+        raise SettleError(f"{path}: expected {len(traces)} traces, found shape {data.shape}")
+    columns = {name: data[:, 2 * index + 1] for index, name in enumerate(traces)}
     columns["t"] = data[:, 0]
     return columns
 
@@ -145,6 +165,14 @@ def wake_figures(wave, currents, vdac, wake_at):
     return figures
 
 
+def alone_figures(wave, wake_at):
+    """Settling of the DAC's own output fed by the stand-in bias source, against the run's final value."""
+    vdac = pair_mean(wave["vdac"])
+    final = final_value(wave["t"], vdac)
+    settling = settle_or_inf(wave["t"], vdac, final, DAC_TOLERANCE, start=wake_at)
+    return {"dac_alone_wake_ns": settling * 1e9, "dac_alone_vdac_v": final}
+
+
 def worst(figures, prefix):
     """Largest figure whose name starts with prefix, as (value, name)."""
     chosen = [(value, name) for name, value in figures.items() if name.startswith(prefix)]
@@ -156,7 +184,7 @@ def worst(figures, prefix):
 # SIMULATION
 
 def run_code(corner, workdir, code, cells=None):
-    """Operating point, supply-step start and wake-up of the bias and DAC at one code.
+    """Operating point, supply-step start and wake-up of the bias and DAC, and the DAC's own wake-up, at one code.
 
     Returns the operating point and the figures of each run, with a run that
     stopped given as its error text instead.
@@ -187,6 +215,15 @@ def run_code(corner, workdir, code, cells=None):
         runs["wake"] = wake_figures(load(workdir / "wake" / "wake.txt"), currents, vtune, WAKE_AT)
     except spice.SpiceError as error:
         runs["wake"] = str(error)
+
+    # the DAC alone, fed by a stand-in for the bias output that steps with en
+    params = {"code": code, "tstop": ALONE_STOP, "twake": WAKE_AT}
+    try:
+        spice.run(workdir / "alone", ALONE_DECK, params=params, corner=corner,
+                  extra={"cells.spice": cells} if cells is not None else None)
+        runs["alone"] = alone_figures(load(workdir / "alone" / "dac_wake.txt", ALONE_TRACES), WAKE_AT)
+    except (spice.SpiceError, SettleError) as error:
+        runs["alone"] = str(error)
     return settled, runs
 
 
@@ -231,6 +268,7 @@ def characterise(corner, workdir, processes=2, cells=None, report=print):
         figures[prefix] = worst(figures, f"{prefix}_")[0]
     figures["dac_settle_ns"] = worst(figures, "dac_settle_ns_code")[0]
     figures["dac_wake_settle_ns"] = worst(figures, "dac_wake_settle_ns_code")[0]
+    figures["dac_alone_wake_ns"] = worst(figures, "dac_alone_wake_ns_code")[0]
     return figures
 
 
@@ -238,11 +276,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
     parser.add_argument("--workdir", help="run folder, build/settle/CORNER by default")
+    parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     if args.corner not in spice.corners():
         parser.error(f"unknown corner {args.corner}")
     workdir = Path(args.workdir or spice.ROOT / "build" / "settle" / args.corner)
-    figures = characterise(args.corner, workdir)
+    figures = characterise(args.corner, workdir, processes=args.processes)
     # an output still moving at the end of its run prints as inf, which no reader takes for a figure
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -32,6 +32,31 @@ xnen   pgate en_hv ref vss sg13_hv_nmos w=2u l=0.45u
 xdiode pgate pgate vdda vdda sg13_hv_pmos w=4u l=2u m=32
 xpoff  pgate en_hv vdda vdda sg13_hv_pmos w=0.5u l=0.4u   $ shuts the mirror while en is low
 
+* FAST START
+* The cell gates hold about 10 pF on pgate, which the 25 uA reference alone
+* slews down from vdda for some 80 ns. An eight-unit copy of the diode is
+* compared on ksense with a sink of 0.4 of the copy's settled current, and
+* while the copy is short, kick pulls pgate down through an rppd resistor.
+* en_hvb holds ksense and kick low and opens the inverter's supply, so no kick
+* fires in standby and the first one starts with en.
+xpsense ksense pgate vdda vdda sg13_hv_pmos w=4u l=2u m=8   $ 6.2 uA when saturated
+xncas   ksense vddd csink vss sg13_hv_nmos w=2u l=0.45u    $ keeps the sink's collector below BVceo
+xqsink  csink sbase esink vss npn13G2 Nx=1
+xrsink  esink vss vss rppd w=0.5u l=200u                 $ about 104 kohm, 2.5 uA
+
+* The sink's base is switched off the ibias node in standby, because with it
+* there the standby operating point at ff did not converge.
+xnsbase sbase en_hv ibias vss sg13_hv_nmos w=2u l=0.45u
+xnsgnd  sbase en_hvb vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+xpkon   kvdd en_hvb vdda vdda sg13_hv_pmos w=1u l=0.45u
+xnkrst  ksense en_hvb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xpkinv  kick ksense kvdd vdda sg13_hv_pmos w=0.5u l=0.45u
+xnkinv  kick ksense vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnkoff  kick en_hvb vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnkick  kdrain kick vss vss sg13_hv_nmos w=4u l=0.45u
+xrkick  pgate kdrain vss rppd w=0.5u l=76u                $ about 40 kohm, 40 uA near the operating point
+
 * CONTROL LEVELS
 xlsen  en en_hv en_hvb vdda vddd vss dac_shift
 xls0   code0 c0 c0b vdda vddd vss dac_shift

@@ -183,3 +183,51 @@ def test_settled_currents_need_every_output():
         settle.settled_currents(figures)
     with pytest.raises(settle.SettleError):
         settle.settled_currents({f"{name}_ua": 0.0 for name in settle.OUTPUTS})
+
+
+# DAC ALONE
+
+def test_final_value_is_the_mean_of_a_flat_tail():
+    t = np.linspace(0, 1000 * NS, 5001)
+    trace = 1.5 + 20e-6 * (-1.0) ** np.arange(t.size)
+    trace[t < 300 * NS] = 0.0
+    assert settle.final_value(t, trace) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_final_value_of_a_trace_still_moving_fails():
+    t = np.linspace(0, 1000 * NS, 5001)
+    ramp = 1.5 + 1e-3 * t / t[-1]            # 0.2 mV over the last 200 ns
+    with pytest.raises(settle.NotSettled):
+        settle.final_value(t, ramp)
+    with pytest.raises(settle.SettleError):
+        settle.final_value(t[:50], np.ones(50))
+    garbled = np.full_like(t, 1.5)
+    garbled[-3] = np.nan
+    with pytest.raises(settle.SettleError):
+        settle.final_value(t, garbled)
+
+
+def test_alone_figures_from_below_and_above():
+    t = np.linspace(0, 1000 * NS, 20001)
+    for start in (0.0, 2.4):
+        columns = {"t": t, "vdac": relaxing(t, start, 1.2, 20 * NS, t0=20 * NS), "pgate": np.zeros_like(t)}
+        figures = settle.alone_figures(columns, 20 * NS)
+        assert figures["dac_alone_wake_ns"] == pytest.approx(20 * np.log(1.2 / 1e-3), rel=1e-3)
+        assert figures["dac_alone_vdac_v"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_alone_figures_of_an_output_that_never_settles_fail():
+    t = np.linspace(0, 1000 * NS, 20001)
+    columns = {"t": t, "vdac": relaxing(t, 0.0, 1.2, 300 * NS, t0=20 * NS), "pgate": np.zeros_like(t)}
+    with pytest.raises(settle.SettleError):
+        settle.alone_figures(columns, 20 * NS)
+
+
+def test_load_reads_the_alone_traces_and_rejects_the_start_layout(tmp_path):
+    t = np.linspace(0, 1e-6, 50)
+    path = tmp_path / "dac_wake.txt"
+    np.savetxt(path, np.column_stack([t, t * 0 + 1.5, t, t * 0 + 1.7]))
+    columns = settle.load(path, settle.ALONE_TRACES)
+    assert columns["vdac"][0] == 1.5 and columns["pgate"][0] == 1.7
+    with pytest.raises(settle.SettleError):
+        settle.load(path)

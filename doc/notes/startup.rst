@@ -73,6 +73,9 @@ Every control input comes through two kit inverters. At each of the codes 0,
 - a wake-up from the standby operating point, ``en`` rising at 20 ns with the
   hold switch open, so that the DAC's own output (``xdac.vdac``) shows when
   the switch may close.
+- the DAC alone (``benches/dac_wake.sp``) with a current source for its
+  ``ibias`` that steps to 100 uA with ``en``, hold switch open, which shows the
+  DAC's own part of the wake-up.
 
 An output has settled from the time after which it stays within 0.5 % of its
 operating point. The DAC has settled once ``vtune`` (start) or ``vdac``
@@ -113,14 +116,19 @@ Bias figures are the worst of the six outputs over the codes that ran.
      - 159 ns
    * - ``vtune`` within 1 mV after the supply step, codes 0 / 32 / 63
      - 300 ns
-     - 360 / 376 / no run
-     - no run / 425 / no run
-     - 333 / 291 / 382
+     - 394 / 446 / no run
+     - no run / 545 / no run
+     - 345 / 392 / 416
    * - ``vdac`` within 1 mV after ``en`` rises, codes 0 / 32 / 63
-     - 300 ns
-     - 289 / 326 / 349
-     - 358 / 400 / 428
-     - 254 / 287 / 308
+     - 150 ns
+     - 290 / 328 / 355
+     - 360 / 403 / 433
+     - 255 / 289 / 313
+   * - ``vdac`` within 1 mV after ``en`` rises, DAC alone, codes 0 / 32 / 63
+     - 150 ns
+     - 125 / 164 / 75
+     - 147 / 161 / 187
+     - 112 / 153 / 169
    * - Bias vdda and vddd power, ``en`` high
      - 
      - 1.91 mW
@@ -131,14 +139,15 @@ Bias figures are the worst of the six outputs over the codes that ran.
      - 64.1 uW
      - 60.7 uW
      - 69.9 uW
-   * - CPU time of the testbench
+   * - CPU time of the testbench, with the DAC-alone runs
      - 180 s
-     - 117 s
-     - 117 s
-     - 144 s
+     - 162 s
+     - 147 s
+     - 185 s
 
-"No run" marks a start that ngspice stopped at its first time points
-("timestep too small" on an npn13G2 of the bias core). At code 63 the start
+The CPU times are for one ngspice run at a time (``--processes 1``), and
+the three DAC-alone runs take about 30 s of them. "No run" marks a start
+that ngspice stopped at its first time points ("timestep too small" on an npn13G2 of the bias core). At code 63 the start
 steps from 0.9 of the supplies, and it stops at tt with the bias block as it
 was before the line drivers too (on the DAC's ``xqref``). At ss and code 0 the
 start steps from 0.7, and it runs with the earlier block but stops at its
@@ -153,8 +162,11 @@ six output switches pull about 0.4 pC out of each line as they close, and the
 start left the outputs 9 % high at 200 ns and 0.6 % high at 1 us. The
 remaining start error comes from the kick's split between the two lines in
 the first 30 ns, which the drivers cannot undo faster than their own time
-constant of about 50 ns on ``core_g``. The DAC figures follow its mirror gate,
-which still slews down from ``vdda`` with 25 uA (tuning DAC notes, Start and wake-up).
+constant of about 50 ns on ``core_g``. The DAC now starts its mirror gate with a
+kick, and its figures with the bias block follow the bias block's ``ib_dac``
+output, which must settle within 0.07 % for 1 mV at the DAC's output. The DAC
+alone, fed by a stepped stand-in source, is in the last DAC row (tuning DAC
+notes, Start and wake-up).
 
 The attempts, each on the schematic at tt and code 32 of the start testbench:
 
