@@ -37,6 +37,18 @@ SWEEP_SPACING = 800 * PS
 SWEEP_POINTS = 32
 SWEEP_STEP = PERIOD / SWEEP_POINTS
 
+# LOCK POINTS
+# Crossing of ph0-ph4 after the injrep fall at the lock point of each width code, in ps:
+# the null of the phase transfer plus the injrep lead on the switch release plus the phase
+# buffer, from the phase-transfer testbench through the pulse generator at the corner's
+# 2.5 GHz null (schematic). A code with no null has no lock point.
+LOCK_POINTS_PS = {
+    "tt": {0: 23.7, 1: 9.9, 2: -10.6},               # pw 3 has no null
+    "ss": {0: 6.6, 1: -14.9, 2: -34.1, 3: 141.8},
+    "ff": {1: 36.6, 2: 14.3, 3: 6.0},                 # pw 0 does not switch the gate
+}
+UNRESOLVED_MAX = 4           # sweep reads left resolving at the next pulse
+
 TOLERANCE = PERIOD / 2       # an edge moved this far by a runt is a mis-step
 COMPARED = ("divclk", "en_a", "en_b", "endet", "lock_phase",
             "divstate0", "divstate1", "divstate2", "divstate3")
@@ -44,7 +56,11 @@ COMPARED = ("divclk", "en_a", "en_b", "endet", "lock_phase",
 WAVES = ["ring", "injrep", "divclk", "en_a", "en_b", "endet", "lock_phase",
          "divstate0", "divstate1", "divstate2", "divstate3"] \
     + [f"smp{bank}" for bank in range(BANKS)] \
-    + [f"q{bank}{bit}" for bank in range(BANKS) for bit in range(4)] + ["idd"]
+    + [f"q{bank}{bit}" for bank in range(BANKS) for bit in range(4)] + ["idd"] \
+    + [f"g{bit}" for bit in range(4)]
+
+# Gray bits ahead of their retiming latches, and whether that latch samples on the rising ring edge
+RETIMED = {0: False, 1: False, 2: True, 3: True}
 
 
 class EnableError(RuntimeError):
@@ -175,7 +191,7 @@ def cases(names=None):
                                      samples=[])
     sweep = [SWEEP_START + k * (SWEEP_SPACING + SWEEP_STEP) for k in range(SWEEP_POINTS)]
     # the fine samples are placed once the fall case has given the state changes
-    table["sweep"] = {"injections": [4.0 * NS] + sweep, "clk78": "high", "samples": [],
+    table["sweep"] = {"injections": [4.0 * NS] + sweep, "clk78": "high", "samples": [], "sweep": True,
                       "tstop": sweep[-1] + SWEEP_SPACING, "tinj": 4.0 * NS}
     return {name: table[name] for name in (names or table)}
 
@@ -206,6 +222,16 @@ def level_at(time, value, when, supply):
     if 0.2 * supply < level < 0.8 * supply:
         raise EnableError(f"node at {level:.3f} V of {supply:.2f} V at {when * 1e9:.3f} ns")
     return int(level > supply / 2)
+
+
+def level_or_none(time, value, when, supply):
+    """Logic level of a CMOS node at a time, or None while it is between 20 and 80 % of the supply."""
+    try:
+        return level_at(time, value, when, supply)
+    except EnableError:
+        if not time[0] <= when <= time[-1]:
+            raise
+        return None
 
 
 def sampled_codes(time, clock, bits, supply, read_delay=READ_DELAY):
@@ -273,22 +299,64 @@ def flip_phases(phases, levels, period):
     return sorted(flips)
 
 
+def ring_phases(events, ring_rises, period):
+    """Time from the last rising ring crossing to each event, modulo the period."""
+    rises = np.asarray(ring_rises, dtype=float)
+    phases = []
+    for when in events:
+        earlier = rises[rises <= when]
+        if earlier.size == 0:
+            raise EnableError(f"no ring crossing before {when * 1e9:.3f} ns")
+        phases.append(float(np.mod(when - earlier[-1], period)))
+    return np.array(phases)
+
+
+def sample_delays(flips, period):
+    """Sample instants after the injrep fall implied by flips in ring phase at the fall.
+
+    A flip at phase p means that a ring crossing lies exactly at the sample, which is
+    period - p after the fall for a rising crossing, so modulo half a period.
+    """
+    return [float(np.mod(-flip, period / 2)) for flip in flips]
+
+
+def lock_margins(lock_points, delays, period):
+    """Least distance of each lock point (crossing after the injrep fall) to a sample instant.
+
+    Both are taken modulo half a period, because the two lock points of a code and the two
+    senses of crossing repeat every half period.
+    """
+    if not delays:
+        raise EnableError("the lock phase never changes over the sweep")
+    half = period / 2
+    return {code: min(circular_distance(point, delay, half) for delay in delays)
+            for code, point in lock_points.items()}
+
+
 def circular_distance(first, second, period):
     step = abs(first - second) % period
     return min(step, period - step)
-
-
-def phase_margin(nulls, flips, period):
-    """Smallest distance from a lock point's injection phase to a phase where the sample flips."""
-    if not flips:
-        raise EnableError("the lock phase never changes over the sweep")
-    return min(circular_distance(null, flip, period) for null in nulls for flip in flips)
 
 
 def edges(time, value, supply, start):
     rising = crossings(time, value, supply / 2, rising=True)
     falling = crossings(time, value, supply / 2, rising=False)
     return {True: rising[rising >= start], False: falling[falling >= start]}
+
+
+def retime_margin(time, bit, ring, rising, start):
+    """Least time from a change of a CML bit to the ring crossings of the retiming sense either side of it."""
+    changes = np.sort(np.concatenate([crossings(time, bit, 0.0, rising=True),
+                                      crossings(time, bit, 0.0, rising=False)]))
+    edges = crossings(time, ring, 0.0, rising=rising)
+    margins = []
+    for change in changes[changes >= start]:
+        before, after = edges[edges <= change], edges[edges > change]
+        if before.size and after.size:
+            margins.append(min(change - before[-1], after[0] - change))
+    if not margins:
+        raise EnableError("no change of the bit between two retiming edges")
+    return float(min(margins))
 
 
 def mismatched_edges(clean, runt, tolerance=TOLERANCE):
@@ -367,7 +435,10 @@ def case_figures(folder, case):
         raise EnableError(f"{folder}: {injrep_rises.size} injrep pulses, {starts.size} placed")
     # each read is taken just before the next pulse, or at the end
     reads_at = list(starts[1:] - 50 * PS) + [case["tstop"] - 50 * PS]
-    phase_reads = [level_at(time, wave["lock_phase"], when, supply) for when in reads_at]
+    # A sweep sample that lands on a ring crossing can take longer than the pulse spacing
+    # to resolve, so there an unresolved read is kept as None and counted.
+    read = level_or_none if case.get("sweep") else level_at
+    phase_reads = [read(time, wave["lock_phase"], when, supply) for when in reads_at]
 
     # window A around the even injections
     open_a = crossings(time, wave["en_a"], supply / 2, rising=True)
@@ -385,9 +456,14 @@ def case_figures(folder, case):
     window = (time >= case["tstop"] - 2 * REFERENCE) & (time <= case["tstop"])
     integrate = getattr(np, "trapezoid", None) or np.trapz
     current = -float(integrate(wave["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
+    retime = {bit: retime_margin(time, wave[f"g{bit}"], wave["ring"], rising, settle)
+              for bit, rising in RETIMED.items()} if case["samples"] else {}
     return {
+        "retime": retime,
         "reads": reads, "errors": errors, "offsets": offsets, "phase_reads": phase_reads,
         "injrep_rises": injrep_rises,
+        "injrep_falls": crossings(time, wave["injrep"], supply / 2, rising=False),
+        "ring_rises": crossings(time, wave["ring"], 0.0, rising=True),
         "edges": {name: edges(time, wave[name], supply, settle) for name in COMPARED},
         "skew": max(skews) if skews else None, "current": current,
         "divclk_rises": divclk_rises, "changes": changes, "inj_in_a": inside, "endet": endet,
@@ -414,27 +490,29 @@ def characterise(corner, workdir, jobs=2, names=None, rerun=True):
             table["sweep"]["samples"] = fine_samples(rises[rises > 5 * NS][0],
                                                      results["fall"]["changes"])
         results.update(pool.map(one, rest))
-    return summarise(results, table)
+    return summarise(results, table, corner)
 
 
 def state_changes(time, bits, divclk_rises, supply):
-    """Offsets of the state bit edges after the last divclk rise, one per ring period of the divider cycle."""
+    """Offsets of the state bit edges after the last divclk rise, one per change of each bit."""
     rises = np.asarray(divclk_rises)
-    offsets = []
+    changes = []
     for bit in bits:
+        offsets = []
         for sense in (True, False):
             for edge in crossings(time, bit, supply / 2, rising=sense):
                 earlier = rises[rises <= edge + PERIOD / 2]
                 if earlier.size and edge - earlier[-1] < REFERENCE - PERIOD / 2:
                     offsets.append(float(edge - earlier[-1]))
-    offsets = np.sort(np.mod(offsets, REFERENCE))
-    groups = []
-    for offset in offsets:
-        if groups and offset - groups[-1][-1] < PERIOD / 4:
-            groups[-1].append(offset)
-        else:
-            groups.append([offset])
-    return [float(np.median(group)) for group in groups]
+        # The same change seen in later divider cycles lies within a few ps.
+        groups = []
+        for offset in np.sort(np.mod(offsets, REFERENCE)):
+            if groups and offset - groups[-1][-1] < PERIOD / 4:
+                groups[-1].append(offset)
+            else:
+                groups.append([offset])
+        changes += [float(np.median(group)) for group in groups]
+    return sorted(changes)
 
 
 def lock_level(result):
@@ -445,7 +523,7 @@ def lock_level(result):
     return first
 
 
-def summarise(results, table):
+def summarise(results, table, corner):
     figures = {}
     clean = [name for name in ("fall", "rise", "sweep") if name in results]
     offsets = [offset for name in clean for offset in results[name]["offsets"]]
@@ -455,6 +533,10 @@ def summarise(results, table):
     skews = [results[name]["skew"] for name in clean if results[name]["skew"] is not None]
     if skews:
         figures["divclk_to_divstate3_ps"] = max(skews) / PS
+    for bit in RETIMED:
+        margins = [results[name]["retime"][bit] for name in clean if results[name]["retime"]]
+        if margins:
+            figures[f"retime_margin{bit}_ps"] = min(margins) / PS
     if "fall" in results:
         figures["state_changes"] = len(results["fall"]["changes"])
     for name in ("fall", "rise"):
@@ -466,16 +548,31 @@ def summarise(results, table):
         figures["lock_phase_differs"] = int(figures["lock_phase_fall"] != figures["lock_phase_rise"])
     if "sweep" in results:
         sweep, case = results["sweep"], table["sweep"]
-        starts = np.asarray(case["injections"][1:])
+        falls = np.asarray(sweep["injrep_falls"])
+        if falls.size != len(case["injections"]):
+            raise EnableError(f"sweep: {falls.size} injrep falls, {len(case['injections'])} pulses placed")
+        phases = ring_phases(falls[1:], sweep["ring_rises"], PERIOD)
         levels = sweep["phase_reads"][1:]
-        flips = flip_phases(np.mod(starts, PERIOD), levels, PERIOD)
+        resolved = [k for k, level in enumerate(levels) if level is not None]
+        figures["lock_phase_unresolved"] = len(levels) - len(resolved)
+        if len(levels) - len(resolved) > UNRESOLVED_MAX:
+            raise EnableError(f"sweep: {len(levels) - len(resolved)} lock phase reads unresolved")
+        flips = flip_phases(phases[resolved], [levels[k] for k in resolved], PERIOD)
+        delays = sample_delays(flips, PERIOD)
         figures["lock_phase_flips"] = len(flips)
-        # the lock cases start their injections at phase 0 (fall) and half a period (rise)
-        figures["lock_phase_margin_ps"] = phase_margin([0.0, PERIOD / 2], flips, PERIOD) / PS
-        for k, flip in enumerate(flips):
-            figures[f"lock_phase_flip{k}_ps"] = flip / PS
+        for k, delay in enumerate(delays):
+            figures[f"lock_phase_sample{k}_ps"] = delay / PS
+        points = LOCK_POINTS_PS.get(corner)
+        if not points:
+            raise EnableError(f"no lock points for corner {corner}")
+        margins = lock_margins({code: point * PS for code, point in points.items()}, delays, PERIOD)
+        for code, margin in sorted(margins.items()):
+            figures[f"lock_phase_margin_pw{code}_ps"] = margin / PS
+        figures["lock_phase_margin_ps"] = min(margins.values()) / PS
     runt_errors, runt_shift, runt_gray = 0, 0.0, 0
     for name in ("fall", "rise"):
+        if name + "_runt" in results and name not in results:
+            raise EnableError(f"{name}_runt needs the clean {name} case to compare with")
         if name in results and name + "_runt" in results:
             runt = results[name + "_runt"]
             for signal in COMPARED:
@@ -530,7 +627,7 @@ def standby(corner, workdir):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=spice.corner_name())
-    parser.add_argument("--workdir", help="run folder, build/enable2/CORNER by default")
+    parser.add_argument("--workdir", help="run folder, build/enable/CORNER by default")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--read", action="store_true", help="read the waveforms of an earlier run again")
     parser.add_argument("--standby", action="store_true", help="only the supply currents with en low")
@@ -540,7 +637,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.corner not in spice.corners():
         parser.error(f"unknown corner {args.corner}")
-    workdir = Path(args.workdir or spice.ROOT / "build" / "enable2" / args.corner)
+    workdir = Path(args.workdir or spice.ROOT / "build" / "enable" / args.corner)
     if args.standby:
         for name, value in standby(args.corner, workdir).items():
             print(f"{name} = {value:.6g}")

@@ -72,5 +72,6 @@ let ring = v(ckp) - v(ckn)
 wrdata waves.txt ring v(injrep) v(divclk) v(en_a) v(en_b) v(endet) v(lock_phase)
 + v(divstate0) v(divstate1) v(divstate2) v(divstate3)
 + v(smp0) v(smp1) v(q00) v(q01) v(q02) v(q03) v(q10) v(q11) v(q12) v(q13) i(vdden)
++ v(xdut.g0p)-v(xdut.g0n) v(xdut.g1p)-v(xdut.g1n) v(xdut.g2p)-v(xdut.g2n) v(xdut.d16pd)-v(xdut.d16nd)
 .endc
 .end

@@ -27,21 +27,6 @@ xqt tail nb emitter vss npn13G2 Nx=1
 xre emitter vss vss rppd w=0.5u l=3.12u
 .ends enable_and
 
-* EXCLUSIVE OR
-* b high inverts a, with b on the lower level.
-.subckt enable_xor ap an bp bn qp qn nb vdda vss
-xrp vdda qp vss rppd w=0.5u l=6u
-xrn vdda qn vss rppd w=0.5u l=6u
-xq1 qp ap invert vss npn13G2 Nx=1
-xq2 qn an invert vss npn13G2 Nx=1
-xq3 qn ap pass vss npn13G2 Nx=1
-xq4 qp an pass vss npn13G2 Nx=1
-xq5 invert bp tail vss npn13G2 Nx=1
-xq6 pass bn tail vss npn13G2 Nx=1
-xqt tail nb emitter vss npn13G2 Nx=1
-xre emitter vss vss rppd w=0.5u l=3.12u
-.ends enable_xor
-
 * LEVEL SHIFT
 .subckt enable_follower ip in op on nb vdda vss
 xqp vdda ip op vss npn13G2 Nx=1
@@ -110,35 +95,51 @@ xws wmp wmn cknl ckpl wsp wsn ibias vdda vss enable_latch
 xwd wsp wsn ckpl cknl wrp wrn ibias vdda vss enable_latch
 
 * GRAY STATE
-* Each bit is the xor of two neighbouring divider outputs, with d16 as the top bit.
+* Each Gray bit is a copy of the master latch of the next divider stage: the inverted
+* upper output tracks while the lower output is high and holds as it falls, so the bit
+* is d(k) xor d(k+1) and changes only on a rising d(k), with no pulse while the upper
+* output ripples. d16 is the top bit.
+xd2l d2p d2n d2pl d2nl ibias vdda vss enable_follower
 xd4l d4p d4n d4pl d4nl ibias vdda vss enable_follower
-xd16l d16p d16n d16pl d16nl ibias vdda vss enable_follower
-xg0 d2p d2n d4pl d4nl g0p g0n ibias vdda vss enable_xor
-xg1 d4p d4n d8pl d8nl g1p g1n ibias vdda vss enable_xor
-xg2 d8p d8n d16pl d16nl g2p g2n ibias vdda vss enable_xor
+xg0 d4n d4p d2pl d2nl g0p g0n ibias vdda vss enable_latch
+xg1 d8n d8p d4pl d4nl g1p g1n ibias vdda vss enable_latch
+xg2 d16n d16p d8pl d8nl g2p g2n ibias vdda vss enable_latch
 
 * STATE RETIMING
-* Sampled on the falling ring edge like the window, so the ripple and the xor
-* have a whole ring period to settle and all bits leave on one edge.
+* Bits 0 and 1 settle well within a ring period and are sampled on the falling edge.
+* Bits 2 and 3 reach 385 and 402 ps after it at ss but only 216 and 228 ps at ff, so
+* no edge of either sense meets both. An RC delays them by 50 to 130 ps and they are
+* sampled on the rising edge one and a half periods after the edge that starts the
+* ripple, and so leave 200 ps after the low bits.
 xsm0 g0p g0n ckpl cknl s0mp s0mn ibias vdda vss enable_latch
 xss0 s0mp s0mn cknl ckpl s0p s0n ibias vdda vss enable_latch
 xsm1 g1p g1n ckpl cknl s1mp s1mn ibias vdda vss enable_latch
 xss1 s1mp s1mn cknl ckpl s1p s1n ibias vdda vss enable_latch
-xsm2 g2p g2n ckpl cknl s2mp s2mn ibias vdda vss enable_latch
-xss2 s2mp s2mn cknl ckpl s2p s2n ibias vdda vss enable_latch
-xsm3 d16p d16n ckpl cknl s3mp s3mn ibias vdda vss enable_latch
-xss3 s3mp s3mn cknl ckpl s3p s3n ibias vdda vss enable_latch
+xcg2 g2p g2n cap_cmim w=3.2u l=3.2u   $ 15 fF across the 3.5 kohm loads, 54 to 80 ps
+xsm2 g2p g2n cknl ckpl s2mp s2mn ibias vdda vss enable_latch
+xss2 s2mp s2mn ckpl cknl s2p s2n ibias vdda vss enable_latch
+xr16p d16p d16pd vss rppd w=0.5u l=6u   $ 3.5 kohm in series with the divider's own load
+xr16n d16n d16nd vss rppd w=0.5u l=6u
+xc16 d16pd d16nd cap_cmim w=2.3u l=2.3u   $ 8 fF, 65 to 130 ps with both resistances
+xsm3 d16pd d16nd cknl ckpl s3mp s3mn ibias vdda vss enable_latch
+xss3 s3mp s3mn ckpl cknl s3p s3n ibias vdda vss enable_latch
 
 * LOCK PHASE
-* The ring clock is sampled by the even injrep as it falls, between the ring
-* crossing that follows the release at either lock point and the next crossing.
-* The two entry inputs come from parallel gates so that they cross together.
-xinjg injg injrep even vddd vss sg13g2_and2_1
-xinjgb injgb injrep even vddd vss sg13g2_nand2_1
+* The ring clock is sampled by every injrep as it falls, between the ring crossing
+* that follows the release at a lock point and the next crossing. In lock every
+* injection sees the same ring phase, so no gate on the even cycle sits in the path.
+* Each entry input is two stages from injrep, two inverters on one side and a pass
+* gate and an inverter on the other, so both cross together and the pulse keeps its
+* width at ss.
+xinjb injb injrep vddd vss sg13g2_inv_1
+xpassn injt vddd injrep vss sg13_lv_nmos w=0.5u l=0.13u   $ always on, in place of the first inverter
+xpassp injt vss injrep vddd sg13_lv_pmos w=0.75u l=0.13u
+xinjg injg injb vddd vss sg13g2_inv_1
+xinjgb injgb injt vddd vss sg13g2_inv_1
 xinjin injg injgb injcp injcn en vdda vss enable_entry
+xcinj injcp injcn cap_cmim w=2.3u l=2.3u   $ 8 fF, moves the sample later at every corner
 xinjl injcp injcn injcpl injcnl ibias vdda vss enable_follower
-* The master tracks the ring clock while injrep is high, and its lag sets where
-* the sample falls. With a 2.1 kohm load it is about 70 ps after the crossing at tt.
+* The master tracks the ring clock while injrep is high and holds as it falls.
 xpm ckp ckn injcpl injcnl pmp pmn ibias vdda vss enable_latch lload=4u
 xps pmp pmn injcnl injcpl psp psn ibias vdda vss enable_latch
 

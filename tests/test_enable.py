@@ -95,6 +95,16 @@ def test_garbled_read_fails():
         enable.sampled_codes(t, clock, [half, half, half, half], SUPPLY, read_delay=1 * NS)
 
 
+def test_unresolved_level_is_none_but_a_missing_time_fails():
+    t = np.linspace(0, 2 * NS, 2001)
+    ramp = SUPPLY * t / t[-1]
+    assert enable.level_or_none(t, ramp, 0.1 * NS, SUPPLY) == 0
+    assert enable.level_or_none(t, ramp, 1.0 * NS, SUPPLY) is None
+    assert enable.level_or_none(t, ramp, 1.9 * NS, SUPPLY) == 1
+    with pytest.raises(enable.EnableError):
+        enable.level_or_none(t, ramp, 3 * NS, SUPPLY)
+
+
 def test_read_after_the_end_fails():
     t = np.linspace(0, 2.9 * NS, 2901)
     clock = square(t, [2 * NS, 2.6 * NS])
@@ -111,23 +121,12 @@ def sweep(flip_low, flip_high, step=12.5 * PS):
     return phases, levels
 
 
-def test_flips_and_margin():
+def test_flips_of_a_sweep():
     phases, levels = sweep(112.5 * PS, 312.5 * PS)
     flips = enable.flip_phases(phases, levels, PERIOD)
     assert flips == pytest.approx([106.25 * PS, 306.25 * PS])
-    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(93.75 * PS)
-
-
-def test_margin_is_the_nearer_flip_in_either_sense():
-    phases, levels = sweep(50 * PS, 250 * PS)
-    flips = enable.flip_phases(phases, levels, PERIOD)
-    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(43.75 * PS)
     inverted = [1 - level for level in levels]
     assert enable.flip_phases(phases, inverted, PERIOD) == pytest.approx(flips)
-    phases, levels = sweep(150 * PS, 350 * PS)
-    flips = enable.flip_phases(phases, levels, PERIOD)
-    assert enable.phase_margin([0.0, PERIOD / 2], flips, PERIOD) == pytest.approx(56.25 * PS)
-    assert enable.phase_margin([PERIOD / 2, 0.0], flips, PERIOD) == pytest.approx(56.25 * PS)
 
 
 def test_flip_across_the_wrap():
@@ -136,9 +135,45 @@ def test_flip_across_the_wrap():
     assert flips == pytest.approx([193.75 * PS, 393.75 * PS])
 
 
+def test_ring_phases_from_the_last_rise():
+    rises = 15 * PS + np.arange(10) * PERIOD
+    events = [15 * PS + 2 * PERIOD + 90 * PS, 15 * PS + 5 * PERIOD + 310 * PS]
+    assert enable.ring_phases(events, rises, PERIOD) == pytest.approx([90 * PS, 310 * PS])
+    with pytest.raises(enable.EnableError):
+        enable.ring_phases([10 * PS], rises, PERIOD)
+
+
+def sampled_sweep(delay, step=12.5 * PS):
+    """Ring phase at the injrep fall and the sign of the ring a delay later (high after a rising crossing)."""
+    phases = np.arange(0, PERIOD, step) + 3 * PS
+    levels = [int(np.mod(phase + delay, PERIOD) < PERIOD / 2) for phase in phases]
+    return phases, levels
+
+
+@pytest.mark.parametrize("delay", [70 * PS, 130 * PS])
+def test_sample_delay_recovered_from_the_sweep(delay):
+    phases, levels = sampled_sweep(delay)
+    delays = enable.sample_delays(enable.flip_phases(phases, levels, PERIOD), PERIOD)
+    assert len(delays) == 2
+    assert delays == pytest.approx([delay, delay], abs=6.3 * PS)
+
+
+def test_lock_margins_modulo_half_a_period():
+    margins = enable.lock_margins({0: -20 * PS, 1: 10 * PS, 2: 170 * PS}, [80 * PS], PERIOD)
+    assert margins[0] == pytest.approx(100 * PS)
+    assert margins[1] == pytest.approx(70 * PS)
+    assert margins[2] == pytest.approx(90 * PS)
+
+
+def test_lock_margin_takes_the_nearer_sample_in_either_order():
+    points = {0: 40 * PS}
+    assert enable.lock_margins(points, [75 * PS, 150 * PS], PERIOD)[0] == pytest.approx(35 * PS)
+    assert enable.lock_margins(points, [150 * PS, 75 * PS], PERIOD)[0] == pytest.approx(35 * PS)
+
+
 def test_constant_lock_phase_fails():
     with pytest.raises(enable.EnableError):
-        enable.phase_margin([0.0], [], PERIOD)
+        enable.lock_margins({0: 0.0}, [], PERIOD)
 
 
 # RUNT COMPARISON
@@ -239,3 +274,76 @@ def test_state_changes_group_the_bit_edges():
     assert len(changes) == 16
     assert changes[0] == pytest.approx(250 * PS, abs=1 * PS)
     assert changes[1] == pytest.approx(PERIOD + 280 * PS, abs=1 * PS)
+
+
+def test_state_changes_keep_close_changes_of_two_bits():
+    t = np.linspace(0, 20 * NS, 40001)
+    rises = [2 * NS, 2 * NS + 6.4 * NS, 2 * NS + 12.8 * NS]
+    bit0 = square(t, [2 * NS + k * 2 * PERIOD + 250 * PS for k in range(22)])
+    # bit 3 toggles once a divider cycle, 15 ps after a bit 0 edge
+    bit3 = square(t, [2 * NS + k * 8 * PERIOD + 265 * PS for k in range(6)])
+    changes = enable.state_changes(t, [bit0, bit3], rises, SUPPLY)
+    assert len(changes) == 10
+    assert changes[:2] == pytest.approx([250 * PS, 265 * PS], abs=1 * PS)
+
+
+# RETIMING MARGIN
+
+def test_retime_margin_against_the_sampling_sense():
+    t = np.linspace(0, 8 * NS, 16001)
+    ring = np.sin(2 * np.pi * t / PERIOD)                # rises through zero at multiples of 400 ps
+    phase = np.mod(t, 2 * PERIOD)
+    bit = np.where((phase >= 130 * PS) & (phase < PERIOD + 130 * PS), 0.2, -0.2)   # 130 ps after each rise
+    assert enable.retime_margin(t, bit, ring, True, 1 * NS) == pytest.approx(130 * PS, abs=2 * PS)
+    # against the falling crossings the change lies 70 ps before the next one
+    assert enable.retime_margin(t, bit, ring, False, 1 * NS) == pytest.approx(70 * PS, abs=2 * PS)
+
+
+def test_retime_margin_with_no_change_fails():
+    t = np.linspace(0, 4 * NS, 8001)
+    ring = np.sin(2 * np.pi * t / PERIOD)
+    with pytest.raises(enable.EnableError):
+        enable.retime_margin(t, np.full_like(t, 0.2), ring, True, 1 * NS)
+
+
+def sweep_results(delay, unresolved=0):
+    """Sweep results with the ring rising every 400 ps from 15 ps and the sample a delay after each fall."""
+    table = enable.cases(["sweep"])
+    count = len(table["sweep"]["injections"])
+    falls = 20 * NS + np.arange(count) * (2 * PERIOD + 12.5 * PS) + 1 * PS
+    rises = 15 * PS + np.arange(int(falls[-1] / PERIOD) + 2) * PERIOD
+    levels = [int(np.mod(fall + delay - 15 * PS, PERIOD) < PERIOD / 2) for fall in falls]
+    for k in range(unresolved):
+        levels[3 + 2 * k] = None
+    sweep = {"injrep_falls": falls, "ring_rises": rises, "phase_reads": levels,
+             "offsets": [], "errors": [], "skew": None, "retime": {}}
+    return {"sweep": sweep}, table
+
+
+def test_summary_margin_of_each_code():
+    results, table = sweep_results(80 * PS)
+    figures = enable.summarise(results, table, "tt")
+    assert figures["lock_phase_sample0_ps"] == pytest.approx(80, abs=6.3)
+    expected = {code: min(abs(80 - point) % 200, 200 - abs(80 - point) % 200)
+                for code, point in enable.LOCK_POINTS_PS["tt"].items()}
+    for code, margin in expected.items():
+        assert figures[f"lock_phase_margin_pw{code}_ps"] == pytest.approx(margin, abs=6.3)
+    assert figures["lock_phase_margin_ps"] == pytest.approx(min(expected.values()), abs=6.3)
+
+
+def test_summary_fails_on_many_unresolved_reads_or_an_unknown_corner():
+    results, table = sweep_results(80 * PS, unresolved=enable.UNRESOLVED_MAX)
+    assert enable.summarise(results, table, "tt")["lock_phase_unresolved"] == enable.UNRESOLVED_MAX
+    results, table = sweep_results(80 * PS, unresolved=enable.UNRESOLVED_MAX + 1)
+    with pytest.raises(enable.EnableError):
+        enable.summarise(results, table, "tt")
+    results, table = sweep_results(80 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.summarise(results, table, "nokit")
+
+
+def test_runt_case_without_its_clean_case_fails():
+    table = enable.cases(["fall_runt"])
+    runt = {"offsets": [], "errors": [], "skew": None, "retime": {}, "phase_reads": [0] * 5}
+    with pytest.raises(enable.EnableError):
+        enable.summarise({"fall_runt": runt}, table, "tt")

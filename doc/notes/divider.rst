@@ -41,63 +41,98 @@ gates differ.
 
 The divider state leaves the block as a Gray code (``divstate0`` to
 ``divstate3``), so that the logic can sample it with ``refclk`` at any time
-and be wrong by one ring cycle at most. Each Gray bit is the exclusive OR of
-two neighbouring divider outputs, formed in CML before any retiming:
+and be wrong by one ring cycle at most. The code is the Gray code of the
+binary count with ``d16`` as its top bit, so state 8 is the one entered as
+``divclk`` rises, as the logic's ring counter expects.
+
+Each of the three lower bits is a copy of the master latch of the next divider
+stage. The latch has the inverted upper output on its data pair and the lower
+output, through an emitter follower, on its clock pair. It tracks while the
+lower output is high and holds as it falls, before the upper output toggles,
+so its output is the exclusive OR of the two and changes only on a rising lower
+output. Unlike an xor gate it carries no pulse while the ripple passes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bit
-     - CML function
+     - Formed from
+     - Retimed on
    * - ``divstate0``
-     - ``d2`` xor ``d4``
+     - ``d2`` xor ``d4``, latch clocked by ``d2``
+     - falling ring edge, one period after the edge that starts the ripple
    * - ``divstate1``
-     - ``d4`` xor ``d8``
+     - ``d4`` xor ``d8``, latch clocked by ``d4``
+     - falling ring edge, one period after
    * - ``divstate2``
-     - ``d8`` xor ``d16``
+     - ``d8`` xor ``d16``, latch clocked by ``d8``, 15 fF across its loads
+     - rising ring edge, one and a half periods after
    * - ``divstate3``
-     - ``d16``
+     - ``d16`` through 3.5 kohm and 8 fF
+     - rising ring edge, one and a half periods after
 
-The xor gates have the latch topology, with the ``d4``, ``d8`` and ``d16``
-inputs on the lower level through emitter followers. Each bit is then retimed
-by a latch pair on the falling ring edge, the same edge as the window decode,
-so the ripple of the divider and the xor have one ring period to settle
-and all four bits leave the CML domain on one ring edge. Only one bit changes
-in each ring cycle. One period is enough at tt and ff but not at ss, where
-``d16`` comes too late (see Design failures). The code is the Gray code of the binary count with
-``d16`` as its top bit, so state 8 is the one entered as ``divclk`` rises, as
-the logic's ring counter expects.
+The ripple sets where each bit can be retimed. In ``enable_cases.sp`` the
+divider outputs and the Gray latches change at these times after the falling
+ring crossing that starts a step (``fall`` case, probed on the schematic):
 
-``divclk`` now comes from the retimed ``d16`` (the ``divstate3`` converter)
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``d2``, ``d4``, ``d8``, ``d16``
+     - Latches of bits 0, 1, 2
+   * - ss
+     - 60, 175, 290, 402 to 419 ps
+     - 133, 260, 385 ps
+   * - ff
+     - 34, 102, 166, 228 to 240 ps
+     - 76, 148, 216 ps
+
+Bits 0 and 1 are settled long before the next falling edge at every corner.
+Bits 2 and 3 reach that edge late at ss, and at ff they change just after the
+rising edge half a period before it, so no single edge suits both corners. We
+slow these two bits in an RC (bit 2 by 54 ps at ff to 80 ps at ss, bit 3 by
+about 65 to 130 ps) and sample them on the rising edge 600 ps after the step, which leaves every change of them
+58 ps or more from the nearer rising edge at tt, ss and ff (the retiming
+margins under Results). The two upper bits therefore leave the
+block 200 ps after the lower ones. Only one bit changes in a step and
+consecutive changes keep their order, so the word still reads one state or
+the next.
+
+``divclk`` comes from the retimed ``d16`` (the ``divstate3`` converter)
 through a buffer, and ``divstate3`` through an equal buffer from the same
-node. The two rise within 4 ps of each other. The ``even`` flop and the A/B
-selection use the same retimed ``d16``.
+node, so the two rise within 3 to 5 ps of each other. The ``even`` flop and
+the A/B selection use the same retimed ``d16``.
 
 ``clk78`` is sampled on the falling edge of the retimed ``d16``. That is about
-2.4 ring periods before A opens, and far from both ``clk78`` edges. The sample
+two ring periods before A opens, and far from both ``clk78`` edges. The sample
 (``even``) then holds for sixteen ring periods, which cover A and B of the
 even cycle and no injection of the odd one. ``endet`` is ``en_a`` sampled on
 the rising edge of ``injrep`` and is loaded only while ``even`` is high.
 
-``lock_phase`` is the ring clock (``ckp``-``ckn``) sampled by the even
-``injrep`` as it falls. ``injrep`` and ``even`` go through an AND and a NAND
-gate in parallel into a CMOS-to-CML stage, whose output clocks a CML
+``lock_phase`` is the ring clock (``ckp``-``ckn``) sampled by ``injrep`` as it
+falls. A CMOS-to-CML stage turns ``injrep`` into the clock of a CML
 master-slave flop with the ring clock as data. The master tracks the ring
-clock while ``injrep`` is high and holds as it falls. At a lock point the
-ring crosses zero as the switch lets go, which is where ``injrep`` falls, so
-the sample is meant to fall a quarter period after that crossing, halfway
-to the next one. It falls 69 ps after it at tt and 31 ps after it at ff. A hop of the lock point by half a ring period inverts the
-sample. The stretch of about 80 ps in which ph0 and ph4 sit near zero lies
-before the crossing, away from the sample. The flop holds its value through
-the odd reference cycle, because its clock is gated off there.
+clock while ``injrep`` is high and holds as it falls. Each input of the entry
+pair is two stages from ``injrep`` (two inverters on one side, an always-on
+pass gate and an inverter on the other), so the two cross together and the
+clock pulse keeps the width of ``injrep``. In lock every injection meets the
+same ring phase, so the flop samples at every injection and no gate on the
+even cycle sits in the path. A hop of the lock point by half a ring period
+inverts the sample.
+
+The sample must fall near the middle between two crossings of ph0-ph4 at the
+lock point of every width code. That lock point moves with the code and the
+corner, and the sample instant moves with the corner. See the lock-phase
+figures under Results.
 
 Every CML-to-CMOS converter has emitter followers, a 0.73 V rppd drop
 bypassed by cap_cmim, and an sg13_lv NMOS pair with a PMOS mirror on
 ``vddd``, followed by two kit inverters. There are six of them (window, four
 state bits, lock phase). With ``en`` low the bias diode is shorted and the
 converter and entry tails are cut. In ``benches/enable_off.sp`` (the block
-alone, supplies ramped, ``en`` low, tt) it then draws 2.2 uA from ``vdda``
-and 0.16 uA from ``vddd``, averaged from 5 to 6 ns.
+alone, supplies ramped, ``en`` low, tt) it then draws 2.1 uA from ``vdda``
+and 0.15 uA from ``vddd``, averaged from 5 to 6 ns.
 
 Interfaces
 ----------
@@ -119,13 +154,13 @@ Interfaces
        ``divstate3``, ``lock_phase``
      - rail-to-rail on ``vddd``
    * - ``divclk`` rise to ``divstate3`` rise
-     - 3.7 ps (ss 4.8 ps, ff 2.7 ps)
+     - 3.7 ps (ss 4.9 ps, ff 2.8 ps)
    * - Rising ``ckp``-``ckn`` crossing to ``en_a`` / ``en_b`` opening
-     - 400 / 396 ps at tt (``enable.sp``, the model bench's enable fit).
+     - 398 / 394 ps at tt (``enable.sp``, the model bench's enable fit).
        Before the state stages: 375 / 371 ps (ss 523 / 517 ps, ff 279 /
        276 ps)
    * - Rising ``ckp``-``ckn`` crossing to ``en_a`` / ``en_b`` closing
-     - 409 / 406 ps at tt. Before: 384 / 381 ps (ss 509 / 504 ps, ff 304 /
+     - 408 / 405 ps at tt. Before: 384 / 381 ps (ss 509 / 504 ps, ff 304 /
        302 ps)
    * - ``rst`` fall to first ``d2`` edge, ``arm`` low
      - 0.98 ns
@@ -161,16 +196,16 @@ in place, the last from ``enable.sp`` before them.
      - Rising crossing
      - A length
    * - tt
-     - 462 ps
-     - 262 ps
-     - 809 ps
+     - 466 ps
+     - 266 ps
+     - 810 ps
    * - ss
      - injection before A (``endet`` low)
-     - 145 ps (``endet`` low)
+     - 151 ps (``endet`` low)
      -
    * - ff
-     - 547 ps
-     - 347 ps
+     - 549 ps
+     - 349 ps
      -
    * - tt, before
      - 483 ps
@@ -185,6 +220,13 @@ case puts the injection 89 ps into A, inside the setup time of the ``endet``
 flop, so ``endet`` reads low there. A stored swallow offset found at a given
 corner and temperature stays valid only while the release path does not cross
 a ring edge.
+
+The Gray latches load ``d4`` and ``d8`` a little differently from the xor
+gates they replaced, and A now opens 2.0, 4.3 and 0.8 ps earlier at tt, ss
+and ff than with the xor gates (``fall`` case, same stimulus). Because
+``divclk`` now comes from a rising-edge retiming one and a half periods after
+the step, it rises 196 ps later at tt and 201 ps later at ff. At ss it rises
+189 ps earlier, because there the old path took ``d16`` a whole period late.
 
 State and lock-phase testbench
 ------------------------------
@@ -216,10 +258,10 @@ divider is released by the first ``injrep`` pulse with ``arm`` high.
        injection, so ``ckp`` and ``ckn`` sit together for about 80 ps at
        every injection
    * - ``sweep``
-     - ``clk78`` held high so every pulse is even, and 32 ``injrep`` pulses
-       0.8125 ns apart, which step the injection through one ring period in
-       12.5 ps steps. The flops take 32 more samples, 8 ps either side of each
-       state change seen in the ``fall`` case.
+     - ``clk78`` held high, and 32 ``injrep`` pulses 0.8125 ns apart, which
+       step the ring phase at the ``injrep`` fall through one ring period in
+       12.5 ps steps. The flops take more samples, 8 ps either side of each
+       change of each state bit seen in the ``fall`` case.
 
 The figures are defined as follows.
 
@@ -230,17 +272,66 @@ The figures are defined as follows.
   ``fall``, ``rise`` and ``sweep`` cases. ``gray_offsets`` is the number of
   samples scored and ``gray_largest_step_ps`` the largest gap between their
   positions in the divider cycle.
+- ``retime_margin0_ps`` to ``retime_margin3_ps`` are the least distance from
+  a change of each Gray bit ahead of its retiming latch (the latch output,
+  and ``d16`` after its RC) to the ring crossings of the retiming sense on
+  either side, over the ``fall``, ``rise`` and ``sweep`` cases. They are
+  taken at ``ckp``-``ckn``, one follower ahead of the latch clocks.
 - ``lock_phase_fall`` and ``lock_phase_rise`` are read after the first and
   the second even injection after the release, which must agree.
-- In the sweep, ``lock_phase`` is read before each next pulse. The flips are
-  the injection phases, midway between two reads that differ, where the
-  sample crosses a ring edge. ``lock_phase_margin_ps`` is the distance from
-  either lock point's phase (0 and 200 ps) to the nearest flip.
+- In the sweep, ``lock_phase`` is read before each next pulse against the ring
+  phase at the ``injrep`` fall. Where two neighbouring reads differ, a ring
+  crossing lies at the sample, and ``lock_phase_sample0_ps`` and
+  ``lock_phase_sample1_ps`` give that sample instant after the ``injrep`` fall
+  (one for each sense of crossing). A read taken while the output is still
+  resolving, which happens when the sample lands on a crossing, is left out
+  and counted in ``lock_phase_unresolved``. More than four fail the run.
+- ``lock_phase_margin_pwN_ps`` is the distance, modulo half a ring period,
+  from the lock point of width code N to the nearer sample instant, and
+  ``lock_phase_margin_ps`` the least over the codes. A margin of 100 ps puts
+  the sample midway between two crossings. We aim for at least 50 ps at every
+  corner and code.
+
 - ``runt_errors`` counts the edges of ``divclk``, ``en_a``, ``en_b``,
   ``endet``, ``lock_phase`` and the four state bits that have no edge of the
   same sense within 200 ps in the clean run of the same lock point, in either
   direction, plus the state samples more than one state off and a changed
-  lock phase. A mis-step moves an edge by at least a ring period.
+  lock phase. A mis-step moves an edge by at least a ring period. A runt case
+  run without its clean case (in the same run or read again from the same
+  folder with ``--read``) fails.
+
+The lock points are the crossing of ph0-ph4 after the ``injrep`` fall at the
+null of each code's phase transfer. They come from the phase-transfer
+testbench through the pulse generator at each corner's 2.5 GHz null (tt band
+35 at 1.3735 V, ss band 54 at 1.3347 V, ff band 14 at 1.420 V, schematic),
+with ``injrep`` and ph0-ph4 also written out: the null error of the fit, plus
+the time from the ``injrep`` fall to the switch release (``inj_b`` through
+vdda/2), plus the delay from the ring node to ph0-ph4. They are typed into
+``aalu/enable.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+   * - pw 0
+     - 23.7 ps
+     - 6.6 ps
+     - no null (the gate does not switch)
+   * - pw 1
+     - 9.9 ps
+     - -14.9 ps
+     - 36.6 ps
+   * - pw 2
+     - -10.6 ps
+     - -34.1 ps
+     - 14.3 ps
+   * - pw 3
+     - no null
+     - 141.8 ps (-58.2 ps)
+     - 6.0 ps
 
 Results
 -------
@@ -269,41 +360,39 @@ All figures are from the schematic.
        of ``fall``, plus 0.1 mA ``ibias`` (0.78 / 0.76 / 0.78 mA before the
        state and lock-phase stages)
    * - enable cases
-     - tt
-     - ``gray_errors`` 0 of 96 samples (64 in 100 ps steps of the divider
-       cycle, 32 at 8 ps either side of each state change),
-       ``gray_largest_step_ps`` 101 as measured at the flop clocks
-   * - enable cases, ``fall`` and ``rise`` only
-     - ss
-     - ``gray_errors`` 8 of 64 (unmet, see the failures below)
-   * - enable cases
-     - ff
-     - ``gray_errors`` 0 of 96, ``gray_largest_step_ps`` 100.7
+     - tt, ss, ff
+     - ``gray_errors`` 0 of 96 samples at each corner (64 in 100 ps steps of
+       the divider cycle, 32 at 8 ps either side of each bit change),
+       ``gray_largest_step_ps`` 101 / 105 / 101 as measured at the flop
+       clocks
    * - enable cases
      - tt / ss / ff
-     - ``divclk`` rise to ``divstate3`` rise 3.7 / 4.8 / 2.7 ps
+     - ``retime_margin0_ps`` to ``retime_margin3_ps``: 97, 190, 147, 190 /
+       132, 137, 134, 58 / 75, 146, 69, 101
+   * - enable cases
+     - tt / ss / ff
+     - ``divclk`` rise to ``divstate3`` rise 3.7 / 4.9 / 2.8 ps
    * - enable cases
      - tt, ss, ff
      - ``lock_phase`` 0 at the falling-crossing lock point and 1 at the
        rising one
    * - enable cases
-     - tt / ff
-     - ``lock_phase`` flips at injection phases 131.25 and 331.25 ps /
-       168.75 and 368.75 ps, ``lock_phase_margin_ps`` 68.75 / 31.25 (the
-       sample lies 69 / 31 ps after the crossing that follows the release,
-       against 100 ps for the middle); ss not run
+     - tt / ss / ff
+     - ``lock_phase`` sample 89 and 102 / 112 and 119 / 66 and 66 ps after
+       the ``injrep`` fall, ``lock_phase_margin_ps`` 66 (pw 0) / 23 (pw 3,
+       with pw 0 to 2 at 88, 66 and 47) / 29 (pw 1), against the 50 ps aimed
+       for
    * - enable cases
-     - tt
-     - ``runt_errors`` 0 at both lock points, largest edge shift 41 ps
-   * - enable cases, ``fall_runt`` only
-     - ff
-     - ``runt_errors`` 0, largest edge shift 33 ps
+     - tt / ss / ff
+     - ``runt_errors`` 0 at both lock points, largest edge shift 40 / 48 /
+       34 ps
    * - enable
      - tt
-     - model bench enable fit (``enable.sp``): A 808.4 ps, B 810.2 ps, A
-       minus B -1.8 ps, injection 462 ps into A, ``endet`` high,
-       ``lock_phase`` low, 2.77 mA; fitted ``window_lag_s`` 200 ps,
-       ``release_s`` 937 ps
+     - model bench enable fit (``enable.sp``, run alone on the present
+       netlist): A 809.7 ps, B 810.7 ps, A minus B -1.1 ps, injection 466 ps
+       into A, ``endet`` high, ``lock_phase`` low, 2.77 mA. A and B open
+       398 and 394 ps after a rising crossing (2 ps earlier than with the
+       xor gates), so ``window_lag_s`` is 198 ps and ``release_s`` 936 ps
    * - enable, before the state stages
      - tt / ss / ff
      - A length minus B length -1.1 to -1.2 / -1.2 to -1.3 / -0.8 to -1.0 ps
@@ -319,6 +408,43 @@ All figures are from the schematic.
    * - enable cases
      - tt, ff / ss
      - ``endet`` high at both lock points / low at both (see Alignment)
+
+Enable current
+--------------
+
+The enable generator draws 2.77 mA from ``vdda`` at tt (``fall`` case, last
+two reference cycles), against a share of 0.8 mA in the plan. By design it
+holds these loads on ``vdda``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Count
+     - Nominal current
+   * - CML gates and latches at 100 uA (window decode and three window
+       latches, three Gray latches, eight state retiming latches, the
+       lock-phase master and slave)
+     - 17
+     - 1.7 mA
+   * - Emitter-follower pairs at 50 uA a side (ring clock, ``d2``, ``d4``,
+       ``d8``, lock-phase clock)
+     - 5
+     - 0.5 mA
+   * - Follower pairs of the CML-to-CMOS converters
+     - 6
+     - 0.6 mA
+   * - Lock-phase entry pair
+     - 1
+     - about 0.1 mA
+
+The nominal sum is 2.9 mA. The Gray bits and the lock-phase stages (latches,
+their followers and converters) take about 2.2 mA of it, so the share cannot
+be reached while four bits are retimed in CML. This round changed no current
+(three Gray latches replaced three xor gates and one follower moved from
+``d16`` to ``d2``), and no reduction was tried. By count, halving the state
+retiming slaves or the converter followers would save about 0.2 mA each, at
+the cost of slower outputs at ss.
 
 Design failures
 ---------------
@@ -397,7 +523,55 @@ Design failures
   a period later on the rising edge (it changes only every eight periods, so
   the later edge cannot meet its next change), the early three delayed by a
   latch to the same rising edge, the xor formed from these aligned bits and
-  retimed once more on the next falling edge. It has not been built.
+  retimed once more on the next falling edge. It was not built, and the form below
+  replaced it.
+- With the xor gates replaced by copies of the divider's master latches and all
+  four bits still retimed on the falling edge, ss read 3 of 64 samples more
+  than one state off in ``fall`` and ``rise`` (1 and 2). The low bits now
+  changed about 500 ps ahead of ``divstate3``. A probe of the ``fall`` case
+  showed bit 2 settling 385 ps and ``d16`` 402 to 419 ps after the edge that
+  starts the step, so ``d16`` missed the retiming edge at 400 ps and was taken
+  a period later. At ff the same two settle after 216 and 228 ps, so the
+  rising edge half a period later would have caught them a period early
+  there. Slowing bits 2 and 3 by an RC and sampling them on the rising edge
+  600 ps after the step gave 0 of 64 at ss (the form now used).
+- The lock-phase entry pair was first balanced with an inverter and a NOR2 on
+  one side and a pass gate and a NAND2 on the other, both still gated by
+  ``even``. At ss the NOR2 output took 110 ps to rise, so a 130 ps ``injrep``
+  pulse left a clock pulse at the master that peaked at +0.05 V. The sweep at
+  ss then put the sample 194 and 200 ps after the ``injrep`` fall, with a
+  margin of 7 ps. Dropping the even gate and driving the pair through
+  inverters kept the clock pulse at 125 ps wide and 0.30 V high at ss.
+- The lock-phase sample instant after the ``injrep`` fall moved with the
+  corner in every form we ran, and the lock points move the other way (earlier
+  at ss, later at ff). Sweep results, schematic:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Entry and clock
+       - Sample after the ``injrep`` fall, tt / ss / ff
+       - Least margin, tt / ss / ff
+     * - AND2 and NAND2 gated by ``even`` (before, earlier sweep waveforms
+         read again)
+       - 65 / not run / 40 and 41 ps
+       - 41 / not run / 4 ps
+     * - inverter and NOR2 beside pass gate and NAND2, gated by ``even``
+       - not run / 194 and 200 ps / not run
+       - not run / 7 ps / not run
+     * - two inverters beside pass gate and inverter, 3.4 fF on the entry
+       - 89 / not run / 53 and 66 ps
+       - 66 / not run / 16 ps
+     * - pass gate beside one inverter, 3.4 fF (16-pulse sweep)
+       - not run / 82 ps / 41 ps
+       - not run / 60 ps / 4 ps
+     * - two inverters beside pass gate and inverter, 8 fF (kept)
+       - 89 and 102 / 112 and 119 / 66 and 66 ps
+       - 66 / 23 / 29 ps
+
+  The single-stage form spread the sample more between ss and ff than the
+  two-stage one, so the two-stage form was kept, with a larger capacitor to
+  move the sample later at ff.
 
 Operating point
 ---------------
@@ -438,19 +612,27 @@ Limits
 - The testbench clock is an ideal-timed CML stage. The runt case holds the
   clock at zero for 80 ps before the crossing, but the loop deck must still
   show the ring phase at which the injection locks.
-- The Gray state reads 8 of 64 samples more than one state off at ss, because
-  ``d16`` arrives about one ring period after its clock edge there (see the
-  failures above).
-- The lock-phase sample sits 69 ps after the crossing at tt and 31 ps after
-  it at ff, early of the middle by 31 and 69 ps. The ff margin of 31 ps is
-  too small, because the sample moves earlier at ff. Its margin was not
-  measured at ss, and the runt cases were run at tt and for the falling
-  crossing at ff only.
+- The lock-phase sample does not reach 50 ps of margin at every corner and
+  code. The least margins are 66 ps at tt, 23 ps at ss (47 ps without pw 3,
+  which locks with a slope of 0.43) and 29 ps at ff. The lock points of the
+  codes span 95 ps over the corners (ff pw 1 latest, ss pw 3 earliest), so
+  even a sample instant that did not move with the corner would leave at most
+  about 50 ps, while every form we ran samples later at ss than at ff. A
+  quadrature sample (ph2-ph6 beside ph0-ph4) or a sample instant taken from
+  the pulse generator's own CML gate would need a port of the block.
+- The lock points come from phase-transfer runs at a reference interval of
+  about 2 ns, where the gate is narrower than at 6.4 ns, and a frequency
+  offset moves them further (about 50 ps for 1%).
+- Bit 3 is retimed 58 ps after ``d16`` settles at ss, against 101 ps at ff,
+  because the RC that delays it is slower at ss.
 - The current is 3.1 mA for the divider and 2.8 mA for the enable generator,
-  against 4 mA and 0.8 mA in the plan. The ``vddd`` current was not measured.
+  against 4 mA and 0.8 mA in the plan (see Enable current). The ``vddd``
+  current was not measured.
 - The ``en`` pin and the odd-cycle absence of windows were not exercised by a
   dedicated testbench case.
 - The sweep case takes about 5.6 CPU minutes at tt, over the 4 minutes the
   other cases keep to (3.7 for ``fall`` and ``rise``, 2.7 for the runt cases).
+- The operating-point testbench (``enable_op.sp``) was not run again on the
+  present netlist, and the standby one only at tt.
 - The crossings (slow and cold, fast and hot at low supply) and mismatch have
   not been run.
