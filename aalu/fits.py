@@ -79,10 +79,10 @@ def sweep_files(bands, vtunes, corner):
     return "\n".join(lines) + "\n", segments
 
 
-def _run_chunk(workdir, bands, vtunes, corner, dvdd):
+def _run_chunk(workdir, bands, vtunes, corner, dvdd, currents=None):
     measure, segments = sweep_files(bands, vtunes, corner)
     extra = {"measure.spice": measure, "lane_load.spice": LANE_LOAD.read_text()}
-    params = {"dvdd": dvdd, "band": bands[0], "vtune": vtunes[0]}
+    params = dict(bias_params(currents), dvdd=dvdd, band=bands[0], vtune=vtunes[0])
     target = spice.prepare(workdir, SWEEP_DECK, params=params, corner=corner, extra=extra)
 
     # spice.run takes a failed measure's error line as fatal, but here one failed point must only read as None.
@@ -111,14 +111,30 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def sweep(corner, workdir, bands, vtunes, processes=4, dvdd=0.0):
-    """Free-running frequency {(band, vtune): Hz}, the bands dealt out over processes."""
+def bias_params(currents):
+    """Deck parameters for the tail references: 100 uA each, or the bias block's own outputs."""
+    params = {}
+    for name, value in (currents or {}).items():
+        if name not in ("ring", "buf", "pg"):
+            raise ValueError(f"no bias output {name}")
+        if not 50e-6 <= value <= 200e-6:
+            raise ValueError(f"bias output {name} of {value * 1e6:.1f} uA is outside 50 to 200 uA")
+        params[f"i{name}"] = f"{value:.4e}"
+    return params
+
+
+def sweep(corner, workdir, bands, vtunes, processes=4, dvdd=0.0, currents=None):
+    """Free-running frequency {(band, vtune): Hz}, the bands dealt out over processes.
+
+    currents gives the ring's and the buffers' tail references in A, where they come
+    from the bias block rather than 100 uA sources.
+    """
     workdir = Path(workdir)
     bands = list(bands)
     count = max(1, min(processes, len(bands)))
     chunks = [bands[i::count] for i in range(count)]
     with ThreadPoolExecutor(max_workers=count) as pool:
-        jobs = [pool.submit(_run_chunk, workdir / f"part{i}", chunk, tuple(vtunes), corner, dvdd)
+        jobs = [pool.submit(_run_chunk, workdir / f"part{i}", chunk, tuple(vtunes), corner, dvdd, currents)
                 for i, chunk in enumerate(chunks)]
         results = [job.result() for job in jobs]
     merged = {}
@@ -127,9 +143,9 @@ def sweep(corner, workdir, bands, vtunes, processes=4, dvdd=0.0):
     return merged
 
 
-def ring_table(corner, workdir, bands=range(64), vtunes=(1.0, 1.5, 2.0), processes=4):
+def ring_table(corner, workdir, bands=range(64), vtunes=(1.0, 1.5, 2.0), processes=4, currents=None):
     """Frequency table {band: {vtune: Hz}} at a corner. A point whose measure failed is None."""
-    measured = sweep(corner, workdir, bands, vtunes, processes)
+    measured = sweep(corner, workdir, bands, vtunes, processes, currents=currents)
     table = {}
     for (band, vtune), frequency in measured.items():
         table.setdefault(band, {})[vtune] = frequency
@@ -237,14 +253,15 @@ def null_from_table(table, f_target=2.5e9):
     return {"band": band, "vtune": vtune, "code": code, "kvco": _slope_at(table[band], vtune)}
 
 
-def ring_null(corner, workdir, f_target=2.5e9, processes=4):
+def ring_null(corner, workdir, f_target=2.5e9, processes=4, currents=None):
     """Null for f_target: a binary band search at mid vtune, then a fine sweep of the bands around it."""
     workdir = Path(workdir)
     low, high = 0, 63
     step = 0
     while high - low > 1:
         band = (low + high) // 2
-        frequency = sweep(corner, workdir / f"search{step}", [band], [1.5], processes=1)[(band, 1.5)]
+        frequency = sweep(corner, workdir / f"search{step}", [band], [1.5], processes=1,
+                          currents=currents)[(band, 1.5)]
         if frequency is None:
             raise spice.SpiceError(f"{workdir}: band {band} did not oscillate")
         if frequency < f_target:
@@ -254,7 +271,7 @@ def ring_null(corner, workdir, f_target=2.5e9, processes=4):
         step += 1
     bands = range(max(0, low - 1), min(63, high + 1) + 1)
     table = ring_table(corner, workdir / "fine", bands, vtunes=(1.0, 1.25, 1.5, 1.75, 2.0),
-                       processes=processes)
+                       processes=processes, currents=currents)
     null = null_from_table(table, f_target)
     if null is None:
         raise spice.SpiceError(f"{workdir}: no band reaches {f_target:.4g} Hz")

@@ -57,6 +57,10 @@ class NoInjection(ValueError):
     """Too few injections switched the gate through vdda/2 for a fit."""
 
 
+class UnsteadyWidth(ValueError):
+    """Too few pulses of a code hold their width for a fit."""
+
+
 def wrap(x, period):
     """x folded into [-period/2, period/2)."""
     return (np.asarray(x, dtype=float) + period / 2) % period - period / 2
@@ -90,15 +94,17 @@ def pulse_source(name, node, edges, rest, active, width, edge):
 
 # SIMULATION
 
-def simulate(workdir, code, corner=None, band=35, vtune=1.48, driver="pulsegen", tstop=TSTOP):
+def simulate(workdir, code, corner=None, band=35, vtune=1.48, driver="pulsegen", tstop=TSTOP, currents=None):
     """Run the phase-transfer deck for one width code; return time, ring differential, inj_b, vdda and figures.
 
     driver "pulsegen" drives the switch from the pulse generator on a reference through refrx,
     "source" from a rail-to-rail source of width GATE_WIDTHS[code].
     """
     edges = reference_edges(tstop)
-    params = {"band": band, "vtune": f"{vtune:.4f}", "tstop": f"{tstop * 1e9:.3f}n",
-              "tmax": f"{TMAX * 1e12:g}p"}
+    from aalu import fits
+
+    params = dict(fits.bias_params(currents), band=band, vtune=f"{vtune:.4f}", tstop=f"{tstop * 1e9:.3f}n",
+                  tmax=f"{TMAX * 1e12:g}p")
     extra = {"lane_load.spice": LANE_LOAD.read_text()}
     if driver == "pulsegen":
         params.update({"pw0": code & 1, "pw1": (code >> 1) & 1})
@@ -286,10 +292,17 @@ def track_code(per_code):
     if passing:
         return min(passing, key=lambda code: abs(per_code[code]["c_ps"]))
 
+    # how near a code comes to passing, 1 where a figure passes, then the least |c|
     def score(code):
         f = per_code[code]
-        slope = f["lock_slope"] if f["lock_slope"] < SLOPE_STABLE else 0.0
-        return min(f["lock_margin_ps"] / (MARGIN_MIN * 1e12), slope / SLOPE_MIN)
+        slope = f["lock_slope"]
+        if slope >= SLOPE_STABLE:
+            reach = 0.0
+        elif slope > SLOPE_MAX:
+            reach = SLOPE_MAX / slope
+        else:
+            reach = min(1.0, slope / SLOPE_MIN)
+        return min(1.0, f["lock_margin_ps"] / (MARGIN_MIN * 1e12), reach), -abs(f["c_ps"])
     return max(per_code, key=score)
 
 
@@ -358,9 +371,9 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def code_transfer(workdir, code, corner, band, vtune, driver):
+def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
     """Simulate and fit one width code."""
-    t, ring, gate, supply, figures = simulate(workdir, code, corner, band, vtune, driver)
+    t, ring, gate, supply, figures = simulate(workdir, code, corner, band, vtune, driver, currents=currents)
     if "ring_ma" not in figures:
         raise ValueError(f"pw{code}: the deck printed no ring current")
     result = analyse(t, ring, gate, supply)
@@ -376,7 +389,7 @@ def analyse(t, ring, gate, supply):
     first, last = widths[0], widths[-1]
     errors, advances, widths = common_width(errors, advances, widths)
     if errors.size < 1 + 2 * HARMONICS + 3:
-        raise ValueError(f"only {errors.size} pulses within {WIDTH_SPREAD:.0%} of the median width; "
+        raise UnsteadyWidth(f"only {errors.size} pulses within {WIDTH_SPREAD:.0%} of the median width; "
                          f"the gate width runs from {first * 1e12:.0f} to {last * 1e12:.0f} ps")
     period = float(np.median(periods))
     fit = fit_transfer(errors, advances, period)
@@ -398,11 +411,11 @@ def analyse(t, ring, gate, supply):
     }
 
 
-def phase_transfer(corner, workdir, processes=2, codes=None, null=None, driver="pulsegen"):
+def phase_transfer(corner, workdir, processes=2, codes=None, null=None, driver="pulsegen", currents=None):
     """Net step against phase error at every width code of a corner, the track code and the width law.
 
     null is the corner's ring null as fits.null_from_table gives it (band and vtune); without
-    it the null is searched first.
+    it the null is searched first. currents gives the tail references as fits.sweep takes them.
     """
     from aalu import fits
 
@@ -411,18 +424,19 @@ def phase_transfer(corner, workdir, processes=2, codes=None, null=None, driver="
     if not codes:
         raise ValueError("no width codes")
     if null is None:
-        null = fits.ring_null(corner, workdir / "null", processes=processes)
+        null = fits.ring_null(corner, workdir / "null", processes=processes, currents=currents)
 
-    # A code whose pulse never switches the gate is kept as a miss, and the track code is
-    # chosen from the others.
+    # A code whose pulse never switches the gate, or whose width does not hold over the
+    # train, is kept as a miss, and the track code is chosen from the others.
     with ThreadPoolExecutor(max_workers=max(1, min(processes, len(codes)))) as pool:
-        jobs = {code: pool.submit(code_transfer, workdir, code, corner, null["band"], null["vtune"], driver)
+        jobs = {code: pool.submit(code_transfer, workdir, code, corner, null["band"], null["vtune"], driver,
+                                  currents)
                 for code in codes}
         per_code, missed = {}, {}
         for code, job in jobs.items():
             try:
                 per_code[code] = job.result()
-            except NoInjection as error:
+            except (NoInjection, UnsteadyWidth) as error:
                 missed[code] = str(error)
     if not per_code:
         raise NoInjection(f"no width code injected: {missed}")

@@ -1,5 +1,6 @@
 """Closed loop from the corner's fitted null: the transistor deck or its behavioural reference."""
 
+import concurrent.futures
 from pathlib import Path
 
 import numpy as np
@@ -16,9 +17,19 @@ RATIO = 16
 F0 = RATIO * FREF
 T0 = 1 / F0
 
-INJECT_AFTER = 1        # logic cycles of free running before the first injection
-START = 22e-9           # the ring runs and the first injection comes before this
-CYCLES = 17             # reference cycles simulated after START
+# The bias block and the DAC come up with the supplies, and the other blocks wake
+# after LEAD_IN, once the bias lines, the DAC's mirror gate and vtune have settled
+# (outputs within 0.5% after 206 to 272 ns at the three corners). The reference
+# and the logic start REFERENCE_LEAD cycles before the wake, so the logic loads
+# the code and closes the hold switch about 100 ns before the ring runs, and its
+# first injection comes INJECT_AFTER logic cycles after its reset.
+LEAD_IN = 300e-9
+TRAMP = 1e-9
+MAX_STEP = "1n"         # the quiet lead-in takes long steps, the running ring limits its own
+REFERENCE_LEAD = 22
+INJECT_AFTER = 11
+START = 20e-9           # after the wake, the ring runs and the first injection comes before this
+CYCLES = 14             # reference cycles simulated after START
 SETTLED = 8             # cycles judged for drift, spur and power
 # The reference steps late by STEP_S before the settled cycles, and the ring's
 # response over RESPONSE_CYCLES is compared with the model's from the corner's
@@ -27,16 +38,34 @@ SETTLED = 8             # cycles judged for drift, spur and power
 # the lock drift limit, so the delta-sigma dither does not swamp it.
 STEP_S = 15e-12
 RESPONSE_CYCLES = 3
-# The DAC's mirror gate still takes about 300 ns to settle after the supply step,
-# and a run that closed the hold after three logic cycles lost lock, so the hold
-# stays open for the whole run (hold_cycles is there for the day it can close).
-HOLD_OPEN = 1
+# The hold switch is open while the logic is in reset and closes three logic
+# cycles after it.
+HOLD_OPEN = 0
 
-# First reference edge at each corner. At tt, 1.4 ns put the free-running ring
-# 38 degrees from the phase it locked at, so the edge is 124 ps later for about
-# 150 degrees. ss and ff have no recorded run with this start yet.
-TREF_START = {"tt": 1.52e-9, "ss": 1.4e-9, "ff": 1.4e-9}
-COUPLING_RUN = 10e-9    # the supply step has coupled onto vtune well within this
+# First reference edge after the wake at each corner, for a first injection about
+# 90 degrees from the lock point (halfway between the two phases at which the
+# injection can lock). 1.566 ns at tt and 1.4 ns at ss and ff gave -11, -62 and
+# -59 degrees, and 0.9 degrees a ps moves them.
+TREF_START = {"tt": 1.654e-9, "ss": 1.431e-9, "ff": 1.435e-9}
+
+# The ring in the deck carries loads that the ring fit leaves out (the enable
+# generator's clock inputs, the pulse generator's rest level on inj_b), so a
+# short run with no injection measures its own free-running period at the
+# fitted null's code, and the start codes are moved by the difference.
+FREE_RUN = 12e-9
+
+# The uic start now and then stops at its first time points (a VBIC device's
+# temperature limiter gets NaN, or the step falls below its minimum) for one
+# vtune preset and not for its neighbours, so a deck that stops is run again
+# with the supplies ramped from another level or over another time.
+START_SETTINGS = ({}, {"tramp": "2e-09"}, {"supply_floor": "0.8"}, {"tramp": "5e-10"})
+
+# At the null D reads zero, so D's sign and the code's move are shown by a second
+# run that starts TRACKING_PULL of the lock margin beyond the lock window's centre
+# on the fast side, where D reads about one count.
+TRACKING_CORNERS = ("tt",)
+TRACKING_PULL = 0.75
+TRACKING_CYCLES = 8
 
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
@@ -222,12 +251,19 @@ def step_agreement(time, wave, ref_edges, delays, step):
     }
 
 
-def analyse(time, wave, vdd, vddd, expected_sign, logic_start, step=None):
+def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
+    """Figures of a loop run whose ring wakes at wake."""
     figures = {}
+    logic_start = wake + START
+    # the phase buffers' outputs sit near zero in standby, so only edges after the wake count
     ref_edges = measure.crossings(time, wave["v(ref)"], vddd / 2, rising=True)
+    ref_edges = ref_edges[ref_edges > wake]
+    if ref_edges.size < 2:
+        raise LoopError("fewer than two reference edges after the wake")
     ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
+    ring_edges = ring_edges[ring_edges > wake]
     injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
-    injections = injections[injections > ref_edges[0]]
+    injections = injections[injections > wake]
     if injections.size < SETTLED + 2:
         raise LoopError(f"only {injections.size} injections in the run")
 
@@ -267,111 +303,219 @@ def analyse(time, wave, vdd, vddd, expected_sign, logic_start, step=None):
         raise LoopError(f"block powers add to {total:.2f} mW against {figures['analog_power_mw']:.2f} mW")
 
     # windows against the injection
-    positions, lengths_a, lengths_b = [], [], []
-    for rise, fall in pulses(time, wave["v(en_a)"], vddd / 2):
-        inside = injections[(injections > rise) & (injections < fall)]
-        lengths_a.append(fall - rise)
-        if inside.size:
-            positions.append(inside[0] - rise)
-    for rise, fall in pulses(time, wave["v(en_b)"], vddd / 2):
-        lengths_b.append(fall - rise)
-    if not positions:
-        raise LoopError("no injection fell inside window A")
-    figures["injection_in_a_ps"] = float(np.median(positions)) * 1e12
-    figures["window_a_ps"] = float(np.median(lengths_a)) * 1e12
-    figures["window_b_ps"] = float(np.median(lengths_b)) * 1e12
+    figures.update(window_share(time, wave, ring_edges, injections, vddd, logic_start))
     figures["capture_margin_ns"] = capture_margin(time, wave, vddd, logic_start) * 1e9
     figures.update(window_check(time, wave, vddd, logic_start))
 
-    # tracking: a fast ring lengthens window A, so D must come out positive
-    running = time >= logic_start
-    late = time >= time[-1] - SETTLED * TREF
-    figures["d_mean"] = float(np.mean(wave["corr"][late]))
-    figures["d_first"] = float(np.mean(wave["corr"][running & (time < logic_start + 2 * TREF)]))
-    code = wave["codeval"]
-    figures["code_move"] = float(np.mean(code[late]) - code[running][0])
-    figures["tracking_sign"] = float(np.sign(figures["d_first"]) * expected_sign)
-    hold_high = wave["v(hold)"][running] > vddd / 2
-    figures["hold_open_share"] = float(np.mean(hold_high))
+    figures.update(tracking(time, wave, wake, expected_sign))
+    figures["hold_open_share"] = float(np.mean(wave["v(hold)"][time >= logic_start] > vddd / 2))
     return figures
+
+
+def window_share(time, wave, ring_edges, injections, vddd, after):
+    """Where the injection falls against window A, and how much of its step A holds.
+
+    A and B each last two ring periods, but the enable generator times them
+    from ring edges a few hundred ps earlier, so an injection inside the en_a
+    pulse can still fall outside the ring interval that A measures. The step of
+    each injection is read from the ring period that holds it (and the next),
+    against the run's median period, and A - B over that step is the share of
+    the correction that D sees (1 for all of it, 0 for none).
+    """
+    windows_a = [(rise, fall) for rise, fall in pulses(time, wave["v(en_a)"], vddd / 2) if rise > after]
+    windows_b = [(rise, fall) for rise, fall in pulses(time, wave["v(en_b)"], vddd / 2) if rise > after]
+    if not windows_a or not windows_b:
+        raise LoopError("no window A or B after the first injections")
+    injections = injections[injections > after]
+    if injections.size == 0:
+        raise LoopError("no injection after the first logic frames")
+    positions = []
+    for rise, _ in windows_a:
+        nearest = injections[np.argmin(np.abs(injections - rise))]
+        positions.append(nearest - rise)
+    differences = []
+    for rise, fall in windows_a:
+        later = [b_fall - b_rise for b_rise, b_fall in windows_b if b_rise > fall]
+        if later:
+            differences.append((fall - rise) - later[0])
+    if not differences:
+        raise LoopError("no window B follows a window A")
+    periods = np.diff(ring_edges)
+    usual = float(np.median(periods))
+    steps = []
+    for moment in injections:
+        index = int(np.searchsorted(ring_edges, moment)) - 1
+        if 0 <= index and index + 2 < ring_edges.size:
+            steps.append(periods[index] + periods[index + 1] - 2 * usual)
+    if not steps:
+        raise LoopError("no injection inside the ring's edges")
+    step = float(np.median(steps))
+    difference = float(np.median(differences))
+    figures = {
+        "injection_in_a_ps": float(np.median(positions)) * 1e12,
+        "window_a_ps": float(np.median([fall - rise for rise, fall in windows_a])) * 1e12,
+        "window_b_ps": float(np.median([fall - rise for rise, fall in windows_b])) * 1e12,
+        "window_difference_ps": difference * 1e12,
+        "correction_step_ps": step * 1e12,
+    }
+    # below 10 ps the share is lost in the windows' own spread
+    if abs(step) >= 10e-12:
+        figures["correction_share"] = difference / step
+    return figures
+
+
+def tracking(time, wave, wake, expected_sign):
+    """D's mean and sign over the logic frames after the first injections, and the code's move.
+
+    A ring that runs fast lengthens window A, so D must come out positive, and
+    the code must then fall.
+    """
+    running = time >= wake + START
+    if not np.any(running):
+        raise LoopError("the run ends before the logic frames")
+    late = time >= time[-1] - SETTLED * TREF
+    code = wave["codeval"]
+    d_mean = mean_over(time, wave["corr"], running)
+    code_move = float(np.mean(code[late]) - code[running][0])
+    return {
+        "d_mean": d_mean,
+        "code_move": code_move,
+        "d_sign": float(np.sign(d_mean) * expected_sign),
+        "code_towards_null": float(-np.sign(code_move) * expected_sign),
+    }
 
 
 def dac_point(folder, corner, code):
     """Operating point of the bias and DAC at one code: the DAC output and its mirror gate."""
     operating = spice.run(folder, PRESET_DECK, params={"code": code}, corner=corner)
-    for name in ("dac_out", "dac_gate"):
+    for name in ("dac_out", "dac_gate", "bias_ring", "bias_buf", "bias_pg"):
         if name not in operating:
             raise LoopError(f"{folder}: the preset deck printed no {name}")
     return operating
 
 
 def null_preset(corner, workdir, emit):
-    """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer."""
-    null = fits.ring_null(corner, workdir / "null", processes=1)
+    """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer.
+
+    The ring fit takes its tail references from the bias block at the corner,
+    whose outputs follow the sheet resistance (90 uA at ss, 110 uA at ff).
+    """
+    low, high = (dac_point(workdir / f"dac{code}", corner, code) for code in (0, 63))
+    currents = {name: low[f"bias_{name}"] for name in ("ring", "buf", "pg")}
+    for name, value in currents.items():
+        emit(f"bias_{name}_ua", value * 1e6)
+    null = fits.ring_null(corner, workdir / "null", processes=1, currents=currents)
     for name in ("band", "vtune", "code", "kvco"):
         emit(f"null_{name}", null[name])
-    low, high = (dac_point(workdir / f"dac{code}", corner, code)["dac_out"] for code in (0, 63))
-    volts_per_code = (high - low) / 63
-    null_code = (null["vtune"] - low) / volts_per_code
+    volts_per_code = (high["dac_out"] - low["dac_out"]) / 63
+    null_code = (null["vtune"] - low["dac_out"]) / volts_per_code
     emit("null_dac_code", null_code)
-    return null, null_code, volts_per_code
-
-
-def coupling_offset(corner, workdir, presets, params):
-    """vtune's move away from its preset through the supply step, from a short run with the hold open."""
-    short = dict(params, tstop=f"{COUPLING_RUN:.4e}")
-    held = dict(presets, hold=1, hold_cycles=0, inj_en=0)
-    cosim.run_loop(workdir, DECK, presets=held, params=short, corner=corner, behavioural=False, timeout=900)
-    time, wave = waveforms(Path(workdir) / "loop.txt")
-    late = time >= COUPLING_RUN - 2e-9
-    return mean_over(time, wave["v(vtune)"], late) - float(params["vtune0"])
+    return null, null_code, volts_per_code, currents
 
 
 def run(corner, workdir, emit):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
     vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
-    null, null_code, volts_per_code = null_preset(corner, workdir, emit)
+    null, null_code, volts_per_code, currents = null_preset(corner, workdir, emit)
 
     # the track width comes from the phase transfer at this corner's null
-    transfer = injfit.phase_transfer(corner, workdir / "injection", processes=2, null=null)
+    transfer = injfit.phase_transfer(corner, workdir / "injection", processes=2, null=null, currents=currents)
     pulse_width = int(transfer["track_code"])
     for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
         emit(f"transfer_{name}", transfer[name])
 
-    # The run starts where the calibration leaves the ring: at the lock window's
-    # centre on the side that the fixed step corrects, so the injection does only
-    # its fixed step and D reads it. The acquire gear then walks the code to the null.
-    centre = -transfer["c_ps"] * 1e-12 / TREF
-    offset = centre * F0 / (null["kvco"] * volts_per_code)
-    code = int(min(63, max(0, round(null_code + offset))))
-    emit("start_offset_codes", code - null_code)
-    operating = dac_point(workdir / "preset", corner, code)
-    vtune = operating["dac_out"]
-    tstop = START + CYCLES * TREF
-    tref = TREF_START[corner]
+    wake = LEAD_IN + TRAMP
+    tstop = wake + START + CYCLES * TREF
+    tref = wake + TREF_START[corner] - REFERENCE_LEAD * TREF
     _, step_at = step_edge(tref, tstop)
-    params = {"tstop": f"{tstop:.4e}", "tref": f"{tref:.4e}",
-              "vtune0": f"{vtune:.4f}", "dac_gate": f"{operating['dac_gate']:.4f}",
+    params = {"tstop": f"{tstop:.4e}", "tref": f"{tref:.4e}", "twake": f"{LEAD_IN:.4e}",
+              "tramp": f"{TRAMP:.4e}", "trst": f"{tref + TREF / 2:.4e}", "tmax": MAX_STEP,
               "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
-    # a ring that runs fast lengthens window A, so D comes out positive
-    expected_sign = 1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0
-    presets = {"band": null["band"], "code": code, "pw": pulse_width, "track_after": 0, "hold": HOLD_OPEN,
+    presets = {"band": null["band"], "pw": pulse_width, "track_after": 0, "hold": HOLD_OPEN,
                "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
-    # The supply step couples some 50 mV onto the filter capacitor, so the preset
-    # is moved by the coupling that a short run measures, and vtune sits at the
-    # code's DAC output once the supplies are up.
-    coupling = coupling_offset(corner, workdir / "coupling", presets, params)
-    emit("vtune_coupling_mv", coupling * 1e3)
-    params["vtune0"] = f"{vtune - coupling:.4f}"
-    deck_folder = workdir / "deck"
-    cosim.run_loop(deck_folder, DECK, presets=presets, params=params, corner=corner,
-                   behavioural=False, timeout=4500)
 
-    time, wave = waveforms(deck_folder / "loop.txt")
+    # the deck's own null, from its free-running ring at the fitted null's code
+    fitted = int(min(63, max(0, round(null_code))))
+    vtune = dac_point(workdir / "preset_free", corner, fitted)["dac_out"]
+    period = free_period(corner, workdir / "free", dict(presets, code=fitted), dict(params, vtune0=f"{vtune:.4f}"))
+    null_code = fitted + (F0 - 1 / period) / (null["kvco"] * volts_per_code)
+    emit("free_period_ps", period * 1e12)
+    emit("deck_null_code", null_code)
+
+    # The run starts at the deck's own null, where the net correction and D are
+    # near zero, and the acquire gear holds the code there.
+    centre = -transfer["c_ps"] * 1e-12
+    code = start_code(null_code, 0.0, null["kvco"], volts_per_code)
+    emit("start_offset_codes", code - null_code)
+    runs = {"deck": (code, params)}
+    if corner in TRACKING_CORNERS:
+        pulled = centre + TRACKING_PULL * transfer["lock_margin_ps"] * 1e-12
+        fast = start_code(null_code, pulled, null["kvco"], volts_per_code)
+        emit("tracking_offset_codes", fast - null_code)
+        runs["tracking"] = (fast, dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}",
+                                       step_size="0"))
+
+    # vtune is preset to the code's DAC output, and the DAC holds it from the hold
+    # switch's closing on, so the supply step's coupling onto the filter has
+    # decayed through the filter's pole before the ring wakes.
+    decks = {}
+    for name, (start, deck_params) in runs.items():
+        vtune = dac_point(workdir / f"preset_{name}", corner, start)["dac_out"]
+        decks[name] = (dict(presets, code=start), dict(deck_params, vtune0=f"{vtune:.4f}"),
+                       1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        pending = {name: pool.submit(run_deck, workdir / name, deck_presets, deck_params, corner, 4500)
+                   for name, (deck_presets, deck_params, _) in decks.items()}
+        settings = {name: job.result() for name, job in pending.items()}
+
+    time, wave = waveforms(workdir / "deck" / "loop.txt")
     fit = transfer["codes"][pulse_width]["fit"]
     step = {"at": step_at, "size": STEP_S, "fit": fit, "kvco": null["kvco"], "null_vtune": null["vtune"]}
-    figures = analyse(time, wave, vdd, vddd, expected_sign, logic_start=time[0] + 4 * TREF, step=step)
+    figures = analyse(time, wave, vdd, vddd, decks["deck"][2], wake=wake, step=step)
+    figures["start_setting"] = float(settings["deck"])
+    if "tracking" in decks:
+        time, wave = waveforms(workdir / "tracking" / "loop.txt")
+        for name, value in tracking(time, wave, wake, decks["tracking"][2]).items():
+            figures[f"tracking_{name}"] = value
     for name, value in figures.items():
         emit(name, value)
     return figures
+
+
+def run_deck(workdir, presets, params, corner, timeout):
+    """Run the loop deck, trying the start settings in order; return the one that ran."""
+    failures = []
+    for index, setting in enumerate(START_SETTINGS):
+        try:
+            cosim.run_loop(workdir, DECK, presets=presets, params=dict(params, **setting), corner=corner,
+                           behavioural=False, timeout=timeout)
+            return index
+        except spice.SpiceError as error:
+            failures.append(f"[{setting or 'plain'}] {error}")
+    raise LoopError(f"{workdir}: no start setting completed: " + "; ".join(failures))
+
+
+def free_period(corner, workdir, presets, params):
+    """The deck's free-running ring period at the preset code, from a short run with no injection."""
+    wake = LEAD_IN + TRAMP
+    short = dict(params, tstop=f"{wake + FREE_RUN:.4e}", step_size="0")
+    run_deck(workdir, dict(presets, inj_en=0), short, corner, timeout=1800)
+    time, wave = waveforms(Path(workdir) / "loop.txt")
+    return settled_period(time, wave, wake + FREE_RUN / 2)
+
+
+def settled_period(time, wave, after):
+    """Mean ring period from the rising crossings after a time."""
+    edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
+    edges = edges[edges > after]
+    if edges.size < 8:
+        raise LoopError(f"only {edges.size} ring edges in the free run")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def start_code(null_code, correction_s, kvco, volts_per_code):
+    """DAC code whose ring needs correction_s from each injection, clamped to the DAC."""
+    offset = correction_s / TREF * F0 / (kvco * volts_per_code)
+    return int(min(63, max(0, round(null_code + offset))))

@@ -44,8 +44,8 @@ def lock_transient(loop_txt, corner, target):
     delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=16)
     cycles = ref_edges[:delays.size]
 
-    # the first reference edge comes before the ring runs
-    running = cycles > loop.START - 2 * loop.TREF
+    # the reference starts before the ring wakes
+    running = cycles > loop.LEAD_IN + loop.TRAMP + loop.START - 2 * loop.TREF
     cycles, delays = cycles[running], delays[running]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)

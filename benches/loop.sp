@@ -1,8 +1,8 @@
 closed loop on transistors with the loop logic in d_cosim
 .include header.spice
-.param tref=1.5n vtune0=1.5 dac_gate=1.7 tstop=0.2u tramp=1n trst=2n step_size=0 step_at=1
+.param tref=1.5n vtune0=1.5 tstop=0.2u tramp=1n trst=2n step_size=0 step_at=1 twake=0 awake=0 kick=0.5m tmax=8p supply_floor=0.7
 .include params.spice
-.param supply_start={max(0.7, (vtune0+0.25)/vdd)}
+.param supply_start={max(supply_floor, (vtune0+0.25)/vdd)}
 .include cells.spice
 .include stdcell.spice
 .include lane_load.spice
@@ -14,24 +14,26 @@ closed loop on transistors with the loop logic in d_cosim
 .csparam vdddlevel={vddd}
 
 * PRESETS
-* The run starts from uic, because the divider and enable latches have no
-* unique operating point. The supplies step to supply_start of their value
+* The run starts from uic, because ngspice finds no operating point of the
+* whole deck (start-up notes). The supplies step to supply_start of their value
 * and ramp from there, so vdda stays above vtune and the DAC's PMOS junctions
 * cannot discharge the filter. The filter is preset on the capacitor's inner
-* node, because uic takes a capacitor's start from its own nodes. Stage 0
-* starts unbalanced, and the ring starts once the bias reaches its tails.
-* The DAC's mirror gate carries several pF fed by 25 uA, so it starts from its
-* operating point too, or the DAC would still be off when the hold switch closes.
-.ic v(vtune)={vtune0} v(xdac.vdac)={vtune0} v(xdac.xcf.1)={vtune0} v(xdac.pgate)={dac_gate}
-.ic v(s0p)=0.1 v(s0n)=0
-* The DAC's level shifters start in the state of code 0 with hold high, which
-* the logic drives at reset, or the preset mirror can trap them mid-swing.
+* node, because uic takes a capacitor's start from its own nodes. The bias and
+* the DAC settle while the other blocks stay in standby until twake, with the
+* hold switch open, so vtune keeps its preset until the logic closes the hold.
+.ic v(vtune)={vtune0} v(xdac.vdac)={vtune0} v(xdac.xcf.1)={vtune0}
+* The DAC's level shifters start in the state that the logic drives at reset
+* (code 0, hold high), so that none starts mid-swing.
 .ic v(xdac.c0)=0 v(xdac.c0b)={supply_start*vdd} v(xdac.c1)=0 v(xdac.c1b)={supply_start*vdd} v(xdac.c2)=0 v(xdac.c2b)={supply_start*vdd}
 .ic v(xdac.c3)=0 v(xdac.c3b)={supply_start*vdd} v(xdac.c4)=0 v(xdac.c4b)={supply_start*vdd} v(xdac.c5)=0 v(xdac.c5b)={supply_start*vdd}
 .ic v(xdac.h)={supply_start*vdd} v(xdac.hb)=0 v(xdac.en_hv)={supply_start*vdd} v(xdac.en_hvb)=0
 
-.options method=trap rshunt=1e12
-.tran 8p {tstop} 0 8p uic
+* KLU solves this deck's matrix in about half the time of the default solver.
+* The tran line's maximum step holds for the quiet lead-in as well, so it is
+* left long (tmax) and the running ring's truncation error sets its steps
+* (ngspice lowers trtol to 1 for a deck with XSPICE devices).
+.options method=trap rshunt=1e12 klu
+.tran 8p {tstop} 0 {tmax} uic
 
 .control
 run

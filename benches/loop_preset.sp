@@ -18,13 +18,17 @@ vhold hold 0 0
 
 * BIAS AND ITS BLOCK LOADS
 * Each output other than the DAC's ends in the diode and emitter resistor
-* that every block puts on its ibias pin.
+* that every block puts on its ibias pin. The ring, buffer and pulse generator
+* outputs are measured for the fits that stand for those blocks.
 xbias en ib_ring ib_buf ib_pg ib_div ib_en ib_dac vdda vddd 0 bias
-xq1 ib_ring ib_ring e1 0 npn13G2
+vmring ib_ring ld_ring 0
+xq1 ld_ring ld_ring e1 0 npn13G2
 xr1 e1 0 0 rppd w=1u l=7.5u
-xq2 ib_buf ib_buf e2 0 npn13G2
+vmbuf ib_buf ld_buf 0
+xq2 ld_buf ld_buf e2 0 npn13G2
 xr2 e2 0 0 rppd w=1u l=7.5u
-xq3 ib_pg ib_pg e3 0 npn13G2
+vmpg ib_pg ld_pg 0
+xq3 ld_pg ld_pg e3 0 npn13G2
 xr3 e3 0 0 rppd w=1u l=7.5u
 xq4 ib_div ib_div e4 0 npn13G2
 xr4 e4 0 0 rppd w=1u l=7.5u
@@ -37,5 +41,8 @@ xdac code0 code1 code2 code3 code4 code5 hold ib_dac en vtune vdda vddd 0 dac
 op
 echo "dac_gate = $&v(xdac.pgate)"
 echo "dac_out = $&v(vtune)"
+echo "bias_ring = $&i(vmring)"
+echo "bias_buf = $&i(vmbuf)"
+echo "bias_pg = $&i(vmpg)"
 .endc
 .end

@@ -1,12 +1,16 @@
 * SUPPLIES
-* The warm-up run ramps the supplies from zero (supply_start=0) to find the
-* latch states that the loop run then takes as its operating-point guess.
 * One zero-volt ammeter a block on each supply gives the IP's power by block,
 * and the lane loads hang on their own source.
 vvdda vdda 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
 vvddd vddd 0 pwl(0 {supply_start*vddd} {tramp} {vddd})
 vvlane vdda_lane 0 pwl(0 {supply_start*vdd} {tramp} {vdd})
 ven en 0 pwl(0 {supply_start*vddd} {tramp} {vddd})
+* The bias, the DAC and the pulse generator come up with the supplies, the
+* pulse generator with inj_en low. The other blocks stay in standby until twake
+* after the ramp, so that the bias lines, the DAC's mirror, vtune and the
+* pulse generator's driver gates have settled when the ring starts (awake=1
+* starts every block with the supplies).
+vencore en_core 0 pwl(0 {awake*vddd} {tramp+twake} {awake*vddd} {tramp+twake+50p} {vddd})
 
 va_bias vdda a_bias 0
 va_ring vdda a_ring 0
@@ -42,14 +46,18 @@ vlogicrst logic_rst_n 0 pwl(0 0 {trst} 0 {trst+50p} {vddd})
 * ANALOG BLOCKS
 xbias en ib_ring ib_buf ib_pg ib_div ib_en ib_dac a_bias d_bias 0 bias
 xrefrx ref refclk d_refrx 0 refrx
-xring band0 band1 band2 band3 band4 band5 vtune inj_b ib_ring en s0p s0n s1p s1n s2p s2n s3p s3n a_ring d_ring 0 ring
-xphasebuf s0p s0n s1p s1n s2p s2n s3p s3n ib_buf en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a_buf d_buf 0 phasebuf
+xring band0 band1 band2 band3 band4 band5 vtune inj_b ib_ring en_core s0p s0n s1p s1n s2p s2n s3p s3n a_ring d_ring 0 ring
+xphasebuf s0p s0n s1p s1n s2p s2n s3p s3n ib_buf en_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a_buf d_buf 0 phasebuf
 xpulsegen refclk pw0 pw1 inj_en ib_pg en inj_b injrep a_pg d_pg 0 pulsegen
-xdivider ph0 ph4 swallow rst arm injrep ib_div en d2p d2n d4p d4n d8p d8n d16p d16n a_div d_div 0 divider
-xenable d2p d2n d4p d4n d8p d8n d16p d16n ph0 ph4 clk78 injrep ib_en en en_a en_b divclk endet divstate0 divstate1 divstate2 divstate3 lock_phase a_en d_en 0 enable
+xdivider ph0 ph4 swallow rst arm injrep ib_div en_core d2p d2n d4p d4n d8p d8n d16p d16n a_div d_div 0 divider
+xenable d2p d2n d4p d4n d8p d8n d16p d16n ph0 ph4 clk78 injrep ib_en en_core en_a en_b divclk endet divstate0 divstate1 divstate2 divstate3 lock_phase a_en d_en 0 enable
 xtdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
 + capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 d_tdc 0 tdc
 xdac code0 code1 code2 code3 code4 code5 hold ib_dac en vtune a_dac d_dac 0 dac
+
+* RING START
+* A short kick starts the ring from its balanced state when it wakes.
+ikick s0p 0 pulse(0 {kick} {tramp+twake+0.2n} 20p 20p 60p 1)
 
 * LANE LOADS
 * One lane_load stands for the four lane inputs and the route of a phase pair.

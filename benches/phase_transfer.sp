@@ -1,6 +1,6 @@
 phase transfer of the injection: ring, buffers and lane loads, pulse generator on a jittered reference
 .include header.spice
-.param band=35 vtune=1.48 pw0=0 pw1=0 tstop=30n tmax=8p
+.param band=35 vtune=1.48 pw0=0 pw1=0 tstop=30n tmax=8p iring=100u ibuf=100u ipg=100u
 .include params.spice
 .include cells.spice
 .include lane_load.spice
@@ -33,9 +33,9 @@ Vtune vtune 0 {vtune}
 Vpw0 pw0 0 {pw0*vddd}
 Vpw1 pw1 0 {pw1*vddd}
 Ven en 0 {vddd}
-Iring vdda_ring ibring 100u
-Ibuf vdda_buf ibbuf 100u
-Ipg vdda ibpg 100u
+Iring vdda_ring ibring {iring}
+Ibuf vdda_buf ibbuf {ibuf}
+Ipg vdda ibpg {ipg}
 
 * REFERENCE
 * The edge times come from reference.spice. Each interval is five ring periods less a

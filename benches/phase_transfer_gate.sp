@@ -1,6 +1,6 @@
 phase transfer of the injection: ring, buffers and lane loads, switch gate from a rail-to-rail source
 .include header.spice
-.param band=35 vtune=1.48 tstop=30n tmax=8p
+.param band=35 vtune=1.48 tstop=30n tmax=8p iring=100u ibuf=100u
 .include params.spice
 .include cells.spice
 .include lane_load.spice
@@ -31,8 +31,8 @@ Vb4 band4 0 {bit4*vddd}
 Vb5 band5 0 {bit5*vddd}
 Vtune vtune 0 {vtune}
 Ven en 0 {vddd}
-Iring vdda_ring ibring 100u
-Ibuf vdda_buf ibbuf 100u
+Iring vdda_ring ibring {iring}
+Ibuf vdda_buf ibbuf {ibuf}
 
 * SWITCH GATE
 * gate.spice holds Vgate, which goes low for the set width at the seeded intervals that

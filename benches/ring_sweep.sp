@@ -1,6 +1,6 @@
 ring band sweep with phase buffers and lane loads
 .include header.spice
-.param dvdd=0 band=32 vtune=1.5
+.param dvdd=0 band=32 vtune=1.5 iring=100u ibuf=100u
 .include params.spice
 .include cells.spice
 .include lane_load.spice
@@ -29,8 +29,8 @@ Vb5 band5 0 {bit5*vddd}
 Vtune vtune 0 PWL(0 {vtune} 1 {vtune})
 Vinj inj_b 0 {vdd+dvdd}
 Ven en 0 {vddd}
-Iring vdda_ring ibring 100u
-Ibuf vdda_buf ibbuf 100u
+Iring vdda_ring ibring {iring}
+Ibuf vdda_buf ibbuf {ibuf}
 
 * DEVICES UNDER TEST
 Xring band0 band1 band2 band3 band4 band5 vtune inj_b ibring en s0p s0n s1p s1n s2p s2n s3p s3n vdda_ring vddd 0 ring

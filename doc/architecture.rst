@@ -61,12 +61,26 @@ Divider reset (DR-13)
    leaves reset on the first ``injrep`` edge after ``rst`` falls. The reset
    state is state 7 of 16.
 
-Divider state and lock phase (DR-33, DR-35)
-   Each bit of ``divstate`` is the XOR of two neighbouring divider outputs in
-   CML, with ``d16`` as the top bit, retimed by a latch pair on the falling
-   ring edge before its CML-to-CMOS stage. ``divclk`` comes from the retimed
-   ``d16``, so it rises with the step into state 8. ``lock_phase`` is a CML
-   flip-flop that samples the ring clock as the even ``injrep`` falls.
+Divider state and lock phase (DR-33, DR-35, DR-44)
+   Each bit of ``divstate`` is a copy of the master latch of the next divider
+   stage, clocked by the lower output, so it equals the XOR of two
+   neighbouring outputs but changes only on a rising edge of the lower one
+   and carries no pulse while the ripple passes. ``d16`` is the top bit. Bits
+   0 and 1 are retimed on the falling ring edge. Bits 2 and 3 settle 385 to
+   420 ps after the step at ss but about 220 ps at ff, so no edge of one
+   sense suits both corners. They pass an RC of 50 to 130 ps and are retimed
+   on the rising edge one and a half periods after the step, 200 ps after
+   the low bits, which a Gray code tolerates. ``divclk`` comes from the
+   retimed ``d16``. ``lock_phase`` is a CML flip-flop that samples the ring
+   clock as every ``injrep`` falls, with both entry inputs two stages from
+   ``injrep``. In lock every injection sees the same ring phase.
+
+Frequency counter (DR-26, DR-35)
+   ``divclk`` and ``divstate`` rise together, but a count of ``divclk`` edges
+   changes a clock-to-output delay later. The counter therefore keeps the
+   Gray count of rising ``divclk`` edges and a copy of it taken on the falling
+   edge, and the decoded state picks the one that has been steady for at
+   least four ring periods at the ``refclk`` sample.
 
 Window parity (DR-14)
    The enable generator takes the logic clock ``clk78``, sampled on the
@@ -101,17 +115,39 @@ Loop start and bias fast start
    The plan starts the loop deck from its operating point. ngspice finds
    none for the whole deck: the divider and the rest of the deck each
    converge alone but not together, even with exact node sets
-   (``doc/notes/startup.rst``). The deck therefore still starts from ``uic``
-   with the supplies stepped to 0.7 of their value and ramped over 1 ns,
-   stage 0 unbalanced and vtune preset on the filter capacitor, less the
-   coupling of the supply step that a short run at the corner measures. The
-   bias block has a fast start (a replica of its PTAT core kicks the mirror
-   gate lines) and, while ``en`` is high, drivers at five times the core's
-   current on both gate lines. The hold switch stays open through the run,
-   because the DAC's mirror gate still takes about 300 ns to settle. The run
-   starts at the lock window's centre on the side that the fixed step
-   corrects, and the reference steps 15 ps late before the settled cycles
-   for the comparison with the model.
+   (``doc/notes/startup.rst``). The deck therefore starts from ``uic`` with
+   the supplies stepped to 0.7 of their value and ramped over 1 ns, and vtune
+   preset on the filter capacitor. Only the bias block, the DAC and the pulse
+   generator (with ``inj_en`` low) come up with the supplies. Every other
+   block stays in standby for a 300 ns lead-in, while the bias lines, the
+   DAC's mirror gate and the pulse generator's held driver gates settle. The
+   reference and the logic start 22 reference cycles before the wake, so the
+   logic loads the code and closes the hold switch about 100 ns before the
+   ring runs. The ring starts on a short kick at the wake, as it would leave
+   standby, and the logic injects from its eleventh cycle. The bias block has
+   a fast start (a replica of its PTAT core kicks the mirror gate lines) and,
+   while ``en`` is high, drivers at five times the core's current on both
+   gate lines. The DAC's mirror gate has a kick of its own from a replica
+   comparison. The run starts at the deck's own null, found by a 12 ns run
+   with no injection at the fitted null's code, and the reference steps 15 ps
+   late before the settled cycles for the comparison with the model. At the
+   null D reads zero, so at tt a second run starts three quarters of the lock
+   margin beyond the lock window's centre, to show D's sign and the code's
+   move.
+
+Fits at the bias block's currents
+   The bias outputs follow the rppd sheet resistance (90 uA at ss, 110 uA at
+   ff). The loop bench therefore finds its null and its phase transfer with
+   the ring, buffer and pulse generator references at the bias block's own
+   outputs at the corner, where the block benches use 100 uA.
+
+Injection transfer in the model
+   The model steps the ring by a curve through the phase-transfer bench's
+   own points, one arc either side of the fold, rather than by the
+   exponential law of width against switch resistance times node
+   capacitance. The correction fraction runs above 1 at wider pulses and the
+   law misfits by 0.07 to 0.38, so the law is printed with its misfit and no
+   longer scales the transfer (``doc/notes/model.rst``).
 
 Known shortfalls
 ----------------
@@ -122,8 +158,11 @@ Known shortfalls
 - The pulse generator's narrowest conduction is 115 ps at tt, its release
   edge moves 0.73 ps for 10 mV of vdda at the narrowest code at ff, and it
   draws 1.53 mA from vdda at ff.
-- The enable generator reads 8 of 64 divider-state samples more than one
-  state off at ss, and draws 2.77 mA from vdda against the planned 0.8 mA.
+- The enable generator draws 2.77 mA from vdda against the planned 0.8 mA,
+  and its lock-phase sample keeps 23 ps (ss) and 29 ps (ff) of margin at the
+  worst width code against 50 ps.
+- At ss the divider's release takes a later ring edge, so window A opens
+  after the injection at one of the two lock points.
 - The ring's supply pushing is 0.76%/V at ss against 0.6%/V.
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
 - The phase buffers draw 21.4 mW against their 20 mW share.

@@ -17,7 +17,11 @@ one reader who had no part in them, worked by hand with no simulation.
 DR-44 to DR-52 came the same way from a reading of the next changes (the
 pulse generator's held driver gates, the enable generator's Gray-coded state
 and lock-phase sample, the bias block's gate-line drivers and the loop
-bench's start and reference step). No limit was eased for any of them.
+bench's start and reference step), and DR-53 to DR-62 from a reading of the
+changes after them (the Gray state from the divider's master latches, the
+two-count frequency counter, the DAC's kick, the loop bench's standby
+lead-in and its fits at the bias block's currents, and the model's transfer
+through the measured points). DR-63 came from the loop runs themselves. No limit was eased for any of them.
 
 Where the covering run is not built yet, the entry says so and the item
 stands in ``signoff/pending``.
@@ -380,9 +384,11 @@ stands in ``signoff/pending``.
      - The state is retimed by the ring and Gray-coded before it leaves the
        CML domain, and sampled with a Gray-coded divclk count on one refclk
        edge.
-     - Logic bench case that sweeps refclk across each divider step. The
-       enable generator's transistors do not yet give the Gray-coded state
-       (listed).
+     - Logic bench case that sweeps refclk across each divider step with
+       samples inside the gap after a divclk rise (0 wrong counts), and an
+       Icarus known-answer bench of the counter alone (``tests/test_rtl.py``).
+       The counter keeps a falling-edge copy of its divclk count and reads
+       the steady one.
    * - DR-36
      - With stage 0's tail cut by 87 to 99%, the residue on stage 0 during
        the pulse falls to a few mV, and buffer 0 gives 3 to 34 mV, under its
@@ -496,7 +502,10 @@ stands in ``signoff/pending``.
        example stages 2 to 4 at stage 1's current and loads), or read a
        synchronous count, and print the settle-to-sample margin of d16 and
        bit 2 at every corner.
-     - The enable bench's sweep shows the failure at ss. Listed.
+     - The Gray bits are copies of the divider's master latches, and bits 2
+       and 3 pass an RC and are retimed on the rising edge. The enable
+       bench's sweep reads 0 of 96 samples off at tt, ss and ff, and prints
+       the retime margins (58 ps least, bit 3 at ss).
    * - DR-45
      - With the hold switch open through the loop run, the DAC and every
        correction of the logic never reach the ring, so the lock rows are
@@ -561,8 +570,9 @@ stands in ``signoff/pending``.
        code on the enable bench, take the sample instant from the CML gate
        on vdda, or sample two ring phases 90 degrees apart and use the one
        farther from its crossing.
-     - The enable bench prints the margin at the two lock points at tt and
-       ff. Listed.
+     - The enable bench sweeps the ring phase at the ``injrep`` fall and
+       prints the least margin over the width codes: 66 ps at tt, 23 ps at
+       ss (pw 3) and 29 ps at ff (pw 1), against 50 ps. Listed.
    * - DR-51
      - The lock-phase sampler's entry pair is driven by an AND2 and a NAND2,
        so its two inputs cross one inverter delay apart and the sample
@@ -570,11 +580,132 @@ stands in ``signoff/pending``.
      - minor
      - Drive both polarities through paths with the same number of stages,
        or one edge against a fixed level.
-     - None yet. Listed.
+     - Both entry inputs are now two stages from ``injrep`` and cross within
+       1 ps of each other (enable bench).
    * - DR-52
      - After ``en`` rises the DAC output is within 1 mV only after 358 to
        428 ns at ss, because its mirror gate still slews on 25 uA.
      - minor
      - Give the DAC's mirror gate its own fast start, or lengthen the counted
        wait at ss and carry it into the model's wake-up.
-     - The start bench (``python3 -m aalu.settle``) prints it. Listed.
+     - The DAC has a kick of its own. Alone it settles within 1 mV 75 to
+       187 ns after ``en`` (``dac_wake.sp``), but with the bias block it
+       still needs 255 to 433 ns, because its tail follows the bias output's
+       last 0.3%. Listed under ``bias_start``.
+   * - DR-53
+     - The loop deck woke the pulse generator with the ring and injected from
+       the logic's twelfth cycle, about 13 ns later. The driver gates'
+       followers charge their clamp nodes from 6 uA and need 40 to 80 ns, so
+       the first pulses did not switch the ring while ``injrep`` already
+       pulsed, and the divider was released on a pulse that injected
+       nothing.
+     - serious
+     - Wake the pulse generator with the bias block and the DAC, with
+       ``inj_en`` low, and add a wake case to the pulse generator bench that
+       prints the width of the first 16 pulses.
+     - The loop deck now wakes the pulse generator at the start of the
+       lead-in. The bench's wake case is not built (``pulsegen_wake``).
+   * - DR-54
+     - Until the logic loads the code, the DAC sits in the logic's reset
+       state (code 0) after a supply step, the configuration in which the
+       start bench stopped at its first time point at ss.
+     - moderate
+     - Start the DAC's code level shifters in the run's code, and keep a
+       short ss start of the loop deck as a gate until the cause is found.
+     - The loop runs at ss started and completed. No separate gate is built.
+       Listed.
+   * - DR-55
+     - At the window's centre D reads c over the TDC count, 0.13 count a
+       frame at tt, 0.23 at ss and 0.21 at ff, so the ss and ff runs cannot
+       show the correction's sign. Only tt has a run started away from the
+       centre.
+     - moderate
+     - Start a second run at ss and ff three quarters of the lock margin
+       beyond the centre, and judge the sign on D summed over the frames.
+     - The tt offset run. ss and ff are not run (CI time). Listed.
+   * - DR-56
+     - The model's fits run at 100 uA while the loop bench fits at the bias
+       block's outputs (90 uA at ss, 110 uA at ff), so the agreement row
+       compares a 100 uA model with a 90 uA plant at ss, and the model's
+       cold-start, wake-up and jitter figures come from a plant the loop
+       does not run.
+     - moderate
+     - Run the model's fits with the references at the bias block's outputs
+       too, through the same switch as the loop bench, and print the 100 uA
+       figures beside them once.
+     - None yet. Listed.
+   * - DR-57
+     - The model's slope at the null is 1.06 against the points' 1.17 at ss
+       and 1.37 against 1.49 at ff. For the 15 ps reference step that moves
+       the first corrected error by 1.7 to 1.8 ps, 11 to 12% of the step.
+     - moderate
+     - Impose the five-point parabola's slope at each arc's zero crossing
+       (a monotone cubic Hermite curve along the arc) and tighten the test
+       to 3%.
+     - None yet. Listed.
+   * - DR-58
+     - The lock-phase margin is given at the null. After each release the
+       ring sits d(1 - 1/slope) from its place there, about 21 ps for an ff
+       wake-up 1% fast against 29 ps of margin. The model samples a quarter
+       period from both lock points at even injections only.
+     - minor
+     - Measure the margin at both edges of the lock window, re-centre the
+       ff sample, and model the sample at the transistors' instant at every
+       injection.
+     - None yet. Listed under ``lock_phase_margin``.
+   * - DR-59
+     - Gray bit 3 settles about 532 ps after its step at ss and is sampled
+       at one and a half periods. Above about 2.7 GHz, which the ss band
+       search visits, it lands after the next bit-0 step, and about 3% of
+       samples read two or three states short.
+     - minor
+     - Trim the d16 RC to bit 2's delay and add an ss enable case at the
+       search's highest trial band.
+     - None yet. Listed.
+   * - DR-60
+     - The model uses one lag for ``divclk`` and every ``divstate`` bit, but
+       the transistors land bits 0 and 1 one period after their step and
+       bits 2, 3 and ``divclk`` one and a half. An absolute read of the
+       state is one state out.
+     - minor
+     - Measure each bit's lag and ``divclk``'s on the enable bench and use
+       them in the model.
+     - None yet. Listed.
+   * - DR-61
+     - The exponential law's fitted tau sits at its 0.5 ps scan bound at
+       every corner, so its printed misfit is that of full correction and
+       the model's departure from the law carries no real figure.
+     - minor
+     - Print the law with tau from the switch resistance and node
+       capacitance (about 7 ps) and its misfit, and record the measured
+       transfer as the departure.
+     - None yet. Listed under ``injection_law``.
+   * - DR-62
+     - The loop deck keeps the bias block and the DAC on from the supply
+       step, and the model holds vtune through a wake. If the hold closes
+       after a 150 ns count, vdac is 7 to 15 mV out, 1.5 to 4 ps of drift a
+       cycle that decays over about 100 ns. Neither covers the product's
+       wake order.
+     - minor
+     - Run one transistor wake with every ``en`` rising together and the
+       hold closed at the logic's count, and start the model's wake-up with
+       the vtune excursion it shows.
+     - None yet. Listed.
+   * - DR-63
+     - The enable generator times en_a from ring edges about 385 ps earlier
+       (tt), so the ring interval that the TDC measures for A ends about
+       400 ps before en_a's fall. In two tt loop runs the injection fell 485
+       and 519 ps into the en_a pulse, after that interval, and A - B read
+       -0.9 ps against a 44.8 ps step, so D read zero even 12.8 codes off the
+       null. In a third run the release took the other ring edge (81 ps into
+       en_a) and A held the step. ``endet`` samples en_a at ``injrep`` and
+       shares the flaw.
+     - serious
+     - Place A so that the injection sits near the middle of the ring
+       interval that A measures at every corner and both lock points, make
+       the divider's release take one ring edge, and sample ``endet`` against
+       that interval (``injrep`` delayed by the window path, or the decode
+       before its delay latches).
+     - The loop bench prints the share of the injection's step that A holds
+       (``correction_share``, from A - B over the step read off the ring's
+       own periods). The fix is not built. Listed.

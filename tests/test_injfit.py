@@ -189,6 +189,21 @@ def test_track_code_falls_back_to_the_nearest_miss():
     assert injfit.track_code(second) == 1
 
 
+def test_track_code_falls_back_to_the_slope_nearest_its_bound():
+    # every slope a little over the bound, as at ff with the bias block's 110 uA
+    first = {1: code_figures(98, 1.567, -9), 2: code_figures(88, 1.503, -20), 3: code_figures(60, 1.592, -55)}
+    assert injfit.track_code(first) == 2
+    second = {3: code_figures(60, 1.592, -55), 2: code_figures(88, 1.503, -20), 1: code_figures(98, 1.567, -9)}
+    assert injfit.track_code(second) == 2
+
+
+def test_track_code_fallback_breaks_a_tie_on_the_fixed_step():
+    first = {0: code_figures(5, 0.8, 12), 1: code_figures(5, 1.0, -3)}
+    assert injfit.track_code(first) == 1
+    second = {0: code_figures(5, 1.0, -3), 1: code_figures(5, 0.8, 12)}
+    assert injfit.track_code(second) == 0
+
+
 # WIDTH LAW
 
 def test_exponential_law_recovers_tau():
@@ -243,7 +258,7 @@ def fake_code(margin, slope, c, width, alpha):
 def test_a_code_without_injection_is_listed_and_skipped(monkeypatch, tmp_path):
     results = {0: None, 1: fake_code(30, 1.0, 6, 100, 0.9), 2: fake_code(50, 1.3, -20, 150, 1.1)}
 
-    def code_transfer(workdir, code, corner, band, vtune, driver):
+    def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
         if results[code] is None:
             raise injfit.NoInjection("1 usable injections")
         return results[code]
@@ -256,8 +271,30 @@ def test_a_code_without_injection_is_listed_and_skipped(monkeypatch, tmp_path):
     assert injfit.figures(result)["missed_pw0"] == 1
 
 
+def test_a_code_whose_width_drifts_is_listed_and_skipped(monkeypatch, tmp_path):
+    results = {0: None, 1: fake_code(30, 1.0, 6, 100, 0.9), 2: fake_code(50, 1.3, -20, 150, 1.1)}
+
+    def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
+        if results[code] is None:
+            raise injfit.UnsteadyWidth("only 6 pulses within 10% of the median width")
+        return results[code]
+
+    monkeypatch.setattr(injfit, "code_transfer", code_transfer)
+    result = injfit.phase_transfer("ff", tmp_path, 1, (0, 1, 2), {"band": 14, "vtune": 1.4})
+    assert result["missed"] == {0: "only 6 pulses within 10% of the median width"}
+    assert result["track_code"] == 1
+
+
+def test_a_width_that_drifts_over_the_train_is_refused():
+    period = 400e-12
+    errors = np.linspace(-0.2, 0.2, 14) * period
+    widths = np.array([67, 62, 52, 44, 38, 34, 31, 29, 27, 28, 30, 27, 30, 28]) * 1e-12
+    kept = injfit.common_width(errors, errors * 0.5, widths)[0]
+    assert kept.size < 1 + 2 * injfit.HARMONICS + 3
+
+
 def test_no_code_injecting_fails(monkeypatch, tmp_path):
-    def code_transfer(workdir, code, corner, band, vtune, driver):
+    def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
         raise injfit.NoInjection("the switch gate never fell through vdda/2")
 
     monkeypatch.setattr(injfit, "code_transfer", code_transfer)

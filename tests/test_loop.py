@@ -189,3 +189,162 @@ def test_step_agreement_needs_the_whole_response():
     time, wave, edges, delays, spec = step_case(1.0)
     with pytest.raises(loop.LoopError):
         loop.step_agreement(time, wave, edges, delays[:12], spec)
+
+
+# TRACKING FIGURES
+def tracking_wave(d_value, code_from, code_to, wake=100e-9, length=12):
+    time = np.linspace(0.0, wake + loop.START + length * loop.TREF, 4001)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    running = time >= wake + loop.START
+    wave["corr"][running] = d_value
+    share = np.clip((time - wake - loop.START) / (length * loop.TREF), 0.0, 1.0)
+    wave["codeval"] = np.round(code_from + (code_to - code_from) * share)
+    return time, wave
+
+
+def test_tracking_fast_ring_with_positive_d_and_falling_code():
+    time, wave = tracking_wave(1.0, 30, 26)
+    figures = loop.tracking(time, wave, 100e-9, expected_sign=1.0)
+    assert figures["d_mean"] == pytest.approx(1.0, abs=0.01)
+    assert -4.0 < figures["code_move"] < -2.0
+    assert figures["d_sign"] == 1.0
+    assert figures["code_towards_null"] == 1.0
+
+
+def test_tracking_wrong_signs_read_negative():
+    time, wave = tracking_wave(-2.0, 26, 30)
+    figures = loop.tracking(time, wave, 100e-9, expected_sign=1.0)
+    assert figures["d_mean"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["d_sign"] == -1.0
+    assert figures["code_towards_null"] == -1.0
+    slow = loop.tracking(time, wave, 100e-9, expected_sign=-1.0)
+    assert slow["d_sign"] == 1.0
+    assert slow["code_towards_null"] == 1.0
+
+
+def test_tracking_ignores_d_before_the_frames():
+    time, wave = tracking_wave(0.0, 30, 30)
+    wave["corr"][time < 100e-9 + loop.START] = 5.0
+    figures = loop.tracking(time, wave, 100e-9, expected_sign=1.0)
+    assert figures["d_mean"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["d_sign"] == 0.0
+    assert figures["code_towards_null"] == 0.0
+
+
+def test_tracking_refuses_a_run_that_ends_before_the_frames():
+    time, wave = tracking_wave(1.0, 30, 26)
+    with pytest.raises(loop.LoopError):
+        loop.tracking(time, wave, time[-1], expected_sign=1.0)
+
+
+def test_start_code_known_offsets():
+    kvco, volts_per_code = 1e8, 1 / 63
+    per_code = loop.TREF * kvco * volts_per_code / loop.F0   # correction of one code
+    assert loop.start_code(24.0, 3 * per_code, kvco, volts_per_code) == 27
+    assert loop.start_code(24.0, -2 * per_code, kvco, volts_per_code) == 22
+    assert loop.start_code(62.0, 5 * per_code, kvco, volts_per_code) == 63
+    assert loop.start_code(1.0, -5 * per_code, kvco, volts_per_code) == 0
+
+
+# WINDOW SHARE
+def share_wave(step_ps, difference_ps, injection_ps=200.0, frames=4):
+    """A ring of 400 ps periods stepped late by step_ps at each injection, with A and B windows."""
+    period, frame = 400e-12, 12.8e-9
+    injections = np.array([k * frame + 1e-9 + injection_ps * 1e-12 for k in range(frames)])
+    edges, moment = [], 0.0
+    while moment < frames * frame:
+        edges.append(moment)
+        held = np.any((injections >= moment) & (injections < moment + period))
+        moment += period + (step_ps * 1e-12 if held else 0.0)
+    edges = np.array(edges)
+    time = np.linspace(0.0, frames * frame, 200001)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    for k in range(frames):
+        a_rise = k * frame + 1e-9
+        b_rise = a_rise + 3.2e-9
+        wave["v(en_a)"][(time > a_rise) & (time < a_rise + 800e-12 + difference_ps * 1e-12)] = VDDD
+        wave["v(en_b)"][(time > b_rise) & (time < b_rise + 800e-12)] = VDDD
+    return time, wave, edges, injections
+
+
+def test_window_share_whole_and_none():
+    time, wave, edges, injections = share_wave(40.0, 40.0)
+    figures = loop.window_share(time, wave, edges, injections, VDDD, after=0.0)
+    assert figures["correction_step_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["window_difference_ps"] == pytest.approx(40.0, abs=1.0)
+    assert figures["correction_share"] == pytest.approx(1.0, abs=0.05)
+    assert figures["injection_in_a_ps"] == pytest.approx(200.0, abs=1.0)
+    time, wave, edges, injections = share_wave(40.0, 0.0)
+    assert loop.window_share(time, wave, edges, injections, VDDD, 0.0)["correction_share"] == \
+        pytest.approx(0.0, abs=0.05)
+
+
+def test_window_share_signs():
+    time, wave, edges, injections = share_wave(-30.0, -15.0, injection_ps=-100.0)
+    figures = loop.window_share(time, wave, edges, injections, VDDD, after=0.0)
+    assert figures["correction_step_ps"] == pytest.approx(-30.0, abs=1.0)
+    assert figures["correction_share"] == pytest.approx(0.5, abs=0.05)
+    assert figures["injection_in_a_ps"] == pytest.approx(-100.0, abs=1.0)
+    time, wave, edges, injections = share_wave(30.0, -30.0)
+    assert loop.window_share(time, wave, edges, injections, VDDD, 0.0)["correction_share"] == \
+        pytest.approx(-1.0, abs=0.05)
+
+
+def test_window_share_skips_a_step_too_small_to_divide():
+    time, wave, edges, injections = share_wave(4.0, 4.0)
+    figures = loop.window_share(time, wave, edges, injections, VDDD, after=0.0)
+    assert "correction_share" not in figures
+    assert figures["correction_step_ps"] == pytest.approx(4.0, abs=1.0)
+
+
+def test_window_share_without_windows_fails():
+    time, wave, edges, injections = share_wave(40.0, 40.0)
+    wave["v(en_b)"][:] = 0.0
+    with pytest.raises(loop.LoopError):
+        loop.window_share(time, wave, edges, injections, VDDD, after=0.0)
+    time, wave, edges, injections = share_wave(40.0, 40.0)
+    with pytest.raises(loop.LoopError):
+        loop.window_share(time, wave, edges, injections[:0], VDDD, after=0.0)
+
+
+def test_settled_period_from_the_edges_after_a_time():
+    time = np.linspace(0.0, 20e-9, 400001)
+    period = np.where(time < 10e-9, 380e-12, 402e-12)
+    phase = np.cumsum(np.gradient(time) / period)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["ring"] = np.sin(2 * np.pi * phase)
+    assert loop.settled_period(time, wave, 10.5e-9) == pytest.approx(402e-12, rel=2e-3)
+    assert loop.settled_period(time, wave, 1e-9) < 395e-12
+
+
+def test_settled_period_needs_edges():
+    time = np.linspace(0.0, 20e-9, 20001)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["ring"] = np.sin(2 * np.pi * time / 400e-12)
+    with pytest.raises(loop.LoopError):
+        loop.settled_period(time, wave, 18e-9)
+
+
+def test_run_deck_tries_the_start_settings_in_order(monkeypatch, tmp_path):
+    seen = []
+
+    def run_loop(workdir, deck, presets=None, params=None, corner=None, behavioural=True, timeout=0):
+        seen.append(dict(params))
+        if len(seen) < 3:
+            raise loop.spice.SpiceError("ngspice exited 1")
+        return {}
+
+    monkeypatch.setattr(loop.cosim, "run_loop", run_loop)
+    assert loop.run_deck(tmp_path, {}, {"tramp": "1e-09"}, "tt", 10) == 2
+    assert seen[0]["tramp"] == "1e-09"
+    assert seen[1]["tramp"] == loop.START_SETTINGS[1]["tramp"]
+    assert seen[2]["supply_floor"] == loop.START_SETTINGS[2]["supply_floor"]
+
+
+def test_run_deck_fails_when_no_setting_runs(monkeypatch, tmp_path):
+    def run_loop(*args, **kwargs):
+        raise loop.spice.SpiceError("ngspice exited 1")
+
+    monkeypatch.setattr(loop.cosim, "run_loop", run_loop)
+    with pytest.raises(loop.LoopError):
+        loop.run_deck(tmp_path, {}, {}, "tt", 10)

@@ -174,24 +174,65 @@ reference step at the eleventh edge.
        the end; the step response to the 15 ps reference step was swamped by
        that drift (183% after taking out the two cycles before the step)
 
-The loop bench now keeps the hold open and shortens the run to 131 ns with
-the step at the tenth edge, to keep the corner runs inside the CI budget. In
-the clean-clone ``signoff run`` with the reworked enable generator (Gray-coded
-state and lock-phase sample), tt gave a lock drift of 5.06 ps, a spur of
--18.6 dBc and a step response 93% of the step away from the model's, with D
-at +1 count in the last cycles and the code 0.65 code towards the null. The
-ss run stopped with no injection inside window A, and the ff run stopped at
-its first time point on a DAC level shifter (``signoff/pending``).
+With the hold open the bench shortened the run to 131 ns with the step at
+the tenth edge. In the clean-clone ``signoff run`` with the reworked enable
+generator, tt gave a lock drift of 5.06 ps, a spur of -18.6 dBc and a step
+response 93% of the step away from the model's. The ss run stopped with no
+injection inside window A, and the ff run stopped at its first time point on
+a DAC level shifter.
 
-In every locked run the delay moves smoothly a few picoseconds a cycle, with
-no slip, and the drift follows the slow settling of the bias after the
-supply step. The bias fast start gets the sum of its PTAT and CTAT shares
-right but not each share, so its outputs keep moving by several percent for
-several hundred nanoseconds. The ring's cross-coupled tail current is a
-fixed bias current less the tune current, so a 10% bias change moves the
-natural frequency by close to 1%. Both want fixing in the circuits (a bias
-start that settles each share, and a tune current derived from the same
-bias), not in the bench. The row stays open in ``signoff/pending`` with its
-best figure of 5.2 ps. The start from an operating point with the hold
-closed, which the closed-loop figures need, does not converge in ngspice yet
-(``doc/notes/startup.rst``).
+Standby lead-in
+---------------
+
+The deck now starts as a wake-up would (start-up notes, Standby lead-in). The
+bias block, the DAC and the pulse generator come up with the supplies, the
+other blocks wake 300 ns later, and the logic closes the hold switch about
+100 ns before the wake, so the ring starts on settled bias lines and a DAC
+that holds vtune at the start code. The runs below are the loop bench at tt
+on the schematic, 139 ns after the wake, with the 15 ps reference step at
+the tenth edge after the wake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Lock drift
+     - Spur
+     - What limited it
+   * - Lead-in with the reference quiet, hold closing three logic cycles
+       after the wake, 1 ns maximum step
+     - 0.87 ps
+     - -38.2 dBc
+     - locked with the hold closed; the hold's closing and the step moved
+       the lock point by 40 and 20 ps in cycles 7 to 9, before the judged
+       cycles; D read zero throughout
+   * - Reference and logic started 22 cycles before the wake, hold closed
+       before the wake
+     - 1.76 ps
+     - -30.4 dBc
+     - the pulse generator woke with the ring, so its first pulses did not
+       switch the ring (DR-53) and the lock point slid by 10 to 15 ps a
+       cycle for nine cycles; the step's response rang down into the judged
+       cycles
+   * - The same with KLU
+     - 3.33 ps
+     - -30.5 dBc
+     - as above; the ring ran 0.28% slow of the fit's null (free period
+       401.12 ps), because the deck's ring carries loads that the ring fit
+       leaves out
+
+The bench now wakes the pulse generator with the bias block, and runs the
+deck once for 20 ns with no injection at the fitted null's code to measure
+its own free-running period. The start codes are moved by the difference
+(4.0 codes at tt, 13.7 codes at ss). KLU halves the CPU of a time step.
+
+The D figures showed a flaw of the window placement (DR-63). The TDC
+measures the length of en_a, and the enable generator times en_a's edges
+from ring edges about 385 ps earlier, so A holds the ring interval that ends
+about 400 ps before en_a falls. In the offset run at tt (12.8 codes fast, a
+44.8 ps step at each injection) the injection fell 519 ps into en_a, after
+that interval, A - B read -0.9 ps and D read zero in every frame. In the
+centre run of the second row the divider's release had taken the other ring
+edge, the injection fell 81 ps into en_a and A held its step. The bench now
+prints ``correction_share``, the share of the injection's step that A - B
+holds, in place of a check on the en_a pulse alone.

@@ -10,12 +10,23 @@ The closed-loop transistor deck (``benches/loop.sp`` with the shared top level
 - The supplies step at t = 0 to ``supply_start`` of their value and ramp to
   full value over ``tramp`` (1 ns). ``supply_start`` is 0.7, or more where the
   preset vtune needs it, so that vdda always stays 0.25 V above vtune.
-- vtune is preset on the filter capacitor's inner node (``xdac.xcf.1``) as
-  well as on ``vtune`` and ``xdac.vdac``.
-- Stage 0 of the ring starts 0.1 V unbalanced. The ring then starts by itself
-  as soon as the bias reaches its tails.
-- The bias block has a fast start (below), so the mirrors come up within
-  about 15 ns of the ramp instead of about a microsecond.
+- vtune is preset to the start code's DAC output on the filter capacitor's
+  inner node (``xdac.xcf.1``) as well as on ``vtune`` and ``xdac.vdac``.
+- Only the bias block, the DAC and the pulse generator (with ``inj_en`` low)
+  come up with the supplies. The ring, phase buffers, divider and enable
+  generator stay in standby on their own enable (``en_core``) for a lead-in
+  of 300 ns, while the bias lines, the DAC's mirror gate and the pulse
+  generator's held driver gates settle. The driver gates' followers charge
+  their clamp nodes from 6 uA and need 40 to 80 ns, so a pulse generator
+  woken with the ring would release the divider on pulses that do not yet
+  switch the ring.
+- The reference and the logic's reset start 22 reference cycles before the
+  wake. The logic loads the code and closes the hold switch three logic
+  cycles after its reset, about 100 ns before the wake, and the DAC then holds
+  vtune.
+- At the wake a 0.5 mA, 60 ps kick into ``s0p`` starts the ring, as in the
+  ring testbench. The logic injects from its eleventh cycle, about 15 ns after
+  the wake.
 
 The divider and enable latches start wherever the ramp leaves them. The logic
 holds the divider in reset until its first injection, and the windows are
@@ -399,10 +410,53 @@ Two circuits that each converge fail together, even with exact node sets,
 because each needs a different stepping method and ngspice applies one to
 the whole matrix. The node sets do not reach the devices' internal nodes,
 which ngspice starts at zero. We did not find a setting that converges both.
-The loop deck therefore keeps the supply-step start above, and the bias block
-and the DAC are designed to settle from it within a few tens of ns, so that
-the hold switch can close after a counted wait as it does at wake-up. The
-item stays in ``signoff/pending``.
+The loop deck therefore keeps the supply-step start, with the standby
+lead-in below standing in for the operating point. The item stays in
+``signoff/pending``.
+
+Standby lead-in
+---------------
+
+With every block running from the supply step, the lock point followed the
+settling bias by several ps a cycle, and the hold switch could not close
+before the DAC's mirror gate had settled (loop notes). In the lead-in only the
+bias block, the DAC, the pulse generator and the reference receiver run, so
+ngspice takes long steps. The transient's maximum step holds for the whole run, so it is left at
+1 ns and the running ring's truncation error sets its steps. ngspice lowers
+``trtol`` to 1 for a deck with XSPICE devices, and the ring runs at a median
+step of 8.9 ps at tt (14 ps at ss).
+
+The lead-in runs below are the loop deck at code 25 with every block but the
+bias and the DAC held in standby, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss (125 C)
+     - ff (-40 C)
+   * - ``core_g`` at 300 ns against 600 ns
+     - 1.223 / 1.223 V
+     - 0.9676 / 0.9701 V
+     - 1.452 / 1.453 V
+   * - ``xdac.pgate`` at 200 ns against 600 ns
+     - 1.705 / 1.706 V
+     - 1.642 / 1.644 V
+     - 1.820 / 1.821 V
+   * - CPU of a 600 ns lead-in, 1 ns maximum step
+     - 48 s
+     - 47 s
+     - 53 s
+
+The same lead-in with an 8 ps maximum step takes 7.4 s of CPU a ns, as much
+as the running deck, because the device evaluation of the whole netlist sets
+the cost of a step. KLU (``.options klu``) halves the CPU of a step on this
+deck against the default sparse solver (62 s against 33 s for the same
+10 ns at tt, stopping at the same time point).
+
+The lead-in also showed that the divider draws 0.29 mA from vdda at tt and
+0.45 mA at ff with its ``en`` low, which the standby figures must not carry.
 
 Failures met
 ------------
