@@ -17,9 +17,10 @@ RATIO = 16
 F0 = RATIO * FREF
 T0 = 1 / F0
 
-# The bias block and the DAC come up with the supplies, and the other blocks wake
-# after LEAD_IN, once the bias lines, the DAC's mirror gate and vtune have settled
-# (outputs within 0.5% after 206 to 272 ns at the three corners). The reference
+# The bias block, the DAC and the pulse generator come up with the supplies, and
+# the other blocks wake after LEAD_IN, once the bias lines, the DAC's mirror gate,
+# vtune and the pulse generator's held driver gates have settled (bias outputs
+# within 0.5% after 206 to 272 ns at the three corners). The reference
 # and the logic start REFERENCE_LEAD cycles before the wake, so the logic loads
 # the code and closes the hold switch about 100 ns before the ring runs, and its
 # first injection comes INJECT_AFTER logic cycles after its reset.

@@ -39,14 +39,13 @@ def tuning_curves(table_csv, corner, target):
 def lock_transient(loop_txt, corner, target):
     time, wave = loop.waveforms(loop_txt)
     level = 0.5 * np.max(wave["v(refclk)"])
+    # the reference starts before the ring wakes, and the phase buffers sit near zero until then
+    wake = loop.LEAD_IN + loop.TRAMP
     ref_edges = measure.crossings(time, wave["v(ref)"], level)
     ring_edges = measure.crossings(time, wave["ring"], 0.0)
+    ref_edges, ring_edges = ref_edges[ref_edges > wake], ring_edges[ring_edges > wake]
     delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=16)
     cycles = ref_edges[:delays.size]
-
-    # the reference starts before the ring wakes
-    running = cycles > loop.LEAD_IN + loop.TRAMP + loop.START - 2 * loop.TREF
-    cycles, delays = cycles[running], delays[running]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(cycles * 1e9, delays * 1e12, marker=".", linewidth=0.8)

@@ -150,10 +150,15 @@ is the time the switch current stays above half its peak.
      - 0.90 to 1.79 V
      - dac
    * - DAC filter pole
-     - 3.38 MHz
+     - 3.39 MHz
      - 2.40 MHz
      - 4.66 MHz
      - dac
+   * - DAC alone within 1 mV after ``en``, worst of codes 0, 32, 63
+     - 164 ns
+     - 187 ns
+     - 169 ns
+     - dac_wake
 
 The pulse generator was also run at ss with -40 C (conduction 139 to
 273 ps) and at ff with 125 C and the low supplies (77 to 160 ps), and
@@ -222,8 +227,9 @@ Enable generator
 The enable generator's own testbench (``python3 -m aalu.enable --corner
 NAME``) drives it from a CML ring clock and the divider, samples
 ``divstate`` with a kit flip-flop at offsets across each of the 16 ring
-cycles of a divider period, and checks the lock-phase sample at the two
-ring phases at which the injection can lock.
+cycles of a divider period, and sweeps the ring's phase at the ``injrep``
+fall over the lock points of every width code to give the lock-phase
+sample's margin. Figures from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -234,12 +240,16 @@ ring phases at which the injection can lock.
      - ff
    * - Samples more than one state off
      - 0 of 96
-     - 8 of 64
      - 0 of 96
-   * - Lock-phase sample after the ring crossing
-     - 69 ps
-     - not run
-     - 31 ps
+     - 0 of 96
+   * - Least retime margin of the four state bits
+     - 97 ps
+     - 58 ps
+     - 68 ps
+   * - Lock-phase margin, worst width code (50 ps wanted)
+     - 66 ps
+     - 23 ps
+     - 29 ps
    * - vdda current
      - 2.77 mA
      - 2.61 mA
@@ -249,16 +259,16 @@ Closed loop
 -----------
 
 The loop bench runs every analog block as transistors with the loop logic in
-d_cosim, 131 ns from a supply step, from the lock window's centre (on the
-side that the fixed step corrects) in the acquire gear, with the track width
-from the phase transfer and the hold switch open (``doc/notes/loop.rst``).
-vtune is preset less the supply step's coupling, which a 10 ns run at the
-corner measures. The reference steps 15 ps late at the tenth edge, and the
-ring's response is compared with the model's from the same phase transfer.
-An operating-point start with the hold closed does not converge in ngspice
-(``doc/notes/startup.rst``), so the tracking path through the DAC is not
-exercised by this run. The figures are from the ``signoff run`` on a clean
-clone.
+d_cosim (``doc/notes/loop.rst``). The ring wakes from a 300 ns standby lead-in
+in which the bias block, the DAC and the pulse generator settle and the logic
+closes the hold switch, so the DAC holds vtune through the run. The ring's
+null comes from the ring fit at the bias block's own output currents and is
+then moved by a 12 ns run of the deck with no injection. The run starts at
+that null in the acquire gear, with the track width from the phase transfer,
+and lasts 110 ns after the wake. The reference steps 15 ps late at the fifth
+edge after the wake, and the ring's response is compared with the model's
+from the same phase transfer. The figures are from the ``signoff run`` on a
+clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -267,70 +277,76 @@ clone.
      - tt
      - ss
      - ff
+   * - Bias output to the ring, buffers and pulse generator
+     - 99.9 uA
+     - 90.3 uA
+     - 110.5 uA
    * - Track width from the phase transfer (margin, slope, fixed step)
-     - pw 0 (72.9 ps, 1.27, -5.4 ps)
-     - pw 0 (57.1 ps, 1.15, -12.6 ps)
-     - pw 1 (85.8 ps, 1.49, -6.3 ps)
-   * - Start, codes from the null
-     - +1.0
-     - +3.0
-     - +1.4
-   * - Supply step's coupling onto vtune
-     - 52.9 mV
-     - 45.8 mV
-     - run stops at its first time point
+     - pw 0 (72.9 ps, 1.27, -5.5 ps)
+     - pw 0 (68.0 ps, 1.34, -12.8 ps)
+     - pw 2 (88.5 ps, 1.50, -19.8 ps)
+   * - Free-running period at the fitted null's code, and the deck's null
+     - 401.1 ps, code 28.0 (fit 24.2)
+     - 403.8 ps, code 43.4 (fit 29.1)
+     - 399.8 ps, code 31.3 (fit 32.2)
    * - Phase error at the first injection
-     - 35 degrees
-     - no injection inside window A
-     -
+     - 22 degrees
+     - 4 degrees
+     - 19 degrees
    * - Lock drift, last 8 reference cycles
-     - 5.06 ps
-     -
-     -
+     - 1.16 ps
+     - 2.02 ps
+     - 1.91 ps
    * - Reference spur, last 8 reference cycles
-     - -18.6 dBc
-     -
-     -
+     - -33.8 dBc
+     - -25.4 dBc
+     - -34.5 dBc
+   * - Step at each injection, read from the ring's periods
+     - 5.2 ps
+     - 11.5 ps
+     - 2.2 ps
+   * - Injection position in the en_a pulse, and the share of its step that
+       A - B holds
+     - 488 ps, share not given (step under 10 ps)
+     - 118 ps, 0.32
+     - 365 ps, share not given (step under 10 ps)
    * - Response to the 15 ps step against the model
-     - 93% of the step apart
-     -
-     -
-   * - D in the last cycles, and the code's move
-     - +1 count, -0.65 code
-     -
-     -
+     - 197% of the step apart
+     - 144%
+     - 227%
+   * - D over the run, and the code's move (tt also from 13 codes fast)
+     - 0 and 0 (0 and 0)
+     - 0 and 0
+     - 0 and 0
    * - Analog power of the IP, both supplies
-     - 61.0 mW
-     -
-     -
+     - 58.0 mW
+     - 43.8 mW
+     - 72.0 mW
    * - Lane loads, own source
      - 18.9 mW
-     -
-     -
-   * - Injection position in window A
-     - 312 ps
-     -
-     -
+     - 15.6 mW
+     - 23.3 mW
    * - Capture-to-sample margin
-     - 1.61 ns
-     -
-     -
+     - 1.99 ns
+     - 1.07 ns
+     - 1.95 ns
    * - D from the captures against D from the window lengths
-     - within 1.57 counts
-     -
-     -
-   * - CPU time of the bench
-     - 1846 s
-     -
-     -
+     - within 0.03 counts
+     - within 0.22 counts
+     - 0 and 0ERR
+   * - CPU time of the bench (two decks side by side at tt)
+     - 3259 s
+     - 1570 s
+     - 2826 s
 
-At tt the lock point still follows the settling bias through the run, by
-about 2 ps a cycle at the end, which hides the 15 ps step. D reads +1 count
-for a ring one code fast and the logic moves the code towards the null, but
-the hold switch is open. At ss the enable generator's CMOS window path is
-150 ps slower and the deck's first-cut logic applies no swallow offset, so
-the injection falls outside window A. At ff the run stops at its first time
-point on a DAC level shifter with the DAC's mirror gate preset.
+The tt lock row is met with the hold closed. The step response is compared
+at the fifth edge, while the lock point is still settling from the first
+injection, so its figure is swamped by that settling. D reads zero in every
+run. At the null the step of each injection is below a TDC count, and in the
+run started 13 codes fast the injection fell 488 ps into the en_a pulse,
+after the ring interval that A measures, so A held none of its step (design
+review DR-63). The phase error at the first injection misses the 90 degrees
+that the plan asks for at every corner.
 
 Power is specified at tt only, and covers the IP's own supplies. The lane
 loads hang on their own source.
@@ -342,25 +358,25 @@ loads hang on their own source.
      - vdda
      - vddd
    * - Phase buffers
-     - 22.54 mW
+     - 21.33 mW
      -
    * - Ring
-     - 15.26 mW
+     - 14.43 mW
      -
    * - Divider
-     - 8.04 mW
+     - 7.67 mW
      -
    * - Enable generator
-     - 7.26 mW
+     - 6.91 mW
      - 0.45 mW
    * - Pulse generator
-     - 3.24 mW
-     - 1.70 mW
+     - 3.10 mW
+     - 1.65 mW
    * - Bias
-     - 2.02 mW
+     - 1.91 mW
      -
    * - DAC
-     - 0.34 mW
+     - 0.32 mW
      -
    * - TDC
      -
@@ -390,32 +406,33 @@ measured jitter.
    * - Random jitter, 10 kHz to 78 MHz (estimate)
      - 1.86 ps
      - 1.95 ps
-     - 1.84 ps
+     - 1.83 ps
    * - of which ring, reference x16, DAC, TDC
-     - 1.67, 0.70, 0.08, 0.43 ps
-     - 1.80, 0.66, 0.06, 0.31 ps
-     - 1.59, 0.82, 0.08, 0.39 ps
+     - 1.67, 0.70, 0.08, 0.44 ps
+     - 1.80, 0.66, 0.06, 0.33 ps
+     - 1.59, 0.82, 0.08, 0.35 ps
    * - Cold-start lock, worse of the two sides (RTL around the model)
      - 12.5 us
      - 13.7 us
      - 13.6 us
    * - Wake-up lock, 1% above and below (RTL around the model)
      - 1.69 us
-     - lock lost 1% above (listed)
+     - 1% above missed (listed)
      - 1.69 us
-   * - Width law, rms misfit of the correction fraction
+   * - Width law, rms misfit of the correction fraction (tau at its bound)
      - 0.24
      - 0.07
      - 0.38
-   * - Model's own fitted slope at the null
-     - 1.62
-     - 1.70
-     - 2.49
+   * - Slope at the null: model curve, bench points, two-harmonic fit
+     - 1.24, 1.27, 1.62
+     - 1.06, 1.17, 1.87
+     - 1.37, 1.49, 2.49
 
-The model's two-harmonic fit of the phase transfer gives a steeper slope at
-the null than the bench's points (1.17 at ss and 1.49 at ff), and at ss its
-lock rings after the wake-up 1% above the stored code, so that case loses
-the lock flag. The logic bench still runs around the parameter sets stored
-in ``tests/cases`` for tt and ff and a stand-in plant at ss.
+The model now steps the ring by a curve through the phase-transfer bench's
+own points, so its slope at the null follows the points' within 9%, where
+the two-harmonic fit ran 27 to 67% steep. At ss the wake-up 1% above the
+stored code still misses, because both wake-ups leave the injection window
+and the logic re-places the ring. The logic bench runs around the parameter
+sets stored in ``tests/cases`` for all three corners and misses no case.
 
 .. image:: plots/phase_noise_tt.png

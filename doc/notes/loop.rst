@@ -236,3 +236,56 @@ centre run of the second row the divider's release had taken the other ring
 edge, the injection fell 81 ps into en_a and A held its step. The bench now
 prints ``correction_share``, the share of the injection's step that A - B
 holds, in place of a check on the en_a pulse alone.
+
+Clean-clone sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``signoff run`` with the lead-in start, the deck's own null
+and 110 ns after the wake gave the figures below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock drift, last 8 reference cycles
+     - 1.16 ps
+     - 2.02 ps
+     - 1.91 ps
+   * - Reference spur
+     - -33.8 dBc
+     - -25.4 dBc
+     - -34.5 dBc
+   * - Step at each injection
+     - 5.2 ps
+     - 11.5 ps
+     - 2.2 ps
+   * - Response to the 15 ps step against the model
+     - 197%
+     - 144%
+     - 227%
+   * - Phase error at the first injection
+     - 22 degrees
+     - 4 degrees
+     - 19 degrees
+   * - CPU time, wall time
+     - 3259 s, 2266 s
+     - 1570 s, 1641 s
+     - 2826 s, 2814 s
+
+- The shorter run puts the reference step at the fifth edge after the wake,
+  while the lock point still settles from the first injection, so the step
+  response is swamped by the settling. With the step at the tenth edge a
+  bench run at tt gave 62%.
+- vtune starts at the code's DAC output as an operating point gives it, but
+  the supply step lifts the filter by about 45 mV, and the DAC pulls it back
+  with its 45 ns pole from the hold switch's closing, about 100 ns before the
+  wake. At tt vtune was still 7 mV above its final value at the wake and
+  came within 1 mV some 100 ns later, which moves the ring by about 0.03%
+  early in the run. Closing the hold earlier in the lead-in, or presetting
+  vtune less the coupling again, would remove it.
+- The phase errors at the first injection miss the 90 degrees asked for.
+  The reference's start was moved by the phase each corner gave in the bench
+  runs, but the shorter wait before the first injection changed them again.

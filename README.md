@@ -27,14 +27,14 @@ the delta-sigma accumulator and the filter voltage.
 | Lowest natural frequency | at most 2.3 GHz | 1.760 GHz | 1.409 GHz | 2.169 GHz | model bench, ring sweep, schematic |
 | Highest natural frequency | at least 2.7 GHz | 3.697 GHz | 2.896 GHz | 4.564 GHz | model bench, ring sweep, schematic |
 | Band overlap | at least 0.30 step | 1.31 | 0.98 | 1.84 | model bench, ring sweep, schematic |
-| Lock drift, last 8 reference cycles | at most 2 ps | 5.06 ps (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck, schematic |
-| Reference spur | at most -30 dBc | -18.6 dBc (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck, schematic |
-| Model agreement, 15 ps reference step | at most 20% | 93% (unmet) | no run (unmet) | no run (unmet) | loop bench, transistor deck and model |
-| Analog power | at most 70 mW | 61.0 mW | | | loop bench, transistor deck, schematic |
-| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 1.95 ps | 1.84 ps | model bench, estimate from ISF and .noise |
+| Lock drift, last 8 reference cycles | at most 2 ps | 1.16 ps | 2.02 ps (unmet) | 1.91 ps | loop bench, transistor deck, schematic |
+| Reference spur | at most -30 dBc | -33.8 dBc | -25.4 dBc (unmet) | -34.5 dBc | loop bench, transistor deck, schematic |
+| Model agreement, 15 ps reference step | at most 20% | 197% (unmet) | 144% (unmet) | 227% (unmet) | loop bench, transistor deck and model |
+| Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 1.95 ps | 1.83 ps | model bench, estimate from ISF and .noise |
 | Cold-start lock | at most 60 us | 12.5 us | 13.7 us | 13.6 us | model bench, RTL around the model |
-| Wake-up lock, 1% either side | at most 2 us | 1.69 us | +1% lock lost (unmet) | 1.69 us | model bench, RTL around the model |
-| Logic bench failures | 0 | 2 of 46 (unmet) | | | logic bench, RTL around the model |
+| Wake-up lock, 1% either side | at most 2 us | 1.69 us | +1% case missed (unmet) | 1.69 us | model bench, RTL around the model |
+| Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 
 The injection, phases, standby and flow benches are not built yet, so their
@@ -46,26 +46,27 @@ signoff/aalu_relock.toml` on a clean clone: the model bench and the loop
 bench at each corner, and the logic bench once. Random jitter is an estimate
 from the ring's impulse sensitivity and .noise, not a measured jitter.
 
-The injection cuts stage 0's tail for the length of the pulse, and the pulse
-generator holds its driver's gates at replica levels between pulses, so the
-width no longer drifts through a run. At the tt track width each injection
-corrects with a slope of 1.27 and leaves 73 ps of lock margin, and the model's
-figures now run at every corner. The lock rows are still not met. ngspice
-finds no operating point of the whole loop deck (`doc/notes/startup.rst`),
-so the deck starts from a supply step with the hold switch open, and the
-bias outputs, which settle within 0.5% only some 230 ns after the step, move
-the lock point by 2 to 15 ps a cycle through the run. In the last cycles at
-tt D reads +1 count for a ring one code fast and the logic's code moves
-0.65 code towards the null, but with the hold open the DAC does not reach
-the ring. At ss the injection falls outside window A, because the first-cut
-logic of the deck applies no swallow offset, and at ff the deck stops at its
-first time point.
+The injection cuts stage 0's tail for the length of the pulse, and each
+injection at the tt track width corrects with a slope of 1.27 and leaves
+73 ps of lock margin. ngspice finds no operating point of the whole loop deck
+(`doc/notes/startup.rst`), so the deck wakes the ring from a 300 ns standby
+lead-in: the bias block, the DAC and the pulse generator settle while the
+other blocks sleep, and the logic closes the hold switch before the ring
+runs. The run starts at the deck's own null, which a 12 ns run with no
+injection measures. With that start the tt lock row is met with the hold
+closed, and ff holds 1.91 ps. ss misses by 0.02 ps, and its spur follows
+the residual step of each injection. The windows A and B do not yet hold the injection's step
+reliably: the enable generator times them from ring edges about 385 ps
+before the en_a pulse, and at tt the injection falls after the ring interval
+that A measures, so D reads zero even in the run started 13 codes off the
+null (design review DR-63). The tracking loop's sign and the code's move are
+therefore not shown on transistors.
 
 Everything not met or not built stands in `signoff/pending` with its reason:
 the injection, phases and standby benches, the logic's flow, the layout and
 two of the four faults. Block figures are in the datasheet
 (`doc/datasheet.rst`), the design review in `doc/design_review.rst` (DR-1 to
-DR-52), and the departures of the
+DR-63), and the departures of the
 transistor design from the plan in `doc/architecture.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
@@ -83,23 +84,23 @@ the schematic, and the phase noise is a model estimate.
 ## Power by block
 
 Loop bench at tt, transistor deck on the schematic, averaged over the last
-eight reference cycles. The lane loads (18.9 mW) hang on their own source
-and are not counted.
+eight reference cycles of the clean-clone `signoff run`. The lane loads
+(18.9 mW) hang on their own source and are not counted.
 
 | Block | vdda | vddd |
 |---|---|---|
-| Phase buffers | 22.54 mW | |
-| Ring | 15.26 mW | |
-| Divider | 8.04 mW | |
-| Enable generator | 7.26 mW | 0.45 mW |
-| Pulse generator | 3.24 mW | 1.70 mW |
-| Bias | 2.02 mW | |
-| DAC | 0.34 mW | |
+| Phase buffers | 21.33 mW | |
+| Ring | 14.43 mW | |
+| Divider | 7.67 mW | |
+| Enable generator | 6.91 mW | 0.45 mW |
+| Pulse generator | 3.10 mW | 1.65 mW |
+| Bias | 1.91 mW | |
+| DAC | 0.32 mW | |
 | TDC | | 0.17 mW |
 | Reference receiver | | 0.01 mW |
-| Total | 58.70 mW | 2.33 mW |
+| Total | 55.68 mW | 2.28 mW |
 
-The total is 61.0 mW against the specification's 70 mW, before the logic's
+The total is 58.0 mW against the specification's 70 mW, before the logic's
 own power, which needs the flow.
 
 ## Set-up and use
