@@ -437,7 +437,7 @@ def run(corner, workdir, emit):
                "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
 
     # the deck's own null, from its free-running ring at the fitted null's code
-    fitted = int(min(63, max(0, round(null_code))))
+    fitted = start_code(null_code, 0.0, null["kvco"], volts_per_code)
     vtune = dac_point(workdir / "preset_free", corner, fitted)["dac_out"]
     period = free_period(corner, workdir / "free", dict(presets, code=fitted), dict(params, vtune0=f"{vtune:.4f}"))
     null_code = fitted + (F0 - 1 / period) / (null["kvco"] * volts_per_code)

@@ -255,34 +255,22 @@ def fake_code(margin, slope, c, width, alpha):
     return figures
 
 
-def test_a_code_without_injection_is_listed_and_skipped(monkeypatch, tmp_path):
+@pytest.mark.parametrize("miss", [injfit.NoInjection("1 usable injections"),
+                                  injfit.UnsteadyWidth("only 6 pulses within 10% of the median width")])
+def test_a_code_that_misses_is_listed_and_skipped(monkeypatch, tmp_path, miss):
     results = {0: None, 1: fake_code(30, 1.0, 6, 100, 0.9), 2: fake_code(50, 1.3, -20, 150, 1.1)}
 
     def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
         if results[code] is None:
-            raise injfit.NoInjection("1 usable injections")
+            raise miss
         return results[code]
 
     monkeypatch.setattr(injfit, "code_transfer", code_transfer)
     result = injfit.phase_transfer("tt", tmp_path, 1, (0, 1, 2), {"band": 35, "vtune": 1.4})
-    assert result["missed"] == {0: "1 usable injections"}
+    assert result["missed"] == {0: str(miss)}
     assert result["track_code"] == 1
     assert result["lock_margin_ps"] == 30
     assert injfit.figures(result)["missed_pw0"] == 1
-
-
-def test_a_code_whose_width_drifts_is_listed_and_skipped(monkeypatch, tmp_path):
-    results = {0: None, 1: fake_code(30, 1.0, 6, 100, 0.9), 2: fake_code(50, 1.3, -20, 150, 1.1)}
-
-    def code_transfer(workdir, code, corner, band, vtune, driver, currents=None):
-        if results[code] is None:
-            raise injfit.UnsteadyWidth("only 6 pulses within 10% of the median width")
-        return results[code]
-
-    monkeypatch.setattr(injfit, "code_transfer", code_transfer)
-    result = injfit.phase_transfer("ff", tmp_path, 1, (0, 1, 2), {"band": 14, "vtune": 1.4})
-    assert result["missed"] == {0: "only 6 pulses within 10% of the median width"}
-    assert result["track_code"] == 1
 
 
 def test_a_width_that_drifts_over_the_train_is_refused():
