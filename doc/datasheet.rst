@@ -268,7 +268,7 @@ that null in the acquire gear, with the track width from the phase transfer,
 and lasts 110 ns after the wake. The reference steps 15 ps late at the fifth
 edge after the wake, and the ring's response is compared with the model's
 from the same phase transfer. The figures are from the ``signoff run`` on a
-clean clone.
+clean clone, on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -336,6 +336,12 @@ the pull, so we halved it. A 60 um device at ss and 50 ps gave 45.3 ps and
 Failures met
 ------------
 
+- When no width code met the slope bound, the track code's fallback scored
+  a steeper slope as nearer to passing, so at ff with the bias block's
+  currents it took pw 3 (slope 1.59, fixed step -55 ps) over pw 2 (1.50,
+  -20 ps). The fallback now scores a slope over the bound by its distance
+  from it, and breaks a tie on the fixed step.
+
 - The earlier step testbench used a reference eight ring periods plus
   100 ps long. The injections then pulled the ring towards a lock with the
   reference, and three of eight points fell at one phase. The reference

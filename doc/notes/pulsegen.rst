@@ -449,6 +449,12 @@ above.
 Design failures
 ---------------
 
+- With the bias block's 110 uA at ff (the loop bench's phase transfer), the
+  conduction at pw 0 fell from 67 to 28 ps over the first eight pulses of the
+  train, and only six pulses stayed within 10% of the median. The bench now
+  lists such a code as a miss and takes the track width from the others
+  (pw 2 at ff). The cause in the held driver gates is not traced yet.
+
 - A CML delay and AND on vdda with a CML-to-rail stage was tried first. The
   npn13G2 collector cannot fall below about its base minus 0.4 V, so the rail
   stage swung 2.5 V to only 1.1 to 1.2 V. The sg13_hv PMOS needs about 1.5 V of

@@ -501,3 +501,14 @@ Failures met
 - The shared top level first put four ``lane_load`` fixtures on each phase
   pair, but one fixture already stands for the four lane inputs of a pair, so
   the phases carried four times their load. It now has one a pair.
+- In the lead-in start at ss, a free run at code 29 stopped at its first time
+  points with NaN in a VBIC device's temperature limiter, while runs at
+  neighbouring presets started. The cause is not found. The loop bench now
+  runs a deck that stops again with the supplies ramped over 2 ns, from
+  0.8 of their value, or over 0.5 ns, in that order (the sign-off run at ss
+  needed none of them, an earlier bench run the last).
+- The loop deck at first woke the pulse generator with the ring, and its
+  held driver gates needed 40 to 80 ns to reach their rest levels, so the
+  first injections did not switch the ring while ``injrep`` already pulsed
+  (design review DR-53). The pulse generator now wakes at the start of the
+  lead-in.
