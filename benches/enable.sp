@@ -40,9 +40,9 @@ xbclk clk78 clksrc vddd 0 sg13g2_buf_4
 * DIVIDER AND ENABLE
 ibiasdiv vdrive ibiasdiv pwl(0 0 1n 0 1.5n 100u)
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
-xdiv ckp ckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
+xdiv divckp divckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
 xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
++ divstate0 divstate1 divstate2 divstate3 lock_phase divckp divckn vdden vddd 0 enable
 
 * TDC INPUT LOAD
 * Two gated-ring enable gates on each window and 80 um of route.

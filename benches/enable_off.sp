@@ -31,7 +31,7 @@ vbias vbias 0 {vdd}
 ibias vbias ibias pwl(0 0 1n 0 1.5n 100u)
 
 xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias den en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd 0 enable
++ divstate0 divstate1 divstate2 divstate3 lock_phase divckp divckn vdda vddd 0 enable
 
 .option method=trap
 .tran 8p 6n 0 8p uic

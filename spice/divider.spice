@@ -73,7 +73,8 @@ xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u   $ tails off when disabled
 xfired fired rst firedb vddd vss sg13g2_nor2_1
 xfiredb firedb injrep fired vddd vss sg13g2_nor2_1
 xholdb holdb arm firedb rst vddd vss sg13g2_a21oi_1
-xinvhold hold holdb vddd vss sg13g2_inv_2
+* The clamps are released with en low, so standby draws nothing through them from any state.
+xnorhold hold holdb enb vddd vss sg13g2_nor2_2
 xinvrun holdc holdb vddd vss sg13g2_inv_1   $ unloaded copy for the converter
 xinvsw swallowb swallow vddd vss sg13g2_inv_1
 
@@ -118,14 +119,14 @@ xcs1 d2n hold vss divider_clamp lclamp=6.97u
 xc2 d2p d2n c2pl c2nl ibias vdda vss divider_follower
 xm2 d4n d4p c2pl c2nl m2p m2n ibias vdda vss divider_latch
 xs2 m2p m2n c2nl c2pl d4p d4n ibias vdda vss divider_latch
-xcm2 m2p hold vss divider_clamp
-xcs2 d4n hold vss divider_clamp
+xcm2 m2n hold vss divider_clamp
+xcs2 d4p hold vss divider_clamp
 
 * STAGE 3
 xc3 d4p d4n c3pl c3nl ibias vdda vss divider_follower
 xm3 d8n d8p c3pl c3nl m3p m3n ibias vdda vss divider_latch
 xs3 m3p m3n c3nl c3pl d8p d8n ibias vdda vss divider_latch
-xcm3 m3p hold vss divider_clamp
+xcm3 m3n hold vss divider_clamp
 xcs3 d8n hold vss divider_clamp
 
 * STAGE 4

@@ -347,3 +347,110 @@ def test_runt_case_without_its_clean_case_fails():
     runt = {"offsets": [], "errors": [], "skew": None, "retime": {}, "phase_reads": [0] * 5}
     with pytest.raises(enable.EnableError):
         enable.summarise({"fall_runt": runt}, table, "tt")
+
+
+# WINDOW PLACEMENT
+
+def test_lock_crossing_is_the_last_before_the_sample():
+    ring_edges = np.arange(30) * PERIOD / 2 + 22 * PS
+    fall = 10 * PERIOD / 2 + 22 * PS - 30 * PS          # a crossing 30 ps after the fall
+    assert enable.lock_crossing(ring_edges, fall) == pytest.approx(fall + 30 * PS)
+    fall = 10 * PERIOD / 2 + 22 * PS - 150 * PS         # 150 ps after: the one before serves
+    assert enable.lock_crossing(ring_edges, fall) == pytest.approx(fall - 50 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.lock_crossing(ring_edges, -1 * NS)
+
+
+def test_window_interval_takes_the_crossings_ahead_of_its_edges():
+    ring_edges = np.arange(60) * PERIOD / 2
+    fall = 10 * NS
+    # window edges 95 ps after the crossings 200 ps before and 600 ps after the fall,
+    # and the B window eight periods later
+    rises = [fall - 200 * PS + 95 * PS, fall + 8 * PERIOD - 200 * PS + 95 * PS]
+    falls = [fall + 600 * PS + 95 * PS, fall + 8 * PERIOD + 600 * PS + 95 * PS]
+    start, end = enable.window_interval(ring_edges, rises, falls, fall)
+    assert start == pytest.approx(fall - 200 * PS) and end == pytest.approx(fall + 600 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.window_interval(ring_edges, [], falls, fall)
+    with pytest.raises(enable.EnableError):
+        enable.window_interval(ring_edges, rises[:1], [], fall)
+
+
+def test_switch_times_of_a_code():
+    close, release, width, point = enable.switch_times("tt", 0, 23.7 * PS)
+    assert release == pytest.approx((21 - 23.7) * PS)
+    assert close == pytest.approx((21 - 23.7 - 115) * PS)
+    assert width == pytest.approx((115 - 21 + 26) * PS)
+    assert point == pytest.approx(23.7 * PS)
+    # a lock crossing after the sample is taken half a period earlier
+    assert enable.switch_times("ss", 3, 141.8 * PS)[3] == pytest.approx(-58.2 * PS)
+
+
+def bench_placement():
+    return {"point": 0.0, "width": 120 * PS, "start": -200 * PS, "end": 600 * PS,
+            "arrival": 0.0, "taken": 200 * PS, "previous": -200 * PS,
+            "sample": 250 * PS, "slot_fall": 400 * PS}
+
+
+def test_code_margins_known_answer():
+    margins = enable.code_margins("tt", bench_placement())
+    assert sorted(margins) == [0, 1, 2]
+    pw0 = margins[0]
+    assert pw0["close"] == pytest.approx((200 + 21 - 23.7 - 115) * PS)
+    assert pw0["settled"] == pytest.approx((600 - 21 + 23.7 - 400) * PS)
+    # the bench's pulse is 120 ps wide against 120 ps for pw 0, and its lock crossing 23.7 ps earlier
+    assert pw0["release_setup"] == pytest.approx((200 + 23.7) * PS)
+    assert pw0["release_hold"] == pytest.approx((200 - 23.7) * PS)
+    assert pw0["endet_late"] == pytest.approx((400 - 250 + 23.7) * PS)
+    assert pw0["endet_early"] == pytest.approx((250 - 23.7) * PS)
+    # a wider code closes the switch earlier
+    assert margins[2]["close"] < margins[1]["close"] < pw0["close"]
+    with pytest.raises(enable.EnableError):
+        enable.code_margins("nokit", bench_placement())
+
+
+def test_placement_figures_take_the_worse_lock_point_in_either_order():
+    early = dict(bench_placement(), start=-190 * PS)
+    late = dict(bench_placement(), start=-230 * PS)
+
+    def result(placed):
+        rows = [{key: placed[key] for key in ("point", "width", "start", "end", "sample", "slot_fall")}] * 2
+        release = {key: placed[key] for key in ("arrival", "taken", "previous")}
+        return {"placements": rows, "release": dict(release, delay=150 * PS), "parity": 0, "even_margin": 2 * NS}
+
+    for first, second in ((early, late), (late, early)):
+        figures = enable.placement_figures({"fall": result(first), "rise": result(second)}, "tt")
+        assert figures["close_margin_pw0_ps"] == pytest.approx(200 + 21 - 23.7 - 115 - 10, abs=0.01)
+        assert figures["close_margin_ps"] == pytest.approx(200 + 21 + 10.6 - 184 - 10, abs=0.01)
+        assert figures["window_parity_errors"] == 0
+
+
+def test_window_that_moves_between_injections_fails():
+    rows = [dict(bench_placement()), dict(bench_placement(), start=-600 * PS)]
+    rows = [{key: row[key] for key in ("point", "width", "start", "end", "sample", "slot_fall")} for row in rows]
+    result = {"placements": rows, "release": {"arrival": 0, "taken": 0, "previous": 0, "delay": 0}}
+    with pytest.raises(enable.EnableError):
+        enable.case_placement(result, "fall")
+    with pytest.raises(enable.EnableError):
+        enable.case_placement({"placements": [], "release": {}}, "fall")
+
+
+def test_window_parity_counts_missing_and_extra_windows():
+    t = np.linspace(0, 40 * NS, 40001)
+    falls = [10 * NS, 16.4 * NS, 22.8 * NS, 29.2 * NS]
+    opens = [10.3 * NS, 11.1 * NS, 22.8 * NS + 300 * PS, 23.6 * NS]    # windows at the first and third
+    en_a = square(t, opens)
+    assert enable.window_parity(t, en_a, falls, [True, False, True, False], SUPPLY) == 0
+    assert enable.window_parity(t, en_a, falls, [False, True, False, True], SUPPLY) == 4
+    assert enable.window_parity(t, en_a, falls, [True, False, True, True], SUPPLY) == 1
+
+
+def test_clock_sample_margin_is_the_nearest_data_edge():
+    t = np.linspace(0, 20 * NS, 20001)
+    clock = square(t, [5 * NS, 6 * NS, 11.4 * NS, 12.4 * NS])
+    data = square(t, [7 * NS, 13.4 * NS])
+    assert enable.clock_sample_margin(t, clock, data, 1 * NS, SUPPLY) == pytest.approx(2 * NS, abs=5 * PS)
+    data = square(t, [4.7 * NS, 13.4 * NS])
+    assert enable.clock_sample_margin(t, clock, data, 1 * NS, SUPPLY) == pytest.approx(0.3 * NS, abs=5 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.clock_sample_margin(t, clock, data, 15 * NS, SUPPLY)
