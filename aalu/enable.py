@@ -20,6 +20,9 @@ EDGE = 30 * PS               # ring clock input edge, end to end
 SWING = 0.2                  # half the input difference, as the pulse sources of benches/enable.sp
 TRST = 2.5 * NS             # after the priming pulse, 1.5 ns or more before the releasing one
 INJECTION_WIDTH = 120 * PS   # flat top, plus 30 ps edges
+# injrep of the track code at the corner, at vddd/2, from the pulse generator testbench; the
+# bench's pulses end where the 120 ps pulse ends and start earlier or later
+INJREP_WIDTH = {"tt": 120 * PS, "ss": 192 * PS, "ff": 91 * PS}
 CROSSING_AFTER_INJECTION = 215 * PS   # input crossing that the lock cases place after each injection start
 RUNT = 80 * PS
 
@@ -73,7 +76,7 @@ WAVES = ["ring", "injrep", "divclk", "en_a", "en_b", "endet", "lock_phase",
     + [f"smp{bank}" for bank in range(BANKS)] \
     + [f"q{bank}{bit}" for bank in range(BANKS) for bit in range(4)] + ["idd"] \
     + [f"g{bit}" for bit in range(4)] \
-    + ["window", "slot", "phase_clock", "detect_clock", "run", "select", "clk78"]
+    + ["window", "slot", "phase_clock", "detect_clock", "run", "select", "clk78", "run_slave", "gate", "d2"]
 
 # Gray bits ahead of their retiming latches, and whether that latch samples on the rising ring edge
 RETIMED = {0: False, 1: False, 2: True, 3: True}
@@ -186,8 +189,10 @@ def stimulus(case):
     points = ring_points(stop, case.get("runts", ()))
     lines.append(pwl("vinp", "inp", "mid", points))
     lines.append(pwl("vinn", "inn", "mid", [(time, -value) for time, value in points]))
-    pulses = list(case["injections"]) + ([case["prime"]] if "prime" in case else [])
-    lines.append(pwl("vinj", "injsrc", "0", pulse_points(pulses, INJECTION_WIDTH, EDGE, 1.0), 1.0))
+    pulses = np.array(list(case["injections"]) + ([case["prime"]] if "prime" in case else []))
+    flat = case.get("width", INJECTION_WIDTH + EDGE) - EDGE
+    pulses = pulses + INJECTION_WIDTH - flat
+    lines.append(pwl("vinj", "injsrc", "0", pulse_points(pulses, flat, EDGE, 1.0), 1.0))
     if case["clk78"] == "high":
         lines.append("vclk clksrc 0 {vddd}\n")
     else:
@@ -633,6 +638,8 @@ def clock_sample_margin(time, clock, data, start, supply):
 def characterise(corner, workdir, jobs=2, names=None, rerun=True):
     """Figures of the cases; with rerun False the waveforms of an earlier run are read again."""
     table = cases(names)
+    for case in table.values():
+        case["width"] = INJREP_WIDTH[corner]
     first = [name for name in ("fall", "rise") if name in table]
     rest = sorted((name for name in table if name not in first), key=lambda name: name != "sweep")
     results = {}

@@ -29,7 +29,7 @@ vrst rstsrc 0 pwl(0 {vddd} {trst} {vddd} {trst+40p} 0)
 varm armsrc 0 {arm*vddd}
 vsw swsrc 0 pwl(0 0 {tswallow} 0 {tswallow+40p} {vddd})
 vinj injsrc 0 pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
-vden den 0 {vddd}
+vden den 0 {en_level*vddd}
 xbrst rst rstsrc vddd 0 sg13g2_buf_2
 xbarm arm armsrc vddd 0 sg13g2_buf_2
 xbsw swallow swsrc vddd 0 sg13g2_buf_2

@@ -28,7 +28,10 @@ xwckn ckn 0 cparasitic c=20f
 vrst rstsrc 0 pwl(0 {vddd} {trst} {vddd} {trst+40p} 0)
 varm armsrc 0 {vddd}
 vsw swsrc 0 pulse(0 {vddd} {tswallow} 40p 40p 1.6n 3.2n)
-vinj injsrc 0 pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
+* A pulse 2 ns ahead of the first sets the lock phase before the release, as the
+* injections before the release do in the loop.
+vinj injsrc injprime pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
+vprime injprime 0 pulse(0 {vddd} {tinj-2n} 30p 30p 120p 1)
 vclk clksrc 0 pulse(0 {vddd} {tinj+6.0n+1n} 50p 50p 6.35n 12.8n)
 vden den 0 {vddd}
 xbrst rst rstsrc vddd 0 sg13g2_buf_2

@@ -75,5 +75,6 @@ wrdata waves.txt ring v(injrep) v(divclk) v(en_a) v(en_b) v(endet) v(lock_phase)
 + v(xdut.g0p)-v(xdut.g0n) v(xdut.g1p)-v(xdut.g1n) v(xdut.g2p)-v(xdut.g2n) v(xdut.d16pd)-v(xdut.d16nd)
 + v(xdut.wrp)-v(xdut.wrn) v(xdut.slotp)-v(xdut.slotn) v(xdut.injcpl)-v(xdut.injcnl)
 + v(xdut.detcpl)-v(xdut.detcnl) v(xdiv.runp)-v(xdiv.runn) v(divckp)-v(divckn) v(clk78)
++ v(xdiv.runsp)-v(xdiv.runsn) v(xdiv.gatep)-v(xdiv.gaten) v(d2p)-v(d2n)
 .endc
 .end

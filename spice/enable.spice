@@ -196,20 +196,17 @@ xenb en_b window selb vddd vss sg13g2_and2_2
 * INJECTION DETECT
 * The slot is the window half a ring period ahead of its delay latch, in the
 * half of the divider cycle where d16 is low, so it reads A's ring interval
-* 200 ps early. It is sampled about 200 ps after the injrep fall, which
-* reads A's interval near the end of the injection's step.
+* 200 ps early. It is sampled 210 to 450 ps after the injrep fall, which
+* reads A's interval near the end of the injection's step. The sample clock is
+* injrep stretched by a buffer chain, so a narrow pulse keeps its full swing.
 xs3l s3p s3n s3pl s3nl ibias vdda vss enable_follower
 xslot wsp wsn s3nl s3pl slotp slotn ibias vdda vss enable_and
-xinjd1 injd1 injg vddd vss sg13g2_inv_1
-xinjd2 injd2 injd1 vddd vss sg13g2_buf_1
-xinjd3 injd3 injd2 vddd vss sg13g2_buf_1
-xinjd4 injd4 injd3 vddd vss sg13g2_inv_1
-xinjdb1 injdb1 injgb vddd vss sg13g2_inv_1
-xinjdb2 injdb2 injdb1 vddd vss sg13g2_buf_1
-xinjdb3 injdb3 injdb2 vddd vss sg13g2_buf_1
-xinjdb4 injdb4 injdb3 vddd vss sg13g2_inv_1
-xdetin injd4 injdb4 detcp detcn en vdda vss enable_entry
-xcdet detcp detcn cap_cmim w=3.2u l=3.2u   $ 15 fF, the sample later than the lock phase's
+xdetb1 detb1 injrep vddd vss sg13g2_buf_1
+xdetb2 detb2 detb1 vddd vss sg13g2_buf_1
+xdetb3 detb3 detb2 vddd vss sg13g2_buf_1
+xdetor detor detb1 detb3 vddd vss sg13g2_or2_1
+xdetnor detnor detb1 detb3 vddd vss sg13g2_nor2_1
+xdetin detor detnor detcp detcn en vdda vss enable_entry
 xdetl detcp detcn detcpl detcnl ibias vdda vss enable_follower
 xdm slotp slotn detcpl detcnl dmp dmn ibias vdda vss enable_latch
 xds dmp dmn detcnl detcpl dsp dsn ibias vdda vss enable_latch

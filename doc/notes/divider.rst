@@ -4,40 +4,59 @@ Divider and enable generator
 Design
 ------
 
+The divider and every retiming latch of the enable generator run on one
+clock, the ring clock (ph0-ph4) selected by the lock phase. The ring can lock
+at two phases half a ring period apart, and the selected clock inverts the
+ring clock at one of them, so the injection meets the same phase of the
+selected clock at both. The release, the count, the windows and ``endet``
+then sit at the same place against the injection at both lock points, and
+the placement below is set once for both.
+
 The divider is a ripple chain of four CML toggle stages on ``vdda``. Every
 latch has its data and hold pairs on top and its clock pair one level down,
 driven through emitter followers, which is all the stacking that 2.5 V allows.
 Stage 1 runs at 200 uA a latch and the rest at 100 uA. The chain counts up in
 binary with ``d2`` as the least significant bit, and each output changes
-after a falling edge of its clock.
+after a falling edge of its clock. Its clock pins take the enable
+generator's selected clock (``divckp``/``divckn``), not ph0/ph4.
 
 The swallow is a clock gate in front of stage 1, so stage 1 with its gate is
 the 2/3 cell. ``swallow`` is brought to CML and passed through two flops on
-the ring clock. For the one ring cycle in which the first flop is high and the
+the clock. For the one ring cycle in which the first flop is high and the
 second still low, the gate holds the stage 1 clock low, so stage 1 misses one
 rising edge and the chain divides by 17 once. The gate enable is held in a
-latch that is transparent while the ring clock is low, so the gated clock
+latch that is transparent while the clock is low, so the gated clock
 never carries a runt pulse.
 
 ``rst`` clamps every divider latch with a sg13_hv NMOS and an rppd resistor
 that pull one output about 1.5 latch currents below the rail. The clamped
-state is 7 (``d16`` low, the rest high), and it is self-consistent while the
-gate is closed. The same signal keeps the gate closed through a run flop on
-the ring clock. With ``arm`` low the clamps let go as ``rst`` falls. With
-``arm`` high a NOR latch waits for the first ``injrep`` pulse after ``rst``
-falls. The clamps let go at once, and the gate opens on a later rising ring
-edge that the run flop picks (the first ``d2`` edge comes 1.25 ns after the
-``injrep`` edge at tt). The count after release is therefore fixed relative to
-the releasing injection.
+state is 5 (``d2`` and ``d8`` high, ``d4`` and ``d16`` low), and it is
+self-consistent while the gate is closed. The clamp drive is a NOR of the
+reset and ``en`` low, so in standby the clamps draw nothing from any state.
+The same reset keeps the gate closed through a run flop on the clock.
+
+With ``arm`` high a NOR latch (``fired``) catches the first ``injrep`` pulse
+after ``rst`` falls and lets the clamps go. The run flop's request is
+``injrep`` or ``fired``, through one kit gate (an a21o and an a21oi for the
+two sides of the converter), so it follows the ``injrep`` rise by one gate
+and the CMOS-to-CML entry, 150 to 260 ps over the corners. The flop takes
+it on the rising clock edge half a ring period after the lock crossing (the
+ring crossing at which the selected clock falls, next to the ``injrep``
+fall). A wider pulse rises earlier and a slow corner delays the gate and the
+entry more, so the two move the request in opposite directions and it
+stays near the middle between that edge and the one before. With ``arm``
+low the latch is held set, so the reset lets go as ``rst`` falls.
 
 The enable generator decodes ``d4`` and not ``d8``. That decode is high twice
 in each divider cycle, eight ring periods apart, and it is the only signal
-that sets window timing. It is retimed by a latch pair on the falling ring
+that sets window timing. It is retimed by a latch pair on the falling clock
 edge and delayed by half a ring period in a third latch, then converted to
 CMOS once. The CMOS window signal drives the same pin of two equal AND gates,
 whose other inputs select A (``d16`` low) or B (``d16`` high) and the even
 cycle. A and B thus share every edge-setting stage, and only the two AND
-gates differ.
+gates differ. From the reset state 5 and the release above, window A's ring
+interval opens at the rising clock edge 200 ps before the lock crossing and
+closes 800 ps later, at every injection after the release.
 
 The divider state leaves the block as a Gray code (``divstate0`` to
 ``divstate3``), so that the logic can sample it with ``refclk`` at any time
@@ -104,11 +123,28 @@ through a buffer, and ``divstate3`` through an equal buffer from the same
 node, so the two rise within 3 to 5 ps of each other. The ``even`` flop and
 the A/B selection use the same retimed ``d16``.
 
-``clk78`` is sampled on the falling edge of the retimed ``d16``. That is about
-two ring periods before A opens, and far from both ``clk78`` edges. The sample
-(``even``) then holds for sixteen ring periods, which cover A and B of the
-even cycle and no injection of the odd one. ``endet`` is ``en_a`` sampled on
-the rising edge of ``injrep`` and is loaded only while ``even`` is high.
+``clk78`` is sampled by a kit flop on the rising edge of the retimed ``d16``,
+which comes about 3 ns after a reference edge and so far from both
+``clk78`` edges, and carried by a second flop to the falling edge of ``d16``
+that leads into window A. That second sample (``even``) then holds for sixteen
+ring periods, which cover A and B of the even cycle and no injection of the
+odd one. A single flop on the falling edge, as before, would now sample within
+about 100 ps of the even reference edge, because the windows moved two ring
+periods later against the injection.
+
+``endet`` reads whether the injection sits in window A's ring interval. The
+slot is the window signal half a ring period ahead of its delay latch
+(the output of the retiming pair, which leads A's ring interval by exactly
+200 ps), ANDed with the retimed ``d16`` low. A CML master-slave flop samples
+it on the fall of ``injrep`` stretched by a chain of three kit buffers and an
+OR and a NOR, 210 to 450 ps after the ``injrep`` fall over the corners, which
+reads A's ring interval 410 to 650 ps after the fall, near the end of the
+injection's step. ``endet`` is then high for the window whose ring interval
+holds the step, and low for the window one ring period earlier, whose
+interval ends before the step settles. The sample is taken at every
+injection, odd or even, and converted to CMOS by its own converter. A window
+one period late also reads high, and the aligner, which swallows towards later
+windows, stops at the first one that reads high.
 
 ``lock_phase`` is the ring clock (``ckp``-``ckn``) sampled by ``injrep`` as it
 falls. A CMOS-to-CML stage turns ``injrep`` into the clock of a CML
@@ -121,6 +157,16 @@ same ring phase, so the flop samples at every injection and no gate on the
 even cycle sits in the path. A hop of the lock point by half a ring period
 inverts the sample.
 
+The same sample selects the clock. A Gilbert cell at 400 uA on 0.88 kohm
+loads takes the ring clock on its upper quad and the lock-phase flop's slave,
+through a follower, on its lower pair, and gives ``divckp``/``divckn``, which
+the divider and the enable generator's own clock follower take. The
+lock-phase flop alone keeps the plain ring clock. In lock the lock phase does
+not change. A hop inverts the clock once, which moves the count by half a
+period and at most one state, and the logic counts the hop as a slip and
+aligns again. Before the release the divider sits in reset, so the changing
+lock phase of a ring not yet locked does not reach the count.
+
 The sample must fall near the middle between two crossings of ph0-ph4 at the
 lock point of every width code. That lock point moves with the code and the
 corner, and the sample instant moves with the corner. See the lock-phase
@@ -128,8 +174,8 @@ figures under Results.
 
 Every CML-to-CMOS converter has emitter followers, a 0.73 V rppd drop
 bypassed by cap_cmim, and an sg13_lv NMOS pair with a PMOS mirror on
-``vddd``, followed by two kit inverters. There are six of them (window, four
-state bits, lock phase). With ``en`` low the bias diode is shorted and the
+``vddd``, followed by two kit inverters. There are seven of them (window, four
+state bits, lock phase, ``endet``). With ``en`` low the bias diode is shorted and the
 converter and entry tails are cut. In ``benches/enable_off.sp`` (the block
 alone, supplies ramped, ``en`` low, tt) it then draws 2.1 uA from ``vdda``
 and 0.15 uA from ``vddd``, averaged from 5 to 6 ns.
