@@ -286,6 +286,23 @@ def state_distance(first, second):
     return min(step, STATES - step)
 
 
+def unflipped(reads, divclk_rises, phase_edges):
+    """Reads with no lock-phase change between the last divclk rise and the read.
+
+    The selected clock inverts where the lock phase changes, which moves the count by half
+    a period, so a read is scored only once divclk has risen after the change.
+    """
+    rises = np.asarray(divclk_rises, dtype=float)
+    edges = np.asarray(phase_edges, dtype=float)
+    kept = []
+    for when, state in reads:
+        earlier = rises[rises <= when]
+        since = earlier[-1] if earlier.size else -np.inf
+        if not np.any((edges > since) & (edges <= when)):
+            kept.append((when, state))
+    return kept
+
+
 def gray_errors(reads, divclk_rises, period):
     """Reads more than one state from the count, reads scored, and the offsets of the scored reads."""
     errors, offsets = [], []
@@ -543,6 +560,9 @@ def case_figures(folder, case):
             reads += sampled_codes(time, wave[f"smp{bank}"], bits, supply)
     if len(reads) != len(case["samples"]):
         raise EnableError(f"{folder}: {len(reads)} samples read, {len(case['samples'])} placed")
+    if case.get("sweep"):
+        phase_edges = both_crossings(time, wave["lock_phase"], supply / 2)
+        reads = unflipped(reads, divclk_rises, phase_edges)
     errors, offsets = gray_errors(reads, divclk_rises, period)
     changes = state_changes(time, [wave[f"divstate{bit}"] for bit in range(4)], divclk_rises, supply)
 
@@ -585,7 +605,7 @@ def case_figures(folder, case):
     integrate = getattr(np, "trapezoid", None) or np.trapz
     current = -float(integrate(wave["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
     retime = {bit: retime_margin(time, wave[f"g{bit}"], wave["select"], rising, settle)
-              for bit, rising in RETIMED.items()} if case["samples"] else {}
+              for bit, rising in RETIMED.items()} if case["samples"] and not case.get("sweep") else {}
     return {
         "retime": retime,
         "reads": reads, "errors": errors, "offsets": offsets, "phase_reads": phase_reads,

@@ -454,3 +454,30 @@ def test_clock_sample_margin_is_the_nearest_data_edge():
     assert enable.clock_sample_margin(t, clock, data, 1 * NS, SUPPLY) == pytest.approx(0.3 * NS, abs=5 * PS)
     with pytest.raises(enable.EnableError):
         enable.clock_sample_margin(t, clock, data, 15 * NS, SUPPLY)
+
+
+def test_wider_bench_pulse_keeps_its_end():
+    case = dict(enable.cases(["fall"])["fall"])
+    ends = []
+    for width in (150 * PS, 192 * PS):
+        case["width"] = width
+        text = enable.stimulus(case)
+        rows = text[text.index("vinj"):].split("\n+")
+        words = " ".join(rows).replace("vinj injsrc 0 pwl(", "").split(")")[0].split()
+        times = [float(word) for word in words[0::2]]
+        levels = [word for word in words[1::2]]
+        rises = [times[k] for k in range(1, len(times)) if levels[k] == "{1*vddd}" and levels[k - 1] == "{0*vddd}"]
+        falls = [times[k] for k in range(1, len(times)) if levels[k] == "{0*vddd}" and levels[k - 1] == "{1*vddd}"]
+        first = [k for k, rise in enumerate(rises) if rise > enable.TRST][0]
+        assert falls[first] - rises[first] == pytest.approx(width, abs=0.1 * PS)
+        ends.append(falls[first])
+    assert ends[0] == pytest.approx(ends[1], abs=0.1 * PS)
+
+
+def test_reads_after_a_lock_phase_change_wait_for_divclk():
+    rises = [10 * NS, 16.4 * NS, 22.6 * NS]
+    reads = [(12 * NS, 1), (15 * NS, 2), (17 * NS, 3), (23 * NS, 4)]
+    kept = enable.unflipped(reads, rises, [14 * NS])
+    assert [state for _, state in kept] == [1, 3, 4]
+    assert enable.unflipped(reads, rises, []) == reads
+    assert [state for _, state in enable.unflipped(reads, rises, [9 * NS, 22.8 * NS])] == [1, 2, 3]
