@@ -29,6 +29,7 @@ vrst rstsrc 0 pwl(0 {vddd} {trst} {vddd} {trst+40p} 0)
 varm armsrc 0 {arm*vddd}
 vsw swsrc 0 pwl(0 0 {tswallow} 0 {tswallow+40p} {vddd})
 vinj injsrc 0 pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
+* en_level 0 puts the divider and its enable load in standby.
 vden den 0 {en_level*vddd}
 xbrst rst rstsrc vddd 0 sg13g2_buf_2
 xbarm arm armsrc vddd 0 sg13g2_buf_2
@@ -80,11 +81,10 @@ xtdcb en_b 0 cparasitic c=10f
 .meas tran vafter find v(ckp) at={tstop-2n+22p+100p}
 .meas tran qen integ i(vsep) from={tstop-2n+22p-100p} to={tstop-2n+22p+100p}
 .meas tran cin_enable_ff param='qen/(vafter-vbefore)*1e15'
-* The select's own edge follows the ring clock by a few tens of ps, in either sense.
-.meas tran selrise when v(divckp)=v(divckn) cross=last
-.meas tran dbefore find v(divckp) at={selrise-100p}
-.meas tran dafter find v(divckp) at={selrise+100p}
-.meas tran qdiv integ i(vsdp) from={selrise-100p} to={selrise+100p}
+* The select crosses a few tens of ps after the ring clock, in either sense.
+.meas tran dbefore find v(divckp) at={tstop-2n+22p-100p}
+.meas tran dafter find v(divckp) at={tstop-2n+22p+150p}
+.meas tran qdiv integ i(vsdp) from={tstop-2n+22p-100p} to={tstop-2n+22p+150p}
 .meas tran cin_divider_ff param='qdiv/(dafter-dbefore)*1e15'
 .meas tran d2high max v(d2p) from={tstop-6.4n} to={tstop}
 .meas tran d2low min v(d2p) from={tstop-6.4n} to={tstop}

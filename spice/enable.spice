@@ -196,7 +196,7 @@ xenb en_b window selb vddd vss sg13g2_and2_2
 * INJECTION DETECT
 * The slot is the window half a ring period ahead of its delay latch, in the
 * half of the divider cycle where d16 is low, so it reads A's ring interval
-* 200 ps early. It is sampled 210 to 450 ps after the injrep fall, which
+* 200 ps early. It is sampled 215 to 464 ps after the injrep fall, which
 * reads A's interval near the end of the injection's step. The sample clock is
 * injrep stretched by a buffer chain, so a narrow pulse keeps its full swing.
 xs3l s3p s3n s3pl s3nl ibias vdda vss enable_follower
