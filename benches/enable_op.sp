@@ -10,11 +10,11 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * INPUTS
-* The divider sits in its reset state 7 (d16 low, the rest high) with 0.35 V a side.
+* The divider sits in its reset state 5 (d4 and d16 low, d2 and d8 high) with 0.35 V a side.
 vd2p d2p 0 {vdd-0.05}
 vd2n d2n 0 {vdd-0.40}
-vd4p d4p 0 {vdd-0.05}
-vd4n d4n 0 {vdd-0.40}
+vd4p d4p 0 {vdd-0.40}
+vd4n d4n 0 {vdd-0.05}
 vd8p d8p 0 {vdd-0.05}
 vd8n d8n 0 {vdd-0.40}
 vd16p d16p 0 {vdd-0.40}

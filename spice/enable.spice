@@ -113,10 +113,11 @@ xd8l d8p d8n d8pl d8nl ibias vdda vss enable_follower
 xwin d4p d4n d8nl d8pl winp winn ibias vdda vss enable_and
 
 * RETIMING
-* Sampled on the falling ring edge, 400 ps after the divider state changes.
+* Sampled on the falling clock edge, 400 ps after the divider state changes.
 xwm winp winn ckpl cknl wmp wmn ibias vdda vss enable_latch
 xws wmp wmn cknl ckpl wsp wsn ibias vdda vss enable_latch
-* A third latch delays both windows by half a ring period to centre the injection in A.
+* A third latch delays both windows by half a ring period, which opens A's ring
+* interval 200 ps before the lock crossing from the reset state 5.
 xwd wsp wsn ckpl cknl wrp wrn ibias vdda vss enable_latch
 
 * GRAY STATE

@@ -79,16 +79,16 @@ output. Unlike an xor gate it carries no pulse while the ripple passes.
      - Retimed on
    * - ``divstate0``
      - ``d2`` xor ``d4``, latch clocked by ``d2``
-     - falling ring edge, one period after the edge that starts the ripple
+     - falling clock edge, one period after the edge that starts the ripple
    * - ``divstate1``
      - ``d4`` xor ``d8``, latch clocked by ``d4``
-     - falling ring edge, one period after
+     - falling clock edge, one period after
    * - ``divstate2``
      - ``d8`` xor ``d16``, latch clocked by ``d8``, 15 fF across its loads
-     - rising ring edge, one and a half periods after
+     - rising clock edge, one and a half periods after
    * - ``divstate3``
      - ``d16`` through 3.5 kohm and 8 fF
-     - rising ring edge, one and a half periods after
+     - rising clock edge, one and a half periods after
 
 The ripple sets where each bit can be retimed. In ``enable_cases.sp`` the
 divider outputs and the Gray latches change at these times after the falling
@@ -178,8 +178,8 @@ bypassed by cap_cmim, and an sg13_lv NMOS pair with a PMOS mirror on
 ``vddd``, followed by two kit inverters. There are seven of them (window, four
 state bits, lock phase, ``endet``). With ``en`` low the bias diode is shorted and the
 converter and entry tails are cut. In ``benches/enable_off.sp`` (the block
-alone, supplies ramped, ``en`` low, tt) it then draws 2.1 uA from ``vdda``
-and 0.15 uA from ``vddd``, averaged from 5 to 6 ns.
+alone, supplies ramped, ``en`` low, tt) it then draws 2.6 uA from ``vdda``
+and 0.16 uA from ``vddd``, averaged from 5 to 6 ns.
 
 Interfaces
 ----------
@@ -209,9 +209,9 @@ ports are unchanged.
      - Value (schematic, tt unless noted)
    * - Enable load on ``ckp`` / ``ckn`` (ph0/ph4), the whole load of both
        blocks on the ring clock
-     - ENABLE_CIN
+     - 15.9 fF a side, large-signal (``divider.sp``, tt): the clock select's upper quad and the lock-phase master
    * - Divider load on ``divckp`` / ``divckn``
-     - DIVIDER_CIN
+     - 10.3 fF a side, large-signal (``divider.sp``, tt)
    * - ``d2`` .. ``d16``, ``divckp`` / ``divckn``
      - CML, high at ``vdda``, 0.32 to 0.35 V swing a side
    * - ``en_a``, ``en_b``, ``divclk``, ``endet``, ``divstate0`` ..
@@ -220,9 +220,9 @@ ports are unchanged.
    * - ``divclk`` rise to ``divstate3`` rise
      - 3.6 ps (ss 4.9 ps, ff 2.8 ps)
    * - Ring crossing that times A to ``en_a`` opening
-     - ENA_DELAY
+     - 391 / 506 / 308 ps at tt / ss / ff (``fall`` and ``rise`` cases), 406 ps at tt in ``enable.sp``
    * - ``rst`` fall to first ``d2`` edge, ``arm`` low
-     - RST_D2
+     - not measured on the present netlist (0.98 ns before the release changes)
    * - ``ibias``
      - 100 uA into each block, pin near 1.0 V
 
@@ -536,7 +536,39 @@ against 112 and 119 ps with the 150 ps testbench pulse, because the pulse
 has the track code's 192 ps width there and the entry swings fully. That
 leaves pw 3 13 ps from its lock point.
 
-DIVIDER_RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+   * - divider (``arm`` high, ``rst`` falling at 2.5 ns, a ``swallow`` edge
+       at 24 ns, 40 ns)
+     - tt
+     - 16 ring periods per ``d16`` period, 17 once after the ``swallow``
+       edge; first ``d2`` edge 989 ps and first ``d16`` rise 2060 ps after
+       the releasing ``injrep`` rise; 3.07 mA from ``vdda``, plus 0.1 mA
+       ``ibias``; 184 CPU seconds
+   * - divider with ``en`` low and ``rst`` held high (16 ns)
+     - tt
+     - 0.85 uA from ``vdda`` over the last 12.8 ns, against 0.29 mA with
+       the clamps driven by the reset alone. The deck's edge measures find no
+       edge in this run and print errors, so the current was read from its
+       log
+   * - enable (``enable.sp``, the model bench's enable fit, with a priming
+       pulse)
+     - tt
+     - A 811.7 ps, B 811.1 ps, A minus B +0.6 ps, B opens 3201 ps after A,
+       A and B repeat every 12.8 ns, ``injrep`` rises 339 ps before ``en_a``
+       opens, ``endet`` high, ``lock_phase`` low, 3.87 mA; 245 CPU seconds
+   * - enable with ``en`` low (``enable_off.sp``)
+     - tt
+     - 2.6 uA from ``vdda`` and 0.16 uA from ``vddd``, 5 to 6 ns
+
+The divider's clamps are now off with ``en`` low, so the divider draws
+nothing through them in standby from any state. ss and ff of the divider
+and standby testbenches were not run on the present netlist.
+
 
 Enable current
 --------------
@@ -746,7 +778,7 @@ Operating point
 ---------------
 
 ``benches/enable_op.sp`` holds the enable generator alone with its inputs
-driven by sources (the divider in its reset state 7, ``ckp`` 0.4 V above
+driven by sources (the divider in its reset state 5, ``ckp`` 0.4 V above
 ``ckn``, ``clk78`` and ``injrep`` low through kit buffers, 100 uA into
 ``ibias``) and asks for a plain ``.op``. ``python3 -m aalu.enable --op plain
 ibias`` runs it with the solver's own options, or with ``.nodeset
@@ -804,7 +836,7 @@ Limits
 - A lock-phase change while the divider runs inverts its clock and moves the
   count by half a period. The logic treats it as a slip, and the loop deck
   has not yet shown it.
-- The current is DIVIDER_MA for the divider and 3.87 mA for the enable
+- The current is 3.07 mA for the divider and 3.87 mA for the enable
   generator at tt, against 4 mA and 0.8 mA in the plan (see Enable current).
   The ``vddd`` current was not measured.
 - The loop deck (``benches/loop.sp``) has not been run with the selected
