@@ -31,15 +31,16 @@ never carries a runt pulse.
 ``rst`` clamps every divider latch with a sg13_hv NMOS and an rppd resistor
 that pull one output about 1.5 latch currents below the rail. The clamped
 state is 5 (``d2`` and ``d8`` high, ``d4`` and ``d16`` low), and it is
-self-consistent while the gate is closed. The clamp drive is a NOR of the
-reset and ``en`` low, so in standby the clamps draw nothing from any state.
-The same reset keeps the gate closed through a run flop on the clock.
+self-consistent while the gate is closed. The clamps hold while the release
+latch below is clear and ``en`` is high, so in standby they draw nothing from
+any state. The same latch keeps the gate closed through a run flop on the
+clock.
 
 With ``arm`` high a NOR latch (``fired``) catches the first ``injrep`` pulse
 after ``rst`` falls and lets the clamps go. The run flop's request is
 ``injrep`` or ``fired``, through one kit gate (an a21o and an a21oi for the
 two sides of the converter), so it follows the ``injrep`` rise by one gate
-and the CMOS-to-CML entry, 150 to 260 ps over the corners. The flop takes
+and the CMOS-to-CML entry (94, 129 and 180 ps at ff, tt and ss). The flop takes
 it on the rising clock edge half a ring period after the lock crossing (the
 ring crossing at which the selected clock falls, next to the ``injrep``
 fall). A wider pulse rises earlier and a slow corner delays the gate and the
