@@ -1,6 +1,7 @@
-"""Enable generator cases: Gray state sweep, lock phase, runt ring clock and operating point."""
+"""Enable generator cases: window placement at both lock points, Gray state, lock phase, runt ring clock and operating point."""
 
 import argparse
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -886,6 +887,8 @@ def main(argv=None):
                     print(f"{name} = {value:.6g}")
         return 0
     figures = characterise(args.corner, workdir, args.jobs, args.cases, rerun=not args.read)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
