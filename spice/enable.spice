@@ -43,11 +43,11 @@ xrn en vss vss rppd w=0.5u l=7.66u
 .subckt enable_select cp cn sp sn qp qn nb vdda vss
 xrp vdda qp vss rppd w=1u l=2.64u   $ 0.88 kohm for 350 mV at 400 uA
 xrn vdda qn vss rppd w=1u l=2.64u
-xq1 qn cp keep vss npn13G2 Nx=1
+xq1 qn cp keep vss npn13G2 Nx=1   $ single emitter, still well below its fT peak at 400 uA
 xq2 qp cn keep vss npn13G2 Nx=1
 xq3 qp cp invert vss npn13G2 Nx=1
 xq4 qn cn invert vss npn13G2 Nx=1
-xq5 keep sn tail vss npn13G2 Nx=1
+xq5 keep sn tail vss npn13G2 Nx=1   $ static while locked, so its speed does not matter
 xq6 invert sp tail vss npn13G2 Nx=1
 xqt tail nb emitter vss npn13G2 Nx=4   $ four copies of the 100 uA reference
 xre emitter vss vss rppd w=2u l=3.12u
@@ -182,8 +182,8 @@ xst3 divstate3 d16 vddd vss sg13g2_buf_2
 xd16b d16b d16 vddd vss sg13g2_inv_1
 
 * EVEN CYCLE
-* clk78 is sampled where the retimed d16 rises, halfway between its edges, and
-* carried to the fall of d16 that leads into window A.
+* clk78 is sampled where the retimed d16 rises, about halfway between two clk78
+* edges, and carried to the fall of d16 that leads into window A.
 xearly early earlyb d16 clk78 en vddd vss sg13g2_dfrbp_1
 xeven even evenb d16b early en vddd vss sg13g2_dfrbp_1
 xsela sela even d16b vddd vss sg13g2_and2_1
