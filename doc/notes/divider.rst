@@ -545,11 +545,17 @@ leaves pw 3 13 ps from its lock point.
      - Figure
    * - divider (``arm`` high, ``rst`` falling at 2.5 ns, a ``swallow`` edge
        at 24 ns, 40 ns)
-     - tt
+     - tt, ss, ff
      - 16 ring periods per ``d16`` period, 17 once after the ``swallow``
-       edge; first ``d2`` edge 989 ps and first ``d16`` rise 2060 ps after
-       the releasing ``injrep`` rise; 3.07 mA from ``vdda``, plus 0.1 mA
-       ``ibias``; 184 CPU seconds
+       edge
+   * - divider, same run
+     - tt / ss / ff
+     - 3.07 / 2.88 / 3.17 mA from ``vdda``, plus 0.1 mA ``ibias``; load of
+       both blocks on ph0/ph4 15.9 / 17.2 / 14.6 fF a side, divider load on
+       the selected clock 10.3 / 12.3 / 8.6 fF a side; 184 / 213 / 262 CPU
+       seconds. This testbench sets no lock phase before the release, so its
+       release times (first ``d2`` edge 989 / 1380 / 592 ps after the
+       ``injrep`` rise) are not those of a locked ring
    * - divider with ``en`` low and ``rst`` held high (16 ns)
      - tt
      - 0.85 uA from ``vdda`` over the last 12.8 ns, against 0.29 mA with
@@ -567,8 +573,8 @@ leaves pw 3 13 ps from its lock point.
      - 2.6 uA from ``vdda`` and 0.16 uA from ``vddd``, 5 to 6 ns
 
 The divider's clamps are now off with ``en`` low, so the divider draws
-nothing through them in standby from any state. ss and ff of the divider
-and standby testbenches were not run on the present netlist.
+nothing through them in standby from any state. ss and ff of the standby
+testbenches were not run on the present netlist.
 
 
 Enable current
