@@ -11,6 +11,7 @@ module sequencer #(
   output logic       wake_ack,
   input  logic       manual,
   input  logic       rerun,
+  input  logic       direct_start,
   input  logic       codes_valid,
   input  logic       reference_lost,
 
@@ -37,6 +38,8 @@ module sequencer #(
   output logic       searching,
   output logic       injecting,
   output logic       aligning,
+  output logic       resuming,
+  output logic       placing,
   output logic       running,
   output logic       track,
   output logic       detect_enable,
@@ -57,6 +60,7 @@ module sequencer #(
   localparam logic [3:0] RANGE   = 4'd7;
   localparam logic [3:0] FAILED  = 4'd8;
   localparam logic [3:0] MANUAL  = 4'd9;
+  localparam logic [3:0] RESUME  = 4'd10;
 
   logic [7:0] cycles;
   logic [3:0] placements;
@@ -89,7 +93,19 @@ module sequencer #(
       valid_set         <= 1'b0;
       valid_clear       <= 1'b0;
 
-      if (manual) begin
+      // A direct start injects from the stored band and integrator at once,
+      // without the search, the count or the aligner's endet check. It comes
+      // with the write that leaves manual mode, so it is taken first.
+      if (direct_start && !wake) begin
+        state              <= RESUME;
+        lock               <= 1'b0;
+        cycles             <= '0;
+        placements         <= '0;
+        loss_of_lock       <= 1'b0;
+        out_of_range       <= 1'b0;
+        calibration_failed <= 1'b0;
+
+      end else if (manual) begin
         state <= MANUAL;
         lock  <= 1'b0;
         if (wake)
@@ -152,6 +168,9 @@ module sequencer #(
             end
           end
 
+        RESUME:
+          state <= ACQUIRE;
+
         ALIGN:
           if (align_fail)
             state <= FAILED;
@@ -208,7 +227,10 @@ module sequencer #(
   // CONTROLS BY STATE
   assign searching     = state == SEARCH;
   assign aligning      = state == ALIGN;
-  assign injecting     = state == ALIGN || state == ACQUIRE || state == LOCKED || state == RANGE;
+  assign resuming      = state == RESUME;
+  assign placing       = state == PRETUNE || state == PLACE;
+  assign injecting     = state == ALIGN || state == RESUME || state == ACQUIRE || state == LOCKED
+                      || state == RANGE;
   assign running       = state == SEARCH || state == PRETUNE || state == PLACE || state == FAILED;
   assign track         = state == LOCKED || state == RANGE;
   assign detect_enable = state == ACQUIRE || state == LOCKED;

@@ -5,8 +5,9 @@ The loop logic is ``relock_logic`` with the modules below, synthesisable
 SystemVerilog under ``rtl/``, one module a file. It runs on clk78, which an
 always-on flop makes from refclk. The first reference edge after reset is odd
 by definition, so clk78 rises on odd edges and both TDC captures of the even
-cycle are at least 2 ns old when they are sampled. ``loop_logic`` is the
-smaller top level that the transistor loop deck runs through d_cosim (below).
+cycle are at least 2 ns old when they are sampled. The loop decks run the
+same top level through d_cosim, with their start values written through the
+register port (Co-simulation, below).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +22,8 @@ smaller top level that the transistor loop deck runs through d_cosim (below).
      - raises ``stopped`` when 32 divclk cycles see no reference activity
    * - sequencer
      - reset, counted bias wait, band search, pretune, align, acquire,
-       locked, loss of lock, standby exit and calibration failure
+       locked, loss of lock, standby exit, direct start and calibration
+       failure
    * - freq_counter
      - ring cycles over 32 or 256 reference cycles from two Gray-coded
        divclk counts (one kept on each edge) and the Gray-coded divstate, all
@@ -222,6 +224,35 @@ clipped there, ``out_of_range`` and ``loss_of_lock`` are raised, the lock flag
 falls and the integrator holds. Writing ``rerun`` starts the band search
 again.
 
+Direct start
+------------
+
+A direct start runs the loop from codes that are already known, without the
+search, the count or the aligner. It is the start that a loop deck needs,
+where the ring runs for only a few hundred nanoseconds, and it serves bring-up
+in the same way. The user writes BAND, INTEGRATOR and PULSE_WIDTH, and then
+CONTROL with bit 8 set and manual mode clear. On the edge that takes that
+write the sequencer enters the direct-start state for one cycle and then the
+acquire state.
+
+- The injection is on and ``arm`` is high from the first cycle, and the
+  divider reset is released. If the divider is still held, it starts on the
+  next even injection, as after an alignment.
+- In the direct-start cycle the lock phase pin is stored in LOCK_PHASE and
+  the length of window B in TDC_COUNT. The slip check then holds the
+  injection to that stored phase until the next alignment learns one.
+- No swallows are made, so the windows sit where the release put them.
+- From the acquire state on, everything is as after an alignment. A slip, 255
+  frames without lock or a loss of lock lead to a placement, and lock sets the
+  codes-valid bit.
+
+The start is decoded straight from the register port, in the same cycle as
+the write that clears manual mode. A registered start would leave one cycle
+in which manual mode is off but the sequencer has not moved, and in that
+cycle the injection went off and the divider was reset. A write with both
+bit 8 and manual mode set is taken as a manual write only. A placement that a
+direct start or a rerun cuts short never loads the integrator afterwards.
+
 Standby and wake-up
 -------------------
 
@@ -262,8 +293,9 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - rw
      - 0x0010
      - [0] rerun (reads 0), [1] manual, [2] inj_en, [3] hold, [4] div_rst,
-       [5] div_arm, [6] track gear, [7] freeze (no D enters); bits 2 to 7
-       drive the pins only in manual mode
+       [5] div_arm, [6] track gear, [7] freeze (no D enters), [8] direct
+       start (reads 0, taken only with bit 1 clear); bits 2 to 7 drive the
+       pins only in manual mode
    * - 0x01
      - STATUS
      - r
@@ -295,7 +327,8 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - LOCK_PHASE
      - rw, retained
      - 0
-     - [0] lock phase learned at the last alignment
+     - [0] lock phase learned at the last alignment or stored at a direct
+       start
    * - 0x07
      - WINDOW_OFFSET
      - rw
@@ -310,7 +343,8 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - TDC_COUNT
      - rw
      - 27
-     - [6:0] window B length in TDC counts, loaded at every alignment
+     - [6:0] window B length in TDC counts, loaded at every alignment and
+       direct start
    * - 0x0A
      - PULSE_WIDTH
      - rw
@@ -327,13 +361,13 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - 0
      - [11:0] sum of the last 32 values of D, signed
 
-Manual mode is how a transistor deck presets the loop: it writes BAND,
-INTEGRATOR and PULSE_WIDTH and drives the injection, the hold and the divider
-from CONTROL, with the gear chosen by bit 6. Clearing manual mode starts the
-band search.
+In manual mode CONTROL drives the injection, the hold and the divider, and
+bit 6 chooses the gear. Clearing manual mode starts the band search, unless
+the same write sets bit 8 for a direct start.
 
 Sequencer states, as read in STATUS: 0 bias wait, 1 band search, 2 pretune,
-3 placement, 4 align, 5 acquire, 6 locked, 7 out of range, 8 failed, 9 manual.
+3 placement, 4 align, 5 acquire, 6 locked, 7 out of range, 8 failed, 9 manual,
+10 direct start.
 
 Period difference
 -----------------
@@ -403,50 +437,133 @@ Divider release
 The divider reset moves on the falling refclk edge while clk78 is high, in
 the middle of the odd cycle. A clk78 edge would race the injection of the
 same reference edge. With ``arm`` high the divider then starts on the
-following even injection. ``hold`` stays high from reset until the
-modulator gives the preset code, so the filter keeps its voltage.
+following even injection.
+
+``hold`` is high in reset and until the first clk78 edge after it, because
+the code reads 0 there and a closed hold would pull the filter to the bottom
+of the DAC's range. A start from known codes keeps it open from that first
+edge through CONTROL (manual mode, bit 3) until an INTEGRATOR write is out of
+the modulator, three edges after the write. The cold start closes it in the
+bias wait, as before, so the logic bench's cases are unchanged.
 
 Co-simulation
 -------------
 
-``aalu.cosim.build(workdir, presets)`` writes ``presets.svh`` into the run
-folder, compiles ``benches/cosim/loop_cosim.sv`` with ``rtl/*.sv`` through
-iverilog, and returns the ``.model logic_cosim d_cosim`` line for
-``simulation="ivlng"``. ``aalu.cosim.run_loop`` adds that line, the shared top
-level, the lane loads and the behavioural blocks to an ordinary runner call.
-The wrapper has one input vector and one output vector, declared ``[0:N-1]``
-so that the first node in the SPICE list is bit 0.
+Both loop decks run ``relock_logic`` in d_cosim under Icarus
+(``simulation="ivlng"``), together with a small register driver
+(``benches/cosim/register_driver.sv``). The wrapper
+``benches/cosim/loop_cosim.sv`` holds the two and has one input vector and
+one output vector, declared ``[0:N-1]`` so that the first node in the SPICE
+list is bit 0. ``aalu.cosim.build(workdir, presets)`` writes the start values
+into ``presets.svh`` in the run folder, compiles the wrapper, the driver and
+``rtl/*.sv`` with iverilog, and returns the ``.model logic_cosim d_cosim``
+line. ``aalu.cosim.run_loop`` adds that line, the shared top level, the lane
+loads and, for the behavioural deck, the behavioural blocks to an ordinary
+runner call. ``benches/loop_logic_pins.spice`` places the bridges and holds
+the standby pin low through a source.
+
+The driver counts clk78 cycles from reset and uses the register port as a
+user would. Each change of the control levels is one CONTROL write and has
+the port first. In the other cycles the driver writes INTEGRATOR,
+PULSE_WIDTH and BAND, in that order, and then reads the three back and
+compares them with what it wrote. A control step takes effect on the clk78
+edge after its cycle, as the presets did in the first-cut wrapper, so a run
+keeps its timing:
+
+- cycle 0: CONTROL with manual mode, the hold open, the divider held and D
+  frozen
+- cycle 1: INTEGRATOR, whose code is out on edge 4
+- cycle 3: CONTROL closes the hold, on edge 4 with the code
+- ``inject_after`` (11 in the transistor deck): CONTROL starts the injection,
+  so the first injection comes on the twelfth edge after reset
+- ``release_cycles``: CONTROL releases the divider, which starts on the next
+  even injection with ``arm`` high
+- ``release_cycles`` + 4: CONTROL with bit 8 and manual mode clear, a direct
+  start, after which the product's sequencer runs the loop, flags lock and
+  moves to the track gear
+
+D is frozen while the divider is held, because no window runs then and
+still captures would move the integrator away from its start value.
 
 .. list-table::
    :header-rows: 1
 
    * - Preset
      - Default
-     - Meaning
+     - Register write
    * - band
      - 32
-     - band code
+     - BAND, after the width
    * - code
      - 31.5
-     - integrator preset in codes, with fraction
+     - INTEGRATOR in cycle 1, in codes with 10 fraction bits
    * - pw
      - 3
-     - injection width
-   * - inj_en, hold, arm
-     - 1, 0, 1
-     - control levels
+     - PULSE_WIDTH after the integrator, the same width in both gears
+   * - inj_en, arm
+     - 1, 1
+     - CONTROL bits 2 and 5 in manual mode
+   * - hold, hold_cycles
+     - 0, 0
+     - CONTROL bit 3, set throughout or for the first cycles (at least 3)
    * - inject_after
      - 4
-     - clk78 cycles before the first injection
+     - CONTROL bit 2 set from this cycle on
    * - release_cycles
      - 12
-     - clk78 cycles the divider stays in reset
+     - CONTROL bits 4 and 7 cleared from this cycle on
+   * - acquire_after
+     - release_cycles + 4
+     - CONTROL bit 8 with manual mode clear (direct start)
    * - track_after
      - 0
-     - clk78 cycles before the track gear, 0 for never
+     - CONTROL back to manual mode with bit 6 set, 0 for never
    * - acquire_shift, track_shift, dump_log2
      - 2, 7, 4
-     - gear gains and dump length
+     - parameters of ``relock_logic``, not registers
+
+Every timing preset is 0 or at least 4, so that the integrator and the width
+are written before the first injection. A run without injection (``inj_en`` 0) or with the hold kept open
+(``hold`` 1) stays in manual mode, because the sequencer always injects and
+closes the hold. The INTEGRATOR register holds the top 16 of the 18 integrator
+bits, so a code is written to 1/1024 of a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output node
+     - Meaning
+   * - ``clk78``, ``band0 .. band5``, ``code0 .. code5``, ``pw0 pw1``
+     - the logic's pins
+   * - ``inj_en``, ``hold``, ``rst``, ``arm``, ``swallow``
+     - the logic's pins (``rst`` is ``div_rst``, ``arm`` is ``div_arm``)
+   * - ``out_of_range``, ``lock``, ``loss_of_lock``
+     - the logic's flags
+   * - ``corr0 .. corr6``
+     - D in 7-bit two's complement, taken from inside the logic
+   * - ``track``
+     - the gear in use, high for the track gear, taken from inside the logic
+   * - ``read_back``
+     - high once the three start values have read back unchanged
+
+The inputs are ``refclk``, ``logic_rst_n``, ``standby``, ``divclk``,
+``divstate0 .. divstate3``, ``endet``, ``lock_phase``, ``capa0 .. capa9`` and
+``capb0 .. capb9``. ``analog_en`` stays inside the wrapper, because Icarus in
+d_cosim stops advancing when a vector has more than 32 bits, and no loop run
+needs it.
+
+``test_driver_writes_land`` (``tests/test_rtl.py``) runs the wrapper in
+Icarus with still captures of two equal windows and endet high. It checks
+the hold and the code through reset, the band, pw and code at their start
+values, the readback, the edges of the first injection and the release, no
+dropped injection or divider reset at the direct start, lock 32 to 40 cycles
+after it with the track gear, and the stored window length.
+``test_driver_forces_the_track_gear`` does the same with ``track_after``, and
+``test_driver_bench_catches_a_lost_write`` must fail the readback and the band
+with a register block that drops BAND writes. ``test_logic_runs_in_ngspice``
+runs the same start through ngspice (``benches/cosim/logic_cosim.sp``) and
+checks the timing of the hold, the injection, the release and the lock
+there.
 
 Top-level nodes
 ---------------
