@@ -64,8 +64,8 @@ module relock_logic #(
       stopped_sync <= {stopped_sync[0], stopped};
 
   // REGISTERS
-  logic              rerun, direct_start, manual, manual_inj_en, manual_hold, manual_div_reset, manual_div_arm;
-  logic              manual_track, manual_freeze, integrator_write, codes_valid, stored_phase;
+  logic              rerun, direct_start, manual, manual_inj_en, manual_hold, manual_div_reset;
+  logic              manual_div_arm, manual_track, manual_freeze, integrator_write, codes_valid, stored_phase;
   logic [WIDTH-1:0]  integrator_value, integrator;
   logic [3:0]        swallow_offset;
   logic signed [7:0] window_offset;
@@ -100,9 +100,9 @@ module relock_logic #(
     .tdc_count_load(store_alignment), .tdc_count_value(window_length),
     .valid_set(valid_set), .valid_clear(valid_clear),
     .status(status), .integrator(integrator), .residue(residue), .last_count(count), .d_sum(d_sum),
-    .rerun(rerun), .direct_start(direct_start), .manual(manual), .manual_inj_en(manual_inj_en), .manual_hold(manual_hold),
-    .manual_div_reset(manual_div_reset), .manual_div_arm(manual_div_arm), .manual_track(manual_track),
-    .manual_freeze(manual_freeze),
+    .rerun(rerun), .direct_start(direct_start), .manual(manual), .manual_inj_en(manual_inj_en),
+    .manual_hold(manual_hold), .manual_div_reset(manual_div_reset), .manual_div_arm(manual_div_arm),
+    .manual_track(manual_track), .manual_freeze(manual_freeze),
     .band(band), .integrator_write(integrator_write), .integrator_value(integrator_value),
     .swallow_offset(swallow_offset), .lock_phase(stored_phase), .codes_valid(codes_valid),
     .window_offset(window_offset), .count_gain(count_gain), .tdc_count(tdc_count),
@@ -126,8 +126,8 @@ module relock_logic #(
     .state(state), .search_start(search_start), .pretune_start(pretune_start),
     .pretune_single(pretune_single), .align_start(align_start), .integrator_centre(integrator_centre),
     .alignment_load(alignment_load), .valid_set(valid_set), .valid_clear(valid_clear),
-    .searching(searching), .injecting(injecting), .aligning(aligning), .resuming(resuming), .placing(placing),
-    .running(running), .track(track_gear), .detect_enable(detect_enable),
+    .searching(searching), .injecting(injecting), .aligning(aligning), .resuming(resuming),
+    .placing(placing), .running(running), .track(track_gear), .detect_enable(detect_enable),
     .lock(lock_flag), .loss_of_lock(loss_flag), .out_of_range(range_flag),
     .calibration_failed(calibration_failed)
   );
@@ -195,7 +195,8 @@ module relock_logic #(
 
   lock_detect detect (
     .clk(clk78), .rst_n(rst_n), .enable(detect_enable), .clear(align_start), .frame(d_valid),
-    .d(d), .endet(endet), .lock_phase(lock_phase), .learned_phase(direct ? stored_phase : learned_phase),
+    .d(d), .endet(endet), .lock_phase(lock_phase),
+    .learned_phase(direct ? stored_phase : learned_phase),
     .tdc_count(tdc_count), .slip(slip), .locked(locked), .mean_high(mean_high), .sum(d_sum)
   );
 

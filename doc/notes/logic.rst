@@ -614,44 +614,70 @@ and the TDC are XSPICE logic. The enable puts window A on counts 15 and 0
 and window B on counts 7 and 8 after the release injection, qualified by
 clk78 sampled at count 12.
 
+The enable also gives divclk and the Gray-coded divider state, both retimed
+on the falling ring edge, and holds the lock phase low, because the
+behavioural ring is symmetric.
+
 ``benches/loop_behavioural.sp`` starts at band 37, code 36.5 and
-vtune 1.579 V, which is about 8 codes (0.5%) fast, with the first edge at
-``tref`` = 1.9 ns, and runs 1.1 us. Results are from the behavioural blocks
-at tt, run by ``test_behavioural_loop_locks`` through ``aalu.cosim.run_loop``
-with the capacitive lane stand-in:
+vtune 1.579 V with the first edge at ``tref`` = 1.75 ns, and runs 1.1 us.
+The driver injects from edge 5, releases the divider on edge 13 and makes
+the direct start on edge 17. Results are from the behavioural blocks at tt,
+with the capacitive lane stand-in from ``aalu.cosim.lane_load_text`` in
+``test_behavioural_loop_locks`` and with the HBT fixture of
+``benches/lane_load.spice`` in ``make loop-behavioural``:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Stand-in
+     - Fixture
    * - phase error at the first injection, from the settled phase
-     - 106 degrees
-   * - phase capture
-     - 4 reference cycles
+     - -173 degrees
+     - -68 degrees
    * - correction per injection (A minus B), first frame
-     - 32.3 ps
+     - 67.4 ps
+     - 32.7 ps
    * - correction per injection, last 8 frames
-     - 1.7 ps
-   * - correction under 8 ps from
-     - 0.37 us after the first window
-   * - reference-to-ring delay within 3 ps of its settled 161.5 ps from
-     - 0.60 us after the first injection (93 cycles)
+     - -0.3 ps
+     - 2.0 ps
+   * - correction under 8 ps from the first window
+     - 0.44 us
+     - 0.74 us
+   * - reference-to-ring delay within 3 ps of its settled value from
+     - 1.005 us (157 cycles)
+     - 0.56 us (88 cycles)
    * - delay change over the last 20 cycles
-     - 0.13 ps per cycle
+     - 0.08 ps per cycle
+     - -0.17 ps per cycle
+   * - lock flag and track gear
+     - before 1.0 us (test)
+     - 0.674 us
+   * - start values read back, loss of lock at the end
+     - yes, no
+     - yes, no
    * - final code and vtune
-     - 28.3, 1.450 V
-   * - run time
-     - 100 s
+     - 19.5, 1.310 V
+     - 28.2, 1.448 V
+   * - CPU time
+     - 105 s
+     - 282 s
 
-The correction fell by 30.6 ps over 8.2 codes, 3.7 ps per code against the
-4.06 ps worked out above.
+The preset is 17 codes fast of the stand-in ring's null and 8 codes fast of
+the fixture's, and the first corrections of 67.4 and 32.7 ps are 4.0 ps per
+code in both, as worked out above. In the fixture run the mean code stays
+within 0.1 of 28.2 from the lock flag on, because the track gear's bandwidth
+of 19.7 kHz barely moves it in the remaining 0.43 us. The stand-in run's
+delay last leaves its 3 ps band at 1.005 us, so its check of settling within
+1 us is a listed miss.
 
 The shorting switch is symmetric, so the ring can lock at either of two
-phases half a period apart. From ``tref`` = 1.6 ns it settles 200 ps away,
-where the injection lies 690 ps into the 800 ps window A instead of 470 ps.
-The pulse then touches the closing edge of A, and the loop settles about two
-codes higher (30.3). Centring the injection in A is the aligner's job.
+phases half a period apart. The phase that it takes follows the ring's
+history before the first injection, which includes the band at reset (32)
+until BAND is written. In the stand-in run the injection lies 539 ps into the
+790 ps window A. At the other phase it lies 737 ps in, touches the closing
+edge, and D reads zero. Centring the injection in A is the aligner's job,
+which a direct start skips.
 
 
 Logic bench
@@ -816,14 +842,10 @@ The wake-up time is 2 synchroniser cycles, the 0.31 us bias wait, the
 Limits
 ------
 
-- The track gear and the dump path are checked in Icarus only. The
-  behavioural loop runs the acquire gear.
-- The behavioural loop uses the capacitive lane stand-in from
-  ``aalu.cosim.lane_load_text``. With the HBT fixture from
-  ``benches/lane_load.spice`` the 0.9 us run took 244 s instead of 80 s. It
-  locks there too (correction 40.7 ps down to 5.9 ps, final code 27.7), but
-  the heavier buffer load moves the measured phase, and the same ``tref``
-  gives a phase error of only 28 degrees.
+- The track gear's dumps are checked in Icarus only. The behavioural loop
+  enters the track gear at lock, but the run ends long before that gear
+  moves the code.
+- No transistor loop deck has been run to its end with ``relock_logic``.
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
@@ -906,5 +928,25 @@ Failures met
 - A divider released before the ring had locked slipped against the
   reference, and the injection left window A. The injection now starts after
   ``inject_after`` cycles and the divider is released later.
-- The filter fell towards 1.0 V during reset while the code was 0. ``hold``
-  now stays high until the preset code is out.
+- The filter fell towards 1.0 V during reset while the code was 0. The hold
+  is now open in reset and until the first clk78 edge, and the driver keeps
+  it open through CONTROL until its INTEGRATOR write is out.
+- Keeping the hold open until the integrator's first load kept it open
+  through the bias wait of every cold start. That changed the logic bench's
+  cold starts and made both ss wake-ups need a second placement (2.11 and
+  2.02 us against 2 us). Holding it for three cycles after reset still cost
+  one of them (2.92 us). With the hold open only up to the first clk78 edge
+  every case gives the figures it gave before, so the ss wake-ups lie close
+  to a second placement.
+- Icarus in d_cosim stopped advancing at the first time step when the output
+  vector had 34 bits, with ngspice spinning in the bridge. A vector of 32
+  bits runs, so the wrapper's vectors are kept to 32.
+- With the direct start registered in the register block, the cycle after
+  the write had manual mode off while the sequencer was still in its manual
+  state, so the injection went off and the divider was reset for one cycle.
+  The start is now decoded from the port on the edge that takes the write.
+- With a first write order that put BAND on edge 3, the behavioural ring
+  met its first injection 147 degrees off and locked at the phase where the
+  injection lies 735 ps into window A. D read zero and the code never moved
+  from 36.5. With BAND written after the width and the hold's closing (edge 6
+  in that run) the same start locks at the other phase.
