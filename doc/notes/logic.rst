@@ -467,15 +467,14 @@ user would. Each change of the control levels is one CONTROL write and has
 the port first. In the other cycles the driver writes INTEGRATOR,
 PULSE_WIDTH and BAND, in that order, and then reads the three back and
 compares them with what it wrote. A control step takes effect on the clk78
-edge after its cycle, as the presets did in the first-cut wrapper, so a run
-keeps its timing:
+edge after its cycle:
 
 - cycle 0: CONTROL with manual mode, the hold open, the divider held and D
   frozen
 - cycle 1: INTEGRATOR, whose code is out on edge 4
 - cycle 3: CONTROL closes the hold, on edge 4 with the code
 - ``inject_after`` (11 in the transistor deck): CONTROL starts the injection,
-  so the first injection comes on the twelfth edge after reset
+  so inj_en rises on the twelfth clk78 edge after reset
 - ``release_cycles``: CONTROL releases the divider, which starts on the next
   even injection with ``arm`` high
 - ``release_cycles`` + 4: CONTROL with bit 8 and manual mode clear, a direct
