@@ -564,6 +564,31 @@ runs the same start through ngspice (``benches/cosim/logic_cosim.sp``) and
 checks the timing of the hold, the injection, the release and the lock
 there.
 
+A short run of the transistor deck checks that it runs the product logic.
+It was run at tt on the schematic through ``aalu.loop.run_deck``, with band
+35, code 28 and the deck's timing, for 54 ns after the wake, and with the
+direct start moved to cycle 12 so that two frames of the acquire state fall
+inside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - hold closing
+     - fourth clk78 edge, 95 ns before the wake
+   * - injections
+     - every reference cycle from 15 ns after the wake to the end
+   * - endet
+     - high from 28 ns after the wake, never low again
+   * - D
+     - +2 from 33 ns after the wake (the ring is fast of its null)
+   * - placements after the direct start
+     - none, the injection never stopped
+   * - CPU time
+     - 846 s, of which about 150 s went to a first start setting that
+       stopped at 302.5 ns (time step too small in ``xlane3``)
+
 Top-level nodes
 ---------------
 
@@ -844,7 +869,8 @@ Limits
 - The track gear's dumps are checked in Icarus only. The behavioural loop
   enters the track gear at lock, but the run ends long before that gear
   moves the code.
-- No transistor loop deck has been run to its end with ``relock_logic``.
+- No transistor loop deck has been run to its end with ``relock_logic``,
+  and the loop bench has not been run with it at any corner.
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
