@@ -13,6 +13,8 @@ from aalu import spice
 
 SWEEP_DECK = spice.ROOT / "benches" / "ring_sweep.sp"
 LANE_LOAD = spice.ROOT / "benches" / "lane_load.spice"
+PRESET_DECK = spice.ROOT / "benches" / "loop_preset.sp"
+BIAS_OUTPUTS = ("ring", "buf", "pg")
 
 VTUNE_LOW = 1.0
 VTUNE_HIGH = 2.0
@@ -121,6 +123,28 @@ def bias_params(currents):
             raise ValueError(f"bias output {name} of {value * 1e6:.1f} uA is outside 50 to 200 uA")
         params[f"i{name}"] = f"{value:.4e}"
     return params
+
+
+def preset_point(folder, corner, code):
+    """Operating point of the bias block and the DAC at one code: the DAC output, its mirror gate and the bias outputs."""
+    figures = spice.run(folder, PRESET_DECK, params={"code": code}, corner=corner)
+    names = ["dac_out", "dac_gate"] + [f"bias_{name}" for name in BIAS_OUTPUTS]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise spice.SpiceError(f"{folder}: the preset deck printed no {', '.join(missing)}")
+    return figures
+
+
+def block_bias(corner, workdir):
+    """The bias block's outputs for the ring, the buffers and the pulse generator, and the DAC's two end points.
+
+    Both operating points have the bias block and the DAC in place, so the tail
+    references follow the sheet resistance of the corner (about 90 uA at ss and
+    110 uA at ff) as they do in the closed loop.
+    """
+    low, high = (preset_point(Path(workdir) / f"dac{code}", corner, code) for code in (0, 63))
+    return {"currents": {name: low[f"bias_{name}"] for name in BIAS_OUTPUTS},
+            "dac_low": low["dac_out"], "dac_high": high["dac_out"], "low": low, "high": high}
 
 
 def sweep(corner, workdir, bands, vtunes, processes=4, dvdd=0.0, currents=None):

@@ -79,6 +79,19 @@ def rising_costs(values):
     return costs
 
 
+def monotone_values(values, rising=True):
+    """Least-squares rising (or falling) fit of a sequence by pooling adjacent violators."""
+    sign = 1 if rising else -1
+    blocks = []          # sum, count
+    for value in values:
+        block = [sign * value, 1]
+        while blocks and blocks[-1][0] / blocks[-1][1] > block[0] / block[1]:
+            last = blocks.pop()
+            block = [block[0] + last[0], block[1] + last[1]]
+        blocks.append(block)
+    return [sign * total / count for total, count in blocks for _ in range(count)]
+
+
 def split_fold(errors_s, steps_s, fold_s):
     """The points as a rising and a falling arc of (error, step) pairs, unwrapped from the rising arc's start.
 
@@ -107,27 +120,95 @@ def split_fold(errors_s, steps_s, fold_s):
     return points[:length], points[length:]
 
 
-def local_parabola(arc, index, count=NULL_POINTS):
-    """Coefficients of the parabola through the count points of an arc nearest to its point index."""
+def local_parabola(positions, values, centre, count=NULL_POINTS):
+    """Coefficients of the parabola through the count points nearest to centre."""
     import numpy as np
 
-    positions = np.array([p for p, _ in arc])
-    values = np.array([v for _, v in arc])
-    nearest = np.argsort(np.abs(positions - positions[index]), kind="stable")[:count]
-    return np.polyfit(positions[nearest], values[nearest], min(2, nearest.size - 1))
+    positions = np.asarray(positions, dtype=float)
+    nearest = np.argsort(np.abs(positions - centre), kind="stable")[:count]
+    return np.polyfit(positions[nearest], np.asarray(values, dtype=float)[nearest], min(2, nearest.size - 1))
 
 
-def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS):
-    """Net step of one code on a grid of errors -T/4 + k T / (2 points), from its measured points.
+def hermite_slopes(positions, values):
+    """Tangents of a piecewise cubic through the points that is monotone between neighbours.
 
-    Along each arc of split_fold the step blends, between neighbouring points, the parabolas
-    through the five points nearest to each, which is how the phase-transfer bench reads its
-    slope. The two ends of an arc keep their measured levels, and the step is held within
-    the arc's measured range, so the window is the points' own. Between the arcs (the fold)
-    it passes from one end level to the next along a smooth step.
+    Inner tangents are the weighted harmonic mean of the two secants (Fritsch and Butland),
+    zero where the secants differ in sign. The ends are flat, because an arc ends at a
+    peak or a trough of the transfer.
+    """
+    count = len(positions)
+    secants = [(values[k + 1] - values[k]) / (positions[k + 1] - positions[k]) for k in range(count - 1)]
+    slopes = [0.0] * count
+    for k in range(1, count - 1):
+        left, right = secants[k - 1], secants[k]
+        if left * right > 0:
+            before, after = positions[k] - positions[k - 1], positions[k + 1] - positions[k]
+            first, second = 2 * after + before, after + 2 * before
+            slopes[k] = (first + second) / (first / left + second / right)
+    return slopes
+
+
+def limit_slopes(positions, values, slopes, fixed=()):
+    """Clamp tangents in place so that each cubic stays monotone between its points.
+
+    A tangent against its secant's sign becomes zero, and one over three times the secant
+    is cut to that, which is Fritsch and Carlson's sufficient bound. Tangents in fixed are
+    left as they are.
+    """
+    for k in range(len(positions) - 1):
+        secant = (values[k + 1] - values[k]) / (positions[k + 1] - positions[k])
+        for index in (k, k + 1):
+            if index in fixed:
+                continue
+            if secant == 0 or slopes[index] * secant < 0:
+                slopes[index] = 0.0
+            elif abs(slopes[index]) > 3 * abs(secant):
+                slopes[index] = 3 * secant
+
+
+def hermite(start, stop, first, last, first_slope, last_slope, x):
+    """Cubic Hermite segment between (start, first) and (stop, last) with the given end slopes."""
+    width = stop - start
+    t = (x - start) / width
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * first + (t ** 3 - 2 * t ** 2 + t) * width * first_slope
+            + (3 * t ** 2 - 2 * t ** 3) * last + (t ** 3 - t ** 2) * width * last_slope)
+
+
+def null_knot(positions, values, measured, slope=None):
+    """Index of the rising zero crossing of an arc, the knot's error and slope there, and the slopes beside it.
+
+    values is the arc's monotone fit and measured its points. The knot lies where the
+    parabola through the five measured points nearest the crossing passes zero, and its
+    slope is that parabola's, as the phase-transfer bench reads its slope at the null,
+    unless a slope is given. None where the arc does not rise through zero.
     """
     import numpy as np
 
+    for j in range(len(positions) - 1):
+        if values[j] < 0 <= values[j + 1]:
+            break
+    else:
+        return None
+    low, high = positions[j], positions[j + 1]
+    linear = low - values[j] * (high - low) / (values[j + 1] - values[j])
+    parabola = local_parabola(positions, measured, linear)
+    roots = [float(r.real) for r in np.roots(parabola) if abs(r.imag) < 1e-18 and low <= r.real <= high]
+    error = min(roots, key=lambda r: abs(r - linear)) if roots else linear
+    derivative = np.polyder(parabola)
+    if slope is None:
+        slope = float(np.polyval(derivative, error))
+    return j, error, slope, float(np.polyval(derivative, low)), float(np.polyval(derivative, high))
+
+
+def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS, null_slope=None):
+    """Net step of one code on a grid of errors -T/4 + k T / (2 points), from its measured points.
+
+    Along each arc of split_fold the step is a monotone cubic through the points, or through
+    their least-squares monotone fit where a point strays, so it keeps the points' own
+    window. The rising arc carries one more knot at its null with the five-point slope
+    there (or null_slope). Between the arcs (the
+    fold) the step passes from one end level to the next along a smooth step.
+    """
     fold = period_s / 2
     spacing = fold / points
     table = [0.0] * points
@@ -139,24 +220,32 @@ def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS):
     for arc in (rising, falling):
         if not arc:
             continue
-        parabolas = [local_parabola(arc, j) for j in range(len(arc))]
-        low, high = min(v for _, v in arc), max(v for _, v in arc)
-
-        def level(e, j, arc=arc, low=low, high=high, parabolas=parabolas):
-            # each end of an arc keeps its own measured level, on its parabola's slope
-            if j in (0, len(arc) - 1):
-                position, value = arc[j]
-                value += float(np.polyval(np.polyder(parabolas[j]), position)) * (e - position)
+        positions = [position for position, _ in arc]
+        measured = [value for _, value in arc]
+        values = monotone_values(measured, arc is rising)
+        fixed = {}
+        knot = null_knot(positions, values, measured, null_slope) if arc is rising and len(arc) > 1 else None
+        if knot is not None:
+            # the two points around the null take the parabola's slope, so the cubics follow its bend
+            j, error, slope, low_slope, high_slope = knot
+            fixed = {j: low_slope, j + 1: high_slope}
+            nearest = min((j, j + 1), key=lambda k: abs(positions[k] - error))
+            if abs(positions[nearest] - error) < 1e-3 * spacing:
+                fixed[nearest] = slope
             else:
-                value = float(np.polyval(parabolas[j], e))
-            return min(high, max(low, value))
-
-        for j in range(len(arc) - 1):
-            start, stop = arc[j][0], arc[j + 1][0]
+                positions.insert(j + 1, error)
+                values.insert(j + 1, 0.0)
+                fixed = {j: low_slope, j + 1: slope, j + 2: high_slope}
+        slopes = hermite_slopes(positions, values)
+        for k, slope in fixed.items():
+            slopes[k] = slope
+        limit_slopes(positions, values, slopes, fixed)
+        for k in range(len(positions) - 1):
+            start, stop = positions[k], positions[k + 1]
             if stop > start:
-                pieces.append((start, stop, lambda e, j=j, start=start, stop=stop, level=level:
-                               level(e, j) + (level(e, j + 1) - level(e, j)) * (e - start) / (stop - start)))
-        ends.append(((arc[0][0], level(arc[0][0], 0)), (arc[-1][0], level(arc[-1][0], len(arc) - 1))))
+                pieces.append((start, stop, lambda e, start=start, stop=stop, ends=values[k:k + 2], tangents=slopes[k:k + 2]:
+                               hermite(start, stop, *ends, *tangents, e)))
+        ends.append(((positions[0], values[0]), (positions[-1], values[-1])))
     for k, (_, (start, first)) in enumerate(ends):
         stop, last = ends[(k + 1) % len(ends)][0]
         while stop <= start:
@@ -367,11 +456,13 @@ class CornerParams:
         """Net step table of each code (transfer_table), made once."""
         # Keyed on the lists themselves, so a field set anew rebuilds the tables but a list
         # changed in place does not.
-        key = (id(self.point_period_s), id(self.point_errors_s), id(self.point_steps_s))
+        key = (id(self.point_period_s), id(self.point_errors_s), id(self.point_steps_s), id(self.advance_s),
+               id(self.transfer_sin), id(self.transfer_cos))
         cached = self.__dict__.get("_tables")
         if cached is None or cached[0] != key:
             tables = [transfer_table(self.point_errors_s[pw], self.point_steps_s[pw],
-                                     self.point_period_s[pw] or 1 / F_TARGET) for pw in range(CODES)]
+                                     self.point_period_s[pw] or 1 / F_TARGET, null_slope=self.null_slope(pw))
+                      for pw in range(CODES)]
             cached = (key, tables)
             self.__dict__["_tables"] = cached
         return cached[1]
@@ -382,6 +473,16 @@ class CornerParams:
     def fit_step(self, error_s, period_s, pw):
         """The bench's two-harmonic fit alone."""
         return net_step(error_s, period_s, self.advance_s[pw], self.transfer_sin[pw], self.transfer_cos[pw])
+
+    def null_slope(self, pw):
+        """The phase-transfer bench's slope at the null of code pw, or None where its fit has no null."""
+        if not self.point_steps_s[pw]:
+            return None
+        try:
+            slope = self.bench_window(pw)[1]
+        except (ParameterError, ValueError):
+            return None
+        return slope if slope > 0 else None
 
     def bench_window(self, pw=None):
         """Lock margin of the measured points and the slope at the null as the phase-transfer bench reads it.
@@ -473,6 +574,7 @@ class Plant:
         self._last_swallow = 0
         self._events = []
         self._open = {"a": None, "b": None}
+        self._retime = 0.5      # periods from the retiming crossing to the state edge
 
         # TDC, from a random residue
         self._gro = self._random.uniform(0, tdc.MODULUS)
@@ -480,6 +582,25 @@ class Plant:
         self.capb = self.capa
         self.endet = 0
         self.lock_phase = 0
+        self.window_position = None
+
+    def _lock_sample(self, error, period):
+        """Lock phase at an injection, the crossing's lead on the injection and the retiming, both in periods.
+
+        The lock phase is the ring phase at the injection against a boundary a quarter period
+        from both lock points. Each lock phase selects the ring crossing (rising or falling)
+        that lies a quarter to three quarters of a period before the sample at its own lock
+        point, and the windows and the release are timed from that crossing, so they keep one
+        place against the injection at either lock point.
+        """
+        fraction = (-error / period) % 1.0
+        lock_phase = int((fraction - self._phase_select) % 1.0 < 0.5)
+        start = self._phase_select if lock_phase else self._phase_select + 0.5
+        crossing = 0.0 if (-start - 0.5) % 1.0 < 0.5 else 0.5
+        lead = (fraction - crossing) % 1.0 or 1.0
+        # a falling crossing sits half a period before the state edge, a rising one a whole period
+        retime = 1.0 if crossing == 0.0 else 0.5
+        return lock_phase, lead, retime
 
     def shift_ring_phase(self, seconds):
         """Move the ring's next edge, as a phase kick would."""
@@ -571,14 +692,19 @@ class Plant:
             self._swallow_count = 3
         self._last_rst, self._last_swallow = pin["div_rst"], pin["swallow"]
 
-        # injection
+        # injection and lock phase
         inject = self.reference_running and bool(pin["inj_en"])
         advance = 0.0
         if inject:
             advance = table_step(self._tables[pin["pw"]], error, period)
+            self.lock_phase, lead, self._retime = self._lock_sample(error, period)
             if self._armed:
+                # The release is sampled on the selected crossing, so A opens lead before the
+                # next injection. The first counted edge lies within half a period of its place.
                 self._armed = False
-                self._release_at = t_inject + p.release_s
+                opening = t_inject + (RATIO - lead) * period
+                carry = opening + (self._retime - (STATE_A + 2 - CARRY_STATE) % 16) * period
+                self._release_at = carry - period / 2
 
         # ring edges, those after the release moved by the step
         edges = []
@@ -596,27 +722,40 @@ class Plant:
         self._events = []
         sample_time = REFERENCE_S - p.window_lag_s
         sampled = self._state
-        half = period / 2
+        retime = self._retime * period
+        probe = t_inject + retime
+        probed = self._state
+        opened = None
         for time, free in edges:
+            counted = True
             if not self._counting:
                 if self._release_at is None or time < self._release_at:
-                    continue
-                self._counting = True
-                self._release_at = None
-                self._state = CARRY_STATE
+                    counted = False
+                else:
+                    self._counting = True
+                    self._release_at = None
+                    self._state = CARRY_STATE
             elif self._swallow_count:
                 self._swallow_count -= 1
-                if not self._swallow_count:
-                    continue
-                self._state = (self._state + 1) % 16
+                if self._swallow_count:
+                    self._state = (self._state + 1) % 16
+                else:
+                    counted = False
             else:
                 self._state = (self._state + 1) % 16
-            # A window edge follows the retiming latch, clocked half a period before the ring edge
-            # two states after the decode, so the edges that set a window's length are those
-            # two states later.
+            if free <= probe:
+                probed = self._state
+                if counted and self._state == STATE_A + 2:
+                    opened = free - retime
+            if not counted:
+                continue
+
+            # A window edge follows the retiming latch, clocked on the selected crossing before
+            # the ring edge two states after the decode, so the edges that set a window's length
+            # are those two states later.
             state = self._state
-            falling = free - half
-            retimed = (falling - advance if inject and falling > t_inject else falling) + p.window_lag_s
+            crossing = free - retime
+            retimed = (crossing - advance if inject and crossing > t_inject else crossing) + p.window_lag_s
             if state == STATE_A + 2 or state == STATE_B + 2:
                 events.append((retimed, 1, "a" if state == STATE_A + 2 else "b"))
             elif state == STATE_A + 4:
@@ -630,9 +769,12 @@ class Plant:
         if self._release_at is not None:
             self._release_at = max(0.0, self._release_at - REFERENCE_S)
 
-        # windows, captures, endet and lock phase in time order
+        # endet reads whether A's ring interval holds the even injection
         if inject and pin["even"]:
-            events.append((t_inject, 3, None))
+            self.endet = int(probed in (STATE_A + 2, STATE_A + 3))
+            self.window_position = (t_inject - opened) / period if self.endet and opened is not None else None
+
+        # windows and captures in time order
         events.sort(key=lambda event: event[:2])
         divclk = []
         for time, kind, window in events:
@@ -649,12 +791,8 @@ class Plant:
                         self.capa = capture
                     else:
                         self.capb = capture
-            elif kind == 2:
-                divclk.append(time)
             else:
-                self.endet = int(self._open["a"] is not None)
-                fraction = (-error / period) % 1.0
-                self.lock_phase = int((fraction - self._phase_select) % 1.0 < 0.5)
+                divclk.append(time)
         self._gro %= tdc.MODULUS
 
         return self._outputs(divclk, sampled, error, advance, slipped, period)
@@ -665,6 +803,7 @@ class Plant:
             "capb": self.capb,
             "endet": self.endet,
             "lock_phase": self.lock_phase,
+            "window_position": self.window_position,
             "divstate": gray(state),
             "divclk_edges": divclk,
             "fnat_hz": 0.0 if period is None else 1.0 / period,
@@ -772,10 +911,10 @@ def linear_step(params, band, code, cycles=24, resolution_s=5e-12, tolerance=0.1
 
 # BLOCK FITS
 
-def fit_ring(corner, workdir, processes):
+def fit_ring(corner, workdir, processes, currents=None):
     from aalu import fits
 
-    table = fits.ring_table(corner, Path(workdir), processes=processes)
+    table = fits.ring_table(corner, Path(workdir), processes=processes, currents=currents)
     fits.write_table(table, Path(workdir) / "ring_table.csv")
     vtunes = sorted({v for row in table.values() for v in row})
     if sorted(table) != list(range(BANDS)):
@@ -801,6 +940,18 @@ def fit_dac(corner, workdir):
     return transfer, figures["pole_hz"]
 
 
+def dac_on_bias(transfer, low, high):
+    """The DAC bench's transfer moved linearly onto the two end points that the DAC gives on the bias block.
+
+    The DAC bench feeds the DAC from a 100 uA source, so its shape (the code steps) is
+    kept and its span and offset are those of the DAC with the bias block in place.
+    """
+    if not high > low or not transfer[-1] > transfer[0]:
+        raise ParameterError(f"DAC ends {low:.4f} V and {high:.4f} V do not rise")
+    scale = (high - low) / (transfer[-1] - transfer[0])
+    return [low + (value - transfer[0]) * scale for value in transfer]
+
+
 def fit_tdc(corner, workdir, processes, report=None):
     figures = tdc.characterise(corner, workdir, processes=processes)
     stage = figures["tdc_stage_ps"]
@@ -811,13 +962,13 @@ def fit_tdc(corner, workdir, processes, report=None):
     return stage * 1e-12
 
 
-def fit_injection(corner, workdir, processes, null):
+def fit_injection(corner, workdir, processes, null, currents=None):
     """Phase transfer of every width code at the ring null, and the delay from the reference to the release."""
     import numpy as np
 
     from aalu import injfit, measure
 
-    result = injfit.phase_transfer(corner, workdir, processes=processes, null=null)
+    result = injfit.phase_transfer(corner, workdir, processes=processes, null=null, currents=currents)
     harmonics = injfit.HARMONICS
     codes = {}
     for code in range(CODES):
@@ -941,7 +1092,15 @@ def kick_responses(time, ring, times, period):
     return np.array(phases), np.array(shifts)
 
 
-def run_isf(corner, workdir, band, vtune, period):
+def reference_alters(currents):
+    """Control lines that set a noise deck's ring and buffer references to the bias block's outputs."""
+    from aalu import fits
+
+    fits.bias_params(currents)
+    return [f"alter i{name} dc = {value:.4e}" for name, value in (currents or {}).items() if name in ("ring", "buf")]
+
+
+def run_isf(corner, workdir, band, vtune, period, currents=None):
     """Impulse sensitivity of the ring at band and vtune in seconds of delay per coulomb, against cycle phase."""
     import numpy as np
 
@@ -952,8 +1111,13 @@ def run_isf(corner, workdir, band, vtune, period):
     stop = times[-1] + (KICK_SPACING + 0.5) * period
     params = {"band": band, "vtune": f"{vtune:.4f}", "tstop": f"{stop * 1e9:.3f}n",
               "tstep": f"{period / 200 * 1e12:.3f}p"}
+    # The deck's references are fixed sources, so a control block in the included file sets them before the run.
+    alters = reference_alters(currents)
+    kicks = kick_source(times)
+    if alters:
+        kicks += ".control\n" + "\n".join(alters) + "\n.endc\n"
     extra = {"lane_load.spice": (spice.ROOT / "benches" / "lane_load.spice").read_text(),
-             "kicks.spice": kick_source(times)}
+             "kicks.spice": kicks}
     spice.run(workdir, spice.ROOT / "benches" / "ring_isf.sp", params=params, corner=corner, extra=extra)
     time, columns = spice.read_wrdata(Path(workdir) / "isf.txt")
     if time[-1] < stop * 0.99:
@@ -981,13 +1145,13 @@ def _rising(time, wave, start, stop):
     return edges[(edges > start) & (edges < stop)]
 
 
-def run_noise_points(corner, workdir, band, vtune, points):
+def run_noise_points(corner, workdir, band, vtune, points, currents=None):
     """Differential noise current density at stage 0 for each bias point, in A^2/Hz against frequency."""
     import numpy as np
 
     from aalu import spice
 
-    lines = []
+    lines = reference_alters(currents)
     for j, (high, low) in enumerate(points):
         lines += [
             f"alter vhold3p dc = {high:.5f}", f"alter vhold3n dc = {low:.5f}",
@@ -1214,8 +1378,15 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
     cpu = {}
     mark = _children_cpu()
 
+    # bias block outputs
+    bias = fits.block_bias(corner, workdir / "bias")
+    currents = bias["currents"]
+    if report:
+        report("bias", {f"bias_{name}_ua": value * 1e6 for name, value in currents.items()})
+    cpu["bias"], mark = _children_cpu() - mark, _children_cpu()
+
     # ring table and null
-    table, vtunes, rows = fit_ring(corner, workdir / "ring", processes)
+    table, vtunes, rows = fit_ring(corner, workdir / "ring", processes, currents)
     if report:
         report("ring", {"fnat_low_ghz": fits.fnat_low(table) / 1e9, "fnat_high_ghz": fits.fnat_high(table) / 1e9,
                         "band_overlap": fits.band_overlap(table)})
@@ -1227,12 +1398,13 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
 
     # block benches
     stage = fit_tdc(corner, workdir / "tdc", processes, report)
-    injection = fit_injection(corner, workdir / "injection", processes, null)
+    injection = fit_injection(corner, workdir / "injection", processes, null, currents)
     with ThreadPoolExecutor(max_workers=processes) as pool:
         dac_job = pool.submit(fit_dac, corner, workdir / "dac")
         enable_job = pool.submit(fit_enable, corner, workdir / "enable", period)
         transfer, pole = dac_job.result()
         enable = enable_job.result()
+    transfer = dac_on_bias(transfer, bias["dac_low"], bias["dac_high"])
     cpu["blocks"], mark = _children_cpu() - mark, _children_cpu()
 
     # width law over the codes
@@ -1241,11 +1413,12 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
 
     # noise benches at the null
     with ThreadPoolExecutor(max_workers=processes) as pool:
-        isf_job = pool.submit(run_isf, corner, workdir / "isf", null["band"], null["vtune"], period)
+        isf_job = pool.submit(run_isf, corner, workdir / "isf", null["band"], null["vtune"], period, currents)
         dac_noise_job = pool.submit(run_dac_noise, corner, workdir / "dac_noise", null_code)
         isf = isf_job.result()
         dac_noise = dac_noise_job.result()
-    noise_points = run_noise_points(corner, workdir / "noise", null["band"], null["vtune"], isf["points"])
+    noise_points = run_noise_points(corner, workdir / "noise", null["band"], null["vtune"], isf["points"],
+                                    currents)
     cpu["noise"], mark = _children_cpu() - mark, _children_cpu()
 
     params = CornerParams(
@@ -1259,13 +1432,13 @@ def fit_corner(corner, workdir, processes=2, details=None, report=None):
         injection_delay_s=injection["delay"], window_lag_s=enable["window_lag_s"],
         window_a_extra_s=enable["window_a_extra_s"], window_b_extra_s=enable["window_b_extra_s"],
         release_s=enable["release_s"], ring_jitter_s=ring_cycle_jitter(isf, noise_points),
-        source=f"block benches at {corner}: ring_sweep, tdc, dac, enable, phase_transfer, ring_isf, "
-               "dac_noise, ring_noise",
+        source=f"block benches at {corner}: loop_preset, ring_sweep, tdc, dac, enable, phase_transfer, "
+               "ring_isf, dac_noise, ring_noise; ring, buffers and pulse generator on the bias block's outputs",
     )
     params.check()
-    details.update({"table": table, "null": null, "null_code": null_code, "transfer": injection["transfer"],
-                    "enable": enable, "isf": isf, "noise_points": noise_points, "dac_noise": dac_noise,
-                    "cpu": cpu})
+    details.update({"bias": bias, "table": table, "null": null, "null_code": null_code,
+                    "transfer": injection["transfer"], "enable": enable, "isf": isf, "noise_points": noise_points,
+                    "dac_noise": dac_noise, "cpu": cpu})
     return params
 
 
@@ -1340,7 +1513,7 @@ def run_bench(corner, workdir, emit, processes=2):
     def report(block, figures):
         for name, value in figures.items():
             if isinstance(value, (int, float)):
-                emit(name if block == "ring" or name.startswith("tdc_") else f"tdc_{name}", value)
+                emit(name if block in ("bias", "ring") or name.startswith("tdc_") else f"tdc_{name}", value)
 
     params = fit_corner(corner, workdir, processes=processes, details=details, report=report)
     mark = _children_cpu()

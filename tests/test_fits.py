@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from aalu import fits
@@ -75,3 +77,42 @@ def test_band_reversals_flat_step_counts():
     table = synthetic_table(bands=4)
     table[2] = dict(table[1])
     assert sorted(fits.band_reversals(table)) == [1]
+
+
+def preset_figures(code):
+    return {"dac_out": 1.0 + code / 63, "dac_gate": 0.9, "bias_ring": 90e-6 + code * 1e-9,
+            "bias_buf": 91e-6, "bias_pg": 92e-6}
+
+
+def test_block_bias_takes_the_currents_at_code_0_and_both_dac_ends(monkeypatch, tmp_path):
+    runs = []
+
+    def run(folder, deck, params=None, corner=None, extra=None):
+        runs.append((Path(folder).name, params["code"], corner))
+        return preset_figures(params["code"])
+
+    monkeypatch.setattr(fits.spice, "run", run)
+    bias = fits.block_bias("ss", tmp_path)
+    assert sorted(runs) == [("dac0", 0, "ss"), ("dac63", 63, "ss")]
+    assert bias["currents"] == {"ring": 90e-6, "buf": 91e-6, "pg": 92e-6}
+    assert (bias["dac_low"], bias["dac_high"]) == (1.0, 2.0)
+
+
+@pytest.mark.parametrize("name", ["dac_out", "bias_pg"])
+def test_preset_point_without_a_figure_fails(monkeypatch, tmp_path, name):
+    def run(folder, deck, params=None, corner=None, extra=None):
+        figures = preset_figures(params["code"])
+        del figures[name]
+        return figures
+
+    monkeypatch.setattr(fits.spice, "run", run)
+    with pytest.raises(fits.spice.SpiceError, match=name):
+        fits.preset_point(tmp_path, "tt", 0)
+
+
+def test_bias_params_refuse_an_unknown_output_or_current():
+    assert fits.bias_params({"ring": 90e-6}) == {"iring": "9.0000e-05"}
+    with pytest.raises(ValueError):
+        fits.bias_params({"dac": 90e-6})
+    with pytest.raises(ValueError):
+        fits.bias_params({"ring": 9e-6})

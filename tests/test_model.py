@@ -173,6 +173,63 @@ def test_transfer_follows_a_smooth_curve():
         assert model.table_step(table, error, PERIOD) == pytest.approx(expected, abs=1.5e-12)
 
 
+def bent(count=12):
+    """Uneven points of a transfer that bends through its null, rising 0.9 to 1.5 in slope, then folds."""
+    errors = [-PERIOD / 4 + (k + 0.3 + 0.4 * (k % 3 == 1)) * PERIOD / 2 / count for k in range(count)]
+    rise = 120e-12
+
+    def step(e):
+        if abs(e + 10e-12) <= rise / 2:
+            x = e + 10e-12
+            return 1.2 * x + 2.5e9 * x * x - 6e-12
+        top = 1.2 * rise / 2 + 2.5e9 * (rise / 2) ** 2 - 6e-12
+        bottom = -1.2 * rise / 2 + 2.5e9 * (rise / 2) ** 2 - 6e-12
+        reach = (e + 10e-12 - rise / 2) % (PERIOD / 2) / (PERIOD / 2 - rise)
+        return top + (bottom - top) * reach
+    return errors, [step(e) for e in errors]
+
+
+@pytest.mark.parametrize("count", [12, 9])
+def test_transfer_keeps_the_five_point_slope_at_the_null(count):
+    errors, steps = bent(count)
+    fit = injfit.fit_transfer(errors, steps, PERIOD)
+    params = synthetic(advance_s=[fit["c"]] * 4, transfer_sin=[fit["sin"]] * 4, transfer_cos=[fit["cos"]] * 4,
+                       point_errors_s=[errors] * 4, point_steps_s=[steps] * 4)
+    _, bench_slope = params.bench_window(0)
+    _, model_slope = params.lock_window(0, PERIOD)
+    assert abs(model_slope / bench_slope - 1) <= 0.03
+    # the table alone, without the bench's slope, takes the parabola's own at its null
+    table = model.transfer_table(errors, steps, PERIOD)
+    _, table_slope = model.transfer_window(lambda e: model.table_step(table, e, PERIOD), PERIOD)
+    assert abs(table_slope / bench_slope - 1) <= 0.03
+
+
+def test_transfer_is_monotone_between_neighbouring_points():
+    errors, steps = bent()
+    table = model.transfer_table(errors, steps, PERIOD)
+    rising, falling = model.split_fold(errors, steps, PERIOD / 2)
+    for arc, sign in ((rising, 1), (falling, -1)):
+        for (start, low), (stop, high) in zip(arc, arc[1:]):
+            grid = np.linspace(start, stop, 41)
+            values = [model.table_step(table, e, PERIOD) for e in grid]
+            assert all(sign * (b - a) >= -1e-15 for a, b in zip(values, values[1:]))
+            assert min(low, high) - 1e-15 <= min(values) and max(values) <= max(low, high) + 1e-15
+
+
+def test_transfer_follows_a_given_null_slope():
+    errors, steps = bent()
+    for slope in (1.0, 1.4):
+        table = model.transfer_table(errors, steps, PERIOD, null_slope=slope)
+        _, found = model.transfer_window(lambda e: model.table_step(table, e, PERIOD), PERIOD)
+        assert found == pytest.approx(slope, rel=0.01)
+
+
+def test_monotone_values_pool_violators_either_way():
+    assert model.monotone_values([1.0, 3.0, 2.0, 4.0]) == [1.0, 2.5, 2.5, 4.0]
+    assert model.monotone_values([4.0, 2.0, 3.0, 1.0], rising=False) == [4.0, 2.5, 2.5, 1.0]
+    assert model.monotone_values([2.0, 1.0]) == [1.5, 1.5]
+
+
 def test_code_that_never_switched_steps_nothing():
     assert model.transfer_table([], [], PERIOD) == [0.0] * model.TABLE_POINTS
 
@@ -392,6 +449,59 @@ def test_window_a_sees_the_injection_step():
     assert d == pytest.approx(-10e-12 / params.tdc_stage_s, abs=0.05)
 
 
+def injection_lead(plant, cycles=400, **changes):
+    """Time from the opening of window A's ring interval to the even injection, once the ring has locked."""
+    outputs = run(plant, cycles, div_arm=1, **changes)
+    lengths = []
+    capa, capb = [], []
+    for cycle in range(200):
+        out = plant.step(pins(even=cycle % 2, div_arm=1, **changes))
+        if cycle % 2:
+            capa.append(out["capa"])
+            capb.append(out["capb"])
+            lengths.append(out["endet"])
+    return outputs[-1], lengths, np.mean(tdc.correlate(capa, capb))
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.5])
+def test_windows_hold_the_injection_at_either_lock_point(shift):
+    # a slow ring locks where each injection advances it by 10 ps, and window A must see that step
+    params = synthetic(advance_s=[10e-12] * 4, alpha=0.8)
+    plant = settled(params, start_phase_s=0.5e-9 + shift * PERIOD)
+    plant.fnat_scale = 1 / (1 + 10e-12 / model.REFERENCE_S)
+    run(plant, 40)
+    run(plant, 4, div_rst=1, div_arm=1)
+    last, endets, d = injection_lead(plant)
+    assert all(endets)
+    assert last["net_step_s"] == pytest.approx(10e-12, rel=0.01)
+    assert d == pytest.approx(-10e-12 / params.tdc_stage_s, abs=0.05)
+
+
+def test_the_two_lock_points_give_the_two_lock_phases_and_one_window_place():
+    params = synthetic(advance_s=[5e-12] * 4)
+    places, phases = [], []
+    for shift in (0.0, 0.5):
+        plant = settled(params, start_phase_s=0.5e-9 + 30e-12 + shift * PERIOD)
+        run(plant, 100)
+        run(plant, 4, div_rst=1, div_arm=1)
+        outputs = run(plant, 100, div_arm=1)
+        phases.append(outputs[-1]["lock_phase"])
+        places.append(outputs[-1]["window_position"])
+    assert sorted(phases) == [0, 1]
+    # the injection and the period that its step takes lie inside the two periods of A
+    assert 0 < places[0] <= 1
+    assert places[0] == pytest.approx(places[1], abs=1e-6)
+
+
+def test_lock_phase_is_sampled_at_every_injection():
+    params = synthetic(advance_s=[5e-12] * 4)
+    plant = settled(params, start_phase_s=0.5e-9)
+    run(plant, 100)
+    before = plant.step(pins(even=0))["lock_phase"]
+    plant.shift_ring_phase(PERIOD / 2)
+    assert plant.step(pins(even=0))["lock_phase"] == 1 - before
+
+
 def test_swallow_moves_divclk_by_one_ring_period():
     plant = aligned_plant(synthetic())
     before = run(plant, 2, div_arm=1)[-1]["divclk_edges"]
@@ -502,6 +612,28 @@ def test_short_ring_table_fails():
 
 # NOISE ESTIMATE
 
+def test_dac_transfer_moves_onto_the_bias_block_ends():
+    bench = [1.10 + 0.017 * code + 0.002 * (code % 2) for code in range(64)]
+    moved = model.dac_on_bias(bench, 1.00, 2.00)
+    assert moved[0] == pytest.approx(1.00) and moved[-1] == pytest.approx(2.00)
+    # the code steps keep their shape, scaled by the ratio of the spans
+    scale = 1.00 / (bench[-1] - bench[0])
+    assert moved[1] - moved[0] == pytest.approx((bench[1] - bench[0]) * scale)
+    assert moved[2] - moved[1] == pytest.approx((bench[2] - bench[1]) * scale)
+    with pytest.raises(model.ParameterError):
+        model.dac_on_bias(bench, 2.00, 1.00)
+    with pytest.raises(model.ParameterError):
+        model.dac_on_bias(bench[::-1], 1.00, 2.00)
+
+
+def test_reference_alters_set_the_ring_and_buffer_sources_only():
+    lines = model.reference_alters({"ring": 90.3e-6, "buf": 110.5e-6, "pg": 95e-6})
+    assert lines == ["alter iring dc = 9.0300e-05", "alter ibuf dc = 1.1050e-04"]
+    assert model.reference_alters(None) == []
+    with pytest.raises(ValueError):
+        model.reference_alters({"ring": 1e-3})
+
+
 def test_injection_transfers_at_the_band_edges():
     ring, reference = model.injection_transfers(np.array([1e3, 1 / (2 * model.REFERENCE_S)]), 0.5)
     assert ring[0] < 1e-6 and reference[0] == pytest.approx(1.0, rel=1e-3)
@@ -603,17 +735,11 @@ def test_generated_transfer_follows_the_bench_at_the_null(corner):
     margin, slope = params.lock_window()
     bench_margin, bench_slope = params.bench_window()
     assert bench_slope > 0
-    assert abs(slope / bench_slope - 1) <= 0.1
+    assert abs(slope / bench_slope - 1) <= 0.03
     assert abs(margin - bench_margin) <= 1e-12
 
 
-# At ss the enable bench puts the injection 51 ps before A opens, and at the exact null the
-# model's lock point leaves it there, so endet stays low without a swallow (a listed miss).
-@pytest.mark.parametrize("corner", [
-    "tt",
-    pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="injection before window A at the ss null")),
-    "ff",
-])
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_generated_parameter_set_locks_at_its_null(corner):
     path = Path(__file__).parent / "cases" / f"model_{corner}.json"
     params = model.CornerParams.from_json(path)
