@@ -1458,19 +1458,27 @@ def plant_speed(params, cycles=2000):
 
 
 def injection_in_window(params, cycles=200):
-    """Where the even injection falls inside window A once the ring has locked, from an armed release."""
+    """endet once the ring has locked after an armed release, at each lock point, and the injection's place in A.
+
+    The place is the lead of A's ring interval on the injection in ring periods, the
+    larger of the two lock points' (None where A misses the injection).
+    """
     band, code = params.null()
-    plant = Plant(params)
-    pins = {"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw, "div_rst": 1,
-            "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0}
-    opened = []
-    for cycle in range(cycles):
-        pins["even"] = cycle % 2
-        pins["div_rst"] = int(cycle < 100)
-        out = plant.step(pins)
-        if cycle > cycles - 10 and pins["even"]:
-            opened.append(out["endet"])
-    return min(opened)
+    endets, positions = [], []
+    for shift in (0.0, 0.5):
+        plant = Plant(params)
+        pins = {"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw, "div_rst": 1,
+                "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0}
+        for cycle in range(cycles):
+            if cycle == 50 and shift:
+                plant.shift_ring_phase(shift / F_TARGET)
+            pins["even"] = cycle % 2
+            pins["div_rst"] = int(cycle < 100)
+            out = plant.step(pins)
+            if cycle > cycles - 10 and pins["even"]:
+                endets.append(out["endet"])
+                positions.append(out["window_position"])
+    return min(endets), None if None in positions else max(positions)
 
 
 def transfer_figures(params, emit):
@@ -1542,7 +1550,10 @@ def run_bench(corner, workdir, emit, processes=2):
 
     # model
     transfer_figures(params, emit)
-    emit("model_endet_locked", injection_in_window(params))
+    endet, position = injection_in_window(params)
+    emit("model_endet_locked", endet)
+    if position is not None:
+        emit("model_injection_in_a_periods", position)
     emit("plant_step_us", plant_speed(params))
 
     # random jitter estimate
