@@ -13,6 +13,12 @@ set. ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``
 are written that way for the logic bench and the tests, and
 ``--params FILE`` prints the transfer figures of a stored set.
 
+The blocks are fitted at the currents that the closed loop runs. The bias
+block's outputs for the ring, the buffers and the pulse generator follow the
+sheet resistance of the corner, so the fits take them from the bias block
+with the DAC in place (``aalu.fits.block_bias``, the same operating point as
+the loop bench's presets) instead of 100 uA sources.
+
 Equations
 ---------
 
@@ -40,26 +46,44 @@ injection falls at the switch release, ``injection_delay_s`` later.
 - DAC and filter. vtune approaches the DAC's transfer at the code with the
   pole of the DAC bench, once a reference cycle. With ``hold`` high vtune
   stays. In standby with the hold closed vtune decays towards 0 V.
-- Divider. The state steps on every ring edge. ``div_rst`` clamps it at 7.
-  With ``div_arm`` low the count resumes at the first ring edge
-  ``release_s`` after the reference edge, and with it high at the first ring
-  edge ``release_s`` after the next injection. That edge enters state 8. A
-  rising ``swallow`` drops the third ring edge after it.
-- Enable. The decode is high in states 2 and 3 (A) and 10 and 11 (B), and
-  a latch clocked on the falling ring edge half a period before state 4
-  (12) retimes it. Window A opens ``window_lag_s`` after that falling edge
-  and closes ``window_lag_s`` plus ``window_a_extra_s`` after the falling
-  edge before state 6 (14). An injection between those two falling edges
-  therefore changes the length of A. A window is captured only if it closes
-  in a cycle marked even. ``endet`` is A open at the even
-  injection. ``lock_phase`` is a ring phase sampled by the even injection,
-  chosen on the nearest 45 degree phase a quarter period from both lock
-  points. ``divclk`` rises ``window_lag_s`` after the edge that enters
+- Lock phase. At every injection the ring phase is sampled against a
+  boundary a quarter period from both lock points (rounded to 45 degrees),
+  so each lock point has its own value of ``lock_phase``. Each value selects
+  the ring crossing, rising or falling, that lies a quarter to three
+  quarters of a period before the sample at its own lock point.
+- Divider. The state steps on every rising ring edge. ``div_rst`` clamps it
+  at 7. With ``div_arm`` low the count resumes at the first ring edge
+  ``release_s`` after the reference edge. With it high the release is
+  sampled on the selected crossing at the next injection, and the count
+  enters state 8 on the ring edge that puts the opening of window A one lead
+  (the time from the selected crossing to the injection) before the
+  following injection. A rising ``swallow`` drops the third ring edge after
+  it.
+- Enable. The decode is high in states 2 and 3 (A) and 10 and 11 (B). The
+  retiming latch is clocked on the selected crossing before the edge that
+  enters state 4 (12), half a period before it for a falling crossing and a
+  whole period for a rising one, and the window's ring interval runs to the
+  same crossing before state 6 (14). ``en_a`` opens ``window_lag_s`` after
+  the first crossing and closes ``window_lag_s`` plus ``window_a_extra_s``
+  after the second. A window is captured only if it closes in a cycle
+  marked even. ``divclk`` rises ``window_lag_s`` after the edge that enters
   state 8, and ``divstate`` is the Gray code of the state held
   ``window_lag_s`` before the next reference edge.
+- Window place. The lead of A's ring interval on the injection is the same
+  at both lock points and lies between zero and one ring period, so the
+  injection's whole step, which takes about one ring period, falls inside
+  the two periods that A measures. ``endet`` is that ring interval holding
+  the even injection, the interval that the TDC measures, and
+  ``window_position`` is the lead in ring periods. A swallow moves the
+  windows one period later and takes the injection out of A.
 - Noise. The ring's free-running timing takes a Gaussian step of
   ``ring_jitter_s`` every reference cycle (seeded), which is the white part
   of the jitter estimate below.
+
+The window place follows the enable generator's rework, in which the
+window's retiming phase and the divider's release sample follow the
+lock-phase bit. The lead is set by the rule above and is not yet taken from
+an enable bench of the reworked block.
 
 Phase transfer
 --------------
@@ -70,21 +94,25 @@ period, and its two-harmonic fit
   f(e) = c + sum over k of a_k sin(k x) + b_k cos(k x),  x = 4 pi e / T
 
 follows a near sawtooth neither in slope nor at its peaks. The model
-therefore steps the ring by a curve through the points themselves. The fit
-is kept for its fixed step c, which the logic bench's calibration takes as
-the centre of the lock window, and for comparison.
+therefore steps the ring by a monotone curve through the points themselves.
+The fit is kept for its fixed step c, which the logic bench's calibration
+takes as the centre of the lock window, and for comparison.
 
 - The points are split into one rising and one falling arc over the half
   period, choosing the split whose least-squares monotone fit (rising on
   one arc, falling on the other) leaves the least error. A point that lands
-  on the wrong side of the fold then joins the arc that it fits, and the
-  curve rises once and falls once.
-- Along an arc, the step between two neighbouring points blends linearly
-  the parabolas through the five points of the arc nearest to each. This is
-  how the bench reads its slope at the null, so the model's slope follows
-  the points' own. The two ends of an arc keep their measured levels, and
-  the step is held within the arc's measured range, so the lock window is
-  that of the points.
+  on the wrong side of the fold then joins the arc that it fits.
+- Along each arc the curve is a cubic Hermite through the points, with
+  tangents from the weighted harmonic mean of the neighbouring secants and
+  flat ends. Where a point breaks the arc's direction, the curve passes
+  through the arc's least-squares monotone fit instead. Each tangent is
+  held within three times its secant, so the curve never leaves the range
+  of two neighbouring points and the lock window is that of the points.
+- The rising arc has one more knot at its null. The knot lies where the
+  parabola through the five points nearest the crossing passes zero, and
+  its slope is the phase-transfer bench's own slope at the null (the same
+  parabola's slope at the fit's null). The two points around the null take
+  that parabola's slope, so the curve follows its bend on both sides.
 - Between the arcs (the fold) the step moves from one end level to the
   next along a smooth step, 3 t^2 - 2 t^3.
 - The curve is tabulated at 2048 errors over the half period of the bench's
@@ -96,7 +124,7 @@ The set stores c, a_k, b_k and the points (``point_errors_s``,
 is loaded. The bench prints ``lock_margin_ps`` from its fit and
 ``lock_slope`` from its points. ``bench_window`` gives the points' margin
 and the bench's slope, and the tests hold every stored set to a model slope
-within 10% and a model margin within 1 ps of them.
+within 3% and a model margin within 1 ps of them.
 
 Plant interface
 ---------------
@@ -123,7 +151,7 @@ between steps. ``step(pins)`` takes one reference cycle.
      - 0 in standby: ring, divider, enable, TDC and DAC mirror off
    * - ``even``
      - this reference cycle is the even one, so A and B are captured and
-       ``endet`` and ``lock_phase`` update
+       ``endet`` updates
 
 .. list-table::
    :header-rows: 1
@@ -132,17 +160,21 @@ between steps. ``step(pins)`` takes one reference cycle.
      - Meaning
    * - ``capa``, ``capb``
      - 10-bit capture words, changed only in even cycles
-   * - ``endet``, ``lock_phase``
-     - injection inside A, sampled ring phase
+   * - ``endet``
+     - A's ring interval holds the even injection
+   * - ``lock_phase``
+     - ring phase sampled at every injection
    * - ``divstate``
      - Gray code of the divider state at the next reference edge
    * - ``divclk_edges``
      - times of ``divclk`` rising edges inside the cycle, in s
-   * - ``fnat_hz``, ``vtune``, ``phase_error_s``, ``net_step_s``, ``slipped``
-     - for checks only: natural frequency, filter voltage, e of this cycle,
-       s of this cycle (0 without injection), 1 when e crossed a falling
-       zero of the track code's transfer (an unstable point) since the last
-       cycle
+   * - ``window_position``, ``fnat_hz``, ``vtune``, ``phase_error_s``,
+       ``net_step_s``, ``slipped``
+     - for checks only: lead of A on the even injection in ring periods
+       (None while A does not hold it), natural frequency, filter voltage, e
+       of this cycle, s of this cycle (0 without injection), 1 when e
+       crossed a falling zero of the track code's transfer (an unstable
+       point) since the last cycle
 
 One step takes 27 to 58 us of CPU (figure ``plant_step_us``, depending on
 the load of the machine), so a 60 us cold start of 9400 reference cycles
@@ -211,39 +243,44 @@ Each field of ``CornerParams`` comes from one block bench of the same run.
 
    * - Fields
      - Bench (schematic)
+   * - (tail references of the ring, buffers and pulse generator)
+     - ``benches/loop_preset.sp`` at code 0, ``aalu.fits.block_bias``
    * - ``ring_vtunes``, ``ring_table_hz``
-     - ring sweep, ``aalu.fits.ring_table``
+     - ring sweep on the bias block's outputs, ``aalu.fits.ring_table``
    * - ``tdc_stage_s``
      - TDC sweep, ``aalu.tdc.characterise``
    * - ``pulse_width_s``, ``advance_s``, ``transfer_sin``, ``transfer_cos``,
        ``alpha``, ``fit_rms_s``, ``point_period_s``, ``point_errors_s``,
        ``point_steps_s``, ``tau_s``, ``law_rms``, ``track_pw``
-     - phase transfer, ``aalu.injfit.phase_transfer`` at the ring null
+     - phase transfer on the bias block's outputs,
+       ``aalu.injfit.phase_transfer`` at the ring null
    * - ``injection_delay_s``
      - the same runs, reference edge at the source to the switch release of
        the track code
    * - ``dac_vtune``, ``dac_pole_hz``
-     - ``benches/dac.sp``
+     - ``benches/dac.sp``, its transfer moved linearly onto the two end
+       points of ``benches/loop_preset.sp`` at codes 0 and 63
    * - ``window_lag_s``, ``window_a_extra_s``, ``window_b_extra_s``,
        ``release_s``
      - ``benches/enable.sp``, divider released on an injection with arm high
    * - ``ring_jitter_s``
-     - ``benches/ring_isf.sp`` and ``benches/ring_noise.sp``
+     - ``benches/ring_isf.sp`` and ``benches/ring_noise.sp``, references set
+       to the bias block's outputs
 
-The enable bench gives one release only, at its own ring phase. We centre
-``release_s`` half a ring period before the counted edge it measured, so
-the model puts the injection within half a period of the bench's place in
-window A.
+The ring's impulse-sensitivity and noise decks hold their references in
+fixed sources, so the fit sets them to the bias block's outputs by ``alter``
+in a control block that the run includes ahead of the deck's own.
 
 Results
 -------
 
-The block figures are from the third model bench run at each corner,
-``python3 -m aalu.model --corner NAME --processes 1``, on the schematic
-blocks of the corner. The transfer and phase-step figures come from
-``--params`` on the set that run wrote, with the transfer described above,
-and the lock times from the logic bench around the same set. The random
-jitter is an estimate.
+The block figures are from one model bench run at each corner,
+``python3 -m aalu.model --corner NAME --processes 1 --write
+tests/cases/model_NAME.json``, on the schematic blocks of the corner with
+the ring, buffers and pulse generator on the bias block's outputs. The lock
+times come from the logic bench around the set that run wrote
+(``python3 -m benches.logic.run``, all 46 cases). The random jitter is an
+estimate.
 
 .. list-table::
    :header-rows: 1
@@ -252,116 +289,108 @@ jitter is an estimate.
      - tt
      - ss
      - ff
+   * - Bias block output to the ring, buffers and pulse generator
+     - 99.9 uA
+     - 90.3 uA
+     - 110.5 uA
    * - Natural frequency, lowest and highest
-     - 1.760 and 3.697 GHz
-     - 1.409 and 2.896 GHz
-     - 2.169 and 4.564 GHz
+     - 1.760 and 3.696 GHz
+     - 1.384 and 2.848 GHz
+     - 2.184 and 4.594 GHz
    * - Least band overlap, in band steps
-     - 1.31
-     - 0.98
-     - 1.84
+     - 1.30
+     - 1.35
+     - 1.66
    * - Null (band, code), fine gain there
      - 35, 24, 104 MHz/V
-     - 53, 35, 85 MHz/V
-     - 14, 37, 124 MHz/V
+     - 55, 29, 90 MHz/V
+     - 13, 32, 116 MHz/V
    * - Track width code, its gate width
      - 0, 107 ps
-     - 0, 164 ps
-     - 1, 91 ps
+     - 0, 152 ps
+     - 2, 131 ps
    * - Fixed step c of the fit at the track code (advance positive)
-     - -5.2 ps
-     - -13.0 ps
-     - -6.2 ps
+     - -5.3 ps
+     - -14.1 ps
+     - -22.6 ps
    * - Lock margin and slope of the bench's points
-     - 69.1 ps, 1.27
-     - 51.0 ps, 1.17
-     - 75.5 ps, 1.49
+     - 69.1 ps, 1.272
+     - 59.5 ps, 1.226
+     - 104.1 ps, 1.509
    * - Lock margin and slope of the model
-     - 69.1 ps, 1.24
-     - 51.0 ps, 1.06
-     - 75.5 ps, 1.37
-   * - Lock margin and slope of the two-harmonic fit
-     - 73.0 ps, 1.62
-     - 56.6 ps, 1.87
-     - 85.8 ps, 2.49
-   * - Width law: tau, rms misfit of the fraction (printed only)
-     - 0.5 ps, 0.24
-     - 0.5 ps, 0.073
-     - 0.5 ps, 0.38
+     - 69.1 ps, 1.271
+     - 59.5 ps, 1.222
+     - 104.1 ps, 1.509
+   * - Lock margin and slope of the two-harmonic fit (``lock_margin_ps``)
+     - 72.9 ps, 1.61
+     - 58.8 ps, 1.95
+     - 82.1 ps, 2.74
    * - Largest linear reference step, cycles to settle a 20 ps step
      - 20 ps, 2
-     - 15 ps, 1
-     - 15 ps, 3
+     - 0 ps, 1
+     - 20 ps, 4
    * - TDC stage delay
      - 39.6 ps
      - 55.4 ps
      - 28.9 ps
    * - DAC pole, DAC step
-     - 3.44 MHz, 15.7 mV
-     - 2.46 MHz, 16.8 mV
-     - 4.66 MHz, 14.2 mV
+     - 3.39 MHz, 15.7 mV
+     - 2.40 MHz, 15.7 mV
+     - 4.66 MHz, 15.6 mV
    * - Window A and B less two ring periods
-     - +9.1 ps, +10.8 ps
-     - -11.2 ps, -9.6 ps
-     - +24.3 ps, +25.5 ps
+     - +9.7 ps, +10.7 ps
+     - -11.4 ps, -9.7 ps
+     - +24.6 ps, +25.5 ps
+   * - Injection in A, ring periods after A's ring interval opens (model,
+       both lock points)
+     - 0.58
+     - 0.62
+     - 0.59
    * - Peak impulse sensitivity
-     - 1.38 ps/fC
-     - 1.52 ps/fC
-     - 1.33 ps/fC
+     - 1.37 ps/fC
+     - 1.61 ps/fC
+     - 1.21 ps/fC
    * - Free-running jitter over one reference cycle
      - 1.92 ps
-     - 2.08 ps
-     - 1.75 ps
+     - 2.20 ps
+     - 1.61 ps
    * - D error at lock, track gear bandwidth
      - 0.97 counts, 10.3 kHz
-     - 0.71 counts, 6.4 kHz
-     - 0.94 counts, 15.1 kHz
+     - 0.70 counts, 6.4 kHz
+     - 0.93 counts, 15.5 kHz
    * - Random jitter estimate: ring, reference, DAC, TDC
      - 1.67, 0.70, 0.07, 0.44 ps
-     - 1.80, 0.66, 0.06, 0.33 ps
-     - 1.59, 0.82, 0.08, 0.36 ps
+     - 1.91, 0.68, 0.07, 0.31 ps
+     - 1.48, 0.84, 0.07, 0.35 ps
    * - Random jitter estimate, total (specification: at most 4 ps)
      - 1.86 ps
-     - 1.95 ps
-     - 1.83 ps
+     - 2.05 ps
+     - 1.74 ps
    * - Cold-start lock, fast and slow placement (specification: at most 60 us)
-     - 12.50 and 12.50 us
-     - 12.47 and 13.73 us
-     - 13.05 and 13.60 us
+     - 12.47 and 13.57 us
+     - 13.02 and 13.02 us
+     - 12.50 and 12.47 us
    * - Wake-up lock, +1% and -1% (specification: at most 2 us)
-     - 1.69 and 1.69 us
      - 1.66 and 1.66 us
-     - 1.69 and 1.69 us
+     - 1.66 and 1.66 us
+     - 1.66 and 1.66 us
 
-The random jitter takes the slope of the bench's points, as before. At every
-corner the model's slope lies within 10% of the points' (0.97 at tt, 0.91
-at ss, 0.92 at ff) and its margin equals the points'. The
-two-harmonic fit's margin, which the phase-transfer bench prints as
-``lock_margin_ps``, is 3.8 ps (tt), 5.6 ps (ss) and 10.4 ps (ff)
-wider, because the fit overshoots the points at the fold.
+The model's slope lies within 0.3% of the points' at every corner, and its
+margin equals the points'. The two-harmonic fit's margin, which the
+phase-transfer bench prints as ``lock_margin_ps``, is 3.8 ps wider at tt
+and 0.7 ps and 22 ps narrower at ss and ff, because the fit misses the
+points near the fold. At ff the track code is pw 2, whose slope of 1.51 at
+the null lies just over the 1.5 that the track width allows, and no code
+meets both bounds there.
 
-At ss both wake-ups leave the window (the ring locks 0.06% fast, and 1% is
-64 ps a reference cycle against a window of -59 to +51 ps), so the logic
-counts and places the ring again, which it does within 1.66 us. ``endet``
-at the exact ss null stays low without a swallow, because the enable bench
-puts the injection 51 ps before A opens and the model's lock point leaves
-it there. The logic's swallow offset of 0 puts it inside A at the 0.3%
-placement, and every ss case of the logic bench passes with the stored set.
+Every wake-up locks in 1.66 us, and the 16 divider start states of the
+logic bench all put the injection 0.56 to 0.61 ring periods into A. With
+the earlier window model (windows timed from one release phase), the same
+ss set gives 2.11 us for the +1% wake-up and 2.02 us for the -1% one.
 
-The ss +1% wake-up is marginal all the same. A fourth ss run, through the
-sign-off model bench (``python3 -m aalu.bench model``, two processes),
-fitted the same transfer with a DAC pole of 2.40 MHz and the injection
-49.0 ps before A. Its rj_ps was 1.95 ps and its cold starts 12.47 and
-13.73 us, but the +1% wake-up took 2.92 us (-1%: 1.66 us). After the new
-placement the aligner read endet low for about 220 reference cycles,
-stepping the windows one ring period a retry, and spent 240 cycles in
-alignment against 44 with the stored set. The model places the injection in A only to within half
-a ring period (see the limits), so it cannot tell which of the two the
-transistors would do.
-
-At tt the ring noise dominates the estimate. The free-running ring gathers
-about 1.9 ps of timing jitter every reference cycle, and the injection
-removes it only at the slope of the phase transfer.
+At tt and ss the ring noise dominates the estimate. The free-running ring
+gathers about 1.9 to 2.2 ps of timing jitter every reference cycle, and the
+injection removes it only at the slope of the phase transfer.
 
 CPU of one corner
 -----------------
@@ -373,24 +402,29 @@ CPU of one corner
      - tt
      - ss
      - ff
+   * - Bias block and DAC operating points
+     - 2 s
+     - 3 s
+     - 3 s
    * - Ring table (64 bands, three vtunes)
-     - 437 s
-     - 490 s
-     - 554 s
+     - 403 s
+     - 424 s
+     - 587 s
    * - TDC sweep, phase transfer, DAC and enable
-     - 622 s
-     - 628 s
-     - 838 s
+     - 543 s
+     - 548 s
+     - 937 s
    * - Impulse sensitivity, ring and DAC noise
-     - 221 s
-     - 256 s
-     - 284 s
+     - 229 s
+     - 305 s
+     - 356 s
    * - Whole model bench
+     - 1181 s
      - 1282 s
-     - 1376 s
-     - 1680 s
+     - 1885 s
 
-The noise benches stay under the 6 CPU minutes allowed.
+The three runs shared the machine with other simulations. The noise
+benches stay under the 6 CPU minutes allowed.
 
 Limits
 ------
@@ -400,84 +434,60 @@ Limits
   the window taken from the points is a lower bound. The fit's margin is
   no better estimate, because its overshoot is set by the fit and not by
   the ring. More injections near the fold would settle it.
+- Around the null the curve follows the five-point parabola, whose bend is
+  set by a few points. Within 10 ps of the null the slope runs from 1.18 to
+  1.38 at tt, 0.94 to 1.51 at ss and 1.31 to 1.69 at ff, so at ss
+  ``linear_step_ps`` reads 0 although the slope at the null is the bench's.
 - The width law says little. Its tau ends on the lower bound of its scan
   (0.5 ps) at every corner, where alpha is 1 at every width, and the
   measured fractions lie between 0.94 and 1.46. The law is printed with
   its misfit and the model uses each code's measured points.
 - The ring noise bench holds stage 3 at static levels, so each bias point
-  is quasi-static. The bias block's own noise is not in the ring term (see
-  the failures below). The refrx and pulse generator noise is not in the
-  estimate at all.
+  is quasi-static. The bias block's own noise is not in the ring term. The
+  refrx and pulse generator noise is not in the estimate at all.
 - The TDC term takes the D error as white at the frame rate. The track
   gear's shift is read from ``rtl/tracking.sv``, so an override at the top
   level is not seen.
-- The release is fitted at one ring phase, and the injection's place in A
-  can differ from the transistors' by up to half a ring period.
-
-Runs
-----
-
-- tt, first run: the parameter set was written and the logic bench took
-  it. Its window model was blind to the step (first failure below), and it
-  printed 1.94 ps of random jitter with the fit's slope of 0.88.
-- ff, first run: written, then replaced. It tracked at pw 2 with
-  c = -50.5 ps, a margin of 28.8 ps and slopes of 1.57 (points) and 2.17
-  (fit), and printed 2.51 ps of random jitter with the fit's slope.
-- tt and ff, second runs: written, with the two-harmonic fit as the
-  transfer. At ff the fit's slope at the null was 2.62 against 1.47 from the
-  points, so ``linear_step_ps`` was 0 and a 20 ps step did not settle.
-- ss: stopped three times, first at the enable check and then twice in the
-  phase transfer (failures below).
-- Transfer, first attempt, on the ss set that a sign-off run of the model
-  bench wrote: the fit bent onto the tangent of the points at its null,
-  which kept the fit's margin (56.6 ps) and gave the points' slope (1.17).
-  The logic bench passed the cold starts (12.47 and 13.73 us) and the +1%
-  wake-up (1.66 us) and missed the -1% wake-up (2.92 us, see the failures).
-- Transfer, second attempt (the present one), on the same set: margin
-  51.0 ps and slope 1.06. The -1% wake-up locked in 1.66 us and the +1%
-  one missed in 2.92 us, by way of a count, a new placement and a long
-  alignment.
-- Third runs at tt, ss and ff (one process each): written, figures above.
-  They replace every earlier set and give the first ss set. The whole
-  logic bench around the three sets (``LOGIC_PLANT=model``) first missed
-  ``target_between_bands`` on a false slip (last failure below), and with
-  the slip flag mended it passes all 46 cases.
-- Fourth ss run, the sign-off model bench in the build folder: not written
-  to the tests, +1% wake-up missed at 2.92 us (above).
+- The enable bench feeds the divider and the enable generator from 100 uA
+  sources, and it still times the window from the earlier block, so only
+  the window lag and lengths come from it. The window's lead on the
+  injection comes from the lock-phase rule, not from a bench.
 
 Design failures
 ---------------
 
+- The ss wake-ups leave the lock window (the ring locks 0.06% fast, and 1%
+  is 64 ps a reference cycle against a window of about -59 to +51 ps), so
+  the logic counts and places the ring again. The windows were timed from
+  the divider's release at one ring phase, and the ss enable bench put the
+  injection about 50 ps before A opens, so the lock point that the new
+  placement reached left ``endet`` low. The aligner then stepped the
+  windows one period a retry, ``endet`` read low for about 220 reference
+  cycles, and the +1% wake-up of one fresh ss fit took 2.92 us. The
+  windows and the release now follow the lock phase, so A holds the
+  injection at both lock points and the alignment passes on its first
+  check.
+- The blend of the parabolas through the five points nearest each point
+  gave a slope at the null of 1.06 against the bench's 1.17 at ss and 1.37
+  against 1.49 at ff, because the blend adds the slope of the level
+  difference between the two parabolas. The curve now carries a knot at
+  the null with the bench's slope.
+- A cubic through the raw points of an arc turned back at a stray point in
+  the fold and crossed zero rising a second time. The curve now passes
+  through the arc's least-squares monotone fit where a point strays.
+- The model's fits ran at 100 uA while the loop bench fitted at the bias
+  block's outputs (90 uA at ss, 110 uA at ff), so the model's lock and
+  jitter figures came from a plant that the loop does not run. The fits now
+  take the bias block's outputs.
 - The two-harmonic fit of the ss phase transfer has a slope of 1.87 at the
-  null (1.70 after the width law's scaling) against 1.17 from the points,
-  and at ff 2.62 against 1.47, where every phase step rang and
-  ``linear_step_ps`` was 0. The transfer now follows the points. A sign-off
-  run of the model bench with the scaled fit missed the ss +1% wake-up at
-  2.92 us. The points' transfer gives the same 2.92 us whenever the aligner
-  takes the long way round (see the results), so the slope was not the
-  only cause of that miss.
-- The first transfer kept the fit and bent it onto the points' tangent over
-  a span bounded by half the fit's next extremes. At ss the fit has a
-  shelf of -26 ps around an error of -80 ps, so the bend ended 11 ps below
-  the lock point, and its taper reached a slope of 2.6 at -62 ps. After the
-  -1% wake-up the ring locked there, the lock alternated between two phases
-  18 ps apart, and the lock flag took 2.92 us. Between -65 and -50 ps the
-  fit also lies up to 14 ps below the curve through the points, and the
-  ring meets that part of the arc whenever it locks off the null. The
-  transfer is now a curve through the points over the whole half period.
-- The slip flag put the unstable points a quarter period from the null of
-  zero drift and followed the phase unfolded over every ring period that
-  the ring had run at. Through the band search the unfolded phase moved
-  away from the wrapped one, and after a placement between bands at tt the
-  flag's boundary sat at -37 ps, where the ring had locked. The logic bench
-  saw a slip with the lock flag high that never happened. The flag now
-  marks a crossing of the falling zero of the track code's transfer (56 ps
-  at tt) on the wrapped error.
-- The first window model opened A one and a half periods plus the CMOS path
-  after the rising edge that enters state 2. Both edges that set its length
-  then came before the injection, so D read zero at every frequency. The
-  window edges now follow the falling edge that clocks the retiming latch,
-  which puts the injection between them.
+  null against 1.17 from the points, and at ff 2.62 against 1.47, where
+  every phase step rang and ``linear_step_ps`` was 0. The transfer follows
+  the points.
+- The slip flag once put the unstable points a quarter period from the null
+  of zero drift and followed the phase unfolded over every ring period,
+  which drifted through the band search, so the logic bench saw a slip that
+  never happened. The flag now marks a crossing of the falling zero of the
+  track code's transfer on the wrapped error.
 - Ring noise moved a ring edge to just before the reference edge, and
   folding the edge time into one period dropped it. The divider lost a
   count and ``endet`` toggled from frame to frame with no slip. Edges are
@@ -487,20 +497,9 @@ Design failures
   the phase.
 - ``.noise`` of the ring fed by the bias block never reached an operating
   point (NaN in the HBT temperature node, then six minutes of gmin
-  stepping). The ring noise bench feeds the ring and buffers from 100 uA
-  sources like the other ring benches. The DAC noise bench keeps the bias
+  stepping). The ring noise bench feeds the ring and buffers from sources
+  set to the bias block's outputs. The DAC noise bench keeps the bias
   block, whose operating point converges there.
-- The enable bench's second A and B openings fell after the end of the run
-  with 13.3 ns after the measure start. The run now lasts 17.8 ns after it.
-- At ss the enable bench's injection falls 41 ps before A opens. The check
-  first required it inside A and stopped the fit. It now takes any place
-  within two periods before A, which still times the release.
-- The phase-step bench of the first fits stopped at one width code with
-  "timestep too small" in the pulse generator. The fit now comes from the
-  phase-transfer bench.
-- At ss the phase-transfer bench stops with "only 6 pulses within 10% of the
-  median width" (gate widths from 74 to 110 ps), and on a later pulse
-  generator netlist with "only 4 pulses" (82 to 162 ps). The pulse widths
-  at ss wandered from pulse to pulse. The present pulse generator holds its
-  driver's gates at replica levels between pulses, and the third ss run
-  kept 8 to 12 points a code.
+- At ss the enable bench's injection falls about 50 ps before A opens. The
+  check first required it inside A and stopped the fit. It now takes any
+  place within two periods before A, which still times the window lag.
