@@ -94,6 +94,12 @@ def test_swallow_offset_keeps_both_lock_points_in_window_a():
     assert plants.swallow_offset(chosen) == 1
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fitted_model_holds_both_lock_points_in_a_without_a_swallow(corner):
+    # the model's windows follow the lock phase, so no swallow is needed at either lock point
+    assert plants.swallow_offset(plants.choose(corner, "model")) == 0
+
+
 class Blind:
     """A plant whose window A never holds the injection."""
 
