@@ -126,7 +126,7 @@ def bias_params(currents):
 
 
 def preset_point(folder, corner, code):
-    """Operating point of the bias block and the DAC at one code: the DAC output, its mirror gate and the bias outputs."""
+    """Operating point of the bias block and the DAC at one code: DAC output, mirror gate and bias outputs."""
     figures = spice.run(folder, PRESET_DECK, params={"code": code}, corner=corner)
     names = ["dac_out", "dac_gate"] + [f"bias_{name}" for name in BIAS_OUTPUTS]
     missing = [name for name in names if name not in figures]

@@ -206,8 +206,8 @@ def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS, null_slope=
     Along each arc of split_fold the step is a monotone cubic through the points, or through
     their least-squares monotone fit where a point strays, so it keeps the points' own
     window. The rising arc carries one more knot at its null with the five-point slope
-    there (or null_slope). Between the arcs (the
-    fold) the step passes from one end level to the next along a smooth step.
+    there (or null_slope). Between the arcs (the fold) the step passes from one end level
+    to the next along a smooth step.
     """
     fold = period_s / 2
     spacing = fold / points
@@ -243,8 +243,8 @@ def transfer_table(errors_s, steps_s, period_s, points=TABLE_POINTS, null_slope=
         for k in range(len(positions) - 1):
             start, stop = positions[k], positions[k + 1]
             if stop > start:
-                pieces.append((start, stop, lambda e, start=start, stop=stop, ends=values[k:k + 2], tangents=slopes[k:k + 2]:
-                               hermite(start, stop, *ends, *tangents, e)))
+                pieces.append((start, stop, lambda e, start=start, stop=stop, levels=values[k:k + 2],
+                               tangents=slopes[k:k + 2]: hermite(start, stop, *levels, *tangents, e)))
         ends.append(((positions[0], values[0]), (positions[-1], values[-1])))
     for k, (_, (start, first)) in enumerate(ends):
         stop, last = ends[(k + 1) % len(ends)][0]
