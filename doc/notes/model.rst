@@ -375,6 +375,33 @@ estimate.
      - 1.66 and 1.66 us
      - 1.66 and 1.66 us
 
+The sets fitted with 100 uA references, which the model used before, are
+kept here once for comparison (third model bench runs, same benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 100 uA
+     - tt
+     - ss
+     - ff
+   * - Null (band, code), track code, c
+     - 35, 24, pw 0, -5.2 ps
+     - 53, 35, pw 0, -13.0 ps
+     - 14, 37, pw 1, -6.2 ps
+   * - Lock margin and slope of the bench's points
+     - 69.1 ps, 1.27
+     - 51.0 ps, 1.17
+     - 75.5 ps, 1.49
+   * - Random jitter estimate, total
+     - 1.86 ps
+     - 1.95 ps
+     - 1.83 ps
+
+At tt the bias block gives 99.9 uA, so the two sets agree. At ss and ff the
+null moves by one and two bands, and at ff the track code moves from pw 1
+to pw 2.
+
 The model's slope lies within 0.3% of the points' at every corner, and its
 margin equals the points'. The two-harmonic fit's margin, which the
 phase-transfer bench prints as ``lock_margin_ps``, is 3.8 ps wider at tt
