@@ -398,9 +398,9 @@ kept here once for comparison (third model bench runs, same benches).
      - 1.95 ps
      - 1.83 ps
 
-At tt the bias block gives 99.9 uA, so the two sets agree. At ss and ff the
-null moves by one and two bands, and at ff the track code moves from pw 1
-to pw 2.
+At tt the bias block gives 99.9 uA, so the two sets agree. The null moves
+by two bands at ss and by one at ff, and at ff the track code moves from
+pw 1 to pw 2.
 
 The model's slope lies within 0.3% of the points' at every corner, and its
 margin equals the points'. The two-harmonic fit's margin, which the
