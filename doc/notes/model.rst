@@ -415,6 +415,42 @@ logic bench all put the injection 0.56 to 0.61 ring periods into A. With
 the earlier window model (windows timed from one release phase), the same
 ss set gives 2.11 us for the +1% wake-up and 2.02 us for the -1% one.
 
+The sign-off model bench (``signoff sim signoff/aalu_relock.toml model
+--corner NAME``, two processes, the fits and then the logic bench around
+the set it fitted) was run once at each corner after the sets were written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sign-off model bench
+     - tt
+     - ss
+     - ff
+   * - ``cold_lock_us`` (worse of the two placements)
+     - 13.57
+     - 13.04
+     - 12.50
+   * - ``wake_lock_us`` (worse of +1% and -1%)
+     - 1.664
+     - 1.741
+     - 1.664
+   * - ``rj_ps``
+     - 1.862
+     - 2.047
+     - 1.741
+   * - ``lock_margin_ps`` (two-harmonic fit)
+     - 72.92
+     - 58.78
+     - 82.12
+   * - CPU of the whole bench
+     - 1197 s
+     - 1424 s
+     - 1901 s
+
+Its sets equal the stored ones but for the ss TDC stage delay, 5 fs
+shorter, with which the ss +1% wake-up takes 12 reference cycles more
+(1.741 us).
+
 At tt and ss the ring noise dominates the estimate. The free-running ring
 gathers about 1.9 to 2.2 ps of timing jitter every reference cycle, and the
 injection removes it only at the slope of the phase transfer.
