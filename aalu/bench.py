@@ -30,14 +30,14 @@ def cpu_seconds():
 
 
 # MODEL BENCH
-def model():
+def model(processes=2):
     from aalu import model as loop_model
     from benches.logic import run as logic_bench
 
     corner = spice.corner_name()
     folder = run_folder("model")
     try:
-        params, _, _ = loop_model.run_bench(corner, folder, emit, processes=2)
+        params, _, _ = loop_model.run_bench(corner, folder, emit, processes=processes)
     except (loop_model.ParameterError, ValueError) as error:
         # The simulations ran but a fit could not be made. The figures printed
         # so far stand, and the rows of the missing ones fail.
@@ -65,14 +65,14 @@ def model():
 
 
 # LOOP BENCH
-def loop():
+def loop(processes=2):
     from aalu import loop as closed_loop
 
-    closed_loop.run(spice.corner_name(), run_folder("loop"), emit)
+    closed_loop.run(spice.corner_name(), run_folder("loop"), emit, processes=processes)
     emit("cpu_s", cpu_seconds())
 
 
-def behavioural():
+def behavioural(processes=1):
     from aalu import cosim
 
     figures = cosim.run_loop(run_folder("loop_behavioural"), ROOT / "benches" / "loop_behavioural.sp",
@@ -88,10 +88,11 @@ BENCHES = {"model": model, "loop": loop, "behavioural": behavioural}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     start = time.time()
     try:
-        BENCHES[args.bench]()
+        BENCHES[args.bench](processes=args.processes)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

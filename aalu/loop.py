@@ -1,6 +1,7 @@
 """Closed loop from the corner's fitted null: the transistor deck or its behavioural reference."""
 
 import concurrent.futures
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -30,14 +31,16 @@ MAX_STEP = "1n"         # the quiet lead-in takes long steps, the running ring l
 REFERENCE_LEAD = 22
 INJECT_AFTER = 11
 START = 20e-9           # after the wake, the ring runs and the first injection comes before this
-CYCLES = 14             # reference cycles simulated after START
 SETTLED = 8             # cycles judged for drift, spur and power
-# The reference steps late by STEP_S before the settled cycles, and the ring's
-# response over RESPONSE_CYCLES is compared with the model's from the corner's
-# own phase transfer. 15 ps keeps the error inside the transfer's linear part at
-# every corner (a quarter of the lock margin or less), and is still seven times
-# the lock drift limit, so the delta-sigma dither does not swamp it.
+# The reference steps late by STEP_S at the reference edge STEP_EDGE after the
+# wake, once the lock point has settled from the first injection, and the
+# ring's response over RESPONSE_CYCLES is compared with the model's from the
+# corner's own phase transfer. The run ends SETTLED cycles after the response.
+# 15 ps keeps the error inside the transfer's linear part at every corner (a
+# quarter of the lock margin or less), and is still seven times the lock drift
+# limit, so the delta-sigma dither does not swamp it.
 STEP_S = 15e-12
+STEP_EDGE = 7
 RESPONSE_CYCLES = 3
 # The hold switch is open while the logic is in reset and closes three logic
 # cycles after it.
@@ -61,12 +64,14 @@ FREE_RUN = 12e-9
 # with the supplies ramped from another level or over another time.
 START_SETTINGS = ({}, {"tramp": "2e-09"}, {"supply_floor": "0.8"}, {"tramp": "5e-10"})
 
-# At the null D reads zero, so D's sign and the code's move are shown by a second
-# run that starts TRACKING_PULL of the lock margin beyond the lock window's centre
-# on the fast side, where D reads about one count.
-TRACKING_CORNERS = ("tt",)
+# D reads about zero at the null, so two short runs show D's sign and the
+# code's move, one started TRACKING_PULL of the lock margin fast of the null and
+# one as far slow. Their steps per injection, read from the ring's own periods
+# over their last NULL_CYCLES, also place the locked ring's null, from which the
+# main run starts.
 TRACKING_PULL = 0.75
-TRACKING_CYCLES = 8
+TRACKING_CYCLES = 4
+NULL_CYCLES = 3
 
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
@@ -203,14 +208,16 @@ class TransferStep:
         return float(injfit.transfer_curve(self.fit, [error_s])[0][0])
 
 
-def step_edge(tref, tstop):
-    """Index and time of the first stepped reference edge, so that the response ends before the settled cycles."""
-    edges = int(np.floor((tstop - tref) / TREF)) + 1
-    # the last edge has no ring edge 16 periods on, so the delays stop one short
-    index = edges - 1 - SETTLED - RESPONSE_CYCLES
-    if index < 2:
-        raise LoopError(f"a run of {tstop * 1e9:.1f} ns leaves no room for the phase step")
-    return index, tref + index * TREF
+def step_timing(first_edge):
+    """Time of the stepped reference edge and the run's end, from the first reference edge after the wake.
+
+    The step comes STEP_EDGE edges after the first, and the run holds the response and
+    SETTLED judged cycles after it.
+    """
+    if STEP_EDGE < 3:
+        raise LoopError(f"a step at edge {STEP_EDGE} leaves no cycles before it to take the trend from")
+    step_at = first_edge + STEP_EDGE * TREF
+    return step_at, first_edge + (STEP_EDGE + RESPONSE_CYCLES + SETTLED) * TREF
 
 
 def model_response(fit, period_s, step_s, cycles):
@@ -230,16 +237,15 @@ def step_agreement(time, wave, ref_edges, delays, step):
     holds the correction of its own injection. The model's entry for the moved ring
     before that injection is therefore left out. The delay's drift over the two
     cycles before the step (the lock point still following the bias) is taken out
-    of the transistor response.
+    of the transistor response. The model ring runs at the period that the
+    transistor ring's own step per injection before the reference step gives.
     """
     index = int(np.searchsorted(ref_edges, step["at"] - TREF / 2))
     if index < 3 or index + RESPONSE_CYCLES > delays.size:
         raise LoopError("the run holds no whole response to the reference step")
     trend = (delays[index - 1] - delays[index - 3]) / 2
     transistor = delays[index - 1:index + RESPONSE_CYCLES] - trend * np.arange(RESPONSE_CYCLES + 1)
-    before = (time >= ref_edges[index - 1] - 2 * TREF) & (time < ref_edges[index - 1])
-    vtune = mean_over(time, wave["v(vtune)"], before)
-    period = 1.0 / (F0 + step["kvco"] * (vtune - step["null_vtune"]))
+    period = T0 - step["ring_step"] / RATIO
     modelled = model_response(step["fit"], period, step["size"], RESPONSE_CYCLES + 2)
     modelled = [modelled[0]] + modelled[2:]
     return {
@@ -272,6 +278,10 @@ def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
     delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=RATIO)
     figures["lock_drift_ps"] = measure.lock_drift(delays, last=SETTLED) * 1e12
     if step is not None:
+        before = (ring_edges > step["at"] - 2 * TREF) & (ring_edges < step["at"])
+        held = (injections > step["at"] - 2 * TREF) & (injections < step["at"])
+        step = dict(step, ring_step=injection_step(ring_edges[before], injections[held]))
+        figures["step_before_ps"] = step["ring_step"] * 1e12
         agreement = step_agreement(time, wave, ref_edges, delays, step)
         figures["agreement_pct"] = agreement["agreement_pct"]
         figures["step_ps"] = agreement["step_ps"]
@@ -288,6 +298,8 @@ def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
     # spur and power over the settled cycles
     window = time >= time[-1] - SETTLED * TREF
     figures["spur_dbc"] = measure.spur_dbc(time, wave["ring"], FREF, F0, cycles=SETTLED)
+    judged = time[-1] - SETTLED * TREF
+    figures.update(lock_point(ring_edges[ring_edges > judged], injections[injections > judged]))
     total = 0.0
     for name in BLOCKS_VDDA:
         power = vdd * mean_over(time, wave[f"i(va_{name})"], window) * 1e3
@@ -303,14 +315,19 @@ def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
     if abs(total - figures["analog_power_mw"]) > 0.01 * figures["analog_power_mw"]:
         raise LoopError(f"block powers add to {total:.2f} mW against {figures['analog_power_mw']:.2f} mW")
 
-    # windows against the injection
-    figures.update(window_share(time, wave, ring_edges, injections, vddd, logic_start))
-    figures["capture_margin_ns"] = capture_margin(time, wave, vddd, logic_start) * 1e9
-    figures.update(window_check(time, wave, vddd, logic_start))
-
     figures.update(tracking(time, wave, wake, expected_sign))
     figures["hold_open_share"] = float(np.mean(wave["v(hold)"][time >= logic_start] > vddd / 2))
-    return figures
+
+    # windows against the injection
+    misses = []
+    for part in (lambda: window_share(time, wave, ring_edges, injections, vddd, logic_start),
+                 lambda: {"capture_margin_ns": capture_margin(time, wave, vddd, logic_start) * 1e9},
+                 lambda: window_check(time, wave, vddd, logic_start)):
+        try:
+            figures.update(part())
+        except LoopError as error:
+            misses.append(str(error))
+    return figures, misses
 
 
 def window_share(time, wave, ring_edges, injections, vddd, after):
@@ -341,16 +358,7 @@ def window_share(time, wave, ring_edges, injections, vddd, after):
             differences.append((fall - rise) - later[0])
     if not differences:
         raise LoopError("no window B follows a window A")
-    periods = np.diff(ring_edges)
-    usual = float(np.median(periods))
-    steps = []
-    for moment in injections:
-        index = int(np.searchsorted(ring_edges, moment)) - 1
-        if 0 <= index and index + 2 < ring_edges.size:
-            steps.append(periods[index] + periods[index + 1] - 2 * usual)
-    if not steps:
-        raise LoopError("no injection inside the ring's edges")
-    step = float(np.median(steps))
+    step = injection_step(ring_edges, injections)
     difference = float(np.median(differences))
     figures = {
         "injection_in_a_ps": float(np.median(positions)) * 1e12,
@@ -363,6 +371,97 @@ def window_share(time, wave, ring_edges, injections, vddd, after):
     if abs(step) >= 10e-12:
         figures["correction_share"] = difference / step
     return figures
+
+
+def injection_step(ring_edges, injections):
+    """Median lengthening of the two ring periods that hold each injection, against the median period.
+
+    A ring running fast of the reference comes out positive. In lock the 16 periods of a
+    reference cycle add up to that cycle, so the step is 16 times the ring's own period
+    error, and the null is where it is zero.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    if ring_edges.size < 4:
+        raise LoopError(f"only {ring_edges.size} ring edges to read the step from")
+    periods = np.diff(ring_edges)
+    usual = float(np.median(periods))
+    steps = []
+    for moment in np.asarray(injections, dtype=float):
+        index = int(np.searchsorted(ring_edges, moment)) - 1
+        if 0 <= index and index + 2 < ring_edges.size:
+            steps.append(periods[index] + periods[index + 1] - 2 * usual)
+    if not steps:
+        raise LoopError("no injection inside the ring's edges")
+    return float(np.median(steps))
+
+
+def lock_point(ring_edges, injections):
+    """Delay from each injection to the next rising ring edge, its median, and which of the two lock points it is.
+
+    The injection acts alike on both halves of the ring cycle, so the ring can lock with
+    its rising edge either soon after the injection (lock point 0) or half a period later
+    (lock point 1).
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    delays = []
+    for moment in np.asarray(injections, dtype=float):
+        later = ring_edges[ring_edges > moment]
+        if later.size:
+            delays.append(later[0] - moment)
+    if not delays:
+        raise LoopError("no ring edge follows an injection")
+    delay = float(np.median(delays)) % T0
+    return {"lock_point": float(delay >= T0 / 2), "lock_point_delay_ps": delay * 1e12}
+
+
+def locked_null(points):
+    """Code at which the step per injection is zero, by a line through (code, step) points of two runs.
+
+    A higher code runs the ring faster and lengthens the step, so the slope must be positive.
+    """
+    if len(points) != 2:
+        raise LoopError(f"the null needs two runs, got {len(points)}")
+    (code_a, step_a), (code_b, step_b) = points
+    if not all(np.isfinite([code_a, step_a, code_b, step_b])):
+        raise LoopError("a run gave no step or code")
+    if code_a == code_b:
+        raise LoopError("the two runs ran at the same code")
+    slope = (step_b - step_a) / (code_b - code_a)
+    if slope <= 0:
+        raise LoopError(f"the step falls by {-slope * 1e12:.2f} ps a code as the code rises")
+    return code_a - step_a / slope, slope
+
+
+def late_step(time, wave, vddd, wake, cycles=NULL_CYCLES):
+    """Step per injection, lock point and mean code over the last reference cycles of a run."""
+    after = max(time[-1] - cycles * TREF, wake)
+    ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
+    ring_edges = ring_edges[ring_edges > after]
+    injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
+    injections = injections[injections > after]
+    figures = {"step_ps": injection_step(ring_edges, injections) * 1e12,
+               "code": mean_over(time, wave["codeval"], time >= after)}
+    figures.update(lock_point(ring_edges, injections))
+    return figures
+
+
+def tracking_run(time, wave, vddd, wake):
+    """Figures of a tracking run (its late step and lock point, D and the code's move, the window share) and misses.
+
+    D must take the sign of the ring's own error, which the step per injection gives.
+    A run whose enable generator gives no whole A and B windows has no window share,
+    and the reason is returned as a miss.
+    """
+    figures = late_step(time, wave, vddd, wake)
+    figures.update(tracking(time, wave, wake, float(np.sign(figures["step_ps"]))))
+    ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
+    injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
+    try:
+        figures.update(window_share(time, wave, ring_edges[ring_edges > wake], injections[injections > wake],
+                                    vddd, wake + START))
+    except LoopError as error:
+        return figures, [str(error)]
+    return figures, []
 
 
 def tracking(time, wave, wake, expected_sign):
@@ -395,14 +494,21 @@ def dac_point(folder, corner, code):
     return operating
 
 
-def null_preset(corner, workdir, emit):
-    """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer.
+def bias_currents(corner, workdir):
+    """Tail references of the ring, the buffers and the pulse generator from the bias block at the corner, in A.
 
-    The ring fit takes its tail references from the bias block at the corner,
-    whose outputs follow the sheet resistance (90 uA at ss, 110 uA at ff).
+    They follow the sheet resistance (90 uA at ss, 110 uA at ff), and every fit that
+    stands for the loop's blocks takes them as its currents.
     """
+    low = dac_point(Path(workdir) / "dac0", corner, 0)
+    return {name: low[f"bias_{name}"] for name in ("ring", "buf", "pg")}
+
+
+def null_preset(corner, workdir, emit):
+    """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer."""
+    workdir = Path(workdir)
+    currents = bias_currents(corner, workdir)
     low, high = (dac_point(workdir / f"dac{code}", corner, code) for code in (0, 63))
-    currents = {name: low[f"bias_{name}"] for name in ("ring", "buf", "pg")}
     for name, value in currents.items():
         emit(f"bias_{name}_ua", value * 1e6)
     null = fits.ring_null(corner, workdir / "null", processes=1, currents=currents)
@@ -414,75 +520,98 @@ def null_preset(corner, workdir, emit):
     return null, null_code, volts_per_code, currents
 
 
-def run(corner, workdir, emit):
+def run(corner, workdir, emit, processes=2):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
     vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
     null, null_code, volts_per_code, currents = null_preset(corner, workdir, emit)
-
-    # the track width comes from the phase transfer at this corner's null
-    transfer = injfit.phase_transfer(corner, workdir / "injection", processes=2, null=null, currents=currents)
-    pulse_width = int(transfer["track_code"])
-    for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
-        emit(f"transfer_{name}", transfer[name])
+    kvco = null["kvco"]
 
     wake = LEAD_IN + TRAMP
-    tstop = wake + START + CYCLES * TREF
-    tref = wake + TREF_START[corner] - REFERENCE_LEAD * TREF
-    _, step_at = step_edge(tref, tstop)
+    first_edge = wake + TREF_START[corner]
+    tref = first_edge - REFERENCE_LEAD * TREF
+    step_at, tstop = step_timing(first_edge)
     params = {"tstop": f"{tstop:.4e}", "tref": f"{tref:.4e}", "twake": f"{LEAD_IN:.4e}",
               "tramp": f"{TRAMP:.4e}", "trst": f"{tref + TREF / 2:.4e}", "tmax": MAX_STEP,
               "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
-    presets = {"band": null["band"], "pw": pulse_width, "track_after": 0, "hold": HOLD_OPEN,
+    short = dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}", step_size="0")
+    presets = {"band": null["band"], "track_after": 0, "hold": HOLD_OPEN,
                "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
 
-    # the deck's own null, from its free-running ring at the fitted null's code
-    fitted = start_code(null_code, 0.0, null["kvco"], volts_per_code)
-    vtune = dac_point(workdir / "preset_free", corner, fitted)["dac_out"]
-    period = free_period(corner, workdir / "free", dict(presets, code=fitted), dict(params, vtune0=f"{vtune:.4f}"))
-    null_code = fitted + (F0 - 1 / period) / (null["kvco"] * volts_per_code)
+    # phase transfer beside the free run
+    fitted = start_code(null_code, 0.0, kvco, volts_per_code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        transfer_job = pool.submit(injfit.phase_transfer, corner, workdir / "injection", processes=1,
+                                   null=null, currents=currents)
+        free_job = pool.submit(free_period, corner, workdir / "free", dict(presets, pw=0, code=fitted),
+                               dict(params, vtune0=f"{preset_vtune(workdir / 'preset_free', corner, fitted):.4f}"))
+        transfer, period = transfer_job.result(), free_job.result()
+    pulse_width = int(transfer["track_code"])
+    presets["pw"] = pulse_width
+    for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
+        emit(f"transfer_{name}", transfer[name])
+    free_code = fitted + (F0 - 1 / period) / (kvco * volts_per_code)
     emit("free_period_ps", period * 1e12)
-    emit("deck_null_code", null_code)
+    emit("free_null_code", free_code)
+    emit("cpu_fits_s", injfit.cpu_seconds())
 
-    # The run starts at the deck's own null, where the net correction and D are
-    # near zero, and the acquire gear holds the code there.
+    # tracking runs on either side of the lock window's centre
     centre = -transfer["c_ps"] * 1e-12
-    code = start_code(null_code, 0.0, null["kvco"], volts_per_code)
-    emit("start_offset_codes", code - null_code)
-    runs = {"deck": (code, params)}
-    if corner in TRACKING_CORNERS:
-        pulled = centre + TRACKING_PULL * transfer["lock_margin_ps"] * 1e-12
-        fast = start_code(null_code, pulled, null["kvco"], volts_per_code)
-        emit("tracking_offset_codes", fast - null_code)
-        runs["tracking"] = (fast, dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}",
-                                       step_size="0"))
+    pull = TRACKING_PULL * transfer["lock_margin_ps"] * 1e-12
+    sides = {"fast": start_code(free_code, centre + pull, kvco, volts_per_code),
+             "slow": start_code(free_code, centre - pull, kvco, volts_per_code)}
+    for side, code in sides.items():
+        emit(f"tracking_{side}_start_code", code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(processes, 2))) as pool:
+        jobs = {side: pool.submit(run_code, workdir / f"tracking_{side}", corner, presets, short, code)
+                for side, code in sides.items()}
+        for job in jobs.values():
+            job.result()
+    points = []
+    for side in sides:
+        time, wave = waveforms(workdir / f"tracking_{side}" / "loop.txt")
+        figures, misses = tracking_run(time, wave, vddd, wake)
+        points.append((figures["code"], figures["step_ps"] * 1e-12))
+        for name, value in figures.items():
+            emit(f"tracking_{side}_{name}", value)
+        for miss in misses:
+            print(f"tracking_{side}: no window figures: {miss}", file=sys.stderr)
+    locked, step_per_code = locked_null(points)
+    emit("locked_null_code", locked)
+    emit("step_per_code_ps", step_per_code * 1e12)
+    emit("cpu_tracking_s", injfit.cpu_seconds())
 
-    # vtune is preset to the code's DAC output, and the DAC holds it from the hold
-    # switch's closing on, so the supply step's coupling onto the filter has
-    # decayed through the filter's pole before the ring wakes.
-    decks = {}
-    for name, (start, deck_params) in runs.items():
-        vtune = dac_point(workdir / f"preset_{name}", corner, start)["dac_out"]
-        decks[name] = (dict(presets, code=start), dict(deck_params, vtune0=f"{vtune:.4f}"),
-                       1.0 if null["kvco"] * (vtune - null["vtune"]) > 0 else -1.0)
-
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        pending = {name: pool.submit(run_deck, workdir / name, deck_presets, deck_params, corner, 4500)
-                   for name, (deck_presets, deck_params, _) in decks.items()}
-        settings = {name: job.result() for name, job in pending.items()}
-
+    # main run from the locked null
+    code = int(min(63, max(0, round(locked))))
+    emit("start_code", code)
+    emit("start_offset_codes", code - locked)
+    setting = run_code(workdir / "deck", corner, presets, params, code)
     time, wave = waveforms(workdir / "deck" / "loop.txt")
     fit = transfer["codes"][pulse_width]["fit"]
-    step = {"at": step_at, "size": STEP_S, "fit": fit, "kvco": null["kvco"], "null_vtune": null["vtune"]}
-    figures = analyse(time, wave, vdd, vddd, decks["deck"][2], wake=wake, step=step)
-    figures["start_setting"] = float(settings["deck"])
-    if "tracking" in decks:
-        time, wave = waveforms(workdir / "tracking" / "loop.txt")
-        for name, value in tracking(time, wave, wake, decks["tracking"][2]).items():
-            figures[f"tracking_{name}"] = value
+    step = {"at": step_at, "size": STEP_S, "fit": fit}
+    figures, misses = analyse(time, wave, vdd, vddd, float(np.sign(code - locked)), wake=wake, step=step)
+    figures["start_setting"] = float(setting)
     for name, value in figures.items():
         emit(name, value)
+    for miss in misses:
+        print(f"main run: no window figures: {miss}", file=sys.stderr)
+    emit("cpu_main_s", injfit.cpu_seconds())
     return figures
+
+
+def preset_vtune(folder, corner, code):
+    """vtune preset of a run: the code's DAC output at the corner."""
+    return dac_point(folder, corner, code)["dac_out"]
+
+
+def run_code(workdir, corner, presets, params, code, timeout=7200):
+    """Run the loop deck from one code, with vtune preset to its DAC output; return the start setting that ran.
+
+    The DAC holds vtune from the hold switch's closing on, so the supply step's coupling
+    onto the filter has decayed through the filter's pole before the ring wakes.
+    """
+    vtune = preset_vtune(Path(workdir).parent / f"preset_{Path(workdir).name}", corner, code)
+    return run_deck(workdir, dict(presets, code=code), dict(params, vtune0=f"{vtune:.4f}"), corner, timeout)
 
 
 def run_deck(workdir, presets, params, corner, timeout):

@@ -98,15 +98,17 @@ def unit_slope_fit(slope=1.0, advance=0.0, period=loop.T0):
     return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period}
 
 
-def test_step_edge_leaves_the_settled_cycles_after_the_response():
-    index, at = loop.step_edge(1.5e-9, 1.5e-9 + 20 * loop.TREF)
-    assert index == 20 - loop.SETTLED - loop.RESPONSE_CYCLES
-    assert at == pytest.approx(1.5e-9 + index * loop.TREF)
+def test_step_timing_puts_the_judged_cycles_after_the_response():
+    step_at, tstop = loop.step_timing(1.5e-9)
+    assert step_at == pytest.approx(1.5e-9 + loop.STEP_EDGE * loop.TREF)
+    cycles_after = (tstop - step_at) / loop.TREF
+    assert cycles_after == pytest.approx(loop.RESPONSE_CYCLES + loop.SETTLED)
 
 
-def test_step_edge_refuses_a_short_run():
+def test_step_timing_refuses_a_step_without_cycles_before_it(monkeypatch):
+    monkeypatch.setattr(loop, "STEP_EDGE", 2)
     with pytest.raises(loop.LoopError):
-        loop.step_edge(1.5e-9, 1.5e-9 + 10 * loop.TREF)
+        loop.step_timing(1.5e-9)
 
 
 def test_model_response_full_correction_in_one_cycle():
@@ -157,7 +159,7 @@ def step_case(recovery, trend=0.0):
         delays[k] += error
     time = np.linspace(0, 130e-9, 1301)
     wave = {"v(vtune)": np.full(time.size, 1.4)}
-    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "kvco": 1e8, "null_vtune": 1.4}
+    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "ring_step": 0.0}
     return time, wave, edges, delays, spec
 
 
@@ -348,3 +350,81 @@ def test_run_deck_fails_when_no_setting_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.cosim, "run_loop", run_loop)
     with pytest.raises(loop.LoopError):
         loop.run_deck(tmp_path, {}, {}, "tt", 10)
+
+
+def test_step_agreement_refuses_a_ring_outside_the_model_window():
+    time, wave, edges, delays, spec = step_case(1.0)
+    # a slope-0.1 fit corrects at most 3.2 ps a cycle
+    spec = dict(spec, fit=unit_slope_fit(0.1), ring_step=10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.step_agreement(time, wave, edges, delays, spec)
+
+
+# STEP PER INJECTION AND THE LOCKED NULL
+def test_injection_step_reads_the_lengthening_with_its_sign():
+    for step_ps in (24.0, -12.0):
+        _, _, edges, injections = share_wave(step_ps, 0.0)
+        assert loop.injection_step(edges, injections) == pytest.approx(step_ps * 1e-12, abs=0.2e-12)
+
+
+def test_injection_step_without_an_injection_inside_the_edges_fails():
+    _, _, edges, injections = share_wave(10.0, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.injection_step(edges, injections + 1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.injection_step(edges[:3], injections)
+
+
+def test_lock_point_tells_the_two_halves_apart():
+    edges = 400e-12 * np.arange(200)
+    early = loop.lock_point(edges, edges[10::16] - 120e-12)
+    assert early["lock_point"] == 0.0
+    assert early["lock_point_delay_ps"] == pytest.approx(120.0, abs=1e-6)
+    late = loop.lock_point(edges, edges[10::16] - 330e-12)
+    assert late["lock_point"] == 1.0
+    assert late["lock_point_delay_ps"] == pytest.approx(330.0, abs=1e-6)
+
+
+def test_lock_point_needs_a_ring_edge_after_an_injection():
+    with pytest.raises(loop.LoopError):
+        loop.lock_point(400e-12 * np.arange(10), [5e-9])
+
+
+def test_locked_null_between_two_runs_in_either_order():
+    # 4 ps a code, zero step at code 30.5
+    fast, slow = (34.0, 14e-12), (26.0, -18e-12)
+    for points in ((fast, slow), (slow, fast)):
+        code, slope = loop.locked_null(points)
+        assert code == pytest.approx(30.5)
+        assert slope == pytest.approx(4e-12)
+
+
+def test_locked_null_outside_the_two_runs():
+    code, _ = loop.locked_null([(20.0, -40e-12), (24.0, -24e-12)])
+    assert code == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(26.0, 14e-12), (34.0, -18e-12)],      # step falls as the code rises
+    [(30.0, 1e-12), (30.0, 2e-12)],
+    [(30.0, float("nan")), (34.0, 2e-12)],
+    [(30.0, 1e-12)],
+])
+def test_locked_null_refuses_bad_runs(points):
+    with pytest.raises(loop.LoopError):
+        loop.locked_null(points)
+
+
+def test_late_step_reads_the_last_cycles():
+    time, wave, edges, injections = share_wave(20.0, 0.0, frames=6)
+    wave["ring"] = np.zeros_like(time)
+    for rise in edges:
+        wave["ring"][(time >= rise) & (time < rise + 200e-12)] = 1.0
+    wave["ring"] -= 0.5
+    for moment in injections:
+        wave["v(injrep)"][(time >= moment) & (time < moment + 300e-12)] = VDDD
+    # the last four cycles run from 51.2 ns, and the code steps up at 60 ns
+    wave["codeval"] = np.where(time < 60e-9, 30.0, 32.0)
+    figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
+    assert figures["step_ps"] == pytest.approx(20.0, abs=1.0)
+    assert figures["code"] == pytest.approx(30.0 + 2.0 * 16.8 / 25.6, abs=0.01)
