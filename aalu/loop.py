@@ -448,20 +448,28 @@ def late_step(time, wave, vddd, wake, cycles=NULL_CYCLES):
 def tracking_run(time, wave, vddd, wake):
     """Figures of a tracking run (its late step and lock point, D and the code's move, the window share) and misses.
 
-    D must take the sign of the ring's own error, which the step per injection gives.
-    A run whose enable generator gives no whole A and B windows has no window share,
-    and the reason is returned as a miss.
+    D must take the sign of the ring's own error, which the step per injection gives,
+    and so must A - B from the en_a and en_b pulses (window_sign 1). A run whose enable
+    generator gives no whole A and B windows has no window figures, and the reason is
+    returned as a miss.
     """
     figures = late_step(time, wave, vddd, wake)
-    figures.update(tracking(time, wave, wake, float(np.sign(figures["step_ps"]))))
+    expected = float(np.sign(figures["step_ps"]))
+    figures.update(tracking(time, wave, wake, expected))
     ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
     injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
+    misses = []
     try:
         figures.update(window_share(time, wave, ring_edges[ring_edges > wake], injections[injections > wake],
                                     vddd, wake + START))
+        figures["window_sign"] = float(np.sign(figures["window_difference_ps"])) * expected
     except LoopError as error:
-        return figures, [str(error)]
-    return figures, []
+        misses.append(str(error))
+    try:
+        figures.update(window_check(time, wave, vddd, wake + START))
+    except LoopError as error:
+        misses.append(str(error))
+    return figures, misses
 
 
 def tracking(time, wave, wake, expected_sign):
