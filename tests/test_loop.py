@@ -415,16 +415,40 @@ def test_locked_null_refuses_bad_runs(points):
         loop.locked_null(points)
 
 
-def test_late_step_reads_the_last_cycles():
-    time, wave, edges, injections = share_wave(20.0, 0.0, frames=6)
+def ring_run(step_ps, difference_ps, frames=6):
+    """A share_wave run with the ring and injrep drawn as waveforms."""
+    time, wave, edges, injections = share_wave(step_ps, difference_ps, frames=frames)
     wave["ring"] = np.zeros_like(time)
     for rise in edges:
         wave["ring"][(time >= rise) & (time < rise + 200e-12)] = 1.0
     wave["ring"] -= 0.5
     for moment in injections:
         wave["v(injrep)"][(time >= moment) & (time < moment + 300e-12)] = VDDD
+    return time, wave
+
+
+def test_late_step_reads_the_last_cycles():
+    time, wave = ring_run(20.0, 0.0)
     # the last four cycles run from 51.2 ns, and the code steps up at 60 ns
     wave["codeval"] = np.where(time < 60e-9, 30.0, 32.0)
     figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
     assert figures["step_ps"] == pytest.approx(20.0, abs=1.0)
     assert figures["code"] == pytest.approx(30.0 + 2.0 * 16.8 / 25.6, abs=0.01)
+
+
+def test_tracking_run_window_sign_against_the_ring_error():
+    for step_ps, difference_ps, sign in ((20.0, 20.0, 1.0), (20.0, -20.0, -1.0), (-20.0, -20.0, 1.0)):
+        time, wave = ring_run(step_ps, difference_ps)
+        figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
+        assert figures["step_ps"] == pytest.approx(step_ps, abs=1.0)
+        assert figures["window_sign"] == sign
+        assert figures["d_sign"] == 0.0
+        assert misses
+
+
+def test_tracking_run_without_windows_lists_the_miss():
+    time, wave = ring_run(20.0, 20.0)
+    wave["v(en_a)"][:] = 0.0
+    figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
+    assert "window_sign" not in figures and "correction_share" not in figures
+    assert any("window" in miss for miss in misses)
