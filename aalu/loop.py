@@ -199,13 +199,21 @@ def window_check(time, wave, vddd, after):
 
 
 class TransferStep:
-    """The corner's phase-transfer fit in the model's step(error, period, pw) form."""
+    """The corner's phase-transfer points in the model's step(error, period, pw) form.
+
+    The step follows the curve that the model draws through the bench's own points
+    (model.transfer_table), because the two-harmonic fit misses the slope of a near
+    sawtooth and would lock the model ring on a slope of up to twice the bench's.
+    """
 
     def __init__(self, fit):
-        self.fit = fit
+        if len(fit.get("errors", ())) < 5 or len(fit["errors"]) != len(fit.get("advances", ())):
+            raise LoopError("the phase-transfer fit holds too few points for the model's curve")
+        self.period = fit["period"]
+        self.table = model.transfer_table(list(fit["errors"]), list(fit["advances"]), self.period)
 
     def step(self, error_s, period_s=None, pw=None):
-        return float(injfit.transfer_curve(self.fit, [error_s])[0][0])
+        return model.table_step(self.table, error_s, self.period)
 
 
 def step_timing(first_edge):
@@ -230,12 +238,25 @@ def model_response(fit, period_s, step_s, cycles):
     return model.step_response(transfer.step, period_s, locked, step_s, cycles)
 
 
+def holds_correction(time, wave, vddd, ref_edges, delays, step_at):
+    """Whether the ring edge of the stepped reference edge's delay comes after its own injection's release."""
+    index = int(np.searchsorted(ref_edges, step_at - TREF / 2))
+    if index >= delays.size:
+        raise LoopError("the run holds no delay at the stepped reference edge")
+    releases = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=False)
+    releases = releases[releases > ref_edges[index]]
+    if releases.size == 0:
+        raise LoopError("no injection follows the stepped reference edge")
+    return bool(ref_edges[index] + delays[index] > releases[0])
+
+
 def step_agreement(time, wave, ref_edges, delays, step):
     """Transistor and model responses to the reference step and the largest difference in % of the step.
 
-    Each delay runs to the ring edge just after the next reference edge, so it already
-    holds the correction of its own injection. The model's entry for the moved ring
-    before that injection is therefore left out. The delay's drift over the two
+    Where the ring edge of each delay comes after the release of its own injection
+    (step["corrected"]), the delay already holds that injection's correction, and the
+    model's entry for the moved ring before the injection is left out. Where it comes
+    before, the model's entries are taken as they are. The delay's drift over the two
     cycles before the step (the lock point still following the bias) is taken out
     of the transistor response. The model ring runs at the period that the
     transistor ring's own step per injection before the reference step gives.
@@ -247,7 +268,7 @@ def step_agreement(time, wave, ref_edges, delays, step):
     transistor = delays[index - 1:index + RESPONSE_CYCLES] - trend * np.arange(RESPONSE_CYCLES + 1)
     period = T0 - step["ring_step"] / RATIO
     modelled = model_response(step["fit"], period, step["size"], RESPONSE_CYCLES + 2)
-    modelled = [modelled[0]] + modelled[2:]
+    modelled = [modelled[0]] + modelled[2:] if step["corrected"] else modelled[:-1]
     return {
         "agreement_pct": model.agreement_pct(modelled, transistor, step["size"]),
         "step_ps": step["size"] * 1e12,
@@ -280,8 +301,10 @@ def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
     if step is not None:
         before = (ring_edges > step["at"] - 2 * TREF) & (ring_edges < step["at"])
         held = (injections > step["at"] - 2 * TREF) & (injections < step["at"])
-        step = dict(step, ring_step=injection_step(ring_edges[before], injections[held]))
+        step = dict(step, ring_step=injection_step(ring_edges[before], injections[held]),
+                    corrected=holds_correction(time, wave, vddd, ref_edges, delays, step["at"]))
         figures["step_before_ps"] = step["ring_step"] * 1e12
+        figures["step_delay_corrected"] = float(step["corrected"])
         agreement = step_agreement(time, wave, ref_edges, delays, step)
         figures["agreement_pct"] = agreement["agreement_pct"]
         figures["step_ps"] = agreement["step_ps"]

@@ -94,8 +94,10 @@ def test_waveforms_rejects_a_wrong_column_count(tmp_path):
 # REFERENCE STEP AGAINST THE MODEL
 
 def unit_slope_fit(slope=1.0, advance=0.0, period=loop.T0):
-    """A one-harmonic transfer whose slope at zero error is `slope`."""
-    return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period}
+    """A near-sawtooth transfer, advance + slope * e over the 33 points from -80 to 80 ps, folding back between."""
+    errors = np.linspace(-80e-12, 80e-12, 33)
+    return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period,
+            "errors": errors.tolist(), "advances": (advance + slope * errors).tolist()}
 
 
 def test_step_timing_puts_the_judged_cycles_after_the_response():
@@ -159,7 +161,7 @@ def step_case(recovery, trend=0.0):
         delays[k] += error
     time = np.linspace(0, 130e-9, 1301)
     wave = {"v(vtune)": np.full(time.size, 1.4)}
-    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "ring_step": 0.0}
+    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "ring_step": 0.0, "corrected": True}
     return time, wave, edges, delays, spec
 
 
@@ -185,6 +187,26 @@ def test_step_agreement_half_recovery_against_full():
     # the model corrects fully, the ring half: 1.5 ps off on a 3 ps step
     figures = loop.step_agreement(*step_case(0.5))
     assert figures["agreement_pct"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_step_agreement_before_the_correction_keeps_the_moved_entry():
+    # the ring edge of each delay precedes its injection, so the first stepped delay shows the whole step
+    time, wave, edges, delays, spec = step_case(1.0)
+    delays[11:] = delays[10:-1]
+    delays[10] = 100e-12 - spec["size"]
+    spec = dict(spec, corrected=False)
+    figures = loop.step_agreement(time, wave, edges, delays, spec)
+    assert figures["model_response_ps"][1] == pytest.approx(-3.0, abs=0.01)
+    assert figures["step_response_ps"][1] == pytest.approx(-3.0, abs=0.01)
+    assert figures["agreement_pct"] < 1.0
+    # read as if corrected, the same delays are a whole cycle late against the model
+    assert loop.step_agreement(time, wave, edges, delays, dict(spec, corrected=True))["agreement_pct"] > 90.0
+
+
+def test_transfer_step_needs_the_points():
+    fit = unit_slope_fit(1.0)
+    with pytest.raises(loop.LoopError):
+        loop.TransferStep(dict(fit, errors=fit["errors"][:3], advances=fit["advances"][:3]))
 
 
 def test_step_agreement_needs_the_whole_response():
