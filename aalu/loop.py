@@ -456,15 +456,30 @@ def locked_null(points):
 
 
 def late_step(time, wave, vddd, wake, cycles=NULL_CYCLES):
-    """Step per injection, lock point and mean code over the last reference cycles of a run."""
+    """Step per injection from the ring's median period, lock point, mean code and delay change over the last cycles.
+
+    In lock the 16 periods of a reference cycle add up to that cycle, so a ring whose
+    other periods run at the median needs TREF - 16 times the median from each
+    injection. Unlike the lengthening of the periods that hold an injection, this
+    holds for a run that has not locked as well, so both tracking runs give a
+    point for the null. drift_ps is the largest cycle-to-cycle change of the
+    reference-to-ring delay over the same cycles, a few ps in lock.
+    """
     after = max(time[-1] - cycles * TREF, wake)
     ring_edges = measure.crossings(time, wave["ring"], 0.0, rising=True)
-    ring_edges = ring_edges[ring_edges > after]
+    ring_edges = ring_edges[ring_edges > wake]
+    late_edges = ring_edges[ring_edges > after]
+    if late_edges.size < 2 * RATIO:
+        raise LoopError(f"only {late_edges.size} ring edges in the last {cycles} cycles")
     injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
     injections = injections[injections > after]
-    figures = {"step_ps": injection_step(ring_edges, injections) * 1e12,
-               "code": mean_over(time, wave["codeval"], time >= after)}
-    figures.update(lock_point(ring_edges, injections))
+    ref_edges = measure.crossings(time, wave["v(ref)"], vddd / 2, rising=True)
+    ref_edges = ref_edges[ref_edges > wake]
+    delays = measure.ref_to_ring_delays(ref_edges, ring_edges, ratio=RATIO)
+    figures = {"step_ps": (TREF - RATIO * float(np.median(np.diff(late_edges)))) * 1e12,
+               "code": mean_over(time, wave["codeval"], time >= after),
+               "drift_ps": measure.lock_drift(delays, last=cycles - 1) * 1e12}
+    figures.update(lock_point(late_edges, injections))
     return figures
 
 

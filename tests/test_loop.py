@@ -437,39 +437,71 @@ def test_locked_null_refuses_bad_runs(points):
         loop.locked_null(points)
 
 
-def ring_run(step_ps, difference_ps, frames=6):
-    """A share_wave run with the ring and injrep drawn as waveforms."""
-    time, wave, edges, injections = share_wave(step_ps, difference_ps, frames=frames)
-    wave["ring"] = np.zeros_like(time)
+def ring_run(natural_ps, difference_ps, cycles=12):
+    """A ring of natural_ps periods held by an injection 200 ps after each reference edge, with A and B windows.
+
+    The period that holds each injection takes the whole step, so the ring stays locked
+    and the step is TREF less 16 natural periods.
+    """
+    natural = natural_ps * 1e-12
+    step = loop.TREF - 16 * natural
+    references = 1e-9 + loop.TREF * np.arange(cycles)
+    injections = references + 200e-12
+    edges, moment = [], 0.05e-9
+    while moment < cycles * loop.TREF + 1e-9:
+        edges.append(moment)
+        held = np.any((injections >= moment) & (injections < moment + natural))
+        moment += natural + (step if held else 0.0)
+    time = np.linspace(0.0, cycles * loop.TREF + 1e-9, 240001)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["ring"] = np.full_like(time, -0.5)
     for rise in edges:
-        wave["ring"][(time >= rise) & (time < rise + 200e-12)] = 1.0
-    wave["ring"] -= 0.5
+        wave["ring"][(time >= rise) & (time < rise + natural / 2)] = 0.5
+    for moment in references:
+        wave["v(ref)"][(time >= moment) & (time < moment + 3.2e-9)] = VDDD
     for moment in injections:
-        wave["v(injrep)"][(time >= moment) & (time < moment + 300e-12)] = VDDD
+        wave["v(injrep)"][(time >= moment) & (time < moment + 100e-12)] = VDDD
+    for moment in injections[::2]:
+        wave["v(en_a)"][(time > moment - 300e-12) & (time < moment + 500e-12 + difference_ps * 1e-12)] = VDDD
+        wave["v(en_b)"][(time > moment + 3.0e-9) & (time < moment + 3.8e-9)] = VDDD
     return time, wave
 
 
 def test_late_step_reads_the_last_cycles():
-    time, wave = ring_run(20.0, 0.0)
-    # the last four cycles run from 51.2 ns, and the code steps up at 60 ns
-    wave["codeval"] = np.where(time < 60e-9, 30.0, 32.0)
+    for natural_ps, step_ps in ((398.75, 20.0), (401.0, -16.0)):
+        time, wave = ring_run(natural_ps, 0.0)
+        # the last four cycles run from 52.2 ns, and the code steps up at 60 ns
+        wave["codeval"] = np.where(time < 60e-9, 30.0, 32.0)
+        figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
+        assert figures["step_ps"] == pytest.approx(step_ps, abs=0.5)
+        assert figures["code"] == pytest.approx(30.0 + 2.0 * (time[-1] - 60e-9) / (4 * loop.TREF), abs=0.01)
+        assert figures["drift_ps"] < 0.1
+
+
+def test_late_step_of_a_ring_that_slips():
+    time, wave = ring_run(398.75, 0.0)
+    # injections that never move the ring leave it running 0.3% fast of the reference
+    wave["v(injrep)"][:] = 0.0
+    wave["v(injrep)"][(time % loop.TREF) < 100e-12] = VDDD
+    ring = np.sign(np.sin(2 * np.pi * time / 398.75e-12)) / 2
+    wave["ring"] = ring
     figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
-    assert figures["step_ps"] == pytest.approx(20.0, abs=1.0)
-    assert figures["code"] == pytest.approx(30.0 + 2.0 * 16.8 / 25.6, abs=0.01)
+    assert figures["step_ps"] == pytest.approx(20.0, abs=0.5)
+    assert figures["drift_ps"] == pytest.approx(20.0, abs=0.5)
 
 
 def test_tracking_run_window_sign_against_the_ring_error():
-    for step_ps, difference_ps, sign in ((20.0, 20.0, 1.0), (20.0, -20.0, -1.0), (-20.0, -20.0, 1.0)):
-        time, wave = ring_run(step_ps, difference_ps)
+    for natural_ps, difference_ps, sign in ((398.75, 20.0, 1.0), (398.75, -20.0, -1.0), (401.0, -16.0, 1.0)):
+        time, wave = ring_run(natural_ps, difference_ps)
         figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
-        assert figures["step_ps"] == pytest.approx(step_ps, abs=1.0)
         assert figures["window_sign"] == sign
+        assert figures["window_difference_ps"] == pytest.approx(difference_ps, abs=1.0)
         assert figures["d_sign"] == 0.0
         assert misses
 
 
 def test_tracking_run_without_windows_lists_the_miss():
-    time, wave = ring_run(20.0, 20.0)
+    time, wave = ring_run(398.75, 20.0)
     wave["v(en_a)"][:] = 0.0
     figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
     assert "window_sign" not in figures and "correction_share" not in figures
