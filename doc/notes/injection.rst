@@ -369,6 +369,15 @@ Open points
   ring. Acquisition on a wide code needs its own run with the loop.
 - Supply pushing at ss is 0.76 %/V against 0.6 %/V, with an ideal bias. The
   pushing with the bias block and the DAC in place is not measured.
+- In the loop bench at ff (bias block's currents, null given) pw 0 was
+  listed as missed, because its gate width fell from 67 to 28 ps over the
+  train, and pw 1 passed the slope bound (1.57), so the track width was pw 2
+  (margin 88.5 ps, slope 1.50, fixed step -19.8 ps). The same bench took
+  pw 0 at tt (72.9 ps, 1.27, -5.5 ps) and ss (68.0 ps, 1.34, -12.8 ps), in
+  315, 322 and 504 s of CPU at one process.
+- The loop bench compares its reference step with the model through the
+  model's own curve through these points, not through the two-harmonic fit,
+  whose slope at the null of the near sawtooth runs well above the points'.
 - One corner takes under 5 CPU minutes only with the null given. At ff it
   takes 208 s with the rail-to-rail gate and 279 s with the pulse generator
   of the current cut, against 308 s and 338 s when the null is searched
