@@ -628,7 +628,9 @@ def run(corner, workdir, emit, processes=2):
     emit("cpu_tracking_s", injfit.cpu_seconds())
 
     # main run from the locked null
-    code = int(min(63, max(0, round(locked))))
+    if not -0.5 <= locked < 63.5:
+        raise LoopError(f"the locked null at code {locked:.1f} lies outside the DAC")
+    code = int(round(locked))
     emit("start_code", code)
     emit("start_offset_codes", code - locked)
     setting = run_code(workdir / "deck", corner, presets, params, code)
