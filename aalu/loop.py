@@ -256,15 +256,17 @@ def step_agreement(time, wave, ref_edges, delays, step):
     Where the ring edge of each delay comes after the release of its own injection
     (step["corrected"]), the delay already holds that injection's correction, and the
     model's entry for the moved ring before the injection is left out. Where it comes
-    before, the model's entries are taken as they are. The delay's drift over the two
-    cycles before the step (the lock point still following the bias) is taken out
-    of the transistor response. The model ring runs at the period that the
+    before, the model's entries are taken as they are. The delay's drift (the lock
+    point following the ring's own speed-up) is taken out of the transistor response.
+    It is the slope of a line through the delays after the response, because the two
+    cycles before the step still hold the last of the start's ringing at tt. The model ring runs at the period that the
     transistor ring's own step per injection before the reference step gives.
     """
     index = int(np.searchsorted(ref_edges, step["at"] - TREF / 2))
-    if index < 3 or index + RESPONSE_CYCLES > delays.size:
+    if index < 3 or index + RESPONSE_CYCLES + 3 > delays.size:
         raise LoopError("the run holds no whole response to the reference step")
-    trend = (delays[index - 1] - delays[index - 3]) / 2
+    after = delays[index + RESPONSE_CYCLES:]
+    trend = float(np.polyfit(np.arange(after.size), after, 1)[0])
     transistor = delays[index - 1:index + RESPONSE_CYCLES] - trend * np.arange(RESPONSE_CYCLES + 1)
     period = T0 - step["ring_step"] / RATIO
     modelled = model_response(step["fit"], period, step["size"], RESPONSE_CYCLES + 2)

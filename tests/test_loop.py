@@ -153,13 +153,13 @@ def step_case(recovery, trend=0.0):
     steady drift of `trend` a cycle.
     """
     step = 3e-12
-    edges = 1.5e-9 + loop.TREF * np.arange(20)
-    delays = 100e-12 + trend * np.arange(19)
+    edges = 1.5e-9 + loop.TREF * np.arange(29)
+    delays = 100e-12 + trend * np.arange(28)
     error = -step
-    for k in range(10, 19):
+    for k in range(10, 28):
         error = error * (1 - recovery)
         delays[k] += error
-    time = np.linspace(0, 130e-9, 1301)
+    time = np.linspace(0, 190e-9, 1901)
     wave = {"v(vtune)": np.full(time.size, 1.4)}
     spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "ring_step": 0.0, "corrected": True}
     return time, wave, edges, delays, spec
@@ -177,10 +177,19 @@ def test_step_agreement_unrecovered_response_is_a_full_miss():
     assert figures["step_response_ps"][1] == pytest.approx(-3.0)
 
 
-def test_step_agreement_takes_out_the_drift_before_the_step():
+def test_step_agreement_takes_out_the_lock_point_drift():
     figures = loop.step_agreement(*step_case(1.0, trend=2e-12))
     assert figures["agreement_pct"] < 1.0
     assert figures["step_trend_ps"] == pytest.approx(2.0)
+
+
+def test_step_agreement_ringing_before_the_step_is_no_drift():
+    time, wave, edges, delays, spec = step_case(1.0)
+    # the two cycles before the step differ by 4 ps, which is no drift of the lock point
+    delays[7:9] += np.array([-2e-12, 2e-12])
+    figures = loop.step_agreement(time, wave, edges, delays, spec)
+    assert figures["step_trend_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["agreement_pct"] < 1.0
 
 
 def test_step_agreement_half_recovery_against_full():
