@@ -1,57 +1,398 @@
 Closed loop on transistors
 ==========================
 
-The loop bench (``python3 -m aalu.bench loop``) fits the ring at the corner,
-finds the band and vtune of the 2.5 GHz null, turns that vtune into a DAC
-code with the DAC's own transfer at the corner (``benches/loop_preset.sp``),
-and runs ``benches/loop.sp``: every analog block as transistors, the loop
-logic in d_cosim, and the start method of ``doc/notes/startup.rst``. It
-prints the lock drift over the last eight reference cycles, the reference
-spur of the last eight cycles, the analog power, the capture-to-sample
-margin, where the injection falls in window A, and the run's CPU seconds.
+The loop bench (``python3 -m aalu.bench loop``) runs ``benches/loop.sp`` at
+one corner: every analog block as transistors, the loop logic in d_cosim,
+and the standby lead-in of ``doc/notes/startup.rst``. The bias block, the
+DAC and the pulse generator come up with the supplies, the logic closes the
+hold switch about 100 ns before the other blocks wake at 300 ns, and the
+ring starts on settled bias lines and a DAC that holds vtune at the start
+code. A corner takes five kinds of run, one after the other.
 
-Lock window of the injection
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Length after the wake
+     - What it gives
+   * - Ring null fit and DAC operating points
+     - none (ring bench and ``benches/loop_preset.sp``)
+     - band, fitted null code, kvco, the DAC's volts per code, the bias
+       block's tail references
+   * - Phase transfer at the fitted null, four width codes
+     - none (``benches/phase_transfer.sp``, 30 ns each)
+     - track width, lock margin, slope, fixed step ``c`` and the fit that
+       the model response uses
+   * - Free run, no injection, at the fitted null's code
+     - 12 ns
+     - a first estimate of the deck's own null, for placing the tracking
+       runs
+   * - Tracking runs, fast and slow
+     - 45.6 ns each
+     - D and the code's move on either side of the lock window, the step
+       per injection over the last three cycles of each, and from the two
+       the locked ring's null
+   * - Main run, from the locked null
+     - 116.7 ns
+     - lock drift, spur, power, the response to the reference step, the lock
+       point, the window figures
+
+Locked null
+-----------
+
+The main run starts at the code where the locked ring needs no correction
+from its injections. Each tracking run reads its step per injection from the
+ring's own periods over its last three reference cycles. The step is the
+lengthening of the two periods that hold an injection against the run's
+median period, positive for a ring that runs fast. In lock the 16 periods of
+a reference cycle add up to that cycle, so the step is 16 times the ring's
+own period error. A line through the (code, step) points of the two runs
+gives the null and the deck's own step per code.
+
+- The fast run starts 0.75 of the lock margin fast of the lock window's
+  centre (``-c``) and the slow run as far slow, both counted from the free
+  run's null with the fit's gain.
+- The line is drawn through the mean code over the same three cycles, so a
+  code that the tracking loop moves is taken where it is.
+- A slope that is not positive fails the bench.
+
+We do not start the main run from the free run's null any longer. The ring's
+period keeps falling for tens of ns after the wake, so a free run read 6 to
+12 ns after the wake places the null too slow. The free run at ss (code 29,
+no injection, 48 ns) gave the mean periods below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the wake
+     - 4 to 8 ns
+     - 12 to 16 ns
+     - 20 to 24 ns
+     - 28 to 32 ns
+     - 36 to 40 ns
+     - 44 to 48 ns
+   * - Mean ring period
+     - 404.13 ps
+     - 403.62 ps
+     - 403.37 ps
+     - 403.27 ps
+     - 403.13 ps
+     - 402.97 ps
+
+An exponential through these points settles at 402.8 to 403.0 ps with a time
+constant of 16 to 23 ns. Between the free run's window and the main run's
+judged cycles the ring speeds up by about 0.25%, which is the 11.5 ps step at
+each injection that the earlier ss runs carried. The deck's gain is also not
+the fit's. At ss the two tracking runs gave 3.15 ps a code against the 4.2 ps
+that the fit's kvco and the DAC's transfer give.
+
+Tracking and lock point
+-----------------------
+
+At the null D reads about zero, so the two tracking runs show D's sign and
+the code's move. Each prints D's mean over the logic frames after the first
+20 ns, its sign against the sign of the run's own step (``d_sign``, 1 when
+right), the code's move and whether it moves towards the null
+(``code_towards_null``). Every run also prints which of the two lock points
+it took. The injection acts alike on both halves of the ring cycle, so the
+ring can lock with its rising edge soon after the injection (lock point 0) or
+half a period later (lock point 1). ``lock_point_delay_ps`` is the median
+delay from the injection to the next rising ring edge.
+
+The window figures of each run show whether window A holds the injection's
+step: ``correction_step_ps`` is the step read from the ring's periods,
+``window_difference_ps`` is A - B from the en_a and en_b pulse lengths, and
+``correction_share`` is their ratio. A run whose enable generator gives no
+whole A and B windows prints the reason on stderr and leaves these figures
+out.
+
+Reference step and the model
 ----------------------------
 
-The loop bench now runs the phase-transfer bench at the corner's null
-(``aalu.injfit.phase_transfer``) and takes its track width. With stage 0's
-tail cut during the pulse (``doc/notes/injection.rst``) the tt track width
-is pw 0, with a lock margin of 42.1 ps, a slope of 1.02 and a fixed advance
-of 12.5 ps, against 4 ps and 0.43 on the first cut. The run therefore starts
-at the null code rather than six codes slow of it.
+The reference steps late by 15 ps at the seventh reference edge after the
+wake, 44.8 ns after the first, when the lock point has settled from the
+first injection. The ring's response over the next three cycles is compared
+with the model's from the corner's own phase transfer at the track width,
+and the largest difference in % of the step is ``agreement_pct``. The run
+then holds the eight judged cycles. The model ring runs at the period that
+the transistor ring's own step per injection over the two cycles before the
+step gives (``step_before_ps``), so the model locks where the transistors
+do. The lock point's own drift, the slope of a line through the delays after
+the response, is taken out of the transistor response.
+
+- Where the ring edge of a delay comes before the release of its own
+  injection (``step_delay_corrected`` 0), the first delay after the step
+  holds the whole step, and the model's entries are compared as they are.
+  Where it comes after, the model's entry for the moved ring is left out.
+- The model steps its ring through the model's own curve through the
+  phase-transfer points (``model.transfer_table``), as the model bench does.
+
+Figures
+-------
+
+The table gives the loop bench's figures at each corner on the schematic.
+Every figure comes from the main run unless its row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Track width, lock margin, slope, ``c`` (phase transfer)
+     - pw 0, 72.9 ps, 1.27, -5.5 ps
+     - pw 0, 68.0 ps, 1.34, -12.8 ps
+     - pw 2, 88.5 ps, 1.50, -19.8 ps
+   * - Free run's null, locked null, start code
+     - 28.0, 27.1, 27
+     - 43.4, 42.4, 42
+     - 31.4, 31.0, 31
+   * - Step per code (tracking runs)
+     - 4.21 ps
+     - 3.33 ps
+     - 4.74 ps
+   * - Lock drift, last 8 cycles (limit 2 ps)
+     - 1.43 ps
+     - 1.16 ps
+     - FF_DRIFT
+   * - Reference spur (limit -30 dBc)
+     - -38.4 dBc
+     - -26.9 dBc
+     - FF_SPUR
+   * - Step at each injection, two cycles before the reference step
+     - 0.1 ps
+     - 0.9 ps
+     - FF_BEFORE
+   * - Step at each injection, median over the run
+     - 1.0 ps
+     - 7.9 ps
+     - FF_STEP
+   * - Response to the 15 ps step against the model (limit 20%)
+     - 17.6%
+     - 9.0%
+     - FF_AGREE
+   * - Lock point, delay from injection to ring edge
+     - 1, 328 ps
+     - 0, 157 ps
+     - FF_LP
+   * - Phase error at the first injection
+     - 27 degrees
+     - 9 degrees
+     - FF_PHASE
+   * - IP power, lane loads
+     - 58.0 mW, 18.9 mW
+     - 43.8 mW, 15.6 mW
+     - FF_POWER
+   * - CPU time of the bench
+     - 3680 s
+     - 2721 s
+     - FF_CPU
+
+The agreement figures were read from the main runs' waveforms with the
+bench's present analysis (failures below). The bench that made the runs
+printed 117% at tt and 171% at ss with its earlier comparison.
+
+At ss the lock drift meets its limit, but the spur does not. The ring's own
+period keeps falling through the run with vtune held at 1.671 V, by 1.1 ps
+(0.28%) from 15 to 105 ns after the wake, so the step at each injection grows
+from 0.9 ps before the reference step to 11.6 ps in the last cycles. The
+tracking runs place the null for their own last cycles, 26 to 46 ns after the
+wake, and the judged cycles come some 50 ns later. A lead-in of 600 ns in
+place of 300 ns at the same code gave the same fall (0.61 ps against
+0.48 ps from 15 to 34 ns), so it does not come from the bias block's
+settling before the wake. We take it to be the bias lines' answer to the
+blocks that wake, which settle within 159 to 230 ns after en rises (start-up
+notes). A tracking loop whose D follows the step would follow this drift in
+the product.
+
+Tracking runs
+~~~~~~~~~~~~~
+
+Both tracking runs at every corner ran on the schematic with the TDC and the
+enable generator of this tree. The step is the one that the line through
+the two runs uses, and the delay change is that of the last three cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Step
+     - Delay change
+     - Lock point
+     - D mean, sign
+     - A - B, share
+   * - tt fast
+     - 41
+     - 58.5 ps
+     - 8.6 ps
+     - 1 (329 ps)
+     - 0, none
+     - -1.9 ps, -0.03
+   * - tt slow
+     - 17
+     - -42.4 ps
+     - 5.7 ps
+     - 0 (133 ps)
+     - 0, none
+     - -33.0 ps, 0.72
+   * - ss fast
+     - 59
+     - 55.2 ps
+     - 4.0 ps
+     - 1 (368 ps)
+     - 0, none
+     - no A window
+   * - ss slow
+     - 34
+     - -28.1 ps
+     - 8.1 ps
+     - 0 (178 ps)
+     - 0, none
+     - -27.8 ps, 0.95
+   * - ff fast
+     - 50
+     - 90.3 ps
+     - 0.2 ps
+     - 1 (357 ps)
+     - 0, none
+     - -1.7 ps, -0.02
+   * - ff slow
+     - 22
+     - -42.5 ps
+     - 156 ps, not locked
+     - slipping
+     - 0.94, wrong
+     - 54.7 ps, 0.96
+
+D read zero in every locked run, so no corner shows D's sign or a code move
+yet, and the code never left its preset. The window pulses tell why.
+
+- Every fast run locked at lock point 1, where the injection falls 537 to
+  626 ps into en_a, after the ring interval that A measures, so A holds none
+  of the step (design review DR-63 and DR-65).
+- The slow runs at tt and ss locked at lock point 0, where A holds 72% and
+  95% of the step and A - B has the right sign (-33.0 and -27.8 ps). That is
+  0.8 and 0.5 of a count, inside the TDC's dead zone of one count (DR-64).
+- At ss the fast run's enable generator gave no whole A window in the run.
+- The ff slow run did not lock from its start 0.75 of the lock margin slow
+  of the window's centre, and its ring slipped by up to 156 ps a cycle. Its
+  median period still gives its point for the null.
+- Each tracking run holds one frame with both windows closed, too few for the
+  TDC check against the window lengths.
+
+With a TDC that resolves a fraction of a count and an A window that holds
+the step at both lock points, D's sign and the code's move follow from the
+same runs, and the bench prints them with no change.
+
+CPU time
+--------
+
+The bench prints its CPU seconds after each stage and in all (``cpu_s``).
+The runs above took the times below, one ngspice run at a time
+(``--processes 1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss
+     - ff
+   * - Ring null fit, DAC points, phase transfer, free run
+     - 718 s
+     - 526 s
+     - 849 s
+   * - of which the phase transfer
+     - 315 s
+     - 322 s
+     - 504 s
+   * - Two tracking runs
+     - 1427 s
+     - 1200 s
+     - 1677 s
+   * - Main run
+     - 1535 s
+     - 995 s
+     - FF_MAINCPU
+   * - Bench
+     - 3680 s
+     - 2721 s
+     - FF_CPU
+
+Every corner runs well over the 20 minutes that a corner's loop bench is
+allowed, and so would the specification's two runs in place of the settling
+run. A locked transistor run costs 9 to 20 CPU s a simulated ns (90 to
+160 ms a time step, whatever the activity), so ten reference cycles with the
+ring's start and the 300 ns lead-in already take 12 to 27 minutes. The
+lead-in costs about 45 s a run. The time per step is set by the device
+evaluation of the whole netlist, so the bench's own share can shrink only
+by fewer or shorter runs.
+
+- ``.options xtrtol=7`` (and 3) in the loop deck, which lifts ngspice's
+  truncation tolerance for a deck with XSPICE devices from 1, stopped every
+  run at tt within 2.5 ns of the wake with "Timestep too small" on
+  ``xlane3.xqb``, so its saving was not measured.
+- The tracking runs and the free run could share the main run's lead-in only
+  if ngspice could save and restore a transient's state, which it cannot.
 
 Failures met
 ------------
 
-- The first runs preset the ring two codes above the null, so it ran fast,
-  and each injection advanced it further. The reference-to-ring delay slid
-  by 20 to 60 ps a cycle at tt and ss and the ring slipped. The runs now start
-  six codes below the null, about 0.3% slow.
-- At ss the DAC gives 1.11 to 2.18 V over its codes, not 1.0 to 2.0 V, so a
-  code taken from the ideal transfer put vtune 0.2 V high and the ring 0.8%
-  fast. The code now comes from the DAC's own operating point at the corner.
-- After the hold switch closed, vtune wandered by about 70 mV over 100 ns
-  while the bias outputs and the DAC mirror settled, and the lock drift
-  followed it (5 to 7 ps a cycle at tt). The run now keeps the hold switch
-  open, so vtune stays at its preset and the tracking path through the DAC
-  is open for the run. The tracking loop's bandwidth (10 to 30 kHz in the
-  track gear) could not move the code within the run anyway.
-- In the loop the TDC captures are not consistent. At tt the counter
-  advanced by four within one 800 ps window, and at ss every capture held
-  the same stage pattern with the counter one higher, so D read zero. The
-  correlator therefore gives no usable D yet, and the sign of the tracking
-  correction is not shown by the transistor run.
+- The free run's null put the ss main run 0.18% off the locked ring's null,
+  so every injection made an 11.5 ps step and the spur came to -25.4 dBc. The
+  free run reads the period 6 to 12 ns after the wake, while the ring speeds
+  up for tens of ns, and the fit's gain (4.2 ps a code at ss) is not the
+  deck's (3.3 ps). The main run now starts at the null of the two tracking
+  runs, which gave 0.9 ps before the reference step at ss.
+- The first tracking runs read the step from the two periods that hold an
+  injection. The ff slow run had not locked, so that step came out as
+  +64.8 ps for a ring running slow, and the line put the null at code -43.
+  The step is now read from the median period, which gave -42.5 ps, and the
+  bench that ran it was stopped before its main run.
+- The reference step came at the fifth edge after the wake, inside the
+  settling from the first injection (DR-71). It now comes at the seventh,
+  and the lock point moved by 1.3 ps a cycle in the two cycles before it at
+  ss.
+- The model's response was drawn through the two-harmonic fit of the phase
+  transfer, whose slope at the null of a near sawtooth runs far above the
+  points' own. At ss it overshot to +10 ps and -16 ps after the step. It now
+  follows the model's curve through the points.
+- The comparison assumed that each delay's ring edge comes after its own
+  injection, so it left the model's entry for the moved ring out. At ss the
+  lock point sits 72 ps before the reference edge, the ring edge precedes
+  the injection, and the transistor's first entry after the step still held
+  the whole step. The entry order now follows the run (``step_delay_corrected``).
+  Together the two changes took the ss figure from 171% to 13% and the tt
+  figure from 117% to 52%.
+- The lock point's drift was taken from the two cycles before the step. At
+  tt those still rang from the start by 2 ps a cycle, which the comparison
+  then took out of every later entry. The drift now comes from a line
+  through the delays after the response (-0.18 ps a cycle at tt, -0.60 ps at
+  ss), which gave 17.6% at tt and 9.0% at ss.
+- The start and the wake stop now and then on ``xlane3.xqb`` of the lane
+  fixture with "Timestep too small" and NaN in a VBIC temperature limiter.
+  The free run at tt (code 24) stopped 1.5 ns after the wake with the first
+  start setting and passed with the second, and the ss fast tracking run
+  (code 59) needed the fourth. Every failed try costs its lead-in.
+- A 600 ns lead-in at ss did not remove the ring's speed-up after the wake
+  (0.61 ps of period from 15 to 34 ns, against 0.48 ps with 300 ns).
+- A code taken from the DAC's ideal transfer put vtune 0.2 V high at ss,
+  where the DAC gives 1.11 to 2.18 V over its codes. Every start code now
+  comes from the DAC's own operating point at the corner
+  (``benches/loop_preset.sp``).
 - ``numpy.trapz`` is gone from numpy 2, and a glitch on ``injrep`` while the
   supplies ramp looked like an injection. The analysis integrates by hand and
-  ignores injections before the first reference edge.
+  counts only injections after the wake.
 
 Power by block
 --------------
 
-Every block now has its own zero-volt ammeter on each supply, and the lane
-loads have their own source, so the run prints the IP's power by block.
-The last recorded run at tt (supply-step start, averaged over the last eight
-reference cycles) gives 51.7 mW for the IP and 18.9 mW for the lane loads.
+Every block has its own zero-volt ammeter on each supply, and the lane loads
+have their own source, so the run prints the IP's power by block. The main
+run at tt gave the figures below over its last eight reference cycles,
+57.95 mW for the IP and 18.91 mW for the lane loads.
 
 .. list-table::
    :header-rows: 1
@@ -60,25 +401,25 @@ reference cycles) gives 51.7 mW for the IP and 18.9 mW for the lane loads.
      - vdda
      - vddd
    * - Ring
-     - 14.45 mW
+     - 14.43 mW
      - under 0.01 mW
    * - Phase buffers
-     - 21.40 mW
+     - 21.33 mW
      - under 0.01 mW
    * - Divider
-     - 7.69 mW
+     - 7.67 mW
      - under 0.01 mW
-   * - Pulse generator
-     - 2.40 mW
-     - 1.50 mW
    * - Enable generator
-     - 1.95 mW
-     - 0.17 mW
+     - 6.91 mW
+     - 0.45 mW
+   * - Pulse generator
+     - 3.10 mW
+     - 1.65 mW
    * - Bias
-     - 1.64 mW
+     - 1.91 mW
      - under 0.01 mW
    * - DAC
-     - 0.31 mW
+     - 0.32 mW
      - under 0.01 mW
    * - TDC
      -
@@ -97,8 +438,14 @@ state, D agreed within 0.12 counts over six frames at tt (38.6 ps a count),
 and the captures were ready 1.93 ns before the logic clock edge. With the
 first-cut TDC, D was unusable in the loop.
 
-Attempts on the typical lock row
---------------------------------
+Earlier attempts
+----------------
+
+The runs below came before the present flow. Each is the loop bench on the
+schematic, and its row says what limited it.
+
+Start from the supply step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The row asks for at most 2 ps of cycle-to-cycle change of the
 reference-to-ring delay over the last eight reference cycles. Every run below
@@ -174,23 +521,18 @@ reference step at the eleventh edge.
        the end; the step response to the 15 ps reference step was swamped by
        that drift (183% after taking out the two cycles before the step)
 
-With the hold open the bench shortened the run to 131 ns with the step at
-the tenth edge. In the clean-clone ``signoff run`` with the reworked enable
+With the hold open the run was shortened to 131 ns with the step at the
+tenth edge. In the clean-clone ``signoff run`` with the reworked enable
 generator, tt gave a lock drift of 5.06 ps, a spur of -18.6 dBc and a step
 response 93% of the step away from the model's. The ss run stopped with no
 injection inside window A, and the ff run stopped at its first time point on
 a DAC level shifter.
 
 Standby lead-in
----------------
+~~~~~~~~~~~~~~~
 
-The deck now starts as a wake-up would (start-up notes, Standby lead-in). The
-bias block, the DAC and the pulse generator come up with the supplies, the
-other blocks wake 300 ns later, and the logic closes the hold switch about
-100 ns before the wake, so the ring starts on settled bias lines and a DAC
-that holds vtune at the start code. The runs below are the loop bench at tt
-on the schematic, 139 ns after the wake, with the 15 ps reference step at
-the tenth edge after the wake.
+These runs brought in the standby lead-in at tt, 139 ns after the wake,
+with the 15 ps reference step at the tenth edge after the wake.
 
 .. list-table::
    :header-rows: 1
@@ -221,10 +563,10 @@ the tenth edge after the wake.
        401.12 ps), because the deck's ring carries loads that the ring fit
        leaves out
 
-The bench now wakes the pulse generator with the bias block, and runs the
-deck once for 20 ns with no injection at the fitted null's code to measure
-its own free-running period. The start codes are moved by the difference
-(4.0 codes at tt, 13.7 codes at ss). KLU halves the CPU of a time step.
+After these runs the pulse generator woke with the bias block, and a free
+run with no injection at the fitted null's code moved the start codes by the
+deck's own period (4.0 codes at tt, 13.7 codes at ss). KLU halves the CPU of
+a time step.
 
 The D figures showed a flaw of the window placement (DR-63). The TDC
 measures the length of en_a, and the enable generator times en_a's edges
@@ -233,14 +575,13 @@ about 400 ps before en_a falls. In the offset run at tt (12.8 codes fast, a
 44.8 ps step at each injection) the injection fell 519 ps into en_a, after
 that interval, A - B read -0.9 ps and D read zero in every frame. In the
 centre run of the second row the divider's release had taken the other ring
-edge, the injection fell 81 ps into en_a and A held its step. The bench now
-prints ``correction_share``, the share of the injection's step that A - B
-holds, in place of a check on the en_a pulse alone.
+edge, the injection fell 81 ps into en_a and A held its step. This is the
+reason for ``correction_share``.
 
-Clean-clone sign-off run
-~~~~~~~~~~~~~~~~~~~~~~~~
+Clean-clone sign-off run from the free run's null
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clean-clone ``signoff run`` with the lead-in start, the deck's own null
+The clean-clone ``signoff run`` with the lead-in start, the free run's null
 and 110 ns after the wake gave the figures below (schematic).
 
 .. list-table::
