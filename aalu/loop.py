@@ -73,6 +73,13 @@ TRACKING_PULL = 0.75
 TRACKING_CYCLES = 4
 NULL_CYCLES = 3
 
+# The ring keeps speeding up after the wake while vtune holds still (0.28% from
+# 15 to 105 ns at ss), so the tracking runs' null, read 26 to 46 ns after the
+# wake, runs fast by the judged cycles. The main run therefore starts slow of
+# it by SPEED_UP, the step per injection that the main run started at the
+# tracking runs' null gained by its judged cycles at each corner.
+SPEED_UP = {"tt": 0.5e-12, "ss": 10.6e-12}
+
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
 
@@ -630,11 +637,13 @@ def run(corner, workdir, emit, processes=2):
     emit("cpu_tracking_s", injfit.cpu_seconds())
 
     # main run from the locked null
-    if not -0.5 <= locked < 63.5:
-        raise LoopError(f"the locked null at code {locked:.1f} lies outside the DAC")
-    code = int(round(locked))
+    target = locked - SPEED_UP.get(corner, 0.0) / step_per_code
+    if not -0.5 <= target < 63.5:
+        raise LoopError(f"the start at code {target:.1f} lies outside the DAC")
+    code = int(round(target))
+    emit("speed_up_ps", SPEED_UP.get(corner, 0.0) * 1e12)
     emit("start_code", code)
-    emit("start_offset_codes", code - locked)
+    emit("start_offset_codes", code - target)
     setting = run_code(workdir / "deck", corner, presets, params, code)
     time, wave = waveforms(workdir / "deck" / "loop.txt")
     fit = transfer["codes"][pulse_width]["fit"]
