@@ -32,7 +32,7 @@ code. A corner takes five kinds of run, one after the other.
      - D and the code's move on either side of the lock window, the step
        per injection over the last three cycles of each, and from the two
        the locked ring's null
-   * - Main run, from the locked null
+   * - Main run, from the locked null less the speed-up
      - 116.7 ns
      - lock drift, spur, power, the response to the reference step, the lock
        point, the window figures
@@ -319,7 +319,7 @@ The runs above took the times below, one ngspice run at a time
      - 1677 s
    * - Main run
      - 1535 s
-     - 995 s
+     - 992 s
      - FF_MAINCPU
    * - Bench
      - 3680 s
