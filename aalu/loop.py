@@ -78,7 +78,7 @@ NULL_CYCLES = 3
 # wake, runs fast by the judged cycles. The main run therefore starts slow of
 # it by SPEED_UP, the step per injection that the main run started at the
 # tracking runs' null gained by its judged cycles at each corner.
-SPEED_UP = {"tt": 0.5e-12, "ss": 10.6e-12}
+SPEED_UP = {"tt": 0.5e-12, "ss": 10.6e-12, "ff": 1.1e-12}
 
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
@@ -637,11 +637,11 @@ def run(corner, workdir, emit, processes=2):
     emit("cpu_tracking_s", injfit.cpu_seconds())
 
     # main run from the locked null
-    target = locked - SPEED_UP.get(corner, 0.0) / step_per_code
+    target = locked - SPEED_UP[corner] / step_per_code
     if not -0.5 <= target < 63.5:
         raise LoopError(f"the start at code {target:.1f} lies outside the DAC")
     code = int(round(target))
-    emit("speed_up_ps", SPEED_UP.get(corner, 0.0) * 1e12)
+    emit("speed_up_ps", SPEED_UP[corner] * 1e12)
     emit("start_code", code)
     emit("start_offset_codes", code - target)
     setting = run_code(workdir / "deck", corner, presets, params, code)

@@ -56,7 +56,7 @@ gives the null and the deck's own step per code.
   code that the tracking loop moves is taken where it is.
 - A slope that is not positive fails the bench.
 - The main run starts ``SPEED_UP`` slow of that null, counted with the
-  deck's own step per code (10.6 ps at ss, 0.5 ps at tt), because the ring
+  deck's own step per code (10.6 ps at ss, 0.5 ps at tt, 1.1 ps at ff), because the ring
   keeps speeding up after the wake. The value is the step per injection that
   the main run started at the tracking runs' null gained by its judged
   cycles, less the step of its start's rounding.
@@ -160,43 +160,55 @@ Every figure comes from the main run unless its row names another run.
    * - Lock drift, last 8 cycles (limit 2 ps)
      - 1.43 ps
      - 1.59 ps
-     - FF_DRIFT
+     - 3.25 ps
    * - Reference spur (limit -30 dBc)
      - -38.4 dBc
      - -33.0 dBc
-     - FF_SPUR
+     - -34.7 dBc
    * - Step at each injection, two cycles before the reference step
      - 0.1 ps
      - -10.0 ps
-     - FF_BEFORE
+     - 0.4 ps
    * - Step at each injection, judged cycles
      - 0.9 ps
      - -1.6 ps
-     - FF_STEP
+     - 1.4 ps
    * - Response to the 15 ps step against the model (limit 20%)
      - 17.6%
      - 18.2%
-     - FF_AGREE
+     - 30.5%
    * - Lock point, delay from injection to ring edge
      - 1, 328 ps
      - 0, 164 ps
-     - FF_LP
+     - 0, 138 ps
    * - Phase error at the first injection
      - 27 degrees
      - 23 degrees
-     - FF_PHASE
+     - 21 degrees
    * - IP power, lane loads
      - 58.0 mW, 18.9 mW
      - 43.8 mW, 15.6 mW
-     - FF_POWER
+     - 72.0 mW, 23.3 mW
    * - CPU time of the bench
      - 3680 s
      - 2718 s
-     - FF_CPU
+     - 4491 s
 
 The agreement figures were read from the main runs' waveforms with the
 bench's present analysis (failures below). The bench that made the runs
 printed 117% at tt and 171% at ss with its earlier comparison.
+
+At ff the lock drift and the agreement miss their limits. The track width
+is pw 2 with a slope of 1.50, so each injection leaves half the error with
+its sign changed. The start's ringing (36, -17, 10 and -7 ps a cycle) had
+not died out by the reference step, and the step's own response still
+moved the delay by 3.25 ps in the first judged cycle, while the other seven
+stayed within 2.03 ps. The transistor response (-10.4, +4.0 and -2.4 ps)
+rang less than the model's (-15.0, +7.3 and -3.2 ps), because the start's
+ringing took 4.6 ps off the first entry. A step two cycles later and a
+response of five cycles would cost about 470 CPU s at ff and were not run.
+The ff main run started at code 31, which is also the start that
+``SPEED_UP`` now gives there.
 
 The ss figures come from the main run at code 39, which is the start that
 ``SPEED_UP`` gives. The main run at the tracking runs' null (code 42) met
@@ -320,11 +332,11 @@ The runs above took the times below, one ngspice run at a time
    * - Main run
      - 1535 s
      - 992 s
-     - FF_MAINCPU
+     - 1965 s
    * - Bench
      - 3680 s
      - 2718 s
-     - FF_CPU
+     - 4491 s
 
 Every corner runs well over the 20 minutes that a corner's loop bench is
 allowed, and so would the specification's two runs in place of the settling
@@ -389,6 +401,11 @@ Failures met
   (code 59) needed the fourth. Every failed try costs its lead-in.
 - A 600 ns lead-in at ss did not remove the ring's speed-up after the wake
   (0.61 ps of period from 15 to 34 ns, against 0.48 ps with 300 ns).
+- The first injection comes about 15 ns after the wake at every corner, when
+  the ring has started, and the phase error there is 21 to 27 degrees, not
+  the 90 degrees that the reference's start (``TREF_START``) was set for with
+  an earlier first injection. The lock still settles from it before the
+  reference step. ``TREF_START`` is not reset yet.
 - A code taken from the DAC's ideal transfer put vtune 0.2 V high at ss,
   where the DAC gives 1.11 to 2.18 V over its codes. Every start code now
   comes from the DAC's own operating point at the corner
