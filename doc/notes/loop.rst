@@ -40,14 +40,14 @@ code. A corner takes five kinds of run, one after the other.
 Locked null
 -----------
 
-The main run starts at the code where the locked ring needs no correction
+The main run starts near the code where the locked ring needs no correction
 from its injections. Each tracking run reads its step per injection from the
-ring's own periods over its last three reference cycles. The step is the
-lengthening of the two periods that hold an injection against the run's
-median period, positive for a ring that runs fast. In lock the 16 periods of
-a reference cycle add up to that cycle, so the step is 16 times the ring's
-own period error. A line through the (code, step) points of the two runs
-gives the null and the deck's own step per code.
+ring's own periods over its last three reference cycles. In lock the 16
+periods of a reference cycle add up to that cycle, so a ring whose other
+periods run at their median needs the reference period less 16 median
+periods from each injection, positive for a ring that runs fast. This holds
+for a run that has not locked as well. A line through the (code, step)
+points of the two runs gives the null and the deck's own step per code.
 
 - The fast run starts 0.75 of the lock margin fast of the lock window's
   centre (``-c``) and the slow run as far slow, both counted from the free
@@ -88,7 +88,7 @@ An exponential through these points settles at 402.8 to 403.0 ps with a time
 constant of 16 to 23 ns. Between the free run's window and the main run's
 judged cycles the ring speeds up by about 0.25%, which is the 11.5 ps step at
 each injection that the earlier ss runs carried. The deck's gain is also not
-the fit's. At ss the two tracking runs gave 3.15 ps a code against the 4.2 ps
+the fit's. At ss the two tracking runs gave 3.33 ps a code against the 4.2 ps
 that the fit's kvco and the DAC's transfer give.
 
 Tracking and lock point
@@ -116,7 +116,7 @@ Reference step and the model
 
 The reference steps late by 15 ps at the seventh reference edge after the
 wake, 44.8 ns after the first, when the lock point has settled from the
-first injection. The ring's response over the next three cycles is compared
+first injection at tt and ss (at ff it still rings, see below). The ring's response over the next three cycles is compared
 with the model's from the corner's own phase transfer at the track width,
 and the largest difference in % of the step is ``agreement_pct``. The run
 then holds the eight judged cycles. The model ring runs at the period that
@@ -136,7 +136,12 @@ Figures
 -------
 
 The table gives the loop bench's figures at each corner on the schematic.
-Every figure comes from the main run unless its row names another run.
+Every figure comes from the main run unless its row names another run. The
+tt main run is the bench's own. The ss and ff main runs are the same stage
+run from the bench's tracking runs of that corner at the start that the
+bench now takes, because the bench at ff had started its main run from a
+null that the first step reading got wrong, and the ss start changed after
+its main run (failures below).
 
 .. list-table::
    :header-rows: 1
