@@ -180,7 +180,7 @@ its main run (failures below).
      - 1.4 ps
    * - Response to the 15 ps step against the model (limit 20%)
      - 17.6%
-     - 18.2%
+     - 9.4%
      - 30.5%
    * - Lock point, delay from injection to ring edge
      - 1, 328 ps
@@ -200,8 +200,9 @@ its main run (failures below).
      - 4491 s
 
 The agreement figures were read from the main runs' waveforms with the
-bench's present analysis (failures below). The bench that made the runs
-printed 117% at tt and 171% at ss with its earlier comparison.
+bench's present analysis (failures below). The runs printed 117% at tt,
+171% at ss (code 42), 18.2% at ss (code 39) and 44.4% at ff with the
+comparisons they ran with.
 
 At ff the lock drift and the agreement miss their limits. The track width
 is pw 2 with a slope of 1.50, so each injection leaves half the error with
@@ -373,12 +374,14 @@ Failures met
 - Started at that null, the ss main run still missed the spur (-26.9 dBc),
   because the ring sped up through the run and the step grew to 9.1 ps over
   the judged cycles. The start now sits ``SPEED_UP`` slow of the null, and
-  the run from code 39 gave -33.0 dBc with 1.59 ps of lock drift.
+  the run from code 39 gave -33.0 dBc with 1.59 ps of lock drift. The value
+  is a measured table, so it must be read again when a block that loads the
+  bias lines changes.
 - The first tracking runs read the step from the two periods that hold an
   injection. The ff slow run had not locked, so that step came out as
   +64.8 ps for a ring running slow, and the line put the null at code -43.
   The step is now read from the median period, which gave -42.5 ps, and the
-  bench that ran it was stopped before its main run.
+  bench's main run, which had started from code 0, was stopped.
 - The reference step came at the fifth edge after the wake, inside the
   settling from the first injection (DR-71). It now comes at the seventh,
   and the lock point moved by 1.3 ps a cycle in the two cycles before it at
