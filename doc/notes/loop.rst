@@ -358,7 +358,8 @@ by fewer or shorter runs.
   truncation tolerance for a deck with XSPICE devices from 1, stopped the tt
   free run within 2.5 ns of the wake with "Timestep too small" on
   ``xlane3.xqb`` at the first and second start settings, where the plain
-  deck passes with the second, so its saving was not measured.
+  deck passes with the second, and stopped the ss fast tracking run at all
+  four start settings, so its saving was not measured.
 - The tracking runs and the free run could share the main run's lead-in only
   if ngspice could save and restore a transient's state, which it cannot.
 
@@ -401,7 +402,7 @@ Failures met
   tt those still rang from the start by 2 ps a cycle, which the comparison
   then took out of every later entry. The drift now comes from a line
   through the delays after the response (-0.18 ps a cycle at tt, -0.60 ps at
-  ss), which gave 17.6% at tt and 9.0% at ss.
+  ss), which gave 17.6% at tt and 9.0% at ss (code 42).
 - The start and the wake stop now and then on ``xlane3.xqb`` of the lane
   fixture with "Timestep too small" and NaN in a VBIC temperature limiter.
   The free run at tt (code 24) stopped 1.5 ns after the wake with the first
@@ -412,8 +413,8 @@ Failures met
 - The first injection comes about 15 ns after the wake at every corner, when
   the ring has started, and the phase error there is 21 to 27 degrees, not
   the 90 degrees that the reference's start (``TREF_START``) was set for with
-  an earlier first injection. The lock still settles from it before the
-  reference step. ``TREF_START`` is not reset yet.
+  an earlier first injection. At tt and ss the lock still settles from it
+  before the reference step. ``TREF_START`` is not reset yet.
 - A code taken from the DAC's ideal transfer put vtune 0.2 V high at ss,
   where the DAC gives 1.11 to 2.18 V over its codes. Every start code now
   comes from the DAC's own operating point at the corner
