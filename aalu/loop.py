@@ -55,7 +55,7 @@ TREF_START = {"tt": 1.654e-9, "ss": 1.431e-9, "ff": 1.435e-9}
 # The ring in the deck carries loads that the ring fit leaves out (the enable
 # generator's clock inputs, the pulse generator's rest level on inj_b), so a
 # short run with no injection measures its own free-running period at the
-# fitted null's code, and the start codes are moved by the difference.
+# fitted null's code, and the tracking runs are placed from the difference.
 FREE_RUN = 12e-9
 
 # The uic start now and then stops at its first time points (a VBIC device's
@@ -65,8 +65,8 @@ FREE_RUN = 12e-9
 START_SETTINGS = ({}, {"tramp": "2e-09"}, {"supply_floor": "0.8"}, {"tramp": "5e-10"})
 
 # D reads about zero at the null, so two short runs show D's sign and the
-# code's move, one started TRACKING_PULL of the lock margin fast of the null and
-# one as far slow. Their steps per injection, read from the ring's own periods
+# code's move, one started TRACKING_PULL of the lock margin fast of the lock
+# window's centre and one as far slow. Their steps per injection, read from the ring's own periods
 # over their last NULL_CYCLES, also place the locked ring's null, from which the
 # main run starts.
 TRACKING_PULL = 0.75
