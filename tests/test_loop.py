@@ -94,19 +94,23 @@ def test_waveforms_rejects_a_wrong_column_count(tmp_path):
 # REFERENCE STEP AGAINST THE MODEL
 
 def unit_slope_fit(slope=1.0, advance=0.0, period=loop.T0):
-    """A one-harmonic transfer whose slope at zero error is `slope`."""
-    return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period}
+    """A near-sawtooth transfer, advance + slope * e over the 33 points from -80 to 80 ps, folding back between."""
+    errors = np.linspace(-80e-12, 80e-12, 33)
+    return {"c": advance, "sin": [slope * period / (4 * np.pi)], "cos": [0.0], "period": period,
+            "errors": errors.tolist(), "advances": (advance + slope * errors).tolist()}
 
 
-def test_step_edge_leaves_the_settled_cycles_after_the_response():
-    index, at = loop.step_edge(1.5e-9, 1.5e-9 + 20 * loop.TREF)
-    assert index == 20 - loop.SETTLED - loop.RESPONSE_CYCLES
-    assert at == pytest.approx(1.5e-9 + index * loop.TREF)
+def test_step_timing_puts_the_judged_cycles_after_the_response():
+    step_at, tstop = loop.step_timing(1.5e-9)
+    assert step_at == pytest.approx(1.5e-9 + loop.STEP_EDGE * loop.TREF)
+    cycles_after = (tstop - step_at) / loop.TREF
+    assert cycles_after == pytest.approx(loop.RESPONSE_CYCLES + loop.SETTLED)
 
 
-def test_step_edge_refuses_a_short_run():
+def test_step_timing_refuses_a_step_without_cycles_before_it(monkeypatch):
+    monkeypatch.setattr(loop, "STEP_EDGE", 2)
     with pytest.raises(loop.LoopError):
-        loop.step_edge(1.5e-9, 1.5e-9 + 10 * loop.TREF)
+        loop.step_timing(1.5e-9)
 
 
 def test_model_response_full_correction_in_one_cycle():
@@ -149,15 +153,15 @@ def step_case(recovery, trend=0.0):
     steady drift of `trend` a cycle.
     """
     step = 3e-12
-    edges = 1.5e-9 + loop.TREF * np.arange(20)
-    delays = 100e-12 + trend * np.arange(19)
+    edges = 1.5e-9 + loop.TREF * np.arange(29)
+    delays = 100e-12 + trend * np.arange(28)
     error = -step
-    for k in range(10, 19):
+    for k in range(10, 28):
         error = error * (1 - recovery)
         delays[k] += error
-    time = np.linspace(0, 130e-9, 1301)
+    time = np.linspace(0, 190e-9, 1901)
     wave = {"v(vtune)": np.full(time.size, 1.4)}
-    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "kvco": 1e8, "null_vtune": 1.4}
+    spec = {"at": edges[10], "size": step, "fit": unit_slope_fit(1.0), "ring_step": 0.0, "corrected": True}
     return time, wave, edges, delays, spec
 
 
@@ -173,16 +177,45 @@ def test_step_agreement_unrecovered_response_is_a_full_miss():
     assert figures["step_response_ps"][1] == pytest.approx(-3.0)
 
 
-def test_step_agreement_takes_out_the_drift_before_the_step():
+def test_step_agreement_takes_out_the_lock_point_drift():
     figures = loop.step_agreement(*step_case(1.0, trend=2e-12))
     assert figures["agreement_pct"] < 1.0
     assert figures["step_trend_ps"] == pytest.approx(2.0)
+
+
+def test_step_agreement_ringing_before_the_step_is_no_drift():
+    time, wave, edges, delays, spec = step_case(1.0)
+    # the two cycles before the step differ by 4 ps, which is no drift of the lock point
+    delays[7:9] += np.array([-2e-12, 2e-12])
+    figures = loop.step_agreement(time, wave, edges, delays, spec)
+    assert figures["step_trend_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["agreement_pct"] < 1.0
 
 
 def test_step_agreement_half_recovery_against_full():
     # the model corrects fully, the ring half: 1.5 ps off on a 3 ps step
     figures = loop.step_agreement(*step_case(0.5))
     assert figures["agreement_pct"] == pytest.approx(50.0, abs=1.0)
+
+
+def test_step_agreement_before_the_correction_keeps_the_moved_entry():
+    # the ring edge of each delay precedes its injection, so the first stepped delay shows the whole step
+    time, wave, edges, delays, spec = step_case(1.0)
+    delays[11:] = delays[10:-1]
+    delays[10] = 100e-12 - spec["size"]
+    spec = dict(spec, corrected=False)
+    figures = loop.step_agreement(time, wave, edges, delays, spec)
+    assert figures["model_response_ps"][1] == pytest.approx(-3.0, abs=0.01)
+    assert figures["step_response_ps"][1] == pytest.approx(-3.0, abs=0.01)
+    assert figures["agreement_pct"] < 1.0
+    # read as if corrected, the same delays are a whole cycle late against the model
+    assert loop.step_agreement(time, wave, edges, delays, dict(spec, corrected=True))["agreement_pct"] > 90.0
+
+
+def test_transfer_step_needs_the_points():
+    fit = unit_slope_fit(1.0)
+    with pytest.raises(loop.LoopError):
+        loop.TransferStep(dict(fit, errors=fit["errors"][:3], advances=fit["advances"][:3]))
 
 
 def test_step_agreement_needs_the_whole_response():
@@ -348,3 +381,137 @@ def test_run_deck_fails_when_no_setting_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.cosim, "run_loop", run_loop)
     with pytest.raises(loop.LoopError):
         loop.run_deck(tmp_path, {}, {}, "tt", 10)
+
+
+def test_step_agreement_refuses_a_ring_outside_the_model_window():
+    time, wave, edges, delays, spec = step_case(1.0)
+    # a slope-0.1 fit corrects at most 3.2 ps a cycle
+    spec = dict(spec, fit=unit_slope_fit(0.1), ring_step=10e-12)
+    with pytest.raises(loop.LoopError):
+        loop.step_agreement(time, wave, edges, delays, spec)
+
+
+# STEP PER INJECTION AND THE LOCKED NULL
+def test_injection_step_reads_the_lengthening_with_its_sign():
+    for step_ps in (24.0, -12.0):
+        _, _, edges, injections = share_wave(step_ps, 0.0)
+        assert loop.injection_step(edges, injections) == pytest.approx(step_ps * 1e-12, abs=0.2e-12)
+
+
+def test_injection_step_without_an_injection_inside_the_edges_fails():
+    _, _, edges, injections = share_wave(10.0, 0.0)
+    with pytest.raises(loop.LoopError):
+        loop.injection_step(edges, injections + 1e-6)
+    with pytest.raises(loop.LoopError):
+        loop.injection_step(edges[:3], injections)
+
+
+def test_lock_point_tells_the_two_halves_apart():
+    edges = 400e-12 * np.arange(200)
+    early = loop.lock_point(edges, edges[10::16] - 120e-12)
+    assert early["lock_point"] == 0.0
+    assert early["lock_point_delay_ps"] == pytest.approx(120.0, abs=1e-6)
+    late = loop.lock_point(edges, edges[10::16] - 330e-12)
+    assert late["lock_point"] == 1.0
+    assert late["lock_point_delay_ps"] == pytest.approx(330.0, abs=1e-6)
+
+
+def test_lock_point_needs_a_ring_edge_after_an_injection():
+    with pytest.raises(loop.LoopError):
+        loop.lock_point(400e-12 * np.arange(10), [5e-9])
+
+
+def test_locked_null_between_two_runs_in_either_order():
+    # 4 ps a code, zero step at code 30.5
+    fast, slow = (34.0, 14e-12), (26.0, -18e-12)
+    for points in ((fast, slow), (slow, fast)):
+        code, slope = loop.locked_null(points)
+        assert code == pytest.approx(30.5)
+        assert slope == pytest.approx(4e-12)
+
+
+def test_locked_null_outside_the_two_runs():
+    code, _ = loop.locked_null([(20.0, -40e-12), (24.0, -24e-12)])
+    assert code == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(26.0, 14e-12), (34.0, -18e-12)],      # step falls as the code rises
+    [(30.0, 1e-12), (30.0, 2e-12)],
+    [(30.0, float("nan")), (34.0, 2e-12)],
+    [(30.0, 1e-12)],
+])
+def test_locked_null_refuses_bad_runs(points):
+    with pytest.raises(loop.LoopError):
+        loop.locked_null(points)
+
+
+def ring_run(natural_ps, difference_ps, cycles=12):
+    """A ring of natural_ps periods held by an injection 200 ps after each reference edge, with A and B windows.
+
+    The period that holds each injection takes the whole step, so the ring stays locked
+    and the step is TREF less 16 natural periods.
+    """
+    natural = natural_ps * 1e-12
+    step = loop.TREF - 16 * natural
+    references = 1e-9 + loop.TREF * np.arange(cycles)
+    injections = references + 200e-12
+    edges, moment = [], 0.05e-9
+    while moment < cycles * loop.TREF + 1e-9:
+        edges.append(moment)
+        held = np.any((injections >= moment) & (injections < moment + natural))
+        moment += natural + (step if held else 0.0)
+    time = np.linspace(0.0, cycles * loop.TREF + 1e-9, 240001)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["ring"] = np.full_like(time, -0.5)
+    for rise in edges:
+        wave["ring"][(time >= rise) & (time < rise + natural / 2)] = 0.5
+    for moment in references:
+        wave["v(ref)"][(time >= moment) & (time < moment + 3.2e-9)] = VDDD
+    for moment in injections:
+        wave["v(injrep)"][(time >= moment) & (time < moment + 100e-12)] = VDDD
+    for moment in injections[::2]:
+        wave["v(en_a)"][(time > moment - 300e-12) & (time < moment + 500e-12 + difference_ps * 1e-12)] = VDDD
+        wave["v(en_b)"][(time > moment + 3.0e-9) & (time < moment + 3.8e-9)] = VDDD
+    return time, wave
+
+
+def test_late_step_reads_the_last_cycles():
+    for natural_ps, step_ps in ((398.75, 20.0), (401.0, -16.0)):
+        time, wave = ring_run(natural_ps, 0.0)
+        # the last four cycles run from 52.2 ns, and the code steps up at 60 ns
+        wave["codeval"] = np.where(time < 60e-9, 30.0, 32.0)
+        figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
+        assert figures["step_ps"] == pytest.approx(step_ps, abs=0.5)
+        assert figures["code"] == pytest.approx(30.0 + 2.0 * (time[-1] - 60e-9) / (4 * loop.TREF), abs=0.01)
+        assert figures["drift_ps"] < 0.1
+
+
+def test_late_step_of_a_ring_that_slips():
+    time, wave = ring_run(398.75, 0.0)
+    # injections that never move the ring leave it running 0.3% fast of the reference
+    wave["v(injrep)"][:] = 0.0
+    wave["v(injrep)"][(time % loop.TREF) < 100e-12] = VDDD
+    ring = np.sign(np.sin(2 * np.pi * time / 398.75e-12)) / 2
+    wave["ring"] = ring
+    figures = loop.late_step(time, wave, VDDD, wake=0.0, cycles=4)
+    assert figures["step_ps"] == pytest.approx(20.0, abs=0.5)
+    assert figures["drift_ps"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_tracking_run_window_sign_against_the_ring_error():
+    for natural_ps, difference_ps, sign in ((398.75, 20.0, 1.0), (398.75, -20.0, -1.0), (401.0, -16.0, 1.0)):
+        time, wave = ring_run(natural_ps, difference_ps)
+        figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
+        assert figures["window_sign"] == sign
+        assert figures["window_difference_ps"] == pytest.approx(difference_ps, abs=1.0)
+        assert figures["d_sign"] == 0.0
+        assert misses
+
+
+def test_tracking_run_without_windows_lists_the_miss():
+    time, wave = ring_run(398.75, 20.0)
+    wave["v(en_a)"][:] = 0.0
+    figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
+    assert "window_sign" not in figures and "correction_share" not in figures
+    assert any("window" in miss for miss in misses)
