@@ -10,7 +10,6 @@ from aalu import cosim, fits, injfit, measure, model, spice, tdc
 
 ROOT = spice.ROOT
 DECK = ROOT / "benches" / "loop.sp"
-PRESET_DECK = ROOT / "benches" / "loop_preset.sp"
 
 FREF = 156.25e6
 TREF = 1 / FREF
@@ -542,35 +541,21 @@ def tracking(time, wave, wake, expected_sign):
 
 def dac_point(folder, corner, code):
     """Operating point of the bias and DAC at one code: the DAC output and its mirror gate."""
-    operating = spice.run(folder, PRESET_DECK, params={"code": code}, corner=corner)
-    for name in ("dac_out", "dac_gate", "bias_ring", "bias_buf", "bias_pg"):
-        if name not in operating:
-            raise LoopError(f"{folder}: the preset deck printed no {name}")
-    return operating
-
-
-def bias_currents(corner, workdir):
-    """Tail references of the ring, the buffers and the pulse generator from the bias block at the corner, in A.
-
-    They follow the sheet resistance (90 uA at ss, 110 uA at ff), and every fit that
-    stands for the loop's blocks takes them as its currents.
-    """
-    low = dac_point(Path(workdir) / "dac0", corner, 0)
-    return {name: low[f"bias_{name}"] for name in ("ring", "buf", "pg")}
+    return fits.preset_point(folder, corner, code)
 
 
 def null_preset(corner, workdir, emit):
     """Band and DAC code of the corner's null, from its ring fit and the DAC's own transfer."""
     workdir = Path(workdir)
-    currents = bias_currents(corner, workdir)
-    low, high = (dac_point(workdir / f"dac{code}", corner, code) for code in (0, 63))
+    bias = fits.block_bias(corner, workdir)
+    currents = bias["currents"]
     for name, value in currents.items():
         emit(f"bias_{name}_ua", value * 1e6)
     null = fits.ring_null(corner, workdir / "null", processes=1, currents=currents)
     for name in ("band", "vtune", "code", "kvco"):
         emit(f"null_{name}", null[name])
-    volts_per_code = (high["dac_out"] - low["dac_out"]) / 63
-    null_code = (null["vtune"] - low["dac_out"]) / volts_per_code
+    volts_per_code = (bias["dac_high"] - bias["dac_low"]) / 63
+    null_code = (null["vtune"] - bias["dac_low"]) / volts_per_code
     emit("null_dac_code", null_code)
     return null, null_code, volts_per_code, currents
 

@@ -193,7 +193,10 @@ aout [q2 q2b q4 q4b q8 q8b q16 q16b] [d2p d2n d4p d4n d8p d8n d16p d16n] bhv_cml
 * even. Window A covers counts 15 and 0, window B counts 7 and 8, each retimed
 * on the rising ring edge.
 .subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
++ divstate0 divstate1 divstate2 divstate3 lock_phase divckp divckn vdda vddd vss
+* With the lock phase held low the divider takes the ring clock as it is.
+edivp divckp vss ckp vss 1
+edivn divckn vss ckn vss 1
 * The ring is symmetric here, so the lock phase is held low and a direct start
 * stores 0.
 rphase lock_phase vss 1meg
