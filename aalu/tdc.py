@@ -27,6 +27,29 @@ PATTERNS = _ring_states()
 INDEX = {pattern: index for index, pattern in enumerate(PATTERNS)}
 
 
+def _reconciled():
+    """Phase index and counter carry for every stage pattern the ring can leave.
+
+    Bit 0 is the counter clock, which follows stage 0 with hysteresis, so it
+    can still be low after stages 1 onwards show that stage 0 has risen, or
+    still high after they show that it has fallen. Stages 1 to 6 fix the
+    index except in the two pairs that differ in stage 0 alone (13 and 0,
+    6 and 7), where the clock decides. A clock still low in a state where
+    stage 0 is high means that the counter has not yet counted that rise.
+    """
+    table = {}
+    for index, pattern in enumerate(PATTERNS):
+        for clock in (0, 1):
+            seen = (pattern & ~1) | clock
+            if seen != pattern and seen in INDEX:
+                continue
+            table[seen] = (index, int(pattern & 1 and not clock))
+    return table
+
+
+RECONCILED = _reconciled()
+
+
 class CaptureError(ValueError):
     pass
 
@@ -52,19 +75,24 @@ def raw_value(capture):
     return value
 
 
-def phase_index(capture):
-    """Phase index 0 to 13 from the seven held stage levels."""
+def reconcile(capture):
+    """Phase index 0 to 13 and the counter carry (0 or 1) of a capture."""
     pattern = raw_value(capture) & ((1 << STAGES) - 1)
-    if pattern not in INDEX:
+    if pattern not in RECONCILED:
         raise CaptureError(f"stage pattern {pattern:07b} (stage 6 first) is no ring state")
-    return INDEX[pattern]
+    return RECONCILED[pattern]
+
+
+def phase_index(capture):
+    """Phase index 0 to 13 from the held stage levels and the counter clock."""
+    return reconcile(capture)[0]
 
 
 def decode(capture):
-    """Count 0 to 111: 14 times the counter plus the phase index."""
+    """Count 0 to 111: 14 times the counter, carry included, plus the phase index."""
     raw = raw_value(capture)
-    counter = raw >> STAGES
-    return (STEPS * counter + phase_index(raw)) % MODULUS
+    index, carry = reconcile(raw)
+    return (STEPS * ((raw >> STAGES) + carry) + index) % MODULUS
 
 
 def encode(count):
@@ -118,65 +146,85 @@ def correlate(capa, capb):
             for frame in range(1, len(counts_a))]
 
 
-# SWEEP CHECK
+# GATED RING
 
-def unwrapped(counts):
-    """Counts modulo 112 made continuous, each step taken as the nearest wrap."""
-    if counts is None or len(counts) == 0:
-        raise CaptureError("no counts")
-    total = [int(counts[0])]
-    for previous, current in zip(counts, counts[1:]):
-        total.append(total[-1] + wrap(int(current) - int(previous)))
-    return total
+class GatedRing:
+    """The gated ring as the model runs it: its phase, in counts, carries from one window to the next.
 
-
-def _sorted_sweep(lengths, counts):
-    if lengths is None or counts is None:
-        raise CaptureError("missing lengths or counts")
-    if len(lengths) != len(counts):
-        raise CaptureError(f"{len(lengths)} lengths against {len(counts)} counts")
-    if len(lengths) < 3:
-        raise CaptureError("a sweep needs at least three windows")
-    for length, count in zip(lengths, counts):
-        if length is None or count is None or length != length:
-            raise CaptureError("a window has no length or no count")
-    order = sorted(range(len(lengths)), key=lambda index: lengths[index])
-    return [float(lengths[index]) for index in order], unwrapped([counts[index] for index in order])
-
-
-def fit_stage(lengths, counts):
-    """Stage delay (length units per count) and offset of the least-squares line."""
-    x, y = _sorted_sweep(lengths, counts)
-    mean_x = sum(x) / len(x)
-    mean_y = sum(y) / len(y)
-    slope = sum((a - mean_x) * (b - mean_y) for a, b in zip(x, y)) / sum((a - mean_x) ** 2 for a in x)
-    if slope <= 0:
-        raise CaptureError("the counts do not grow with the window")
-    return 1 / slope, mean_y - slope * mean_x
-
-
-def sweep_errors(lengths, counts, stage=None):
-    """Missing and repeated counts of a window sweep.
-
-    Windows are ordered by length and the counts unwrapped. A step of k > 1
-    between neighbours misses k - 1 counts, and a step back by k repeats k.
-    A count held while the window grows by a span s (first to last window
-    reading it) of more than 1.5 stage delays repeats floor(s / stage - 0.5).
+    A window adds its length plus offset_s, over the stage delay, to the
+    phase, and the capture is the count the phase has reached.
     """
-    x, y = _sorted_sweep(lengths, counts)
-    stage = stage or fit_stage(lengths, counts)[0]
-    missing = 0
-    repeated = 0
-    for step in (b - a for a, b in zip(y, y[1:])):
-        missing += max(0, step - 1)
-        repeated += max(0, -step)
-    start = 0
-    for index in range(1, len(y) + 1):
-        if index == len(y) or y[index] != y[start]:
-            span = (x[index - 1] - x[start]) / stage
-            repeated += max(0, math.floor(span - 0.5))
-            start = index
-    return missing, repeated
+
+    def __init__(self, phase=0.0, offset_s=0.0):
+        if phase is None or offset_s is None or phase != phase or offset_s != offset_s:
+            raise CaptureError("the ring needs a phase and an offset")
+        self.phase = float(phase) % MODULUS
+        self.offset_s = float(offset_s)
+
+    def window(self, opened, closed, stage_s):
+        """Run the ring from opened to closed (s) and return the capture."""
+        if not stage_s > 0 or not closed >= opened:
+            raise CaptureError(f"no window from {opened!r} to {closed!r} at a stage of {stage_s!r}")
+        self.phase = (self.phase + (closed - opened + self.offset_s) / stage_s) % MODULUS
+        return encode(math.floor(self.phase) % MODULUS)
+
+
+def _ring_misses(lengths, counts, first, stage_s, offset):
+    """Start phase with which a ring of this offset reproduces most counts, and its misses."""
+    import numpy as np
+
+    advance = np.cumsum(lengths + offset) / stage_s
+    reached = counts + MODULUS * np.round((first + advance - counts) / MODULUS)
+    lower = reached - advance
+    edges = np.concatenate([lower, lower + 1])
+    steps = np.concatenate([np.ones_like(lower), -np.ones_like(lower)])
+    order = np.lexsort((steps, edges))
+    peak = int(np.argmax(np.cumsum(steps[order])))
+    phase = (edges[order][peak] + edges[order][min(peak + 1, len(edges) - 1)]) / 2
+    phase = min(max(phase, first), first + 1 - 1e-9)
+    return phase, int(np.sum(np.floor(phase + advance) % MODULUS != counts))
+
+
+def fit_ring(windows, captures, stage_s, start):
+    """Window offset and start phase with which GatedRing reproduces most captures.
+
+    windows holds (opened, closed) pairs in order, captures the capture after
+    each, and start the capture held before the first. The offset is searched
+    over one stage delay either way, then refined twice around the best.
+    Returns the offset (s), the start phase (counts) and the captures missed.
+    """
+    import numpy as np
+
+    if windows is None or captures is None or start is None:
+        raise CaptureError("missing windows or captures")
+    if len(windows) != len(captures) or len(windows) < 2:
+        raise CaptureError(f"{len(windows)} windows against {len(captures)} captures")
+    if not stage_s or not stage_s > 0:
+        raise CaptureError(f"stage delay {stage_s!r}")
+    lengths = np.array([closed - opened for opened, closed in windows], dtype=float)
+    counts = np.array([decode(capture) for capture in captures], dtype=float)
+    first = decode(start)
+    centre, span = 0.0, stage_s
+    for _ in range(3):
+        trials = [(offset, *_ring_misses(lengths, counts, first, stage_s, offset))
+                  for offset in np.linspace(centre - span, centre + span, 401)]
+        fewest = min(missed for _, _, missed in trials)
+
+        # the middle of the longest run of best offsets, so that rounding keeps the fit
+        runs, run = [], []
+        for trial in trials:
+            if trial[2] == fewest:
+                run.append(trial)
+            elif run:
+                runs.append(run)
+                run = []
+        runs.append(run)
+        best = max(runs, key=len)
+        centre, phase, _ = best[len(best) // 2]
+        span /= 100
+    ring = GatedRing(phase, centre)
+    missed = sum(decode(ring.window(opened, closed, stage_s)) != count for (opened, closed), count in zip(windows, counts))
+    return float(centre), float(phase), int(missed)
 
 
 # RAW FILES
@@ -218,39 +266,36 @@ def read_raw(path):
 
 # BENCH
 
-GAP = 1.0e-9                        # from A closing to B opening
-B_LENGTH = 800e-12
+FRAME = 12.8e-9                     # two reference cycles
+WINDOW = 800e-12                    # two ring periods, B and A at the null
+A_TO_B = 3.2e-9                     # B opens eight ring periods after A
 B_TO_ODD_EDGE = 2.8e-9              # B closes 3.6 ns after the even edge, the logic samples at 6.4 ns
-TAIL = 2.9e-9                       # from B closing to the next A, past the odd edge
 START = 0.5e-9
 EDGE = 30e-12
-NOMINAL_STAGE = {"tt": 39.6e-12, "ss": 55.3e-12, "ff": 28.9e-12}
-SHORTEST_COUNTS = 16
-SWEEP_POINTS = 20
-SEED = 28
+NOMINAL_STAGE = {"tt": 66.0e-12, "ss": 92.6e-12, "ff": 48.8e-12}
+FRAMES_PER_STEP = 64
+OFFSETS = [(step - 8) / 8 for step in range(17)]      # A - B in counts
+LEAD_FRAMES = 2
+SETTLED = 0.5e-9                    # from a window closing until its stop has settled
 
 
-def sweep_lengths(stage, points=SWEEP_POINTS, shortest=SHORTEST_COUNTS):
-    """Window A lengths in quarter-count steps from the shortest, in a fixed shuffled order."""
-    import random
+def plan(processes, offsets=OFFSETS):
+    """A - B offsets of each run, in order, each run from its own start."""
+    runs = max(1, min(2, int(processes)))
+    size = math.ceil(len(offsets) / runs)
+    return [list(offsets[run * size:(run + 1) * size]) for run in range(runs)]
 
-    lengths = [(shortest + step / 4) * stage for step in range(points)]
-    random.Random(SEED).shuffle(lengths)
+
+def run_lengths(offsets, stage):
+    """A window lengths of one run: the lead-in frames, then 64 frames at each offset."""
+    lengths = [WINDOW] * LEAD_FRAMES
+    for offset in offsets:
+        lengths += [WINDOW + offset * stage] * FRAMES_PER_STEP
     return lengths
 
 
-def frame_starts(lengths_a):
-    """Opening time of every A window: each frame is A, a gap, B and a tail past the odd edge."""
-    starts = []
-    time = START
-    for length in lengths_a:
-        starts.append(time)
-        time += length + GAP + B_LENGTH + TAIL
-    return starts, time
-
-
-def windows_text(lengths_a):
-    """PWL sources for one run: A of the given lengths, each followed by a B window as in the loop."""
+def windows_text(lengths_a, frame=FRAME):
+    """PWL sources srca and srcb: A of the given lengths, B of 800 ps eight ring periods after each A."""
     def pulse(name, node, opens):
         points = ["0 0"]
         for start, length in opens:
@@ -258,14 +303,14 @@ def windows_text(lengths_a):
                           f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
         return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
 
-    starts, _ = frame_starts(lengths_a)
+    starts = [START + index * frame for index in range(len(lengths_a))]
     text = pulse("vsrca", "srca", list(zip(starts, lengths_a)))
-    text += pulse("vsrcb", "srcb", [(start + length + GAP, B_LENGTH) for start, length in zip(starts, lengths_a)])
+    text += pulse("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
     return text
 
 
 SAVED = (["v(en_a)", "v(en_b)"] + [f"v(a{bit})" for bit in range(WIDTH)] + [f"v(b{bit})" for bit in range(WIDTH)]
-         + ["i(vsupply)", "i(vsensea)", "i(vsenseb)", "v(xtdc.en)", "v(xtdc.enb)", "v(xtdc.gate)"]
+         + ["i(vsupply)", "i(vsensea)", "i(vsenseb)", "v(xtdc.en)"]
          + [f"v(xtdc.r{stage})" for stage in range(STAGES)])
 
 
@@ -308,22 +353,27 @@ def frames_from_raw(vectors, supply, frames):
     bits = {side: [vectors[f"v({side}{bit})"] for bit in range(WIDTH)] for side in "ab"}
     changes = np.sort(np.concatenate([_crossings(time, wave, level, rising)
                                       for side in "ab" for wave in bits[side] for rising in (True, False)]))
+    odd = closes_b + B_TO_ODD_EDGE
+    ends = np.append(opens_a[1:], time[-1])
+    if np.any(ends < odd):
+        frame = int(np.flatnonzero(ends < odd)[0])
+        raise CaptureError(f"frame {frame} ends {(odd[frame] - ends[frame]) * 1e12:.0f} ps before its odd edge")
+    samples = np.searchsorted(time, odd)
+    words = {side: sum((bits[side][bit][samples] > level).astype(int) << bit for bit in range(WIDTH)) for side in "ab"}
+    last = np.searchsorted(changes, odd) - 1
     result = []
     for frame in range(frames):
-        odd = closes_b[frame] + B_TO_ODD_EDGE
-        end = opens_a[frame + 1] if frame + 1 < frames else time[-1]
-        if end < odd:
-            raise CaptureError(f"frame {frame} ends {(odd - end) * 1e12:.0f} ps before its odd edge")
-        inside = changes[(changes > opens_a[frame]) & (changes < odd)]
-        sample = np.searchsorted(time, odd)
-        words = {side: sum(int(wave[sample] > level) << bit for bit, wave in enumerate(bits[side])) for side in "ab"}
+        latest = changes[last[frame]] if last[frame] >= 0 else -np.inf
         result.append({
             "length_a": closes_a[frame] - opens_a[frame],
             "length_b": closes_b[frame] - opens_b[frame],
             "opens_a": opens_a[frame],
-            "capa": words["a"],
-            "capb": words["b"],
-            "ready": odd - (inside.max() if len(inside) else opens_a[frame]),
+            "closes_a": closes_a[frame],
+            "opens_b": opens_b[frame],
+            "closes_b": closes_b[frame],
+            "capa": int(words["a"][frame]),
+            "capb": int(words["b"][frame]),
+            "ready": odd[frame] - max(latest, opens_a[frame]),
         })
     return result
 
@@ -347,24 +397,155 @@ def stage_spacings(time, ring, enable, level, settle=100e-12):
     return np.array(spacings)
 
 
+def edge_slope(time, ring, supply):
+    """Median slope of the ring's full edges from 20% to 80% of the supply (V/s)."""
+    import numpy as np
+
+    slopes = []
+    for wave in ring:
+        for rising in (True, False):
+            low = _crossings(time, wave, 0.2 * supply, rising)
+            high = _crossings(time, wave, 0.8 * supply, rising)
+            first, second = (low, high) if rising else (high, low)
+            for start in first:
+                later = second[second > start]
+                if len(later) and later[0] - start < 1e-9:
+                    slopes.append(0.6 * supply / (later[0] - start))
+    if not slopes:
+        raise CaptureError("no full ring edge")
+    return float(np.median(slopes))
+
+
+def hold_drift(time, ring, windows, supply, stage, settled=SETTLED):
+    """Largest move of a ring node held mid-swing, in counts, over every hold between windows.
+
+    windows holds the (opened, closed) times of every window at the TDC
+    inputs, so a hold runs from settled after one window closes to the next
+    opening, before the enable chain can restart the ring. A node between a
+    tenth and nine tenths of the supply is in flight, and its move is taken
+    in counts at the median slope of the ring's edges.
+    """
+    import numpy as np
+
+    slope = edge_slope(time, ring, supply)
+    worst = 0.0
+    holds = 0
+    for (_, closed), (opened, _) in zip(windows, windows[1:]):
+        if opened - closed < 2 * settled:
+            continue
+        first = np.searchsorted(time, closed + settled)
+        last = np.searchsorted(time, opened) - 1
+        for wave in ring:
+            held = wave[first]
+            if 0.1 * supply < held < 0.9 * supply:
+                worst = max(worst, abs(wave[last] - held) / slope / stage)
+                holds += 1
+    if not holds:
+        raise CaptureError("no hold keeps a node in flight")
+    return worst, holds
+
+
+def capture_sequence(frames):
+    """Windows in time order with the capture after each, and the capture held before the first."""
+    windows, captures = [], []
+    for frame in frames[1:]:
+        windows += [(frame["opens_a"], frame["closes_a"]), (frame["opens_b"], frame["closes_b"])]
+        captures += [frame["capa"], frame["capb"]]
+    return windows, captures, frames[0]["capb"]
+
+
+def write_case(corner, workdir, path, first=LEAD_FRAMES, frames=12):
+    """Store a short capture sequence of run 0 of a finished sweep as a known answer for GatedRing."""
+    import numpy as np
+
+    from aalu import spice
+
+    supply = spice.corners()[corner].get("params", {}).get("vddd", 1.2)
+    vectors = read_raw(Path(workdir) / "run0" / "tdc.raw")
+    ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
+    stage = float(np.mean(stage_spacings(vectors["time"], ring, vectors["v(xtdc.en)"], supply / 2)))
+    every = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(plan(2)[0]))
+    windows, captures, start = capture_sequence(every[first - 1:first + frames])
+    offset, phase, missed = fit_ring(windows, captures, stage, start)
+    lines = [f"# generated by aalu.tdc.write_case from the tdc bench at {corner} (schematic), run 0, "
+             f"frames {first} to {first + frames - 1}",
+             "# windows at the 50% crossings of en_a and en_b (s), then the raw capture after each",
+             f"stage_s {stage:.6e}",
+             f"offset_s {offset:.6e}",
+             f"phase {phase:.6f}",
+             f"start {start}",
+             f"missed {missed}"]
+    for (side, (opened, closed)), capture in zip(zip("ab" * frames, windows), captures):
+        lines.append(f"{side} {opened:.9e} {closed:.9e} {capture}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return offset, phase, missed
+
+
+def read_case(path):
+    """A stored capture sequence: its figures, windows, captures and start capture."""
+    figures, windows, captures = {}, [], []
+    for line in Path(path).read_text().splitlines():
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split()
+        if parts[0] in ("a", "b"):
+            if len(parts) != 4:
+                raise CaptureError(f"{path}: window line {line!r}")
+            windows.append((float(parts[1]), float(parts[2])))
+            captures.append(int(parts[3]))
+        elif len(parts) == 2:
+            figures[parts[0]] = float(parts[1])
+        else:
+            raise CaptureError(f"{path}: line {line!r}")
+    for name in ("stage_s", "offset_s", "phase", "start"):
+        if name not in figures:
+            raise CaptureError(f"{path}: no {name}")
+    if not windows:
+        raise CaptureError(f"{path}: no windows")
+    return figures, windows, captures, int(figures["start"])
+
+
+def hold_run(corner=None, workdir=None, frames=12, hold=11e-9):
+    """Windows stepped by a third of a count with the hold after B stretched; return the largest drift."""
+    import numpy as np
+
+    from aalu import spice
+
+    corner = corner or spice.corner_name()
+    workdir = Path(workdir or spice.ROOT / "build" / "tdc_hold" / corner)
+    supply = spice.corners()[corner].get("params", {}).get("vddd", 1.2)
+    stage = NOMINAL_STAGE[corner]
+    frame = A_TO_B + WINDOW + hold
+    lengths = [WINDOW + (index % 6 - 3) / 3 * stage for index in range(frames)]
+    stop = START + frames * frame
+    spice.run(workdir, "benches/tdc.sp", corner=corner,
+              extra={"windows.spice": windows_text(lengths, frame), "run.spice": run_text(stop, LARGEST_STEP)})
+    vectors = read_raw(workdir / "tdc.raw")
+    ring = [vectors[f"v(xtdc.r{index})"] for index in range(STAGES)]
+    measured = float(np.mean(stage_spacings(vectors["time"], ring, vectors["v(xtdc.en)"], supply / 2)))
+    frames = frames_from_raw(vectors, supply, len(lengths))
+    windows = capture_sequence(frames)[0]
+    drift, holds = hold_drift(vectors["time"], ring, windows, supply, measured)
+    return {"tdc_hold_drift_counts": drift, "tdc_holds": holds, "tdc_hold_ns": hold * 1e9, "tdc_stage_ps": measured * 1e12}
+
+
 def _one_run(folder, corner, lengths, stage):
     from aalu import spice
 
-    _, stop = frame_starts(lengths)
-    stop += 0.5e-9                  # the drivers delay the last odd edge past the last frame
+    stop = START + len(lengths) * FRAME
     spice.run(folder, "benches/tdc.sp", corner=corner,
-              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, 14 * stage / 50)})
+              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, LARGEST_STEP)})
     return read_raw(Path(folder) / "tdc.raw")
 
 
-def _shares(corner, processes):
-    lengths = sweep_lengths(NOMINAL_STAGE[corner])
-    runs = max(1, int(processes))
-    return [lengths[run::runs] for run in range(runs)]
+# The ring's edges set their own time steps. Through the hold only leakage
+# moves a node, and 1 ns steps follow it, so the limit is kept loose to
+# hold the sweep's CPU time down.
+LARGEST_STEP = 1e-9
 
 
-def characterise(corner=None, workdir=None, processes=2):
-    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
+def characterise(corner=None, workdir=None, processes=2, offsets=OFFSETS):
+    """Step A against B by an eighth of a count every 64 frames over two counts; return the TDC figures."""
     import resource
     from concurrent.futures import ThreadPoolExecutor
 
@@ -372,20 +553,47 @@ def characterise(corner=None, workdir=None, processes=2):
 
     corner = corner or spice.corner_name()
     workdir = Path(workdir or spice.ROOT / "build" / "tdc" / corner)
-    shares = _shares(corner, processes)
     stage = NOMINAL_STAGE[corner]
+    shares = plan(processes, offsets)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, shares[run], stage), range(len(shares))))
+        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, run_lengths(shares[run], stage), stage),
+                      range(len(shares))))
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    figures = analyse(corner, workdir, processes)
+    figures = analyse(corner, workdir, processes, offsets)
     figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
     return figures
 
 
-def analyse(corner, workdir, processes=2):
+def step_errors(offsets, d, lengths_a, lengths_b, stage):
+    """Mean of D over each step against A - B from the windows, both in counts.
+
+    offsets names the step of every frame (None for a lead-in frame), d
+    holds D of every frame (None where it has none), and the windows are
+    measured at en_a and en_b.
+    """
+    import numpy as np
+
+    if not (len(offsets) == len(d) == len(lengths_a) == len(lengths_b)):
+        raise CaptureError("steps, D and window lengths differ in length")
+    if not stage or not stage > 0:
+        raise CaptureError(f"stage delay {stage!r}")
+    steps = []
+    for offset in dict.fromkeys(offset for offset in offsets if offset is not None):
+        frames = [index for index, value in enumerate(offsets) if value == offset]
+        values = [d[index] for index in frames]
+        if len(frames) < 2 or any(value is None for value in values):
+            raise CaptureError(f"step {offset} has {len(frames)} frames or a frame without D")
+        measured = float(np.mean([lengths_a[index] - lengths_b[index] for index in frames])) / stage
+        steps.append((offset, measured, float(np.mean(values))))
+    if len(steps) < 2:
+        raise CaptureError("a sweep needs at least two steps")
+    return steps
+
+
+def analyse(corner, workdir, processes=2, offsets=OFFSETS):
     """TDC figures from the raw files of a finished sweep."""
     import numpy as np
 
@@ -394,70 +602,81 @@ def analyse(corner, workdir, processes=2):
     workdir = Path(workdir)
     supply = spice.corners()[corner].get("params", {}).get("vddd", 1.2)
     level = supply / 2
-    shares = _shares(corner, processes)
-    outputs = [read_raw(workdir / f"run{run}" / "tdc.raw") for run in range(len(shares))]
+    shares = plan(processes, offsets)
 
-    windows_a, counts_a, counts_b, readies, energies, loads, holds, spacings = [], [], [], [], [], [], [], []
+    offsets, d, lengths_a, lengths_b, readies, spacings, loads, powers, drifts = [], [], [], [], [], [], [], [], []
     invalid = 0
-    for share, vectors in zip(shares, outputs):
-        frames = frames_from_raw(vectors, supply, len(share))
-        readies.extend(frame["ready"] for frame in frames)
+    runs = []
+    for run, share in enumerate(shares):
+        vectors = read_raw(workdir / f"run{run}" / "tdc.raw")
         time = vectors["time"]
-        current = -vectors["i(vsupply)"]
-        for index in range(1, len(frames)):
+        ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
+        frames = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(share))
+        runs.append(frames)
+        readies.extend(frame["ready"] for frame in frames[1:])
+        spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
+
+        counts = []
+        for frame in frames:
             try:
-                start = decode(frames[index - 1]["capb"])
-                middle = decode(frames[index]["capa"])
-                end = decode(frames[index]["capb"])
+                counts.append((decode(frame["capa"]), decode(frame["capb"])))
             except CaptureError:
                 invalid += 1
-                continue
-            windows_a.append(frames[index]["length_a"])
-            counts_a.append((middle - start) % MODULUS)
-            counts_b.append((end - middle) % MODULUS)
-            begin = frames[index]["opens_a"]
-            end = frames[index + 1]["opens_a"] if index + 1 < len(frames) else time[-1]
-            inside = (time >= begin) & (time < end)
-            energies.append((frames[index]["length_a"], np.trapezoid(current[inside], time[inside]) * supply))
+                counts.append(None)
+        for index, frame in enumerate(frames):
+            step = index - LEAD_FRAMES
+            offsets.append(share[step // FRAMES_PER_STEP] if step >= 0 else None)
+            lengths_a.append(frame["length_a"])
+            lengths_b.append(frame["length_b"])
+            if index == 0 or counts[index] is None or counts[index - 1] is None:
+                d.append(None)
+            else:
+                d.append(wrap(2 * counts[index][0] - counts[index - 1][1] - counts[index][1]))
 
-        ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
-        spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
+        inside = (time >= frames[0]["opens_a"]) & (time < frames[-1]["opens_a"])
+        powers.append(-np.trapezoid(vectors["i(vsupply)"][inside], time[inside]) * supply
+                      / (frames[-1]["opens_a"] - frames[0]["opens_a"]))
 
         # enable load, bench wire included
         for side in "ab":
             opens = _crossings(time, vectors[f"v(en_{side})"], level, True)[-1]
             inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
             loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
+        runs[-1] = (vectors, frames)
 
-        # capture latch closing against the first stage bit to move in B
-        closing = _crossings(time, vectors["v(xtdc.gate)"], level, False)
-        moves = np.sort(np.concatenate([_crossings(time, vectors[f"v(b{bit})"], level, rising)
-                                        for bit in range(STAGES) for rising in (True, False)]))
-        for opens in _crossings(time, vectors["v(en_b)"], level, True):
-            closed = closing[closing > opens - 0.2e-9]
-            moved = moves[moves > opens]
-            if len(closed) and len(moved):
-                holds.append(moved[0] - closed[0])
+    stage = float(np.mean(spacings))
+    for vectors, frames in runs:
+        ring = [vectors[f"v(xtdc.r{index})"] for index in range(STAGES)]
+        drifts.append(hold_drift(vectors["time"], ring, capture_sequence(frames)[0], supply, stage))
 
-    measured_stage = float(np.mean(spacings))
-    fitted_stage, _ = fit_stage(windows_a, counts_a)
-    missing, repeated = sweep_errors(windows_a, counts_a, measured_stage)
-    loop_like = min(energies, key=lambda item: abs(item[0] - B_LENGTH))
+    fits = []
+    for (_, frames), share in zip(runs, shares):
+        windows, captures, start = capture_sequence(frames)
+        for step in range(len(share)):
+            first = 2 * (LEAD_FRAMES + FRAMES_PER_STEP * step - 1)
+            last = first + 2 * FRAMES_PER_STEP
+            before = captures[first - 1] if first else start
+            fits.append(fit_ring(windows[first:last], captures[first:last], stage, before))
+
+    steps = step_errors(offsets, d, lengths_a, lengths_b, stage)
+    measured = np.array([step[1] for step in steps])
+    means = np.array([step[2] for step in steps])
+    gain = float(np.polyfit(measured, means, 1)[0])
     return {
-        "tdc_missing_counts": missing,
-        "tdc_repeated_counts": repeated,
+        "tdc_step_error_counts": float(np.max(np.abs(means - measured))),
+        "tdc_offset_counts": float(np.mean(means - measured)),
+        "tdc_gain": gain,
         "tdc_invalid_captures": invalid,
         "tdc_ready_ns": min(readies) * 1e9,
-        "tdc_stage_ps": measured_stage * 1e12,
-        "tdc_fitted_stage_ps": fitted_stage * 1e12,
-        "tdc_step_counts": NOMINAL_STAGE[corner] / 4 / measured_stage,
-        "tdc_windows": len(counts_a),
-        "tdc_shortest_counts": min(windows_a) / measured_stage,
-        "tdc_longest_counts": max(windows_a) / measured_stage,
-        "tdc_b_spread_counts": max(counts_b) - min(counts_b),
-        "tdc_power_mw": loop_like[1] / 12.8e-9 * 1e3,
+        "tdc_stage_ps": stage * 1e12,
+        "tdc_steps": len(steps),
+        "tdc_frames": sum(len(frames) for _, frames in runs),
+        "tdc_hold_drift_counts": max(drift for drift, _ in drifts),
+        "tdc_window_offset_ps": float(np.median([offset for offset, _, _ in fits])) * 1e12,
+        "tdc_model_misses": sum(missed for _, _, missed in fits),
+        "tdc_model_windows": 2 * FRAMES_PER_STEP * len(fits),
+        "tdc_power_mw": float(np.mean(powers)) * 1e3,
         "tdc_enable_load_ff": max(loads) * 1e15,
-        "tdc_capture_hold_ps": min(holds) * 1e12 if holds else float("nan"),
     }
 
 

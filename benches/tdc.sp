@@ -1,4 +1,4 @@
-* gated-ring TDC: window A swept frame by frame, B as in the loop, captures sampled at the odd edge
+* gated-ring TDC: A stepped against B every 64 frames, windows timed as in the loop, captures sampled at the odd edge
 .include header.spice
 .include params.spice
 .include cells.spice

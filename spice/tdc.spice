@@ -1,64 +1,42 @@
 * The kit MOS models compute junction areas and perimeters when as/ad are left 0.
 
 * GATED RING STAGE
-* The input pair sits at the output and the enable pair at the rails, so the
-* enable devices stay static while the ring runs. The keeper is closed only
-* while the ring is stopped, so it never fights a running edge.
-.subckt tdc_stage in out hold en enb vddd vss
-xpen   ptop enb vddd vddd sg13_lv_pmos w=8u l=0.13u      $ header, four times the input device
-xpin   out  in  ptop vddd sg13_lv_pmos w=2u l=0.13u      $ twice the NMOS for equal edges
-xnin   out  in  nbot vss  sg13_lv_nmos w=1u l=0.13u      $ 40 ps a stage at tt, wider only adds self-load
-xnen   nbot en  vss  vss  sg13_lv_nmos w=4u l=0.13u      $ footer, four times the input device
-
-* START BALANCE
-* A stage stopped with its output low discharges ptop through its input
-* device, and one stopped high charges nbot, so the header or footer must
-* restore that node before the first edge of the next window. The capacitor
-* on nbot makes a falling first edge wait as long as a rising one, so a
-* window's count does not depend on the direction of the pending stage.
-xcbot  nbot vss cap_cmim w=2.7u l=2.7u                 $ about 11 fF, first edges within 2 ps at ss
-
-* KEEPER
-* Driven from the tap, so a stage frozen mid-edge is settled to the level its
-* tap has already reported, and the count and the stage pattern always agree.
-xpkb   out  hold pkeep vddd sg13_lv_pmos w=0.3u l=0.13u  $ minimum, only holds a stopped node
-xpks   pkeep en  vddd  vddd sg13_lv_pmos w=0.3u l=0.13u
-xnkb   out  hold nkeep vss  sg13_lv_nmos w=0.15u l=0.13u
-xnks   nkeep enb vss   vss  sg13_lv_nmos w=0.15u l=0.13u
+* The enable pair sits next to the output, so a stopped stage leaves its
+* output on the gates alone and every node, the one in flight too, keeps its
+* voltage until the next window. Nothing but the stage itself drives it.
+.subckt tdc_stage in out en enb vddd vss
+xpin  ptop in   vddd vddd sg13_lv_pmos w=4u l=0.13u   $ twice the NMOS for equal edges
+xpen  out  enb  ptop vddd sg13_lv_pmos w=4u l=0.13u ng=2   $ two fingers share the drain, the output's largest load
+xnen  out  en   nbot vss  sg13_lv_nmos w=2u l=0.13u ng=2
+xnin  nbot in   vss  vss  sg13_lv_nmos w=2u l=0.13u
 .ends
 
 * TAP
-* While the ring runs the tap is a plain inverter pair. Once it stops, a
-* feedback inverter closes the pair into a latch that settles a stage frozen
-* mid-edge, and the stage keeper then drives the ring node to the level the
-* tap reports, so the stage pattern, the counter and the ring always agree.
-.subckt tdc_tap in out hold en enb vddd vss
-xpi  hold   in  vddd   vddd sg13_lv_pmos w=0.6u l=0.13u  $ ring load of the plain tap
-xni  hold   in  vss    vss  sg13_lv_nmos w=0.3u l=0.13u
-xo   out    hold vddd vss sg13g2_inv_1                   $ drives the capture latch and the logic input
-xpl1 platch en  vddd   vddd sg13_lv_pmos w=0.3u l=0.13u
-xpl2 hold   out platch vddd sg13_lv_pmos w=0.3u l=0.13u  $ a quarter of the input inverter, so a settled input always wins
-xnl2 hold   out nlatch vss  sg13_lv_nmos w=0.15u l=0.13u
-xnl1 nlatch enb vss    vss  sg13_lv_nmos w=0.15u l=0.13u
+* One inverter, so the ring node sees gates only. A node held mid-swing
+* leaves the tap between the rails until the capture latch closes on it.
+.subckt tdc_tap in out vddd vss
+xp out in vddd vddd sg13_lv_pmos w=0.6u l=0.13u   $ ring load of one tap, two capture latch inputs
+xn out in vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 * COUNTER CLOCK
-* Taken from the hold node of tap 0, two gates from stage 0. An inverter held
-* by a weak long one trips at 0.34 V and 0.80 V of the hold node (tt), so a
-* hold node that wanders before its latch settles never clocks the counter.
+* Stage 0 through an inverter of tap size held by a weak long one, so the
+* clock has hysteresis. A node held anywhere between the trip points leaves
+* the clock where it was, so every rise of stage 0 clocks the counter once,
+* however often the ring stops on it.
 .subckt tdc_clock in clock clockb vddd vss
-xpi clock  in     vddd vddd sg13_lv_pmos w=1.2u l=0.13u  $ three flip-flop clocks and the clockb inverter
-xni clock  in     vss  vss  sg13_lv_nmos w=0.6u l=0.13u
-xph clock  clockb vddd vddd sg13_lv_pmos w=0.6u l=0.3u   $ a fifth of the input inverter sets the trip points
-xnh clock  clockb vss  vss  sg13_lv_nmos w=0.3u l=0.3u
-xo  clockb clock  vddd vss sg13g2_inv_2
+xpi sense in    vddd vddd sg13_lv_pmos w=0.6u l=0.13u   $ same ring load as a tap
+xni sense in    vss  vss  sg13_lv_nmos w=0.3u l=0.13u
+xph sense clock vddd vddd sg13_lv_pmos w=0.3u l=0.5u    $ about a tenth of the input inverter
+xnh sense clock vss  vss  sg13_lv_nmos w=0.15u l=0.5u
+xc  clock  sense  vddd vss sg13g2_inv_2                 $ three flip-flop clocks and the clockb inverter
+xcb clockb clock  vddd vss sg13g2_inv_2
 .ends
 
 * COUNTER FLIP-FLOP
-* Master-slave with transmission gates and no reset. The clock pair comes
-* from one inverter, and the path through both latches is four gates long,
-* so the skew between them opens no race. The output and the counter logic
-* have separate inverters to keep the logic off the capture load.
+* Master-slave with transmission gates and no reset. The counter logic
+* takes next, and the capture latches take q, its inverse, from an inverter
+* of their own.
 .subckt tdc_flop d q next clock clockb vddd vss
 xpm  d      clock  master vddd sg13_lv_pmos w=0.3u l=0.13u
 xnm  d      clockb master vss  sg13_lv_nmos w=0.3u l=0.13u
@@ -70,8 +48,8 @@ xnmf2 master clock  nm    vss  sg13_lv_nmos w=0.15u l=0.13u
 xnmf1 nm    masterb vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 xps  masterb clockb slave vddd sg13_lv_pmos w=0.6u l=0.13u
 xns  masterb clock  slave vss  sg13_lv_nmos w=0.6u l=0.13u
-xpo  q      slave  vddd   vddd sg13_lv_pmos w=0.9u l=0.13u   $ capture latch, logic input and route
-xno  q      slave  vss    vss  sg13_lv_nmos w=0.45u l=0.13u
+xpo  q      next   vddd   vddd sg13_lv_pmos w=0.9u l=0.13u   $ a capture latch and an output inverter
+xno  q      next   vss    vss  sg13_lv_nmos w=0.45u l=0.13u
 xpn  next   slave  vddd   vddd sg13_lv_pmos w=0.9u l=0.13u   $ counter logic and the slave hold
 xnn  next   slave  vss    vss  sg13_lv_nmos w=0.45u l=0.13u
 xpsf1 ps    next   vddd   vddd sg13_lv_pmos w=0.3u l=0.13u   $ minimum, holds between clock edges
@@ -81,85 +59,111 @@ xnsf1 ns    next   vss    vss  sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * CAPTURE LATCH
-* Transparent while gate is high.
+* Transparent while gate is high. The output is inverted.
 .subckt tdc_latch d q gate gateb vddd vss
 xpt  d     gateb store vddd sg13_lv_pmos w=0.3u l=0.13u   $ minimum, takes a settled level
 xnt  d     gate  store vss  sg13_lv_nmos w=0.3u l=0.13u
-xpi  held  store vddd  vddd sg13_lv_pmos w=0.3u l=0.13u
-xni  held  store vss   vss  sg13_lv_nmos w=0.15u l=0.13u
-xpf1 pf    held  vddd  vddd sg13_lv_pmos w=0.3u l=0.13u   $ minimum, holds one frame
-xpf2 store gate  pf    vddd sg13_lv_pmos w=0.3u l=0.13u
-xnf2 store gateb nf    vss  sg13_lv_nmos w=0.15u l=0.13u
-xnf1 nf    held  vss   vss  sg13_lv_nmos w=0.15u l=0.13u
-xpo  q     held  vddd  vddd sg13_lv_pmos w=0.6u l=0.13u   $ drives the logic input and route
-xno  q     held  vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xpi  q     store vddd  vddd sg13_lv_pmos w=0.6u l=0.13u   $ regenerates a tap left between the rails, drives the logic input
+xni  q     store vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+xpf1 pf    q     vddd  vddd sg13_lv_pmos w=0.6u l=0.13u
+xpf2 store gate  pf    vddd sg13_lv_pmos w=0.6u l=0.13u
+xnf2 store gateb nf    vss  sg13_lv_nmos w=0.3u l=0.13u
+xnf1 nf    q     vss   vss  sg13_lv_nmos w=0.3u l=0.13u
+.ends
+
+* CAPTURE GATES
+* A pulse that opens the latches as the window closes and shuts them once
+* the ring, the taps and the counter have settled on the held state. The
+* latches stay shut through the other window and the hold, so a capture
+* never races a running ring. A waits for a counter clocked at the stop,
+* about 0.3 ns at ff and twice that at ss, and must shut before B starts
+* the ring 2.4 ns later. B takes the taps alone and shuts sooner.
+.subckt tdc_capture_a window gate gateb vddd vss
+xd1 delayed1 window   vddd vss sg13g2_dlygate4sd3_1
+xd2 delayed2 delayed1 vddd vss sg13g2_dlygate4sd3_1
+xd3 late     delayed2 vddd vss sg13g2_inv_1
+xg  gate     window late vddd vss sg13g2_nor2_2
+xgb gateb    gate        vddd vss sg13g2_inv_4        $ ten latches
+.ends
+
+.subckt tdc_capture_b window gate gateb vddd vss
+xd1 delayed window  vddd vss sg13g2_dlygate4sd2_1
+xd2 late    delayed vddd vss sg13g2_inv_1
+xg  gate    window late vddd vss sg13g2_nor2_2
+xgb gateb   gate        vddd vss sg13g2_inv_2        $ six latches
 .ends
 
 .subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
 + capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
 
 * ENABLE
-* The footers (en) take three inversions after the NOR and the headers (enb)
-* two, sized so that both edges arrive within 5 ps of each other at every
-* corner. A skew between them shifts a window by the direction of the stage
-* that is due to switch.
+* The stage enables (en) take three inversions after the NOR and the PMOS
+* enables (enb) two, sized so that both edges arrive together. A skew
+* between them shifts a window by the direction of the stage in flight.
 xstop  stopped en_a en_b  vddd vss sg13g2_nor2_2
 xen1   enx1    stopped    vddd vss sg13g2_inv_2
 xen2   enx2    enx1       vddd vss sg13g2_inv_4
-xen3   en      enx2       vddd vss sg13g2_inv_8      $ 28 um of footers
+xen3   en      enx2       vddd vss sg13g2_inv_8      $ 14 um of NMOS enables
 xenb1  enbx1   stopped    vddd vss sg13g2_inv_2
-xenb1p enbx1   stopped    vddd vss sg13g2_inv_1      $ with xenb1, a three-unit inverter that sets the skew
-xenb2  enb     enbx1      vddd vss sg13g2_inv_16     $ 56 um of headers
+xenb2  enb     enbx1      vddd vss sg13g2_inv_8      $ 28 um of PMOS enables
 
 * RING
-xs0 r6 r0 h0 en enb vddd vss tdc_stage
-xs1 r0 r1 h1 en enb vddd vss tdc_stage
-xs2 r1 r2 h2 en enb vddd vss tdc_stage
-xs3 r2 r3 h3 en enb vddd vss tdc_stage
-xs4 r3 r4 h4 en enb vddd vss tdc_stage
-xs5 r4 r5 h5 en enb vddd vss tdc_stage
-xs6 r5 r6 h6 en enb vddd vss tdc_stage
+xs0 r6 r0 en enb vddd vss tdc_stage
+xs1 r0 r1 en enb vddd vss tdc_stage
+xs2 r1 r2 en enb vddd vss tdc_stage
+xs3 r2 r3 en enb vddd vss tdc_stage
+xs4 r3 r4 en enb vddd vss tdc_stage
+xs5 r4 r5 en enb vddd vss tdc_stage
+xs6 r5 r6 en enb vddd vss tdc_stage
 
-* The ring holds window B's state until A opens in the next frame, so the
-* taps and the counter flip-flops drive capb directly.
-xt0 r0 capb0 h0 en enb vddd vss tdc_tap
-xt1 r1 capb1 h1 en enb vddd vss tdc_tap
-xt2 r2 capb2 h2 en enb vddd vss tdc_tap
-xt3 r3 capb3 h3 en enb vddd vss tdc_tap
-xt4 r4 capb4 h4 en enb vddd vss tdc_tap
-xt5 r5 capb5 h5 en enb vddd vss tdc_tap
-xt6 r6 capb6 h6 en enb vddd vss tdc_tap
+* TAPS
+xclk r0 clock clockb vddd vss tdc_clock
+xt1  r1 t1 vddd vss tdc_tap
+xt2  r2 t2 vddd vss tdc_tap
+xt3  r3 t3 vddd vss tdc_tap
+xt4  r4 t4 vddd vss tdc_tap
+xt5  r5 t5 vddd vss tdc_tap
+xt6  r6 t6 vddd vss tdc_tap
 
 * COUNTER
-* Synchronous, clocked through tap 0 as stage 0 rises. Every bit settles one
-* clock-to-output after the last edge.
-xclk   h0 clock clockb vddd vss tdc_clock
-xc0    d0 capb7 count0 clock clockb vddd vss tdc_flop
-xinc0  d0 count0 vddd vss sg13g2_inv_1
-xc1    d1 capb8 count1 clock clockb vddd vss tdc_flop
-xsum1  d1 count1 count0 vddd vss sg13g2_xor2_1
-xcarry carry count0 count1 vddd vss sg13g2_and2_1
-xc2    d2 capb9 count2 clock clockb vddd vss tdc_flop
-xsum2  d2 count2 carry vddd vss sg13g2_xor2_1
-
-* CAPTURE GATE
-* Set when A opens and cleared when B opens. The latches follow the ring
-* through A and its stop, and close on B's opening edge while the ring is
-* still at rest. The gate falls one NOR after en_b rises, and no tap moves
-* before the enable chain, a stage and the tap have switched.
-xgset  gate    en_b gatex vddd vss sg13g2_nor2_1
-xgclr  gatex   en_a gate  vddd vss sg13g2_nor2_1
-xgb    gateb   gate       vddd vss sg13g2_inv_2
+* Synchronous, clocked as stage 0 rises through the clock cell's upper trip.
+xc0    d0 count0b next0 clock clockb vddd vss tdc_flop
+xinc0  d0 next0 vddd vss sg13g2_inv_1
+xc1    d1 count1b next1 clock clockb vddd vss tdc_flop
+xsum1  d1 next1 next0 vddd vss sg13g2_xor2_1
+xcarry carry next0 next1 vddd vss sg13g2_and2_1
+xc2    d2 count2b next2 clock clockb vddd vss tdc_flop
+xsum2  d2 next2 carry vddd vss sg13g2_xor2_1
 
 * CAPTURE A
-xa0 capb0 capa0 gate gateb vddd vss tdc_latch
-xa1 capb1 capa1 gate gateb vddd vss tdc_latch
-xa2 capb2 capa2 gate gateb vddd vss tdc_latch
-xa3 capb3 capa3 gate gateb vddd vss tdc_latch
-xa4 capb4 capa4 gate gateb vddd vss tdc_latch
-xa5 capb5 capa5 gate gateb vddd vss tdc_latch
-xa6 capb6 capa6 gate gateb vddd vss tdc_latch
-xa7 capb7 capa7 gate gateb vddd vss tdc_latch
-xa8 capb8 capa8 gate gateb vddd vss tdc_latch
-xa9 capb9 capa9 gate gateb vddd vss tdc_latch
+* Every latch input is inverted and so is the latch. Bit 0 is the counter
+* clock, not a plain tap, so that it and the counter always agree about the
+* last rise of stage 0.
+xga en_a open_a open_a_n vddd vss tdc_capture_a
+xa0 clockb capa0 open_a open_a_n vddd vss tdc_latch
+xa1 t1     capa1 open_a open_a_n vddd vss tdc_latch
+xa2 t2     capa2 open_a open_a_n vddd vss tdc_latch
+xa3 t3     capa3 open_a open_a_n vddd vss tdc_latch
+xa4 t4     capa4 open_a open_a_n vddd vss tdc_latch
+xa5 t5     capa5 open_a open_a_n vddd vss tdc_latch
+xa6 t6     capa6 open_a open_a_n vddd vss tdc_latch
+xa7 count0b capa7 open_a open_a_n vddd vss tdc_latch
+xa8 count1b capa8 open_a open_a_n vddd vss tdc_latch
+xa9 count2b capa9 open_a open_a_n vddd vss tdc_latch
+
+* CAPTURE B
+* The ring and the counter hold window B's state until A opens in the next
+* frame, so only the taps need latches. The counter clock and the counter
+* drive bits 0, 7, 8 and 9 directly, and a late clock moves them together.
+xgb   en_b open_b open_b_n vddd vss tdc_capture_b
+xob0  capb0 clockb  vddd vss sg13g2_inv_1
+xb1   t1 capb1 open_b open_b_n vddd vss tdc_latch
+xb2   t2 capb2 open_b open_b_n vddd vss tdc_latch
+xb3   t3 capb3 open_b open_b_n vddd vss tdc_latch
+xb4   t4 capb4 open_b open_b_n vddd vss tdc_latch
+xb5   t5 capb5 open_b open_b_n vddd vss tdc_latch
+xb6   t6 capb6 open_b open_b_n vddd vss tdc_latch
+xob7  capb7 count0b vddd vss sg13g2_inv_1
+xob8  capb8 count1b vddd vss sg13g2_inv_1
+xob9  capb9 count2b vddd vss sg13g2_inv_1
 .ends

@@ -63,9 +63,57 @@ def test_decode_round_trip():
     assert [tdc.decode(tdc.encode(count)) for count in range(112)] == list(range(112))
 
 
+# RECONCILED COUNTER
+
+def test_clock_still_low_after_stage0_rose_carries_the_counter():
+    # index 1 with the clock low: the rise into index 0 is not yet counted
+    assert tdc.decode(0b010_0101000) == 3 * 14 + 1
+    assert tdc.decode(0b010_0101001) == 2 * 14 + 1
+    assert tdc.decode(0b010_0010100) == 3 * 14 + 5
+
+
+def test_clock_still_high_after_stage0_fell_does_not_carry():
+    assert tdc.decode(0b010_1010111) == 2 * 14 + 8
+    assert tdc.decode(0b010_1010110) == 2 * 14 + 8
+    assert tdc.decode(0b010_1101011) == 2 * 14 + 12
+
+
+def test_the_clock_decides_the_pairs_that_differ_in_stage0_alone():
+    assert tdc.decode(0b011_0101011) == 3 * 14 + 0
+    assert tdc.decode(0b011_0101010) == 3 * 14 + 13
+    assert tdc.decode(0b011_1010101) == 3 * 14 + 6
+    assert tdc.decode(0b011_1010100) == 3 * 14 + 7
+
+
+def test_carry_wraps_the_counter():
+    assert tdc.decode(0b111_0100100) == 3
+    assert tdc.decode(0b111_0100101) == 7 * 14 + 3
+
+
+def test_twenty_four_patterns_decode():
+    valid = [pattern for pattern in range(128) if pattern in tdc.RECONCILED]
+    assert len(valid) == 24
+    assert set(tdc.PATTERNS) <= set(valid)
+
+
+@pytest.mark.parametrize("lag", [0.0, 0.4, 1.5, 2.9])
+def test_a_lagging_clock_never_tears_the_count(lag):
+    # the clock rises lag counts after stage 0 and falls lag counts after it, and the counter counts its rises
+    for step in range(2 * tdc.MODULUS * 10):
+        phase = step / 10 + 0.05
+        index = math.floor(phase) % 14
+        since = (phase - lag) % 14
+        clock = int(since < 7)
+        rises = math.floor((phase - lag) / 14)
+        raw = (rises % 8) << 7 | (tdc.PATTERNS[index] & ~1) | clock
+        error = tdc.wrap(tdc.decode(raw) - math.floor(phase))
+        assert error in (0, -1), f"phase {phase}"
+        assert error == 0 or index in (0, 7)
+
+
 # GARBLED CAPTURES
 
-@pytest.mark.parametrize("raw", [0b000_0000000, 0b000_1111111, 0b011_0110110, 0b000_0101111])
+@pytest.mark.parametrize("raw", [0b000_0000000, 0b000_1111111, 0b011_0110110, 0b000_0101111, 0b000_1010001])
 def test_no_ring_state_raises(raw):
     with pytest.raises(tdc.CaptureError):
         tdc.decode(raw)
@@ -76,10 +124,6 @@ def test_no_ring_state_raises(raw):
 def test_wrong_width_or_missing_raises(capture):
     with pytest.raises(tdc.CaptureError):
         tdc.decode(capture)
-
-
-def test_invalid_pattern_count():
-    assert 128 - len(tdc.PATTERNS) == 114
 
 
 # WINDOWS AND CORRELATOR
@@ -161,159 +205,216 @@ def test_garbled_frame_raises_in_correlator():
 
 # RTL AGAINST PYTHON
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_rtl_decode_matches_python(tmp_path):
-    bench = tmp_path / "bench.sv"
-    bench.write_text("""module bench;
+RTL_BENCH = """module bench;
   logic [9:0] raw;
   logic [6:0] count;
+  integer file, status, value;
   tdc_decode dut (.raw(raw), .count(count));
   initial begin
-    for (int value = 0; value < 1024; value++) begin
-      raw = value[9:0];
-      #1 $display("%0d %0d", value, count);
+    file = $fopen("captures.txt", "r");
+    while (!$feof(file)) begin
+      status = $fscanf(file, "%d\\n", value);
+      if (status == 1) begin
+        raw = value[9:0];
+        #1 $display("%0d %0d", value, count);
+      end
     end
     $finish;
   end
 endmodule
-""")
+"""
+
+
+def rtl_counts(tmp_path, captures):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    (tmp_path / "bench.sv").write_text(RTL_BENCH)
+    (tmp_path / "captures.txt").write_text("".join(f"{capture}\n" for capture in captures))
     image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(bench), str(ROOT / "rtl" / "tdc_decode.sv")],
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(tmp_path / "bench.sv"), str(ROOT / "rtl" / "tdc_decode.sv")],
                    check=True, capture_output=True, text=True)
-    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    results = dict(tuple(map(int, line.split())) for line in output.splitlines() if line[:1].isdigit())
-    assert len(results) == 1024
-    for raw, count in results.items():
-        try:
-            expected = tdc.decode(raw)
-        except tdc.CaptureError:
-            expected = tdc.INVALID
-        assert count == expected, f"raw {raw:010b}"
+    output = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, check=True, capture_output=True, text=True).stdout
+    counts = [tuple(map(int, line.split())) for line in output.splitlines() if line[:1].isdigit()]
+    assert [raw for raw, _ in counts] == list(captures)
+    return [count for _, count in counts]
 
 
-# SWEEP CHECK
-
-def ideal_sweep(stage=40.0, start_counts=14, points=40, offset=0.3, first=5):
-    lengths = [(start_counts + step / 4) * stage for step in range(points)]
-    counts = [(first + math.floor(length / stage + offset)) % 112 for length in lengths]
-    return lengths, counts
-
-
-def test_ideal_sweep_has_no_errors():
-    lengths, counts = ideal_sweep()
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
-
-
-def test_fitted_stage_is_the_slope():
-    lengths, counts = ideal_sweep(stage=40.0, points=80)
-    stage, _ = tdc.fit_stage(lengths, counts)
-    assert stage == pytest.approx(40.0, rel=0.02)
-    lengths, counts = ideal_sweep(stage=20.0, points=80)
-    assert tdc.fit_stage(lengths, counts)[0] == pytest.approx(20.0, rel=0.02)
-
-
-def test_sweep_across_the_wrap():
-    lengths, counts = ideal_sweep(first=90, points=60)
-    assert max(counts) == 111 and min(counts) < 10
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
-
-
-def test_order_of_windows_does_not_matter():
-    lengths, counts = ideal_sweep()
-    pairs = list(zip(lengths, counts))
-    random.Random(3).shuffle(pairs)
-    shuffled_lengths, shuffled_counts = zip(*pairs)
-    assert tdc.sweep_errors(list(shuffled_lengths), list(shuffled_counts), 40.0) == (0, 0)
-
-
-def test_skipped_count_is_missing():
-    lengths, counts = ideal_sweep()
-    # from window 23, where a new count begins, every count reads one high
-    counts = counts[:23] + [(count + 1) % 112 for count in counts[23:]]
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (1, 0)
-    counts = counts[:31] + [(count + 2) % 112 for count in counts[31:]]
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (3, 0)
-
-
-def test_step_back_is_repeated():
-    lengths, counts = ideal_sweep()
-    counts = counts[:20] + [(count - 1) % 112 for count in counts[20:]]
-    missing, repeated = tdc.sweep_errors(lengths, counts, 40.0)
-    assert missing == 0
-    assert repeated >= 1
-
-
-def test_torn_capture_of_fourteen_counts():
-    lengths, counts = ideal_sweep()
-    counts[17] = (counts[17] + 14) % 112
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (13, 14)
-
-
-def test_held_count_over_two_stages_is_repeated():
-    # one count held over eight quarter steps (two counts of window), then on by one a count
-    lengths = [(14 + step / 4) * 40.0 for step in range(40)]
+def python_counts(captures):
     counts = []
-    for step in range(40):
-        value = 14 + step // 4
-        if 8 <= step < 12:
-            value = 15
-        elif step >= 12:
-            value -= 1
-        counts.append(value)
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 1)
+    for capture in captures:
+        try:
+            counts.append(tdc.decode(capture))
+        except tdc.CaptureError:
+            counts.append(tdc.INVALID)
+    return counts
 
 
-def test_a_count_one_and_a_half_stages_wide_passes():
-    lengths = [(14 + step / 4) * 40.0 for step in range(24)]
-    counts = [14] * 6 + [15] * 2 + [16] * 4 + [17] * 4 + [18] * 4 + [19] * 4
-    assert tdc.sweep_errors(lengths, counts, 40.0) == (0, 0)
+def test_rtl_decode_matches_python_on_every_capture(tmp_path):
+    captures = list(range(1024))
+    assert rtl_counts(tmp_path, captures) == python_counts(captures)
 
 
-@pytest.mark.parametrize("lengths, counts", [
-    (None, [1, 2, 3]),
-    ([1.0, 2.0, 3.0], None),
-    ([1.0, 2.0], [1, 2]),
-    ([1.0, 2.0, 3.0], [1, 2]),
-    ([1.0, None, 3.0], [1, 2, 3]),
-    ([1.0, float("nan"), 3.0], [1, 2, 3]),
-    ([1.0, 2.0, 3.0], [1, None, 3]),
-])
-def test_sweep_with_missing_input_raises(lengths, counts):
+def test_rtl_decode_matches_python_on_the_transistor_captures(tmp_path):
+    _, _, captures, start = tdc.read_case(CASE)
+    captures = [start] + captures
+    counts = rtl_counts(tmp_path, captures)
+    assert counts == python_counts(captures)
+    assert tdc.INVALID not in counts
+
+
+# GATED RING
+
+CASE = ROOT / "tests" / "cases" / "tdc_tt.txt"
+
+
+def test_ring_carries_its_residue():
+    ring = tdc.GatedRing(phase=0.5)
+    assert tdc.decode(ring.window(0.0, 1.3e-9, 1e-9)) == 1
+    assert tdc.decode(ring.window(5e-9, 6.3e-9, 1e-9)) == 3
+    assert ring.phase == pytest.approx(3.1)
+
+
+def test_ring_scales_with_the_stage_delay():
+    assert tdc.decode(tdc.GatedRing().window(0.0, 800e-12, 40e-12)) == 20
+    assert tdc.decode(tdc.GatedRing().window(0.0, 800e-12, 20e-12)) == 40
+    assert tdc.decode(tdc.GatedRing(offset_s=20e-12).window(0.0, 800e-12, 40e-12)) == 20
+    assert tdc.decode(tdc.GatedRing(offset_s=40e-12).window(0.0, 800e-12, 40e-12)) == 21
+
+
+def test_ring_wraps_at_the_modulus():
+    ring = tdc.GatedRing(phase=110.5)
+    assert tdc.decode(ring.window(0.0, 2e-9, 1e-9)) == 0
+    assert ring.phase == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("opened, closed, stage", [(1e-9, 0.5e-9, 40e-12), (0.0, 1e-9, 0.0), (0.0, 1e-9, None)])
+def test_ring_rejects_a_window_it_cannot_run(opened, closed, stage):
+    with pytest.raises((tdc.CaptureError, TypeError)):
+        tdc.GatedRing().window(opened, closed, stage)
+
+
+def test_ring_needs_a_phase():
     with pytest.raises(tdc.CaptureError):
-        tdc.sweep_errors(lengths, counts, 40.0)
-
-
-def test_counts_that_fall_with_length_raise():
-    lengths = [(14 + step / 4) * 40.0 for step in range(20)]
-    counts = [60 - step // 4 for step in range(20)]
+        tdc.GatedRing(phase=None)
     with pytest.raises(tdc.CaptureError):
-        tdc.fit_stage(lengths, counts)
+        tdc.GatedRing(phase=float("nan"))
+
+
+def test_ring_counts_as_the_transistor_tdc_did():
+    figures, windows, captures, _ = tdc.read_case(CASE)
+    ring = tdc.GatedRing(figures["phase"], figures["offset_s"])
+    counts = [tdc.decode(ring.window(opened, closed, figures["stage_s"])) for opened, closed in windows]
+    assert counts == [tdc.decode(capture) for capture in captures]
+    assert len(windows) >= 20
+
+
+def test_a_ring_that_drops_its_residue_misses_the_transistor_counts():
+    figures, windows, captures, start = tdc.read_case(CASE)
+    count = tdc.decode(start)
+    dropped = []
+    for opened, closed in windows:
+        count = (count + math.floor((closed - opened + figures["offset_s"]) / figures["stage_s"])) % tdc.MODULUS
+        dropped.append(count)
+    assert dropped != [tdc.decode(capture) for capture in captures]
+
+
+def test_a_ring_at_twice_the_stage_delay_misses_the_transistor_counts():
+    figures, windows, captures, _ = tdc.read_case(CASE)
+    ring = tdc.GatedRing(figures["phase"], figures["offset_s"])
+    counts = [tdc.decode(ring.window(opened, closed, 2 * figures["stage_s"])) for opened, closed in windows]
+    assert counts != [tdc.decode(capture) for capture in captures]
+
+
+def test_fit_finds_the_ring_that_made_the_captures():
+    ring = tdc.GatedRing(phase=37.4213, offset_s=11.37e-12)
+    windows = [(index * 6.4e-9, index * 6.4e-9 + 800e-12 + (index % 5) * 7.13e-12) for index in range(40)]
+    captures = [ring.window(opened, closed, 50e-12) for opened, closed in windows]
+    offset, phase, missed = tdc.fit_ring(windows, captures, 50e-12, tdc.encode(37))
+    assert missed == 0
+    assert offset == pytest.approx(11.37e-12, abs=3e-12)
+    assert math.floor(phase) == 37
+
+
+def test_fit_counts_a_torn_capture_as_missed():
+    ring = tdc.GatedRing(phase=5.5)
+    windows = [(index * 6.4e-9, index * 6.4e-9 + 800e-12 + (index % 3) * 9e-12) for index in range(30)]
+    captures = [ring.window(opened, closed, 50e-12) for opened, closed in windows]
+    captures[12] = tdc.encode((tdc.decode(captures[12]) + 14) % tdc.MODULUS)
+    assert tdc.fit_ring(windows, captures, 50e-12, tdc.encode(5))[2] == 1
+
+
+def test_fit_with_missing_input_raises():
+    with pytest.raises(tdc.CaptureError):
+        tdc.fit_ring(None, [tdc.encode(0)], 50e-12, tdc.encode(0))
+    with pytest.raises(tdc.CaptureError):
+        tdc.fit_ring([(0.0, 1e-9)] * 3, [tdc.encode(0)] * 2, 50e-12, tdc.encode(0))
+    with pytest.raises(tdc.CaptureError):
+        tdc.fit_ring([(0.0, 1e-9)] * 3, [tdc.encode(0)] * 3, 0.0, tdc.encode(0))
+
+
+def test_case_without_figures_raises(tmp_path):
+    path = tmp_path / "case.txt"
+    path.write_text("stage_s 5e-11\noffset_s 0\nphase 3.5\na 0 8e-10 5\n")
+    with pytest.raises(tdc.CaptureError):
+        tdc.read_case(path)
+    path.write_text("stage_s 5e-11\noffset_s 0\nphase 3.5\nstart 3\na 0 8e-10\n")
+    with pytest.raises(tdc.CaptureError):
+        tdc.read_case(path)
+
+
+# STEP ERRORS
+
+def test_step_errors_compare_the_mean_of_d_with_the_windows():
+    offsets = [None, 0.5, 0.5, -0.25, -0.25]
+    d = [None, 1, 0, 0, -1]
+    lengths_a = [800e-12, 820e-12, 820e-12, 790e-12, 790e-12]
+    lengths_b = [800e-12] * 5
+    steps = tdc.step_errors(offsets, d, lengths_a, lengths_b, 40e-12)
+    assert steps == [(0.5, pytest.approx(0.5), 0.5), (-0.25, pytest.approx(-0.25), -0.5)]
+
+
+def test_step_errors_swap_of_a_and_b_changes_the_sign():
+    offsets = [None, 1.0, 1.0, -1.0, -1.0]
+    steps = tdc.step_errors(offsets, [None, 1, 1, -1, -1], [0, 840e-12, 840e-12, 800e-12, 800e-12],
+                            [0, 800e-12, 800e-12, 840e-12, 840e-12], 40e-12)
+    assert [step[1] for step in steps] == [pytest.approx(1.0), pytest.approx(-1.0)]
+
+
+@pytest.mark.parametrize("d", [[None, 1, None, 0, 0], [None, 1]])
+def test_step_errors_with_a_missing_d_raise(d):
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors([None, 0.5, 0.5, 0.0, 0.0], d, [800e-12] * 5, [800e-12] * 5, 40e-12)
+
+
+def test_step_errors_need_two_steps():
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors([None, 0.5, 0.5], [None, 0, 1], [800e-12] * 3, [800e-12] * 3, 40e-12)
 
 
 # FRAMES FROM A WAVEFORM
 
-def synthetic_frames(changes, supply=1.2, length_a=0.8e-9):
+def synthetic_frames(changes, supply=1.2, lengths_a=None):
     """Waveforms of frames with given capture bit changes (s after B closes), one dict a frame."""
-    step = 1e-12
-    lengths = [length_a] * len(changes)
-    starts, stop = tdc.frame_starts(lengths)
-    time = np.arange(0, stop + 1e-9, step)
+    step = 2e-12
+    lengths = lengths_a or [tdc.WINDOW] * len(changes)
+    starts = [tdc.START + index * tdc.FRAME for index in range(len(changes))]
+    time = np.arange(0, starts[-1] + tdc.FRAME, step)
     vectors = {"time": time}
 
-    def pulse(opens, length):
+    def pulse(opens, widths):
         wave = np.zeros_like(time)
-        for start in opens:
-            wave[(time >= start) & (time < start + length)] = supply
+        for start, width in zip(opens, widths):
+            wave[(time >= start) & (time < start + width)] = supply
         return wave
 
-    opens_b = [start + length_a + tdc.GAP for start in starts]
-    vectors["v(en_a)"] = pulse(starts, length_a)
-    vectors["v(en_b)"] = pulse(opens_b, tdc.B_LENGTH)
+    opens_b = [start + tdc.A_TO_B for start in starts]
+    vectors["v(en_a)"] = pulse(starts, lengths)
+    vectors["v(en_b)"] = pulse(opens_b, [tdc.WINDOW] * len(starts))
     for side in "ab":
         for bit in range(tdc.WIDTH):
             vectors[f"v({side}{bit})"] = np.zeros_like(time)
     for frame, opens in enumerate(opens_b):
-        closes_b = opens + tdc.B_LENGTH
+        closes_b = opens + tdc.WINDOW
         for (side, bit), delay in changes[frame].items():
             wave = vectors[f"v({side}{bit})"]
             wave[time >= closes_b + delay] = supply - wave[time >= closes_b + delay]
@@ -323,17 +424,19 @@ def synthetic_frames(changes, supply=1.2, length_a=0.8e-9):
 def test_ready_is_taken_from_the_last_change():
     vectors = synthetic_frames([{("b", 3): 300e-12, ("a", 8): 100e-12}, {("a", 2): 500e-12, ("b", 9): 200e-12}])
     frames = tdc.frames_from_raw(vectors, 1.2, 2)
-    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 300e-12, abs=2e-12)
-    assert frames[1]["ready"] == pytest.approx(2.8e-9 - 500e-12, abs=2e-12)
+    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 300e-12, abs=3e-12)
+    assert frames[1]["ready"] == pytest.approx(2.8e-9 - 500e-12, abs=3e-12)
     assert frames[0]["capb"] == 1 << 3 and frames[0]["capa"] == 1 << 8
     assert frames[1]["capa"] == (1 << 8) | (1 << 2)
     assert frames[1]["capb"] == (1 << 3) | (1 << 9)
 
 
 def test_window_lengths_come_from_the_enables():
-    frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
-    assert frames[0]["length_a"] == pytest.approx(0.8e-9, abs=2e-12)
-    assert frames[1]["length_b"] == pytest.approx(tdc.B_LENGTH, abs=2e-12)
+    frames = tdc.frames_from_raw(synthetic_frames([{}, {}], lengths_a=[760e-12, 840e-12]), 1.2, 2)
+    assert frames[0]["length_a"] == pytest.approx(760e-12, abs=3e-12)
+    assert frames[1]["length_a"] == pytest.approx(840e-12, abs=3e-12)
+    assert frames[1]["length_b"] == pytest.approx(tdc.WINDOW, abs=3e-12)
+    assert frames[1]["opens_b"] - frames[1]["opens_a"] == pytest.approx(tdc.A_TO_B, abs=3e-12)
 
 
 def test_a_missing_window_raises():
@@ -343,6 +446,62 @@ def test_a_missing_window_raises():
     vectors["v(en_b)"][:] = 0
     with pytest.raises(tdc.CaptureError):
         tdc.frames_from_raw(vectors, 1.2, 2)
+
+
+def test_a_frame_with_no_change_is_ready_from_its_opening():
+    frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
+    expected = tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE
+    assert frames[0]["ready"] == pytest.approx(expected, abs=3e-12)
+
+
+def test_a_change_after_the_odd_edge_is_not_counted():
+    vectors = synthetic_frames([{("b", 4): 2.85e-9, ("a", 1): 0.2e-9}, {}, {}])
+    frames = tdc.frames_from_raw(vectors, 1.2, 3)
+    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 0.2e-9, abs=3e-12)
+
+
+def test_a_frame_shorter_than_the_odd_edge_raises():
+    vectors = synthetic_frames([{}, {}])
+    cut = vectors["time"] < vectors["time"][-1] - tdc.FRAME + tdc.A_TO_B + tdc.WINDOW + 2e-9
+    with pytest.raises(tdc.CaptureError):
+        tdc.frames_from_raw({name: wave[cut] for name, wave in vectors.items()}, 1.2, 2)
+
+
+# HOLD
+
+def held_ring(drift, hold=8.8e-9, supply=1.2, edge=60e-12):
+    """One node stopped mid-edge at 0.55 V that moves by drift over the hold, and six at the rails."""
+    step = 1e-12
+    time = np.arange(0, 1e-9 + hold + 1e-9, step)
+    closed, opened = 0.5e-9, 0.5e-9 + hold
+    rising = np.clip((time - (closed - 0.55 / 1.2 * edge)) / edge, 0, 1) * supply
+    wave = np.where(time < closed, rising, 0.55)
+    inside = (time >= closed) & (time < opened)
+    wave[inside] += drift * (time[inside] - closed) / hold
+    wave[time >= opened] = wave[inside][-1]
+    ring = [wave] + [np.full_like(time, level) for level in (0.0, supply, 0.0, supply, 0.0, supply)]
+    # one full edge on another node gives the slope, 0.6 of the supply in 0.6 of the edge
+    ring[1] = np.clip((time - 0.1e-9) / edge, 0, 1) * supply
+    return time, ring, [(0.0, closed), (opened, opened + 0.8e-9)]
+
+
+def test_hold_drift_in_counts():
+    time, ring, windows = held_ring(0.010)
+    drift, holds = tdc.hold_drift(time, ring, windows, 1.2, 50e-12)
+    # 10 mV at 20 mV/ps is 0.5 ps, a hundredth of a 50 ps count, less the part before the stop settles
+    settled = (8.8e-9 - tdc.SETTLED) / 8.8e-9
+    assert holds == 1
+    assert drift == pytest.approx(0.01 * settled, rel=0.02)
+    assert tdc.hold_drift(*held_ring(0.020)[:3], 1.2, 50e-12)[0] == pytest.approx(0.02 * settled, rel=0.02)
+    assert tdc.hold_drift(*held_ring(-0.020)[:3], 1.2, 50e-12)[0] == pytest.approx(0.02 * settled, rel=0.02)
+    assert tdc.hold_drift(*held_ring(0.010)[:3], 1.2, 25e-12)[0] == pytest.approx(0.02 * settled, rel=0.02)
+
+
+def test_hold_with_every_node_at_a_rail_raises():
+    time, ring, windows = held_ring(0.0)
+    ring[0] = np.zeros_like(time)
+    with pytest.raises(tdc.CaptureError):
+        tdc.hold_drift(time, ring, windows, 1.2, 50e-12)
 
 
 # RAW FILES
@@ -377,25 +536,33 @@ def test_cut_or_foreign_raw_file_raises(tmp_path):
 # BENCH INPUTS
 
 def test_windows_follow_the_frames():
-    text = tdc.windows_text([700e-12, 900e-12])
+    text = tdc.windows_text([760e-12, 840e-12])
     source_a, source_b = text.strip().split("\nvsrcb")
     assert source_a.startswith("vsrca srca 0 pwl(")
-    second = tdc.START + 700e-12 + tdc.GAP + tdc.B_LENGTH + tdc.TAIL
-    assert tdc.frame_starts([700e-12, 900e-12]) == (pytest.approx([tdc.START, second]),
-                                                     pytest.approx(second + 900e-12 + tdc.GAP + tdc.B_LENGTH + tdc.TAIL))
-    for time in (tdc.START, tdc.START + 700e-12, second, second + 900e-12):
+    second = tdc.START + tdc.FRAME
+    for time in (tdc.START, tdc.START + 760e-12, second, second + 840e-12):
         assert f"{time:.6e}" in source_a
-    for time in (tdc.START + 700e-12 + tdc.GAP, second + 900e-12 + tdc.GAP + tdc.B_LENGTH):
+    for time in (tdc.START + tdc.A_TO_B, tdc.START + tdc.A_TO_B + tdc.WINDOW, second + tdc.A_TO_B):
         assert f"{time:.6e}" in source_b
     assert f"{second:.6e}" not in source_b
 
 
-def test_sweep_lengths_are_quarter_counts():
-    lengths = sorted(tdc.sweep_lengths(40e-12, points=12, shortest=14))
-    steps = np.diff(lengths)
-    assert np.allclose(steps, 10e-12)
-    assert lengths[0] == pytest.approx(14 * 40e-12)
-    assert tdc.sweep_lengths(40e-12, points=12) == tdc.sweep_lengths(40e-12, points=12)
+def test_run_lengths_step_a_against_b():
+    lengths = tdc.run_lengths([-1.0, 0.125], 40e-12)
+    assert len(lengths) == tdc.LEAD_FRAMES + 2 * tdc.FRAMES_PER_STEP
+    assert lengths[:tdc.LEAD_FRAMES] == [tdc.WINDOW] * tdc.LEAD_FRAMES
+    assert lengths[tdc.LEAD_FRAMES] == pytest.approx(760e-12)
+    assert lengths[-1] == pytest.approx(805e-12)
+
+
+def test_sweep_is_seventeen_eighth_count_steps_over_two_runs():
+    assert len(tdc.OFFSETS) == 17
+    assert np.allclose(np.diff(tdc.OFFSETS), 0.125)
+    assert tdc.OFFSETS[0] == -1 and tdc.OFFSETS[-1] == 1
+    runs = tdc.plan(2)
+    assert [len(run) for run in runs] == [9, 8]
+    assert runs[0] + runs[1] == tdc.OFFSETS
+    assert tdc.plan(1) == [tdc.OFFSETS]
 
 
 def test_tdc_ports_are_the_interface():
@@ -407,30 +574,13 @@ def test_tdc_ports_are_the_interface():
     assert ports == expected
 
 
-def test_a_frame_with_no_change_is_ready_from_its_opening():
-    frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
-    expected = 0.8e-9 + tdc.GAP + tdc.B_LENGTH + tdc.B_TO_ODD_EDGE
-    assert frames[0]["ready"] == pytest.approx(expected, abs=2e-12)
-
-
-def test_a_late_capb_change_is_kept_with_its_frame():
-    # a change 1.05 ns after B closes lies inside the frame, whose tail runs past the odd edge
-    vectors = synthetic_frames([{("b", 4): 1.05e-9}, {}, {}])
-    frames = tdc.frames_from_raw(vectors, 1.2, 3)
-    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 1.05e-9, abs=2e-12)
-
-
-def test_a_change_after_the_odd_edge_is_not_counted():
-    vectors = synthetic_frames([{("b", 4): 2.85e-9, ("a", 1): 0.2e-9}, {}, {}])
-    frames = tdc.frames_from_raw(vectors, 1.2, 3)
-    assert frames[0]["ready"] == pytest.approx(2.8e-9 - 0.2e-9, abs=2e-12)
-
-
-def test_a_frame_shorter_than_the_odd_edge_raises():
-    vectors = synthetic_frames([{}, {}])
-    cut = vectors["time"] < vectors["time"][-1] - 1.2e-9
-    with pytest.raises(tdc.CaptureError):
-        tdc.frames_from_raw({name: wave[cut] for name, wave in vectors.items()}, 1.2, 2)
+def test_no_stage_drives_a_ring_node_but_its_own():
+    text = (ROOT / "spice" / "tdc.spice").read_text()
+    body = text[text.index(".subckt tdc en_a"):]
+    for stage in range(tdc.STAGES):
+        drivers = [line for line in body.splitlines() if line.startswith("x") and f" r{stage} " in f" {line} "
+                   and "tdc_stage" not in line and not line.split()[1] == f"r{stage}"]
+        assert all(line.split()[-1] in ("tdc_tap", "tdc_clock") for line in drivers), drivers
 
 
 def test_stage_spacing_while_running_only():
