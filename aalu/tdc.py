@@ -593,6 +593,24 @@ def step_errors(offsets, d, lengths_a, lengths_b, stage):
     return steps
 
 
+def ideal_sweep(stage_s, phase=0.37, offset_s=0.0, offsets=OFFSETS):
+    """Error of the 64-frame mean of D at each step, for the bench's windows through GatedRing."""
+    ring = GatedRing(phase, offset_s)
+    start = 0.0
+    before = decode(ring.window(start, start + WINDOW, stage_s))
+    errors = []
+    for offset in offsets:
+        total = 0
+        for _ in range(FRAMES_PER_STEP):
+            start += FRAME
+            count_a = decode(ring.window(start, start + WINDOW + offset * stage_s, stage_s))
+            count_b = decode(ring.window(start + A_TO_B, start + A_TO_B + WINDOW, stage_s))
+            total += wrap(2 * count_a - before - count_b)
+            before = count_b
+        errors.append((offset, total / FRAMES_PER_STEP - offset))
+    return errors
+
+
 def analyse(corner, workdir, processes=2, offsets=OFFSETS):
     """TDC figures from the raw files of a finished sweep."""
     import numpy as np
@@ -604,7 +622,7 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
     level = supply / 2
     shares = plan(processes, offsets)
 
-    offsets, d, lengths_a, lengths_b, readies, spacings, loads, powers, drifts = [], [], [], [], [], [], [], [], []
+    frame_steps, d, lengths_a, lengths_b, readies, spacings, loads, powers, drifts = [], [], [], [], [], [], [], [], []
     invalid = 0
     runs = []
     for run, share in enumerate(shares):
@@ -612,7 +630,7 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
         time = vectors["time"]
         ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
         frames = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(share))
-        runs.append(frames)
+        runs.append((vectors, frames))
         readies.extend(frame["ready"] for frame in frames[1:])
         spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
 
@@ -625,7 +643,7 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
                 counts.append(None)
         for index, frame in enumerate(frames):
             step = index - LEAD_FRAMES
-            offsets.append(share[step // FRAMES_PER_STEP] if step >= 0 else None)
+            frame_steps.append(share[step // FRAMES_PER_STEP] if step >= 0 else None)
             lengths_a.append(frame["length_a"])
             lengths_b.append(frame["length_b"])
             if index == 0 or counts[index] is None or counts[index - 1] is None:
@@ -642,7 +660,6 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
             opens = _crossings(time, vectors[f"v(en_{side})"], level, True)[-1]
             inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
             loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
-        runs[-1] = (vectors, frames)
 
     stage = float(np.mean(spacings))
     for vectors, frames in runs:
@@ -658,10 +675,26 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
             before = captures[first - 1] if first else start
             fits.append(fit_ring(windows[first:last], captures[first:last], stage, before))
 
-    steps = step_errors(offsets, d, lengths_a, lengths_b, stage)
+    steps = step_errors(frame_steps, d, lengths_a, lengths_b, stage)
     measured = np.array([step[1] for step in steps])
     means = np.array([step[2] for step in steps])
     gain = float(np.polyfit(measured, means, 1)[0])
+
+    # the same windows through the model's ring, from the phase fitted to each run's first step
+    offset = float(np.median([fit[0] for fit in fits]))
+    model_d = []
+    first_step = 0
+    for (_, frames), share in zip(runs, shares):
+        lead = sum(frame["length_a"] + frame["length_b"] + 2 * offset for frame in frames[1:LEAD_FRAMES])
+        ring = GatedRing(fits[first_step][1] - lead / stage, offset)
+        counts = [(decode(ring.window(frame["opens_a"], frame["closes_a"], stage)),
+                   decode(ring.window(frame["opens_b"], frame["closes_b"], stage))) for frame in frames[1:]]
+        # counts start at frame 1, so D starts at frame 2
+        model_d += [None, None] + [wrap(2 * counts[index][0] - counts[index - 1][1] - counts[index][1])
+                                   for index in range(1, len(counts))]
+        first_step += len(share)
+    model_steps = step_errors(frame_steps, model_d, lengths_a, lengths_b, stage)
+    model_error = max(abs(step[2] - step[1]) for step in model_steps)
     return {
         "tdc_step_error_counts": float(np.max(np.abs(means - measured))),
         "tdc_offset_counts": float(np.mean(means - measured)),
@@ -675,6 +708,7 @@ def analyse(corner, workdir, processes=2, offsets=OFFSETS):
         "tdc_window_offset_ps": float(np.median([offset for offset, _, _ in fits])) * 1e12,
         "tdc_model_misses": sum(missed for _, _, missed in fits),
         "tdc_model_windows": 2 * FRAMES_PER_STEP * len(fits),
+        "tdc_model_step_error_counts": model_error,
         "tdc_power_mw": float(np.mean(powers)) * 1e3,
         "tdc_enable_load_ff": max(loads) * 1e15,
     }

@@ -4,6 +4,9 @@
 * The enable pair sits next to the output, so a stopped stage leaves its
 * output on the gates alone and every node, the one in flight too, keeps its
 * voltage until the next window. Nothing but the stage itself drives it.
+* The enable edges kick ptop and nbot past the rails, and that charge leaks
+* into a held output through the enable device, up to 67 mV over a hold
+* of 8.8 ns at tt.
 .subckt tdc_stage in out en enb vddd vss
 xpin  ptop in   vddd vddd sg13_lv_pmos w=4u l=0.13u   $ twice the NMOS for equal edges
 xpen  out  enb  ptop vddd sg13_lv_pmos w=4u l=0.13u ng=2   $ two fingers share the drain, the output's largest load
@@ -23,7 +26,8 @@ xn out in vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 * Stage 0 through an inverter of tap size held by a weak long one, so the
 * clock has hysteresis. A node held anywhere between the trip points leaves
 * the clock where it was, so every rise of stage 0 clocks the counter once,
-* however often the ring stops on it.
+* however often the ring stops on it. A stage 0 held close to a trip point
+* is decided slowly, as late as 1.3 ns after the stop at tt.
 .subckt tdc_clock in clock clockb vddd vss
 xpi sense in    vddd vddd sg13_lv_pmos w=0.6u l=0.13u   $ same ring load as a tap
 xni sense in    vss  vss  sg13_lv_nmos w=0.3u l=0.13u

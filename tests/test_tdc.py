@@ -598,3 +598,18 @@ def test_stage_spacing_while_running_only():
     assert np.mean(spacings) == pytest.approx(40e-12, rel=0.02)
     with pytest.raises(tdc.CaptureError):
         tdc.stage_spacings(time, ring, np.zeros_like(time), 0.6)
+
+
+# MEAN OF D WITH CONSTANT WINDOWS
+
+def test_ideal_ring_follows_the_steps_at_a_well_spread_rotation():
+    errors = tdc.ideal_sweep(39.6e-12)
+    assert len(errors) == 17
+    assert max(abs(error) for _, error in errors) < 0.1
+
+
+def test_ideal_ring_locks_where_a_plus_b_is_nearly_whole():
+    # at 55.4 ps the step of -0.875 count leaves A + B 0.006 count from a whole count
+    errors = dict(tdc.ideal_sweep(55.4e-12))
+    assert abs(errors[-0.875]) > 0.25
+    assert abs(errors[0.0]) < 0.1

@@ -4,150 +4,158 @@ Gated-ring TDC
 Design
 ------
 
-The ring has seven sg13_lv stages. Each stage is an inverter with its own
-header and footer (four times the input devices) on the rail side, so the
-input pair sits at the output and the enable devices stay static while the
-ring runs. The ring stops where it is when both windows are low, and a stage
-caught mid-edge is frozen there.
-
-Every stage has a tap, an inverter of 0.6 um and 0.3 um followed by a kit
-inv_1. While the ring runs the tap simply follows its stage. When the ring
-stops, two things close at once:
-
-- a feedback inverter in the tap (a quarter of the tap's input inverter)
-  turns the tap into a latch, which decides a frozen stage;
-- the stage keeper, driven from the tap's hold node rather than from a
-  feedback inverter of its own, drives the ring node to the level that the
-  tap reports.
-
-The tap is therefore the single place where a frozen edge is decided. The
-stage pattern, the ring state that the next window starts from and the
-counter all follow that one decision, so they cannot disagree.
-
-The counter is a synchronous three-bit counter of three transistor-level
-master-slave flip-flops (transmission gates, no reset) with kit xor2/and2
-logic. Its clock comes from the hold node of tap 0 through an inverter with
-a weak long feedback inverter, which trips at 0.34 V and 0.80 V of the hold
-node (tt). A hold node that wanders while its latch decides cannot clock
-the counter with a runt, so the counter is never torn. Each flip-flop has
-separate inverters for its output and for the counter logic.
-
-The enable is a kit nor2_2 of ``en_a`` and ``en_b``. The footers (``en``)
-are driven through inv_2, inv_4 and inv_8, and the headers (``enb``)
-through an inv_2 and an inv_1 in parallel and an inv_16. The two edges
-arrive within 5 ps of each other at every corner, so a window does not
-depend on whether the stage due to switch rises or falls.
-
-A stage stopped with its output low discharges its header node through its
-input device, and one stopped high charges its footer node, so the first
-edge of the next window waits for that node to be restored. An 11 fF
-cap_cmim on every footer node makes a falling first edge as slow as a
-rising one.
-
-Captures
---------
-
-``capb`` is the held state itself. The taps drive bits 0 to 6 and the
-counter flip-flops bits 7 to 9, and the ring holds window B's state until
-A opens in the next frame.
-
-``capa`` comes from ten static latches. A set-reset pair of nor2_1 gates
-is set when A opens and cleared when B opens. The latches follow the ring
-through A and its stop, close on B's opening edge while the ring is still
-at rest, and open again when the next A opens. The gate closes one NOR
-after ``en_b`` rises, while the ring moves no tap before the enable chain,
-a stage and the tap have switched. Window B must open at least 1 ns after
-A closes.
-
-The decode and the capture format are unchanged. They are in the TDC
-section of the block interfaces.
+The ring has seven sg13_lv stages. Each stage is an inverter whose enable
+pair sits between the input devices and the output, so when both windows
+are low the output is left on gates alone. The stage currents are cut and
+every ring node, the one in flight too, keeps its voltage until the next
+window opens. The quantisation error of one window therefore carries into
+the next, and nothing but the stage itself ever drives a ring node.
 
 .. list-table::
    :header-rows: 1
 
-   * - Delay (schematic, tdc bench)
-     - tt
-     - ss
-     - ff
-   * - ``en_a`` rising to ``en`` / ``enb`` at 50%
-     - 151 / 153 ps
-     - 210 / 211 ps
-     - 111 / 112 ps
-   * - ``en_a`` falling to ``en`` / ``enb`` at 50%
-     - 206 / 209 ps
-     - 283 / 287 ps
-     - 149 / 151 ps
+   * - Device
+     - Size
+     - Reason
+   * - PMOS input, PMOS enable
+     - 4 um, 4 um in two fingers
+     - twice the NMOS for equal edges, the enable's drain shared between
+       fingers because it is the output's largest load
+   * - NMOS input, NMOS enable
+     - 2 um, 2 um in two fingers
+     - as above
+
+The enable is a kit nor2_2 of ``en_a`` and ``en_b``. The NMOS enables
+(``en``) are driven through inv_2, inv_4 and inv_8, the PMOS enables
+(``enb``) through inv_2 and inv_8. At the stop ``enb`` leads ``en`` by
+3 ps at ff and 7 ps at ss, and at the start by 5 ps and 11 ps.
+
+Stages 1 to 6 each drive a tap, one inverter of 0.6 um and 0.3 um. Stage 0
+drives the counter clock instead, an inverter of the same size whose output
+is held by a weak inverter of 0.5 um length, followed by two kit inv_2. The
+clock has hysteresis, so a ring node held between its trip points leaves the
+clock where it was, and every rise of stage 0 clocks the counter exactly
+once however often the ring stops on it. The counter is a synchronous
+three-bit counter of transistor-level master-slave flip-flops with kit
+xor2/and2 logic, clocked as stage 0 rises through the upper trip.
+
+Captures
+--------
+
+``capa`` comes from ten static latches. They open in a pulse that starts
+as ``en_a`` falls and ends two kit dlygate4sd3 delays later (about 0.75 ns
+at ff and 1.4 ns at ss), once the ring, the taps and a counter clocked at
+the stop have settled. They stay shut through window B, which opens 2.4 ns
+after A closes, so ``capa`` never races a running ring.
+
+``capb`` takes the six taps through latches that open in a shorter pulse
+after ``en_b`` falls (one dlygate4sd2). The counter clock and the counter
+hold window B's state until A opens in the next frame, so bits 0, 7, 8 and
+9 come straight from them through kit inverters. A late clock then moves
+bit 0 and the counter together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bits
+     - Meaning
+   * - [0]
+     - counter clock, stage 0 through the hysteresis cell
+   * - [6:1]
+     - stages 1 to 6
+   * - [9:7]
+     - counter, rises of the clock
+
+Decode
+------
+
+Stage k is driven by stage k-1 and stage 0 by stage 6, so the ring steps
+through 14 patterns, index 0 right after stage 0 rises. The count is
+``14 * counter + index`` modulo 112, with index 0 where the counter
+increments.
+
+Because bit 0 is the counter clock and not a plain tap, it agrees with the
+counter about the last rise of stage 0 even when stage 0 is held mid-swing.
+It can disagree with stages 1 to 6, which switch at mid-swing. Stages 1 to 6
+fix the index except for the two pairs that differ in stage 0 alone (13 and
+0, 6 and 7), and there the clock decides. Where stage 0 is high by stages 1
+to 6 (index 1 to 5) and the clock is still low, the counter has not yet
+counted that rise, so the decode adds one to the counter. Where stage 0 is
+low (index 8 to 12) and the clock is still high, nothing is added. 24 of the
+128 stage patterns decode, the 14 ring states among them, and every
+captured pattern gives one count that the counter agrees with.
+``aalu.tdc.decode`` and ``rtl/tdc_decode.sv`` give the same count for all
+1024 captures, and an invalid capture gives 127 in the RTL. ``encode`` and
+``MODULUS`` are unchanged.
+
+Model
+-----
+
+``aalu.tdc.GatedRing`` is the model's TDC. Its phase, in counts, carries
+from one window to the next. ``window(opened, closed, stage_s)`` adds
+``(closed - opened + offset_s) / stage_s`` and returns the capture of the
+count reached. The offset is the window's extension through the enable
+chain, fitted to the bench's captures (``tdc_window_offset_ps``).
 
 Testbench
 ---------
 
-``aalu.tdc.characterise(corner, workdir, processes=2)`` runs the testbench
-``benches/tdc.sp`` and returns the figures below. The windows come from
-PWL sources through two kit inverters each (the enable block's last stage),
-with 30 ps edges and 2 fF of route on each input. Every capture bit drives
-a kit inv_1 as the logic input.
+``aalu.tdc.characterise(corner, workdir, processes=2)`` runs
+``benches/tdc.sp`` and returns the figures below. The windows are timed as
+in the loop. A and B open 3.2 ns apart, B lasts 800 ps, and frames repeat
+every 12.8 ns, so the hold from B to the next A is 8.8 ns. The odd reference
+edge is taken 2.8 ns after B closes. Each window comes from a PWL source
+with 30 ps edges through two kit inverters and 2 fF of route, and every
+capture bit drives a kit inv_1.
 
-- A frame is window A, a 1 ns gap, window B of 800 ps and a 2.9 ns tail.
-  The odd reference edge is taken 2.8 ns after B closes, as in the loop,
-  so every change of a capture before it falls inside its own frame. The
-  gap from A to B is shorter than the loop's 2.4 ns, and the rest of the
-  loop's odd cycle, which holds no window, is left out.
-- Window A is swept in quarter-count steps, 20 lengths from 16 counts up,
-  in a fixed shuffled order (seed 28) so that every window starts from a
-  different state. The sweep is split into two runs of 10 frames, one per
-  process. The first frame of a run only sets its start state.
-- The ring starts at index 0 by ``.ic``, because with every stage stopped
-  the symmetric operating point is no ring state.
-- Each run is one transient with trap and a maximum step of 1/50 of the
-  ring period at the corner, written to a binary raw file.
-
-The captures are read at the odd edge and decoded. A window's count is
-the difference of the decoded captures that bound it,
-modulo 112, and its length is measured at the 50% crossings of ``en_a``
-or ``en_b``.
+A is stepped against B from -1 to +1 count in eighths of a count of the
+corner's nominal stage delay, 64 frames a step, 17 steps. The steps are split
+over two ngspice runs side by side (9 and 8 steps), each from its own start
+(index 0 by ``.ic``) with two lead-in frames at A = B. Each run is one
+transient with trap and a largest step of 1 ns, which the ring's edges cut
+down while it runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Definition
-   * - ``tdc_missing_counts``
-     - Windows are ordered by length and their counts unwrapped. A step of
-       k > 1 between neighbours misses k - 1 counts.
-   * - ``tdc_repeated_counts``
-     - A step back by k repeats k counts, and a count read over a span of
-       window lengths s (first to last window that reads it) longer than
-       1.5 stage delays repeats floor(s / stage - 0.5).
+   * - ``tdc_step_error_counts``
+     - Largest difference over the steps between the 64-frame mean of D
+       and A - B from the 50% crossings of ``en_a`` and ``en_b`` over the
+       stage delay
+   * - ``tdc_gain``, ``tdc_offset_counts``
+     - Slope of the mean of D against A - B, and their mean difference
    * - ``tdc_ready_ns``
-     - Least time over the sweep from the last change of any capture bit
-       to the odd edge.
+     - Least time over all frames from the last change of any capture bit
+       to the odd edge
    * - ``tdc_stage_ps``
-     - Mean spacing of successive stage edges while the ring runs, from
-       100 ps after each start. The repeated-count rule uses it.
-   * - ``tdc_fitted_stage_ps``
-     - Slope of the least-squares line of window length against count, a
-       check on the above.
-   * - ``tdc_capture_hold_ps``
-     - Least time from the capture gate closing to the first tap moving
-       in B.
+     - Mean spacing of successive stage edges, from 100 ps after each start
+   * - ``tdc_hold_drift_counts``
+     - Largest move of a node held between a tenth and nine tenths of the
+       supply, from 0.5 ns after a window closes to the next opening at the
+       TDC's inputs, at the ring's median edge slope
+   * - ``tdc_invalid_captures``
+     - Captures that decode to no ring state
+   * - ``tdc_model_misses``
+     - Captures that GatedRing, fitted to each step's 128 windows, does not
+       reproduce
+   * - ``tdc_model_step_error_counts``
+     - ``tdc_step_error_counts`` with the bench's windows through
+       GatedRing instead of the transistors
    * - ``tdc_power_mw``
-     - vddd energy of the frame whose A window is closest to 800 ps, over
-       the loop's 12.8 ns frame.
-   * - ``tdc_enable_load_ff``
-     - Charge into ``en_a`` or ``en_b`` on its rising edge over the supply,
-       2 fF of bench route included.
+     - vddd power over the run
    * - ``cpu_s``
-     - CPU seconds of all ngspice runs of the corner.
+     - CPU seconds of both runs
 
-Every limit is checked at every corner: no missing and no repeated count,
-no capture that decodes to no ring state, ready at least 2 ns before the
-odd edge, and at most 4 CPU minutes a corner.
+The limits are a step error of at most a quarter of a count, ready at least
+2 ns before the odd edge and no invalid capture, at every corner.
 
 Measured figures
 ----------------
 
 All figures are from the schematic, tdc bench, through
-``aalu.tdc.characterise`` with its defaults.
+``aalu.tdc.characterise`` with its defaults, except the hold run below.
 
 .. list-table::
    :header-rows: 1
@@ -156,183 +164,166 @@ All figures are from the schematic, tdc bench, through
      - tt
      - ss
      - ff
-   * - Missing / repeated counts
-     - 0 / 0
-     - 0 / 0
-     - 0 / 0
+   * - Step error (limit 0.25 count)
+     - 1.03 counts
+     - 3.07 counts (0.56 without the torn step)
+     - FF_STEP
+   * - Step error, same windows through GatedRing
+     - 0.36 counts
+     - 0.22 counts
+     - FF_MODEL
+   * - Gain, offset of the mean of D
+     - 1.55, -0.02 count
+     - 0.76, +0.06 count
+     - FF_GAIN
+   * - Ready before the odd edge (limit 2 ns)
+     - 1.48 ns (one frame of 1090 under 2 ns)
+     - 1.65 ns (26 frames under 2 ns)
+     - FF_READY
+   * - Stage delay (one count)
+     - 66.1 ps
+     - 92.2 ps
+     - FF_STAGE
+   * - Held node drift over the 8.8 ns hold
+     - 0.084 count
+     - 0.079 count
+     - FF_DRIFT
    * - Captures with no ring state
      - 0
      - 0
-     - 0
-   * - Windows in the sweep
-     - 18
-     - 18
-     - 18
-   * - Window A range
-     - 16.1 to 20.9 counts
-     - 16.1 to 20.8 counts
-     - 16.1 to 20.9 counts
-   * - Stage delay (one count), edge spacing
-     - 39.6 ps
-     - 55.4 ps
-     - 28.9 ps
-   * - Stage delay, fitted slope
-     - 39.3 ps
-     - 54.8 ps
-     - 28.7 ps
-   * - Ready before the odd edge
-     - 2.30 ns
-     - 2.08 ns
-     - 2.37 ns
-   * - Capture gate hold margin
-     - 213 ps
-     - 287 ps
-     - 156 ps
-   * - Spread of the 800 ps B windows
-     - 0 counts
-     - 0 counts
-     - 1 count
-   * - vddd power, loop frame
-     - 0.19 mW
-     - 0.15 mW
-     - 0.25 mW
+     - FF_INVALID
+   * - Captures GatedRing misses
+     - 265 of 2176
+     - 350 of 2176
+     - FF_MISSES
+   * - Window offset of GatedRing
+     - 23.8 ps
+     - 42.5 ps
+     - FF_OFFSET
+   * - vddd power
+     - 0.13 mW
+     - 0.10 mW
+     - FF_POWER
    * - Enable input load, 2 fF route included
-     - 12.1 fF
-     - 11.8 fF
-     - 12.5 fF
-   * - CPU
-     - 141 s
-     - 118 s
-     - 191 s
+     - 16.1 fF
+     - 15.0 fF
+     - FF_LOAD
+   * - CPU, two runs side by side
+     - 2863 s (1594 s wall)
+     - 2596 s (1443 s wall)
+     - FF_CPU
 
-The fitted slope spans under five counts, so it carries a few percent of
-quantisation, and it agrees with the edge spacing within that.
+The hold run (``aalu.tdc.hold_run``, ss, 12 frames with an 11 ns hold after
+B and A stepped by a third of a count) moved no node in flight by more than
+0.049 count, in 27 CPU seconds.
 
-The ready margin is set by two paths. The counter clocks once more when
-stage 0 rises just before the stop, and its last bit then settles about
-0.45 ns (tt) to 0.6 ns (ss) after B closes. A stage frozen close to its
-tap's trip point is decided slowly, because the tap's input inverter sees
-only part of the swing and must overcome the tap latch. In the ss sweep
-above the latest change came 0.72 ns after B closed. Other ss sweeps on
-the same netlist found later ones. With the sweep planned on a stage of
-54.9 ps instead of 55.3 ps, one window's counter bit changed 0.82 ns after
-B closed (margin 1.98 ns), and a sweep of 28 lengths from 14 counts, with
-1 ns from B to the next A, found one at 0.91 ns (margin 1.89 ns).
+Every limit is missed. The residue does carry: with a fitted offset,
+GatedRing reproduces 88% (tt) and 84% (ss) of the transistor captures step
+by step, and over several steps all of them. What remains is set out below.
+
+The mean of D with constant windows
+-----------------------------------
+
+D(k) = 2 capA(k) - capB(k-1) - capB(k) is the difference of two windows that
+share the ring. The sum of the two windows is first-order shaped, because
+their errors telescope, but their difference is not. Over N frames the mean
+of D errs by twice the mean difference between the fractional phases at the
+ends of B and of A. When A and B stay constant the ring's phase advances by
+the fractional part s of A + B in counts every frame, and the mean of D is
+right only when that rotation spreads the capture phases evenly over a count
+within 64 frames. For s within about 1/64 of a whole count the phases barely
+move and the mean of D can be off by up to two counts, and near other
+fractions with a small denominator q by up to about 2/q.
+
+GatedRing shows this alone. On the bench's ideal windows from a phase of
+0.37 count (``aalu.tdc.ideal_sweep``) it errs by up to 0.09 count with a
+stage delay of 39.6 ps, 0.47 with 55.4 ps and 0.23 with 28.9 ps, so whether
+a quarter of a count is met depends on the stage delay and not on the
+circuit. On the transistor run's own windows with one fitted offset it errs
+by 0.36 count at tt and 0.22 at ss. Fitted step by step, where it
+reproduces nearly every capture, it errs as the transistors do, by up to
+1.1 counts at tt at the steps where A and B each read a single count.
+
+The transistor ring adds errors of its own, because its start and stop
+advance the phase by an amount that depends on the stage in flight. The
+phase map is then a circle map, which locks onto fractions over a wider
+range of s. At tt the steps where GatedRing misses 15 to 69 of the 130
+captures err by up to 0.85 count where GatedRing errs by under 0.2.
+
+No circuit change to the ring removes the idle tones. The capture phases
+need a dither common to A and B, for example a pseudo-random run of a
+fraction of a count added after each capture of a frame, which leaves D
+unchanged and moves the rotation by twice the dither. This is not built.
 
 Limits of this cut
 ------------------
 
-- The ss margin is met by the sweep but not in every window that can
-  occur. Its worst case comes from a stage frozen close to its tap's trip
-  point, which is a metastable decision, so other sweeps find later
-  changes (1.98 ns and 1.89 ns above). A faster decision needs a stronger tap latch on
-  a lighter hold node. The margin does not include any delay that the
-  enable block adds to ``en_b``.
-- The sweep covers window lengths of 16 to 21 counts in quarter-count
-  steps. That holds the loop's windows at tt (20 counts) but not at ss
-  (15 counts) or ff (29 counts). Over the sweep the captures pass through
-  every counter value five to eight times. A sweep of the window length
-  itself over 224 counts would take about 900 frames, several CPU hours a
-  corner on this netlist, against the 4 CPU minutes allowed.
-- The input load is about 10 fF on each enable input, more than one kit
-  gate. The enable block's testbench loads each output with two nand2_1
-  inputs and should be rerun with this load.
-- The stage delay is 40 ps at tt, the same as the first cut (38.9 ps from
-  its fitted gain, 41.2 ps from its edge spacing), not the 20 ps planned. A faster ring was not tried in
-  this cut. Every stage sits between a header and a footer and carries a
-  keeper and a tap, so a faster stage needs wider devices and more enable
-  load.
-- The bench's gap from A to B is 1 ns, against 2.4 ns in the loop, so a
-  stage that its keeper has not finished restoring can start B a few
-  picoseconds early. This only makes the bench harder.
+- The step error misses a quarter of a count at every corner. Part of it is
+  the idle tone of D with constant windows, which no TDC without dither
+  avoids (above), and part is the transistor ring's own locking.
+- The ready time misses 2 ns at tt and ss. A stage 0 held close to a trip
+  point of the clock cell is decided slowly, because the cell's keeper is
+  weak and the decision passes a fold of its hysteresis (see failures).
+- The stage delay is 66 ps at tt, against 39.6 ps in the first cut and the
+  20 ps planned. The enable pair at the output doubles the output's drain
+  load and puts two devices in every path.
+- The bench takes about 45 CPU minutes a corner (25 wall minutes with two
+  runs), against about 8 CPU minutes. The netlist has about 310 MOS
+  devices, each transient takes about 115 accepted points and 650 Newton
+  iterations a frame, and every iteration costs about 3.5 ms, nearly all of
+  it in the PSP device loads.
+- The window offset of GatedRing differs from step to step (19 to 30 ps at
+  tt), so one offset for a whole run does not reproduce it. The ring's
+  count rate depends slightly on where it stops.
 
 Design attempts
 ---------------
 
 Each attempt was run on the tdc bench at the corners named, from the
-schematic, in runs of four to six frames unless a sweep is named. The
-sweeps before the final one had 28 to 36 lengths from 14 counts and
-1.2 ns or less from B to the next A.
+schematic, in runs of six to twelve frames unless a sweep is named.
 
-1. The first cut, rerun on this bench at ss: no missing count, one
-   repeated count, a margin of 1.54 ns to the odd edge, 57.3 ps a count
-   (fitted slope), 8.5 fF of enable load and 327 CPU seconds. On the
-   longer sweep with 1 ns from B to the next A it read 44 missing and 48
-   repeated counts and two captures with no ring state in 26 windows,
-   partly because its capture clock for B came after the next A had
-   opened.
-2. Schmitt trigger taps of minimum devices (trips 0.78 V and 0.44 V, tt).
-   The taps took 240 ps to follow a stage and never reached the rails, so
-   the counter clock was a runt. Window B read 6 counts for 805 ps at tt.
-3. Schmitt taps of 0.6 um and 0.3 um with keepers twice as wide. The ring
-   slowed by 6% at tt, and at ss a stage frozen at 0.79 V took 600 ps to be
-   resolved. The margin to the odd edge fell to 1.7 ns at ss.
-4. Taps with fixed hysteresis (an inverter held by a weak long one, trips
-   0.80 V and 0.34 V at tt) and the keeper driven from the tap. The counts
-   were right, but the tap fought every edge, and a hold node near the trip
-   point took 925 ps to settle at ss (margin 1.88 ns).
-5. The footers driven from the NOR through one inv_8. ``en`` fell 13 ps
-   sooner at ss, but ``enb`` trailed it by 80 to 95 ps and a capture at ss
-   decoded to no ring state. Dropped.
-6. A tap latch with devices twice as wide as the tap's input inverter. It
-   overrode settled inputs, so tap 0 followed its stage only about 300 ps
-   after the stop, and window A read 7 counts at tt.
-7. A Schmitt trigger with feedback as strong as its stack on the counter
-   clock. It switched so slowly that it missed clock edges (window B read
-   7 counts at tt). It was replaced by the inverter with a weak long
-   feedback inverter.
-8. The counter on kit dfrbp_2 flip-flops. Clock to output was 346 ps at ss,
-   so the counter bits settled 0.8 ns after B closed (margin 2.0 ns in four
-   frames). The transistor-level flip-flops brought this to about 220 ps.
-9. The tap latch at half strength (ss sweep of 32 lengths, margin
-   2.01 ns), or closed two gates after the stop (four frames at ss, a stage
-   bit 670 ps after B closed). Neither shortened the slowest decisions.
-10. ``enb`` through an inv_4 and an inv_16 (``en`` 12 to 21 ps late), or an
-    inv_2 and an inv_16 (``enb`` 25 to 37 ps late). The parallel inv_2 and
-    inv_1 brought the skew under 5 ps.
-11. Without the footer capacitor the first edge after a stop came 10 ps
-    later for a rising stage than for a falling one at ss (67 ps against
-    57 ps). A window read 0.2 counts more when it started on a falling
-    stage, and the ss sweep read one count back. 6 fF halved the
-    difference, and 11 fF removed it (ss sweep, no missing or repeated
-    count).
-12. A tap 0 latch at half strength and a counter clock cell of half size
-    buffered by inv_2 and inv_4, to settle the hold node of tap 0 sooner.
-    In the ss sweep of 28 lengths one capture was torn by a full ring
-    period (13 missing and 14 repeated counts) and the capture gate's hold
-    margin fell to 97 ps. Dropped.
+1. Stages of 2 um and 4 um PMOS and 1 um and 2 um NMOS (input and enable)
+   ran at 84 ps a stage at tt. Input devices as wide as the enables
+   (4 um and 2 um) gave 69 ps, and the enables in two fingers 66 ps.
+2. Taps of two inverters and capture latches with their own output
+   inverters, and every bit of ``capb`` latched. The tt run took 23 CPU
+   seconds for six frames. One-inverter taps and inverting latches removed
+   52 devices and brought it to 15 seconds, and ``capb`` bits 0, 7, 8 and 9
+   taken straight from the clock and the counter removed 24 more.
+3. Looser solver tolerances (reltol 3e-3, vntol 1e-4, abstol 1e-10) saved
+   29% of the CPU time, but the stage spacing moved by 5% and its spread
+   doubled. reltol 2e-3 alone saved 10% of the iterations, and rshunt of
+   1e12 none. Dropped.
+4. One dlygate4sd3 in both capture gates. At ff the counter, clocked 175 ps
+   after stage 0 through four gates, changed as the A latches shut, so
+   ``capa`` read the counter one low and its window 14 counts short. The
+   clock cell was cut to two kit inv_2 and the A gate given two delays.
+5. The capture gates on a nor2_1. At ss the ten A latches opened 0.4 ns
+   after ``en_a`` fell. A nor2_2 opens them with the stop.
+6. A six-transistor Schmitt trigger as the counter clock, to decide a
+   stage 0 held near a trip point faster (run below).
 
 Design failures
 ---------------
 
-- The first ring used half-size stacked stages and ran at 75 ps a stage.
-  Wider input devices and enable devices four times the input brought it
-  to about 38 ps, and 41 ps with the first taps.
-- One shared header and footer for all seven stages was tried and dropped.
-  With the rails floating or swapped while stopped, the pending stage and
-  the PMOS devices of the high outputs discharge through the shared rail,
-  so the held state drifts.
-- In the transistor loop the captures of the first cut were not
-  consistent. The counter of kit flip-flops was clocked by a plain tap of
-  stage 0, so a stage frozen mid-edge at the stop gave a runt clock, which
-  can change some bits of a synchronous counter and not others (an
-  advance of four in one window at tt). The keeper decided the frozen
-  stage on its own, at a threshold different from the counter clock's.
-  The capture clock was a fixed delay from the window's falling edge and
-  came 0.65 ns before the odd edge at ss. The tap now decides the frozen
-  stage for the ring, the pattern and the counter, the counter clock has
-  hysteresis, and ``capb`` is the held state itself.
-- At ss the first cut's 800 ps windows read 14 counts, one ring period, so
-  every capture held the same stage pattern with the counter one higher.
-  That is a true reading and was not a fault in itself.
-- A tap and its clock cell were connected with the clock cell's ports
-  swapped, so the clock cell drove ``capb0``. Every frame read the same
-  count until the order was fixed.
-- The bench's capture words were once built with a step function of the
-  bit voltages, and a later PWL breakpoint collapsed the time step. The
-  bench now writes the bits to a binary raw file and thresholds them in
-  Python.
-- With a ``.tran`` card and a ``run`` in the control block, batch ngspice
-  ran the transient twice. The control block now runs the one transient.
-- An and2 instance named ``xa2`` clashed with the capture flip-flop of the
-  same name.
+- The first netlist connected the capture gate with its ports in the wrong
+  order, so the gate's output inverter drove ``en_a``. The operating point
+  came out as NaN on every node. The ports now follow the subcircuit.
+- The counter clock decides a stage 0 held close to one of its trip points
+  slowly, because the keeper that makes the decision is weak and the
+  decision passes a fold of the hysteresis, where it slows further. At tt one frame in 1090 had a stage 0 held at 0.76 V whose clock
+  and counter changed 1.08 to 1.32 ns after B closed (ready 1.48 ns). At ss
+  26 frames in 1090 were ready under 2 ns, and at the +0.25 count step the
+  clock rose as the A latches shut, eight times in one locked pattern, so
+  ``capa`` read the counter one low and A 14 counts short. The decode
+  cannot see this, because the pattern is a valid one. A clock cell with
+  strong positive feedback is the fix (attempt 6).
+- Every enable edge kicks the nodes beside the enable devices. A held high
+  node sits at 1.32 to 1.40 V at tt and a low one at -0.05 to -0.15 V, and
+  the floating node between an input and an enable device is kicked past
+  the rail too. That node then leaks into a held output through the enable
+  device, now only 0.2 V from its threshold, so a node in flight moves by
+  up to 67 mV over the 8.8 ns hold at tt (0.084 count). The kick on the
+  output comes back at the restart, but the leak does not. Half-size dummy
+  devices on the enables' complements would cancel the kick. They are not
+  built.
