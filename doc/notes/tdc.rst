@@ -8,8 +8,9 @@ The ring has seven sg13_lv stages. Each stage is an inverter whose enable
 pair sits between the input devices and the output, so when both windows
 are low the output is left on gates alone. The stage currents are cut and
 every ring node, the one in flight too, keeps its voltage until the next
-window opens. The quantisation error of one window therefore carries into
-the next, and nothing but the stage itself ever drives a ring node.
+window opens, within a drift of under a tenth of a count (see the
+failures). The quantisation error of one window therefore carries into the
+next, and nothing but the stage itself ever drives a ring node.
 
 .. list-table::
    :header-rows: 1
@@ -167,59 +168,65 @@ All figures are from the schematic, tdc bench, through
    * - Step error (limit 0.25 count)
      - 1.03 counts
      - 3.07 counts (0.56 without the torn step)
-     - FF_STEP
+     - 1.00 count (0.86 without the torn step)
    * - Step error, same windows through GatedRing
      - 0.36 counts
      - 0.22 counts
-     - FF_MODEL
+     - 0.97 count
    * - Gain, offset of the mean of D
      - 1.55, -0.02 count
      - 0.76, +0.06 count
-     - FF_GAIN
+     - 0.97, +0.28 count
    * - Ready before the odd edge (limit 2 ns)
      - 1.48 ns (one frame of 1090 under 2 ns)
      - 1.65 ns (26 frames under 2 ns)
-     - FF_READY
+     - 1.91 ns (one frame under 2 ns)
    * - Stage delay (one count)
      - 66.1 ps
      - 92.2 ps
-     - FF_STAGE
+     - 49.0 ps
    * - Held node drift over the 8.8 ns hold
      - 0.084 count
      - 0.079 count
-     - FF_DRIFT
+     - 0.074 count
    * - Captures with no ring state
      - 0
      - 0
-     - FF_INVALID
+     - 0
+   * - Frames with a capture torn by 14 counts
+     - 2
+     - 8
+     - 1
    * - Captures GatedRing misses
      - 265 of 2176
      - 350 of 2176
-     - FF_MISSES
+     - 317 of 2176
    * - Window offset of GatedRing
      - 23.8 ps
      - 42.5 ps
-     - FF_OFFSET
+     - 20.3 ps
    * - vddd power
      - 0.13 mW
      - 0.10 mW
-     - FF_POWER
+     - 0.17 mW
    * - Enable input load, 2 fF route included
      - 16.1 fF
      - 15.0 fF
-     - FF_LOAD
+     - 16.8 fF
    * - CPU, two runs side by side
      - 2863 s (1594 s wall)
      - 2596 s (1443 s wall)
-     - FF_CPU
+     - 3001 s (1681 s wall)
 
 The hold run (``aalu.tdc.hold_run``, ss, 12 frames with an 11 ns hold after
 B and A stepped by a third of a count) moved no node in flight by more than
 0.049 count, in 27 CPU seconds.
 
-Every limit is missed. The residue does carry: with a fitted offset,
-GatedRing reproduces 88% (tt) and 84% (ss) of the transistor captures step
-by step, and over several steps all of them. What remains is set out below.
+The step error and the ready time miss their limits at every corner, and
+no capture decodes to no ring state. The residue does carry. With an offset
+fitted to each step, GatedRing reproduces 88% (tt), 84% (ss) and 85% (ff) of
+the transistor captures, and at some steps all of them. What remains is set
+out below.
 
 The mean of D with constant windows
 -----------------------------------
@@ -240,7 +247,7 @@ GatedRing shows this alone. On the bench's ideal windows from a phase of
 stage delay of 39.6 ps, 0.47 with 55.4 ps and 0.23 with 28.9 ps, so whether
 a quarter of a count is met depends on the stage delay and not on the
 circuit. On the transistor run's own windows with one fitted offset it errs
-by 0.36 count at tt and 0.22 at ss. Fitted step by step, where it
+by 0.36 count at tt, 0.22 at ss and 0.97 at ff. Fitted step by step, where it
 reproduces nearly every capture, it errs as the transistors do, by up to
 1.1 counts at tt at the steps where A and B each read a single count.
 
@@ -261,14 +268,14 @@ Limits of this cut
 - The step error misses a quarter of a count at every corner. Part of it is
   the idle tone of D with constant windows, which no TDC without dither
   avoids (above), and part is the transistor ring's own locking.
-- The ready time misses 2 ns at tt and ss. A stage 0 held close to a trip
-  point of the clock cell is decided slowly, because the cell's keeper is
-  weak and the decision passes a fold of its hysteresis (see failures).
+- The ready time misses 2 ns at every corner, in one to 26 frames of 1090.
+  A stage 0 held close to a trip point of the clock cell is decided slowly,
+  and the same late decision tears a capture now and then (see failures).
 - The stage delay is 66 ps at tt, against 39.6 ps in the first cut and the
   20 ps planned. The enable pair at the output doubles the output's drain
   load and puts two devices in every path.
-- The bench takes about 45 CPU minutes a corner (25 wall minutes with two
-  runs), against about 8 CPU minutes. The netlist has about 310 MOS
+- The bench takes 43 to 50 CPU minutes a corner (24 to 28 wall minutes
+  with two runs), against about 8 CPU minutes. The netlist has about 310 MOS
   devices, each transient takes about 115 accepted points and 650 Newton
   iterations a frame, and every iteration costs about 3.5 ms, nearly all of
   it in the PSP device loads.
@@ -300,8 +307,13 @@ schematic, in runs of six to twelve frames unless a sweep is named.
    clock cell was cut to two kit inv_2 and the A gate given two delays.
 5. The capture gates on a nor2_1. At ss the ten A latches opened 0.4 ns
    after ``en_a`` fell. A nor2_2 opens them with the stop.
-6. A six-transistor Schmitt trigger as the counter clock, to decide a
-   stage 0 held near a trip point faster (run below).
+6. A six-transistor Schmitt trigger as the counter clock (input and
+   feedback devices of 0.3 um and 0.15 um), to decide a stage 0 held near a
+   trip point faster. Over the frames of the sweeps that held the worst
+   cases (ss, steps +0.125 and +0.25, 130 frames, 289 CPU seconds; tt,
+   steps +0.125 to +0.375, 194 frames, 520 CPU seconds) the least ready
+   time was 2.30 ns at ss and 1.61 ns at tt, against 2.36 ns and 1.48 ns,
+   and 13 frames were torn at ss against 8. Not kept.
 
 Design failures
 ---------------
@@ -315,9 +327,13 @@ Design failures
   and counter changed 1.08 to 1.32 ns after B closed (ready 1.48 ns). At ss
   26 frames in 1090 were ready under 2 ns, and at the +0.25 count step the
   clock rose as the A latches shut, eight times in one locked pattern, so
-  ``capa`` read the counter one low and A 14 counts short. The decode
-  cannot see this, because the pattern is a valid one. A clock cell with
-  strong positive feedback is the fix (attempt 6).
+  ``capa`` read the counter one low and A 14 counts short. In the torn
+  frames the counter bits moved about 0.5 ns before bit 0 did, so the
+  flip-flops and the bit 0 latch met the slow clock edge at different
+  levels. The decode cannot see this, because the pattern is a valid one.
+  A faster hysteresis cell did not cure it (attempt 6). Bit 0 and the
+  counter must take one clean edge, for example by closing the counter's
+  capture latches a flip-flop delay after bit 0's latch.
 - Every enable edge kicks the nodes beside the enable devices. A held high
   node sits at 1.32 to 1.40 V at tt and a low one at -0.05 to -0.15 V, and
   the floating node between an input and an enable device is kicked past
