@@ -1,5 +1,4 @@
 import math
-import random
 import shutil
 import subprocess
 from pathlib import Path

@@ -84,7 +84,9 @@ to 6 (index 1 to 5) and the clock is still low, the counter has not yet
 counted that rise, so the decode adds one to the counter. Where stage 0 is
 low (index 8 to 12) and the clock is still high, nothing is added. 24 of the
 128 stage patterns decode, the 14 ring states among them, and every
-captured pattern gives one count that the counter agrees with.
+captured pattern gives one count that the counter agrees with, as long as
+bit 0 and the counter were captured on the same side of one clock edge
+(see the failures).
 ``aalu.tdc.decode`` and ``rtl/tdc_decode.sv`` give the same count for all
 1024 captures, and an invalid capture gives 127 in the RTL. ``encode`` and
 ``MODULUS`` are unchanged.
