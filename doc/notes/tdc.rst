@@ -323,19 +323,19 @@ Design failures
 - The first netlist connected the capture gate with its ports in the wrong
   order, so the gate's output inverter drove ``en_a``. The operating point
   came out as NaN on every node. The ports now follow the subcircuit.
-- The counter clock decides a stage 0 held close to one of its trip points
-  slowly, because the keeper that makes the decision is weak and the
-  decision passes a fold of the hysteresis, where it slows further. At tt one frame in 1090 had a stage 0 held at 0.76 V whose clock
-  and counter changed 1.08 to 1.32 ns after B closed (ready 1.48 ns). At ss
-  26 frames in 1090 were ready under 2 ns, and at the +0.25 count step the
-  clock rose as the A latches shut, eight times in one locked pattern, so
-  ``capa`` read the counter one low and A 14 counts short. In the torn
-  frames the counter bits moved about 0.5 ns before bit 0 did, so the
-  flip-flops and the bit 0 latch met the slow clock edge at different
-  levels. The decode cannot see this, because the pattern is a valid one.
-  A faster hysteresis cell did not cure it (attempt 6). Bit 0 and the
-  counter must take one clean edge, for example by closing the counter's
-  capture latches a flip-flop delay after bit 0's latch.
+- The counter clock decides a stage 0 held near one of its trip points
+  slowly, because a hysteresis cell leaves its output between the rails for
+  an input held at its fold. At tt one frame in 1090 (stage 0 held at
+  0.76 V) had its clock and counter change 1.08 to 1.32 ns after B closed
+  (ready 1.48 ns), and at ss 26 frames were ready under 2 ns. At the ss
+  step of +0.25 count, eight times in one locked pattern, the clock was
+  still between the rails when the A latches shut 1.4 ns after the stop.
+  The bit 0 latch resolved it high and the flip-flops counted the rise
+  later in the hold, so ``capa`` read A 14 counts short in a valid pattern
+  that the decode cannot reject. A faster cell did not cure it (attempt 6).
+  The clock needs a regenerating stage that cannot add or drop a rise at
+  the restart, or the counter's capture must follow the clock's own
+  decision.
 - Every enable edge kicks the nodes beside the enable devices. A held high
   node sits at 1.32 to 1.40 V at tt and a low one at -0.05 to -0.15 V, and
   the floating node between an input and an enable device is kicked past
