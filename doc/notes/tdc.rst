@@ -336,3 +336,27 @@ Design failures
   ran the transient twice. The control block now runs the one transient.
 - An and2 instance named ``xa2`` clashed with the capture flip-flop of the
   same name.
+- A ring that keeps its state between windows (DR-64) was built and run
+  on a bench that steps A against B by an eighth of a count every 64
+  frames across two counts, with the loop's window timing. Each stage's
+  enable pair sat between its input devices and the output, the taps fed
+  latches that never drive the ring, and stage 0 clocked the counter
+  through a hysteresis cell. The held nodes drifted by 0.08 count over the
+  8.8 ns hold at every corner, and no capture decoded to no state. It is
+  not taken, because every limit of its bench was missed at tt, ss and ff.
+  The 64-frame mean of D missed A - B by 1.03, 3.07 and 1.00 counts against
+  0.25. The captures were ready 1.48, 1.65 and 1.91 ns before the odd edge
+  against 2 ns. One count grew to 66.1, 92.2 and 49.0 ps. A stage 0 held at
+  the clock cell's trip point tore 2, 8 and 1 frames of 1090 by one ring
+  period. The bench took 2596 to 3001 CPU seconds a corner.
+- The cause of the step error is in the measurement, not only in the
+  circuit. With the residue carried, the counts of consecutive windows
+  telescope, so the sum A + B is first-order shaped but the difference
+  2 capA(k) - capB(k-1) - capB(k) is not. When A + B is close to a whole
+  number of counts the capture phases hardly move over 64 frames, and the
+  mean of D keeps an error of up to two counts. An ideal gated ring with
+  the same windows errs by 0.36, 0.22 and 0.97 count. The fix is a dither
+  common to A and B (a stop delay stepped every frame and shared by both
+  windows, so that A + B moves and A - B does not), which needs a port
+  from the logic and is not built. The ring of that attempt is in the
+  project's history.
