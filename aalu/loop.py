@@ -56,6 +56,8 @@ TREF_START = {"tt": 1.654e-9, "ss": 1.431e-9, "ff": 1.435e-9}
 # short run with no injection measures its own free-running period at the
 # fitted null's code, and the tracking runs are placed from the difference.
 FREE_RUN = 12e-9
+FREE_CODES = (12, 51)
+BAND_MOVES = 2
 
 # The uic start now and then stops at its first time points (a VBIC device's
 # temperature limiter gets NaN, or the step falls below its minimum) for one
@@ -576,7 +578,7 @@ def run(corner, workdir, emit, processes=2):
               "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
     short = dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}", step_size="0")
     presets = {"band": null["band"], "track_after": 0, "hold": HOLD_OPEN,
-               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
+               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER, "acquire_after": INJECT_AFTER}
 
     # phase transfer beside the free run
     fitted = start_code(null_code, 0.0, kvco, volts_per_code)
@@ -593,6 +595,22 @@ def run(corner, workdir, emit, processes=2):
     free_code = fitted + (F0 - 1 / period) / (kvco * volts_per_code)
     emit("free_period_ps", period * 1e12)
     emit("free_null_code", free_code)
+
+    # The deck's ring can sit a band away from the ring fit's, and a tracking
+    # run placed near an end of the DAC does not start, so the band moves
+    # until the deck's own null has room on both sides, as the band search
+    # would place it.
+    for attempt in range(BAND_MOVES):
+        if FREE_CODES[0] <= free_code <= FREE_CODES[1]:
+            break
+        presets["band"] += 1 if free_code > FREE_CODES[1] else -1
+        folder = workdir / f"free_band{presets['band']}"
+        period = free_period(corner, folder, dict(presets, pw=0, code=fitted),
+                             dict(params, vtune0=f"{preset_vtune(workdir / 'preset_free', corner, fitted):.4f}"))
+        free_code = fitted + (F0 - 1 / period) / (kvco * volts_per_code)
+        emit("free_band", presets["band"])
+        emit("free_period_ps", period * 1e12)
+        emit("free_null_code", free_code)
     emit("cpu_fits_s", injfit.cpu_seconds())
 
     # tracking runs on either side of the lock window's centre
