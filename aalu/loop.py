@@ -645,9 +645,9 @@ def run(corner, workdir, emit, processes=2):
         raise LoopError(f"the start at code {target:.1f} lies outside the DAC")
     code = int(round(target))
     emit("speed_up_ps", SPEED_UP[corner] * 1e12)
+    setting, code = run_code(workdir / "deck", corner, presets, params, code)
     emit("start_code", code)
     emit("start_offset_codes", code - target)
-    setting = run_code(workdir / "deck", corner, presets, params, code)
     time, wave = waveforms(workdir / "deck" / "loop.txt")
     fit = transfer["codes"][pulse_width]["fit"]
     step = {"at": step_at, "size": STEP_S, "fit": fit}
@@ -667,13 +667,28 @@ def preset_vtune(folder, corner, code):
 
 
 def run_code(workdir, corner, presets, params, code, timeout=7200):
-    """Run the loop deck from one code, with vtune preset to its DAC output; return the start setting that ran.
+    """Run the loop deck from one code, with vtune preset to its DAC output.
 
-    The DAC holds vtune from the hold switch's closing on, so the supply step's coupling
-    onto the filter has decayed through the filter's pole before the ring wakes.
+    Return the start setting that ran and the code it ran from. The DAC holds
+    vtune from the hold switch's closing on, so the supply step's coupling onto
+    the filter has decayed through the filter's pole before the ring wakes.
     """
-    vtune = preset_vtune(Path(workdir).parent / f"preset_{Path(workdir).name}", corner, code)
-    return run_deck(workdir, dict(presets, code=code), dict(params, vtune0=f"{vtune:.4f}"), corner, timeout)
+    failures = []
+    for start in neighbour_codes(code):
+        vtune = preset_vtune(Path(workdir).parent / f"preset_{Path(workdir).name}_{start}", corner, start)
+        try:
+            setting = run_deck(workdir, dict(presets, code=start), dict(params, vtune0=f"{vtune:.4f}"),
+                               corner, timeout)
+            return setting, start
+        except LoopError as error:
+            failures.append(str(error))
+    raise LoopError("; ".join(failures))
+
+
+def neighbour_codes(code):
+    """The code and then its neighbours inside the DAC, because the uic start that stops
+    at every setting for one vtune preset passes for the next."""
+    return [start for start in (code, code + 1, code - 1) if 0 <= start <= 63]
 
 
 def run_deck(workdir, presets, params, corner, timeout):

@@ -21,7 +21,15 @@ bench's start and reference step), and DR-53 to DR-62 from a reading of the
 changes after them (the Gray state from the divider's master latches, the
 two-count frequency counter, the DAC's kick, the loop bench's standby
 lead-in and its fits at the bias block's currents, and the model's transfer
-through the measured points). DR-63 came from the loop runs themselves. No limit was eased for any of them.
+through the measured points). DR-63 came from the loop runs themselves.
+DR-64 to DR-71 came from a reading of the landed design (its netlists, its
+loop deck, its figures at the three corners and this table) by one reader
+who had no part in it, DR-72 from the runs of the TDC that holds its state,
+and DR-73 to DR-79 from a reading of the plan changed for DR-65 and DR-70
+(the enable generator's clock select, the divider's release, ``endet`` and
+the direct start) against the specification, by one reader who had no part
+in them, worked by hand with no simulation. No limit was eased for any of
+them.
 
 Where the covering run is not built yet, the entry says so and the item
 stands in ``signoff/pending``.
@@ -633,7 +641,9 @@ stands in ``signoff/pending``.
      - Run the model's fits with the references at the bias block's outputs
        too, through the same switch as the loop bench, and print the 100 uA
        figures beside them once.
-     - None yet. Listed.
+     - The model bench at tt, ss and ff fits at the bias block's outputs
+       (99.9, 90.3 and 110.5 uA) through the operating points that the loop
+       bench uses.
    * - DR-57
      - The model's slope at the null is 1.06 against the points' 1.17 at ss
        and 1.37 against 1.49 at ff. For the 15 ps reference step that moves
@@ -642,7 +652,9 @@ stands in ``signoff/pending``.
      - Impose the five-point parabola's slope at each arc's zero crossing
        (a monotone cubic Hermite curve along the arc) and tighten the test
        to 3%.
-     - None yet. Listed.
+     - The model's test at 3% on each stored set. The model's slope is 1.271,
+       1.222 and 1.509 against the points' 1.272, 1.226 and 1.509 at tt, ss
+       and ff.
    * - DR-58
      - The lock-phase margin is given at the null. After each release the
        ring sits d(1 - 1/slope) from its place there, about 21 ps for an ff

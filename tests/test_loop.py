@@ -515,3 +515,34 @@ def test_tracking_run_without_windows_lists_the_miss():
     figures, misses = loop.tracking_run(time, wave, VDDD, wake=0.0)
     assert "window_sign" not in figures and "correction_share" not in figures
     assert any("window" in miss for miss in misses)
+
+
+def test_neighbour_codes_stay_inside_the_dac():
+    assert loop.neighbour_codes(30) == [30, 31, 29]
+    assert loop.neighbour_codes(0) == [0, 1]
+    assert loop.neighbour_codes(63) == [63, 62]
+
+
+def test_run_code_moves_to_a_neighbour_when_every_setting_stops(monkeypatch, tmp_path):
+    tried = []
+
+    def deck(workdir, presets, params, corner, timeout):
+        tried.append(presets["code"])
+        if presets["code"] == 40:
+            raise loop.LoopError("no start setting completed")
+        return 2
+
+    monkeypatch.setattr(loop, "run_deck", deck)
+    monkeypatch.setattr(loop, "preset_vtune", lambda folder, corner, code: 1.5)
+    assert loop.run_code(tmp_path / "deck", "ss", {}, {}, 40) == (2, 41)
+    assert tried == [40, 41]
+
+
+def test_run_code_fails_when_no_neighbour_starts(monkeypatch, tmp_path):
+    def deck(workdir, presets, params, corner, timeout):
+        raise loop.LoopError(f"code {presets['code']} stopped")
+
+    monkeypatch.setattr(loop, "run_deck", deck)
+    monkeypatch.setattr(loop, "preset_vtune", lambda folder, corner, code: 1.5)
+    with pytest.raises(loop.LoopError, match="code 63 stopped.*code 62 stopped"):
+        loop.run_code(tmp_path / "deck", "ss", {}, {}, 63)
