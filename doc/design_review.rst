@@ -720,4 +720,172 @@ stands in ``signoff/pending``.
        before its delay latches).
      - The loop bench prints the share of the injection's step that A holds
        (``correction_share``, from A - B over the step read off the ring's
-       own periods). The fix is not built. Listed.
+       own periods). The fix is DR-65's. Listed under
+       ``window_in_ring_interval``.
+   * - DR-64
+     - The TDC's taps decide the stage in flight when the ring stops and the
+       keeper writes that decision back, so each window counts
+       floor(t/L + d), no residue carries, and D reads zero for any net step
+       within one count (39.6 ps at tt, 55.4 ps at ss, 28.9 ps at ff). The
+       loop can rest 6 to 13 codes off its null.
+     - serious
+     - A ring that keeps its state between windows, with taps read into
+       latches that never drive it. Built and run (TDC notes), and not
+       taken: its bench missed every limit and tore captures, and its step
+       error comes partly from the measurement itself (DR-72).
+     - The attempt's TDC step bench at tt, ss and ff (not in CI). The TDC in
+       the design is unchanged. Listed under ``tdc_dead_zone``.
+   * - DR-65
+     - Window A misses the injection. One fixed ring edge cannot time A and
+       the release at both lock points, 200 ps apart, and the injection's
+       step completes about 0.4 ns after the switch releases.
+     - serious
+     - A clock select in the enable generator inverts ph0/ph4 while
+       ``lock_phase`` is high and clocks the divider and every retiming
+       latch, so A's ring interval runs from 200 ps before to 600 ps after
+       the lock crossing at both lock points. Reset state 5, a release
+       request through one gate pair, and ``endet`` sampling A's slot near
+       the end of the step.
+     - The enable bench's lock-point cases at tt, ss and ff (settled margin
+       133 to 172 ps, closing margin at the track width 35 ps or more; ss
+       pw 2 and pw 3 close 6.9 and 16.8 ps early, listed) and the loop
+       bench's ``correction_share`` at every corner, 1.04 at lock point 1 and 1.58 at lock point 0 (not yet locked) in the ff tracking runs of the sign-off run.
+   * - DR-66
+     - The drawn ring's top band will fall under 2.7 GHz at ss, because layout
+       adds 4 to 34 fF a node beyond the wire estimate against 14 to 15 fF
+       of room.
+     - serious
+     - Halve the switch and its dummies, move the fixed capacitor into the
+       bank, carry comb, plate and route estimates in the schematic until
+       extraction.
+     - None yet. The ring is not redrawn. Listed under ``ring_layout``.
+   * - DR-67
+     - Buffer 0 carries 10 to 20 fF more than buffers 1 to 3, and each
+       spacing comes out at about 1.35 ps sigma, so the ten-sample phases
+       run fails in at least 97% of cases. The clock select adds 15.9 fF a
+       side on ph0/ph4 at tt.
+     - serious
+     - Equal loads on every buffer (replicas on ph1 to ph3 or a buffer of
+       their own), separate matching instances, a tail cut that keeps buffer
+       0 out of its offset, each sample at its own null.
+     - None yet. Listed under ``phases_bench``.
+   * - DR-68
+     - CI would break 120 minutes once the injection, phases and extracted
+       benches land.
+     - serious
+     - Quasi-static 1 MHz ripple windows, two 20 MHz ripple periods, 8 ps
+       steps for the phases bench, and CPU seconds printed by every bench.
+     - CI's duration, well over 60 minutes on 8 cores. The loop bench alone takes 2700 to 4800
+       CPU seconds a corner against 20 minutes. Listed under
+       ``loop_cpu``.
+   * - DR-69
+     - The divider's reset clamps are driven by ``rst`` or ``arm`` and not
+       gated by ``en``, so standby from a reset state draws 0.8 mW.
+     - moderate
+     - The clamp drive is the NOR of the release latch and ``en`` low.
+     - The divider bench with ``en`` low and ``rst`` high at tt, 0.85 uA from
+       vdda (0.29 mA before). The standby bench is not built. Listed.
+   * - DR-70
+     - The transistor deck runs the first-cut loop logic with its presets in
+       the cosim wrapper, so the product's tracking, lock detection and
+       register path are never closed around transistors.
+     - moderate
+     - ``relock_logic`` runs in d_cosim with one input and one output vector,
+       and a bench-side driver writes the start values through the register
+       port, ending in a direct start (CONTROL bit 8).
+     - The loop bench at tt, ss and ff, with relock_logic started through the register port, and the behavioural loop
+       test.
+   * - DR-71
+     - The reference step comes inside the lock point's settling, and the
+       model is fitted at 100 uA while the loop runs at the bias block's
+       outputs.
+     - moderate
+     - The step comes at the seventh reference edge after the wake, after
+       the start's settling, and the model bench fits at the bias block's
+       outputs through the same operating points as the loop.
+     - ``agreement_pct`` at every corner, AGREEMENT.
+   * - DR-72
+     - With the residue carried, the counts of consecutive windows telescope,
+       so A + B is first-order shaped but D = 2 capA(k) - capB(k-1) - capB(k)
+       is not. When A + B is close to a whole number of counts the capture
+       phases hardly move over 64 frames and the mean of D keeps an error of
+       up to two counts. An ideal gated ring with the loop's windows errs by
+       0.36, 0.22 and 0.97 count over the eighth-count steps.
+     - serious
+     - A dither common to A and B, for example a stop delay stepped every
+       frame and shared by both windows, so that A + B moves and A - B does
+       not. It needs a port from the logic.
+     - None yet. Listed under ``tdc_dead_zone``.
+   * - DR-73
+     - The lock-phase sample sits 13 ps (ss, pw 3) to 28 ps (ff, pw 1) from a
+       ring edge and drives the clock select with no retiming, so a change of
+       ``lock_phase`` puts a pulse of a few tens of picoseconds on the
+       divider's clock and every retiming latch, near the lock crossing and
+       inside A.
+     - serious
+     - Change the select only in the middle of a ring half period through a
+       latch, or load it only while the divider is held and treat a later
+       change as a slip.
+     - None yet. An enable and divider bench at ss pw 3 stepping the ring by
+       half a period against ``injrep``. Listed under ``clock_select_runt``.
+   * - DR-74
+     - Every change of the select adds half a count to the divider. With
+       ``lock_phase`` sampled at odd injections too, a dither that flips at
+       the odd injection and back at the even one is read as no slip by the
+       logic, while the windows can end a period early or late.
+     - serious
+     - Clock ``lock_phase`` only at the even ``injrep``, latch any change as a
+       sticky flag that the logic reads and clears, and let the select follow
+       the learned phase.
+     - None yet. A logic bench case toggling the lock phase at the odd
+       injection and back at the even one. Listed under
+       ``clock_select_dither``.
+   * - DR-75
+     - ``endet`` reads a window one ring period late as high, so neither the
+       aligner's check nor the slip check catches a late A, which misses the
+       start of the step. A stored swallow offset of one reaches it.
+     - serious
+     - A two-sided detect, with a second sample early in the aligned A, and
+       the aligner's stored swallow offset cleared now that reset state 5
+       needs none.
+     - None yet. The enable bench with the release one period late and early.
+       Listed under ``endet_late_window``.
+   * - DR-76
+     - The direct start releases the divider on its first injection, before
+       the ring has locked and before ``lock_phase`` has sampled it, and
+       stores LOCK_PHASE after one injection. A ring 100 ps or more late takes
+       the release a period early, and a wrong stored phase flags a slip in
+       every frame.
+     - serious
+     - Give the direct start the aligner's release: 16 injected cycles, a
+       select sampled twice, then LOCK_PHASE, TDC_COUNT and ``endet`` before
+       acquire.
+     - None yet. Logic bench direct starts from 0 to 180 degrees either way.
+       The loop decks start with the phase errors printed by the loop bench.
+       Listed under ``direct_start_release``.
+   * - DR-77
+     - A direct start written while the divider runs free (band search,
+       pretune, a count, or after a manual release) leaves the windows at an
+       arbitrary period, D reads zero at any code, and lock and codes-valid
+       are set on a loop that never tracks.
+     - serious
+     - Always raise ``rst`` for a cycle before the direct start's release, and
+       require ``endet`` high as a level for lock.
+     - None yet. Logic bench cases with the direct start during a placement
+       and after a manual release. Listed under ``direct_start_release``.
+   * - DR-78
+     - TDC_COUNT is loaded in the direct-start cycle, when at most one B,
+       gated by parity flops that have not been clocked since the divider was
+       held, can have run.
+     - moderate
+     - Load TDC_COUNT at the first frame with both windows after the release.
+     - None yet. Listed under ``direct_start_release``.
+   * - DR-79
+     - The hold in a direct start depends on the order of the writes. An
+       INTEGRATOR write one cycle before CONTROL closes the hold onto code 0,
+       which at ff pulls vtune about 31% of the way to the bottom of the
+       DAC's range.
+     - minor
+     - The sequencer keeps the hold open in the direct start until the last
+       INTEGRATOR write is out of the modulator, whatever the order.
+     - None yet. Listed under ``direct_start_release``.
