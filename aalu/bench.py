@@ -65,10 +65,10 @@ def model(processes=2):
 
 
 # LOOP BENCH
-def loop(processes=2):
+def loop(processes=2, tracking=False):
     from aalu import loop as closed_loop
 
-    closed_loop.run(spice.corner_name(), run_folder("loop"), emit, processes=processes)
+    closed_loop.run(spice.corner_name(), run_folder("loop"), emit, processes=processes, tracking=tracking)
     emit("cpu_s", cpu_seconds())
 
 
@@ -89,10 +89,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--tracking", action="store_true",
+                        help="loop bench: fast and slow tracking runs first, and the main run from their null")
     args = parser.parse_args(argv)
+    if args.tracking and args.bench != "loop":
+        parser.error("--tracking is an option of the loop bench")
+    options = {"tracking": True} if args.tracking else {}
     start = time.time()
     try:
-        BENCHES[args.bench](processes=args.processes)
+        BENCHES[args.bench](processes=args.processes, **options)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -562,7 +562,7 @@ def null_preset(corner, workdir, emit):
     return null, null_code, volts_per_code, currents
 
 
-def run(corner, workdir, emit, processes=2):
+def run(corner, workdir, emit, processes=2, tracking=False):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
     vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
@@ -613,38 +613,44 @@ def run(corner, workdir, emit, processes=2):
         emit("free_null_code", free_code)
     emit("cpu_fits_s", injfit.cpu_seconds())
 
-    # tracking runs on either side of the lock window's centre
-    centre = -transfer["c_ps"] * 1e-12
-    pull = TRACKING_PULL * transfer["lock_margin_ps"] * 1e-12
-    sides = {"fast": start_code(free_code, centre + pull, kvco, volts_per_code),
-             "slow": start_code(free_code, centre - pull, kvco, volts_per_code)}
-    for side, code in sides.items():
-        emit(f"tracking_{side}_start_code", code)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(processes, 2))) as pool:
-        jobs = {side: pool.submit(run_code, workdir / f"tracking_{side}", corner, presets, short, code)
-                for side, code in sides.items()}
-        for job in jobs.values():
-            job.result()
-    points = []
-    for side in sides:
-        time, wave = waveforms(workdir / f"tracking_{side}" / "loop.txt")
-        figures, misses = tracking_run(time, wave, vddd, wake)
-        points.append((figures["code"], figures["step_ps"] * 1e-12))
-        for name, value in figures.items():
-            emit(f"tracking_{side}_{name}", value)
-        for miss in misses:
-            print(f"tracking_{side}: no window figures: {miss}", file=sys.stderr)
-    locked, step_per_code = locked_null(points)
-    emit("locked_null_code", locked)
-    emit("step_per_code_ps", step_per_code * 1e12)
-    emit("cpu_tracking_s", injfit.cpu_seconds())
+    # The tracking runs place the locked ring's null and show D's sign, but they
+    # cost two further decks, so the sign-off run starts from the free run's null.
+    if tracking:
+        # tracking runs on either side of the lock window's centre
+        centre = -transfer["c_ps"] * 1e-12
+        pull = TRACKING_PULL * transfer["lock_margin_ps"] * 1e-12
+        sides = {"fast": start_code(free_code, centre + pull, kvco, volts_per_code),
+                 "slow": start_code(free_code, centre - pull, kvco, volts_per_code)}
+        for side, code in sides.items():
+            emit(f"tracking_{side}_start_code", code)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(processes, 2))) as pool:
+            jobs = {side: pool.submit(run_code, workdir / f"tracking_{side}", corner, presets, short, code)
+                    for side, code in sides.items()}
+            for job in jobs.values():
+                job.result()
+        points = []
+        for side in sides:
+            time, wave = waveforms(workdir / f"tracking_{side}" / "loop.txt")
+            figures, misses = tracking_run(time, wave, vddd, wake)
+            points.append((figures["code"], figures["step_ps"] * 1e-12))
+            for name, value in figures.items():
+                emit(f"tracking_{side}_{name}", value)
+            for miss in misses:
+                print(f"tracking_{side}: no window figures: {miss}", file=sys.stderr)
+        locked, step_per_code = locked_null(points)
+        emit("locked_null_code", locked)
+        emit("step_per_code_ps", step_per_code * 1e12)
+        emit("cpu_tracking_s", injfit.cpu_seconds())
+    else:
+        locked = free_code
 
-    # main run from the locked null
-    target = locked - SPEED_UP[corner] / step_per_code
+    # main run from the null
+    target = locked - SPEED_UP[corner] / step_per_code if tracking else free_code
     if not -0.5 <= target < 63.5:
         raise LoopError(f"the start at code {target:.1f} lies outside the DAC")
     code = int(round(target))
-    emit("speed_up_ps", SPEED_UP[corner] * 1e12)
+    if tracking:
+        emit("speed_up_ps", SPEED_UP[corner] * 1e12)
     setting, code = run_code(workdir / "deck", corner, presets, params, code)
     emit("start_code", code)
     emit("start_offset_codes", code - target)

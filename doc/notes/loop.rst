@@ -437,6 +437,13 @@ Failures met
   band 54 stopped at its first time points at all four start settings
   (``xlane3.xqb``). A run whose code stops at every setting is now tried at
   the next code up and then down, and the run prints the code it ran from.
+- In that sign-off run the tracking runs took 2562 CPU s at tt and 2862 s
+  at ff, and each held only one frame with both windows, because the first
+  frame comes about 28 ns after the wake with the direct start. The tt main
+  run then stopped 16 ns after the wake on ``xlane3.xqb`` and was run again.
+  The whole loop bench came near the bench's time limit, so the sign-off
+  run now starts the main run from the free run's null, and the tracking
+  runs are ``make loop-tracking`` (``--tracking``).
 - The register driver wrote the direct start four logic cycles after the
   release, 51 ns after the wake, so a 45.6 ns tracking run held no frame
   with both windows and the reference step of the main run came before the
