@@ -24,26 +24,37 @@ the delta-sigma accumulator and the filter voltage.
 
 | Row of the specification | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest natural frequency | at most 2.3 GHz | 1.760 GHz | 1.409 GHz | 2.169 GHz | model bench, ring sweep, schematic |
-| Highest natural frequency | at least 2.7 GHz | 3.697 GHz | 2.896 GHz | 4.564 GHz | model bench, ring sweep, schematic |
-| Band overlap | at least 0.30 step | 1.31 | 0.98 | 1.84 | model bench, ring sweep, schematic |
-| Lock drift, last 8 reference cycles | at most 2 ps | 1.16 ps | 2.02 ps (unmet) | 1.91 ps | loop bench, transistor deck, schematic |
-| Reference spur | at most -30 dBc | -33.8 dBc | -25.4 dBc (unmet) | -34.5 dBc | loop bench, transistor deck, schematic |
-| Model agreement, 15 ps reference step | at most 20% | 197% (unmet) | 144% (unmet) | 227% (unmet) | loop bench, transistor deck and model |
-| Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic |
-| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 1.95 ps | 1.83 ps | model bench, estimate from ISF and .noise |
-| Cold-start lock | at most 60 us | 12.5 us | 13.7 us | 13.6 us | model bench, RTL around the model |
-| Wake-up lock, 1% either side | at most 2 us | 1.69 us | +1% case missed (unmet) | 1.69 us | model bench, RTL around the model |
-| Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
+| Lowest natural frequency | at most 2.3 GHz | 1.759 GHz | 1.384 GHz | 2.184 GHz | model bench, ring sweep, schematic (A) |
+| Highest natural frequency | at least 2.7 GHz | 3.696 GHz | 2.848 GHz | 4.594 GHz | model bench, ring sweep, schematic (A) |
+| Band overlap | at least 0.30 step | 1.30 | 1.35 | 1.66 | model bench, ring sweep, schematic (A) |
+| Lock drift, last 8 reference cycles | at most 2 ps | 1.43 ps | 1.59 ps | 3.25 ps (unmet) | loop bench, transistor deck, schematic (B) |
+| Reference spur | at most -30 dBc | -38.4 dBc | -33.0 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
+| Model agreement, 15 ps reference step | at most 20% | 17.6% | 9.4% | 30.5% (unmet) | loop bench, transistor deck and model (B) |
+| Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic (B) |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 2.05 ps | 1.74 ps | model bench, estimate from ISF and .noise (A, ss C) |
+| Cold-start lock | at most 60 us | 12.5 us | 13.0 us | 12.5 us | model bench, RTL around the model (A, ss C) |
+| Wake-up lock, 1% either side | at most 2 us | 1.66 us | 1.74 us | 1.66 us | model bench, RTL around the model (A, ss C) |
+| Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model (A) |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test (A) |
+
+The runs behind the figures:
+
+- (A) A clean-clone `signoff run signoff/aalu_relock.toml` with the design
+  as it stands, except that its loop bench still ran the tracking runs and
+  its model bench stopped at ss in the enable fit (both since changed). Its
+  loop bench did not complete a main run at any corner within this
+  record.
+- (B) Loop bench runs of the same flow with the first-cut loop logic and the
+  enable generator before its clock select, the tt run a whole bench run and
+  the ss and ff main runs run on their own. No loop figure of the design as
+  it stands, with the product logic in the deck and the clock select, comes
+  from a completed run yet.
+- (C) `signoff sim` of the model bench at ss with the enable generator
+  before its clock select.
 
 The injection, phases, standby and flow benches are not built yet, so their
-rows have no figure.
-
-Every transistor figure is from the schematic with estimated wire loads (no
-layout is drawn yet). The figures come from `signoff run
-signoff/aalu_relock.toml` on a clean clone: the model bench and the loop
-bench at each corner, and the logic bench once. Random jitter is an estimate
+rows have no figure. Every transistor figure is from the schematic with
+estimated wire loads (no layout is drawn yet). Random jitter is an estimate
 from the ring's impulse sensitivity and .noise, not a measured jitter.
 
 The injection cuts stage 0's tail for the length of the pulse, and each
@@ -52,21 +63,23 @@ injection at the tt track width corrects with a slope of 1.27 and leaves
 (`doc/notes/startup.rst`), so the deck wakes the ring from a 300 ns standby
 lead-in: the bias block, the DAC and the pulse generator settle while the
 other blocks sleep, and the logic closes the hold switch before the ring
-runs. The run starts at the deck's own null, which a 12 ns run with no
-injection measures. With that start the tt lock row is met with the hold
-closed, and ff holds 1.91 ps. ss misses by 0.02 ps, and its spur follows
-the residual step of each injection. The windows A and B do not yet hold the injection's step
-reliably: the enable generator times them from ring edges about 385 ps
-before the en_a pulse, and at tt the injection falls after the ring interval
-that A measures, so D reads zero even in the run started 13 codes off the
-null (design review DR-63). The tracking loop's sign and the code's move are
-therefore not shown on transistors.
+runs. The deck runs the product logic (`relock_logic`), whose start values
+a bench-side driver writes through the register port, ending in a direct
+start at the wake. The enable generator selects the ring clock by its own
+lock-phase sample for the divider and every retiming latch, so window A's
+ring interval runs from 200 ps before to 600 ps after the lock crossing at
+both lock points. In the sign-off run's tracking runs A held 1.04 of the
+injection's step at tt and ff. The TDC still settles its stage in flight, so
+D has a dead zone one count wide. A gated ring that holds its state was
+built and not taken (`doc/notes/tdc.rst`), and the tracking loop's sign and
+the code's move are not shown on transistors.
 
 Everything not met or not built stands in `signoff/pending` with its reason:
-the injection, phases and standby benches, the logic's flow, the layout and
-two of the four faults. Block figures are in the datasheet
-(`doc/datasheet.rst`), the design review in `doc/design_review.rst` (DR-1 to
-DR-63), and the departures of the
+the injection, phases and standby benches, the logic's flow, the layout,
+two of the four faults, the TDC's dead zone, the tracking sign, the loop
+bench's CPU time and the review entries DR-73 to DR-79. Block figures are in
+the datasheet (`doc/datasheet.rst`), the design review in
+`doc/design_review.rst` (DR-1 to DR-79), and the departures of the
 transistor design from the plan in `doc/architecture.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
@@ -119,13 +132,18 @@ Run the tests:
 
     make test
 
-Other targets: `make model` (the model bench at `CORNER`), `make logic` (the
+Other targets: `make loop-tracking` (the loop bench with its fast and slow
+tracking runs first, which show D's sign and place the locked null), `make
+model` (the model bench at `CORNER`), `make logic` (the
 logic bench and the reset test), `make model-params` (rewrites the model's
 parameter set for `CORNER` in `tests/cases`) and `make tables`.
 
 `bash .ci/run` installs the Python packages, runs the tests, runs
-`signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. On a
-clean clone with 8 cores it took 44 minutes, most of it the ff closed loop.
+`signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. The
+last clean-clone run that completed took 50 minutes on 8 cores, before the
+product logic and the clock select went into the deck. The loop bench now
+takes longer, most of it the ff closed loop, and a deck that stops on the
+lane fixture is run again (`signoff/pending`, loop_cpu).
 
 ## Layout of the repository
 
