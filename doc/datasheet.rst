@@ -225,11 +225,14 @@ Enable generator
 ----------------
 
 The enable generator's own testbench (``python3 -m aalu.enable --corner
-NAME``) drives it from a CML ring clock and the divider, samples
-``divstate`` with a kit flip-flop at offsets across each of the 16 ring
-cycles of a divider period, and sweeps the ring's phase at the ``injrep``
-fall over the lock points of every width code to give the lock-phase
-sample's margin. Figures from the schematic.
+NAME``) drives it from a CML ring clock and the divider, places the
+injection at each of the two lock points, samples ``divstate`` with a kit
+flip-flop across each of the 16 ring cycles of a divider period, and sweeps
+the ring's phase at the ``injrep`` fall over the lock points of every width
+code. The clock select inverts ph0/ph4 while ``lock_phase`` is high and
+clocks the divider and every retiming latch, so A's ring interval sits from
+200 ps before to 600 ps after the lock crossing at both lock points. Figures
+from the schematic, five cases a corner.
 
 .. list-table::
    :header-rows: 1
@@ -238,22 +241,38 @@ sample's margin. Figures from the schematic.
      - tt
      - ss
      - ff
-   * - Samples more than one state off
-     - 0 of 96
-     - 0 of 96
-     - 0 of 96
-   * - Least retime margin of the four state bits
-     - 97 ps
-     - 58 ps
-     - 68 ps
+   * - Switch closing inside A, worst width code
+     - +47.6 ps (pw 2)
+     - -16.8 ps (pw 3, listed), +35 ps at pw 0
+     - +65.0 ps
+   * - Release plus 0.4 ns inside A, worst width code
+     - 168 ps
+     - 133 ps
+     - 172 ps
+   * - Release setup, hold
+     - 225, 140 ps
+     - 232, 116 ps
+     - 242, 129 ps
+   * - endet sample margins, late, early
+     - 216, 150 ps
+     - 83, 252 ps
+     - 285, 85 ps
+   * - Samples more than one state off, window parity errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - Lock-phase margin, worst width code (50 ps wanted)
-     - 66 ps
-     - 23 ps
-     - 29 ps
+     - 64 ps
+     - 13 ps (pw 3), 78 ps at pw 0
+     - 28 ps (pw 1)
    * - vdda current
-     - 2.77 mA
-     - 2.61 mA
-     - 2.84 mA
+     - 3.87 mA
+     - 3.58 mA
+     - 4.01 mA
+   * - CPU of the bench
+     - 1188 s
+     - 1182 s
+     - 1497 s
 
 Closed loop
 -----------
@@ -405,34 +424,38 @@ measured jitter.
      - ff
    * - Random jitter, 10 kHz to 78 MHz (estimate)
      - 1.86 ps
-     - 1.95 ps
-     - 1.83 ps
+     - 2.05 ps
+     - 1.74 ps
    * - of which ring, reference x16, DAC, TDC
      - 1.67, 0.70, 0.08, 0.44 ps
      - 1.80, 0.66, 0.06, 0.33 ps
      - 1.59, 0.82, 0.08, 0.35 ps
    * - Cold-start lock, worse of the two sides (RTL around the model)
      - 12.5 us
-     - 13.7 us
-     - 13.6 us
+     - 13.0 us
+     - 12.5 us
    * - Wake-up lock, 1% above and below (RTL around the model)
-     - 1.69 us
-     - 1% above missed (listed)
-     - 1.69 us
+     - 1.66 us
+     - 1.74 us
+     - 1.66 us
    * - Width law, rms misfit of the correction fraction (tau at its bound)
      - 0.24
      - 0.07
      - 0.38
-   * - Slope at the null: model curve, bench points, two-harmonic fit
-     - 1.24, 1.27, 1.62
-     - 1.06, 1.17, 1.87
-     - 1.37, 1.49, 2.49
+   * - Slope at the null: model curve, bench points
+     - 1.271, 1.272
+     - 1.222, 1.226
+     - 1.509, 1.509
 
-The model now steps the ring by a curve through the phase-transfer bench's
-own points, so its slope at the null follows the points' within 9%, where
-the two-harmonic fit ran 27 to 67% steep. At ss the wake-up 1% above the
-stored code still misses, because both wake-ups leave the injection window
-and the logic re-places the ring. The logic bench runs around the parameter
-sets stored in ``tests/cases`` for all three corners and misses no case.
+The model is fitted at the bias block's own outputs (99.9, 90.3 and
+110.5 uA), as the loop runs. It steps the ring by a monotone curve through
+the phase-transfer bench's own points that keeps the bench's slope at the
+null within 0.3%, and it places window A by the lock phase, as the clock
+select does. The tt and ff figures are from the clean-clone sign-off run and
+the ss figures from a ``signoff sim`` of the model bench with the enable
+generator before its clock select. The model's TDC carries its residue,
+which the transistor TDC does not (listed). The logic bench runs around the
+parameter sets stored in ``tests/cases`` for all three corners and misses no
+case.
 
 .. image:: plots/phase_noise_tt.png

@@ -140,7 +140,7 @@ parameter set for `CORNER` in `tests/cases`) and `make tables`.
 
 `bash .ci/run` installs the Python packages, runs the tests, runs
 `signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. The
-last clean-clone run that completed took 50 minutes on 8 cores, before the
+last clean-clone run that completed took 56 minutes on 8 cores, before the
 product logic and the clock select went into the deck. The loop bench now
 takes longer, most of it the ff closed loop, and a deck that stops on the
 lane fixture is run again (`signoff/pending`, loop_cpu).
