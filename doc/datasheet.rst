@@ -277,6 +277,15 @@ from the schematic, five cases a corner.
 Closed loop
 -----------
 
+The figures of this section come from the clean-clone sign-off run before
+the product logic, the clock select and the start at the locked null went
+into the loop deck, and describe that deck. The loop bench of the design as
+it stands has not yet completed a main run in a sign-off run
+(``signoff/pending``). Loop bench runs of the present flow with the first-cut
+logic and enable generator gave 1.43, 1.59 and 3.25 ps of lock drift, -38.4,
+-33.0 and -34.7 dBc and 17.6, 9.4 and 30.5% agreement at tt, ss and ff
+(``doc/notes/loop.rst``).
+
 The loop bench runs every analog block as transistors with the loop logic in
 d_cosim (``doc/notes/loop.rst``). The ring wakes from a 300 ns standby lead-in
 in which the bias block, the DAC and the pulse generator settle and the logic
