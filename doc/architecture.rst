@@ -152,12 +152,15 @@ Loop start and bias fast start
    a fast start (a replica of its PTAT core kicks the mirror gate lines) and,
    while ``en`` is high, drivers at five times the core's current on both
    gate lines. The DAC's mirror gate has a kick of its own from a replica
-   comparison. The run starts at the deck's own null, found by a 12 ns run
-   with no injection at the fitted null's code, and the reference steps 15 ps
-   late before the settled cycles for the comparison with the model. At the
-   null D reads zero, so at tt a second run starts three quarters of the lock
-   margin beyond the lock window's centre, to show D's sign and the code's
-   move.
+   comparison. The deck runs the product logic, and a bench-side driver
+   writes its start values through the register port and ends with a direct
+   start at the wake. The run starts at the deck's own null, found by a 12 ns
+   run with no injection at the fitted null's code, with the band moved by
+   one while that null lies outside codes 12 to 51. The reference steps 15 ps
+   late at the seventh edge after the wake for the comparison with the
+   model. Two tracking runs, three quarters of the lock margin either side of
+   the lock window's centre, show D's sign and place the locked ring's null
+   (``make loop-tracking``); they are not part of the sign-off run.
 
 Fits at the bias block's currents
    The bias outputs follow the rppd sheet resistance (90 uA at ss, 110 uA at
