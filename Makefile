@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all tables loop loop-tracking loop-behavioural logic model model-params test signoff pending clean
+.PHONY: all tables loop loop-free-null loop-behavioural logic model model-params test signoff pending clean
 
 all: test
 
@@ -12,8 +12,8 @@ tables:
 loop:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop/$(CORNER) $(PYTHON) -m aalu.bench loop
 
-loop-tracking:
-	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop_tracking/$(CORNER) $(PYTHON) -m aalu.bench loop --tracking
+loop-free-null:
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop_free_null/$(CORNER) $(PYTHON) -m aalu.bench loop --free-null
 
 loop-behavioural:
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=$(CURDIR)/build/loop_behavioural/$(CORNER) $(PYTHON) -m aalu.bench behavioural

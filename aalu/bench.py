@@ -65,7 +65,7 @@ def model(processes=2):
 
 
 # LOOP BENCH
-def loop(processes=2, tracking=False):
+def loop(processes=2, tracking=True):
     from aalu import loop as closed_loop
 
     closed_loop.run(spice.corner_name(), run_folder("loop"), emit, processes=processes, tracking=tracking)
@@ -89,12 +89,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--tracking", action="store_true",
-                        help="loop bench: fast and slow tracking runs first, and the main run from their null")
+    parser.add_argument("--free-null", action="store_true",
+                        help="loop bench: no tracking runs, the main run from the free run's null")
     args = parser.parse_args(argv)
-    if args.tracking and args.bench != "loop":
-        parser.error("--tracking is an option of the loop bench")
-    options = {"tracking": True} if args.tracking else {}
+    if args.free_null and args.bench != "loop":
+        parser.error("--free-null is an option of the loop bench")
+    options = {"tracking": False} if args.free_null else {}
     start = time.time()
     try:
         BENCHES[args.bench](processes=args.processes, **options)

@@ -1,4 +1,4 @@
-"""Builds relock_logic and its register driver for ngspice's d_cosim and runs the loop decks around it."""
+"""Builds the loop logic for ngspice's d_cosim and runs the loop decks around it."""
 
 import math
 import shutil
@@ -9,15 +9,10 @@ from aalu import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-COSIM = ROOT / "benches" / "cosim"
-WRAPPER = COSIM / "loop_cosim.sv"
-DRIVER = COSIM / "register_driver.sv"
+WRAPPER = ROOT / "benches" / "cosim" / "loop_cosim.sv"
 BENCHES = ROOT / "benches"
 
 FRACTION = 12
-PORT_FRACTION = 10      # the INTEGRATOR register holds the integrator's top 16 bits
-SETUP_WRITES = 4        # logic cycles of start-value writes after reset
-HANDOVER_WAIT = 4       # logic cycles from the divider release to the direct start
 
 # loop constants
 REFERENCE_HZ = 156.25e6
@@ -29,36 +24,31 @@ ACQUIRE_HZ = (0.5e6, 1.0e6)
 TRACK_HZ = (10e3, 30e3)
 
 # wrapper vector order, first entry at index 0
-INPUTS = (["refclk", "rst_n", "standby", "divclk"] + [f"divstate{k}" for k in range(4)]
-          + ["endet", "lock_phase"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)])
+INPUTS = ["refclk", "rst_n", "endet"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)]
 OUTPUTS = (["clk78"] + [f"band{k}" for k in range(6)] + [f"code{k}" for k in range(6)]
            + ["pw0", "pw1", "inj_en", "hold", "rst", "arm", "swallow", "out_of_range"]
-           + [f"d{k}" for k in range(7)]
-           + ["track", "lock", "loss_of_lock", "read_back"])
+           + [f"d{k}" for k in range(7)] + ["track"])
 
 DEFAULTS = {
-    "band": 32,              # BAND
-    "code": 31.5,            # INTEGRATOR, in DAC codes with fraction
-    "pw": 3,                 # PULSE_WIDTH, both gears
+    "band": 32,              # band code
+    "code": 31.5,            # integrator preset, in DAC codes
+    "pw": 3,
     "inj_en": 1,
     "hold": 0,
     "hold_cycles": 0,        # clk78 cycles the hold switch stays open after reset, as at wake-up
     "arm": 1,
     "inject_after": 4,       # clk78 cycles of free running before the first injection
     "release_cycles": 12,    # clk78 cycles the divider stays in reset
-    "acquire_after": None,   # clk78 cycles before the direct start, None for HANDOVER_WAIT after the release
-    "track_after": 0,        # clk78 cycles before the track gear is forced, 0 for never
+    "track_after": 0,        # clk78 cycles before the track gear, 0 for never
     "acquire_shift": 2,
     "track_shift": 7,
     "dump_log2": 4,
 }
 
 
-# Behavioural loop start: band 37 with the code 16 above the behavioural
-# ring's null (1% fast), and a first reference edge that meets the ring about
-# 155 degrees from its final phase. The ring runs at the register block's reset
-# band until BAND is written, so the phase at the first injection follows the
-# order of the start writes.
+# Behavioural loop start: band 37 with the code 8 above its null (0.5% fast),
+# and a first reference edge that meets the ring about 105 degrees from its
+# final phase.
 BEHAVIOURAL_PRESETS = {"band": 37, "code": 36.5, "pw": 3}
 BEHAVIOURAL_TREF = "1.75n"
 
@@ -97,26 +87,12 @@ def gear_shifts(kvco, stage=TDC_STAGE_S):
 
 
 def integrator_word(code):
-    """INTEGRATOR register value for a code with fraction, clamped to the DAC range."""
-    word = round(float(code) * (1 << PORT_FRACTION))
-    return min(max(word, 0), 63 << PORT_FRACTION)
-
-
-def acquire_cycle(values):
-    """Logic cycle of the direct start, or 0 where the logic stays in manual mode.
-
-    The sequencer always injects and closes the hold, so a run without
-    injection or with the hold kept open never leaves manual mode.
-    """
-    if not int(values["inj_en"]) or int(values["hold"]):
-        return 0
-    if values["acquire_after"] is None:
-        return int(values["release_cycles"]) + HANDOVER_WAIT
-    return int(values["acquire_after"])
+    """Integrator preset for a code with fraction, clamped to the DAC range."""
+    word = round(float(code) * (1 << FRACTION))
+    return min(max(word, 0), 63 << FRACTION)
 
 
 def presets_text(presets):
-    """presets.svh for the register driver and the wrapper from the preset keys."""
     values = dict(DEFAULTS, **(presets or {}))
     unknown = set(values) - set(DEFAULTS)
     if unknown:
@@ -128,29 +104,16 @@ def presets_text(presets):
     for name in ("acquire_shift", "track_shift"):
         if not 0 <= int(values[name]) <= FRACTION:
             raise CosimError(f"preset {name}={values[name]} is out of range")
-    acquire_after = acquire_cycle(values)
-
-    # The integrator and the width are written before the first control step,
-    # which therefore comes no earlier than cycle SETUP_WRITES.
-    for name, cycle in (("inject_after", values["inject_after"]), ("release_cycles", values["release_cycles"]),
-                        ("acquire_after", acquire_after), ("track_after", values["track_after"]),
-                        ("hold_cycles", values["hold_cycles"])):
-        if int(cycle) != 0 and not SETUP_WRITES <= int(cycle) < 1 << 15:
-            raise CosimError(f"preset {name}={cycle} must be 0 or {SETUP_WRITES} to {(1 << 15) - 1} cycles")
-    if acquire_after and acquire_after < int(values["release_cycles"]):
-        raise CosimError(f"the direct start at cycle {acquire_after} comes before the divider release")
-
     lines = [
-        f"localparam logic [5:0]  START_BAND = 6'd{int(values['band'])};",
-        f"localparam logic [15:0] START_INTEGRATOR = 16'd{integrator_word(values['code'])};",
-        f"localparam logic [1:0]  START_PW = 2'd{int(values['pw'])};",
+        f"localparam logic [5:0]  BAND = 6'd{int(values['band'])};",
+        f"localparam logic [17:0] INTEGRATOR = 18'd{integrator_word(values['code'])};",
+        f"localparam logic [1:0]  PW = 2'd{int(values['pw'])};",
         f"localparam logic        INJ_EN = 1'b{int(values['inj_en'])};",
         f"localparam logic        HOLD = 1'b{int(values['hold'])};",
         f"localparam logic        ARM = 1'b{int(values['arm'])};",
         f"localparam int HOLD_CYCLES = {int(values['hold_cycles'])};",
         f"localparam int INJECT_AFTER = {int(values['inject_after'])};",
         f"localparam int RELEASE_CYCLES = {int(values['release_cycles'])};",
-        f"localparam int ACQUIRE_AFTER = {acquire_after};",
         f"localparam int TRACK_AFTER = {int(values['track_after'])};",
         f"localparam int ACQUIRE_SHIFT = {int(values['acquire_shift'])};",
         f"localparam int TRACK_SHIFT = {int(values['track_shift'])};",
@@ -160,7 +123,7 @@ def presets_text(presets):
 
 
 def build(workdir, presets=None, delay="10p"):
-    """Compile relock_logic, the register driver and the wrapper into workdir; return the .model lines."""
+    """Compile the logic with its presets into workdir; return the .model lines for d_cosim."""
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not installed")
     workdir = Path(workdir).resolve()
@@ -170,8 +133,8 @@ def build(workdir, presets=None, delay="10p"):
     # Icarus keeps a timescale for the files after it, and the wrapper's 1 ps
     # start-up delay needs one.
     (workdir / "timescale.sv").write_text("`timescale 1ps/1ps\n")
-    sources = [workdir / "timescale.sv", WRAPPER, DRIVER, *sorted(RTL.glob("*.sv"))]
-    image = workdir / "relock_logic"
+    sources = [workdir / "timescale.sv", WRAPPER, *sorted(RTL.glob("*.sv"))]
+    image = workdir / "loop_logic"
     done = subprocess.run(
         ["iverilog", "-g2012", "-s", "loop_cosim", "-I", str(workdir), "-o", str(image), *map(str, sources)],
         capture_output=True, text=True,

@@ -562,7 +562,7 @@ def null_preset(corner, workdir, emit):
     return null, null_code, volts_per_code, currents
 
 
-def run(corner, workdir, emit, processes=2, tracking=False):
+def run(corner, workdir, emit, processes=2, tracking=True):
     workdir = Path(workdir)
     entry = spice.corners()[corner]
     vdd, vddd = entry["vdd"], entry.get("params", {}).get("vddd", 1.2)
@@ -578,7 +578,7 @@ def run(corner, workdir, emit, processes=2, tracking=False):
               "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
     short = dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}", step_size="0")
     presets = {"band": null["band"], "track_after": 0, "hold": HOLD_OPEN,
-               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER, "acquire_after": INJECT_AFTER}
+               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
 
     # phase transfer beside the free run
     fitted = start_code(null_code, 0.0, kvco, volts_per_code)
@@ -613,8 +613,8 @@ def run(corner, workdir, emit, processes=2, tracking=False):
         emit("free_null_code", free_code)
     emit("cpu_fits_s", injfit.cpu_seconds())
 
-    # The tracking runs place the locked ring's null and show D's sign, but they
-    # cost two further decks, so the sign-off run starts from the free run's null.
+    # The tracking runs place the locked ring's null and show D's sign. Without
+    # them the main run starts from the free run's null.
     if tracking:
         # tracking runs on either side of the lock window's centre
         centre = -transfer["c_ps"] * 1e-12

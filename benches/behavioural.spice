@@ -149,7 +149,6 @@ rrep rep injrep 100
 .model bhv_gate d_and(rise_delay=5p fall_delay=5p)
 .model bhv_or d_or(rise_delay=5p fall_delay=5p)
 .model bhv_xnor d_xnor(rise_delay=5p fall_delay=5p)
-.model bhv_xor d_xor(rise_delay=5p fall_delay=5p)
 .model bhv_inv d_inverter(rise_delay=1p fall_delay=1p)
 
 * CML TO LOGIC
@@ -193,12 +192,12 @@ aout [q2 q2b q4 q4b q8 q8b q16 q16b] [d2p d2n d4p d4n d8p d8n d16p d16n] bhv_cml
 * even. Window A covers counts 15 and 0, window B counts 7 and 8, each retimed
 * on the rising ring edge.
 .subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase divckp divckn vdda vddd vss
-* With the lock phase held low the divider takes the ring clock as it is.
-edivp divckp vss ckp vss 1
-edivn divckn vss ckn vss 1
-* The ring is symmetric here, so the lock phase is held low and a direct start
-* stores 0.
++ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
+* The loop logic of the reference loop reads neither the divider state nor the lock phase.
+rstate0 divstate0 vss 1meg
+rstate1 divstate1 vss 1meg
+rstate2 divstate2 vss 1meg
+rstate3 divstate3 vss 1meg
 rphase lock_phase vss 1meg
 xpin ibias vss bhv_bias_pin
 xc2 d2p d2n c2 vddd vss bhv_cml_in
@@ -234,16 +233,7 @@ awb nextb dck null off winb null bhv_dff
 aeven [dinj flag] evenclk bhv_gate
 adet wina evenclk null off det null bhv_dff
 
-* Gray state and divclk, retimed on the falling ring edge after the ripple
-axg0 [b2 b4] g0 bhv_xor
-axg1 [b4 b8] g1 bhv_xor
-axg2 [b8 b16] g2 bhv_xor
-ars0 g0 ~dck null off s0 null bhv_dff
-ars1 g1 ~dck null off s1 null bhv_dff
-ars2 g2 ~dck null off s2 null bhv_dff
-ars3 b16 ~dck null off s3 null bhv_dff
-
-aout [wina winb s3 det s0 s1 s2 s3] [en_a en_b divclk endet divstate0 divstate1 divstate2 divstate3] bhv_cmos
+aout [wina winb b16 det] [en_a en_b divclk endet] bhv_cmos
 .ends enable
 
 * TDC

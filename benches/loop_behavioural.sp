@@ -1,4 +1,4 @@
-behavioural reference loop with relock_logic in d_cosim
+behavioural reference loop with the loop logic in d_cosim
 .include header.spice
 .param tref=1.9n vtune0=1.58 tstop=1.1u tramp=1n supply_start=1 trst=2n step_size=0 step_at=1 twake=0 awake=1 kick=0
 .include params.spice
@@ -122,12 +122,5 @@ meas tran vtune_end avg v(vtune) from=$&tail to=tstop
 meas tran code_end avg codeval from=$&tail to=tstop
 meas tran d_end avg corr from=$&tail to=tstop
 print vtune_end code_end d_end
-
-* LOGIC
-meas tran read_back_level avg v(read_back) from=$&tail to=tstop
-meas tran lock_at when v(lock)=half rise=1
-meas tran track_at when v(track)=half rise=1
-meas tran loss_level avg v(loss_of_lock) from=$&tail to=tstop
-print read_back_level lock_at track_at loss_level
 .endc
 .end

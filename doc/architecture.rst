@@ -58,25 +58,8 @@ Pulse generator
 Divider reset (DR-13)
    The divider has an ``arm`` input. With ``arm`` low it leaves reset as soon
    as ``rst`` falls, for the band search and pretune. With ``arm`` high it
-   leaves reset on the first ``injrep`` edge after ``rst`` falls. The
-   request is ``injrep`` or the latch that caught it, through one gate pair,
-   so it reaches the run latch 94 to 180 ps after the ``injrep`` rise and is
-   taken on the selected clock's rising edge about 210 ps after the lock
-   crossing at every corner. The reset state is state 5 of 16, which puts
-   A's ring interval on the injection with no swallow. The clamps are
-   released while ``en`` is low (DR-69), so the divider draws 0.85 uA from
-   vdda in standby with ``rst`` high at tt.
-
-Ring clock select (DR-65)
-   The ring can lock at two phases half a period apart, and one fixed ring
-   edge cannot time window A and the release for both. A Gilbert XOR at
-   400 uA in the enable generator inverts ph0/ph4 while ``lock_phase`` reads
-   high and drives the divider's clock and every retiming latch of the
-   enable generator. Everything after the injection is therefore timed from
-   the same clock phase at both lock points. A's ring interval opens 200 ps
-   before the lock crossing and closes 600 ps after it, within 0.2 ps at
-   both lock points, at tt, ss and ff. A change of ``lock_phase`` inverts
-   the divider's clock once, which moves its count by half a period.
+   leaves reset on the first ``injrep`` edge after ``rst`` falls. The reset
+   state is state 7 of 16.
 
 Divider state and lock phase (DR-33, DR-35, DR-44)
    Each bit of ``divstate`` is a copy of the master latch of the next divider
@@ -88,9 +71,9 @@ Divider state and lock phase (DR-33, DR-35, DR-44)
    sense suits both corners. They pass an RC of 50 to 130 ps and are retimed
    on the rising edge one and a half periods after the step, 200 ps after
    the low bits, which a Gray code tolerates. ``divclk`` comes from the
-   retimed ``d16``. ``lock_phase`` is a CML flip-flop that samples the
-   plain ring clock as every ``injrep`` falls, with both entry inputs two
-   stages from ``injrep``. In lock every injection sees the same ring phase.
+   retimed ``d16``. ``lock_phase`` is a CML flip-flop that samples the ring
+   clock as every ``injrep`` falls, with both entry inputs two stages from
+   ``injrep``. In lock every injection sees the same ring phase.
 
 Frequency counter (DR-26, DR-35)
    ``divclk`` and ``divstate`` rise together, but a count of ``divclk`` edges
@@ -100,18 +83,11 @@ Frequency counter (DR-26, DR-35)
    least four ring periods at the ``refclk`` sample.
 
 Window parity (DR-14)
-   The enable generator samples the logic clock ``clk78`` as the retimed
-   ``d16`` rises, about halfway between two ``clk78`` edges, carries it to
-   the fall of ``d16`` that leads into window A, and opens windows only in
-   the cycle that ends on the even edge. A third retiming latch delays both
-   windows by half a ring period.
-
-Injection detect (DR-65)
-   ``endet`` samples, in CML, the window half a period ahead of A's delay
-   latch while ``d16`` is low, with ``injrep`` stretched by three kit
-   buffers as the clock. It reads A's ring interval 310 to 484 ps after the
-   ``injrep`` fall, near the end of the injection's step, at every
-   injection. A window one ring period late still reads high.
+   The enable generator takes the logic clock ``clk78``, sampled on the
+   falling edge of ``d16``, and opens windows only in the cycle that ends on
+   the even edge. ``endet`` is updated only on even injections. A third
+   retiming latch delays the windows by half a ring period to bring the
+   injection towards the middle of window A.
 
 TDC format
    The gated ring has seven stages with a hold latch per stage. When the
@@ -152,15 +128,14 @@ Loop start and bias fast start
    a fast start (a replica of its PTAT core kicks the mirror gate lines) and,
    while ``en`` is high, drivers at five times the core's current on both
    gate lines. The DAC's mirror gate has a kick of its own from a replica
-   comparison. The deck runs the product logic, and a bench-side driver
-   writes its start values through the register port and ends with a direct
-   start at the wake. The run starts at the deck's own null, found by a 12 ns
-   run with no injection at the fitted null's code, with the band moved by
-   one while that null lies outside codes 12 to 51. The reference steps 15 ps
-   late at the seventh edge after the wake for the comparison with the
-   model. Two tracking runs, three quarters of the lock margin either side of
-   the lock window's centre, show D's sign and place the locked ring's null
-   (``make loop-tracking``); they are not part of the sign-off run.
+   comparison. A 12 ns run with no injection at the fitted null's code
+   measures the deck's own free-running null, and the band moves by one
+   while that null lies outside codes 12 to 51. Two tracking runs, three
+   quarters of the lock margin either side of the lock window's centre,
+   read their step per injection from the ring's own periods, and the main
+   run starts from the null of the line through them. The reference steps
+   15 ps late at the seventh edge after the wake for the comparison with the
+   model.
 
 Fits at the bias block's currents
    The bias outputs follow the rppd sheet resistance (90 uA at ss, 110 uA at
@@ -185,13 +160,11 @@ Known shortfalls
 - The pulse generator's narrowest conduction is 115 ps at tt, its release
   edge moves 0.73 ps for 10 mV of vdda at the narrowest code at ff, and it
   draws 1.53 mA from vdda at ff.
-- The enable generator draws 3.9 mA from vdda against the planned 0.8 mA
-  (the clock select and the injection detect add 1.1 mA), and its
-  lock-phase sample keeps 13 ps (ss, pw 3) and 28 ps (ff, pw 1) of margin
-  against 50 ps.
-- A's ring interval starts on the 200 ps grid of the ph0/ph4 crossings, so
-  at ss the switch closes 6.9 ps (pw 2) and 16.8 ps (pw 3) before A opens.
-  The track width at ss (pw 0) keeps 35 ps.
+- The enable generator draws 2.77 mA from vdda against the planned 0.8 mA,
+  and its lock-phase sample keeps 23 ps (ss) and 29 ps (ff) of margin at the
+  worst width code against 50 ps.
+- At ss the divider's release takes a later ring edge, so window A opens
+  after the injection at one of the two lock points.
 - The ring's supply pushing is 0.76%/V at ss against 0.6%/V.
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
 - The phase buffers draw 21.4 mW against their 20 mW share.

@@ -40,7 +40,7 @@ Ports
    * - divider
      - ``ckp ckn swallow rst arm injrep ibias en d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd vss``
    * - enable
-     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet divstate0 .. divstate3 lock_phase divckp divckn vdda vddd vss``
+     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet divstate0 .. divstate3 lock_phase vdda vddd vss``
    * - tdc
      - ``en_a en_b capa0 .. capa9 capb0 .. capb9 vddd vss``
    * - dac
@@ -73,11 +73,7 @@ Signals
        s0n, s1n, s2n, s3n follow each other by 45 degrees.
    * - ph0 .. ph7
      - Buffered phases, ``phK`` at K times 45 degrees. ph0/ph4 is the pair
-       from stage 0, which also feeds the enable generator's clock select.
-   * - divckp, divckn
-     - The ring clock from ph0/ph4, inverted while ``lock_phase`` is high.
-       It clocks the divider and every retiming latch of the enable
-       generator, so both are timed alike at either lock point.
+       from stage 0, which also clocks the divider (``ckp``/``ckn``).
    * - d2 .. d16
      - Differential CML outputs of the four divide-by-2 stages.
    * - swallow
@@ -87,9 +83,7 @@ Signals
      - ``rst`` high holds the divider in reset. With ``arm`` low the divider
        leaves reset as soon as ``rst`` falls, which the band search and
        pretune use. With ``arm`` high it leaves reset on the first rising
-       edge of ``injrep`` after ``rst`` falls, on the selected clock's
-       rising edge about 210 ps after the lock crossing. The reset state is
-       state 5.
+       edge of ``injrep`` after ``rst`` falls.
    * - clk78
      - The 78.125 MHz logic clock. It rises on the odd reference edge, so it
        is high through the cycle that ends on the even edge.
@@ -98,8 +92,8 @@ Signals
        of the even reference edge, and window B starts eight ring periods
        after A in the same reference cycle. The odd cycle has no window.
    * - endet
-     - High when A's ring interval holds the end of the injection's step,
-       sampled 310 to 484 ps after each ``injrep`` fall, odd or even.
+     - ``en_a`` sampled by the rising edge of ``injrep``, updated only on the
+       even injection. High when the injection falls inside window A.
    * - divclk
      - ``d16`` as 1.2 V CMOS, for the frequency counter and the watchdog.
    * - capa, capb

@@ -225,14 +225,11 @@ Enable generator
 ----------------
 
 The enable generator's own testbench (``python3 -m aalu.enable --corner
-NAME``) drives it from a CML ring clock and the divider, places the
-injection at each of the two lock points, samples ``divstate`` with a kit
-flip-flop across each of the 16 ring cycles of a divider period, and sweeps
-the ring's phase at the ``injrep`` fall over the lock points of every width
-code. The clock select inverts ph0/ph4 while ``lock_phase`` is high and
-clocks the divider and every retiming latch, so A's ring interval sits from
-200 ps before to 600 ps after the lock crossing at both lock points. Figures
-from the schematic, five cases a corner.
+NAME``) drives it from a CML ring clock and the divider, samples
+``divstate`` with a kit flip-flop at offsets across each of the 16 ring
+cycles of a divider period, and sweeps the ring's phase at the ``injrep``
+fall over the lock points of every width code to give the lock-phase
+sample's margin. Figures from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -241,49 +238,31 @@ from the schematic, five cases a corner.
      - tt
      - ss
      - ff
-   * - Switch closing inside A, worst width code
-     - +47.6 ps (pw 2)
-     - -16.8 ps (pw 3, listed), +35 ps at pw 0
-     - +65.0 ps
-   * - Release plus 0.4 ns inside A, worst width code
-     - 168 ps
-     - 133 ps
-     - 172 ps
-   * - Release setup, hold
-     - 225, 140 ps
-     - 232, 116 ps
-     - 242, 129 ps
-   * - endet sample margins, late, early
-     - 216, 150 ps
-     - 83, 252 ps
-     - 285, 85 ps
-   * - Samples more than one state off, window parity errors
-     - 0, 0
-     - 0, 0
-     - 0, 0
+   * - Samples more than one state off
+     - 0 of 96
+     - 0 of 96
+     - 0 of 96
+   * - Least retime margin of the four state bits
+     - 97 ps
+     - 58 ps
+     - 68 ps
    * - Lock-phase margin, worst width code (50 ps wanted)
-     - 64 ps
-     - 13 ps (pw 3), 78 ps at pw 0
-     - 28 ps (pw 1)
+     - 66 ps
+     - 23 ps
+     - 29 ps
    * - vdda current
-     - 3.87 mA
-     - 3.58 mA
-     - 4.01 mA
-   * - CPU of the bench
-     - 1188 s
-     - 1182 s
-     - 1497 s
+     - 2.77 mA
+     - 2.61 mA
+     - 2.84 mA
 
 Closed loop
 -----------
 
 The figures of this section come from the clean-clone sign-off run before
-the product logic, the clock select and the start at the locked null went
-into the loop deck, and describe that deck. The loop bench of the design as
-it stands has not yet completed a main run in a sign-off run
-(``signoff/pending``). Loop bench runs of the present flow with the first-cut
-logic and enable generator gave 1.43, 1.59 and 3.25 ps of lock drift, -38.4,
--33.0 and -34.7 dBc and 17.6, 9.4 and 30.5% agreement at tt, ss and ff
+the start at the locked null went into the loop bench. Loop bench runs of
+the present flow gave 1.43, 1.59 and 3.25 ps of lock drift, -38.4, -33.0 and
+-34.7 dBc and 17.6, 9.4 and 30.5% agreement at tt, ss and ff, the tt figures
+from one whole bench run and the ss and ff main runs run on their own
 (``doc/notes/loop.rst``).
 
 The loop bench runs every analog block as transistors with the loop logic in
@@ -459,10 +438,11 @@ measured jitter.
 The model is fitted at the bias block's own outputs (99.9, 90.3 and
 110.5 uA), as the loop runs. It steps the ring by a monotone curve through
 the phase-transfer bench's own points that keeps the bench's slope at the
-null within 0.3%, and it places window A by the lock phase, as the clock
-select does. The tt and ff figures are from the clean-clone sign-off run and
-the ss figures from a ``signoff sim`` of the model bench with the enable
-generator before its clock select. The model's TDC carries its residue,
+null within 0.3%. It places window A by the lock phase, as an enable
+generator with a clock select would, which the transistor enable generator
+does not yet do (``signoff/pending``, model_window_place). The tt and ff
+figures are from a clean-clone sign-off run and the ss figures from a
+``signoff sim`` of the model bench. The model's TDC carries its residue,
 which the transistor TDC does not (listed). The logic bench runs around the
 parameter sets stored in ``tests/cases`` for all three corners and misses no
 case.

@@ -31,7 +31,6 @@ module regs #(
 
   // register fields
   output logic              rerun,
-  output logic              direct_start,
   output logic              manual,
   output logic              manual_inj_en,
   output logic              manual_hold,
@@ -72,11 +71,6 @@ module regs #(
   logic accept;
 
   assign accept = write && !standby_active;
-
-  // The direct start reaches the sequencer on the edge that takes the write,
-  // with the manual bit that the same write clears, so the pins never see a
-  // cycle that belongs to neither mode.
-  assign direct_start = accept && address == CONTROL && write_data[8] && !write_data[1];
 
   // WRITABLE FIELDS
   always_ff @(posedge clk or negedge rst_n)

@@ -64,8 +64,8 @@ module relock_logic #(
       stopped_sync <= {stopped_sync[0], stopped};
 
   // REGISTERS
-  logic              rerun, direct_start, manual, manual_inj_en, manual_hold, manual_div_reset;
-  logic              manual_div_arm, manual_track, manual_freeze, integrator_write, codes_valid, stored_phase;
+  logic              rerun, manual, manual_inj_en, manual_hold, manual_div_reset, manual_div_arm;
+  logic              manual_track, manual_freeze, integrator_write, codes_valid, stored_phase;
   logic [WIDTH-1:0]  integrator_value, integrator;
   logic [3:0]        swallow_offset;
   logic signed [7:0] window_offset;
@@ -79,30 +79,21 @@ module relock_logic #(
   logic [3:0]        state;
 
   logic band_load, alignment_load, valid_set, valid_clear;
-  logic learned_phase, resuming;
+  logic learned_phase;
   logic [3:0] found_offset;
   logic [5:0] search_band;
-
-  // A direct start stores the lock phase it finds and the window length in
-  // the same way as an alignment, and keeps the swallow offset.
-  logic       store_alignment, phase_to_store;
-  logic [3:0] offset_to_store;
-
-  assign store_alignment = alignment_load || resuming;
-  assign phase_to_store  = resuming ? lock_phase : learned_phase;
-  assign offset_to_store = resuming ? swallow_offset : found_offset;
 
   regs registers (
     .clk(clk78), .rst_n(rst_n), .standby_active(standby_active),
     .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
     .band_load(band_load), .band_value(search_band),
-    .alignment_load(store_alignment), .offset_value(offset_to_store), .phase_value(phase_to_store),
-    .tdc_count_load(store_alignment), .tdc_count_value(window_length),
+    .alignment_load(alignment_load), .offset_value(found_offset), .phase_value(learned_phase),
+    .tdc_count_load(alignment_load), .tdc_count_value(window_length),
     .valid_set(valid_set), .valid_clear(valid_clear),
     .status(status), .integrator(integrator), .residue(residue), .last_count(count), .d_sum(d_sum),
-    .rerun(rerun), .direct_start(direct_start), .manual(manual), .manual_inj_en(manual_inj_en),
-    .manual_hold(manual_hold), .manual_div_reset(manual_div_reset), .manual_div_arm(manual_div_arm),
-    .manual_track(manual_track), .manual_freeze(manual_freeze),
+    .rerun(rerun), .manual(manual), .manual_inj_en(manual_inj_en), .manual_hold(manual_hold),
+    .manual_div_reset(manual_div_reset), .manual_div_arm(manual_div_arm), .manual_track(manual_track),
+    .manual_freeze(manual_freeze),
     .band(band), .integrator_write(integrator_write), .integrator_value(integrator_value),
     .swallow_offset(swallow_offset), .lock_phase(stored_phase), .codes_valid(codes_valid),
     .window_offset(window_offset), .count_gain(count_gain), .tdc_count(tdc_count),
@@ -111,14 +102,13 @@ module relock_logic #(
 
   // SEQUENCER
   logic search_start, pretune_start, pretune_single, align_start, integrator_centre;
-  logic searching, injecting, aligning, placing, running, track_gear, detect_enable;
+  logic searching, injecting, aligning, running, track_gear, detect_enable;
   logic search_done, pretune_done, pretune_fail, pretune_clipped, align_done, align_fail;
   logic slip, locked, mean_high, range_hit, lock_flag, loss_flag, range_flag, calibration_failed;
 
   sequencer control (
     .clk(clk78), .rst_n(rst_n),
-    .wake(wake), .wake_ack(wake_ack), .manual(manual), .rerun(rerun), .direct_start(direct_start),
-    .codes_valid(codes_valid),
+    .wake(wake), .wake_ack(wake_ack), .manual(manual), .rerun(rerun), .codes_valid(codes_valid),
     .reference_lost(stopped_sync[1]),
     .search_done(search_done), .pretune_done(pretune_done), .pretune_fail(pretune_fail),
     .pretune_clipped(pretune_clipped), .align_done(align_done), .align_fail(align_fail),
@@ -126,8 +116,8 @@ module relock_logic #(
     .state(state), .search_start(search_start), .pretune_start(pretune_start),
     .pretune_single(pretune_single), .align_start(align_start), .integrator_centre(integrator_centre),
     .alignment_load(alignment_load), .valid_set(valid_set), .valid_clear(valid_clear),
-    .searching(searching), .injecting(injecting), .aligning(aligning), .resuming(resuming),
-    .placing(placing), .running(running), .track(track_gear), .detect_enable(detect_enable),
+    .searching(searching), .injecting(injecting), .aligning(aligning),
+    .running(running), .track(track_gear), .detect_enable(detect_enable),
     .lock(lock_flag), .loss_of_lock(loss_flag), .out_of_range(range_flag),
     .calibration_failed(calibration_failed)
   );
@@ -170,33 +160,18 @@ module relock_logic #(
 
   // CORRELATOR AND LOCK
   logic signed [6:0]           d;
-  logic                        d_valid, dump, admit, track;
+  logic                        d_valid, dump, admit;
   logic signed [SUM_WIDTH-1:0] sum;
 
-  assign track = manual ? manual_track : track_gear;
-
   correlator #(.DUMP_LOG2(DUMP_LOG2), .SUM_WIDTH(SUM_WIDTH)) correlate (
-    .clk(clk78), .rst_n(rst_n), .slow(track), .admit(admit),
+    .clk(clk78), .rst_n(rst_n), .slow(manual ? manual_track : track_gear), .admit(admit),
     .capa(capa), .capb(capb), .d(d), .d_valid(d_valid), .length(window_length),
     .sum(sum), .dump(dump)
   );
 
-  // After a direct start the detector holds the injection to the phase stored
-  // at the start, until the next alignment learns one.
-  logic direct;
-
-  always_ff @(posedge clk78 or negedge rst_n)
-    if (!rst_n)
-      direct <= 1'b0;
-    else if (align_start)
-      direct <= 1'b0;
-    else if (resuming)
-      direct <= 1'b1;
-
   lock_detect detect (
     .clk(clk78), .rst_n(rst_n), .enable(detect_enable), .clear(align_start), .frame(d_valid),
-    .d(d), .endet(endet), .lock_phase(lock_phase),
-    .learned_phase(direct ? stored_phase : learned_phase),
+    .d(d), .endet(endet), .lock_phase(lock_phase), .learned_phase(learned_phase),
     .tdc_count(tdc_count), .slip(slip), .locked(locked), .mean_high(mean_high), .sum(d_sum)
   );
 
@@ -207,9 +182,8 @@ module relock_logic #(
   logic             integrator_load;
   logic [WIDTH-1:0] integrator_preset;
 
-  // A placement cut short by a direct start or a rerun never loads the integrator afterwards.
   always_comb begin
-    integrator_load   = integrator_write || (pretune_load && placing) || integrator_centre;
+    integrator_load   = integrator_write || pretune_load || integrator_centre;
     integrator_preset = integrator_write ? integrator_value
                       : pretune_load     ? pretune_preset
                       :                    {6'd32, {FRACTION{1'b0}}};
@@ -218,7 +192,7 @@ module relock_logic #(
   tracking #(
     .FRACTION(FRACTION), .ACQUIRE_SHIFT(ACQUIRE_SHIFT), .TRACK_SHIFT(TRACK_SHIFT), .SUM_WIDTH(SUM_WIDTH)
   ) integrate (
-    .clk(clk78), .rst_n(rst_n), .track(track), .load(integrator_load),
+    .clk(clk78), .rst_n(rst_n), .track(manual ? manual_track : track_gear), .load(integrator_load),
     .preset(integrator_preset), .d(d), .d_valid(d_valid && admit), .sum(sum), .dump(dump),
     .value(integrator), .out_of_range(range_hit)
   );
@@ -226,18 +200,6 @@ module relock_logic #(
   dsm #(.FRACTION(FRACTION)) modulate (
     .clk(clk78), .rst_n(rst_n), .value(integrator), .code(code), .accumulator(residue)
   );
-
-  // HOLD AFTER RESET
-  // The hold switch is open in reset and until the first logic clock edge,
-  // because the code reads 0 there. A CONTROL write in the first cycle can
-  // keep it open until an INTEGRATOR write is out of the modulator.
-  logic reset_seen;
-
-  always_ff @(posedge clk78 or negedge rst_n)
-    if (!rst_n)
-      reset_seen <= 1'b0;
-    else
-      reset_seen <= 1'b1;
 
   // ANALOG CONTROLS
   logic div_reset_request;
@@ -247,13 +209,13 @@ module relock_logic #(
       inj_en            = manual_inj_en;
       div_reset_request = manual_div_reset;
       div_arm           = manual_div_arm;
-      hold              = manual_hold || hold_force || !reset_seen;
+      hold              = manual_hold || hold_force;
       pw                = pw_acquire;
     end else begin
       inj_en            = injecting;
       div_reset_request = aligning ? align_reset : !(running || injecting);
       div_arm           = injecting;
-      hold              = hold_force || !reset_seen;
+      hold              = hold_force;
       pw                = track_gear ? pw_track : pw_acquire;
     end
   end

@@ -11,7 +11,6 @@ module sequencer #(
   output logic       wake_ack,
   input  logic       manual,
   input  logic       rerun,
-  input  logic       direct_start,
   input  logic       codes_valid,
   input  logic       reference_lost,
 
@@ -38,8 +37,6 @@ module sequencer #(
   output logic       searching,
   output logic       injecting,
   output logic       aligning,
-  output logic       resuming,
-  output logic       placing,
   output logic       running,
   output logic       track,
   output logic       detect_enable,
@@ -60,7 +57,6 @@ module sequencer #(
   localparam logic [3:0] RANGE   = 4'd7;
   localparam logic [3:0] FAILED  = 4'd8;
   localparam logic [3:0] MANUAL  = 4'd9;
-  localparam logic [3:0] RESUME  = 4'd10;
 
   logic [7:0] cycles;
   logic [3:0] placements;
@@ -93,19 +89,7 @@ module sequencer #(
       valid_set         <= 1'b0;
       valid_clear       <= 1'b0;
 
-      // A direct start injects from the stored band and integrator at once,
-      // without the search, the count or the aligner's endet check. It comes
-      // with the write that leaves manual mode, so it is taken first.
-      if (direct_start && !wake) begin
-        state              <= RESUME;
-        lock               <= 1'b0;
-        cycles             <= '0;
-        placements         <= '0;
-        loss_of_lock       <= 1'b0;
-        out_of_range       <= 1'b0;
-        calibration_failed <= 1'b0;
-
-      end else if (manual) begin
+      if (manual) begin
         state <= MANUAL;
         lock  <= 1'b0;
         if (wake)
@@ -168,9 +152,6 @@ module sequencer #(
             end
           end
 
-        RESUME:
-          state <= ACQUIRE;
-
         ALIGN:
           if (align_fail)
             state <= FAILED;
@@ -227,10 +208,7 @@ module sequencer #(
   // CONTROLS BY STATE
   assign searching     = state == SEARCH;
   assign aligning      = state == ALIGN;
-  assign resuming      = state == RESUME;
-  assign placing       = state == PRETUNE || state == PLACE;
-  assign injecting     = state == ALIGN || state == RESUME || state == ACQUIRE || state == LOCKED
-                      || state == RANGE;
+  assign injecting     = state == ALIGN || state == ACQUIRE || state == LOCKED || state == RANGE;
   assign running       = state == SEARCH || state == PRETUNE || state == PLACE || state == FAILED;
   assign track         = state == LOCKED || state == RANGE;
   assign detect_enable = state == ACQUIRE || state == LOCKED;

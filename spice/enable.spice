@@ -37,22 +37,6 @@ xrp ep vss vss rppd w=0.5u l=7.66u
 xrn en vss vss rppd w=0.5u l=7.66u
 .ends enable_follower
 
-* CLOCK SELECT
-* q = c xor s. The ring clock drives the upper quad and the lock phase, one
-* follower down, picks the pair. The output drives the divider's clock input.
-.subckt enable_select cp cn sp sn qp qn nb vdda vss
-xrp vdda qp vss rppd w=1u l=2.64u   $ 0.88 kohm for 350 mV at 400 uA
-xrn vdda qn vss rppd w=1u l=2.64u
-xq1 qn cp keep vss npn13G2 Nx=1   $ single emitter, still well below its fT peak at 400 uA
-xq2 qp cn keep vss npn13G2 Nx=1
-xq3 qp cp invert vss npn13G2 Nx=1
-xq4 qn cn invert vss npn13G2 Nx=1
-xq5 keep sn tail vss npn13G2 Nx=1   $ static while locked, so its speed does not matter
-xq6 invert sp tail vss npn13G2 Nx=1
-xqt tail nb emitter vss npn13G2 Nx=4   $ four copies of the 100 uA reference
-xre emitter vss vss rppd w=2u l=3.12u
-.ends enable_select
-
 * CMOS TO CML
 * The pair switches between full-swing complementary inputs, so a resistor tail
 * sets about 100 uA. The NMOS cuts the tail when the block is disabled.
@@ -90,7 +74,7 @@ xinv2 out ampb vddd vss sg13g2_inv_2
 .ends enable_exit
 
 .subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase divckp divckn vdda vddd vss
++ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
 
 * BIAS
 xqref ibias ibias eref vss npn13G2 Nx=1
@@ -98,26 +82,16 @@ xrref eref vss vss rppd w=0.5u l=3.12u
 xinven enb en vddd vss sg13g2_inv_1
 xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
 
-* RING CLOCK SELECT
-* The clock is inverted while the lock phase reads high, so the divider and
-* every retiming latch here meet the injection at the same clock phase at
-* both lock points. The lock-phase sample itself takes the ring clock.
-xpsl psp psn pspl psnl ibias vdda vss enable_follower
-xsel ckp ckn pspl psnl divckp divckn ibias vdda vss enable_select
-xwsp divckp vss cparasitic c=4f   $ 30 um to the divider
-xwsn divckn vss cparasitic c=4f
-
 * WINDOW DECODE
-xckl divckp divckn ckpl cknl ibias vdda vss enable_follower
+xckl ckp ckn ckpl cknl ibias vdda vss enable_follower
 xd8l d8p d8n d8pl d8nl ibias vdda vss enable_follower
 xwin d4p d4n d8nl d8pl winp winn ibias vdda vss enable_and
 
 * RETIMING
-* Sampled on the falling clock edge, 400 ps after the divider state changes.
+* Sampled on the falling ring edge, 400 ps after the divider state changes.
 xwm winp winn ckpl cknl wmp wmn ibias vdda vss enable_latch
 xws wmp wmn cknl ckpl wsp wsn ibias vdda vss enable_latch
-* A third latch delays both windows by half a ring period, which opens A's ring
-* interval 200 ps before the lock crossing from the reset state 5.
+* A third latch delays both windows by half a ring period to centre the injection in A.
 xwd wsp wsn ckpl cknl wrp wrn ibias vdda vss enable_latch
 
 * GRAY STATE
@@ -182,10 +156,8 @@ xst3 divstate3 d16 vddd vss sg13g2_buf_2
 xd16b d16b d16 vddd vss sg13g2_inv_1
 
 * EVEN CYCLE
-* clk78 is sampled where the retimed d16 rises, about halfway between two clk78
-* edges, and carried to the fall of d16 that leads into window A.
-xearly early earlyb d16 clk78 en vddd vss sg13g2_dfrbp_1
-xeven even evenb d16b early en vddd vss sg13g2_dfrbp_1
+* clk78 is sampled where the retimed d16 enters the level of window A, about 2.4 ring periods ahead of it.
+xeven even evenb d16b clk78 en vddd vss sg13g2_dfrbp_1
 xsela sela even d16b vddd vss sg13g2_and2_1
 xselb selb even d16 vddd vss sg13g2_and2_1
 
@@ -195,21 +167,10 @@ xena en_a window sela vddd vss sg13g2_and2_2
 xenb en_b window selb vddd vss sg13g2_and2_2
 
 * INJECTION DETECT
-* The slot is the window half a ring period ahead of its delay latch, in the
-* half of the divider cycle where d16 is low, so it reads A's ring interval
-* 200 ps early. It is sampled 215 to 464 ps after the injrep fall, which
-* reads A's interval near the end of the injection's step. The sample clock is
-* injrep stretched by a buffer chain, so a narrow pulse keeps its full swing.
-xs3l s3p s3n s3pl s3nl ibias vdda vss enable_follower
-xslot wsp wsn s3nl s3pl slotp slotn ibias vdda vss enable_and
-xdetb1 detb1 injrep vddd vss sg13g2_buf_1
-xdetb2 detb2 detb1 vddd vss sg13g2_buf_1
-xdetb3 detb3 detb2 vddd vss sg13g2_buf_1
-xdetor detor detb1 detb3 vddd vss sg13g2_or2_1
-xdetnor detnor detb1 detb3 vddd vss sg13g2_nor2_1
-xdetin detor detnor detcp detcn en vdda vss enable_entry
-xdetl detcp detcn detcpl detcnl ibias vdda vss enable_follower
-xdm slotp slotn detcpl detcnl dmp dmn ibias vdda vss enable_latch
-xds dmp dmn detcnl detcpl dsp dsn ibias vdda vss enable_latch
-xdexit dsp dsn endet ibias en vdda vddd vss enable_exit
+xdetmux detnext endet en_a even vddd vss sg13g2_mux2_1
+* The injrep pulse is stretched before it clocks the flop, because a 100 ps
+* clock pulse is too short for the kit flop at the slow corner.
+xinjdly injdly injrep vddd vss sg13g2_dlygate4sd3_1
+xinjclk injclk injrep injdly vddd vss sg13g2_or2_1
+xdet endet detb injclk detnext en vddd vss sg13g2_dfrbp_1
 .ends enable

@@ -5,9 +5,8 @@ The loop logic is ``relock_logic`` with the modules below, synthesisable
 SystemVerilog under ``rtl/``, one module a file. It runs on clk78, which an
 always-on flop makes from refclk. The first reference edge after reset is odd
 by definition, so clk78 rises on odd edges and both TDC captures of the even
-cycle are at least 2 ns old when they are sampled. The loop decks run the
-same top level through d_cosim, with their start values written through the
-register port (Co-simulation, below).
+cycle are at least 2 ns old when they are sampled. ``loop_logic`` is the
+smaller top level that the transistor loop deck runs through d_cosim (below).
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +21,7 @@ register port (Co-simulation, below).
      - raises ``stopped`` when 32 divclk cycles see no reference activity
    * - sequencer
      - reset, counted bias wait, band search, pretune, align, acquire,
-       locked, loss of lock, standby exit, direct start and calibration
-       failure
+       locked, loss of lock, standby exit and calibration failure
    * - freq_counter
      - ring cycles over 32 or 256 reference cycles from two Gray-coded
        divclk counts (one kept on each edge) and the Gray-coded divstate, all
@@ -224,35 +222,6 @@ clipped there, ``out_of_range`` and ``loss_of_lock`` are raised, the lock flag
 falls and the integrator holds. Writing ``rerun`` starts the band search
 again.
 
-Direct start
-------------
-
-A direct start runs the loop from codes that are already known, without the
-search, the count or the aligner. It is the start that a loop deck needs,
-where the ring runs for only a few hundred nanoseconds, and it serves bring-up
-in the same way. The user writes BAND, INTEGRATOR and PULSE_WIDTH, and then
-CONTROL with bit 8 set and manual mode clear. On the edge that takes that
-write the sequencer enters the direct-start state for one cycle and then the
-acquire state.
-
-- The injection is on and ``arm`` is high from the first cycle, and the
-  divider reset is released. If the divider is still held, it starts on the
-  next even injection, as after an alignment.
-- In the direct-start cycle the lock phase pin is stored in LOCK_PHASE and
-  the length of window B in TDC_COUNT. The slip check then holds the
-  injection to that stored phase until the next alignment learns one.
-- No swallows are made, so the windows sit where the release put them.
-- From the acquire state on, everything is as after an alignment. A slip, 255
-  frames without lock or a loss of lock lead to a placement, and lock sets the
-  codes-valid bit.
-
-The start is decoded straight from the register port, in the same cycle as
-the write that clears manual mode. A registered start would leave one cycle
-in which manual mode is off but the sequencer has not moved, and in that
-cycle the injection went off and the divider was reset. A write with both
-bit 8 and manual mode set is taken as a manual write only. A placement that a
-direct start or a rerun cuts short never loads the integrator afterwards.
-
 Standby and wake-up
 -------------------
 
@@ -293,9 +262,8 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - rw
      - 0x0010
      - [0] rerun (reads 0), [1] manual, [2] inj_en, [3] hold, [4] div_rst,
-       [5] div_arm, [6] track gear, [7] freeze (no D enters), [8] direct
-       start (reads 0, taken only with bit 1 clear); bits 2 to 7 drive the
-       pins only in manual mode
+       [5] div_arm, [6] track gear, [7] freeze (no D enters); bits 2 to 7
+       drive the pins only in manual mode
    * - 0x01
      - STATUS
      - r
@@ -327,8 +295,7 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - LOCK_PHASE
      - rw, retained
      - 0
-     - [0] lock phase learned at the last alignment or stored at a direct
-       start
+     - [0] lock phase learned at the last alignment
    * - 0x07
      - WINDOW_OFFSET
      - rw
@@ -343,8 +310,7 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - TDC_COUNT
      - rw
      - 27
-     - [6:0] window B length in TDC counts, loaded at every alignment and
-       direct start
+     - [6:0] window B length in TDC counts, loaded at every alignment
    * - 0x0A
      - PULSE_WIDTH
      - rw
@@ -361,13 +327,13 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - 0
      - [11:0] sum of the last 32 values of D, signed
 
-In manual mode CONTROL drives the injection, the hold and the divider, and
-bit 6 chooses the gear. Clearing manual mode starts the band search, unless
-the same write sets bit 8 for a direct start.
+Manual mode is how a transistor deck presets the loop: it writes BAND,
+INTEGRATOR and PULSE_WIDTH and drives the injection, the hold and the divider
+from CONTROL, with the gear chosen by bit 6. Clearing manual mode starts the
+band search.
 
 Sequencer states, as read in STATUS: 0 bias wait, 1 band search, 2 pretune,
-3 placement, 4 align, 5 acquire, 6 locked, 7 out of range, 8 failed, 9 manual,
-10 direct start.
+3 placement, 4 align, 5 acquire, 6 locked, 7 out of range, 8 failed, 9 manual.
 
 Period difference
 -----------------
@@ -437,157 +403,50 @@ Divider release
 The divider reset moves on the falling refclk edge while clk78 is high, in
 the middle of the odd cycle. A clk78 edge would race the injection of the
 same reference edge. With ``arm`` high the divider then starts on the
-following even injection.
-
-``hold`` is high in reset and until the first clk78 edge after it, because
-the code reads 0 there and a closed hold would pull the filter to the bottom
-of the DAC's range. A start from known codes keeps it open from that first
-edge through CONTROL (manual mode, bit 3) until an INTEGRATOR write is out of
-the modulator, three edges after the write. The cold start closes it in the
-bias wait, as before, so the logic bench's cases are unchanged.
+following even injection. ``hold`` stays high from reset until the
+modulator gives the preset code, so the filter keeps its voltage.
 
 Co-simulation
 -------------
 
-Both loop decks run ``relock_logic`` in d_cosim under Icarus
-(``simulation="ivlng"``), together with a small register driver
-(``benches/cosim/register_driver.sv``). The wrapper
-``benches/cosim/loop_cosim.sv`` holds the two and has one input vector and
-one output vector, declared ``[0:N-1]`` so that the first node in the SPICE
-list is bit 0. ``aalu.cosim.build(workdir, presets)`` writes the start values
-into ``presets.svh`` in the run folder, compiles the wrapper, the driver and
-``rtl/*.sv`` with iverilog, and returns the ``.model logic_cosim d_cosim``
-line. ``aalu.cosim.run_loop`` adds that line, the shared top level, the lane
-loads and, for the behavioural deck, the behavioural blocks to an ordinary
-runner call. ``benches/loop_logic_pins.spice`` places the bridges and holds
-the standby pin low through a source.
-
-The driver counts clk78 cycles from reset and uses the register port as a
-user would. Each change of the control levels is one CONTROL write and has
-the port first. In the other cycles the driver writes INTEGRATOR,
-PULSE_WIDTH and BAND, in that order, and then reads the three back and
-compares them with what it wrote. A control step takes effect on the clk78
-edge after its cycle:
-
-- cycle 0: CONTROL with manual mode, the hold open, the divider held and D
-  frozen
-- cycle 1: INTEGRATOR, whose code is out on edge 4
-- cycle 3: CONTROL closes the hold, on edge 4 with the code
-- ``inject_after`` (11 in the transistor deck): CONTROL starts the injection,
-  so inj_en rises on the twelfth clk78 edge after reset
-- ``release_cycles``: CONTROL releases the divider, which starts on the next
-  even injection with ``arm`` high
-- ``release_cycles`` + 4: CONTROL with bit 8 and manual mode clear, a direct
-  start, after which the product's sequencer runs the loop, flags lock and
-  moves to the track gear
-
-D is frozen while the divider is held, because no window runs then and
-still captures would move the integrator away from its start value.
+``aalu.cosim.build(workdir, presets)`` writes ``presets.svh`` into the run
+folder, compiles ``benches/cosim/loop_cosim.sv`` with ``rtl/*.sv`` through
+iverilog, and returns the ``.model logic_cosim d_cosim`` line for
+``simulation="ivlng"``. ``aalu.cosim.run_loop`` adds that line, the shared top
+level, the lane loads and the behavioural blocks to an ordinary runner call.
+The wrapper has one input vector and one output vector, declared ``[0:N-1]``
+so that the first node in the SPICE list is bit 0.
 
 .. list-table::
    :header-rows: 1
 
    * - Preset
      - Default
-     - Register write
+     - Meaning
    * - band
      - 32
-     - BAND, after the width
+     - band code
    * - code
      - 31.5
-     - INTEGRATOR in cycle 1, in codes with 10 fraction bits
+     - integrator preset in codes, with fraction
    * - pw
      - 3
-     - PULSE_WIDTH after the integrator, the same width in both gears
-   * - inj_en, arm
-     - 1, 1
-     - CONTROL bits 2 and 5 in manual mode
-   * - hold, hold_cycles
-     - 0, 0
-     - CONTROL bit 3, set throughout or for the first cycles (at least 3)
+     - injection width
+   * - inj_en, hold, arm
+     - 1, 0, 1
+     - control levels
    * - inject_after
      - 4
-     - CONTROL bit 2 set from this cycle on
+     - clk78 cycles before the first injection
    * - release_cycles
      - 12
-     - CONTROL bits 4 and 7 cleared from this cycle on
-   * - acquire_after
-     - release_cycles + 4
-     - CONTROL bit 8 with manual mode clear (direct start)
+     - clk78 cycles the divider stays in reset
    * - track_after
      - 0
-     - CONTROL back to manual mode with bit 6 set, 0 for never
+     - clk78 cycles before the track gear, 0 for never
    * - acquire_shift, track_shift, dump_log2
      - 2, 7, 4
-     - parameters of ``relock_logic``, not registers
-
-Every timing preset is 0 or at least 4, so that the integrator and the width
-are written before the first injection. A run without injection (``inj_en`` 0) or with the hold kept open
-(``hold`` 1) stays in manual mode, because the sequencer always injects and
-closes the hold. The INTEGRATOR register holds the top 16 of the 18 integrator
-bits, so a code is written to 1/1024 of a code.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Output node
-     - Meaning
-   * - ``clk78``, ``band0 .. band5``, ``code0 .. code5``, ``pw0 pw1``
-     - the logic's pins
-   * - ``inj_en``, ``hold``, ``rst``, ``arm``, ``swallow``
-     - the logic's pins (``rst`` is ``div_rst``, ``arm`` is ``div_arm``)
-   * - ``out_of_range``, ``lock``, ``loss_of_lock``
-     - the logic's flags
-   * - ``corr0 .. corr6``
-     - D in 7-bit two's complement, taken from inside the logic
-   * - ``track``
-     - the gear in use, high for the track gear, taken from inside the logic
-   * - ``read_back``
-     - high once the three start values have read back unchanged
-
-The inputs are ``refclk``, ``logic_rst_n``, ``standby``, ``divclk``,
-``divstate0 .. divstate3``, ``endet``, ``lock_phase``, ``capa0 .. capa9`` and
-``capb0 .. capb9``. ``analog_en`` stays inside the wrapper, because Icarus in
-d_cosim stops advancing when a vector has more than 32 bits, and no loop run
-needs it.
-
-``test_driver_writes_land`` (``tests/test_rtl.py``) runs the wrapper in
-Icarus with still captures of two equal windows and endet high. It checks
-the hold and the code through reset, the band, pw and code at their start
-values, the readback, the edges of the first injection and the release, no
-dropped injection or divider reset at the direct start, lock 32 to 40 cycles
-after it with the track gear, and the stored window length.
-``test_driver_forces_the_track_gear`` does the same with ``track_after``, and
-``test_driver_bench_catches_a_lost_write`` must fail the readback and the band
-with a register block that drops BAND writes. ``test_logic_runs_in_ngspice``
-runs the same start through ngspice (``benches/cosim/logic_cosim.sp``) and
-checks the timing of the hold, the injection, the release and the lock
-there.
-
-A short run of the transistor deck checks that it runs the product logic.
-It was run at tt on the schematic through ``aalu.loop.run_deck``, with band
-35, code 28 and the deck's timing, for 54 ns after the wake, and with the
-direct start moved to cycle 12 so that two frames of the acquire state fall
-inside it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - hold closing
-     - fourth clk78 edge, 95 ns before the wake
-   * - injections
-     - every reference cycle from 15 ns after the wake to the end
-   * - endet
-     - high from 28 ns after the wake, never low again
-   * - D
-     - +2 from 33 ns after the wake (the ring is fast of its null)
-   * - placements after the direct start
-     - none, the injection never stopped
-   * - CPU time
-     - 846 s, of which about 150 s went to a first start setting that
-       stopped at 302.5 ns (time step too small in ``xlane3``)
+     - gear gains and dump length
 
 Top-level nodes
 ---------------
@@ -638,70 +497,44 @@ and the TDC are XSPICE logic. The enable puts window A on counts 15 and 0
 and window B on counts 7 and 8 after the release injection, qualified by
 clk78 sampled at count 12.
 
-The enable also gives divclk and the Gray-coded divider state, both retimed
-on the falling ring edge, and holds the lock phase low, because the
-behavioural ring is symmetric.
-
 ``benches/loop_behavioural.sp`` starts at band 37, code 36.5 and
-vtune 1.579 V with the first edge at ``tref`` = 1.75 ns, and runs 1.1 us.
-The driver injects from edge 5, releases the divider on edge 13 and makes
-the direct start on edge 17. Results are from the behavioural blocks at tt,
-with the capacitive lane stand-in from ``aalu.cosim.lane_load_text`` in
-``test_behavioural_loop_locks`` and with the HBT fixture of
-``benches/lane_load.spice`` in ``make loop-behavioural``:
+vtune 1.579 V, which is about 8 codes (0.5%) fast, with the first edge at
+``tref`` = 1.9 ns, and runs 1.1 us. Results are from the behavioural blocks
+at tt, run by ``test_behavioural_loop_locks`` through ``aalu.cosim.run_loop``
+with the capacitive lane stand-in:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Stand-in
-     - Fixture
+     - Value
    * - phase error at the first injection, from the settled phase
-     - -173 degrees
-     - -68 degrees
+     - 106 degrees
+   * - phase capture
+     - 4 reference cycles
    * - correction per injection (A minus B), first frame
-     - 67.4 ps
-     - 32.7 ps
+     - 32.3 ps
    * - correction per injection, last 8 frames
-     - -0.3 ps
-     - 2.0 ps
-   * - correction under 8 ps from the first window
-     - 0.44 us
-     - 0.74 us
-   * - reference-to-ring delay within 3 ps of its settled value from
-     - 1.005 us (157 cycles)
-     - 0.56 us (88 cycles)
+     - 1.7 ps
+   * - correction under 8 ps from
+     - 0.37 us after the first window
+   * - reference-to-ring delay within 3 ps of its settled 161.5 ps from
+     - 0.60 us after the first injection (93 cycles)
    * - delay change over the last 20 cycles
-     - 0.08 ps per cycle
-     - -0.17 ps per cycle
-   * - lock flag and track gear
-     - before 1.0 us (test)
-     - 0.674 us
-   * - start values read back, loss of lock at the end
-     - yes, no
-     - yes, no
+     - 0.13 ps per cycle
    * - final code and vtune
-     - 19.5, 1.310 V
-     - 28.2, 1.448 V
-   * - CPU time
-     - 105 s
-     - 282 s
+     - 28.3, 1.450 V
+   * - run time
+     - 100 s
 
-The preset is 17 codes fast of the stand-in ring's null and 8 codes fast of
-the fixture's, and the first corrections of 67.4 and 32.7 ps are 4.0 ps per
-code in both, as worked out above. In the fixture run the mean code stays
-within 0.1 of 28.2 from the lock flag on, because the track gear's bandwidth
-of 19.7 kHz barely moves it in the remaining 0.43 us. The stand-in run's
-delay last leaves its 3 ps band at 1.005 us, so its check of settling within
-1 us is a listed miss.
+The correction fell by 30.6 ps over 8.2 codes, 3.7 ps per code against the
+4.06 ps worked out above.
 
 The shorting switch is symmetric, so the ring can lock at either of two
-phases half a period apart. The phase that it takes follows the ring's
-history before the first injection, which includes the band at reset (32)
-until BAND is written. In the stand-in run the injection lies 539 ps into the
-790 ps window A. At the other phase it lies 737 ps in, touches the closing
-edge, and D reads zero. Centring the injection in A is the aligner's job,
-which a direct start skips.
+phases half a period apart. From ``tref`` = 1.6 ns it settles 200 ps away,
+where the injection lies 690 ps into the 800 ps window A instead of 470 ps.
+The pulse then touches the closing edge of A, and the loop settles about two
+codes higher (30.3). Centring the injection in A is the aligner's job.
 
 
 Logic bench
@@ -866,11 +699,14 @@ The wake-up time is 2 synchroniser cycles, the 0.31 us bias wait, the
 Limits
 ------
 
-- The track gear's dumps are checked in Icarus only. The behavioural loop
-  enters the track gear at lock, but the run ends long before that gear
-  moves the code.
-- No transistor loop deck has been run to its end with ``relock_logic``,
-  and the loop bench has not been run with it at any corner.
+- The track gear and the dump path are checked in Icarus only. The
+  behavioural loop runs the acquire gear.
+- The behavioural loop uses the capacitive lane stand-in from
+  ``aalu.cosim.lane_load_text``. With the HBT fixture from
+  ``benches/lane_load.spice`` the 0.9 us run took 244 s instead of 80 s. It
+  locks there too (correction 40.7 ps down to 5.9 ps, final code 27.7), but
+  the heavier buffer load moves the measured phase, and the same ``tref``
+  gives a phase error of only 28 degrees.
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
@@ -953,25 +789,19 @@ Failures met
 - A divider released before the ring had locked slipped against the
   reference, and the injection left window A. The injection now starts after
   ``inject_after`` cycles and the divider is released later.
-- The filter fell towards 1.0 V during reset while the code was 0. The hold
-  is now open in reset and until the first clk78 edge, and the driver keeps
-  it open through CONTROL until its INTEGRATOR write is out.
-- Keeping the hold open until the integrator's first load kept it open
-  through the bias wait of every cold start. That changed the logic bench's
-  cold starts and made both ss wake-ups need a second placement (2.11 and
-  2.02 us against 2 us). Holding it for three cycles after reset still cost
-  one of them (2.92 us). With the hold open only up to the first clk78 edge
-  every case gives the figures it gave before, so the ss wake-ups lie close
-  to a second placement.
-- Icarus in d_cosim stopped advancing at the first time step when the output
-  vector had 34 bits, with ngspice spinning in the bridge. A vector of 32
-  bits runs, so the wrapper's vectors are kept to 32.
-- With the direct start registered in the register block, the cycle after
-  the write had manual mode off while the sequencer was still in its manual
-  state, so the injection went off and the divider was reset for one cycle.
-  The start is now decoded from the port on the edge that takes the write.
-- With a first write order that put BAND on edge 3, the behavioural ring
-  met its first injection 147 degrees off and locked at the phase where the
-  injection lies 735 ps into window A. D read zero and the code never moved
-  from 36.5. With BAND written after the width and the hold's closing (edge 6
-  in that run) the same start locks at the other phase.
+- The filter fell towards 1.0 V during reset while the code was 0. ``hold``
+  now stays high until the preset code is out.
+
+Product logic in the loop deck (not in the design)
+--------------------------------------------------
+
+- ``relock_logic`` was run in d_cosim in both loop decks, with a bench-side
+  driver that writes the start values through the register port and a
+  direct start (CONTROL bit 8) from stored codes (DR-70). The behavioural
+  loop locked with it, and the logic bench kept 0 failures of 46.
+- It is not taken yet. With it the deck's free-running ring at tt and ss ran
+  1.8% and 2.3% faster than with ``loop_logic`` at the same band, code and
+  block currents, for a reason not found, and the direct start as written
+  releases the divider on its first injection (DR-76 to DR-79). Icarus in
+  d_cosim stops advancing when a vector is wider than 32 bits. The design is
+  in the project's history.

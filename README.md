@@ -31,26 +31,22 @@ the delta-sigma accumulator and the filter voltage.
 | Reference spur | at most -30 dBc | -38.4 dBc | -33.0 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
 | Model agreement, 15 ps reference step | at most 20% | 17.6% | 9.4% | 30.5% (unmet) | loop bench, transistor deck and model (B) |
 | Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic (B) |
-| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 2.05 ps | 1.74 ps | model bench, estimate from ISF and .noise (A, ss C) |
-| Cold-start lock | at most 60 us | 12.5 us | 13.0 us | 12.5 us | model bench, RTL around the model (A, ss C) |
-| Wake-up lock, 1% either side | at most 2 us | 1.66 us | 1.74 us | 1.66 us | model bench, RTL around the model (A, ss C) |
-| Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model (A) |
-| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test (A) |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 2.05 ps | 1.74 ps | model bench, estimate from ISF and .noise (C) |
+| Cold-start lock | at most 60 us | 13.6 us | 13.0 us | 12.5 us | model bench, RTL around the model (C) |
+| Wake-up lock, 1% either side | at most 2 us | 1.66 us | 1.74 us | 1.66 us | model bench, RTL around the model (C) |
+| Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model (D) |
+| Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test (D) |
 
 The runs behind the figures:
 
-- (A) A clean-clone `signoff run signoff/aalu_relock.toml` with the design
-  as it stands, except that its loop bench still ran the tracking runs and
-  its model bench stopped at ss in the enable fit (both since changed). Its
-  loop bench did not complete a main run at any corner within this
-  record.
-- (B) Loop bench runs of the same flow with the first-cut loop logic and the
-  enable generator before its clock select, the tt run a whole bench run and
-  the ss and ff main runs run on their own. No loop figure of the design as
-  it stands, with the product logic in the deck and the clock select, comes
-  from a completed run yet.
-- (C) `signoff sim` of the model bench at ss with the enable generator
-  before its clock select.
+- (A) The model bench of a clean-clone `signoff run
+  signoff/aalu_relock.toml` at tt and ff, and a `signoff sim` of it at ss.
+- (B) Loop bench runs of the present flow, the tt figures from one whole
+  bench run and the ss and ff main runs run on their own from each corner's
+  tracking runs.
+- (C) `signoff sim signoff/aalu_relock.toml model` at each corner.
+- (D) `python3 -m benches.logic.run` around the model's stored parameter
+  sets.
 
 The injection, phases, standby and flow benches are not built yet, so their
 rows have no figure. Every transistor figure is from the schematic with
@@ -63,21 +59,22 @@ injection at the tt track width corrects with a slope of 1.27 and leaves
 (`doc/notes/startup.rst`), so the deck wakes the ring from a 300 ns standby
 lead-in: the bias block, the DAC and the pulse generator settle while the
 other blocks sleep, and the logic closes the hold switch before the ring
-runs. The deck runs the product logic (`relock_logic`), whose start values
-a bench-side driver writes through the register port, ending in a direct
-start at the wake. The enable generator selects the ring clock by its own
-lock-phase sample for the divider and every retiming latch, so window A's
-ring interval runs from 200 ps before to 600 ps after the lock crossing at
-both lock points. In the sign-off run's tracking runs A held 1.04 of the
-injection's step at tt and ff. The TDC still settles its stage in flight, so
-D has a dead zone one count wide. A gated ring that holds its state was
-built and not taken (`doc/notes/tdc.rst`), and the tracking loop's sign and
-the code's move are not shown on transistors.
+runs. The run starts from the locked ring's null, which two short tracking
+runs on either side of the lock window place from their step per injection.
+The windows A and B do not yet hold the injection's step at both lock points
+(design review DR-63 and DR-65), and the TDC still settles its stage in
+flight, so D has a dead zone one count wide (DR-64). An enable generator that
+selects the ring clock by its own lock-phase sample, the product logic in
+the deck with its start through the register port, and a gated ring that
+holds its state were each built and run, and are not in the design yet
+(`doc/notes/divider.rst`, `doc/notes/logic.rst`, `doc/notes/tdc.rst` and the
+loop notes). The tracking loop's sign and the code's move are not shown on
+transistors.
 
 Everything not met or not built stands in `signoff/pending` with its reason:
 the injection, phases and standby benches, the logic's flow, the layout,
-two of the four faults, the TDC's dead zone, the tracking sign, the loop
-bench's CPU time and the review entries DR-73 to DR-79. Block figures are in
+two of the four faults, the TDC's dead zone, the window placement, the
+tracking sign and the loop bench's CPU time. Block figures are in
 the datasheet (`doc/datasheet.rst`), the design review in
 `doc/design_review.rst` (DR-1 to DR-79), and the departures of the
 transistor design from the plan in `doc/architecture.rst`.
@@ -132,18 +129,17 @@ Run the tests:
 
     make test
 
-Other targets: `make loop-tracking` (the loop bench with its fast and slow
-tracking runs first, which show D's sign and place the locked null), `make
-model` (the model bench at `CORNER`), `make logic` (the
+Other targets: `make loop-free-null` (the loop bench with no tracking runs,
+started from the free run's null), `make model` (the model bench at
+`CORNER`), `make logic` (the
 logic bench and the reset test), `make model-params` (rewrites the model's
 parameter set for `CORNER` in `tests/cases`) and `make tables`.
 
 `bash .ci/run` installs the Python packages, runs the tests, runs
 `signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. The
 last clean-clone run that completed took 56 minutes on 8 cores, before the
-product logic and the clock select went into the deck. The loop bench now
-takes longer, most of it the ff closed loop, and a deck that stops on the
-lane fixture is run again (`signoff/pending`, loop_cpu).
+tracking runs went into the loop bench. The loop bench now takes longer,
+most of it the ff closed loop (`signoff/pending`, loop_cpu).
 
 ## Layout of the repository
 
@@ -151,7 +147,7 @@ lane fixture is run again (`signoff/pending`, loop_cpu).
 |---|---|
 | spice/ | one hand-written subcircuit per analog block |
 | benches/ | ngspice benches, the shared loop top level, behavioural reference blocks; benches/logic holds the cocotb logic bench around the model and the Icarus reset test |
-| rtl/ | SystemVerilog loop logic (relock_logic and its modules) |
+| rtl/ | SystemVerilog loop logic (relock_logic and its modules; loop_logic is the first-cut top that the transistor deck still runs) |
 | aalu/ | Python: ngspice runner, device tables, fits, measurement code, the edge-by-edge model, command benches |
 | tables/ | generated device tables (gm/ID, fT, delay) |
 | tests/ | pytest known-answer tests; tests/cases holds inputs written here |
