@@ -746,10 +746,12 @@ stands in ``signoff/pending``.
        the lock crossing at both lock points. Reset state 5, a release
        request through one gate pair, and ``endet`` sampling A's slot near
        the end of the step.
-     - The enable bench's lock-point cases at tt, ss and ff (settled margin
-       133 to 172 ps, closing margin at the track width 35 ps or more; ss
-       pw 2 and pw 3 close 6.9 and 16.8 ps early, listed) and the loop
-       bench's ``correction_share`` at every corner, 1.04 at lock point 1 and 1.58 at lock point 0 (not yet locked) in the ff tracking runs of the sign-off run.
+     - Built and run, not yet taken (divider notes). The enable bench's
+       lock-point cases at tt, ss and ff gave 133 to 172 ps of settled
+       margin, and ss pw 2 and pw 3 closed 6.9 and 16.8 ps early. In one
+       sign-off run with it A held 1.04 of the step in the tt and ff fast
+       tracking runs and none in the tt slow run, and the tt main run missed
+       the lock row (2.87 ps). Listed under ``enable_clock_select``.
    * - DR-66
      - The drawn ring's top band will fall under 2.7 GHz at ss, because layout
        adds 4 to 34 fF a node beyond the wire estimate against 14 to 15 fF
@@ -775,16 +777,17 @@ stands in ``signoff/pending``.
      - serious
      - Quasi-static 1 MHz ripple windows, two 20 MHz ripple periods, 8 ps
        steps for the phases bench, and CPU seconds printed by every bench.
-     - CI's duration, well over 60 minutes on 8 cores. The loop bench alone takes 2700 to 4800
-       CPU seconds a corner against 20 minutes. Listed under
-       ``loop_cpu``.
+     - CI's duration, well over 60 minutes on 8 cores. The loop bench alone
+       takes 2718 to 4491 CPU seconds a corner against 20 minutes. Listed
+       under ``loop_cpu``.
    * - DR-69
      - The divider's reset clamps are driven by ``rst`` or ``arm`` and not
        gated by ``en``, so standby from a reset state draws 0.8 mW.
      - moderate
      - The clamp drive is the NOR of the release latch and ``en`` low.
-     - The divider bench with ``en`` low and ``rst`` high at tt, 0.85 uA from
-       vdda (0.29 mA before). The standby bench is not built. Listed.
+     - Built with the clock select and run on the divider bench with ``en``
+       low and ``rst`` high at tt (0.85 uA from vdda against 0.29 mA), not
+       yet in the design. Listed under ``divider_standby``.
    * - DR-70
      - The transistor deck runs the first-cut loop logic with its presets in
        the cosim wrapper, so the product's tracking, lock detection and
@@ -793,8 +796,10 @@ stands in ``signoff/pending``.
      - ``relock_logic`` runs in d_cosim with one input and one output vector,
        and a bench-side driver writes the start values through the register
        port, ending in a direct start (CONTROL bit 8).
-     - The loop bench at tt, ss and ff, with relock_logic started through the register port, and the behavioural loop
-       test.
+     - Built and run in both loop decks, not yet taken, because the deck's
+       free-running ring then ran 1.8 to 2.3% faster at tt and ss for a
+       reason not found and the direct start has the faults DR-76 to DR-79.
+       Listed under ``deck_product_logic`` and ``loop_register_presets``.
    * - DR-71
      - The reference step comes inside the lock point's settling, and the
        model is fitted at 100 uA while the loop runs at the bias block's
@@ -803,7 +808,9 @@ stands in ``signoff/pending``.
      - The step comes at the seventh reference edge after the wake, after
        the start's settling, and the model bench fits at the bias block's
        outputs through the same operating points as the loop.
-     - ``agreement_pct`` at every corner, AGREEMENT.
+     - ``agreement_pct`` at every corner, 17.6%, 9.4% and 30.5% at tt,
+       ss and ff in loop bench runs, the ss and ff main runs run on their
+       own. Listed.
    * - DR-72
      - With the residue carried, the counts of consecutive windows telescope,
        so A + B is first-order shaped but D = 2 capA(k) - capB(k-1) - capB(k)
@@ -827,7 +834,7 @@ stands in ``signoff/pending``.
        latch, or load it only while the divider is held and treat a later
        change as a slip.
      - None yet. An enable and divider bench at ss pw 3 stepping the ring by
-       half a period against ``injrep``. Listed under ``clock_select_runt``.
+       half a period against ``injrep``. Listed under ``enable_clock_select``.
    * - DR-74
      - Every change of the select adds half a count to the divider. With
        ``lock_phase`` sampled at odd injections too, a dither that flips at
@@ -839,7 +846,7 @@ stands in ``signoff/pending``.
        the learned phase.
      - None yet. A logic bench case toggling the lock phase at the odd
        injection and back at the even one. Listed under
-       ``clock_select_dither``.
+       ``enable_clock_select``.
    * - DR-75
      - ``endet`` reads a window one ring period late as high, so neither the
        aligner's check nor the slip check catches a late A, which misses the
@@ -849,7 +856,7 @@ stands in ``signoff/pending``.
        the aligner's stored swallow offset cleared now that reset state 5
        needs none.
      - None yet. The enable bench with the release one period late and early.
-       Listed under ``endet_late_window``.
+       Listed under ``enable_clock_select``.
    * - DR-76
      - The direct start releases the divider on its first injection, before
        the ring has locked and before ``lock_phase`` has sampled it, and
@@ -862,7 +869,7 @@ stands in ``signoff/pending``.
        acquire.
      - None yet. Logic bench direct starts from 0 to 180 degrees either way.
        The loop decks start with the phase errors printed by the loop bench.
-       Listed under ``direct_start_release``.
+       Listed under ``deck_product_logic``.
    * - DR-77
      - A direct start written while the divider runs free (band search,
        pretune, a count, or after a manual release) leaves the windows at an
@@ -872,14 +879,14 @@ stands in ``signoff/pending``.
      - Always raise ``rst`` for a cycle before the direct start's release, and
        require ``endet`` high as a level for lock.
      - None yet. Logic bench cases with the direct start during a placement
-       and after a manual release. Listed under ``direct_start_release``.
+       and after a manual release. Listed under ``deck_product_logic``.
    * - DR-78
      - TDC_COUNT is loaded in the direct-start cycle, when at most one B,
        gated by parity flops that have not been clocked since the divider was
        held, can have run.
      - moderate
      - Load TDC_COUNT at the first frame with both windows after the release.
-     - None yet. Listed under ``direct_start_release``.
+     - None yet. Listed under ``deck_product_logic``.
    * - DR-79
      - The hold in a direct start depends on the order of the writes. An
        INTEGRATOR write one cycle before CONTROL closes the hold onto code 0,
@@ -888,4 +895,4 @@ stands in ``signoff/pending``.
      - minor
      - The sequencer keeps the hold open in the direct start until the last
        INTEGRATOR write is out of the modulator, whatever the order.
-     - None yet. Listed under ``direct_start_release``.
+     - None yet. Listed under ``deck_product_logic``.

@@ -422,33 +422,23 @@ Failures met
 - ``numpy.trapz`` is gone from numpy 2, and a glitch on ``injrep`` while the
   supplies ramp looked like an injection. The analysis integrates by hand and
   counts only injections after the wake.
-- With ``relock_logic`` in the deck, the free-running ring at tt ran at
-  394.1 ps where the first-cut logic gave 401.1 ps, at the same band (35),
-  code (24) and vtune within 7 mV, with every logic output, the ring's and
-  the buffers' currents and the median time step (8.8 and 9.0 ps) alike
-  from 290 to 312 ns. ss moved from 403.8 to 394.5 ps and ff did not move
-  (399.9 ps). The cause is not found. The tracking runs were then placed at
-  codes 16 and 0 (tt) and 23 and 0 (ss), and the tt fast run and the ss slow
-  run stopped at their first time points at all four start settings (on
-  ``xdac.c4`` and on ``xlane3.xqb``). The bench now moves the band by one
-  while the deck's own free-running null lies outside codes 12 to 51, as the
-  band search would place the ring.
-- In the sign-off run after that, the ss fast tracking run at code 44 in
-  band 54 stopped at its first time points at all four start settings
-  (``xlane3.xqb``). A run whose code stops at every setting is now tried at
-  the next code up and then down, and the run prints the code it ran from.
-- In that sign-off run the tracking runs took 2562 CPU s at tt and 2862 s
-  at ff, and each held only one frame with both windows, because the first
-  frame comes about 28 ns after the wake with the direct start. The tt main
-  run then stopped 16 ns after the wake on ``xlane3.xqb`` and was run again.
-  The whole loop bench came near the bench's time limit, so the sign-off
-  run now starts the main run from the free run's null, and the tracking
-  runs are ``make loop-tracking`` (``--tracking``).
-- The register driver wrote the direct start four logic cycles after the
-  release, 51 ns after the wake, so a 45.6 ns tracking run held no frame
-  with both windows and the reference step of the main run came before the
-  loop acquired. The direct start is now written in the wake's own cycle
-  (``acquire_after``).
+- With ``relock_logic`` in the deck (tried, not in the design), the
+  free-running ring at tt ran at 394.1 ps where ``loop_logic`` gives
+  401.1 ps, at the same band (35), code (24) and vtune within 7 mV, with
+  every logic output, the ring's and the buffers' currents and the median
+  time step (8.8 and 9.0 ps) alike from 290 to 312 ns. ss moved from 403.8
+  to 394.5 ps and ff did not move (399.9 ps). The cause is not found. The
+  tracking runs were then placed at codes 16 and 0 (tt) and 23 and 0 (ss),
+  and two of them stopped at their first time points at all four start
+  settings. The bench now moves the band by one while the deck's own
+  free-running null lies outside codes 12 to 51, as the band search would
+  place the ring, and a run whose code stops at every setting is tried at
+  the next code up and then down. The run prints the code it ran from.
+- In that run the direct start came four logic cycles after the release,
+  51 ns after the wake, so the 45.6 ns tracking runs held one frame with
+  both windows, and the tt main run stopped 16 ns after the wake on
+  ``xlane3.xqb`` and was run again. ``make loop-free-null`` runs the bench
+  with no tracking runs, from the free run's null.
 
 Power by block
 --------------
