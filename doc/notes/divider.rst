@@ -655,5 +655,8 @@ Clock select by the lock phase (not in the design)
   against 2 ps (0.55 ns of capture margin), the tt slow tracking run at lock
   point 1 held none of the step in A, and a reading of the change found a
   runt on the selected clock, a dither that moves the windows with no slip
-  and a late window that ``endet`` reads high (DR-73 to DR-75). The design
-  is in the project's history.
+  and a late window that ``endet`` reads high (DR-73 to DR-75). The model
+  bench's enable fit also stopped at ss with it, because en_a rose 858 ps
+  after the fit deck's injection (en_a follows A's ring interval by about
+  510 ps there) and its second B fell after the deck's end. The design is in
+  the project's history.

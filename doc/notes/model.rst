@@ -566,11 +566,3 @@ Design failures
 - At ss the enable bench's injection falls about 50 ps before A opens. The
   check first required it inside A and stopped the fit. It now takes any
   place within two periods before A, which still times the window lag.
-- With the enable generator's clock select, the model bench stopped at ss
-  in the enable fit. Its second window B fell after the deck's end, and
-  en_a rose 858 ps after the bench's injection, past the two-period guard
-  against a failed measure. en_a follows A's ring interval by the CMOS
-  path, about 510 ps at ss, and at the bench's fixed injection phase the
-  ss release takes the later clock edge (an earlier injection by 100 or
-  200 ps gave 955 and 858 ps). The deck now runs 2 ns longer and the guard
-  is three periods.
