@@ -582,17 +582,21 @@ def run(corner, workdir, emit, processes=2, tracking=True):
 
     # phase transfer beside the free run
     fitted = start_code(null_code, 0.0, kvco, volts_per_code)
+    free_params = dict(params, vtune0=f"{preset_vtune(workdir / 'preset_free', corner, fitted):.4f}")
+
+    def free_null(folder):
+        period = free_period(corner, folder, dict(presets, pw=0, code=fitted), free_params)
+        return period, fitted + (F0 - 1 / period) / (kvco * volts_per_code)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
         transfer_job = pool.submit(injfit.phase_transfer, corner, workdir / "injection", processes=1,
                                    null=null, currents=currents)
-        free_job = pool.submit(free_period, corner, workdir / "free", dict(presets, pw=0, code=fitted),
-                               dict(params, vtune0=f"{preset_vtune(workdir / 'preset_free', corner, fitted):.4f}"))
-        transfer, period = transfer_job.result(), free_job.result()
+        free_job = pool.submit(free_null, workdir / "free")
+        transfer, (period, free_code) = transfer_job.result(), free_job.result()
     pulse_width = int(transfer["track_code"])
     presets["pw"] = pulse_width
     for name in ("track_code", "lock_margin_ps", "lock_slope", "c_ps"):
         emit(f"transfer_{name}", transfer[name])
-    free_code = fitted + (F0 - 1 / period) / (kvco * volts_per_code)
     emit("free_period_ps", period * 1e12)
     emit("free_null_code", free_code)
 
@@ -604,10 +608,7 @@ def run(corner, workdir, emit, processes=2, tracking=True):
         if FREE_CODES[0] <= free_code <= FREE_CODES[1]:
             break
         presets["band"] += 1 if free_code > FREE_CODES[1] else -1
-        folder = workdir / f"free_band{presets['band']}"
-        period = free_period(corner, folder, dict(presets, pw=0, code=fitted),
-                             dict(params, vtune0=f"{preset_vtune(workdir / 'preset_free', corner, fitted):.4f}"))
-        free_code = fitted + (F0 - 1 / period) / (kvco * volts_per_code)
+        period, free_code = free_null(workdir / f"free_band{presets['band']}")
         emit("free_band", presets["band"])
         emit("free_period_ps", period * 1e12)
         emit("free_null_code", free_code)
@@ -641,11 +642,11 @@ def run(corner, workdir, emit, processes=2, tracking=True):
         emit("locked_null_code", locked)
         emit("step_per_code_ps", step_per_code * 1e12)
         emit("cpu_tracking_s", injfit.cpu_seconds())
+        target = locked - SPEED_UP[corner] / step_per_code
     else:
-        locked = free_code
+        locked = target = free_code
 
     # main run from the null
-    target = locked - SPEED_UP[corner] / step_per_code if tracking else free_code
     if not -0.5 <= target < 63.5:
         raise LoopError(f"the start at code {target:.1f} lies outside the DAC")
     code = int(round(target))
