@@ -419,7 +419,7 @@ measured jitter.
      - 1.80, 0.66, 0.06, 0.33 ps
      - 1.59, 0.82, 0.08, 0.35 ps
    * - Cold-start lock, worse of the two sides (RTL around the model)
-     - 12.5 us
+     - 13.6 us
      - 13.0 us
      - 12.5 us
    * - Wake-up lock, 1% above and below (RTL around the model)
@@ -440,9 +440,10 @@ The model is fitted at the bias block's own outputs (99.9, 90.3 and
 the phase-transfer bench's own points that keeps the bench's slope at the
 null within 0.3%. It places window A by the lock phase, as an enable
 generator with a clock select would, which the transistor enable generator
-does not yet do (``signoff/pending``, model_window_place). The tt and ff
-figures are from a clean-clone sign-off run and the ss figures from a
-``signoff sim`` of the model bench. The model's TDC carries its residue,
+does not yet do (``signoff/pending``, model_window_place). The figures are
+from ``signoff sim signoff/aalu_relock.toml model`` at each corner, on the
+schematic, with the model as it stands and the enable generator of the
+design. The model's TDC carries its residue,
 which the transistor TDC does not (listed). The logic bench runs around the
 parameter sets stored in ``tests/cases`` for all three corners and misses no
 case.

@@ -39,8 +39,10 @@ the delta-sigma accumulator and the filter voltage.
 
 The runs behind the figures:
 
-- (A) The model bench of a clean-clone `signoff run
-  signoff/aalu_relock.toml` at tt and ff, and a `signoff sim` of it at ss.
+- (A) The ring sweep of the model bench in a clean-clone `signoff run
+  signoff/aalu_relock.toml` at tt and ff, and in a `signoff sim` of it at ss.
+  That run's enable generator had the clock select, which the ring sweep
+  does not include.
 - (B) Loop bench runs of the present flow, the tt figures from one whole
   bench run and the ss and ff main runs run on their own from each corner's
   tracking runs.
