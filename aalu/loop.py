@@ -34,13 +34,16 @@ SETTLED = 8             # cycles judged for drift, spur and power
 # The reference steps late by STEP_S at the reference edge STEP_EDGE after the
 # wake, once the lock point has settled from the first injection, and the
 # ring's response over RESPONSE_CYCLES is compared with the model's from the
-# corner's own phase transfer. The run ends SETTLED cycles after the response.
+# corner's own phase transfer. The judged SETTLED cycles start RINGING_CYCLES
+# after the response, because a track width whose slope is near 1.5 (ff) leaves
+# half the error with its sign changed at each injection.
 # 15 ps keeps the error inside the transfer's linear part at every corner (a
 # quarter of the lock margin or less), and is still seven times the lock drift
 # limit, so the delta-sigma dither does not swamp it.
 STEP_S = 15e-12
 STEP_EDGE = 7
 RESPONSE_CYCLES = 3
+RINGING_CYCLES = 2
 # The hold switch is open while the logic is in reset and closes three logic
 # cycles after it.
 HOLD_OPEN = 0
@@ -227,13 +230,13 @@ class TransferStep:
 def step_timing(first_edge):
     """Time of the stepped reference edge and the run's end, from the first reference edge after the wake.
 
-    The step comes STEP_EDGE edges after the first, and the run holds the response and
-    SETTLED judged cycles after it.
+    The step comes STEP_EDGE edges after the first, and the run holds the response, the
+    ringing cycles and SETTLED judged cycles after it.
     """
     if STEP_EDGE < 3:
         raise LoopError(f"a step at edge {STEP_EDGE} leaves no cycles before it to take the trend from")
     step_at = first_edge + STEP_EDGE * TREF
-    return step_at, first_edge + (STEP_EDGE + RESPONSE_CYCLES + SETTLED) * TREF
+    return step_at, first_edge + (STEP_EDGE + RESPONSE_CYCLES + RINGING_CYCLES + SETTLED) * TREF
 
 
 def model_response(fit, period_s, step_s, cycles):

@@ -104,7 +104,7 @@ def test_step_timing_puts_the_judged_cycles_after_the_response():
     step_at, tstop = loop.step_timing(1.5e-9)
     assert step_at == pytest.approx(1.5e-9 + loop.STEP_EDGE * loop.TREF)
     cycles_after = (tstop - step_at) / loop.TREF
-    assert cycles_after == pytest.approx(loop.RESPONSE_CYCLES + loop.SETTLED)
+    assert cycles_after == pytest.approx(loop.RESPONSE_CYCLES + loop.RINGING_CYCLES + loop.SETTLED)
 
 
 def test_step_timing_refuses_a_step_without_cycles_before_it(monkeypatch):
