@@ -260,10 +260,9 @@ Closed loop
 
 The figures of this section come from the clean-clone sign-off run before
 the start at the locked null went into the loop bench. Loop bench runs of
-the present flow gave 1.43, 1.59 and 3.25 ps of lock drift, -38.4, -33.0 and
--34.7 dBc and 17.6, 9.4 and 30.5% agreement at tt, ss and ff, the tt figures
-from one whole bench run and the ss and ff main runs run on their own
-(``doc/notes/loop.rst``).
+the present flow gave 1.26, 1.33 and 2.53 ps of lock drift, -38.4, -32.9 and
+-34.7 dBc and 17.2, 9.8 and 30.8% agreement at tt, ss and ff, each from a
+``signoff sim`` of the loop bench at that corner (``doc/notes/loop.rst``).
 
 The loop bench runs every analog block as transistors with the loop logic in
 d_cosim (``doc/notes/loop.rst``). The ring wakes from a 300 ns standby lead-in

@@ -778,7 +778,7 @@ stands in ``signoff/pending``.
      - Quasi-static 1 MHz ripple windows, two 20 MHz ripple periods, 8 ps
        steps for the phases bench, and CPU seconds printed by every bench.
      - CI's duration, well over 60 minutes on 8 cores. The loop bench alone
-       takes 2718 to 4491 CPU seconds a corner against 20 minutes. Listed
+       takes 2873 to 5357 CPU seconds a corner against 20 minutes. Listed
        under ``loop_cpu``.
    * - DR-69
      - The divider's reset clamps are driven by ``rst`` or ``arm`` and not
@@ -808,9 +808,8 @@ stands in ``signoff/pending``.
      - The step comes at the seventh reference edge after the wake, after
        the start's settling, and the model bench fits at the bias block's
        outputs through the same operating points as the loop.
-     - ``agreement_pct`` at every corner, 17.6%, 9.4% and 30.5% at tt,
-       ss and ff in loop bench runs, the ss and ff main runs run on their
-       own. Listed.
+     - ``agreement_pct`` at every corner, 17.2%, 9.8% and 30.8% at tt,
+       ss and ff in ``signoff sim`` runs of the loop bench. Listed.
    * - DR-72
      - With the residue carried, the counts of consecutive windows telescope,
        so A + B is first-order shaped but D = 2 capA(k) - capB(k-1) - capB(k)

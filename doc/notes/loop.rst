@@ -119,7 +119,7 @@ wake, 44.8 ns after the first, when the lock point has settled from the
 first injection at tt and ss (at ff it still rings, see below). The ring's response over the next three cycles is compared
 with the model's from the corner's own phase transfer at the track width,
 and the largest difference in % of the step is ``agreement_pct``. The run
-then holds the eight judged cycles. The model ring runs at the period that
+then holds two cycles more and the eight judged cycles. The model ring runs at the period that
 the transistor ring's own step per injection over the two cycles before the
 step gives (``step_before_ps``), so the model locks where the transistors
 do. The lock point's own drift, the slope of a line through the delays after
@@ -135,13 +135,10 @@ the response, is taken out of the transistor response.
 Figures
 -------
 
-The table gives the loop bench's figures at each corner on the schematic.
-Every figure comes from the main run unless its row names another run. The
-tt main run is the bench's own. The ss and ff main runs are the same stage
-run from the bench's tracking runs of that corner at the start that the
-bench now takes, because the bench at ff had started its main run from a
-null that the first step reading got wrong, and the ss start changed after
-its main run (failures below).
+The table gives the loop bench's figures at each corner on the schematic,
+from ``signoff sim signoff/aalu_relock.toml loop --corner X`` at tt, ss and
+ff, the three run side by side. Every figure comes from the main run unless
+its row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -163,25 +160,25 @@ its main run (failures below).
      - 3.33 ps
      - 4.74 ps
    * - Lock drift, last 8 cycles (limit 2 ps)
-     - 1.43 ps
-     - 1.59 ps
-     - 3.25 ps
+     - 1.26 ps
+     - 1.33 ps
+     - 2.53 ps
    * - Reference spur (limit -30 dBc)
      - -38.4 dBc
-     - -33.0 dBc
+     - -32.9 dBc
      - -34.7 dBc
    * - Step at each injection, two cycles before the reference step
      - 0.1 ps
      - -10.0 ps
      - 0.4 ps
    * - Step at each injection, judged cycles
-     - 0.9 ps
-     - -1.6 ps
-     - 1.4 ps
+     - 1.2 ps
+     - -2.5 ps
+     - 2.4 ps
    * - Response to the 15 ps step against the model (limit 20%)
-     - 17.6%
-     - 9.4%
-     - 30.5%
+     - 17.2%
+     - 9.8%
+     - 30.8%
    * - Lock point, delay from injection to ring edge
      - 1, 328 ps
      - 0, 164 ps
@@ -194,27 +191,30 @@ its main run (failures below).
      - 58.0 mW, 18.9 mW
      - 43.8 mW, 15.6 mW
      - 72.0 mW, 23.3 mW
-   * - CPU time of the bench
-     - 3680 s
-     - 2718 s
-     - 4491 s
+   * - CPU time of the bench, wall time
+     - 4238 s, 3447 s
+     - 2873 s, 2155 s
+     - 5357 s, 4356 s
 
-The agreement figures were read from the main runs' waveforms with the
-bench's present analysis (failures below). The runs printed 117% at tt,
-171% at ss (code 42), 18.2% at ss (code 39) and 44.4% at ff with the
-comparisons they ran with.
+The judged cycles start two cycles after the step's three response cycles
+(``RINGING_CYCLES``). With the judged cycles right after the response the
+same flow gave 1.43, 1.59 and 3.25 ps of lock drift and 17.6, 9.4 and 30.5%
+of agreement, the ff drift being the step's own ringing in the first judged
+cycle.
 
-At ff the lock drift and the agreement miss their limits. The track width
-is pw 2 with a slope of 1.50, so each injection leaves half the error with
-its sign changed. The start's ringing (36, -17, 10 and -7 ps a cycle) had
-not died out by the reference step, and the step's own response still
-moved the delay by 3.25 ps in the first judged cycle, while the other seven
-stayed within 2.03 ps. The transistor response (-10.4, +4.0 and -2.4 ps)
-rang less than the model's (-15.0, +7.3 and -3.2 ps), because the start's
-ringing took 4.6 ps off the first entry. A step two cycles later and a
-response of five cycles would cost about 470 CPU s at ff and were not run.
-The ff main run started at code 31, which is also the start that
-``SPEED_UP`` now gives there.
+At ff the lock drift and the agreement still miss their limits. The track
+width is pw 2 with a slope of 1.50, so each injection leaves half the error
+with its sign changed. The code stays at 31 through the run, yet the delay's
+cycle-to-cycle changes over the judged cycles alternate in sign and grow
+(0.14, -0.62, 0.95, -1.09, 2.03, -2.52 and 1.19 ps). A disturbance that
+alternates from one reference cycle to the next, as the logic's two-cycle
+frame does, is doubled by a slope of 1.5, because the error then obeys
+e(k+1) = -0.5 e(k) + u(k). Its source is not found. pw 0 would have a slope
+near 1, but its gate width falls from 67 to 28 ps over the phase-transfer
+train at ff (injection notes). The transistor response to the step (-10.4,
++4.1 and -2.3 ps) rings less than the model's (-15.0, +6.9 and -4.1 ps),
+because the start's ringing (36, -17, 10 and -7 ps a cycle) has not died out
+by the step and takes 4.6 ps off the first entry.
 
 The ss figures come from the main run at code 39, which is the start that
 ``SPEED_UP`` gives. The main run at the tracking runs' null (code 42) met
@@ -375,7 +375,7 @@ Failures met
 - Started at that null, the ss main run still missed the spur (-26.9 dBc),
   because the ring sped up through the run and the step grew to 9.1 ps over
   the judged cycles. The start now sits ``SPEED_UP`` slow of the null, and
-  the run from code 39 gave -33.0 dBc with 1.59 ps of lock drift. The value
+  the run from code 39 gives -32.9 dBc with 1.33 ps of lock drift. The value
   is a measured table, so it must be read again when a block that loads the
   bias lines changes.
 - The first tracking runs read the step from the two periods that hold an

@@ -27,9 +27,9 @@ the delta-sigma accumulator and the filter voltage.
 | Lowest natural frequency | at most 2.3 GHz | 1.759 GHz | 1.384 GHz | 2.184 GHz | model bench, ring sweep, schematic (A) |
 | Highest natural frequency | at least 2.7 GHz | 3.696 GHz | 2.848 GHz | 4.594 GHz | model bench, ring sweep, schematic (A) |
 | Band overlap | at least 0.30 step | 1.30 | 1.35 | 1.66 | model bench, ring sweep, schematic (A) |
-| Lock drift, last 8 reference cycles | at most 2 ps | 1.43 ps | 1.59 ps | 3.25 ps (unmet) | loop bench, transistor deck, schematic (B) |
-| Reference spur | at most -30 dBc | -38.4 dBc | -33.0 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
-| Model agreement, 15 ps reference step | at most 20% | 17.6% | 9.4% | 30.5% (unmet) | loop bench, transistor deck and model (B) |
+| Lock drift, last 8 reference cycles | at most 2 ps | 1.26 ps | 1.33 ps | 2.53 ps (unmet) | loop bench, transistor deck, schematic (B) |
+| Reference spur | at most -30 dBc | -38.4 dBc | -32.9 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
+| Model agreement, 15 ps reference step | at most 20% | 17.2% | 9.8% | 30.8% (unmet) | loop bench, transistor deck and model (B) |
 | Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic (B) |
 | Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 2.05 ps | 1.74 ps | model bench, estimate from ISF and .noise (C) |
 | Cold-start lock | at most 60 us | 13.6 us | 13.0 us | 12.5 us | model bench, RTL around the model (C) |
@@ -43,9 +43,8 @@ The runs behind the figures:
   signoff/aalu_relock.toml` at tt and ff, and in a `signoff sim` of it at ss.
   That run's enable generator had the clock select, which the ring sweep
   does not include.
-- (B) Loop bench runs of the present flow, the tt figures from one whole
-  bench run and the ss and ff main runs run on their own from each corner's
-  tracking runs.
+- (B) `signoff sim signoff/aalu_relock.toml loop --corner X` at tt, ss and
+  ff, the three run side by side.
 - (C) `signoff sim signoff/aalu_relock.toml model` at each corner.
 - (D) `python3 -m benches.logic.run` around the model's stored parameter
   sets.
