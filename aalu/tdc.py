@@ -118,6 +118,55 @@ def correlate(capa, capb):
             for frame in range(1, len(counts_a))]
 
 
+# DITHER AND THE MODEL'S RING
+
+DITHER_BITS = 4
+DITHER_CODES = 1 << DITHER_BITS
+DITHER_STEP = 1 / DITHER_CODES      # stop stretch of one code, in counts
+
+
+def dither_code(frame):
+    """The dither word of a frame: a four-bit frame counter read bit-reversed, as rtl/tdc_dither.sv."""
+    if frame is None or isinstance(frame, bool) or not isinstance(frame, int) or frame < 0:
+        raise CaptureError(f"frame {frame!r} is no frame number")
+    count = frame % DITHER_CODES
+    return sum((count >> bit & 1) << (DITHER_BITS - 1 - bit) for bit in range(DITHER_BITS))
+
+
+class GatedRing:
+    """The TDC as the model runs it: the ring settles a whole stage at every stop.
+
+    A window of length L read with dither code c advances the count by
+    floor(L / stage + c * DITHER_STEP + phase), so no residue carries to the
+    next window. phase is the part of a count that the decision at the stop
+    adds, a constant of the ring.
+    """
+
+    def __init__(self, count=0, phase=0.5):
+        if not 0 <= count < MODULUS:
+            raise CaptureError(f"count {count} is outside 0 to {MODULUS - 1}")
+        if not 0 <= phase < 1:
+            raise CaptureError(f"phase {phase} is not a fraction of a count")
+        self.count = int(count)
+        self.phase = float(phase)
+
+    def window(self, length_s, stage_s, code=0):
+        """Run the ring for one window; return the capture that it holds afterwards."""
+        if not stage_s or not stage_s > 0:
+            raise CaptureError(f"stage delay {stage_s!r}")
+        if length_s is None or not length_s >= 0:
+            raise CaptureError(f"window length {length_s!r}")
+        if not 0 <= code < DITHER_CODES:
+            raise CaptureError(f"dither code {code} is not {DITHER_BITS} bits wide")
+        steps = math.floor(length_s / stage_s + code * DITHER_STEP + self.phase)
+        self.count = (self.count + steps) % MODULUS
+        return encode(self.count)
+
+    def frame(self, length_a_s, length_b_s, stage_s, code):
+        """Windows A and B of one frame with one dither code; return (capa, capb)."""
+        return self.window(length_a_s, stage_s, code), self.window(length_b_s, stage_s, code)
+
+
 # SWEEP CHECK
 
 def unwrapped(counts):
@@ -264,15 +313,40 @@ def windows_text(lengths_a):
     return text
 
 
+DITHER_EDGE = 30e-12
+
+
+def dither_text(changes, codes):
+    """PWL sources dith0 to dith3: codes[k] from changes[k] on, code 0 before the first."""
+    if len(changes) != len(codes):
+        raise CaptureError(f"{len(changes)} dither changes against {len(codes)} codes")
+    text = ""
+    for bit in range(DITHER_BITS):
+        level = 0
+        points = ["0 0"]
+        for time, code in zip(changes, codes):
+            if not 0 <= code < 1 << DITHER_BITS:
+                raise CaptureError(f"dither code {code} is not {DITHER_BITS} bits wide")
+            new = code >> bit & 1
+            if new != level:
+                start = "0" if level == 0 else "{vddd}"
+                end = "{vddd}" if new else "0"
+                points.append(f"{time:.6e} {start} {time + DITHER_EDGE:.6e} {end}")
+                level = new
+        text += f"vdith{bit} dith{bit} 0 pwl(" + "\n+ ".join(points) + ")\n"
+    return text
+
+
 SAVED = (["v(en_a)", "v(en_b)"] + [f"v(a{bit})" for bit in range(WIDTH)] + [f"v(b{bit})" for bit in range(WIDTH)]
          + ["i(vsupply)", "i(vsensea)", "i(vsenseb)", "v(xtdc.en)", "v(xtdc.enb)", "v(xtdc.gate)"]
          + [f"v(xtdc.r{stage})" for stage in range(STAGES)])
 
 
-def run_text(stop, largest_step):
+def run_text(stop, largest_step, method=None):
     return (".control\n"
             f"save {' '.join(SAVED)}\n"
-            f"tran 1p {stop:.6e} 0 {largest_step:.6e}\n"
+            + (f"option method={method}\n" if method else "")
+            + f"tran 1p {stop:.6e} 0 {largest_step:.6e}\n"
             "set filetype=binary\n"
             "write tdc.raw\n"
             ".endc\n")
@@ -347,13 +421,17 @@ def stage_spacings(time, ring, enable, level, settle=100e-12):
     return np.array(spacings)
 
 
-def _one_run(folder, corner, lengths, stage):
+SWEEP_DITHER = DITHER_CODES - 1     # the latest stop, so the ready margin is the least
+
+
+def _one_run(folder, corner, lengths, stage, dither=SWEEP_DITHER):
     from aalu import spice
 
     _, stop = frame_starts(lengths)
     stop += 0.5e-9                  # the drivers delay the last odd edge past the last frame
+    text = windows_text(lengths) + dither_text([START / 5], [dither])
     spice.run(folder, "benches/tdc.sp", corner=corner,
-              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, 14 * stage / 50)})
+              extra={"windows.spice": text, "run.spice": run_text(stop, 14 * stage / 50)})
     return read_raw(Path(folder) / "tdc.raw")
 
 
@@ -363,8 +441,8 @@ def _shares(corner, processes):
     return [lengths[run::runs] for run in range(runs)]
 
 
-def characterise(corner=None, workdir=None, processes=2):
-    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
+def characterise(corner=None, workdir=None, processes=2, dither=SWEEP_DITHER):
+    """Sweep window A in quarter-count steps with B as in the loop and one dither code; return the TDC figures."""
     import resource
     from concurrent.futures import ThreadPoolExecutor
 
@@ -377,10 +455,12 @@ def characterise(corner=None, workdir=None, processes=2):
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, shares[run], stage), range(len(shares))))
+        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, shares[run], stage, dither),
+                      range(len(shares))))
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     figures = analyse(corner, workdir, processes)
+    figures["tdc_dither_code"] = dither
     figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
     return figures
 
@@ -461,8 +541,232 @@ def analyse(corner, workdir, processes=2):
     }
 
 
+# STEP BENCH
+# Window A is stepped against B by an eighth of a count every 64 frames
+# across two counts, with the loop's window timing and the dither word
+# stepped once a frame a little after the odd edge, as the logic does.
+
+FRAME = 12.8e-9                     # two reference cycles
+WINDOW = 800e-12                    # B, and A at the null
+A_TO_B = 3.2e-9                     # B opens eight ring periods after A
+DITHER_DELAY = 0.2e-9               # from the odd edge to a new dither word
+FRAMES_PER_STEP = 64
+OFFSETS = [(step - 8) / 8 for step in range(17)]      # A - B in counts
+LEAD_FRAMES = 2
+
+# The ring's edges set their own time steps. Through the hold the keepers
+# leave nothing to follow, so the limit is kept loose to hold the CPU time down.
+# With trap and steps of 30 to 50 ps while the ring runs, one run rang at a
+# window's start until the time step collapsed, so these runs use gear.
+LARGEST_STEP = 1e-9
+STEP_METHOD = "gear"
+
+
+def plan(processes, offsets=OFFSETS):
+    """A - B offsets of each run, in order, each run from its own start."""
+    runs = max(1, min(2, int(processes)))
+    size = math.ceil(len(offsets) / runs)
+    return [list(offsets[run * size:(run + 1) * size]) for run in range(runs)]
+
+
+def run_lengths(offsets, stage):
+    """A window lengths of one run: the lead-in frames, then 64 frames at each offset."""
+    lengths = [WINDOW] * LEAD_FRAMES
+    for offset in offsets:
+        lengths += [WINDOW + offset * stage] * FRAMES_PER_STEP
+    return lengths
+
+
+def step_windows_text(lengths_a):
+    """srca, srcb and the dither word: A of the given lengths, B of 800 ps 3.2 ns after each A."""
+    def pulse(name, node, opens):
+        points = ["0 0"]
+        for start, length in opens:
+            points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vddd}} "
+                          f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
+        return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
+
+    starts = [START + index * FRAME for index in range(len(lengths_a))]
+    text = pulse("vsrca", "srca", list(zip(starts, lengths_a)))
+    text += pulse("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
+    changes = [START / 5] + [start + A_TO_B + WINDOW + B_TO_ODD_EDGE + DITHER_DELAY for start in starts[:-1]]
+    text += dither_text(changes, [dither_code(frame) for frame in range(len(lengths_a))])
+    return text
+
+
+def _step_run(folder, corner, lengths):
+    from aalu import spice
+
+    stop = START + len(lengths) * FRAME
+    spice.run(folder, "benches/tdc.sp", corner=corner,
+              extra={"windows.spice": step_windows_text(lengths), "run.spice": run_text(stop, LARGEST_STEP, STEP_METHOD)}, timeout=5400)
+
+
+def frame_d(frames):
+    """D of every frame from its captures and the capture of B before it (None where it has none)."""
+    counts = []
+    invalid = 0
+    for frame in frames:
+        try:
+            counts.append((decode(frame["capa"]), decode(frame["capb"])))
+        except CaptureError:
+            invalid += 1
+            counts.append(None)
+    d = [None]
+    for index in range(1, len(frames)):
+        if counts[index] is None or counts[index - 1] is None:
+            d.append(None)
+        else:
+            d.append(wrap(2 * counts[index][0] - counts[index - 1][1] - counts[index][1]))
+    return d, invalid
+
+
+def step_errors(offsets, d, lengths_a, lengths_b, stage):
+    """(step, A - B from the windows, mean D) of every step, both in counts.
+
+    offsets names the step of every frame (None for a lead-in frame), d
+    holds D of every frame (None where it has none), and the windows are
+    measured at en_a and en_b.
+    """
+    import numpy as np
+
+    if not (len(offsets) == len(d) == len(lengths_a) == len(lengths_b)):
+        raise CaptureError("steps, D and window lengths differ in length")
+    if not stage or not stage > 0:
+        raise CaptureError(f"stage delay {stage!r}")
+    steps = []
+    for offset in dict.fromkeys(offset for offset in offsets if offset is not None):
+        frames = [index for index, value in enumerate(offsets) if value == offset]
+        values = [d[index] for index in frames]
+        if len(frames) < DITHER_CODES or any(value is None for value in values):
+            raise CaptureError(f"step {offset} has {len(frames)} frames or a frame without D")
+        measured = float(np.mean([lengths_a[index] - lengths_b[index] for index in frames])) / stage
+        steps.append((offset, measured, float(np.mean(values))))
+    if len(steps) < 2:
+        raise CaptureError("a sweep needs at least two steps")
+    return steps
+
+
+def ideal_steps(stage_s, phase=0.37, offsets=OFFSETS, dither=True):
+    """Error of the 64-frame mean of D at each step, for the bench's windows through GatedRing."""
+    ring = GatedRing(0, 0.5)
+    frame = 0
+    errors = []
+    for offset in offsets:
+        total = 0
+        before = encode(ring.count)
+        for _ in range(FRAMES_PER_STEP):
+            code = dither_code(frame) if dither else 0
+            capa, capb = ring.frame(WINDOW + (offset + phase) * stage_s, WINDOW + phase * stage_s, stage_s, code)
+            total += wrap(2 * decode(capa) - decode(before) - decode(capb))
+            before = capb
+            frame += 1
+        errors.append((offset, total / FRAMES_PER_STEP - offset))
+    return errors
+
+
+def step_bench(corner=None, workdir=None, processes=2, offsets=OFFSETS):
+    """Step A against B by an eighth of a count every 64 frames over two counts; return the figures."""
+    import resource
+    from concurrent.futures import ThreadPoolExecutor
+
+    from aalu import spice
+
+    corner = corner or spice.corner_name()
+    workdir = Path(workdir or spice.ROOT / "build" / "tdc_step" / corner)
+    stage = NOMINAL_STAGE[corner]
+    shares = plan(processes, offsets)
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        list(pool.map(lambda run: _step_run(workdir / f"run{run}", corner, run_lengths(shares[run], stage)),
+                      range(len(shares))))
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    figures = analyse_steps(corner, workdir, processes, offsets)
+    figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
+    return figures
+
+
+def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
+    """Step bench figures from the raw files of a finished run."""
+    import numpy as np
+
+    from aalu import spice
+
+    workdir = Path(workdir)
+    supply = spice.corners()[corner].get("params", {}).get("vddd", 1.2)
+    level = supply / 2
+    shares = plan(processes, offsets)
+
+    frame_steps, d, lengths_a, lengths_b, readies, spacings, loads, powers = [], [], [], [], [], [], [], []
+    stops = {code: [] for code in range(DITHER_CODES)}
+    invalid = 0
+    for run, share in enumerate(shares):
+        vectors = read_raw(workdir / f"run{run}" / "tdc.raw")
+        time = vectors["time"]
+        ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
+        frames = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(share))
+        readies.extend(frame["ready"] for frame in frames[1:])
+        spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
+
+        # stop delay from en_b to the footers by dither code
+        closes = _crossings(time, vectors["v(en_b)"], level, False)
+        footers = _crossings(time, vectors["v(xtdc.en)"], level, False)
+        for index, closed in enumerate(closes):
+            later = footers[footers > closed]
+            if len(later):
+                stops[dither_code(index)].append(later[0] - closed)
+
+        run_d, run_invalid = frame_d(frames)
+        invalid += run_invalid
+        d += run_d
+        for index, frame in enumerate(frames):
+            step = index - LEAD_FRAMES
+            frame_steps.append(share[step // FRAMES_PER_STEP] if step >= 0 else None)
+            lengths_a.append(frame["length_a"])
+            lengths_b.append(frame["length_b"])
+
+        inside = (time >= frames[0]["opens_a"]) & (time < frames[-1]["opens_a"])
+        powers.append(-np.trapezoid(vectors["i(vsupply)"][inside], time[inside]) * supply
+                      / (frames[-1]["opens_a"] - frames[0]["opens_a"]))
+
+        # enable load, bench wire included
+        for side in "ab":
+            for opens in _crossings(time, vectors[f"v(en_{side})"], level, True)[-DITHER_CODES:]:
+                inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
+                loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
+
+    stage = float(np.mean(spacings))
+    steps = step_errors(frame_steps, d, lengths_a, lengths_b, stage)
+    measured = np.array([step[1] for step in steps])
+    means = np.array([step[2] for step in steps])
+    gain = float(np.polyfit(measured, means, 1)[0])
+    worst = int(np.argmax(np.abs(means - measured)))
+    delays = np.array([np.mean(stops[code]) for code in range(DITHER_CODES)])
+    return {
+        "tdc_step_error_counts": float(np.max(np.abs(means - measured))),
+        "tdc_worst_step_counts": float(steps[worst][0]),
+        "tdc_offset_counts": float(np.mean(means - measured)),
+        "tdc_gain": gain,
+        "tdc_invalid_captures": invalid,
+        "tdc_ready_ns": min(readies) * 1e9,
+        "tdc_stage_ps": stage * 1e12,
+        "tdc_steps": len(steps),
+        "tdc_frames": len(d),
+        "tdc_power_mw": float(np.mean(powers)) * 1e3,
+        "tdc_enable_load_ff": max(loads) * 1e15,
+        "tdc_stop_delay_ps": delays[0] * 1e12,
+        "tdc_dither_range_counts": (delays[-1] - delays[0]) / stage,
+        "tdc_dither_largest_step_counts": float(np.max(np.diff(np.sort(delays)))) / stage,
+        "tdc_dither_smallest_step_counts": float(np.min(np.diff(np.sort(delays)))) / stage,
+    }
+
+
 if __name__ == "__main__":
     import sys
 
-    for name, value in characterise(sys.argv[1] if len(sys.argv) > 1 else None).items():
+    bench = step_bench if "--steps" in sys.argv[1:] else characterise
+    corners = [argument for argument in sys.argv[1:] if not argument.startswith("--")]
+    for name, value in bench(corners[0] if corners else None).items():
         print(f"{name} = {value}")

@@ -403,7 +403,8 @@ def test_tdc_ports_are_the_interface():
     start = text.index(".subckt tdc en_a")
     line = text[start:text.index("\n\n", start)].replace("\n+", " ")
     ports = line.split()[2:]
-    expected = ["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)] + ["vddd", "vss"]
+    expected = (["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)]
+                + [f"dith{bit}" for bit in range(4)] + ["vddd", "vss"])
     assert ports == expected
 
 
@@ -448,3 +449,192 @@ def test_stage_spacing_while_running_only():
     assert np.mean(spacings) == pytest.approx(40e-12, rel=0.02)
     with pytest.raises(tdc.CaptureError):
         tdc.stage_spacings(time, ring, np.zeros_like(time), 0.6)
+
+
+# DITHER
+
+def test_dither_word_is_a_reversed_frame_count():
+    assert [tdc.dither_code(frame) for frame in range(16)] == [0, 8, 4, 12, 2, 10, 6, 14, 1, 9, 5, 13, 3, 11, 7, 15]
+    assert tdc.dither_code(16) == 0 and tdc.dither_code(17) == 8
+    # every 2^n frames from an aligned start hold codes spread 16 / 2^n apart
+    for size in (2, 4, 8, 16):
+        for first in range(0, 64, size):
+            codes = sorted(tdc.dither_code(frame) for frame in range(first, first + size))
+            assert np.all(np.diff(codes) == 16 // size)
+    for bad in (-1, None, 1.5, True):
+        with pytest.raises(tdc.CaptureError):
+            tdc.dither_code(bad)
+
+
+def test_dither_sources_follow_the_codes():
+    text = tdc.dither_text([1e-9, 2e-9, 3e-9], [5, 4, 6])
+    lines = {line.split()[0]: line for line in text.replace("\n+", " ").splitlines()}
+    assert sorted(lines) == ["vdith0", "vdith1", "vdith2", "vdith3"]
+    # bit 0 rises at 1 ns and falls at 2 ns, bit 1 rises at 3 ns, bit 2 stays high from 1 ns, bit 3 never moves
+    assert "1.000000e-09 0 1.030000e-09 {vddd}" in lines["vdith0"]
+    assert "2.000000e-09 {vddd} 2.030000e-09 0" in lines["vdith0"]
+    assert "3.000000e-09 0 3.030000e-09 {vddd}" in lines["vdith1"]
+    assert "1.000000e-09 0 1.030000e-09 {vddd}" in lines["vdith2"]
+    assert "e-09" not in lines["vdith2"].replace("1.000000e-09 0 1.030000e-09", "")
+    assert lines["vdith3"].startswith("vdith3 dith3 0 pwl(0 0") and "e-09" not in lines["vdith3"]
+    with pytest.raises(tdc.CaptureError):
+        tdc.dither_text([1e-9], [16])
+    with pytest.raises(tdc.CaptureError):
+        tdc.dither_text([1e-9, 2e-9], [3])
+
+
+def test_step_bench_keeps_the_loop_timing():
+    lengths = tdc.run_lengths([0.5], 40e-12)
+    assert len(lengths) == tdc.LEAD_FRAMES + tdc.FRAMES_PER_STEP
+    assert lengths[-1] == pytest.approx(tdc.WINDOW + 20e-12)
+    text = tdc.step_windows_text(lengths[:3])
+    body = text.replace("\n+", " ")
+    for frame in range(3):
+        opens = tdc.START + frame * tdc.FRAME
+        assert f"{opens + tdc.A_TO_B:.6e} 0" in body
+        closes_b = opens + tdc.A_TO_B + tdc.WINDOW
+        assert f"{closes_b + tdc.EDGE:.6e} 0" in body
+    # frame 1 takes code 8 just after the odd edge of frame 0, clear of every window
+    change = tdc.START + tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE + tdc.DITHER_DELAY
+    assert f"{change:.6e} 0 {change + tdc.DITHER_EDGE:.6e} {{vddd}}" in [line for line in body.splitlines()
+                                                                         if line.startswith("vdith3")][0]
+    assert tdc.START + tdc.FRAME > change + tdc.DITHER_EDGE
+    assert tdc.plan(2) == [tdc.OFFSETS[:9], tdc.OFFSETS[9:]]
+
+
+# THE MODEL'S RING
+
+def test_gated_ring_known_counts():
+    # 40 ps a stage, half a count added at the stop, dither codes 0, 8 and 15
+    ring = tdc.GatedRing(count=100, phase=0.5)
+    windows = [(803e-12, 0), (803e-12, 8), (790e-12, 8), (790e-12, 15), (815e-12, 0), (0.0, 0)]
+    counts = [tdc.decode(ring.window(length, 40e-12, code)) for length, code in windows]
+    # floor(20.075 + 0.5), floor(20.075 + 1.0), floor(19.75 + 1.0), floor(19.75 + 1.4375), floor(20.375 + 0.5), 0
+    assert np.diff([100] + counts).tolist() == [20 - 112, 21, 20, 21, 20, 0]
+    assert counts == [8, 29, 49, 70, 90, 90]
+
+
+def test_gated_ring_frame_uses_one_code_for_both_windows():
+    ring = tdc.GatedRing(count=0, phase=0.5)
+    capa, capb = ring.frame(800e-12, 780e-12, 40e-12, 12)
+    # floor(20 + 0.75 + 0.5) and floor(19.5 + 0.75 + 0.5)
+    assert (tdc.decode(capa), tdc.decode(capb)) == (21, 41)
+
+
+def test_gated_ring_rejects_bad_inputs():
+    ring = tdc.GatedRing()
+    for length, stage, code in ((800e-12, 0.0, 0), (None, 40e-12, 0), (-1e-12, 40e-12, 0), (800e-12, 40e-12, 16)):
+        with pytest.raises(tdc.CaptureError):
+            ring.window(length, stage, code)
+    with pytest.raises(tdc.CaptureError):
+        tdc.GatedRing(count=112)
+    with pytest.raises(tdc.CaptureError):
+        tdc.GatedRing(phase=1.0)
+
+
+def test_common_dither_removes_the_dead_zone():
+    with_dither = tdc.ideal_steps(40e-12)
+    without = tdc.ideal_steps(40e-12, dither=False)
+    assert max(abs(error) for _, error in with_dither) <= tdc.DITHER_STEP + 1e-9
+    assert max(abs(error) for _, error in without) >= 0.5
+
+
+# STEP ERRORS
+
+def step_case(stage=40e-12, frames=16):
+    offsets, d, lengths_a, lengths_b = [None], [None], [800e-12], [800e-12]
+    for step in (-0.5, 0.0, 0.5):
+        for frame in range(frames):
+            offsets.append(step)
+            lengths_a.append(800e-12 + step * stage)
+            lengths_b.append(800e-12)
+            # D alternates between the counts either side of the step, so its mean is the step
+            low = math.floor(step)
+            d.append(low + (frame % 2 if step % 1 else 0))
+    return offsets, d, lengths_a, lengths_b, stage
+
+
+def test_step_errors_known_answer():
+    offsets, d, lengths_a, lengths_b, stage = step_case()
+    steps = tdc.step_errors(offsets, d, lengths_a, lengths_b, stage)
+    assert [step for step, _, _ in steps] == [-0.5, 0.0, 0.5]
+    for step, measured, mean in steps:
+        assert measured == pytest.approx(step)
+        assert mean == pytest.approx(step)
+
+
+def test_step_errors_show_a_doubled_or_swapped_d():
+    offsets, d, lengths_a, lengths_b, stage = step_case()
+    doubled = [None if value is None else 2 * value for value in d]
+    steps = tdc.step_errors(offsets, doubled, lengths_a, lengths_b, stage)
+    assert max(abs(mean - measured) for _, measured, mean in steps) == pytest.approx(0.5)
+    swapped = [None if value is None else -value for value in d]
+    steps = tdc.step_errors(offsets, swapped, lengths_a, lengths_b, stage)
+    assert max(abs(mean - measured) for _, measured, mean in steps) == pytest.approx(1.0)
+    # a stage delay half the true one doubles the measured step
+    steps = tdc.step_errors(offsets, d, lengths_a, lengths_b, stage / 2)
+    assert steps[0][1] == pytest.approx(-1.0)
+
+
+def test_step_errors_reject_missing_inputs():
+    offsets, d, lengths_a, lengths_b, stage = step_case()
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors(offsets, d[:-1], lengths_a, lengths_b, stage)
+    holed = list(d)
+    holed[5] = None
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors(offsets, holed, lengths_a, lengths_b, stage)
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors(offsets, d, lengths_a, lengths_b, 0.0)
+    short = step_case(frames=8)
+    with pytest.raises(tdc.CaptureError):
+        tdc.step_errors(*short)
+
+
+def test_frame_d_is_a_minus_b():
+    ring = tdc.GatedRing(count=30, phase=0.5)
+    frames = [{"capa": tdc.encode(30), "capb": tdc.encode(30)}]
+    for length_a, length_b in ((830e-12, 800e-12), (770e-12, 800e-12), (800e-12, 800e-12)):
+        capa, capb = ring.frame(length_a, length_b, 40e-12, 0)
+        frames.append({"capa": capa, "capb": capb})
+    d, invalid = tdc.frame_d(frames)
+    assert d == [None, 1, -1, 0] and invalid == 0
+    # A and B swapped turn the sign, and a capture with no ring state leaves D out
+    swapped = [{"capa": frame["capb"], "capb": frame["capa"]} for frame in frames]
+    assert tdc.frame_d(swapped)[0][1:] != d[1:]
+    frames[2]["capa"] = 0b0000000
+    d, invalid = tdc.frame_d(frames)
+    assert d == [None, 1, None, None] and invalid == 1
+
+
+# RTL DITHER
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_rtl_dither_matches_python(tmp_path):
+    bench = tmp_path / "bench.sv"
+    bench.write_text("""module bench;
+  logic clk = 0, rst_n = 0, enable = 0;
+  logic [3:0] dither;
+  tdc_dither dut (.clk(clk), .rst_n(rst_n), .enable(enable), .dither(dither));
+  always #5 clk = ~clk;
+  initial begin
+    #12 rst_n = 1;
+    @(negedge clk) enable = 1;
+    for (int frame = 0; frame < 40; frame++) begin
+      $display("%0d %0d", frame, dither);
+      @(negedge clk);
+    end
+    enable = 0;
+    @(negedge clk) $display("off %0d", dither);
+    $finish;
+  end
+endmodule
+""")
+    image = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(ROOT / "rtl" / "tdc_dither.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    lines = output.splitlines()
+    results = dict(tuple(map(int, line.split())) for line in lines if line[:1].isdigit())
+    assert results == {frame: tdc.dither_code(frame) for frame in range(40)}
+    assert "off 0" in lines
