@@ -95,54 +95,21 @@ xpo  q     held  vddd  vddd sg13_lv_pmos w=0.6u l=0.13u   $ drives the logic inp
 xno  q     held  vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
-* STOP STRETCH GATE
-* Takes the place of the first inverter of an enable chain. The pull-up
-* follows stopped alone, so the ring starts as soon as the NOR falls, and the
-* pull-down needs late as well, so the ring stops only when late rises. The
-* output floats high between the two, never longer than about one count.
-.subckt tdc_stretch_gate y stopped late vddd vss wp=2.24u wn=2.96u
-xp  y   stopped vddd vddd sg13_lv_pmos w={wp} l=0.13u
-xnl y   late    mid  vss  sg13_lv_nmos w={wn} l=0.13u    $ late arrives last, so it sits at the output
-xns mid stopped vss  vss  sg13_lv_nmos w={wn} l=0.13u
-.ends
-
-* DITHER LOAD
-* One unit of load on late. A PMOS gate held in inversion is the capacitor,
-* so the step scales with the ring's own devices over the corners. The NMOS
-* switch passes late's rising edge up to about 0.75 V, which covers the
-* threshold of the stretch gates.
-.subckt tdc_dither_load node bit vddd vss units=1
-xsw  node  bit   store vss  sg13_lv_nmos w={0.29u*units} l=0.13u   $ 15 units stretch the stop by 15/16 of a count at tt
-xcap vddd  store vddd  vddd sg13_lv_pmos w={0.29u*units} l=0.13u
-.ends
-
 .subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
-+ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 dith0 dith1 dith2 dith3 vddd vss
++ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
 
 * ENABLE
 * The footers (en) take three inversions after the NOR and the headers (enb)
 * two, sized so that both edges arrive within 5 ps of each other at every
 * corner. A skew between them shifts a window by the direction of the stage
-* that is due to switch. The first stage of each chain is a stretch gate.
+* that is due to switch.
 xstop  stopped en_a en_b  vddd vss sg13g2_nor2_2
-xen1   enx1    stopped late vddd vss tdc_stretch_gate wp=2.24u wn=2.96u   $ inv_2 pull-up, series pull-down twice as wide
+xen1   enx1    stopped    vddd vss sg13g2_inv_2
 xen2   enx2    enx1       vddd vss sg13g2_inv_4
 xen3   en      enx2       vddd vss sg13g2_inv_8      $ 28 um of footers
-xenb1  enbx1   stopped late vddd vss tdc_stretch_gate wp=3.36u wn=4.44u  $ the three-unit inverter that sets the skew
+xenb1  enbx1   stopped    vddd vss sg13g2_inv_2
+xenb1p enbx1   stopped    vddd vss sg13g2_inv_1      $ with xenb1, a three-unit inverter that sets the skew
 xenb2  enb     enbx1      vddd vss sg13g2_inv_16     $ 56 um of headers
-
-* STOP DITHER
-* late is a second NOR of the windows. It is as strong as the first and
-* carries half its load, so on its own it would rise before stopped. Seven
-* units that are always on set it just after stopped, so the lowest codes are
-* not lost under stopped's own edge. The dither word adds 0 to 15 units, which
-* stretches the stop of both windows of a frame by the same step.
-xlate  late    en_a en_b  vddd vss sg13g2_nor2_2
-xdl0   late dith0 vddd vss tdc_dither_load units=1
-xdl1   late dith1 vddd vss tdc_dither_load units=2
-xdl2   late dith2 vddd vss tdc_dither_load units=4
-xdl3   late dith3 vddd vss tdc_dither_load units=8
-xdlb   late vddd  vddd vss tdc_dither_load units=7
 
 * RING
 xs0 r6 r0 h0 en enb vddd vss tdc_stage

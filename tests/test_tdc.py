@@ -403,8 +403,7 @@ def test_tdc_ports_are_the_interface():
     start = text.index(".subckt tdc en_a")
     line = text[start:text.index("\n\n", start)].replace("\n+", " ")
     ports = line.split()[2:]
-    expected = (["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)]
-                + [f"dith{bit}" for bit in range(4)] + ["vddd", "vss"])
+    expected = ["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)] + ["vddd", "vss"]
     assert ports == expected
 
 
@@ -466,23 +465,6 @@ def test_dither_word_is_a_reversed_frame_count():
             tdc.dither_code(bad)
 
 
-def test_dither_sources_follow_the_codes():
-    text = tdc.dither_text([1e-9, 2e-9, 3e-9], [5, 4, 6])
-    lines = {line.split()[0]: line for line in text.replace("\n+", " ").splitlines()}
-    assert sorted(lines) == ["vdith0", "vdith1", "vdith2", "vdith3"]
-    # bit 0 rises at 1 ns and falls at 2 ns, bit 1 rises at 3 ns, bit 2 stays high from 1 ns, bit 3 never moves
-    assert "1.000000e-09 0 1.030000e-09 {vddd}" in lines["vdith0"]
-    assert "2.000000e-09 {vddd} 2.030000e-09 0" in lines["vdith0"]
-    assert "3.000000e-09 0 3.030000e-09 {vddd}" in lines["vdith1"]
-    assert "1.000000e-09 0 1.030000e-09 {vddd}" in lines["vdith2"]
-    assert "e-09" not in lines["vdith2"].replace("1.000000e-09 0 1.030000e-09", "")
-    assert lines["vdith3"].startswith("vdith3 dith3 0 pwl(0 0") and "e-09" not in lines["vdith3"]
-    with pytest.raises(tdc.CaptureError):
-        tdc.dither_text([1e-9], [16])
-    with pytest.raises(tdc.CaptureError):
-        tdc.dither_text([1e-9, 2e-9], [3])
-
-
 def test_step_bench_keeps_the_loop_timing():
     lengths = tdc.run_lengths([0.5], 40e-12)
     assert len(lengths) == tdc.LEAD_FRAMES + tdc.FRAMES_PER_STEP
@@ -494,11 +476,8 @@ def test_step_bench_keeps_the_loop_timing():
         assert f"{opens + tdc.A_TO_B:.6e} 0" in body
         closes_b = opens + tdc.A_TO_B + tdc.WINDOW
         assert f"{closes_b + tdc.EDGE:.6e} 0" in body
-    # frame 1 takes code 8 just after the odd edge of frame 0, clear of every window
-    change = tdc.START + tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE + tdc.DITHER_DELAY
-    assert f"{change:.6e} 0 {change + tdc.DITHER_EDGE:.6e} {{vddd}}" in [line for line in body.splitlines()
-                                                                         if line.startswith("vdith3")][0]
-    assert tdc.START + tdc.FRAME > change + tdc.DITHER_EDGE
+    # the odd edge of every frame comes before the next A opens
+    assert tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE < tdc.FRAME
     assert tdc.plan(2) == [tdc.OFFSETS[:9], tdc.OFFSETS[9:]]
 
 
@@ -533,8 +512,8 @@ def test_gated_ring_rejects_bad_inputs():
 
 
 def test_common_dither_removes_the_dead_zone():
-    with_dither = tdc.ideal_steps(40e-12)
-    without = tdc.ideal_steps(40e-12, dither=False)
+    with_dither = tdc.ideal_steps(40e-12, dither=True)
+    without = tdc.ideal_steps(40e-12)
     assert max(abs(error) for _, error in with_dither) <= tdc.DITHER_STEP + 1e-9
     assert max(abs(error) for _, error in without) >= 0.5
 

@@ -143,6 +143,54 @@ Every limit is checked at every corner: no missing and no repeated count,
 no capture that decodes to no ring state, ready at least 2 ns before the
 odd edge, and at most 4 CPU minutes a corner.
 
+Step bench
+----------
+
+``aalu.tdc.step_bench(corner, workdir, processes=2)`` runs the same deck
+with the loop's window timing. A and B open 3.2 ns apart, B lasts 800 ps
+and A about 20 counts at tt, frames repeat every 12.8 ns, and the odd edge
+is taken 2.8 ns after B closes. A is stepped against B from -1 to +1 count
+in eighths of the corner's nominal count, 64 frames a step, 17 steps. The
+steps are split over two runs side by side (9 and 8 steps), each from index
+0 with two lead-in frames at A = B. Each run is one transient with gear and
+a largest step of 1 ns, which the ring's edges cut to 30 to 50 ps while it
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``tdc_step_error_counts``
+     - Largest difference over the steps between the 64-frame mean of D
+       and A - B from the 50% crossings of ``en_a`` and ``en_b`` over the
+       stage delay
+   * - ``tdc_gain``, ``tdc_offset_counts``
+     - Slope of the mean of D against A - B, and their mean difference
+   * - ``tdc_ready_ns``
+     - Least time over all frames from the last change of any capture bit
+       to the odd edge
+   * - ``tdc_stage_ps``
+     - Mean spacing of successive stage edges, from 100 ps after each start
+   * - ``tdc_invalid_captures``
+     - Captures that decode to no ring state
+   * - ``tdc_power_mw``, ``tdc_enable_load_ff``, ``cpu_s``
+     - As in the sweep, the power over the whole run
+
+The limits are a step error of at most a quarter of a count and ready at
+least 2 ns before the odd edge at every corner. The TDC in the design
+settles its stage at every stop, so without a dither its mean of D can
+only move in whole counts. ``aalu.tdc.ideal_steps`` puts the bench's
+windows through ``GatedRing`` and errs by 0.5 to 0.88 count without a
+dither and by none with the dither of attempt 13. The step bench has not
+been run on the TDC in the design.
+
+``GatedRing`` in ``aalu/tdc.py`` is the model's form of this TDC. Each
+window advances the count by floor(L / stage + c / 16 + phase), where c is
+the dither code (0 in the design) and phase is a constant of the ring, so
+no residue carries to the next window. The model in ``aalu/model.py``
+still carries its residue and does not use it yet.
+
 Measured figures
 ----------------
 
@@ -222,6 +270,10 @@ B closed (margin 1.98 ns), and a sweep of 28 lengths from 14 counts, with
 Limits of this cut
 ------------------
 
+- Each window still reads floor(L / stage + c), so D has the dead zone of
+  DR-64, one count wide. The common stop dither of attempt 13 met the step
+  error at tt but not the ready margin, and lost the ss margin of the
+  sweep.
 - The ss margin is met by the sweep but not in every window that can
   occur. Its worst case comes from a stage frozen close to its tap's trip
   point, which is a metastable decision, so other sweeps find later
@@ -302,6 +354,58 @@ sweeps before the final one had 28 to 36 lengths from 14 counts and
     period (13 missing and 14 repeated counts) and the capture gate's hold
     margin fell to 97 ps. Dropped.
 
+13. A stop stretch common to both windows, stepped by a dither word once a
+    frame, so that A + B moves from frame to frame while A - B does not
+    (DR-72). A second nor2_2 of the windows (``late``) carried 7 fixed and
+    0 to 15 switched units of load, each unit an NMOS switch and a PMOS
+    gate capacitor of 0.29 um. The first inverter of each enable chain
+    became a gate whose pull-up follows ``stopped`` alone and whose series
+    pull-down also needs ``late``, so the start was not delayed. The word
+    (ports ``dith0`` to ``dith3``) came from a bit-reversed frame counter
+    (``rtl/tdc_dither.sv``) and changed 0.2 ns after each odd edge.
+
+    On the step bench at tt the 64-frame mean of D followed A - B within
+    0.22 count against 0.25 (gain 0.93, offset +0.04 count), and no capture
+    decoded to no ring state. Two frames of 1090 were ready only 1.93 and
+    1.98 ns before the odd edge, against 2 ns, so the attempt missed at tt
+    and was not run at ss or ff. In both frames (code 14) tap 0 settled
+    its frozen stage 0.56 to 0.60 ns after B closed and the counter bits
+    followed 0.82 to 0.88 ns after. The stretch spanned 0.89 count over the
+    15 code steps (single steps 0.048 to 0.071 count, against 0.0625), so
+    the gain fell short of 1. At code 0 the stop came 236 ps after ``en_b``
+    fell, about 29 ps later than without the stretch gates. A count was
+    41.7 ps, vddd power 0.20 mW, the enable load 19.7 fF and the bench
+    4527 CPU seconds. Because the dither spreads the stop phase densely,
+    the bench reaches the slow tail of the tap decision that the sweep's
+    18 windows do not.
+
+    The sweep was rerun with the stretcher at code 15, the latest stop.
+    At tt and ff it met every limit (no missing or repeated count, ready
+    2.18 and 2.42 ns, 183 and 167 CPU seconds, capture hold margin 236 and
+    174 ps). At ss it read no missing or repeated count but was ready only
+    1.72 ns before the odd edge, and a tap still settling from A's stop
+    moved 59 ps before the capture gate closed, in the first frame of a
+    run (hold margin -69 ps against 287 ps). The enable load rose from 12.1 to
+    18.8, 18.1 and 19.5 fF (tt, ss, ff) and the loop-frame power to 0.21,
+    0.16 and 0.27 mW. The attempt is not taken, because it loses the ss
+    margin that the design meets, and its netlist is in the project's
+    history. A dither needs a faster tap decision first (see the ss
+    margin under limits of this cut), and a stretch that costs less than
+    the 29 ps at code 0.
+
+    The stretch was tried five other ways on a 13-frame bench at tt
+    before the one above. Fed from a nor2_1 with no restoring stage,
+    ``late`` rose so slowly that the stop came 64 ps later at code 0.
+    Restored by inv_2 and inv_4 it came 43 ps later and skewed ``en``
+    against ``enb`` by 12 ps. A pull-down on ``stopped`` held by a delayed
+    NOR cost 83 ps, because the NOR's series pull-up only starts once the
+    hold releases. Delaying the gates of the NOR's series pull-ups through
+    pass gates onto the dither load cost 51 to 66 ps and stretched A's
+    stop by 29 ps and B's by 37 ps over the codes, because the two devices
+    sit at different places in the stack. With no fixed load on ``late``
+    the stop cost 20 ps, but codes 0 to 5 were lost under ``stopped``'s own
+    edge (0.74 count over the codes).
+
 Design failures
 ---------------
 
@@ -358,5 +462,10 @@ Design failures
   the same windows errs by 0.36, 0.22 and 0.97 count. The fix is a dither
   common to A and B (a stop delay stepped every frame and shared by both
   windows, so that A + B moves and A - B does not), which needs a port
-  from the logic and is not built. The ring of that attempt is in the
-  project's history.
+  from the logic. The ring of that attempt is in the project's history,
+  and the dither was built as attempt 13.
+- The first step bench runs used trap with a largest step of 1 ns. One run
+  rang at a window's start until the time step collapsed (5.24 us into
+  the second run at tt). The step bench now runs gear.
+- A step bench run took longer than the 1800 s that ``aalu.spice.run``
+  allows by default and was stopped. Its runs now get 5400 s.
