@@ -126,7 +126,7 @@ DITHER_STEP = 1 / DITHER_CODES      # stop stretch of one code, in counts
 
 
 def dither_code(frame):
-    """The dither word of a frame: a four-bit frame counter read bit-reversed, as rtl/tdc_dither.sv."""
+    """The dither word of a frame: a four-bit frame counter read bit-reversed."""
     if frame is None or isinstance(frame, bool) or not isinstance(frame, int) or frame < 0:
         raise CaptureError(f"frame {frame!r} is no frame number")
     count = frame % DITHER_CODES

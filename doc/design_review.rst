@@ -734,7 +734,8 @@ stands in ``signoff/pending``.
        taken: its bench missed every limit and tore captures, and its step
        error comes partly from the measurement itself (DR-72).
      - The attempt's TDC step bench at tt, ss and ff (not in CI). The TDC in
-       the design is unchanged. Listed under ``tdc_dead_zone``.
+       the design is unchanged, and the step bench has not been run on it.
+       Listed under ``tdc_dead_zone``.
    * - DR-65
      - Window A misses the injection. One fixed ring edge cannot time A and
        the release at both lock points, 200 ps apart, and the injection's
@@ -821,7 +822,11 @@ stands in ``signoff/pending``.
      - A dither common to A and B, for example a stop delay stepped every
        frame and shared by both windows, so that A + B moves and A - B does
        not. It needs a port from the logic.
-     - None yet. Listed under ``tdc_dead_zone``.
+     - Built and run, not taken (TDC notes, attempt 13). On the step bench
+       at tt the mean of D followed A - B within 0.22 count, but two frames
+       were ready only 1.93 ns before the odd edge, and the sweep at ss lost
+       its ready margin (1.72 ns) and capture hold (-69 ps). Listed under
+       ``tdc_dead_zone``.
    * - DR-73
      - The lock-phase sample sits 13 ps (ss, pw 3) to 28 ps (ff, pw 1) from a
        ring edge and drives the clock select with no retiming, so a change of

@@ -1,6 +1,5 @@
 import math
 import random
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -161,7 +160,6 @@ def test_garbled_frame_raises_in_correlator():
 
 # RTL AGAINST PYTHON
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 def test_rtl_decode_matches_python(tmp_path):
     bench = tmp_path / "bench.sv"
     bench.write_text("""module bench;
@@ -584,36 +582,3 @@ def test_frame_d_is_a_minus_b():
     frames[2]["capa"] = 0b0000000
     d, invalid = tdc.frame_d(frames)
     assert d == [None, 1, None, None] and invalid == 1
-
-
-# RTL DITHER
-
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-def test_rtl_dither_matches_python(tmp_path):
-    bench = tmp_path / "bench.sv"
-    bench.write_text("""module bench;
-  logic clk = 0, rst_n = 0, enable = 0;
-  logic [3:0] dither;
-  tdc_dither dut (.clk(clk), .rst_n(rst_n), .enable(enable), .dither(dither));
-  always #5 clk = ~clk;
-  initial begin
-    #12 rst_n = 1;
-    @(negedge clk) enable = 1;
-    for (int frame = 0; frame < 40; frame++) begin
-      $display("%0d %0d", frame, dither);
-      @(negedge clk);
-    end
-    enable = 0;
-    @(negedge clk) $display("off %0d", dither);
-    $finish;
-  end
-endmodule
-""")
-    image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(ROOT / "rtl" / "tdc_dither.sv")],
-                   check=True, capture_output=True, text=True)
-    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    lines = output.splitlines()
-    results = dict(tuple(map(int, line.split())) for line in lines if line[:1].isdigit())
-    assert results == {frame: tdc.dither_code(frame) for frame in range(40)}
-    assert "off 0" in lines

@@ -362,7 +362,7 @@ sweeps before the final one had 28 to 36 lengths from 14 counts and
     became a gate whose pull-up follows ``stopped`` alone and whose series
     pull-down also needs ``late``, so the start was not delayed. The word
     (ports ``dith0`` to ``dith3``) came from a bit-reversed frame counter
-    (``rtl/tdc_dither.sv``) and changed 0.2 ns after each odd edge.
+    and changed 0.2 ns after each odd edge.
 
     On the step bench at tt the 64-frame mean of D followed A - B within
     0.22 count against 0.25 (gain 0.93, offset +0.04 count), and no capture
@@ -389,7 +389,7 @@ sweeps before the final one had 28 to 36 lengths from 14 counts and
     18.8, 18.1 and 19.5 fF (tt, ss, ff) and the loop-frame power to 0.21,
     0.16 and 0.27 mW. The attempt is not taken, because it loses the ss
     margin that the design meets, and its netlist is in the project's
-    history. A dither needs a faster tap decision first (see the ss
+    history with the frame counter. A dither needs a faster tap decision first (see the ss
     margin under limits of this cut), and a stretch that costs less than
     the 29 ps at code 0.
 
