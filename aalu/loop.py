@@ -98,10 +98,16 @@ class LoopError(RuntimeError):
 
 
 def waveforms(path):
+    """Columns of a loop run by name. ngspice now and then writes one time point twice,
+    so the last row of a repeated time is kept, and a time that runs back is an error."""
     time, data = spice.read_wrdata(path)
     if data.shape[1] != len(COLUMNS):
         raise LoopError(f"{path}: {data.shape[1]} columns, expected {len(COLUMNS)}")
-    return time, {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    steps = np.diff(time)
+    if np.any(steps < 0):
+        raise LoopError(f"{path}: time runs back at {time[1:][steps < 0][0]:.6e} s")
+    keep = np.append(steps > 0, True)
+    return time[keep], {name: data[keep, index] for index, name in enumerate(COLUMNS)}
 
 
 def wrap(value, period):

@@ -91,6 +91,31 @@ def test_waveforms_rejects_a_wrong_column_count(tmp_path):
         loop.waveforms(path)
 
 
+
+def wrdata_rows(times, first_values):
+    """wrdata rows of the loop's columns: each column's time and value, the first column given."""
+    rows = []
+    for time, value in zip(times, first_values):
+        values = [value] + [float(k) for k in range(1, len(loop.COLUMNS))]
+        rows.append([item for v in values for item in (time, v)])
+    return np.array(rows)
+
+
+def test_waveforms_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, wrdata_rows([0.0, 1e-9, 1e-9, 3e-9], [0.1, 0.2, 0.7, 0.4]))
+    time, wave = loop.waveforms(path)
+    assert time.tolist() == [0.0, 1e-9, 3e-9]
+    assert wave["v(ref)"].tolist() == [0.1, 0.7, 0.4]
+    assert wave["v(capb9)"].tolist() == [float(len(loop.COLUMNS) - 1)] * 3
+
+
+def test_waveforms_rejects_a_time_that_runs_back(tmp_path):
+    path = tmp_path / "loop.txt"
+    np.savetxt(path, wrdata_rows([0.0, 2e-9, 1e-9], [0.1, 0.2, 0.3]))
+    with pytest.raises(loop.LoopError, match="runs back"):
+        loop.waveforms(path)
+
 # REFERENCE STEP AGAINST THE MODEL
 
 def unit_slope_fit(slope=1.0, advance=0.0, period=loop.T0):

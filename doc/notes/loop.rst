@@ -366,6 +366,10 @@ by fewer or shorter runs.
 Failures met
 ------------
 
+- An ss tracking run with the product logic in the deck stopped the bench in
+  its analysis, because ngspice wrote one time point (312.17 ns) twice and
+  the crossing search needs a time that rises strictly. The bench now keeps
+  the last row of a repeated time and stops only on a time that runs back.
 - The free run's null put the ss main run 0.18% off the locked ring's null,
   so every injection made an 11.5 ps step and the spur came to -25.4 dBc. The
   free run reads the period 6 to 12 ns after the wake, while the ring speeds
