@@ -805,3 +805,26 @@ Product logic in the loop deck (not in the design)
   releases the divider on its first injection (DR-76 to DR-79). Icarus in
   d_cosim stops advancing when a vector is wider than 32 bits. The design is
   in the project's history.
+- The fast ring came from BAND's reset value of 32. A set band bit opens its
+  bank switch, and the drain of the open 32-unit switch was coupled up
+  through its 104 fF bank capacitor by the deck's supply step, to 2.04 V
+  from 2 ns on and still 2.03 V at the wake (1.7 to 1.9 V with the ring
+  running). With BAND reset to 0 the drain sits at -0.05 V at the wake. Free
+  runs at tt (band 35, code 24, no injection, schematic) gave 401.14 ps with
+  ``loop_logic``, 394.08 ps with ``relock_logic`` and BAND reset 32, and
+  401.33 ps with BAND reset 0.
+- A second attempt ran ``relock_logic`` in both decks in manual mode, BAND
+  reset to 0 and the hold open until the first clk78 edge after reset, with a
+  bench-side driver that writes CONTROL, INTEGRATOR, BAND and PULSE_WIDTH one
+  write a clk78 cycle and closes the hold on edge 5, so that the injection
+  and the release land on the edges that ``loop_logic`` gives. The logic
+  bench kept 0 failures of 46 (cold lock 13.0 us, wake 1.66 us) and the
+  correlator fault was still caught. The tt loop bench gave 1.98 ps of lock
+  drift against 2 ps (1.43 ps with ``loop_logic`` in the same flow), -38.5
+  dBc and 17.9% agreement in 3990 CPU seconds, and why the drift rose by
+  0.55 ps is not found. The ss bench stopped in a tracking run's analysis
+  on a time point that ngspice wrote twice (loop notes), and ff was not run.
+  The behavioural loop locked from tref 1.62 ns, but from 1.65 ns it took
+  the other lock phase, and its test left 5.0 ps of correction against 4 ps.
+  It is not taken, because its lock row at tt has no margin and ss and ff
+  are not run. The design is in the project's history.
