@@ -795,11 +795,14 @@ stands in ``signoff/pending``.
      - moderate
      - ``relock_logic`` runs in d_cosim with one input and one output vector,
        and a bench-side driver writes the start values through the register
-       port, ending in a direct start (CONTROL bit 8).
-     - Built and run in both loop decks, not yet taken, because the deck's
-       free-running ring then ran 1.8 to 2.3% faster at tt and ss for a
-       reason not found and the direct start has the faults DR-76 to DR-79.
-       Listed under ``deck_product_logic`` and ``loop_register_presets``.
+       port in manual mode. BAND resets to 0, because a reset of 32 held the
+       largest bank switch open through the supply step and ran the ring
+       1.8% fast at tt. The first attempt's direct start (CONTROL bit 8) is
+       not in the design.
+     - The loop bench at tt, 1.98 ps of lock drift and -38.5 dBc, and the
+       driver cases in ``tests/test_rtl.py``. ss and ff are not run with it,
+       and the sequencer stays in manual mode, so the lock detector is not
+       closed around transistors. Listed under ``deck_product_logic``.
    * - DR-71
      - The reference step comes inside the lock point's settling, and the
        model is fitted at 100 uA while the loop runs at the bias block's

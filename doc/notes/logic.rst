@@ -425,9 +425,11 @@ standby pin is held low by a source in ``benches/loop_logic_pins.spice``.
 
 The register driver is bench-side and writes the deck's start as a user
 would, one port write a clk78 cycle, in manual mode. A CONTROL write
-presented in cycle n reaches the pins on edge n + 1, so every pin moves on
-the same logic edge as the preset pins of the earlier first-cut top level
-did, and the loop bench's start timing is unchanged.
+presented in cycle n reaches the pins on edge n + 1. The injection and the
+divider release move on the same logic edges as with the first-cut top
+level's preset pins, so the loop bench's start timing is unchanged, and the
+hold closes one cycle later (edge 5), 85 ns before the ring wakes. A control
+step in the same cycle as another goes out as one CONTROL write.
 
 .. list-table::
    :header-rows: 1
@@ -439,13 +441,13 @@ did, and the loop bench's start timing is unchanged.
    * - 1
      - INTEGRATOR: the start code (its code is out on edge 4)
    * - 2
-     - PULSE_WIDTH: pw for both gears
-   * - 3
-     - CONTROL: hold closed
-   * - 4
      - BAND
+   * - 3
+     - PULSE_WIDTH: pw for both gears
+   * - 4
+     - CONTROL: hold closed
    * - 5 to 7
-     - reads of INTEGRATOR, PULSE_WIDTH and BAND, compared two cycles
+     - reads of INTEGRATOR, BAND and PULSE_WIDTH, compared two cycles
        later (``read_back``)
    * - ``inject_after``, ``release_cycles``, ``track_after``
      - CONTROL: injection on, divider reset low, track gear
@@ -489,8 +491,8 @@ deck.
      - 2, 7, 4
      - gear gains and dump length
 
-A control step may not come before cycle 4, because the start values would
-then be held back.
+A control step may not come before cycle 4, because a CONTROL write takes
+the port first and would hold the start values back.
 
 Top-level nodes
 ---------------
@@ -543,44 +545,67 @@ and window B on counts 7 and 8 after the release injection, qualified by
 clk78 sampled at count 12.
 
 ``benches/loop_behavioural.sp`` starts at band 37, code 36.5 and
-vtune 1.579 V, which is about 8 codes (0.5%) fast, with the first edge at
-``tref`` = 1.9 ns, and runs 1.1 us. Results are from the behavioural blocks
-at tt, run by ``test_behavioural_loop_locks`` through ``aalu.cosim.run_loop``
-with the capacitive lane stand-in:
+vtune 1.579 V, which is about 8 codes (0.5%) fast, and runs 1.1 us. The
+ring, the buffers and the divider wake at 41 ns, after the BAND write,
+with a kick, as in the transistor deck. The first reference edge is at
+``tref`` = 1.62 ns (``aalu.cosim.BEHAVIOURAL_TREF``). The table gives the
+figures that the deck prints, from the behavioural blocks at tt, with the
+capacitive lane stand-in (``test_behavioural_loop_locks``) and with the
+HBT lane fixture (``make loop-behavioural``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - phase error at the first injection, from the settled phase
-     - 106 degrees
-   * - phase capture
-     - 4 reference cycles
-   * - correction per injection (A minus B), first frame
-     - 32.3 ps
-   * - correction per injection, last 8 frames
-     - 1.7 ps
-   * - correction under 8 ps from
-     - 0.37 us after the first window
-   * - reference-to-ring delay within 3 ps of its settled 161.5 ps from
-     - 0.60 us after the first injection (93 cycles)
-   * - delay change over the last 20 cycles
-     - 0.13 ps per cycle
-   * - final code and vtune
-     - 28.3, 1.450 V
-   * - run time
-     - 100 s
+     - Stand-in
+     - Fixture
+   * - ``initial_phase_error_deg``, from the settled phase
+     - 128.6
+     - -51.7
+   * - ``settled_delay_ps``
+     - 295.3
+     - 139.0
+   * - ``correction_first_ps``, A minus B in the first frame
+     - 56.4
+     - 35.8
+   * - ``correction_end_ps``, last 8 frames
+     - 5.0
+     - -1.0
+   * - ``frequency_lock_us``
+     - 0.60
+     - 0.40
+   * - ``lock_time_us``, delay within 3 ps of its settled value
+     - 0.63
+     - 0.57
+   * - ``drift_ps_per_cycle``, last 20 cycles
+     - 0.01
+     - 0.005
+   * - ``code_end``, ``vtune_end``
+     - 22.8, 1.364 V
+     - 28.7, 1.456 V
+   * - CPU time
+     - 130 s
+     - 303 s
 
-The correction fell by 30.6 ps over 8.2 codes, 3.7 ps per code against the
-4.06 ps worked out above.
+The stand-in misses one check of ``test_behavioural_loop_locks``: 5.0 ps of
+correction is left at the end against 4 ps, inside D's dead zone of about
+one LSB (Limits). The ring there settles at the other of the two lock
+phases, half a period from the fixture's (below).
 
 The shorting switch is symmetric, so the ring can lock at either of two
-phases half a period apart. From ``tref`` = 1.6 ns it settles 200 ps away,
-where the injection lies 690 ps into the 800 ps window A instead of 470 ps.
-The pulse then touches the closing edge of A, and the loop settles about two
-codes higher (30.3). Centring the injection in A is the aligner's job.
+phases half a period apart. Which one it takes depends on the phase at the
+first injection, and the capture boundary lies close to the start. With the
+fixture the first injection at ``tref`` = 1.65 ns (79 degrees from the
+fixture's lock phase) already took the other phase, where D reads the wrong
+side. The code then rose from 36.5 to 40.1 with 14.9 ps of correction left.
+Centring the injection in A is the aligner's job, which the manual start
+does not run.
 
+Before the ring woke late, it ran from the supply step at the reset band
+until the BAND write, so its phase at the first injection followed the
+write's cycle. With the band written in cycle 2, ``tref`` = 1.54 ns gave
+117.7 degrees with the stand-in and passed every check (1.2 ps left, code
+21.1), but the fixture run took the other phase (code 39.9, 8.3 ps left).
 
 Logic bench
 -----------
@@ -757,12 +782,15 @@ Limits
 
 - The track gear and the dump path are checked in Icarus only. The
   behavioural loop runs the acquire gear.
-- The behavioural loop uses the capacitive lane stand-in from
-  ``aalu.cosim.lane_load_text``. With the HBT fixture from
-  ``benches/lane_load.spice`` the 0.9 us run took 244 s instead of 80 s. It
-  locks there too (correction 40.7 ps down to 5.9 ps, final code 27.7), but
-  the heavier buffer load moves the measured phase, and the same ``tref``
-  gives a phase error of only 28 degrees.
+- The loop decks hold the sequencer in its manual state, so the lock
+  detector, the band search, pretune, the aligner and the counter are not
+  closed around transistors. A start that hands the deck over to the
+  sequencer needs the aligner's release (DR-76 to DR-79).
+- ``test_behavioural_loop_locks`` uses the capacitive lane stand-in from
+  ``aalu.cosim.lane_load_text``, because the HBT fixture from
+  ``benches/lane_load.spice`` takes more than twice the CPU time. The
+  heavier buffer load moves the measured phase, and the two lock at
+  different lock phases from the same ``tref`` (Behavioural reference loop).
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
@@ -847,6 +875,16 @@ Failures met
   ``inject_after`` cycles and the divider is released later.
 - The filter fell towards 1.0 V during reset while the code was 0. ``hold``
   now stays high until the preset code is out.
+- With ``relock_logic`` in the loop deck the free-running ring at tt ran
+  1.8% fast (394.1 ps against 401.1 ps), because BAND reset to 32 and held
+  the 32-unit bank switch open through the supply step (Product logic in the
+  loop deck, above). BAND now resets to 0.
+- With the start writes in the order integrator, width, band, the
+  behavioural deck's first injection (cycle 4) took the port ahead of the
+  BAND write, so the first injections met the ring at the reset band. The
+  loop settled at the other lock phase (288.5 ps) with the code rising from
+  36.5 to 39.7 and 12.2 ps of correction left. The band and the width now go
+  before the first control step can.
 
 Product logic in the loop deck
 ------------------------------
@@ -883,7 +921,7 @@ schematic):
    * - the first attempt as it stands in the history
      - 394.17 ps
    * - ``relock_logic`` with the manual start, BAND reset 0
-     - RESET0_PS
+     - 401.33 ps
 
 With both top levels every logic output was alike once the start writes
 were in (band 35, code 24, pw 0, hold closed on edge 4, injection off,
@@ -954,6 +992,16 @@ Failures met
   ``inject_after`` cycles and the divider is released later.
 - The filter fell towards 1.0 V during reset while the code was 0. ``hold``
   now stays high until the preset code is out.
+- With ``relock_logic`` in the loop deck the free-running ring at tt ran
+  1.8% fast (394.1 ps against 401.1 ps), because BAND reset to 32 and held
+  the 32-unit bank switch open through the supply step (Product logic in the
+  loop deck, above). BAND now resets to 0.
+- With the start writes in the order integrator, width, band, the
+  behavioural deck's first injection (cycle 4) took the port ahead of the
+  BAND write, so the first injections met the ring at the reset band. The
+  loop settled at the other lock phase (288.5 ps) with the code rising from
+  36.5 to 39.7 and 12.2 ps of correction left. The band and the width now go
+  before the first control step can.
 
 Product logic in the loop deck (not in the design)
 --------------------------------------------------

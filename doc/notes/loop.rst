@@ -2,8 +2,9 @@ Closed loop on transistors
 ==========================
 
 The loop bench (``python3 -m aalu.bench loop``) runs ``benches/loop.sp`` at
-one corner: every analog block as transistors, the loop logic in d_cosim,
-and the standby lead-in of ``doc/notes/startup.rst``. The bias block, the
+one corner: every analog block as transistors, ``relock_logic`` in d_cosim
+preset through its register port in manual mode (logic notes), and the
+standby lead-in of ``doc/notes/startup.rst``. The bias block, the
 DAC and the pulse generator come up with the supplies, the logic closes the
 hold switch about 100 ns before the other blocks wake at 300 ns, and the
 ring starts on settled bias lines and a DAC that holds vtune at the start
@@ -135,9 +136,11 @@ the response, is taken out of the transistor response.
 Figures
 -------
 
-The table gives the loop bench's figures at each corner on the schematic.
-Every figure comes from the main run unless its row names another run. The
-tt main run is the bench's own. The ss and ff main runs are the same stage
+The table gives the loop bench's figures at each corner on the schematic,
+with the first-cut ``loop_logic`` in the deck. The tt run of the deck as it
+stands, with ``relock_logic``, follows in the next table. Every figure comes
+from the main run unless its row names another run. The tt main run is the
+bench's own. The ss and ff main runs are the same stage
 run from the bench's tracking runs of that corner at the start that the
 bench now takes, because the bench at ff had started its main run from a
 null that the first step reading got wrong, and the ss start changed after
@@ -203,6 +206,56 @@ The agreement figures were read from the main runs' waveforms with the
 bench's present analysis (failures below). The runs printed 117% at tt,
 171% at ss (code 42), 18.2% at ss (code 39) and 44.4% at ff with the
 comparisons they ran with.
+
+The tt loop bench run with ``relock_logic`` preset through its register port
+(``SIGNOFF_CORNER=tt python3 -m aalu.bench loop --processes 2``, schematic,
+one whole bench run) gave the figures below, beside the tt column above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``relock_logic``
+     - ``loop_logic``
+   * - Ring null fit: band, code, kvco
+     - 35, 24, 113.5 MHz/V
+     - 35, 24, 113.5 MHz/V
+   * - Free run: period, null
+     - 401.2 ps, 28.2
+     - 401.1 ps, 28.0
+   * - Tracking runs' null, step per code, start code
+     - 27.15, 4.14 ps, 27
+     - 27.1, 4.21 ps, 27
+   * - Lock drift, last 8 cycles (limit 2 ps)
+     - 1.98 ps
+     - 1.43 ps
+   * - Reference spur (limit -30 dBc)
+     - -38.5 dBc
+     - -38.4 dBc
+   * - Step at each injection, two cycles before the reference step
+     - -0.55 ps
+     - 0.1 ps
+   * - Response to the 15 ps step against the model
+     - 17.9%
+     - 17.6%
+   * - Lock point, delay from injection to ring edge
+     - 1, 328 ps
+     - 1, 328 ps
+   * - Phase error at the first injection
+     - 28 degrees
+     - 27 degrees
+   * - IP power, lane loads
+     - 58.0 mW, 18.9 mW
+     - 58.0 mW, 18.9 mW
+   * - CPU time of the bench
+     - 3990 s
+     - 3680 s
+
+Both runs start from code 27 with the first injection alike, and the pins
+differ only before the wake (the hold closes one logic cycle later and the
+band is written in cycle 2). The lock drift still rose by 0.55 ps and sits
+0.03 ps under its limit, which leaves no margin. Its cause is not traced.
+The ss and ff corners have not been run with ``relock_logic``.
 
 At ff the lock drift and the agreement miss their limits. The track width
 is pw 2 with a slope of 1.50, so each injection leaves half the error with
@@ -422,18 +475,19 @@ Failures met
 - ``numpy.trapz`` is gone from numpy 2, and a glitch on ``injrep`` while the
   supplies ramp looked like an injection. The analysis integrates by hand and
   counts only injections after the wake.
-- With ``relock_logic`` in the deck (tried, not in the design), the
-  free-running ring at tt ran at 394.1 ps where ``loop_logic`` gives
-  401.1 ps, at the same band (35), code (24) and vtune within 7 mV, with
-  every logic output, the ring's and the buffers' currents and the median
-  time step (8.8 and 9.0 ps) alike from 290 to 312 ns. ss moved from 403.8
-  to 394.5 ps and ff did not move (399.9 ps). The cause is not found. The
-  tracking runs were then placed at codes 16 and 0 (tt) and 23 and 0 (ss),
-  and two of them stopped at their first time points at all four start
-  settings. The bench now moves the band by one while the deck's own
-  free-running null lies outside codes 12 to 51, as the band search would
-  place the ring, and a run whose code stops at every setting is tried at
-  the next code up and then down. The run prints the code it ran from.
+- With ``relock_logic`` in the deck in its first attempt, the
+  free-running ring at tt ran at 394.1 ps where ``loop_logic`` gave
+  401.1 ps, at the same band (35), code (24) and vtune within 7 mV. ss moved
+  from 403.8 to 394.5 ps and ff did not move (399.9 ps). The cause was the
+  band register's reset value of 32, which held the largest bank switch open
+  through the supply step (logic notes). BAND now resets to 0, and the tt
+  free run reads 401.3 ps. The tracking runs of that attempt were placed at
+  codes 16 and 0 (tt) and 23 and 0 (ss), and two of them stopped at their
+  first time points at all four start settings. The bench now moves the band
+  by one while the deck's own free-running null lies outside codes 12 to 51,
+  as the band search would place the ring, and a run whose code stops at
+  every setting is tried at the next code up and then down. The run prints
+  the code it ran from.
 - In that run the direct start came four logic cycles after the release,
   51 ns after the wake, so the 45.6 ns tracking runs held one frame with
   both windows, and the tt main run stopped 16 ns after the wake on
