@@ -922,18 +922,31 @@ schematic):
      - 394.17 ps
    * - ``relock_logic`` with the manual start, BAND reset 0
      - 401.33 ps
+   * - the same with the band written in cycle 2 and the hold closed on
+       edge 5, as it stands (the tt loop bench's own free run)
+     - 401.2 ps
 
-With both top levels every logic output was alike once the start writes
-were in (band 35, code 24, pw 0, hold closed on edge 4, injection off,
-divider released in cycle 12), and vtune stood 7 mV (half a code) lower at
-the wake with ``relock_logic``, because its code is out two cycles later.
+The manual starts in the table, except the last, wrote the band in cycle
+4 and closed the hold on edge 4. With both top levels every logic output
+was then alike once the start writes were in (band 35, code 24, pw 0,
+injection off, divider released in cycle 12), and vtune stood 7 mV (half a
+code) lower at the wake with ``relock_logic``, because its code is out two
+cycles later.
+
 The difference is the band register's reset value. A set band bit opens its
 bank switch, and the open switch's drain floats. BAND reset to 32, so the
 32-unit switch was open through the deck's supply step, which couples its
-drain up through the 104 fF bank capacitor. DRAIN_TEXT ``loop_logic``
+drain up through the 104 fF bank capacitor. In the free run with BAND reset
+32 that drain (stage 0, positive side) stood at 2.04 V from 2 ns on, was
+still at 2.03 V at the wake and swung between 1.7 and 1.9 V with the ring
+running. With BAND reset 0 it sat at -0.05 V at the wake and near -0.25 V
+with the ring running, as the drains of the switches that the BAND write
+opens do in both runs. A drain that high keeps the switch's junction
+reverse-biased, so less of the bank capacitance loads the stage and the ring
+runs fast, and leakage had moved it by only 4 mV in 300 ns. ``loop_logic``
 reset its band to 0 and opened the switches on the first logic edge, with
-their drains at ground. At ff the drain leaks down before the wake, which is
-why the ff ring did not move.
+their drains at ground. The ff ring did not move in the first attempt, and
+its drain was not probed.
 
 BAND now resets to 0, so every bank switch is closed through power-up and a
 switch opens only once the ring's nodes are steady. The same holds for a
