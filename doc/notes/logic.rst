@@ -428,8 +428,8 @@ would, one port write a clk78 cycle, in manual mode. A CONTROL write
 presented in cycle n reaches the pins on edge n + 1. The injection and the
 divider release move on the same logic edges as with the first-cut top
 level's preset pins, so the loop bench's start timing is unchanged, and the
-hold closes one cycle later (edge 5), 85 ns before the ring wakes. A control
-step in the same cycle as another goes out as one CONTROL write.
+hold closes one cycle later (edge 5), about 80 ns before the ring wakes.
+Control steps that fall in the same cycle go out as one CONTROL write.
 
 .. list-table::
    :header-rows: 1
@@ -546,8 +546,8 @@ clk78 sampled at count 12.
 
 ``benches/loop_behavioural.sp`` starts at band 37, code 36.5 and
 vtune 1.579 V, which is about 8 codes (0.5%) fast, and runs 1.1 us. The
-ring, the buffers and the divider wake at 41 ns, after the BAND write,
-with a kick, as in the transistor deck. The first reference edge is at
+ring wakes at 41 ns, after the BAND write, with a kick, as in the transistor
+deck. The first reference edge is at
 ``tref`` = 1.62 ns (``aalu.cosim.BEHAVIOURAL_TREF``). The table gives the
 figures that the deck prints, from the behavioural blocks at tt, with the
 capacitive lane stand-in (``test_behavioural_loop_locks``) and with the

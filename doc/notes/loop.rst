@@ -6,7 +6,7 @@ one corner: every analog block as transistors, ``relock_logic`` in d_cosim
 preset through its register port in manual mode (logic notes), and the
 standby lead-in of ``doc/notes/startup.rst``. The bias block, the
 DAC and the pulse generator come up with the supplies, the logic closes the
-hold switch about 100 ns before the other blocks wake at 300 ns, and the
+hold switch about 80 ns before the other blocks wake at 300 ns, and the
 ring starts on settled bias lines and a DAC that holds vtune at the start
 code. A corner takes five kinds of run, one after the other.
 
