@@ -938,7 +938,7 @@ bank switch, and the open switch's drain floats. BAND reset to 32, so the
 32-unit switch was open through the deck's supply step, which couples its
 drain up through the 104 fF bank capacitor. In the free run with BAND reset
 32 that drain (stage 0, positive side) stood at 2.04 V from 2 ns on, was
-still at 2.03 V at the wake and swung between 1.7 and 1.9 V with the ring
+still at 2.03 V at the wake and read 1.7 to 1.9 V with the ring
 running. With BAND reset 0 it sat at -0.05 V at the wake and near -0.25 V
 with the ring running, as the drains of the switches that the BAND write
 opens do in both runs. A drain that high keeps the switch's junction
