@@ -800,9 +800,10 @@ stands in ``signoff/pending``.
        1.8% fast at tt. The first attempt's direct start (CONTROL bit 8) is
        not in the design.
      - The loop bench at tt, 1.98 ps of lock drift and -38.5 dBc, and the
-       driver cases in ``tests/test_rtl.py``. ss and ff are not run with it,
-       and the sequencer stays in manual mode, so the lock detector is not
-       closed around transistors. Listed under ``deck_product_logic``.
+       driver cases in ``tests/test_rtl.py``. The ss bench stopped before
+       its main run and ff is not run with it, and the sequencer stays in
+       manual mode, so the lock detector is not closed around transistors.
+       Listed under ``deck_product_logic``.
    * - DR-71
      - The reference step comes inside the lock point's settling, and the
        model is fitted at 100 uA while the loop runs at the bias block's

@@ -949,7 +949,8 @@ their drains at ground. The ff ring did not move in the first attempt, and
 its drain was not probed.
 
 BAND now resets to 0, so every bank switch is closed through power-up and a
-switch opens only once the ring's nodes are steady. The same holds for a
+switch opens only once the ring's nodes are steady. The ss loop bench's own
+free run then read 403.9 ps, where ``loop_logic`` gave 403.8 ps. The same holds for a
 product that powers up with its band search still to run.
 
 Failures met

@@ -255,7 +255,14 @@ Both runs start from code 27 with the first injection alike, and the pins
 differ only before the wake (the hold closes one logic cycle later and the
 band is written in cycle 2). The lock drift still rose by 0.55 ps and sits
 0.03 ps under its limit, which leaves no margin. Its cause is not traced.
-The ss and ff corners have not been run with ``relock_logic``.
+
+The ss bench run with ``relock_logic`` stopped before its main run. Its
+free run read 403.9 ps (null 43.8), where ``loop_logic`` gave 403.8 ps
+(43.4), but the fast tracking run's waveform (code 59) holds one time sample
+twice (312.17 ns), which ``aalu.measure.crossings`` rejects, so the bench
+stopped in that run's analysis. The slow tracking run (code 35) read
+-26.1 ps a step at lock point 0 (179 ps). ff has not been run with
+``relock_logic``.
 
 At ff the lock drift and the agreement miss their limits. The track width
 is pw 2 with a slope of 1.50, so each injection leaves half the error with
