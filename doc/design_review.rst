@@ -837,8 +837,11 @@ stands in ``signoff/pending``.
      - Change the select only in the middle of a ring half period through a
        latch, or load it only while the divider is held and treat a later
        change as a slip.
-     - None yet. An enable and divider bench at ss pw 3 stepping the ring by
-       half a period against ``injrep``. Listed under ``enable_clock_select``.
+     - The second clock select attempt (select held from the release) on
+       its enable cases at tt, ss and ff, with a hop of the ring to the
+       other lock point while the divider runs (shortest selected clock
+       half 178 ps). Not in the design. Listed under
+       ``enable_clock_select``.
    * - DR-74
      - Every change of the select adds half a count to the divider. With
        ``lock_phase`` sampled at odd injections too, a dither that flips at
@@ -848,8 +851,9 @@ stands in ``signoff/pending``.
      - Clock ``lock_phase`` only at the even ``injrep``, latch any change as a
        sticky flag that the logic reads and clears, and let the select follow
        the learned phase.
-     - None yet. A logic bench case toggling the lock phase at the odd
-       injection and back at the even one. Listed under
+     - The second attempt's sticky ``slip`` was set by the sweep and hop
+       cases of its enable bench at tt, ss and ff. Not in the design, and
+       no logic bench case toggles the lock phase yet. Listed under
        ``enable_clock_select``.
    * - DR-75
      - ``endet`` reads a window one ring period late as high, so neither the
@@ -859,7 +863,8 @@ stands in ``signoff/pending``.
      - A two-sided detect, with a second sample early in the aligned A, and
        the aligner's stored swallow offset cleared now that reset state 5
        needs none.
-     - None yet. The enable bench with the release one period late and early.
+     - The second attempt's two-sided ``endet`` read the early and late
+       windows low on its enable cases at tt, ss and ff. Not in the design.
        Listed under ``enable_clock_select``.
    * - DR-76
      - The direct start releases the divider on its first injection, before

@@ -660,3 +660,29 @@ Clock select by the lock phase (not in the design)
   after the fit deck's injection (en_a follows A's ring interval by about
   510 ps there) and its second B fell after the deck's end. The design is in
   the project's history.
+- A second attempt holds the select from the release. A kit latch takes
+  ``lock_phase`` only while the divider's ``rst`` is high and feeds the
+  Gilbert cell (200 uA on 1.75 kohm) through an entry stage and a follower,
+  so the selected clock never moves after the release and gets no runt
+  (DR-73). A kit flop sets a sticky ``slip`` at the next ``injrep`` whenever
+  ``lock_phase`` differs from the held select, until ``rst`` (DR-74), and
+  ``endet`` is the AND of the late sample and a second CML flop that samples
+  the window about 120 ps after the ``injrep`` fall, so a window one period
+  late reads low (DR-75). The enable cases (``python3 -m aalu.enable``,
+  schematic, worst code) at tt, ss and ff gave A's ring interval from
+  200 ps before to 600 ps after the lock crossing at both lock points, 197
+  to 202 ps from the release to A's opening, 133 to 172 ps from the release
+  plus 0.4 ns to A's closing, the shortest selected clock half 178 to 182 ps,
+  ``slip`` set by a sweep and a hop and clear at both lock points, no Gray,
+  runt or window parity error, 64, 26 and 28 ps of lock-phase margin and
+  4.25, 3.91 and 4.42 mA from vdda. The divider counted 16 and once 17
+  after a swallow at every corner, and ph0/ph4 carried 15.6 fF a side at tt
+  against 20.7 fF for the divider and the enable generator of the design.
+- It is not taken yet. The ``enable.sp`` deck at ss stopped because its
+  second B opened after the deck's end, as with the first attempt, a reset
+  that falls before any injection keeps the power-up select and gives the
+  first edge half a period early, the model's enable fit would stop at ss,
+  and it has not run in the loop deck, which needs the selected clock on the
+  divider, ``rst`` and ``slip`` on the enable generator and ``slip`` in the
+  logic, whose aligner must release the reset after an injection. The design
+  is in the project's history.
