@@ -645,7 +645,9 @@ point, against 13 ps before.
        before ``en_a`` opens, ``endet`` high, ``lock_phase`` low, 4.25 mA.
        ff: A 825.5 ps, B 824.7 ps, A minus B +0.8 ps, B 3201.2 ps after A,
        12.8 ns, ``injrep`` 284 ps before ``en_a``, ``endet`` high, 4.42 mA.
-       ss: the deck stops with the second B opening after its end.
+       ss: the deck stops with the second B opening after its end. The
+       same deck 2 ns longer had not finished after 24 minutes on the shared
+       machine and was stopped, so ss is not shown here.
    * - enable, three ``swallow`` edges before the measured A
      - tt
      - A opens 1200.8 ps later than with no ``swallow`` (31.269 against
