@@ -298,18 +298,20 @@ def frame_starts(lengths_a):
     return starts, time
 
 
+def pwl_pulses(name, node, opens):
+    """A PWL source of pulses to vddd, each (start, length) with EDGE-long edges."""
+    points = ["0 0"]
+    for start, length in opens:
+        points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vddd}} "
+                      f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
+
+
 def windows_text(lengths_a):
     """PWL sources for one run: A of the given lengths, each followed by a B window as in the loop."""
-    def pulse(name, node, opens):
-        points = ["0 0"]
-        for start, length in opens:
-            points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vddd}} "
-                          f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
-        return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
-
     starts, _ = frame_starts(lengths_a)
-    text = pulse("vsrca", "srca", list(zip(starts, lengths_a)))
-    text += pulse("vsrcb", "srcb", [(start + length + GAP, B_LENGTH) for start, length in zip(starts, lengths_a)])
+    text = pwl_pulses("vsrca", "srca", list(zip(starts, lengths_a)))
+    text += pwl_pulses("vsrcb", "srcb", [(start + length + GAP, B_LENGTH) for start, length in zip(starts, lengths_a)])
     return text
 
 
@@ -547,16 +549,9 @@ def run_lengths(offsets, stage):
 
 def step_windows_text(lengths_a):
     """srca and srcb: A of the given lengths, B of 800 ps 3.2 ns after each A."""
-    def pulse(name, node, opens):
-        points = ["0 0"]
-        for start, length in opens:
-            points.append(f"{start:.6e} 0 {start + EDGE:.6e} {{vddd}} "
-                          f"{start + length:.6e} {{vddd}} {start + length + EDGE:.6e} 0")
-        return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
-
     starts = [START + index * FRAME for index in range(len(lengths_a))]
-    text = pulse("vsrca", "srca", list(zip(starts, lengths_a)))
-    text += pulse("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
+    text = pwl_pulses("vsrca", "srca", list(zip(starts, lengths_a)))
+    text += pwl_pulses("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
     return text
 
 
