@@ -11,7 +11,7 @@ XQ4 outp outn crs vss npn13G2 Nx=1
 .ends ring_stage
 
 * BAND BANK
-* The off switch drains float and settle near vss through leakage, which keeps the sg13_lv switches inside their limits.
+* The off switch drains float. One left off through the supply step is coupled up to about 2 V and leaks down only a few mV in 300 ns, which is above the sg13_lv rating and moves the ring, so the band must reset to 0 (all switches on) until the supplies stand.
 * After a band change their charge moves the frequency by under 0.1 % for the first few nanoseconds.
 .subckt ring_bank node b0 b1 b2 b3 b4 b5 vss
 XCfix node vss cap_cmim w=3.2u l=3.2u $ 15 fF, with the switch junctions places band 63 near 3.6 GHz
