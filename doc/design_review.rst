@@ -734,7 +734,8 @@ stands in ``signoff/pending``.
        taken: its bench missed every limit and tore captures, and its step
        error comes partly from the measurement itself (DR-72).
      - The attempt's TDC step bench at tt, ss and ff (not in CI). The TDC in
-       the design is unchanged, and the step bench has not been run on it.
+       the design is unchanged, and on the step bench at tt it missed the
+       step by 0.49 count against 0.25 (ready 2.23 ns).
        Listed under ``tdc_dead_zone``.
    * - DR-65
      - Window A misses the injection. One fixed ring edge cannot time A and

@@ -182,8 +182,12 @@ least 2 ns before the odd edge at every corner. The TDC in the design
 settles its stage at every stop, so without a dither its mean of D can
 only move in whole counts. ``aalu.tdc.ideal_steps`` puts the bench's
 windows through ``GatedRing`` and errs by 0.5 to 0.88 count without a
-dither and by none with the dither of attempt 13. The step bench has not
-been run on the TDC in the design.
+dither and by none with the dither of attempt 13. On the TDC in the design
+at tt (``python3 -m aalu.tdc --steps tt``, schematic, 1092 frames) the mean
+of D missed the step by 0.49 count at the half-count step, against 0.25,
+with a gain of 1.05, no invalid capture, ready 2.23 ns before the odd edge,
+41.7 ps a count, 0.19 mW, 12.9 fF of enable load and 4164 CPU seconds. The
+dead zone of DR-64 is therefore shown on transistors. ss and ff are not run.
 
 ``GatedRing`` in ``aalu/tdc.py`` is the model's form of this TDC. Each
 window advances the count by floor(L / stage + c / 16 + phase), where c is
