@@ -111,10 +111,15 @@ def window_counts(capa, capb):
     return lengths_a, lengths_b
 
 
+def frame_difference(count_a, count_b_before, count_b):
+    """D(k) = 2 capA(k) - capB(k-1) - capB(k), wrapped, from decoded counts."""
+    return wrap(2 * count_a - count_b_before - count_b)
+
+
 def correlate(capa, capb):
-    """D(k) = 2 capA(k) - capB(k-1) - capB(k), wrapped, for frames 1 onwards."""
+    """D of frames 1 onwards."""
     counts_a, counts_b = _paired(capa, capb)
-    return [wrap(2 * counts_a[frame] - counts_b[frame - 1] - counts_b[frame])
+    return [frame_difference(counts_a[frame], counts_b[frame - 1], counts_b[frame])
             for frame in range(1, len(counts_a))]
 
 
@@ -415,11 +420,33 @@ def _shares(corner, processes):
     return [lengths[run::runs] for run in range(runs)]
 
 
-def characterise(corner=None, workdir=None, processes=2):
-    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
+def enable_loads(vectors, supply):
+    """Charge into en_a and en_b on their last rising edge over the supply, bench wire included."""
+    import numpy as np
+
+    time = vectors["time"]
+    loads = []
+    for side in "ab":
+        opens = _crossings(time, vectors[f"v(en_{side})"], supply / 2, True)[-1]
+        inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
+        loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
+    return loads
+
+
+def parallel_cpu(jobs):
+    """Run the jobs side by side, one thread each; return the CPU seconds of their child processes."""
     import resource
     from concurrent.futures import ThreadPoolExecutor
 
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        list(pool.map(lambda job: job(), jobs))
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
+
+
+def characterise(corner=None, workdir=None, processes=2):
+    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
     from aalu import spice
 
     corner = corner or spice.corner_name()
@@ -427,13 +454,10 @@ def characterise(corner=None, workdir=None, processes=2):
     shares = _shares(corner, processes)
     stage = NOMINAL_STAGE[corner]
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        list(pool.map(lambda run: _one_run(workdir / f"run{run}", corner, shares[run], stage), range(len(shares))))
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-
+    cpu = parallel_cpu([lambda run=run: _one_run(workdir / f"run{run}", corner, shares[run], stage)
+                        for run in range(len(shares))])
     figures = analyse(corner, workdir, processes)
-    figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
+    figures["cpu_s"] = cpu
     return figures
 
 
@@ -475,11 +499,7 @@ def analyse(corner, workdir, processes=2):
         ring = [vectors[f"v(xtdc.r{stage})"] for stage in range(STAGES)]
         spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
 
-        # enable load, bench wire included
-        for side in "ab":
-            opens = _crossings(time, vectors[f"v(en_{side})"], level, True)[-1]
-            inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
-            loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
+        loads.extend(enable_loads(vectors, supply))
 
         # capture latch closing against the first stage bit to move in B
         closing = _crossings(time, vectors["v(xtdc.gate)"], level, False)
@@ -578,7 +598,7 @@ def frame_d(frames):
         if counts[index] is None or counts[index - 1] is None:
             d.append(None)
         else:
-            d.append(wrap(2 * counts[index][0] - counts[index - 1][1] - counts[index][1]))
+            d.append(frame_difference(counts[index][0], counts[index - 1][1], counts[index][1]))
     return d, invalid
 
 
@@ -619,7 +639,7 @@ def ideal_steps(stage_s, phase=0.37, offsets=OFFSETS, dither=False):
         for _ in range(FRAMES_PER_STEP):
             code = dither_code(frame) if dither else 0
             capa, capb = ring.frame(WINDOW + (offset + phase) * stage_s, WINDOW + phase * stage_s, stage_s, code)
-            total += wrap(2 * decode(capa) - decode(before) - decode(capb))
+            total += frame_difference(decode(capa), decode(before), decode(capb))
             before = capb
             frame += 1
         errors.append((offset, total / FRAMES_PER_STEP - offset))
@@ -628,9 +648,6 @@ def ideal_steps(stage_s, phase=0.37, offsets=OFFSETS, dither=False):
 
 def step_bench(corner=None, workdir=None, processes=2, offsets=OFFSETS):
     """Step A against B by an eighth of a count every 64 frames over two counts; return the figures."""
-    import resource
-    from concurrent.futures import ThreadPoolExecutor
-
     from aalu import spice
 
     corner = corner or spice.corner_name()
@@ -638,14 +655,10 @@ def step_bench(corner=None, workdir=None, processes=2, offsets=OFFSETS):
     stage = NOMINAL_STAGE[corner]
     shares = plan(processes, offsets)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
-        list(pool.map(lambda run: _step_run(workdir / f"run{run}", corner, run_lengths(shares[run], stage)),
-                      range(len(shares))))
-    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-
+    cpu = parallel_cpu([lambda run=run: _step_run(workdir / f"run{run}", corner, run_lengths(shares[run], stage))
+                        for run in range(len(shares))])
     figures = analyse_steps(corner, workdir, processes, offsets)
-    figures["cpu_s"] = spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
+    figures["cpu_s"] = cpu
     return figures
 
 
@@ -683,11 +696,7 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
         powers.append(-np.trapezoid(vectors["i(vsupply)"][inside], time[inside]) * supply
                       / (frames[-1]["opens_a"] - frames[0]["opens_a"]))
 
-        # enable load, bench wire included
-        for side in "ab":
-            opens = _crossings(time, vectors[f"v(en_{side})"], level, True)[-1]
-            inside = (time > opens - 0.2e-9) & (time < opens + 0.3e-9)
-            loads.append(abs(np.trapezoid(vectors[f"i(vsense{side})"][inside], time[inside])) / supply)
+        loads.extend(enable_loads(vectors, supply))
 
     stage = float(np.mean(spacings))
     steps = step_errors(frame_steps, d, lengths_a, lengths_b, stage)

@@ -91,7 +91,6 @@ def test_waveforms_rejects_a_wrong_column_count(tmp_path):
         loop.waveforms(path)
 
 
-
 def wrdata_rows(times, first_values):
     """wrdata rows of the loop's columns: each column's time and value, the first column given."""
     rows = []
@@ -115,6 +114,7 @@ def test_waveforms_rejects_a_time_that_runs_back(tmp_path):
     np.savetxt(path, wrdata_rows([0.0, 2e-9, 1e-9], [0.1, 0.2, 0.3]))
     with pytest.raises(loop.LoopError, match="runs back"):
         loop.waveforms(path)
+
 
 # REFERENCE STEP AGAINST THE MODEL
 
