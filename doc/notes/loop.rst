@@ -313,8 +313,10 @@ CPU time
 --------
 
 The bench prints its CPU seconds after each stage and in all (``cpu_s``).
-The runs above took the times below, one ngspice run at a time
-(``--processes 1``).
+The stage times below come from the same flow before the two ringing
+cycles were added, one ngspice run at a time (``--processes 1``). The two
+cycles add about 13 ns to the main run, and the totals of the present runs,
+three corners side by side with two runs each, are in the figures table.
 
 .. list-table::
    :header-rows: 1
