@@ -131,7 +131,7 @@ DITHER_STEP = 1 / DITHER_CODES      # stop stretch of one code, in counts
 
 
 def dither_code(frame):
-    """The dither word of a frame: a four-bit frame counter read bit-reversed, as rtl/tdc_dither.sv."""
+    """The dither word of a frame: a four-bit frame counter read bit-reversed."""
     if frame is None or isinstance(frame, bool) or not isinstance(frame, int) or frame < 0:
         raise CaptureError(f"frame {frame!r} is no frame number")
     count = frame % DITHER_CODES
@@ -312,30 +312,6 @@ def pwl_pulses(name, node, opens):
     return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
 
 
-DITHER_EDGE = 30e-12
-
-
-def dither_text(changes, codes):
-    """PWL sources dith0 to dith3: codes[k] from changes[k] on, code 0 before the first."""
-    if len(changes) != len(codes):
-        raise CaptureError(f"{len(changes)} dither changes against {len(codes)} codes")
-    text = ""
-    for bit in range(DITHER_BITS):
-        level = 0
-        points = ["0 0"]
-        for time, code in zip(changes, codes):
-            if not 0 <= code < DITHER_CODES:
-                raise CaptureError(f"dither code {code} is not {DITHER_BITS} bits wide")
-            new = code >> bit & 1
-            if new != level:
-                start = "{vddd}" if level else "0"
-                end = "{vddd}" if new else "0"
-                points.append(f"{time:.6e} {start} {time + DITHER_EDGE:.6e} {end}")
-                level = new
-        text += f"vdith{bit} dith{bit} 0 pwl(" + "\n+ ".join(points) + ")\n"
-    return text
-
-
 def windows_text(lengths_a):
     """PWL sources for one run: A of the given lengths, each followed by a B window as in the loop."""
     starts, _ = frame_starts(lengths_a)
@@ -428,17 +404,13 @@ def stage_spacings(time, ring, enable, level, settle=100e-12):
     return np.array(spacings)
 
 
-SWEEP_DITHER = DITHER_CODES - 1     # the latest stop, so the ready margin is the least
-
-
-def _one_run(folder, corner, lengths, stage, dither=SWEEP_DITHER):
+def _one_run(folder, corner, lengths, stage):
     from aalu import spice
 
     _, stop = frame_starts(lengths)
     stop += 0.5e-9                  # the drivers delay the last odd edge past the last frame
-    text = windows_text(lengths) + dither_text([START / 5], [dither])
     spice.run(folder, "benches/tdc.sp", corner=corner,
-              extra={"windows.spice": text, "run.spice": run_text(stop, 14 * stage / 50)})
+              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, 14 * stage / 50)})
     return read_raw(Path(folder) / "tdc.raw")
 
 
@@ -473,8 +445,8 @@ def parallel_cpu(jobs):
     return spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
 
 
-def characterise(corner=None, workdir=None, processes=2, dither=SWEEP_DITHER):
-    """Sweep window A in quarter-count steps with B as in the loop and one dither code; return the TDC figures."""
+def characterise(corner=None, workdir=None, processes=2):
+    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
     from aalu import spice
 
     corner = corner or spice.corner_name()
@@ -482,11 +454,10 @@ def characterise(corner=None, workdir=None, processes=2, dither=SWEEP_DITHER):
     shares = _shares(corner, processes)
     stage = NOMINAL_STAGE[corner]
 
-    cpu = parallel_cpu([lambda run=run: _one_run(workdir / f"run{run}", corner, shares[run], stage, dither)
+    cpu = parallel_cpu([lambda run=run: _one_run(workdir / f"run{run}", corner, shares[run], stage)
                         for run in range(len(shares))])
     figures = analyse(corner, workdir, processes)
     figures["cpu_s"] = cpu
-    figures["tdc_dither_code"] = dither
     return figures
 
 
@@ -564,13 +535,11 @@ def analyse(corner, workdir, processes=2):
 
 # STEP BENCH
 # Window A is stepped against B by an eighth of a count every 64 frames
-# across two counts, with the loop's window timing and the dither word
-# stepped once a frame a little after the odd edge, as the logic does.
+# across two counts, with the loop's window timing.
 
 FRAME = 12.8e-9                     # two reference cycles
 WINDOW = 800e-12                    # B, and A at the null
 A_TO_B = 3.2e-9                     # B opens eight ring periods after A
-DITHER_DELAY = 0.2e-9               # from the odd edge to a new dither word
 FRAMES_PER_STEP = 64
 OFFSETS = [(step - 8) / 8 for step in range(17)]      # A - B in counts
 LEAD_FRAMES = 2
@@ -599,12 +568,10 @@ def run_lengths(offsets, stage):
 
 
 def step_windows_text(lengths_a):
-    """srca, srcb and the dither word: A of the given lengths, B of 800 ps 3.2 ns after each A."""
+    """srca and srcb: A of the given lengths, B of 800 ps 3.2 ns after each A."""
     starts = [START + index * FRAME for index in range(len(lengths_a))]
     text = pwl_pulses("vsrca", "srca", list(zip(starts, lengths_a)))
     text += pwl_pulses("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
-    changes = [START / 5] + [start + A_TO_B + WINDOW + B_TO_ODD_EDGE + DITHER_DELAY for start in starts[:-1]]
-    text += dither_text(changes, [dither_code(frame) for frame in range(len(lengths_a))])
     return text
 
 
@@ -707,7 +674,6 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
     shares = plan(processes, offsets)
 
     frame_steps, d, lengths_a, lengths_b, readies, spacings, loads, powers = [], [], [], [], [], [], [], []
-    stops = {code: [] for code in range(DITHER_CODES)}
     invalid = 0
     for run, share in enumerate(shares):
         vectors = read_raw(workdir / f"run{run}" / "tdc.raw")
@@ -716,14 +682,6 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
         frames = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(share))
         readies.extend(frame["ready"] for frame in frames[1:])
         spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
-
-        # stop delay from en_b to the footers by dither code
-        closes = _crossings(time, vectors["v(en_b)"], level, False)
-        footers = _crossings(time, vectors["v(xtdc.en)"], level, False)
-        for index, closed in enumerate(closes):
-            later = footers[footers > closed]
-            if len(later):
-                stops[dither_code(index)].append(later[0] - closed)
 
         run_d, run_invalid = frame_d(frames)
         invalid += run_invalid
@@ -746,7 +704,6 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
     means = np.array([step[2] for step in steps])
     gain = float(np.polyfit(measured, means, 1)[0])
     worst = int(np.argmax(np.abs(means - measured)))
-    delays = np.array([np.mean(stops[code]) for code in range(DITHER_CODES)])
     return {
         "tdc_step_error_counts": float(np.max(np.abs(means - measured))),
         "tdc_worst_step_counts": float(steps[worst][0]),
@@ -759,10 +716,6 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
         "tdc_frames": len(d),
         "tdc_power_mw": float(np.mean(powers)) * 1e3,
         "tdc_enable_load_ff": max(loads) * 1e15,
-        "tdc_stop_delay_ps": delays[0] * 1e12,
-        "tdc_dither_range_counts": (delays[-1] - delays[0]) / stage,
-        "tdc_dither_largest_step_counts": float(np.max(np.diff(np.sort(delays)))) / stage,
-        "tdc_dither_smallest_step_counts": float(np.min(np.diff(np.sort(delays)))) / stage,
     }
 
 

@@ -823,11 +823,15 @@ stands in ``signoff/pending``.
      - A dither common to A and B, for example a stop delay stepped every
        frame and shared by both windows, so that A + B moves and A - B does
        not. It needs a port from the logic.
-     - Built and run, not taken (TDC notes, attempt 13). On the step bench
-       at tt the mean of D followed A - B within 0.22 count, but two frames
-       were ready only 1.93 ns before the odd edge, and the sweep at ss lost
-       its ready margin (1.72 ns) and capture hold (-69 ps). Listed under
-       ``tdc_dead_zone``.
+     - Built and run twice, not taken (TDC notes, attempts 13 and 14). On
+       the step bench at tt the mean of D followed A - B within 0.22 count,
+       but two frames were ready only 1.93 ns before the odd edge, and the
+       sweep at ss lost its ready margin (1.72 ns) and capture hold
+       (-69 ps). With a tap that lets go of its hold node at the stop the tt
+       step bench met both limits (0.23 count, ready 2.12 ns, its last step
+       rerun after a collapsed time step) and the ss sweep kept its margins
+       (2.11 ns, 330 ps), but the ss step bench missed by 0.34 count and was
+       ready 1.81 ns before the odd edge. Listed under ``tdc_dead_zone``.
    * - DR-73
      - The lock-phase sample sits 13 ps (ss, pw 3) to 28 ps (ff, pw 1) from a
        ring edge and drives the clock select with no retiming, so a change of

@@ -28,29 +28,24 @@ xnks   nkeep enb vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * TAP
-* A latch that is transparent while the ring runs and holds once it stops.
-* The input inverter has its own header and footer, so it lets go of the
-* hold node as the ring stops, and the latch decides a stage frozen mid-edge
-* on its own, without the frozen input holding it at the trip point. The
-* stage keeper then drives the ring node to the level the tap reports, so the
-* stage pattern, the counter and the ring always agree.
+* While the ring runs the tap is a plain inverter pair. Once it stops, a
+* feedback inverter closes the pair into a latch that settles a stage frozen
+* mid-edge, and the stage keeper then drives the ring node to the level the
+* tap reports, so the stage pattern, the counter and the ring always agree.
 .subckt tdc_tap in out hold en enb vddd vss
-xph  ptap   enb vddd   vddd sg13_lv_pmos w=2.4u l=0.13u  $ four times the input device, as in the stage
-xpi  hold   in  ptap   vddd sg13_lv_pmos w=0.6u l=0.13u  $ ring load of the plain tap
-xni  hold   in  ntap   vss  sg13_lv_nmos w=0.3u l=0.13u
-xnf  ntap   en  vss    vss  sg13_lv_nmos w=1.2u l=0.13u
-xo   out    hold vddd vss sg13g2_inv_1                   $ drives the capture latch, the logic input and for tap 0 the counter clock
-xpl1 platch en  vddd   vddd sg13_lv_pmos w=0.6u l=0.13u
-xpl2 hold   out platch vddd sg13_lv_pmos w=0.6u l=0.13u  $ as strong as the input inverter, which is off while the latch holds
-xnl2 hold   out nlatch vss  sg13_lv_nmos w=0.3u l=0.13u
-xnl1 nlatch enb vss    vss  sg13_lv_nmos w=0.3u l=0.13u
+xpi  hold   in  vddd   vddd sg13_lv_pmos w=0.6u l=0.13u  $ ring load of the plain tap
+xni  hold   in  vss    vss  sg13_lv_nmos w=0.3u l=0.13u
+xo   out    hold vddd vss sg13g2_inv_1                   $ drives the capture latch and the logic input
+xpl1 platch en  vddd   vddd sg13_lv_pmos w=0.3u l=0.13u
+xpl2 hold   out platch vddd sg13_lv_pmos w=0.3u l=0.13u  $ a quarter of the input inverter, so a settled input always wins
+xnl2 hold   out nlatch vss  sg13_lv_nmos w=0.15u l=0.13u
+xnl1 nlatch enb vss    vss  sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * COUNTER CLOCK
-* Taken from the output of tap 0, so its hold node carries no more than the
-* other taps' and decides as fast. An inverter held by a weak long one trips
-* at 0.34 V and 0.80 V of its input (tt), so an output that wanders before
-* the tap latch settles never clocks the counter.
+* Taken from the hold node of tap 0, two gates from stage 0. An inverter held
+* by a weak long one trips at 0.34 V and 0.80 V of the hold node (tt), so a
+* hold node that wanders before its latch settles never clocks the counter.
 .subckt tdc_clock in clock clockb vddd vss
 xpi clock  in     vddd vddd sg13_lv_pmos w=1.2u l=0.13u  $ three flip-flop clocks and the clockb inverter
 xni clock  in     vss  vss  sg13_lv_nmos w=0.6u l=0.13u
@@ -100,54 +95,21 @@ xpo  q     held  vddd  vddd sg13_lv_pmos w=0.6u l=0.13u   $ drives the logic inp
 xno  q     held  vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
-* STOP STRETCH GATE
-* Takes the place of the first inverter of an enable chain. The pull-up
-* follows stopped alone, so the ring starts as soon as the NOR falls, and the
-* pull-down needs late as well, so the ring stops only when late rises. The
-* output floats high between the two, never longer than about one count.
-.subckt tdc_stretch_gate y stopped late vddd vss wp=2.24u wn=2.96u
-xp  y   stopped vddd vddd sg13_lv_pmos w={wp} l=0.13u
-xnl y   late    mid  vss  sg13_lv_nmos w={wn} l=0.13u    $ late arrives last, so it sits at the output
-xns mid stopped vss  vss  sg13_lv_nmos w={wn} l=0.13u
-.ends
-
-* DITHER LOAD
-* One unit of load on late. A PMOS gate held in inversion is the capacitor,
-* so the step scales with the ring's own devices over the corners. The NMOS
-* switch passes late's rising edge up to about 0.75 V, which covers the
-* threshold of the stretch gates.
-.subckt tdc_dither_load node bit vddd vss units=1
-xsw  node  bit   store vss  sg13_lv_nmos w={0.29u*units} l=0.13u   $ 15 units stretch the stop by about 0.9 count at tt
-xcap vddd  store vddd  vddd sg13_lv_pmos w={0.29u*units} l=0.13u
-.ends
-
-.subckt tdc_dithered en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
-+ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 dith0 dith1 dith2 dith3 vddd vss
+.subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
++ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
 
 * ENABLE
 * The footers (en) take three inversions after the NOR and the headers (enb)
-* two, sized so that both edges arrive within 6 ps of each other at tt and
-* ss. A skew between them shifts a window by the direction of the stage
-* that is due to switch. The first stage of each chain is a stretch gate.
+* two, sized so that both edges arrive within 5 ps of each other at every
+* corner. A skew between them shifts a window by the direction of the stage
+* that is due to switch.
 xstop  stopped en_a en_b  vddd vss sg13g2_nor2_2
-xen1   enx1    stopped late vddd vss tdc_stretch_gate wp=2.24u wn=2.96u   $ inv_2 pull-up, series pull-down twice as wide
+xen1   enx1    stopped    vddd vss sg13g2_inv_2
 xen2   enx2    enx1       vddd vss sg13g2_inv_4
 xen3   en      enx2       vddd vss sg13g2_inv_8      $ 28 um of footers
-xenb1  enbx1   stopped late vddd vss tdc_stretch_gate wp=3.36u wn=4.44u  $ the three-unit inverter that sets the skew
+xenb1  enbx1   stopped    vddd vss sg13g2_inv_2
+xenb1p enbx1   stopped    vddd vss sg13g2_inv_1      $ with xenb1, a three-unit inverter that sets the skew
 xenb2  enb     enbx1      vddd vss sg13g2_inv_16     $ 56 um of headers
-
-* STOP DITHER
-* late is a second NOR of the windows. It is as strong as the first and
-* carries half its load, so on its own it would rise before stopped. Seven
-* units that are always on set it just after stopped, so the lowest codes are
-* not lost under stopped's own edge. The dither word adds 0 to 15 units, which
-* stretches the stop of both windows of a frame by the same step.
-xlate  late    en_a en_b  vddd vss sg13g2_nor2_2
-xdl0   late dith0 vddd vss tdc_dither_load units=1
-xdl1   late dith1 vddd vss tdc_dither_load units=2
-xdl2   late dith2 vddd vss tdc_dither_load units=4
-xdl3   late dith3 vddd vss tdc_dither_load units=8
-xdlb   late vddd  vddd vss tdc_dither_load units=7
 
 * RING
 xs0 r6 r0 h0 en enb vddd vss tdc_stage
@@ -170,9 +132,8 @@ xt6 r6 capb6 h6 en enb vddd vss tdc_tap
 
 * COUNTER
 * Synchronous, clocked through tap 0 as stage 0 rises. Every bit settles one
-* clock-to-output after the last edge. The clock cell inverts tap 0's output,
-* so its two outputs are taken the other way round.
-xclk   capb0 clockb clock vddd vss tdc_clock
+* clock-to-output after the last edge.
+xclk   h0 clock clockb vddd vss tdc_clock
 xc0    d0 capb7 count0 clock clockb vddd vss tdc_flop
 xinc0  d0 count0 vddd vss sg13g2_inv_1
 xc1    d1 capb8 count1 clock clockb vddd vss tdc_flop
@@ -201,12 +162,4 @@ xa6 capb6 capa6 gate gateb vddd vss tdc_latch
 xa7 capb7 capa7 gate gateb vddd vss tdc_latch
 xa8 capb8 capa8 gate gateb vddd vss tdc_latch
 xa9 capb9 capa9 gate gateb vddd vss tdc_latch
-.ends
-
-* The loop deck has no dither word yet, so this form holds it at code 0.
-.subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
-+ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
-
-xtdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
-+ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vss vss vss vss vddd vss tdc_dithered
 .ends

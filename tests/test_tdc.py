@@ -405,16 +405,6 @@ def test_tdc_ports_are_the_interface():
     assert ports == expected
 
 
-def test_dithered_tdc_ports_add_the_dither_word():
-    text = (ROOT / "spice" / "tdc.spice").read_text()
-    start = text.index(".subckt tdc_dithered en_a")
-    line = text[start:text.index("\n\n", start)].replace("\n+", " ")
-    ports = line.split()[2:]
-    expected = (["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)]
-                + [f"dith{bit}" for bit in range(4)] + ["vddd", "vss"])
-    assert ports == expected
-
-
 def test_a_frame_with_no_change_is_ready_from_its_opening():
     frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
     expected = 0.8e-9 + tdc.GAP + tdc.B_LENGTH + tdc.B_TO_ODD_EDGE
@@ -489,56 +479,6 @@ def test_step_bench_keeps_the_loop_timing():
     assert tdc.plan(2) == [tdc.OFFSETS[:9], tdc.OFFSETS[9:]]
 
 
-def pwl_points(text, name):
-    """(time, level) pairs of one PWL source in a windows file, levels as written."""
-    body = text.replace("\n+ ", " ")
-    line = next(line for line in body.splitlines() if line.startswith(name + " "))
-    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    return [(float(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
-
-
-def test_dither_word_follows_the_codes():
-    text = tdc.dither_text([1e-9, 2e-9, 3e-9], [5, 6, 6])
-    # bit 0 rises at 1 ns and falls at 2 ns, bit 1 rises at 2 ns, bit 2 rises at 1 ns and stays
-    edge = tdc.DITHER_EDGE
-    expected = {
-        "vdith0": [(0.0, "0"), (1e-9, "0"), (1e-9 + edge, "{vddd}"), (2e-9, "{vddd}"), (2e-9 + edge, "0")],
-        "vdith1": [(0.0, "0"), (2e-9, "0"), (2e-9 + edge, "{vddd}")],
-        "vdith2": [(0.0, "0"), (1e-9, "0"), (1e-9 + edge, "{vddd}")],
-        "vdith3": [(0.0, "0")],
-    }
-    for name, points in expected.items():
-        found = pwl_points(text, name)
-        assert [level for _, level in found] == [level for _, level in points]
-        assert [time for time, _ in found] == pytest.approx([time for time, _ in points])
-    for changes, codes in (([1e-9], [16]), ([1e-9, 2e-9], [1]), ([1e-9], [-1])):
-        with pytest.raises(tdc.CaptureError):
-            tdc.dither_text(changes, codes)
-
-
-def test_step_bench_dither_changes_only_between_b_and_the_next_a():
-    frames = 20
-    text = tdc.step_windows_text([tdc.WINDOW] * frames)
-    changes = sorted({time for bit in range(tdc.DITHER_BITS) for time, _ in pwl_points(text, f"vdith{bit}")[1:]})
-    assert changes
-    for time in changes:
-        frame = math.floor((time - tdc.START) / tdc.FRAME)
-        opens = tdc.START + frame * tdc.FRAME
-        odd_edge = opens + tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE
-        assert odd_edge < time < opens + tdc.FRAME - tdc.EDGE
-    # the word of frame k is in place when A of frame k opens
-    for frame in range(1, frames):
-        opens = tdc.START + frame * tdc.FRAME
-        code = 0
-        for bit in range(tdc.DITHER_BITS):
-            level = "0"
-            for time, value in pwl_points(text, f"vdith{bit}"):
-                if time <= opens:
-                    level = value
-            code |= (level != "0") << bit
-        assert code == tdc.dither_code(frame)
-
-
 # THE MODEL'S RING
 
 def test_gated_ring_known_counts():
@@ -551,8 +491,9 @@ def test_gated_ring_known_counts():
     assert counts == [8, 29, 49, 70, 90, 90]
 
 
-# Frames 1 to 17 of the second tt step bench run (schematic, A - B = +1/8 count),
-# captures as read at the odd edge and windows at the 50% crossings of en_a and en_b.
+# Frames 1 to 17 of the second tt step bench run of attempt 14 in the TDC notes
+# (schematic, dither stepped, A - B = +1/8 count), captures as read at the odd
+# edge and windows at the 50% crossings of en_a and en_b.
 TRANSISTOR_CAPA = [470, 813, 74, 469, 809, 82, 437, 682, 84, 425, 730, 21, 427, 722, 53, 298, 724]
 TRANSISTOR_CAPB = [618, 981, 301, 602, 917, 170, 594, 933, 202, 533, 937, 210, 533, 810, 210, 549, 842]
 TRANSISTOR_A_PS = [809.0, 808.4, 808.4, 808.4, 808.3, 808.2, 808.2, 808.2, 808.7, 808.3, 808.3, 808.3, 808.3, 808.3,
@@ -674,35 +615,3 @@ def test_frame_d_is_a_minus_b():
     frames[2]["capa"] = 0b0000000
     d, invalid = tdc.frame_d(frames)
     assert d == [None, 1, None, None] and invalid == 1
-
-
-# RTL DITHER
-
-def test_rtl_dither_matches_python(tmp_path):
-    bench = tmp_path / "bench.sv"
-    bench.write_text("""module bench;
-  logic clk = 0, rst_n = 0, enable = 0;
-  logic [3:0] dither;
-  tdc_dither dut (.clk(clk), .rst_n(rst_n), .enable(enable), .dither(dither));
-  always #5 clk = ~clk;
-  initial begin
-    #12 rst_n = 1;
-    @(negedge clk) enable = 1;
-    for (int frame = 0; frame < 40; frame++) begin
-      $display("%0d %0d", frame, dither);
-      @(negedge clk);
-    end
-    enable = 0;
-    @(negedge clk) $display("off %0d", dither);
-    $finish;
-  end
-endmodule
-""")
-    image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(ROOT / "rtl" / "tdc_dither.sv")],
-                   check=True, capture_output=True, text=True)
-    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
-    lines = output.splitlines()
-    results = dict(tuple(map(int, line.split())) for line in lines if line[:1].isdigit())
-    assert results == {frame: tdc.dither_code(frame) for frame in range(40)}
-    assert "off 0" in lines

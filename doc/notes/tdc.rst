@@ -277,13 +277,17 @@ Limits of this cut
 - Each window still reads floor(L / stage + c), so D has the dead zone of
   DR-64, one count wide. The common stop dither of attempt 13 met the step
   error at tt but not the ready margin, and lost the ss margin of the
-  sweep.
+  sweep. With a faster tap decision (attempt 14) the dither met both step
+  bench limits at tt and kept the sweep's margins at ss, but the ss step
+  bench missed by 0.34 count and was ready only 1.81 ns before the odd
+  edge.
 - The ss margin is met by the sweep but not in every window that can
   occur. Its worst case comes from a stage frozen close to its tap's trip
   point, which is a metastable decision, so other sweeps find later
-  changes (1.98 ns and 1.89 ns above). A faster decision needs a stronger tap latch on
-  a lighter hold node. The margin does not include any delay that the
-  enable block adds to ``en_b``.
+  changes (1.98 ns and 1.89 ns above). A tap that lets go of its hold
+  node at the stop decides faster (attempt 14), and the counter clock cell
+  and flip-flops after tap 0 are then the longer path. The margin does not
+  include any delay that the enable block adds to ``en_b``.
 - The sweep covers window lengths of 16 to 21 counts in quarter-count
   steps. That holds the loop's windows at tt (20 counts) but not at ss
   (15 counts) or ff (29 counts). Over the sweep the captures pass through
@@ -410,6 +414,155 @@ sweeps before the final one had 28 to 36 lengths from 14 counts and
     the stop cost 20 ps, but codes 0 to 5 were lost under ``stopped``'s own
     edge (0.74 count over the codes).
 
+14. A faster tap decision, then the dither of attempt 13 again. The tap's
+    input inverter got its own header (on ``enb``) and footer (on ``en``),
+    so that it lets go of the hold node as the ring stops and the frozen
+    stage cannot hold the tap at its trip point. The tap latch, closed only
+    while stopped, was made as strong as the input inverter. The counter
+    clock cell moved from the hold node of tap 0 to its output
+    (``capb0``), with its two outputs taken the other way round. The
+    stretch, the dither load and the ports of attempt 13 were added
+    unchanged, as ``tdc_dithered``, with ``tdc`` holding the word at code 0
+    for the loop deck.
+
+    The variants were compared on a short step bench at tt (schematic):
+    two lead-in frames and 32 frames at A - B = +1/2 count with the dither
+    stepped, 68 stops. The figures are the latest tap bit and the latest
+    counter bit to change after ``en_a`` or ``en_b`` fell, and the least
+    ready time. With so few stops they rank the variants only loosely.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Variant
+         - Tap
+         - Counter
+         - Ready
+       * - Attempt 13 as it was
+         - 680 ps
+         - 763 ps
+         - 2.20 ns
+       * - Tap input with header and footer twice its devices, latch from
+           the output as strong as the input, clock cell on hold node 0
+         - 372 ps
+         - 763 ps
+         - 2.14 ns
+       * - The same, clock cell on tap 0's output
+         - 350 ps
+         - 672 ps
+         - 2.13 ns
+       * - The same, header and footer four times the input (run below)
+         - 446 ps
+         - 573 ps
+         - 2.32 ns
+       * - Latch partner on an inverted copy of the hold node, header and
+           footer four times / twice the input
+         - 423 / 453 ps
+         - 631 / 660 ps
+         - 2.24 / 2.19 ns
+       * - A sense latch on its own nodes, keeper and output two gates on,
+           second gate 1.2 um / 0.6 um
+         - 635 / 490 ps
+         - 714 / 705 ps
+         - 2.10 / 2.17 ns
+
+    In the variant with the clock cell on hold node 0 the hold node fell
+    from 1.1 V to 0.45 V in about 140 ps while the ring still ran, because
+    the clock cell's input loaded it, and a stop in that time left the
+    latch to decide from mid-rail. The variants with the latch on nodes of
+    its own added two gates between the tap and its output, and their taps
+    settled about 0.1 ns later in a typical stop.
+
+    The variant with a header and footer four times the input device
+    (2.4 um and 1.2 um) was run on the full benches, schematic.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - tt
+         - ss
+       * - Step bench: step error of the mean of D, worst step
+         - 0.23 count at -3/4
+         - 0.34 count at +1/2
+       * - Step bench: gain, offset
+         - 0.96, +0.01 count
+         - 1.20, +0.04 count
+       * - Step bench: ready before the odd edge
+         - 2.12 ns
+         - 1.81 ns
+       * - Step bench: captures with no ring state
+         - 0 of 1094 frames
+         - 0 of 1092 frames
+       * - Step bench: stage delay
+         - 41.4 ps
+         - 58.0 ps
+       * - Step bench: stop at code 0 after ``en_b`` falls
+         - 243 ps
+         - 335 ps
+       * - Step bench: dither span, single code steps
+         - 0.89 count, 0.051 to 0.069
+         - 0.87 count, 0.033 to 0.072
+       * - Step bench: vddd power, enable load
+         - 0.21 mW, 19.7 fF
+         - 0.16 mW, 19.3 fF
+       * - Step bench: CPU
+         - about 90 minutes with the rerun
+         - 4567 s
+       * - Sweep at code 15: missing / repeated counts
+         - 0 / 0
+         - 0 / 0
+       * - Sweep at code 15: ready, capture hold
+         - 2.25 ns, 258 ps
+         - 2.11 ns, 330 ps
+       * - Sweep at code 15: stage delay, enable load, CPU
+         - 39.3 ps, 18.8 fF, 199 s
+         - 54.9 ps, 18.1 fF, 154 s
+
+    At tt the first step bench run (steps -1 to 0) stopped 7.13 us in,
+    557 frames of 578, on a collapsed time step (see the design failures).
+    Its first eight steps were whole, the step at A = B was run again on
+    its own from index 0 with two lead-in frames, and the tt column joins
+    the two. The tt step bench met both limits that way, and the sweep met
+    every limit at tt and ss, with the ss ready time and capture hold above
+    those of the design (2.08 ns and 287 ps). The ss step bench missed both
+    limits, so the attempt is not taken, and its netlist, the dither word in
+    the benches and the dither counter are in the project's history.
+
+    The ready margin is now set by the counter. In the worst tt frames
+    (code 14) the last tap bit settled 0.36 ns after B closed and the
+    counter 0.68 ns after, against 0.56 to 0.60 ns and 0.82 to 0.88 ns in
+    attempt 13. At ss the worst frames (code 9) had their last tap bit
+    0.53 ns and the counter 0.99 ns after B closed, and no tap bit came
+    later than 0.73 ns. The clock cell and the flip-flops take about 0.3 ns
+    (tt) to 0.45 ns (ss) after tap 0, so the counter path needs to get
+    faster next, or the counter must be clocked from a decision that does
+    not wait for tap 0's output. The stop at ss comes 335 ps after ``en_b``
+    falls, which takes the same margin again.
+
+    At ss the stretch was uneven (single code steps 0.033 to 0.072 count)
+    and the gain of the mean of D was 1.20, so the error grew toward the
+    half-count steps. ``GatedRing`` assumes a step of 1/16 count for every
+    code.
+
+    The attempt's start was later than before. ``en_a`` rising reached
+    ``en`` and ``enb`` after 189 ps at tt and 258 to 263 ps at ss (code
+    15), against 151 and 210 ps, because each tap added 3.6 um of gate to
+    the enable lines, and at ss the two lines were 5.6 ps apart at the
+    start. The enable load rose from 12.1 to 18.8 fF.
+
+    ``GatedRing`` was checked against the attempt's transistors by a
+    known-answer test on the first 16 frames of the second tt run (A - B =
+    +1/8 count). The ring runs about two counts less than the window
+    between the enable crossings, which cancels in D. With the run's fitted
+    slope of 40.55 ps and a phase of 0.5, ``GatedRing`` gave 31 of the 32
+    window counts, and the other window sits 0.01 count under a step in the
+    model and read one count more on the transistors. Over the whole run
+    (513 frames) the same slope and phase gave 88% of the window counts and
+    77% of the values of D, and the mean of D came within 0.03 count of the
+    transistors'. The misses are windows close to a step, whose count also
+    depends on the stage that is pending when the window opens.
+
 Design failures
 ---------------
 
@@ -473,3 +626,7 @@ Design failures
   the second run at tt). The step bench now runs gear.
 - A step bench run took longer than the 1800 s that ``aalu.spice.run``
   allows by default and was stopped. Its runs now get 5400 s.
+- With the tap of attempt 14 the first tt step bench run (gear, largest
+  step 1 ns) stopped 7.13 us in on a time step of 1.25e-21 s, 0.6 ns
+  after B closed in frame 557, with the ring stopped and a tap output still
+  settling. No fix was tried, and the step was run again on its own.
