@@ -686,3 +686,11 @@ Clock select by the lock phase (not in the design)
   divider, ``rst`` and ``slip`` on the enable generator and ``slip`` in the
   logic, whose aligner must release the reset after an injection. The design
   is in the project's history.
+- A third attempt clears the select through the kit latch's reset pin until
+  a flop marks an injection in the same reset, so a reset with no injection
+  leaves the select low. The model's enable fit ran 2 ns longer with the
+  reset 1 ns from the injections on either side and finished at every
+  corner. The enable cases kept the second attempt's figures (close margin
+  48, -17 and 65 ps at tt, ss and ff). In the loop deck with ``relock_logic``
+  the ss lock drift was 2.60 ps and the tt bench stopped on the lane fixture
+  (loop notes), so it is not taken. The design is in the project's history.

@@ -828,3 +828,10 @@ Product logic in the loop deck (not in the design)
   the other lock phase, and its test left 5.0 ps of correction against 4 ps.
   It is not taken, because its lock row at tt has no margin and ss and ff
   are not run. The design is in the project's history.
+- A third attempt ran the second one's logic and driver together with the
+  enable generator's clock select, with ``slip`` into ``relock_logic`` as
+  ``phase_slip``, which ``lock_detect`` counts as a slip. The logic bench
+  kept 0 failures of 46. The loop bench missed the lock row at ss (2.60 ps)
+  and the agreement at ff (22.0%), and its tt run stopped on the lane
+  fixture (loop notes), so it is not taken. The design is in the project's
+  history.

@@ -690,3 +690,74 @@ and 110 ns after the wake gave the figures below (schematic).
 - The phase errors at the first injection miss the 90 degrees asked for.
   The reference's start was moved by the phase each corner gave in the bench
   runs, but the shorter wait before the first injection changed them again.
+
+Clock select and product logic together
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A third attempt ran the enable generator with the clock select held from the
+release (divider notes) and ``relock_logic`` preset through its register
+port in manual mode (logic notes) in one deck. The divider took
+``divckp``/``divckn``, the enable generator took ``rst`` and gave ``slip``
+into the logic's input vector, and the divider reset fell one logic cycle
+after the injections started, so two injections had loaded the select. The
+figures come from ``signoff sim signoff/aalu_relock.toml loop --corner X``
+on the schematic, three corners side by side on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Lock drift (limit 2 ps)
+     - not run
+     - 2.60 ps
+     - 1.28 ps
+   * - Reference spur (limit -30 dBc)
+     - not run
+     - -32.1 dBc
+     - -34.5 dBc
+   * - Agreement (limit 20%)
+     - not run
+     - 16.4%
+     - 22.0%
+   * - Analog power
+     - not run
+     - 46.7 mW
+     - 76.6 mW
+   * - Tracking runs fast / slow: lock point, ``correction_share``
+     - not run
+     - 0, 1.12 / 1, 1.18
+     - 0, 1.02 / not locked
+   * - D mean in every run
+     - not run
+     - 0
+     - 0
+   * - Capture-to-sample margin
+     - not run
+     - 0.31 ns
+     - 1.26 ns
+   * - CPU time of the bench
+     - stopped after 62 min
+     - 4081 s
+     - 6814 s
+
+- A held the injection's step at both lock points, including the ss slow
+  run at lock point 1, where the fixed-edge generator held none of it.
+- D still read zero. Each tracking run holds one frame with both windows,
+  and the main runs' steps stay under a TDC count, inside the dead zone.
+- The ss main run started one code off its target, because code 39 stopped
+  at every start setting, and its lock drift misses the row. The cause of
+  the drift is not found.
+- The tt tracking runs at codes 42 and 18 stopped at every start setting
+  (``xlane3.xqb`` at 302 to 337 ns, once ``xbias.xq_core1``), also with the
+  reset falling before the injections, so the stop is not tied to the
+  release.
+- The enable generator drew 4.42 mA from vdda at ff against 2.84 mA in the
+  fixed-edge form.
+
+It is not taken, because the ss lock drift, the ff agreement and the tt run
+miss. The stored swallow offset was cleared at a cold start for a while, but
+then the stand-in's cold case passed under the planted correlator fault, so
+the clear was withdrawn. The design is in the project's history.
