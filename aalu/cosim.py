@@ -1,4 +1,4 @@
-"""Builds the loop logic for ngspice's d_cosim and runs the loop decks around it."""
+"""Builds relock_logic and its register driver for ngspice's d_cosim and runs the loop decks around it."""
 
 import math
 import shutil
@@ -9,10 +9,14 @@ from aalu import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-WRAPPER = ROOT / "benches" / "cosim" / "loop_cosim.sv"
+COSIM = ROOT / "benches" / "cosim"
+WRAPPER = COSIM / "loop_cosim.sv"
+DRIVER = COSIM / "register_driver.sv"
 BENCHES = ROOT / "benches"
 
 FRACTION = 12
+PORT_FRACTION = 10      # the INTEGRATOR register holds the integrator's top 16 bits
+SETUP_WRITES = 4        # logic cycles of CONTROL and start-value writes after reset
 
 # loop constants
 REFERENCE_HZ = 156.25e6
@@ -24,15 +28,17 @@ ACQUIRE_HZ = (0.5e6, 1.0e6)
 TRACK_HZ = (10e3, 30e3)
 
 # wrapper vector order, first entry at index 0
-INPUTS = ["refclk", "rst_n", "endet"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)]
+INPUTS = (["refclk", "rst_n", "standby", "divclk"] + [f"divstate{k}" for k in range(4)]
+          + ["endet", "lock_phase"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)])
 OUTPUTS = (["clk78"] + [f"band{k}" for k in range(6)] + [f"code{k}" for k in range(6)]
            + ["pw0", "pw1", "inj_en", "hold", "rst", "arm", "swallow", "out_of_range"]
-           + [f"d{k}" for k in range(7)] + ["track"])
+           + [f"d{k}" for k in range(7)]
+           + ["track", "lock", "loss_of_lock", "read_back"])
 
 DEFAULTS = {
-    "band": 32,              # band code
-    "code": 31.5,            # integrator preset, in DAC codes
-    "pw": 3,
+    "band": 32,              # BAND
+    "code": 31.5,            # INTEGRATOR, in DAC codes with fraction
+    "pw": 3,                 # PULSE_WIDTH, both gears
     "inj_en": 1,
     "hold": 0,
     "hold_cycles": 0,        # clk78 cycles the hold switch stays open after reset, as at wake-up
@@ -87,12 +93,13 @@ def gear_shifts(kvco, stage=TDC_STAGE_S):
 
 
 def integrator_word(code):
-    """Integrator preset for a code with fraction, clamped to the DAC range."""
-    word = round(float(code) * (1 << FRACTION))
-    return min(max(word, 0), 63 << FRACTION)
+    """INTEGRATOR register value for a code with fraction, clamped to the DAC range."""
+    word = round(float(code) * (1 << PORT_FRACTION))
+    return min(max(word, 0), 63 << PORT_FRACTION)
 
 
 def presets_text(presets):
+    """presets.svh for the register driver and the wrapper from the preset keys."""
     values = dict(DEFAULTS, **(presets or {}))
     unknown = set(values) - set(DEFAULTS)
     if unknown:
@@ -104,10 +111,17 @@ def presets_text(presets):
     for name in ("acquire_shift", "track_shift"):
         if not 0 <= int(values[name]) <= FRACTION:
             raise CosimError(f"preset {name}={values[name]} is out of range")
+
+    # The CONTROL write and the start values take the port in the first
+    # SETUP_WRITES cycles, so no later control step may come before them.
+    for name in ("inject_after", "release_cycles", "track_after"):
+        cycle = int(values[name])
+        if cycle != 0 and not SETUP_WRITES <= cycle < 1 << 15:
+            raise CosimError(f"preset {name}={cycle} must be 0 or {SETUP_WRITES} to {(1 << 15) - 1} cycles")
     lines = [
-        f"localparam logic [5:0]  BAND = 6'd{int(values['band'])};",
-        f"localparam logic [17:0] INTEGRATOR = 18'd{integrator_word(values['code'])};",
-        f"localparam logic [1:0]  PW = 2'd{int(values['pw'])};",
+        f"localparam logic [5:0]  START_BAND = 6'd{int(values['band'])};",
+        f"localparam logic [15:0] START_INTEGRATOR = 16'd{integrator_word(values['code'])};",
+        f"localparam logic [1:0]  START_PW = 2'd{int(values['pw'])};",
         f"localparam logic        INJ_EN = 1'b{int(values['inj_en'])};",
         f"localparam logic        HOLD = 1'b{int(values['hold'])};",
         f"localparam logic        ARM = 1'b{int(values['arm'])};",
@@ -123,7 +137,7 @@ def presets_text(presets):
 
 
 def build(workdir, presets=None, delay="10p"):
-    """Compile the logic with its presets into workdir; return the .model lines for d_cosim."""
+    """Compile relock_logic, the register driver and the wrapper into workdir; return the .model lines."""
     if shutil.which("iverilog") is None:
         raise CosimError("iverilog is not installed")
     workdir = Path(workdir).resolve()
@@ -133,8 +147,8 @@ def build(workdir, presets=None, delay="10p"):
     # Icarus keeps a timescale for the files after it, and the wrapper's 1 ps
     # start-up delay needs one.
     (workdir / "timescale.sv").write_text("`timescale 1ps/1ps\n")
-    sources = [workdir / "timescale.sv", WRAPPER, *sorted(RTL.glob("*.sv"))]
-    image = workdir / "loop_logic"
+    sources = [workdir / "timescale.sv", WRAPPER, DRIVER, *sorted(RTL.glob("*.sv"))]
+    image = workdir / "relock_logic"
     done = subprocess.run(
         ["iverilog", "-g2012", "-s", "loop_cosim", "-I", str(workdir), "-o", str(image), *map(str, sources)],
         capture_output=True, text=True,

@@ -193,7 +193,8 @@ aout [q2 q2b q4 q4b q8 q8b q16 q16b] [d2p d2n d4p d4n d8p d8n d16p d16n] bhv_cml
 * on the rising ring edge.
 .subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
 + divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
-* The loop logic of the reference loop reads neither the divider state nor the lock phase.
+* relock_logic runs in manual mode here, so it counts no ring cycles and learns
+* no lock phase, and the divider state and the lock phase are held low.
 rstate0 divstate0 vss 1meg
 rstate1 divstate1 vss 1meg
 rstate2 divstate2 vss 1meg

@@ -1,4 +1,4 @@
-closed loop on transistors with the loop logic in d_cosim
+closed loop on transistors with relock_logic in d_cosim
 .include header.spice
 .param tref=1.5n vtune0=1.5 tstop=0.2u tramp=1n trst=2n step_size=0 step_at=1 twake=0 awake=0 kick=0.5m tmax=8p supply_floor=0.7
 .include params.spice

@@ -1,4 +1,4 @@
-behavioural reference loop with the loop logic in d_cosim
+behavioural reference loop with relock_logic in d_cosim
 .include header.spice
 .param tref=1.9n vtune0=1.58 tstop=1.1u tramp=1n supply_start=1 trst=2n step_size=0 step_at=1 twake=0 awake=1 kick=0
 .include params.spice

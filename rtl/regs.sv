@@ -83,7 +83,7 @@ module regs #(
       manual_div_arm   <= 1'b0;
       manual_track     <= 1'b0;
       manual_freeze    <= 1'b0;
-      band             <= 6'd32;
+      band             <= 6'd0;          // every bank switch closed through power-up
       integrator_write <= 1'b0;
       integrator_value <= '0;
       swallow_offset   <= '0;

@@ -201,6 +201,18 @@ module relock_logic #(
     .clk(clk78), .rst_n(rst_n), .value(integrator), .code(code), .accumulator(residue)
   );
 
+  // HOLD AFTER RESET
+  // The hold switch stays open in reset and until the first logic clock edge,
+  // because the code reads 0 there and would pull the filter to the bottom of
+  // the DAC's range.
+  logic reset_seen;
+
+  always_ff @(posedge clk78 or negedge rst_n)
+    if (!rst_n)
+      reset_seen <= 1'b0;
+    else
+      reset_seen <= 1'b1;
+
   // ANALOG CONTROLS
   logic div_reset_request;
 
@@ -209,13 +221,13 @@ module relock_logic #(
       inj_en            = manual_inj_en;
       div_reset_request = manual_div_reset;
       div_arm           = manual_div_arm;
-      hold              = manual_hold || hold_force;
+      hold              = manual_hold || hold_force || !reset_seen;
       pw                = pw_acquire;
     end else begin
       inj_en            = injecting;
       div_reset_request = aligning ? align_reset : !(running || injecting);
       div_arm           = injecting;
-      hold              = hold_force;
+      hold              = hold_force || !reset_seen;
       pw                = track_gear ? pw_track : pw_acquire;
     end
   end

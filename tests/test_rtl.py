@@ -113,37 +113,12 @@ module rtl_bench;
           $sformatf("dsm %0d + %0d/4096 summed to %0d over 4096 cycles", whole, fraction, total));
   endtask
 
-  // TOP LEVEL
-  logic        top_rst_n = 1, refclk = 0;
-  logic        clk78, div_rst, div_arm, swallow, inj_en, hold, top_range;
-  logic [5:0]  band, top_code;
-  logic [1:0]  pw;
-  logic signed [6:0] top_d;
-  logic [17:0] integrator;
-  logic        released_high = 0;
-  logic [9:0]  still;
-
-  assign still = encode(17);
-
-  loop_logic top (
-    .refclk(refclk), .rst_n(top_rst_n), .capa(still), .capb(still), .track(1'b0),
-    .band_preset(6'd37), .integrator_preset({6'd40, 12'd1024}), .pw_preset(2'd3),
-    .inj_en_preset(1'b1), .hold_preset(1'b0), .rst_preset(1'b0), .arm_preset(1'b1),
-    .swallow_preset(1'b0), .clk78(clk78), .band(band), .code(top_code), .pw(pw),
-    .inj_en(inj_en), .hold(hold), .div_rst(div_rst), .div_arm(div_arm), .swallow(swallow),
-    .out_of_range(top_range), .d(top_d), .integrator(integrator)
-  );
-
-  always #3.2 refclk = ~refclk;
-  always @(negedge div_rst) released_high = clk78;
-
   // every reset sees a falling edge
   initial begin
     #1;
     corr_rst_n = 0;
     trk_rst_n  = 0;
     dsm_rst_n  = 0;
-    top_rst_n  = 0;
   end
 
   initial begin
@@ -237,26 +212,6 @@ module rtl_bench;
     mean_code(63, 0);
     mean_code(7, 0);
 
-    // top level: hold through reset, presets, divider release inside the odd cycle
-    #20 top_rst_n = 1;
-    repeat (2) @(posedge clk78);
-    #1;
-    check(hold, "hold fell before the preset code reached the modulator");
-    repeat (8) @(posedge clk78);
-    #1;
-    check(band == 37 && pw == 3 && inj_en && !hold && div_arm && !swallow, "presets did not reach the outputs");
-    check(!div_rst && released_high, "divider reset did not fall while clk78 was high");
-    check(integrator == {6'd40, 12'd1024} && top_d == 0, $sformatf("integrator %0h and D %0d with still captures", integrator, top_d));
-    begin
-      int total;
-      total = 0;
-      for (int k = 0; k < 8; k++) begin
-        @(posedge clk78);
-        #1 total += top_code;
-      end
-      check(total == 8 * 40 + 2, $sformatf("code summed %0d over 8 cycles, expected 322", total));
-    end
-
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
@@ -297,15 +252,201 @@ def test_bench_catches_a_swapped_sign(tmp_path):
     assert any(line.startswith("FAIL") for line in log.splitlines())
 
 
+# DECK DRIVER
+# relock_logic and the register driver in their cosim wrapper, with still
+# captures of count 17 (D zero), endet high and the lock phase low. Events are
+# counted in clk78 rising edges after reset.
+DRIVER_BENCH = r"""
+`timescale 1ps/1ps
+module driver_bench;
+
+  parameter int INJECT_EDGE  = 12;
+  parameter int RELEASE_EDGE = 12;
+  parameter int TRACK_EDGE   = 0;
+
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok)
+      passed++;
+    else begin
+      failed++;
+      $display("FAIL %s", what);
+    end
+  endtask
+
+  logic [0:29] in = '0;
+  logic [0:31] out;
+
+  loop_cosim wrapper (.in(in), .out(out));
+
+  logic refclk = 0;
+  always #3200 refclk = ~refclk;
+  always @(refclk) in[0] = refclk;
+
+  initial begin
+    in[8] = 1'b1;
+    for (int k = 0; k < 10; k++) begin
+      in[10 + k] = 10'b0010100101 >> k & 1'b1;
+      in[20 + k] = 10'b0010100101 >> k & 1'b1;
+    end
+    #2000 in[1] = 1'b1;
+  end
+
+  // OUTPUTS
+  logic [5:0] band, code;
+  logic [1:0] pw;
+  logic       clk78, inj_en, hold, div_rst, div_arm, track, lock, read_back;
+
+  always_comb begin
+    clk78 = out[0];
+    for (int k = 0; k < 6; k++) begin
+      band[k] = out[1 + k];
+      code[k] = out[7 + k];
+    end
+    pw        = {out[14], out[13]};
+    inj_en    = out[15];
+    hold      = out[16];
+    div_rst   = out[17];
+    div_arm   = out[18];
+    track     = out[28];
+    lock      = out[29];
+    read_back = out[31];
+  end
+
+  // EDGE RECORD
+  int edge_count = 0, inject_edge = 0, release_edge = 0, track_edge = 0, hold_edge = 0, code_edge = 0;
+  int code_sum = 0, injection_drops = 0, release_rises = 0, lock_edges = 0;
+  bit released_high = 0, hold_early = 0;
+
+  always @(posedge clk78) begin
+    #1000;
+    edge_count++;
+    if (code != 0 && code_edge == 0)
+      code_edge = edge_count;
+    if (!hold && hold_edge == 0)
+      hold_edge = edge_count;
+    if (!hold && code == 0)
+      hold_early = 1;
+    if (inj_en && inject_edge == 0)
+      inject_edge = edge_count;
+    if (!inj_en && inject_edge != 0)
+      injection_drops++;
+    if (div_rst && release_edge != 0)
+      release_rises++;
+    if (lock)
+      lock_edges++;
+    if (track && track_edge == 0)
+      track_edge = edge_count;
+    if (edge_count > 8 && edge_count <= 16)
+      code_sum += code;
+  end
+
+  initial begin
+    #1500;
+    if (!hold)
+      hold_early = 1;
+  end
+
+  always @(negedge div_rst) begin
+    released_high = clk78;
+    release_edge  = edge_count;
+  end
+
+  initial begin
+    #1200000;
+    check(!hold_early && hold_edge == 4 && code_edge == 4,
+          $sformatf("hold closed at edge %0d with the code out at %0d, expected 4 and 4", hold_edge, code_edge));
+    check(band == 40 && pw == 2 && div_arm, $sformatf("band %0d and pw %0d, expected 40 and 2", band, pw));
+    check(code_sum == 8 * 31 + 4, $sformatf("code summed %0d over 8 cycles, expected 252", code_sum));
+    check(read_back, "the start values did not read back through the register port");
+    check(inject_edge == INJECT_EDGE, $sformatf("injection from edge %0d, expected %0d", inject_edge, INJECT_EDGE));
+    check(release_edge == RELEASE_EDGE && released_high,
+          $sformatf("divider released in cycle %0d with clk78 %0b", release_edge, released_high));
+    check(injection_drops == 0 && release_rises == 0,
+          $sformatf("injection dropped %0d times and the divider reset %0d times", injection_drops, release_rises));
+    check(track_edge == TRACK_EDGE, $sformatf("track gear at edge %0d, expected %0d", track_edge, TRACK_EDGE));
+    check(lock_edges == 0, "lock flagged in manual mode");
+    check(wrapper.logic_top.state == 4'd9, $sformatf("sequencer state %0d, expected manual", wrapper.logic_top.state));
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish;
+  end
+
+endmodule
+"""
+
+
+def run_driver_bench(tmp_path, presets, sources=None, options=()):
+    (tmp_path / "presets.svh").write_text(cosim.presets_text(presets))
+    sources = sources or [cosim.WRAPPER, cosim.DRIVER, *RTL]
+    return run_bench(tmp_path, sources, DRIVER_BENCH, top="driver_bench",
+                     options=["-I", str(tmp_path), *options])
+
+
+# the loop bench's start: injection and divider release together in cycle 11
+DRIVER_PRESETS = {"band": 40, "code": 31.5, "pw": 2, "inject_after": 11, "release_cycles": 11}
+
+
+def test_driver_writes_land(tmp_path):
+    log = run_driver_bench(tmp_path, DRIVER_PRESETS)
+    failures = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert not failures, "\n".join(failures)
+    assert "10 passed, 0 failed" in log
+
+
+def test_driver_sets_the_track_gear(tmp_path):
+    log = run_driver_bench(tmp_path, dict(DRIVER_PRESETS, track_after=30),
+                           options=["-Pdriver_bench.TRACK_EDGE=31"])
+    failures = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert not failures, "\n".join(failures)
+    assert "10 passed, 0 failed" in log
+
+
+def test_driver_bench_catches_a_lost_write(tmp_path):
+    # a register block that drops BAND writes must fail the readback and the band
+    text = (ROOT / "rtl" / "regs.sv").read_text()
+    old = "BAND:           band <= write_data[5:0];"
+    assert old in text
+    broken = tmp_path / "regs.sv"
+    broken.write_text(text.replace(old, "BAND:           ;"))
+    sources = [cosim.WRAPPER, cosim.DRIVER, *(path for path in RTL if path.name != "regs.sv"), broken]
+    log = run_driver_bench(tmp_path, DRIVER_PRESETS, sources)
+    failures = [line for line in log.splitlines() if line.startswith("FAIL")]
+    assert any("read back" in line for line in failures)
+    assert any("band 0 " in line for line in failures)
+
+
+def test_driver_bench_catches_the_hold_closed_in_reset(tmp_path):
+    text = (ROOT / "rtl" / "relock_logic.sv").read_text()
+    assert text.count(" || !reset_seen;") == 2
+    broken = tmp_path / "relock_logic.sv"
+    broken.write_text(text.replace(" || !reset_seen;", ";"))
+    sources = [cosim.WRAPPER, cosim.DRIVER, *(path for path in RTL if path.name != "relock_logic.sv"), broken]
+    log = run_driver_bench(tmp_path, DRIVER_PRESETS, sources)
+    assert any(line.startswith("FAIL hold closed") for line in log.splitlines())
+
+
 def test_logic_runs_in_ngspice(tmp_path):
-    lines = cosim.build(tmp_path, {"band": 40, "code": 31.5})
+    lines = cosim.build(tmp_path, DRIVER_PRESETS)
     figures = spice.run(tmp_path, ROOT / "benches" / "cosim" / "logic_cosim.sp",
                         extra={"logic.spice": "\n".join(lines) + "\n"})
+    edge = 1e-9 + 6.4e-9            # first clk78 edge after the reset at 2 ns
+    period = 12.8e-9
     assert figures["clk78_mhz"] == pytest.approx(78.125, abs=0.01)
+    assert figures["band_start"] == pytest.approx(40, abs=0.01)
+    assert figures["pw_start"] == pytest.approx(2, abs=0.01)
     assert figures["code_mean"] == pytest.approx(31.5, abs=0.05)
-    assert figures["band5_level"] == pytest.approx(1.2, abs=0.01)
+    assert figures["read_back_level"] == pytest.approx(1.2, abs=0.01)
+    assert figures["hold_close"] == pytest.approx(edge + 3 * period, abs=0.2e-9)
+    assert figures["inject_start"] == pytest.approx(edge + 11 * period, abs=0.2e-9)
     # the divider reset falls inside the odd cycle, while clk78 is high
+    assert figures["release"] == pytest.approx(edge + 11 * period + 3.2e-9, abs=0.2e-9)
     assert figures["release_clk"] == pytest.approx(1.2, abs=0.01)
+    # manual mode to the end, in the acquire gear, with D zero
+    assert figures["lock_level"] == pytest.approx(0, abs=0.01)
+    assert figures["track_level"] == pytest.approx(0, abs=0.01)
+    assert figures["code_end"] == pytest.approx(31.5, abs=0.05)
 
 
 def test_loop_gain_known_answer():
@@ -322,12 +463,17 @@ def test_loop_gain_known_answer():
 
 
 def test_presets_reject_bad_values():
-    assert "18'd126976" in cosim.presets_text({"code": 31.0})
-    assert "18'd258048" in cosim.presets_text({"code": 70})
+    assert "16'd31744" in cosim.presets_text({"code": 31.0})
+    assert "16'd32256" in cosim.presets_text({"code": 31.5})
+    assert "16'd64512" in cosim.presets_text({"code": 70})
+    assert "16'd0;" in cosim.presets_text({"code": -2})
     with pytest.raises(cosim.CosimError):
         cosim.presets_text({"band": 64})
     with pytest.raises(cosim.CosimError):
         cosim.presets_text({"bands": 3})
+    # a control step inside the start-value writes would hold them back
+    with pytest.raises(cosim.CosimError):
+        cosim.presets_text({"inject_after": 2})
 
 
 def test_behavioural_loop_locks(tmp_path):
@@ -533,7 +679,7 @@ def yosys_read(tmp_path, sources, top):
                           timeout=120, env=dict(os.environ, TMPDIR="/tmp"))
 
 
-@pytest.mark.parametrize("top", ["relock_logic", "loop_logic"])
+@pytest.mark.parametrize("top", ["relock_logic"])
 def test_yosys_reads_every_file(tmp_path, top):
     done = yosys_read(tmp_path, RTL, top)
     assert done.returncode == 0, done.stdout + done.stderr

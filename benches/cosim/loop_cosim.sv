@@ -1,22 +1,30 @@
-// Flat-vector wrapper that runs the loop logic inside ngspice through d_cosim.
+// Flat-vector wrapper that runs relock_logic and its register driver inside ngspice through d_cosim.
 module loop_cosim (
-  input  logic [0:22] in,
-  output logic [0:28] out
+  input  logic [0:29] in,
+  output logic [0:31] out
 );
 
   `include "presets.svh"
 
   // INPUT VECTOR
-  logic       refclk, rst_pin, endet;
+  logic       refclk, rst_pin, standby, divclk, endet, lock_phase;
+  logic [3:0] divstate;
   logic [9:0] capa, capb;
 
-  assign refclk  = in[0];
-  assign rst_pin = in[1];
-  assign endet   = in[2];
+  assign refclk     = in[0];
+  assign rst_pin    = in[1];
+  assign standby    = in[2];
+  assign divclk     = in[3];
+  assign endet      = in[8];
+  assign lock_phase = in[9];
 
-  for (genvar k = 0; k < 10; k++) begin : unpack
-    assign capa[k] = in[3 + k];
-    assign capb[k] = in[13 + k];
+  for (genvar k = 0; k < 4; k++) begin : unpack_state
+    assign divstate[k] = in[4 + k];
+  end
+
+  for (genvar k = 0; k < 10; k++) begin : unpack_captures
+    assign capa[k] = in[10 + k];
+    assign capb[k] = in[20 + k];
   end
 
   // The reset is forced low at 1 ps so that every flop sees a falling edge
@@ -29,41 +37,43 @@ module loop_cosim (
     if ($time > 1)
       rst_n = rst_pin;
 
-  // PRESET SEQUENCE
-  logic        clk78, track, rst_request, inject, hold_request;
-  logic [15:0] cycles;
+  // REGISTER DRIVER
+  logic        clk78, reg_write, read_back;
+  logic [4:0]  reg_address;
+  logic [15:0] reg_write_data, reg_read_data;
 
-  always_ff @(posedge clk78 or negedge rst_n)
-    if (!rst_n)
-      cycles <= '0;
-    else if (cycles != 16'hffff)
-      cycles <= cycles + 1'b1;
-
-  assign rst_request = cycles < RELEASE_CYCLES;
-  assign track       = TRACK_AFTER != 0 && cycles >= TRACK_AFTER;
-  assign inject      = INJ_EN && cycles >= INJECT_AFTER;
-  assign hold_request = HOLD || cycles < HOLD_CYCLES;
-
-  // LOGIC
-  logic [5:0]  band, code;
-  logic [1:0]  pw;
-  logic        inj_en, hold, div_rst, div_arm, swallow, out_of_range;
-  logic signed [6:0] d;
-  logic [17:0] integrator;
-
-  loop_logic #(
-    .FRACTION(12), .ACQUIRE_SHIFT(ACQUIRE_SHIFT), .TRACK_SHIFT(TRACK_SHIFT), .DUMP_LOG2(DUMP_LOG2)
-  ) logic_top (
-    .refclk(refclk), .rst_n(rst_n), .capa(capa), .capb(capb), .track(track),
-    .band_preset(BAND), .integrator_preset(INTEGRATOR), .pw_preset(PW),
-    .inj_en_preset(inject), .hold_preset(hold_request), .rst_preset(rst_request),
-    .arm_preset(ARM), .swallow_preset(1'b0),
-    .clk78(clk78), .band(band), .code(code), .pw(pw), .inj_en(inj_en), .hold(hold),
-    .div_rst(div_rst), .div_arm(div_arm), .swallow(swallow), .out_of_range(out_of_range),
-    .d(d), .integrator(integrator)
+  register_driver driver (
+    .clk(clk78), .rst_n(rst_n), .read_data(reg_read_data), .write(reg_write), .address(reg_address),
+    .write_data(reg_write_data), .read_back(read_back)
   );
 
+  // LOGIC
+  logic [5:0] band, code;
+  logic [1:0] pw;
+  logic       hold, inj_en, div_rst, div_arm, swallow, analog_en, lock, loss_of_lock, out_of_range;
+
+  relock_logic #(
+    .ACQUIRE_SHIFT(ACQUIRE_SHIFT), .TRACK_SHIFT(TRACK_SHIFT), .DUMP_LOG2(DUMP_LOG2)
+  ) logic_top (
+    .refclk(refclk), .rst_n(rst_n), .standby(standby),
+    .divclk(divclk), .divstate(divstate), .capa(capa), .capb(capb), .endet(endet), .lock_phase(lock_phase),
+    .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data),
+    .reg_read_data(reg_read_data),
+    .clk78(clk78), .band(band), .code(code), .hold(hold), .inj_en(inj_en), .pw(pw),
+    .div_rst(div_rst), .div_arm(div_arm), .swallow(swallow), .analog_en(analog_en),
+    .lock(lock), .loss_of_lock(loss_of_lock), .out_of_range(out_of_range)
+  );
+
+  // D and the gear are internal to the logic and are watched by reference.
+  logic signed [6:0] d;
+  logic              track;
+
+  assign d     = logic_top.d;
+  assign track = logic_top.manual ? logic_top.manual_track : logic_top.track_gear;
+
   // OUTPUT VECTOR
+  // Icarus in d_cosim stops advancing with a vector of more than 32 bits, so
+  // analog_en, which no loop run uses, stays inside.
   assign out[0] = clk78;
   for (genvar k = 0; k < 6; k++) begin : pack
     assign out[1 + k] = band[k];
@@ -81,5 +91,8 @@ module loop_cosim (
     assign out[21 + k] = d[k];
   end
   assign out[28] = track;
+  assign out[29] = lock;
+  assign out[30] = loss_of_lock;
+  assign out[31] = read_back;
 
 endmodule

@@ -5,8 +5,9 @@ The loop logic is ``relock_logic`` with the modules below, synthesisable
 SystemVerilog under ``rtl/``, one module a file. It runs on clk78, which an
 always-on flop makes from refclk. The first reference edge after reset is odd
 by definition, so clk78 rises on odd edges and both TDC captures of the even
-cycle are at least 2 ns old when they are sampled. ``loop_logic`` is the
-smaller top level that the transistor loop deck runs through d_cosim (below).
+cycle are at least 2 ns old when they are sampled. Both loop decks run
+``relock_logic`` itself through d_cosim, preset through its register port in
+manual mode (Co-simulation, below).
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +275,7 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
    * - 0x02
      - BAND
      - rw, retained
-     - 32
+     - 0
      - [5:0] band
    * - 0x03
      - INTEGRATOR
@@ -403,19 +404,56 @@ Divider release
 The divider reset moves on the falling refclk edge while clk78 is high, in
 the middle of the odd cycle. A clk78 edge would race the injection of the
 same reference edge. With ``arm`` high the divider then starts on the
-following even injection. ``hold`` stays high from reset until the
-modulator gives the preset code, so the filter keeps its voltage.
+following even injection. ``hold`` is high in reset and until the first
+clk78 edge after it, because the code reads 0 there and a closed hold would
+pull the filter towards the bottom of the DAC's range.
 
 Co-simulation
 -------------
 
 ``aalu.cosim.build(workdir, presets)`` writes ``presets.svh`` into the run
-folder, compiles ``benches/cosim/loop_cosim.sv`` with ``rtl/*.sv`` through
-iverilog, and returns the ``.model logic_cosim d_cosim`` line for
-``simulation="ivlng"``. ``aalu.cosim.run_loop`` adds that line, the shared top
-level, the lane loads and the behavioural blocks to an ordinary runner call.
-The wrapper has one input vector and one output vector, declared ``[0:N-1]``
-so that the first node in the SPICE list is bit 0.
+folder, compiles ``benches/cosim/loop_cosim.sv``, the register driver
+``benches/cosim/register_driver.sv`` and ``rtl/*.sv`` through iverilog, and
+returns the ``.model logic_cosim d_cosim`` line for ``simulation="ivlng"``.
+``aalu.cosim.run_loop`` adds that line, the shared top level, the lane loads
+and the behavioural blocks to an ordinary runner call. The wrapper holds
+``relock_logic`` with every pin, and has one input vector of 30 bits and
+one output vector of 32, declared ``[0:N-1]`` so that the first node in the
+SPICE list is bit 0. Icarus in d_cosim stops advancing with a vector wider
+than 32 bits, so ``analog_en``, which no loop run uses, stays inside. The
+standby pin is held low by a source in ``benches/loop_logic_pins.spice``.
+
+The register driver is bench-side and writes the deck's start as a user
+would, one port write a clk78 cycle, in manual mode. A CONTROL write
+presented in cycle n reaches the pins on edge n + 1, so every pin moves on
+the same logic edge as the preset pins of the earlier first-cut top level
+did, and the loop bench's start timing is unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle after reset
+     - Write
+   * - 0
+     - CONTROL: manual, hold open, divider reset, arm
+   * - 1
+     - INTEGRATOR: the start code (its code is out on edge 4)
+   * - 2
+     - PULSE_WIDTH: pw for both gears
+   * - 3
+     - CONTROL: hold closed
+   * - 4
+     - BAND
+   * - 5 to 7
+     - reads of INTEGRATOR, PULSE_WIDTH and BAND, compared two cycles
+       later (``read_back``)
+   * - ``inject_after``, ``release_cycles``, ``track_after``
+     - CONTROL: injection on, divider reset low, track gear
+
+D enters the integrator in every cycle from the first, as it did with the
+first-cut top level. The sequencer stays in its manual state, so the lock
+detector, the band search, pretune and the aligner do not run in a loop
+deck.
 
 .. list-table::
    :header-rows: 1
@@ -425,16 +463,19 @@ so that the first node in the SPICE list is bit 0.
      - Meaning
    * - band
      - 32
-     - band code
+     - BAND
    * - code
      - 31.5
-     - integrator preset in codes, with fraction
+     - INTEGRATOR in codes, with 10 fraction bits
    * - pw
      - 3
-     - injection width
+     - PULSE_WIDTH, both gears
    * - inj_en, hold, arm
      - 1, 0, 1
-     - control levels
+     - CONTROL levels
+   * - hold_cycles
+     - 0
+     - clk78 cycles the hold stays open after reset
    * - inject_after
      - 4
      - clk78 cycles before the first injection
@@ -447,6 +488,9 @@ so that the first node in the SPICE list is bit 0.
    * - acquire_shift, track_shift, dump_log2
      - 2, 7, 4
      - gear gains and dump length
+
+A control step may not come before cycle 4, because the start values would
+then be held back.
 
 Top-level nodes
 ---------------
@@ -472,14 +516,15 @@ model line. Ground is node 0.
    * - divider
      - ``d2p d2n d4p d4n d8p d8n d16p d16n rst arm swallow``
    * - windows
-     - ``en_a en_b endet divclk clk78``
+     - ``en_a en_b endet divclk divstate0 .. divstate3 lock_phase clk78``
    * - TDC
      - ``capa0 .. capa9``, ``capb0 .. capb9``
    * - DAC
      - ``code0 .. code5 hold vtune``
    * - logic observation
      - ``band0 .. band5``, ``corr0 .. corr6`` (D, two's complement),
-       ``out_of_range track logic_rst_n``
+       ``out_of_range track lock loss_of_lock read_back logic_rst_n
+       standby``
    * - bias
      - ``ib_ring ib_buf ib_pg ib_div ib_en ib_dac``
 
@@ -645,40 +690,51 @@ Results
 Every figure below is the RTL in Icarus closed around a plant, not around
 the schematic, and the corners are the plant's. The runs are
 ``python3 -m benches.logic.run`` with the two-word counter and the bench's
-450 ps count delay. The fitted run uses ``aalu.model.Plant`` with the fitted
+450 ps count delay. The fitted runs use ``aalu.model.Plant`` with the fitted
 sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``.
+The first column is the design as it stands, the second the same sets with
+BAND reset to 32 and the hold closed in reset, and the third an earlier run
+of the stand-in.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Fitted sets at every corner
+     - Fitted sets
+     - Fitted sets, BAND reset 32
      - Stand-in at every corner
    * - failures
-     - 1 of 46 (``target_between_bands``)
+     - 0 of 46
+     - 0 of 46
      - 0 of 46
    * - reset_unknowns
      - 0
      - 0
+     - 0
    * - cold lock, worst of the cold cases
-     - 13.7 us
+     - 13.0 us
+     - 13.6 us
      - 13.7 us
    * - wake lock, every wake-up and divider start state
-     - 1.69 us (tt, ff), 1.66 us (ss)
+     - 1.66 us
+     - 1.66 us
      - 1.77 us
    * - ``refclk_sweep``: wrong samples, samples in the rise and fall gaps
-     - 0, 69, 142
+     - 0, 71, 106
+     - 0, 69, 144
      - 0, 72, 72
    * - bench CPU time
-     - 79 s
+     - 77 s
+     - 87 s
      - 65 s
 
-In ``target_between_bands`` the plant slips with the lock flag high (cycle
-1952, -38.2 ps). The previous counter with the previous bench misses the
-same case at the same cycle, and nothing else. The previous counter with
-this bench misses 7 cases: the sweep (69 samples 16 cycles low, every one
-in the gap), both ss wake-ups, ``standby_writes`` and two divider start
-states, all with no lock after the wake-up, and ``target_between_bands``.
+An earlier fitted run missed ``target_between_bands``, where the plant
+slipped with the lock flag high (cycle 1952, -38.2 ps). The previous counter
+with the previous bench missed the same case at the same cycle, and nothing
+else. The previous counter with this bench missed 7 cases: the sweep (69
+samples 16 cycles low, every one in the gap), both ss wake-ups,
+``standby_writes`` and two divider start states, all with no lock after the
+wake-up, and ``target_between_bands``.
 
 Two earlier runs, with older sets, gave the same picture:
 
@@ -737,6 +793,113 @@ Limits
 - By analysis, not run, pretune overshoots and ends in the failed state when
   ``COUNT_GAIN`` is more than twice the ring's true value.
 
+
+Failures met
+------------
+
+- After a wake-up the lock flag frozen before standby showed for one clk78
+  cycle before the sequencer took the wake-up (wake lock read 0.36 us). The
+  standby-active signal now lasts until the wake-up is taken, and it masks
+  ``lock``.
+- The slip check compared the lock phase with the stored register, which
+  loads one cycle after the alignment ends, so every acquire state began with
+  a slip when the ring had locked at the other phase (wake lock 2.7 to 5.6 us).
+  The check now uses the phase the aligner holds.
+- With a full step of the count gain for a count one off, pretune flipped the
+  ring between 511 and 513 counts and failed after 8 counts (aalu.model with
+  hand-made parameters, tt). A count one off now moves half the gain, and
+  pretune allows 12 counts.
+- The modulator's accumulator kept running for four reference cycles after
+  the hold opened, so the retained residue moved in standby. The clock is now
+  gated on the edge that opens the hold.
+- The ring count was first kept by one Gray counter on the rising edge of
+  divclk. A refclk sample that falls after divstate has moved to 8 but before
+  the counter's flops have changed reads 16 ring cycles low. The bench did
+  not show it, because its divclk changed in the same instant as the count
+  and fell 1000 ps after it rose. Once divclk was driven 450 ps after
+  divstate and high for eight ring periods, the refclk sweep read 72 of 1100
+  samples 16 cycles low with the stand-in plant, 73 with the hand-made model
+  parameters and 69 with the fitted model, every one of them inside the gap.
+  The sweep then judged the difference between successive samples, so a run
+  of wrong samples counted only at its two ends (2 errors). The counter now
+  keeps a fall word as well (Ring count, above), and the sweep judges every
+  sample against the ring cycles elapsed. It reads no wrong sample in any of
+  the three.
+
+
+- Flops whose reset was low from time 0 stayed unknown in Icarus, because no
+  falling edge occurred. The testbench and the cosim wrapper now drive a
+  falling reset edge at 1 ps.
+- d_cosim maps the first node of a SPICE vector to the most significant bit
+  of a ``[N-1:0]`` port. The wrapper declares ``[0:N-1]``.
+- The ring nodes had only B-source currents and made the matrix singular at
+  the operating point. Each node now has 1 Mohm to vdda.
+- With 8 ps steps and XSPICE devices present the behavioural ring ran 1.4%
+  fast (391.8 ps against 397.4 ps at 2 ps). At 5 ps it is within 0.01%.
+- With a 100 ohm short and a 25 mV tanh scale the injection did not stop
+  stage 0 and the ring never locked. The short is now 25 ohm and the scale
+  52 mV.
+- Captures taken 50 ps after a window tore the ripple counter and gave
+  D = -54 about once a microsecond, which threw the code by 13. They are now
+  taken after 100 ps.
+- A divider released before the ring had locked slipped against the
+  reference, and the injection left window A. The injection now starts after
+  ``inject_after`` cycles and the divider is released later.
+- The filter fell towards 1.0 V during reset while the code was 0. ``hold``
+  now stays high until the preset code is out.
+
+Product logic in the loop deck
+------------------------------
+
+The loop decks have run ``relock_logic`` since DR-70, preset by the register
+driver in manual mode (Co-simulation, above). Before that they ran
+``loop_logic``, a first-cut top level with the presets on its pins, which is
+gone.
+
+The first attempt, which is in the project's history, ended its driver's
+writes in a direct start (CONTROL bit 8) from the stored codes and ran with
+the enable generator's clock select. The behavioural loop locked with it and
+the logic bench kept 0 failures of 46, but the deck's free-running ring ran
+1.8% fast at tt and 2.3% at ss against ``loop_logic`` at the same band, code
+and block currents, and the direct start had the faults DR-76 to DR-79. It
+was not taken.
+
+We found the cause with one 12 ns free run of each deck at tt (band 35,
+code 24, vtune preset 1.377 V, no injection, period read over the last 6 ns,
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Free-running period
+   * - ``loop_logic``
+     - 401.14 ps
+   * - ``loop_logic``, with the divider state, divclk, the lock phase and
+       the standby pin bridged as the product's wrapper bridges them
+     - 401.14 ps
+   * - ``relock_logic`` with the manual start, BAND reset 32
+     - 394.08 ps
+   * - the first attempt as it stands in the history
+     - 394.17 ps
+   * - ``relock_logic`` with the manual start, BAND reset 0
+     - RESET0_PS
+
+With both top levels every logic output was alike once the start writes
+were in (band 35, code 24, pw 0, hold closed on edge 4, injection off,
+divider released in cycle 12), and vtune stood 7 mV (half a code) lower at
+the wake with ``relock_logic``, because its code is out two cycles later.
+The difference is the band register's reset value. A set band bit opens its
+bank switch, and the open switch's drain floats. BAND reset to 32, so the
+32-unit switch was open through the deck's supply step, which couples its
+drain up through the 104 fF bank capacitor. DRAIN_TEXT ``loop_logic``
+reset its band to 0 and opened the switches on the first logic edge, with
+their drains at ground. At ff the drain leaks down before the wake, which is
+why the ff ring did not move.
+
+BAND now resets to 0, so every bank switch is closed through power-up and a
+switch opens only once the ring's nodes are steady. The same holds for a
+product that powers up with its band search still to run.
 
 Failures met
 ------------

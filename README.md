@@ -148,7 +148,7 @@ most of it the ff closed loop (`signoff/pending`, loop_cpu).
 |---|---|
 | spice/ | one hand-written subcircuit per analog block |
 | benches/ | ngspice benches, the shared loop top level, behavioural reference blocks; benches/logic holds the cocotb logic bench around the model and the Icarus reset test |
-| rtl/ | SystemVerilog loop logic (relock_logic and its modules; loop_logic is the first-cut top that the transistor deck still runs) |
+| rtl/ | SystemVerilog loop logic (relock_logic and its modules) |
 | aalu/ | Python: ngspice runner, device tables, fits, measurement code, the edge-by-edge model, command benches |
 | tables/ | generated device tables (gm/ID, fT, delay) |
 | tests/ | pytest known-answer tests; tests/cases holds inputs written here |
