@@ -356,8 +356,8 @@ module driver_bench;
 
   initial begin
     #1200000;
-    check(!hold_early && hold_edge == 4 && code_edge == 4,
-          $sformatf("hold closed at edge %0d with the code out at %0d, expected 4 and 4", hold_edge, code_edge));
+    check(!hold_early && hold_edge == 5 && code_edge == 4,
+          $sformatf("hold closed at edge %0d with the code out at %0d, expected 5 and 4", hold_edge, code_edge));
     check(band == 40 && pw == 2 && div_arm, $sformatf("band %0d and pw %0d, expected 40 and 2", band, pw));
     check(code_sum == 8 * 31 + 4, $sformatf("code summed %0d over 8 cycles, expected 252", code_sum));
     check(read_back, "the start values did not read back through the register port");
@@ -438,7 +438,7 @@ def test_logic_runs_in_ngspice(tmp_path):
     assert figures["pw_start"] == pytest.approx(2, abs=0.01)
     assert figures["code_mean"] == pytest.approx(31.5, abs=0.05)
     assert figures["read_back_level"] == pytest.approx(1.2, abs=0.01)
-    assert figures["hold_close"] == pytest.approx(edge + 3 * period, abs=0.2e-9)
+    assert figures["hold_close"] == pytest.approx(edge + 4 * period, abs=0.2e-9)
     assert figures["inject_start"] == pytest.approx(edge + 11 * period, abs=0.2e-9)
     # the divider reset falls inside the odd cycle, while clk78 is high
     assert figures["release"] == pytest.approx(edge + 11 * period + 3.2e-9, abs=0.2e-9)

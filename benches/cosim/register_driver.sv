@@ -26,7 +26,7 @@ module register_driver (
   localparam logic [15:0] TRACK_GEAR    = 16'h0040;
   localparam logic [15:0] CONTROL_RESET = 16'h0010;
 
-  localparam int CODE_OUT = 3;          // an INTEGRATOR write in cycle 1 reaches the code on edge 4
+  localparam int CODE_OUT = 4;          // an INTEGRATOR write in cycle 1 reaches the code on edge 4
   localparam int WRITES   = 3;
   localparam int READS    = 3;
 
@@ -43,20 +43,22 @@ module register_driver (
   endfunction
 
   // START VALUES
-  // The integrator goes first, so that its code is out when the hold closes.
+  // The integrator goes first, so that its code is out before the hold
+  // closes, and the band and the width follow before the first injection can
+  // come.
   function automatic logic [4:0] value_address(input int index);
     case (index)
       0:       return INTEGRATOR;
-      1:       return PULSE_WIDTH;
-      default: return BAND;
+      1:       return BAND;
+      default: return PULSE_WIDTH;
     endcase
   endfunction
 
   function automatic logic [15:0] value_at(input int index);
     case (index)
       0:       return START_INTEGRATOR;
-      1:       return {12'd0, START_PW, START_PW};
-      default: return {10'd0, START_BAND};
+      1:       return {10'd0, START_BAND};
+      default: return {12'd0, START_PW, START_PW};
     endcase
   endfunction
 
