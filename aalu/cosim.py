@@ -53,10 +53,10 @@ DEFAULTS = {
 
 
 # Behavioural loop start: band 37 with the code 8 above its null (0.5% fast),
-# and a first reference edge that meets the ring about 105 degrees from its
-# final phase.
+# and a first reference edge that meets the ring woken at 41 ns about 130
+# degrees from its final phase.
 BEHAVIOURAL_PRESETS = {"band": 37, "code": 36.5, "pw": 3}
-BEHAVIOURAL_TREF = "1.75n"
+BEHAVIOURAL_TREF = "1.62n"
 
 
 class CosimError(RuntimeError):
