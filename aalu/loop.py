@@ -22,7 +22,7 @@ T0 = 1 / F0
 # vtune and the pulse generator's held driver gates have settled (bias outputs
 # within 0.5% after 206 to 272 ns at the three corners). The reference
 # and the logic start REFERENCE_LEAD cycles before the wake, so the logic loads
-# the code and closes the hold switch about 100 ns before the ring runs, and its
+# the code and closes the hold switch about 80 ns before the ring runs, and its
 # first injection comes INJECT_AFTER logic cycles after its reset.
 LEAD_IN = 300e-9
 TRAMP = 1e-9

@@ -1,5 +1,7 @@
 behavioural reference loop with relock_logic in d_cosim
 .include header.spice
+* The ring wakes at twake, after the BAND write, so its phase at the first
+* injection does not depend on the band it ran at before.
 .param tref=1.9n vtune0=1.58 tstop=1.1u tramp=1n supply_start=1 trst=2n step_size=0 step_at=1 twake=40n awake=0 kick=0.5m
 .include params.spice
 .include behavioural.spice
@@ -14,11 +16,6 @@ behavioural reference loop with relock_logic in d_cosim
 
 * PRESET FILTER VOLTAGE
 .ic v(vtune)={vtune0}
-
-* RING WAKE
-* The ring, the buffers and the divider wake at twake, after the BAND write,
-* so the ring's phase at the first injection does not depend on the band it
-* ran at before.
 
 * The behavioural ring runs 1.4% fast at 8 ps steps and within 0.01% of its
 * 2 ps result at 5 ps, so this deck uses 5 ps.
