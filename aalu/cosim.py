@@ -29,7 +29,8 @@ TRACK_HZ = (10e3, 30e3)
 
 # wrapper vector order, first entry at index 0
 INPUTS = (["refclk", "rst_n", "standby", "divclk"] + [f"divstate{k}" for k in range(4)]
-          + ["endet", "lock_phase"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)])
+          + ["endet", "lock_phase"] + [f"capa{k}" for k in range(10)] + [f"capb{k}" for k in range(10)]
+          + ["slip"])
 OUTPUTS = (["clk78"] + [f"band{k}" for k in range(6)] + [f"code{k}" for k in range(6)]
            + ["pw0", "pw1", "inj_en", "hold", "rst", "arm", "swallow", "out_of_range"]
            + [f"d{k}" for k in range(7)]

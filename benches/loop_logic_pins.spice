@@ -10,13 +10,13 @@ vstandby standby 0 0
 * LOGIC
 alogicin [refclk logic_rst_n standby divclk divstate0 divstate1 divstate2 divstate3 endet
 + lock_phase capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9 capb0 capb1 capb2
-+ capb3 capb4 capb5 capb6 capb7 capb8 capb9]
++ capb3 capb4 capb5 capb6 capb7 capb8 capb9 slip]
 + [l_refclk l_rst_n l_standby l_divclk l_divstate0 l_divstate1 l_divstate2 l_divstate3 l_endet
 + l_lock_phase l_capa0 l_capa1 l_capa2 l_capa3 l_capa4 l_capa5 l_capa6 l_capa7 l_capa8 l_capa9
-+ l_capb0 l_capb1 l_capb2 l_capb3 l_capb4 l_capb5 l_capb6 l_capb7 l_capb8 l_capb9] logic_in
++ l_capb0 l_capb1 l_capb2 l_capb3 l_capb4 l_capb5 l_capb6 l_capb7 l_capb8 l_capb9 l_slip] logic_in
 alogic [l_refclk l_rst_n l_standby l_divclk l_divstate0 l_divstate1 l_divstate2 l_divstate3
 + l_endet l_lock_phase l_capa0 l_capa1 l_capa2 l_capa3 l_capa4 l_capa5 l_capa6 l_capa7 l_capa8
-+ l_capa9 l_capb0 l_capb1 l_capb2 l_capb3 l_capb4 l_capb5 l_capb6 l_capb7 l_capb8 l_capb9]
++ l_capa9 l_capb0 l_capb1 l_capb2 l_capb3 l_capb4 l_capb5 l_capb6 l_capb7 l_capb8 l_capb9 l_slip]
 + [l_clk78 l_band0 l_band1 l_band2 l_band3 l_band4 l_band5 l_code0 l_code1 l_code2 l_code3
 + l_code4 l_code5 l_pw0 l_pw1 l_inj_en l_hold l_rst l_arm l_swallow l_out_of_range l_d0 l_d1
 + l_d2 l_d3 l_d4 l_d5 l_d6 l_track l_lock l_loss_of_lock l_read_back] null logic_cosim

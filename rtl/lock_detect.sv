@@ -10,6 +10,7 @@ module lock_detect #(
   input  logic signed [6:0] d,
   input  logic              endet,
   input  logic              lock_phase,
+  input  logic              phase_slip,
   input  logic              learned_phase,
   input  logic [6:0]        tdc_count,      // window B length in TDC counts, two ring periods
   output logic              slip,
@@ -20,12 +21,13 @@ module lock_detect #(
 
   // SLIP
   // endet and the lock phase are registered on the edge that registers D, so a
-  // slip marks exactly the frame whose D it spoils.
+  // slip marks exactly the frame whose D it spoils. phase_slip stays high from
+  // a lock-phase change until the next alignment raises the divider reset.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       slip <= 1'b0;
     else
-      slip <= enable && (!endet || lock_phase != learned_phase);
+      slip <= enable && (!endet || lock_phase != learned_phase || phase_slip);
 
   // THRESHOLDS
   // One D count is 800 ps / tdc_count, so about 20 ps to enter and 40 ps to

@@ -107,9 +107,13 @@ module regs #(
       end
       if (tdc_count_load)
         tdc_count <= tdc_count_value;
-      if (valid_clear)
-        codes_valid <= 1'b0;
-      else if (valid_set)
+      // A cold start clears the stored swallow offset with the codes, because
+      // the release from reset state 5 needs none and a retry's offset puts A
+      // a period late at the next alignment.
+      if (valid_clear) begin
+        codes_valid    <= 1'b0;
+        swallow_offset <= '0;
+      end else if (valid_set)
         codes_valid <= 1'b1;
 
       // port writes

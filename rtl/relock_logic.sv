@@ -17,6 +17,7 @@ module relock_logic #(
   input  logic [9:0]  capb,
   input  logic        endet,
   input  logic        lock_phase,
+  input  logic        phase_slip,     // the enable generator's sticky flag, cleared by div_rst
 
   // register port
   input  logic        reg_write,
@@ -171,7 +172,7 @@ module relock_logic #(
 
   lock_detect detect (
     .clk(clk78), .rst_n(rst_n), .enable(detect_enable), .clear(align_start), .frame(d_valid),
-    .d(d), .endet(endet), .lock_phase(lock_phase), .learned_phase(learned_phase),
+    .d(d), .endet(endet), .lock_phase(lock_phase), .phase_slip(phase_slip), .learned_phase(learned_phase),
     .tdc_count(tdc_count), .slip(slip), .locked(locked), .mean_high(mean_high), .sum(d_sum)
   );
 

@@ -105,7 +105,14 @@ xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
 * The select follows lock_phase only while rst holds the divider and keeps
 * the last sample once rst falls. A change on a running divider would put a
 * runt on its clock and add half a count, so it is reported on slip instead.
-xheld held lock_phase rst vddd vss sg13g2_dlhq_1
+* The sample passes only after an injection in the same reset, so a reset
+* that falls before any injection leaves the select low instead of at the
+* sample flop's power-up state, and a ring at the other phase then sets slip.
+* seen clears about 180 ps after rst falls, well after the latch has closed.
+xseenrst seenrst rst en vddd vss sg13g2_and2_1
+xseen seen seenb detor vddd seenrst vddd vss sg13g2_dfrbp_1
+xheldd heldd lock_phase seen vddd vss sg13g2_and2_1
+xheld held heldd rst vddd vss sg13g2_dlhq_1
 xheldinv heldb held vddd vss sg13g2_inv_1
 xheldin held heldb heldp heldn en vdda vss enable_entry
 xheldl heldp heldn heldpl heldnl ibias vdda vss enable_follower

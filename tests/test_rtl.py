@@ -276,7 +276,7 @@ module driver_bench;
     end
   endtask
 
-  logic [0:29] in = '0;
+  logic [0:30] in = '0;
   logic [0:31] out;
 
   loop_cosim wrapper (.in(in), .out(out));

@@ -12,7 +12,7 @@ vrst rst_n 0 pwl(0 0 2n 0 2.05n {vddd})
 vstandby standby 0 0
 
 * RING SIDE
-* endet high and a steady lock phase, with the divider state still.
+* endet high, a steady lock phase and no slip, with the divider state still.
 vendet endet 0 {vddd}
 vphase lock_phase 0 0
 vdivclk divclk 0 0
@@ -25,15 +25,15 @@ vlow low 0 0
 * BRIDGES
 aadc [refclk rst_n standby divclk low low low low endet lock_phase
 + high low high low low high low high low low
-+ high low high low low high low high low low]
++ high low high low low high low high low low low]
 + [d_refclk d_rst_n d_standby d_divclk d_s0 d_s1 d_s2 d_s3 d_endet d_phase
 +  d_a0 d_a1 d_a2 d_a3 d_a4 d_a5 d_a6 d_a7 d_a8 d_a9
-+  d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9] logic_in
++  d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9 d_slip] logic_in
 .model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
 alogic [d_refclk d_rst_n d_standby d_divclk d_s0 d_s1 d_s2 d_s3 d_endet d_phase
 + d_a0 d_a1 d_a2 d_a3 d_a4 d_a5 d_a6 d_a7 d_a8 d_a9
-+ d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9]
++ d_b0 d_b1 d_b2 d_b3 d_b4 d_b5 d_b6 d_b7 d_b8 d_b9 d_slip]
 + [d_clk78 d_band0 d_band1 d_band2 d_band3 d_band4 d_band5 d_code0 d_code1 d_code2 d_code3 d_code4 d_code5
 +  d_pw0 d_pw1 d_inj_en d_hold d_rst d_arm d_swallow d_range d_d0 d_d1 d_d2 d_d3 d_d4 d_d5 d_d6 d_track
 +  d_lock d_loss d_read_back]

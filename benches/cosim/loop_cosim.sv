@@ -1,13 +1,13 @@
 // Flat-vector wrapper that runs relock_logic and its register driver inside ngspice through d_cosim.
 module loop_cosim (
-  input  logic [0:29] in,
+  input  logic [0:30] in,
   output logic [0:31] out
 );
 
   `include "presets.svh"
 
   // INPUT VECTOR
-  logic       refclk, rst_pin, standby, divclk, endet, lock_phase;
+  logic       refclk, rst_pin, standby, divclk, endet, lock_phase, phase_slip;
   logic [3:0] divstate;
   logic [9:0] capa, capb;
 
@@ -17,6 +17,7 @@ module loop_cosim (
   assign divclk     = in[3];
   assign endet      = in[8];
   assign lock_phase = in[9];
+  assign phase_slip = in[30];
 
   for (genvar k = 0; k < 4; k++) begin : unpack_state
     assign divstate[k] = in[4 + k];
@@ -57,6 +58,7 @@ module loop_cosim (
   ) logic_top (
     .refclk(refclk), .rst_n(rst_n), .standby(standby),
     .divclk(divclk), .divstate(divstate), .capa(capa), .capb(capb), .endet(endet), .lock_phase(lock_phase),
+    .phase_slip(phase_slip),
     .reg_write(reg_write), .reg_address(reg_address), .reg_write_data(reg_write_data),
     .reg_read_data(reg_read_data),
     .clk78(clk78), .band(band), .code(code), .hold(hold), .inj_en(inj_en), .pw(pw),

@@ -117,6 +117,7 @@ class PlantDriver:
         dut.capb.value = result["capb"]
         dut.endet.value = result["endet"]
         dut.lock_phase.value = result["lock_phase"]
+        dut.phase_slip.value = result.get("phase_slip", 0)
         dut.divstate.value = result["divstate"]
 
         # one register write a logic cycle, held across exactly one rising clk78 edge
@@ -146,7 +147,7 @@ class PlantDriver:
 
     async def reset(self, cycles=8):
         dut = self.dut
-        for name in ("standby", "reg_write", "endet", "lock_phase", "divclk"):
+        for name in ("standby", "reg_write", "endet", "lock_phase", "phase_slip", "divclk"):
             getattr(dut, name).value = 0
         dut.reg_address.value = 0x1f
         dut.reg_write_data.value = 0

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 module reset_test;
 
-  logic        refclk, rst_n, standby, divclk, endet, lock_phase, reg_write;
+  logic        refclk, rst_n, standby, divclk, endet, lock_phase, phase_slip, reg_write;
   logic [3:0]  divstate;
   logic [9:0]  capa, capb;
   logic [4:0]  reg_address;
@@ -31,6 +31,7 @@ module reset_test;
     divclk         = $urandom;
     endet          = $urandom;
     lock_phase     = $urandom;
+    phase_slip     = $urandom;
     reg_write      = $urandom;
     divstate       = $urandom;
     capa           = $urandom;
@@ -46,7 +47,7 @@ module reset_test;
     void'($urandom(seed));
 
     // every input unknown, reset asserted with no clock
-    {refclk, standby, divclk, endet, lock_phase, reg_write, divstate, capa, capb,
+    {refclk, standby, divclk, endet, lock_phase, phase_slip, reg_write, divstate, capa, capb,
      reg_address, reg_write_data} = 'x;
     rst_n = 1'bx;
     #1000 rst_n = 1'b0;
