@@ -59,7 +59,9 @@ Divider reset (DR-13)
    The divider has an ``arm`` input. With ``arm`` low it leaves reset as soon
    as ``rst`` falls, for the band search and pretune. With ``arm`` high it
    leaves reset on the first ``injrep`` edge after ``rst`` falls. The reset
-   state is state 7 of 16.
+   state is state 5 of 16. The logic lets ``rst`` fall on a falling
+   reference edge, about 3 ns from the injections on either side, after
+   injections have run with ``rst`` high.
 
 Divider state and lock phase (DR-33, DR-35, DR-44)
    Each bit of ``divstate`` is a copy of the master latch of the next divider
@@ -74,6 +76,17 @@ Divider state and lock phase (DR-33, DR-35, DR-44)
    retimed ``d16``. ``lock_phase`` is a CML flip-flop that samples the ring
    clock as every ``injrep`` falls, with both entry inputs two stages from
    ``injrep``. In lock every injection sees the same ring phase.
+
+Clock select (DR-65, DR-73 to DR-75)
+   The divider and every retiming latch of the enable generator run on the
+   ring clock inverted while a held select is high, so the release, the
+   windows and ``endet`` sit alike against the injection at both lock
+   points. The select takes ``lock_phase`` only while ``rst`` is high and
+   after an injection in the same reset, and it holds from the release on.
+   A later change of ``lock_phase`` sets a sticky ``slip`` that the logic
+   treats as a slip until the next alignment. ``endet`` needs both a late
+   sample of A's slot and an early sample of the window, so a window one
+   ring period late reads low.
 
 Frequency counter (DR-26, DR-35)
    ``divclk`` and ``divstate`` rise together, but a count of ``divclk`` edges
@@ -160,11 +173,9 @@ Known shortfalls
 - The pulse generator's narrowest conduction is 115 ps at tt, its release
   edge moves 0.73 ps for 10 mV of vdda at the narrowest code at ff, and it
   draws 1.53 mA from vdda at ff.
-- The enable generator draws 2.77 mA from vdda against the planned 0.8 mA,
-  and its lock-phase sample keeps 23 ps (ss) and 29 ps (ff) of margin at the
-  worst width code against 50 ps.
-- At ss the divider's release takes a later ring edge, so window A opens
-  after the injection at one of the two lock points.
+- The enable generator draws 4.25 mA from vdda at tt against the planned
+  0.8 mA, and its lock-phase sample keeps 26 ps (ss) and 28 ps (ff) of
+  margin at the worst width code against 50 ps.
 - The ring's supply pushing is 0.76%/V at ss against 0.6%/V.
 - The DAC pole is 3.4 MHz at tt but 2.4 MHz at ss and 4.7 MHz at ff.
 - The phase buffers draw 21.4 mW against their 20 mW share.

@@ -40,7 +40,7 @@ Ports
    * - divider
      - ``ckp ckn swallow rst arm injrep ibias en d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd vss``
    * - enable
-     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet divstate0 .. divstate3 lock_phase vdda vddd vss``
+     - ``d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep rst ibias en en_a en_b divclk endet divstate0 .. divstate3 lock_phase slip divckp divckn vdda vddd vss``
    * - tdc
      - ``en_a en_b capa0 .. capa9 capb0 .. capb9 vddd vss``
    * - dac
@@ -73,7 +73,12 @@ Signals
        s0n, s1n, s2n, s3n follow each other by 45 degrees.
    * - ph0 .. ph7
      - Buffered phases, ``phK`` at K times 45 degrees. ph0/ph4 is the pair
-       from stage 0, which also clocks the divider (``ckp``/``ckn``).
+       from stage 0, which the enable generator takes as ``ckp``/``ckn``.
+   * - divckp, divckn
+     - The divider's clock, ph0/ph4 inverted while the select held from the
+       last release is high, so the divider and the enable generator's
+       retiming meet the injection at the same clock phase at both lock
+       points.
    * - d2 .. d16
      - Differential CML outputs of the four divide-by-2 stages.
    * - swallow
@@ -92,8 +97,15 @@ Signals
        of the even reference edge, and window B starts eight ring periods
        after A in the same reference cycle. The odd cycle has no window.
    * - endet
-     - ``en_a`` sampled by the rising edge of ``injrep``, updated only on the
-       even injection. High when the injection falls inside window A.
+     - High when window A holds the injection: A's slot sampled late in the
+       injection's step and the window sampled early on the lock-phase
+       clock must both read high, updated only on the even injection.
+   * - lock_phase, slip
+     - ``lock_phase`` is ph0/ph4 sampled as ``injrep`` falls. The enable
+       generator takes it into the select only while ``rst`` is high and
+       after an injection in the same reset. ``slip`` rises at the next
+       ``injrep`` once ``lock_phase`` differs from the select and stays high
+       until ``rst`` rises.
    * - divclk
      - ``d16`` as 1.2 V CMOS, for the frequency counter and the watchdog.
    * - capa, capb

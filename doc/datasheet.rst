@@ -229,7 +229,9 @@ NAME``) drives it from a CML ring clock and the divider, samples
 ``divstate`` with a kit flip-flop at offsets across each of the 16 ring
 cycles of a divider period, and sweeps the ring's phase at the ``injrep``
 fall over the lock points of every width code to give the lock-phase
-sample's margin. Figures from the schematic.
+sample's margin. It also places A's ring interval against the lock crossing
+at both lock points. Figures from the schematic, ss and ff on the netlist as
+it stands, tt with the select's clear on its data path (divider notes).
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +245,25 @@ sample's margin. Figures from the schematic.
      - 0 of 96
      - 0 of 96
    * - Least retime margin of the four state bits
-     - 97 ps
-     - 58 ps
-     - 68 ps
+     - 100 ps
+     - 75 ps
+     - 70 ps
+   * - A's ring interval from the lock crossing, both lock points
+     - -200 to +600 ps
+     - -200 to +600 ps
+     - -200 to +600 ps
+   * - Release margin, settled margin, worst width code
+     - 197 ps, 168 ps
+     - 202 ps, 133 ps
+     - 197 ps, 172 ps
    * - Lock-phase margin, worst width code (50 ps wanted)
-     - 66 ps
-     - 23 ps
-     - 29 ps
+     - 64 ps
+     - 26 ps
+     - 28 ps
    * - vdda current
-     - 2.77 mA
-     - 2.61 mA
-     - 2.84 mA
+     - 4.25 mA
+     - 3.91 mA
+     - 4.42 mA
 
 Closed loop
 -----------
@@ -437,12 +447,12 @@ measured jitter.
 The model is fitted at the bias block's own outputs (99.9, 90.3 and
 110.5 uA), as the loop runs. It steps the ring by a monotone curve through
 the phase-transfer bench's own points that keeps the bench's slope at the
-null within 0.3%. It places window A by the lock phase, as an enable
-generator with a clock select would, which the transistor enable generator
-does not yet do (``signoff/pending``, model_window_place). The figures are
+null within 0.3%. It places window A by the lock phase, as the enable
+generator's clock select does. The figures are
 from ``signoff sim signoff/aalu_relock.toml model`` at each corner, on the
-schematic, with the model as it stands and the enable generator of the
-design. The model's TDC carries its residue,
+schematic, with the model as it stands and the enable generator that timed
+A from one fixed ring edge, before the clock select. The model's TDC carries
+its residue,
 which the transistor TDC does not (listed). The logic bench runs around the
 parameter sets stored in ``tests/cases`` for all three corners and misses no
 case.

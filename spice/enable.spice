@@ -105,14 +105,17 @@ xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
 * The select follows lock_phase only while rst holds the divider and keeps
 * the last sample once rst falls. A change on a running divider would put a
 * runt on its clock and add half a count, so it is reported on slip instead.
-* The sample passes only after an injection in the same reset, so a reset
-* that falls before any injection leaves the select low instead of at the
-* sample flop's power-up state, and a ring at the other phase then sets slip.
-* seen clears about 180 ps after rst falls, well after the latch has closed.
+* The select is cleared while rst is high until an injection has come in the
+* same reset, so a reset that falls before any injection leaves it low instead
+* of at the sample flop's power-up state, and a ring at the other phase then
+* sets slip. The clear is released through rstb as rst falls, well before seen
+* clears, and it stays off the data path, which must pass a lock phase sampled
+* 0.8 ns before the release at ss.
+xrstinv rstb rst vddd vss sg13g2_inv_1
 xseenrst seenrst rst en vddd vss sg13g2_and2_1
 xseen seen seenb detor vddd seenrst vddd vss sg13g2_dfrbp_1
-xheldd heldd lock_phase seen vddd vss sg13g2_and2_1
-xheld held heldd rst vddd vss sg13g2_dlhq_1
+xheldrst heldrstb rstb seen vddd vss sg13g2_or2_1
+xheld held lock_phase rst heldrstb vddd vss sg13g2_dlhrq_1
 xheldinv heldb held vddd vss sg13g2_inv_1
 xheldin held heldb heldp heldn en vdda vss enable_entry
 xheldl heldp heldn heldpl heldnl ibias vdda vss enable_follower
@@ -238,7 +241,6 @@ xdexit bothp bothn endet ibias en vdda vddd vss enable_exit
 * Set at the next injrep by any lock-phase sample that differs from the held
 * select, and kept until rst, so a phase that flips and flips back between two
 * reads of the logic is still seen.
-xrstinv rstb rst vddd vss sg13g2_inv_1
 xslipx differs lock_phase held vddd vss sg13g2_xor2_1
 xslipor slipnext differs slip vddd vss sg13g2_or2_1
 xslipq slip slipb detor slipnext rstb vddd vss sg13g2_dfrbp_1

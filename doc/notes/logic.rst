@@ -74,6 +74,10 @@ Ports
      - in
      - injection inside window A, and the ring phase sampled by the even
        injrep
+   * - ``phase_slip``
+     - in
+     - the enable generator's ``slip``, high from a lock-phase change until
+       ``div_rst`` rises
    * - ``reg_write``, ``reg_address[4:0]``, ``reg_write_data[15:0]``
      - in
      - register port, sampled on the rising edge of clk78
@@ -193,6 +197,16 @@ the lock phase moves, it swallows once more and checks again, up to 15 times,
 and stores the offset that worked. The divider's start state does not matter,
 because the armed release fixes the count (DR-6).
 
+The reset moves on the falling reference edge inside the odd cycle, so it
+falls about 3 ns after the injection before it and 3 ns ahead of the
+injection that releases the divider. The enable generator loads its clock
+select from ``lock_phase`` while the reset is high, and it needs the release
+at least 0.8 ns after an injection and 1 ns before the next one. A cold
+start (the start of a band search) clears ``SWALLOW_OFFSET`` together with
+the codes-valid bit. The release from reset state 5 needs no swallow, and an
+offset kept from a retry would put A one period late at the next alignment
+(DR-75). A wake-up keeps the stored offset.
+
 Tracking and lock
 -----------------
 
@@ -200,7 +214,10 @@ In the acquire state D enters the integrator every frame in the acquire gear,
 and in the locked state the track gear adds the 16-frame sums. A frame enters
 only if it is slip-free. A slip is endet low or a lock phase different from
 the one learned at alignment, so a half-period hop is a slip although endet
-stays high (DR-17, DR-33).
+stays high (DR-17, DR-33). ``phase_slip`` high is a slip as well. It stays
+high from the first changed lock phase until the next alignment raises the
+divider reset, so a phase that flips and flips back between two frames is
+still seen (DR-74).
 
 ``lock_detect`` keeps the last 32 values of D. The lock flag rises after 16
 slip-free frames once the sum of the 32 is under the enter threshold, and the
@@ -291,7 +308,8 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - SWALLOW_OFFSET
      - rw, retained
      - 0
-     - [3:0] swallows after the divider release
+     - [3:0] swallows after the divider release, cleared at the start of a
+       band search
    * - 0x06
      - LOCK_PHASE
      - rw, retained
@@ -611,7 +629,9 @@ A corner whose set does not load is reported with the error, and each of its
 cases misses. The calibration registers are written after reset from the
 plant's set: the window offset from the fixed step and the fine gain, the
 count gain from the fine gain, the swallow offset from a run of the plant
-(below), and the widths.
+(below), and the widths. The writes land in the bias wait, so the band
+search clears the swallow offset again. A cold start then aligns from zero
+swallows, and a wake-up from the offset that the last alignment stored.
 
 Every case is a count of reference cycles. The cold limit is 9375 cycles
 (60 us), and a wake-up must lock within 313 cycles (2 us).
