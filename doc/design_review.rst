@@ -748,12 +748,14 @@ stands in ``signoff/pending``.
        the lock crossing at both lock points. Reset state 5, a release
        request through one gate pair, and ``endet`` sampling A's slot near
        the end of the step.
-     - Built and run, not yet taken (divider notes). The enable bench's
-       lock-point cases at tt, ss and ff gave 133 to 172 ps of settled
-       margin, and ss pw 2 and pw 3 closed 6.9 and 16.8 ps early. In one
-       sign-off run with it A held 1.04 of the step in the tt and ff fast
-       tracking runs and none in the tt slow run, and the tt main run missed
-       the lock row (2.87 ps). Listed under ``enable_clock_select``.
+     - Built and run (divider notes), with the select held from the release
+       (DR-73). The enable bench's lock-point cases at tt, ss and ff gave
+       133 to 172 ps of settled margin, and ss pw 3 closes the switch 17 ps
+       before A. In the loop bench A held 1.12 and 1.18 of the step in the
+       ss tracking runs at lock points 0 and 1, and 1.02 in the ff fast run,
+       but the ss main run missed the lock row (2.60 ps) and the tt bench
+       stopped on the lane fixture (loop notes). Listed under
+       ``enable_clock_select``.
    * - DR-66
      - The drawn ring's top band will fall under 2.7 GHz at ss, because layout
        adds 4 to 34 fF a node beyond the wire estimate against 14 to 15 fF
@@ -788,8 +790,7 @@ stands in ``signoff/pending``.
      - moderate
      - The clamp drive is the NOR of the release latch and ``en`` low.
      - Built with the clock select and run on the divider bench with ``en``
-       low and ``rst`` high at tt (0.85 uA from vdda against 0.29 mA), not
-       yet in the design. Listed under ``divider_standby``.
+       low and ``rst`` high at tt (0.84 uA from vdda against 0.29 mA).
    * - DR-70
      - The transistor deck runs the first-cut loop logic with its presets in
        the cosim wrapper, so the product's tracking, lock detection and
@@ -798,10 +799,12 @@ stands in ``signoff/pending``.
      - ``relock_logic`` runs in d_cosim with one input and one output vector,
        and a bench-side driver writes the start values through the register
        port, ending in a direct start (CONTROL bit 8).
-     - Built and run in both loop decks, not yet taken, because the deck's
-       free-running ring then ran 1.8 to 2.3% faster at tt and ss for a
-       reason not found and the direct start has the faults DR-76 to DR-79.
-       Listed under ``deck_product_logic`` and ``loop_register_presets``.
+     - Both loop decks run ``relock_logic`` in manual mode with the start
+       written through the register port and no direct start. The first
+       attempt's faster ring came from BAND's reset value (now 0). The loop
+       bench with it and the clock select gave 2.60 ps of lock drift at ss,
+       and its tt run stopped on the lane fixture (loop notes). Listed under
+       ``deck_product_logic``.
    * - DR-71
      - The reference step comes inside the lock point's settling, and the
        model is fitted at 100 uA while the loop runs at the bias block's
@@ -838,10 +841,11 @@ stands in ``signoff/pending``.
      - Change the select only in the middle of a ring half period through a
        latch, or load it only while the divider is held and treat a later
        change as a slip.
-     - The second clock select attempt (select held from the release) on
-       its enable cases at tt, ss and ff, with a hop of the ring to the
-       other lock point while the divider runs (shortest selected clock
-       half 178 ps). Not in the design. Listed under
+     - The select held from the release on the enable cases at tt, ss and
+       ff, with a hop of the ring to the other lock point while the divider
+       runs (shortest selected clock half 178 ps). A reset that falls before
+       any injection leaves the select low, and ``slip`` then rose at the
+       first injection in a tt loop deck run. Listed under
        ``enable_clock_select``.
    * - DR-74
      - Every change of the select adds half a count to the divider. With
@@ -852,10 +856,10 @@ stands in ``signoff/pending``.
      - Clock ``lock_phase`` only at the even ``injrep``, latch any change as a
        sticky flag that the logic reads and clears, and let the select follow
        the learned phase.
-     - The second attempt's sticky ``slip`` was set by the sweep and hop
-       cases of its enable bench at tt, ss and ff. Not in the design, and
-       no logic bench case toggles the lock phase yet. Listed under
-       ``enable_clock_select``.
+     - The sticky ``slip`` was set by the sweep and hop cases of the enable
+       bench at tt, ss and ff, and ``relock_logic`` takes it as a slip
+       (``phase_slip``). No logic bench case toggles the lock phase or
+       ``phase_slip`` yet. Listed under ``enable_clock_select``.
    * - DR-75
      - ``endet`` reads a window one ring period late as high, so neither the
        aligner's check nor the slip check catches a late A, which misses the
@@ -864,9 +868,10 @@ stands in ``signoff/pending``.
      - A two-sided detect, with a second sample early in the aligned A, and
        the aligner's stored swallow offset cleared now that reset state 5
        needs none.
-     - The second attempt's two-sided ``endet`` read the early and late
-       windows low on its enable cases at tt, ss and ff. Not in the design.
-       Listed under ``enable_clock_select``.
+     - The two-sided ``endet`` read the early and late windows low on the
+       enable cases at tt, ss and ff. A cold start clears the stored swallow
+       offset, and the logic bench kept 0 failures of 46 with it. Listed
+       under ``enable_clock_select``.
    * - DR-76
      - The direct start releases the divider on its first injection, before
        the ring has locked and before ``lock_phase`` has sampled it, and

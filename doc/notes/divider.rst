@@ -996,10 +996,11 @@ Limits
 - The current is 3.07 mA for the divider and 4.25 mA for the
   enable generator at tt, against 4 mA and 0.8 mA in the plan (see Enable
   current). The ``vddd`` current was not measured.
-- The loop deck (``benches/loop.sp``) has not been run with this form, so
-  ``correction_share`` is not yet shown on transistors. The deck and the
-  logic must first connect ``rst``, ``slip`` and the selected clock (see
-  Interfaces).
+- In the loop deck (loop notes) A held 1.12 and 1.18 of the injection's
+  step in the ss tracking runs at lock points 0 and 1 and 1.02 in the ff
+  fast run, but no main run has shown ``correction_share``, because its
+  step stayed under 10 ps. The ss main run missed the lock row (2.60 ps)
+  and the tt bench stopped on the lane fixture.
 - The operating-point testbench (``enable_op.sp``) was not run on the
   present netlist, and the standby one only at tt.
 - The crossings (slow and cold, fast and hot at low supply) and mismatch have
@@ -1045,3 +1046,17 @@ Clock select by the lock phase, first form
   model bench's enable fit also stopped at ss, because ``en_a`` rose 858 ps
   after the fit deck's injection (``en_a`` follows A's ring interval by about
   510 ps there) and its second B fell after the deck's end.
+
+Select held from the release without its clear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The present form without the select's clear met the same enable cases at
+  tt, ss and ff, but was not taken. The model's enable fit stopped at ss
+  because the second B of its deck opened after the deck's end, a reset
+  that fell before any injection kept the lock-phase flop's power-up value
+  as the select, and the loop deck and the logic did not yet connect
+  ``rst``, ``slip`` and the selected clock. The fit's deck now runs 2 ns
+  longer with the reset 1 ns from the injections either side, the select is
+  cleared until an injection in the same reset, and the loop deck carries
+  every connection, with the reset falling one logic cycle after the
+  injections start (loop notes, third attempt).

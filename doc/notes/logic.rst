@@ -435,7 +435,7 @@ folder, compiles ``benches/cosim/loop_cosim.sv``, the register driver
 returns the ``.model logic_cosim d_cosim`` line for ``simulation="ivlng"``.
 ``aalu.cosim.run_loop`` adds that line, the shared top level, the lane loads
 and the behavioural blocks to an ordinary runner call. The wrapper holds
-``relock_logic`` with every pin, and has one input vector of 30 bits and
+``relock_logic`` with every pin, and has one input vector of 31 bits and
 one output vector of 32, declared ``[0:N-1]`` so that the first node in the
 SPICE list is bit 0. Icarus in d_cosim stops advancing with a vector wider
 than 32 bits, so ``analog_en``, which no loop run uses, stays inside. The
@@ -443,9 +443,12 @@ standby pin is held low by a source in ``benches/loop_logic_pins.spice``.
 
 The register driver is bench-side and writes the deck's start as a user
 would, one port write a clk78 cycle, in manual mode. A CONTROL write
-presented in cycle n reaches the pins on edge n + 1, so every pin moves on
-the same logic edge as the preset pins of the earlier first-cut top level
-did, and the loop bench's start timing is unchanged.
+presented in cycle n reaches the pins on edge n + 1. The injection starts
+on the logic edge that the first-cut top level's preset pins gave, and the
+divider reset falls one logic cycle later, so two injections have loaded the
+enable generator's clock select before it. The hold closes on edge 5, about
+80 ns before the ring wakes. Control steps that fall in the same cycle go
+out as one CONTROL write.
 
 .. list-table::
    :header-rows: 1
@@ -457,13 +460,13 @@ did, and the loop bench's start timing is unchanged.
    * - 1
      - INTEGRATOR: the start code (its code is out on edge 4)
    * - 2
-     - PULSE_WIDTH: pw for both gears
-   * - 3
-     - CONTROL: hold closed
-   * - 4
      - BAND
+   * - 3
+     - PULSE_WIDTH: pw for both gears
+   * - 4
+     - CONTROL: hold closed
    * - 5 to 7
-     - reads of INTEGRATOR, PULSE_WIDTH and BAND, compared two cycles
+     - reads of INTEGRATOR, BAND and PULSE_WIDTH, compared two cycles
        later (``read_back``)
    * - ``inject_after``, ``release_cycles``, ``track_after``
      - CONTROL: injection on, divider reset low, track gear
@@ -507,8 +510,8 @@ deck.
      - 2, 7, 4
      - gear gains and dump length
 
-A control step may not come before cycle 4, because the start values would
-then be held back.
+A control step may not come before cycle 4, because a CONTROL write takes
+the port first and would hold the start values back.
 
 Top-level nodes
 ---------------
@@ -532,9 +535,10 @@ model line. Ground is node 0.
    * - injection
      - ``inj_b injrep pw0 pw1 inj_en``
    * - divider
-     - ``d2p d2n d4p d4n d8p d8n d16p d16n rst arm swallow``
+     - ``divckp divckn d2p d2n d4p d4n d8p d8n d16p d16n rst arm swallow``
    * - windows
-     - ``en_a en_b endet divclk divstate0 .. divstate3 lock_phase clk78``
+     - ``en_a en_b endet divclk divstate0 .. divstate3 lock_phase slip
+       clk78``
    * - TDC
      - ``capa0 .. capa9``, ``capb0 .. capb9``
    * - DAC
@@ -561,44 +565,69 @@ and window B on counts 7 and 8 after the release injection, qualified by
 clk78 sampled at count 12.
 
 ``benches/loop_behavioural.sp`` starts at band 37, code 36.5 and
-vtune 1.579 V, which is about 8 codes (0.5%) fast, with the first edge at
-``tref`` = 1.9 ns, and runs 1.1 us. Results are from the behavioural blocks
-at tt, run by ``test_behavioural_loop_locks`` through ``aalu.cosim.run_loop``
-with the capacitive lane stand-in:
+vtune 1.579 V, which is about 8 codes (0.5%) fast, and runs 1.1 us. The
+ring wakes at 41 ns, after the BAND write, with a kick, as in the transistor
+deck. The first reference edge is at
+``tref`` = 1.62 ns (``aalu.cosim.BEHAVIOURAL_TREF``). The table gives the
+figures that the deck prints, from the behavioural blocks at tt, with the
+capacitive lane stand-in (``test_behavioural_loop_locks``) and with the
+HBT lane fixture (``make loop-behavioural``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - phase error at the first injection, from the settled phase
-     - 106 degrees
-   * - phase capture
-     - 4 reference cycles
-   * - correction per injection (A minus B), first frame
-     - 32.3 ps
-   * - correction per injection, last 8 frames
-     - 1.7 ps
-   * - correction under 8 ps from
-     - 0.37 us after the first window
-   * - reference-to-ring delay within 3 ps of its settled 161.5 ps from
-     - 0.60 us after the first injection (93 cycles)
-   * - delay change over the last 20 cycles
-     - 0.13 ps per cycle
-   * - final code and vtune
-     - 28.3, 1.450 V
-   * - run time
-     - 100 s
+     - Stand-in
+     - Fixture
+   * - ``initial_phase_error_deg``, from the settled phase
+     - 128.6
+     - -51.7
+   * - ``settled_delay_ps``
+     - 295.3
+     - 139.0
+   * - ``correction_first_ps``, A minus B in the first frame
+     - 56.4
+     - 35.8
+   * - ``correction_end_ps``, last 8 frames
+     - 5.0
+     - -1.0
+   * - ``frequency_lock_us``
+     - 0.60
+     - 0.40
+   * - ``lock_time_us``, delay within 3 ps of its settled value
+     - 0.63
+     - 0.57
+   * - ``drift_ps_per_cycle``, last 20 cycles
+     - 0.01
+     - 0.005
+   * - ``code_end``, ``vtune_end``
+     - 22.8, 1.364 V
+     - 28.7, 1.456 V
+   * - CPU time
+     - 130 s
+     - 303 s
 
-The correction fell by 30.6 ps over 8.2 codes, 3.7 ps per code against the
-4.06 ps worked out above.
+The table's stand-in run missed one check of
+``test_behavioural_loop_locks``: 5.0 ps of correction was left at the end
+against 4 ps, inside D's dead zone of about one LSB (Limits), with the ring
+at the other of the two lock phases, half a period from the fixture's
+(below). The test passes on the present tree, whose figures were not
+written down.
 
 The shorting switch is symmetric, so the ring can lock at either of two
-phases half a period apart. From ``tref`` = 1.6 ns it settles 200 ps away,
-where the injection lies 690 ps into the 800 ps window A instead of 470 ps.
-The pulse then touches the closing edge of A, and the loop settles about two
-codes higher (30.3). Centring the injection in A is the aligner's job.
+phases half a period apart. Which one it takes depends on the phase at the
+first injection, and the capture boundary lies close to the start. With the
+fixture the first injection at ``tref`` = 1.65 ns (79 degrees from the
+fixture's lock phase) already took the other phase, where D reads the wrong
+side. The code then rose from 36.5 to 40.1 with 14.9 ps of correction left.
+Centring the injection in A is the aligner's job, which the manual start
+does not run.
 
+Before the ring woke late, it ran from the supply step at the reset band
+until the BAND write, so its phase at the first injection followed the
+write's cycle. With the band written in cycle 2, ``tref`` = 1.54 ns gave
+117.7 degrees with the stand-in and passed every check (1.2 ps left, code
+21.1), but the fixture run took the other phase (code 39.9, 8.3 ps left).
 
 Logic bench
 -----------
@@ -712,18 +741,22 @@ the schematic, and the corners are the plant's. The runs are
 ``python3 -m benches.logic.run`` with the two-word counter and the bench's
 450 ps count delay. The fitted runs use ``aalu.model.Plant`` with the fitted
 sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``.
-The first column is the design as it stands, the second the same sets with
-BAND reset to 32 and the hold closed in reset, and the third an earlier run
-of the stand-in.
+The first column is the design as it stands (with ``phase_slip`` held low
+by the plant and the swallow offset cleared at each cold start), the second
+an earlier run before those two changes, the third the same sets with BAND
+reset to 32 and the hold closed in reset, and the fourth an earlier run of
+the stand-in.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Fitted sets
+     - Fitted sets, before
      - Fitted sets, BAND reset 32
      - Stand-in at every corner
    * - failures
+     - 0 of 46
      - 0 of 46
      - 0 of 46
      - 0 of 46
@@ -731,19 +764,24 @@ of the stand-in.
      - 0
      - 0
      - 0
+     - 0
    * - cold lock, worst of the cold cases
+     - 13.0 us
      - 13.0 us
      - 13.6 us
      - 13.7 us
    * - wake lock, every wake-up and divider start state
      - 1.66 us
      - 1.66 us
+     - 1.66 us
      - 1.77 us
    * - ``refclk_sweep``: wrong samples, samples in the rise and fall gaps
+     - 0, 71, 106
      - 0, 71, 106
      - 0, 69, 144
      - 0, 72, 72
    * - bench CPU time
+     - 89 s
      - 77 s
      - 87 s
      - 65 s
@@ -777,12 +815,15 @@ Limits
 
 - The track gear and the dump path are checked in Icarus only. The
   behavioural loop runs the acquire gear.
-- The behavioural loop uses the capacitive lane stand-in from
-  ``aalu.cosim.lane_load_text``. With the HBT fixture from
-  ``benches/lane_load.spice`` the 0.9 us run took 244 s instead of 80 s. It
-  locks there too (correction 40.7 ps down to 5.9 ps, final code 27.7), but
-  the heavier buffer load moves the measured phase, and the same ``tref``
-  gives a phase error of only 28 degrees.
+- The loop decks hold the sequencer in its manual state, so the lock
+  detector, the band search, pretune, the aligner and the counter are not
+  closed around transistors. A start that hands the deck over to the
+  sequencer needs the aligner's release (DR-76 to DR-79).
+- ``test_behavioural_loop_locks`` uses the capacitive lane stand-in from
+  ``aalu.cosim.lane_load_text``, because the HBT fixture from
+  ``benches/lane_load.spice`` takes more than twice the CPU time. The
+  heavier buffer load moves the measured phase, and the two lock at
+  different lock phases from the same ``tref`` (Behavioural reference loop).
 - D has a dead zone of about one LSB (20 ps of A minus B), so the acquire
   gear leaves a few ps of correction. The track gear with its sums is meant
   to remove it.
@@ -813,60 +854,6 @@ Limits
 - By analysis, not run, pretune overshoots and ends in the failed state when
   ``COUNT_GAIN`` is more than twice the ring's true value.
 
-
-Failures met
-------------
-
-- After a wake-up the lock flag frozen before standby showed for one clk78
-  cycle before the sequencer took the wake-up (wake lock read 0.36 us). The
-  standby-active signal now lasts until the wake-up is taken, and it masks
-  ``lock``.
-- The slip check compared the lock phase with the stored register, which
-  loads one cycle after the alignment ends, so every acquire state began with
-  a slip when the ring had locked at the other phase (wake lock 2.7 to 5.6 us).
-  The check now uses the phase the aligner holds.
-- With a full step of the count gain for a count one off, pretune flipped the
-  ring between 511 and 513 counts and failed after 8 counts (aalu.model with
-  hand-made parameters, tt). A count one off now moves half the gain, and
-  pretune allows 12 counts.
-- The modulator's accumulator kept running for four reference cycles after
-  the hold opened, so the retained residue moved in standby. The clock is now
-  gated on the edge that opens the hold.
-- The ring count was first kept by one Gray counter on the rising edge of
-  divclk. A refclk sample that falls after divstate has moved to 8 but before
-  the counter's flops have changed reads 16 ring cycles low. The bench did
-  not show it, because its divclk changed in the same instant as the count
-  and fell 1000 ps after it rose. Once divclk was driven 450 ps after
-  divstate and high for eight ring periods, the refclk sweep read 72 of 1100
-  samples 16 cycles low with the stand-in plant, 73 with the hand-made model
-  parameters and 69 with the fitted model, every one of them inside the gap.
-  The sweep then judged the difference between successive samples, so a run
-  of wrong samples counted only at its two ends (2 errors). The counter now
-  keeps a fall word as well (Ring count, above), and the sweep judges every
-  sample against the ring cycles elapsed. It reads no wrong sample in any of
-  the three.
-
-
-- Flops whose reset was low from time 0 stayed unknown in Icarus, because no
-  falling edge occurred. The testbench and the cosim wrapper now drive a
-  falling reset edge at 1 ps.
-- d_cosim maps the first node of a SPICE vector to the most significant bit
-  of a ``[N-1:0]`` port. The wrapper declares ``[0:N-1]``.
-- The ring nodes had only B-source currents and made the matrix singular at
-  the operating point. Each node now has 1 Mohm to vdda.
-- With 8 ps steps and XSPICE devices present the behavioural ring ran 1.4%
-  fast (391.8 ps against 397.4 ps at 2 ps). At 5 ps it is within 0.01%.
-- With a 100 ohm short and a 25 mV tanh scale the injection did not stop
-  stage 0 and the ring never locked. The short is now 25 ohm and the scale
-  52 mV.
-- Captures taken 50 ps after a window tore the ripple counter and gave
-  D = -54 about once a microsecond, which threw the code by 13. They are now
-  taken after 100 ps.
-- A divider released before the ring had locked slipped against the
-  reference, and the injection left window A. The injection now starts after
-  ``inject_after`` cycles and the divider is released later.
-- The filter fell towards 1.0 V during reset while the code was 0. ``hold``
-  now stays high until the preset code is out.
 
 Product logic in the loop deck
 ------------------------------
@@ -903,19 +890,32 @@ schematic):
    * - the first attempt as it stands in the history
      - 394.17 ps
    * - ``relock_logic`` with the manual start, BAND reset 0
-     - RESET0_PS
+     - 401.33 ps
+   * - the same with the band written in cycle 2 and the hold closed on
+       edge 5, as it stands (the tt loop bench's own free run)
+     - 401.2 ps
 
-With both top levels every logic output was alike once the start writes
-were in (band 35, code 24, pw 0, hold closed on edge 4, injection off,
-divider released in cycle 12), and vtune stood 7 mV (half a code) lower at
-the wake with ``relock_logic``, because its code is out two cycles later.
+The manual starts in the table, except the last, wrote the band in cycle
+4 and closed the hold on edge 4. With both top levels every logic output
+was then alike once the start writes were in (band 35, code 24, pw 0,
+injection off, divider released in cycle 12), and vtune stood 7 mV (half a
+code) lower at the wake with ``relock_logic``, because its code is out two
+cycles later.
+
 The difference is the band register's reset value. A set band bit opens its
 bank switch, and the open switch's drain floats. BAND reset to 32, so the
 32-unit switch was open through the deck's supply step, which couples its
-drain up through the 104 fF bank capacitor. DRAIN_TEXT ``loop_logic``
+drain up through the 104 fF bank capacitor. In the free run with BAND reset
+32 that drain (stage 0, positive side) stood at 2.04 V from 2 ns on, was
+still at 2.03 V at the wake and swung between 1.7 and 1.9 V with the ring
+running. With BAND reset 0 it sat at -0.05 V at the wake and near -0.25 V
+with the ring running, as the drains of the switches that the BAND write
+opens do in both runs. A drain that high keeps the switch's junction
+reverse-biased, so less of the bank capacitance loads the stage and the ring
+runs fast, and leakage had moved it by only 4 mV in 300 ns. ``loop_logic``
 reset its band to 0 and opened the switches on the first logic edge, with
-their drains at ground. At ff the drain leaks down before the wake, which is
-why the ff ring did not move.
+their drains at ground. The ff ring did not move in the first attempt, and
+its drain was not probed.
 
 BAND now resets to 0, so every bank switch is closed through power-up and a
 switch opens only once the ring's nodes are steady. The same holds for a
@@ -974,40 +974,36 @@ Failures met
   ``inject_after`` cycles and the divider is released later.
 - The filter fell towards 1.0 V during reset while the code was 0. ``hold``
   now stays high until the preset code is out.
+- With ``relock_logic`` in the loop deck the free-running ring at tt ran
+  1.8% fast (394.1 ps against 401.1 ps), because BAND reset to 32 and held
+  the 32-unit bank switch open through the supply step (Product logic in the
+  loop deck, above). BAND now resets to 0.
+- With the start writes in the order integrator, width, band, the
+  behavioural deck's first injection (cycle 4) took the port ahead of the
+  BAND write, so the first injections met the ring at the reset band. The
+  loop settled at the other lock phase (288.5 ps) with the code rising from
+  36.5 to 39.7 and 12.2 ps of correction left. The band and the width now go
+  before the first control step can.
 
-Product logic in the loop deck (not in the design)
---------------------------------------------------
+Attempts with the product logic in the deck
+-------------------------------------------
 
-- ``relock_logic`` was run in d_cosim in both loop decks, with a bench-side
-  driver that writes the start values through the register port and a
-  direct start (CONTROL bit 8) from stored codes (DR-70). The behavioural
-  loop locked with it, and the logic bench kept 0 failures of 46.
-- It is not taken yet. With it the deck's free-running ring at tt and ss ran
-  1.8% and 2.3% faster than with ``loop_logic`` at the same band, code and
-  block currents, for a reason not found, and the direct start as written
-  releases the divider on its first injection (DR-76 to DR-79). Icarus in
-  d_cosim stops advancing when a vector is wider than 32 bits. The design is
-  in the project's history.
-- The fast ring came from BAND's reset value of 32. A set band bit opens its
-  bank switch, and the drain of the open 32-unit switch was coupled up
-  through its 104 fF bank capacitor by the deck's supply step, to 2.04 V
-  from 2 ns on and still 2.03 V at the wake (1.7 to 1.9 V with the ring
-  running). With BAND reset to 0 the drain sits at -0.05 V at the wake. Free
-  runs at tt (band 35, code 24, no injection, schematic) gave 401.14 ps with
-  ``loop_logic``, 394.08 ps with ``relock_logic`` and BAND reset 32, and
-  401.33 ps with BAND reset 0.
-- A second attempt ran ``relock_logic`` in both decks in manual mode, BAND
-  reset to 0 and the hold open until the first clk78 edge after reset, with a
-  bench-side driver that writes CONTROL, INTEGRATOR, BAND and PULSE_WIDTH one
-  write a clk78 cycle and closes the hold on edge 5, so that the injection
-  and the release land on the edges that ``loop_logic`` gives. The logic
-  bench kept 0 failures of 46 (cold lock 13.0 us, wake 1.66 us) and the
-  correlator fault was still caught. The tt loop bench gave 1.98 ps of lock
-  drift against 2 ps (1.43 ps with ``loop_logic`` in the same flow), -38.5
-  dBc and 17.9% agreement in 3990 CPU seconds, and why the drift rose by
-  0.55 ps is not found. The ss bench stopped in a tracking run's analysis
-  on a time point that ngspice wrote twice (loop notes), and ff was not run.
-  The behavioural loop locked from tref 1.62 ns, but from 1.65 ns it took
-  the other lock phase, and its test left 5.0 ps of correction against 4 ps.
-  It is not taken, because its lock row at tt has no margin and ss and ff
-  are not run. The design is in the project's history.
+- The first attempt ended the driver's writes in a direct start (CONTROL
+  bit 8) and ran with the first form of the clock select. Its ring ran fast
+  for the BAND reset value (above), and the direct start had the faults
+  DR-76 to DR-79. It is in the project's history.
+- The second attempt is the manual start above, with the fixed-edge enable
+  generator. The tt loop bench gave 1.98 ps of lock drift against 2 ps
+  (1.43 ps with ``loop_logic`` in the same flow), -38.5 dBc and 17.9%
+  agreement in 3990 CPU seconds. The ss bench stopped in a tracking run's
+  analysis on a time point that ngspice wrote twice, and ff was not run. It
+  was not taken, because its lock row at tt had no margin and ss and ff had
+  not run.
+- The third attempt, which this tree holds, adds the clock select held from
+  the release with ``slip`` on ``phase_slip``, the reset falling one logic
+  cycle after the injections start, and the swallow offset cleared at a cold
+  start. The logic bench kept 0 failures of 46 (cold lock 13.0 us, wake
+  1.66 us, 89 CPU seconds) and the behavioural loop test passed. The ss loop
+  bench met the spur (-32.1 dBc) and the agreement (16.4%) but missed the
+  lock row (2.60 ps), and the tt bench stopped on the lane fixture before its
+  tracking runs completed (loop notes, third attempt).

@@ -44,7 +44,11 @@ The runs behind the figures:
   That run's enable generator had the clock select, which the ring sweep
   does not include.
 - (B) `signoff sim signoff/aalu_relock.toml loop --corner X` at tt, ss and
-  ff, the three run side by side.
+  ff, the three run side by side, with the enable generator that timed A
+  from one fixed ring edge and the first-cut loop logic. The tree as it
+  stands, with the clock select and relock_logic in the deck, gave 2.60 ps,
+  -32.1 dBc and 16.4% at ss, and its tt run stopped on the lane fixture
+  (`doc/notes/loop.rst`).
 - (C) `signoff sim signoff/aalu_relock.toml model` at each corner.
 - (D) `python3 -m benches.logic.run` around the model's stored parameter
   sets.
