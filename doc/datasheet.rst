@@ -230,8 +230,7 @@ NAME``) drives it from a CML ring clock and the divider, samples
 cycles of a divider period, and sweeps the ring's phase at the ``injrep``
 fall over the lock points of every width code to give the lock-phase
 sample's margin. It also places A's ring interval against the lock crossing
-at both lock points. Figures from the schematic, ss and ff on the netlist as
-it stands, tt with the select's clear on its data path (divider notes).
+at both lock points. Figures from the schematic.
 
 .. list-table::
    :header-rows: 1

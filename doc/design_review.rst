@@ -753,8 +753,8 @@ stands in ``signoff/pending``.
        133 to 172 ps of settled margin, and ss pw 3 closes the switch 17 ps
        before A. In the loop bench A held 1.12 and 1.18 of the step in the
        ss tracking runs at lock points 0 and 1, and 1.02 in the ff fast run,
-       but the ss main run missed the lock row (2.60 ps) and the tt bench
-       stopped on the lane fixture (loop notes). Listed under
+       but the ss main run missed the lock row (2.60 ps, ff 1.28 ps) and the
+       tt bench stopped on the lane fixture (loop notes). Listed under
        ``enable_clock_select``.
    * - DR-66
      - The drawn ring's top band will fall under 2.7 GHz at ss, because layout
@@ -802,8 +802,9 @@ stands in ``signoff/pending``.
      - Both loop decks run ``relock_logic`` in manual mode with the start
        written through the register port and no direct start. The first
        attempt's faster ring came from BAND's reset value (now 0). The loop
-       bench with it and the clock select gave 2.60 ps of lock drift at ss,
-       and its tt run stopped on the lane fixture (loop notes). Listed under
+       bench with it and the clock select gave 2.60 ps of lock drift at ss
+       and 1.28 ps at ff, and its tt run stopped on the lane fixture (loop
+       notes). Listed under
        ``deck_product_logic``.
    * - DR-71
      - The reference step comes inside the lock point's settling, and the
@@ -869,8 +870,9 @@ stands in ``signoff/pending``.
        the aligner's stored swallow offset cleared now that reset state 5
        needs none.
      - The two-sided ``endet`` read the early and late windows low on the
-       enable cases at tt, ss and ff. A cold start clears the stored swallow
-       offset, and the logic bench kept 0 failures of 46 with it. Listed
+       enable cases at tt, ss and ff. Clearing the stored swallow offset at
+       a cold start hid the planted correlator fault from a logic test, so
+       it was withdrawn and the stored offset is not cleared yet. Listed
        under ``enable_clock_select``.
    * - DR-76
      - The direct start releases the divider on its first injection, before

@@ -110,10 +110,9 @@ module regs #(
       // A cold start clears the stored swallow offset with the codes, because
       // the release from reset state 5 needs none and a retry's offset puts A
       // a period late at the next alignment.
-      if (valid_clear) begin
-        codes_valid    <= 1'b0;
-        swallow_offset <= '0;
-      end else if (valid_set)
+      if (valid_clear)
+        codes_valid <= 1'b0;
+      else if (valid_set)
         codes_valid <= 1'b1;
 
       // port writes

@@ -506,11 +506,9 @@ Results
 
 All figures are from the schematic with estimated wire loads. The enable
 cases ran whole at each corner (``python3 -m aalu.enable --corner NAME``,
-two processes): 1844, 1891 and 2439 CPU seconds at tt, ss and ff, on a
-shared machine. ss and ff ran on the netlist as it stands. tt ran with the
-select's clear on its data path (an AND of ``lock_phase`` and ``seen``, see
-Design failures), which leaves every tt figure as it was before the clear
-was added, and the present netlist has not run the tt cases.
+two processes): 1902, 1891 and 2439 CPU seconds at tt, ss and ff, on a
+shared machine, on the netlist as it stands. The tt cases with the select's
+first clear (Design failures) gave the same figures to within 0.01 ps.
 
 .. list-table::
    :header-rows: 1
@@ -999,8 +997,8 @@ Limits
 - In the loop deck (loop notes) A held 1.12 and 1.18 of the injection's
   step in the ss tracking runs at lock points 0 and 1 and 1.02 in the ff
   fast run, but no main run has shown ``correction_share``, because its
-  step stayed under 10 ps. The ss main run missed the lock row (2.60 ps)
-  and the tt bench stopped on the lane fixture.
+  step stayed under 10 ps. The ss main run missed the lock row (2.60 ps,
+  ff 1.28 ps) and the tt bench stopped on the lane fixture.
 - The operating-point testbench (``enable_op.sp``) was not run on the
   present netlist, and the standby one only at tt.
 - The crossings (slow and cold, fast and hot at low supply) and mismatch have

@@ -201,11 +201,8 @@ The reset moves on the falling reference edge inside the odd cycle, so it
 falls about 3 ns after the injection before it and 3 ns ahead of the
 injection that releases the divider. The enable generator loads its clock
 select from ``lock_phase`` while the reset is high, and it needs the release
-at least 0.8 ns after an injection and 1 ns before the next one. A cold
-start (the start of a band search) clears ``SWALLOW_OFFSET`` together with
-the codes-valid bit. The release from reset state 5 needs no swallow, and an
-offset kept from a retry would put A one period late at the next alignment
-(DR-75). A wake-up keeps the stored offset.
+at least 0.8 ns after an injection and 1 ns before the next one. The
+stored ``SWALLOW_OFFSET`` is kept through a cold start (DR-75, below).
 
 Tracking and lock
 -----------------
@@ -308,8 +305,7 @@ entered, held or left, is dropped. Reads of an unlisted address give 0.
      - SWALLOW_OFFSET
      - rw, retained
      - 0
-     - [3:0] swallows after the divider release, cleared at the start of a
-       band search
+     - [3:0] swallows after the divider release
    * - 0x06
      - LOCK_PHASE
      - rw, retained
@@ -611,8 +607,9 @@ The table's stand-in run missed one check of
 ``test_behavioural_loop_locks``: 5.0 ps of correction was left at the end
 against 4 ps, inside D's dead zone of about one LSB (Limits), with the ring
 at the other of the two lock phases, half a period from the fixture's
-(below). The test passes on the present tree, whose figures were not
-written down.
+(below). On the present tree the test passes, and the fixture run
+(``python3 -m aalu.bench behavioural``) gives the fixture column again to
+the figure shown, in 319 CPU seconds.
 
 The shorting switch is symmetric, so the ring can lock at either of two
 phases half a period apart. Which one it takes depends on the phase at the
@@ -658,9 +655,7 @@ A corner whose set does not load is reported with the error, and each of its
 cases misses. The calibration registers are written after reset from the
 plant's set: the window offset from the fixed step and the fine gain, the
 count gain from the fine gain, the swallow offset from a run of the plant
-(below), and the widths. The writes land in the bias wait, so the band
-search clears the swallow offset again. A cold start then aligns from zero
-swallows, and a wake-up from the offset that the last alignment stored.
+(below), and the widths.
 
 Every case is a count of reference cycles. The cold limit is 9375 cycles
 (60 us), and a wake-up must lock within 313 cycles (2 us).
@@ -741,9 +736,9 @@ the schematic, and the corners are the plant's. The runs are
 ``python3 -m benches.logic.run`` with the two-word counter and the bench's
 450 ps count delay. The fitted runs use ``aalu.model.Plant`` with the fitted
 sets ``tests/cases/model_tt.json``, ``model_ss.json`` and ``model_ff.json``.
-The first column is the design as it stands (with ``phase_slip`` held low
-by the plant and the swallow offset cleared at each cold start), the second
-an earlier run before those two changes, the third the same sets with BAND
+The first column is the run with ``phase_slip`` held low by the plant and
+the swallow offset cleared at each cold start (since withdrawn, see Failures
+met), the second the design before those two changes, the third the same sets with BAND
 reset to 32 and the hold closed in reset, and the fourth an earlier run of
 the stand-in.
 
@@ -978,6 +973,15 @@ Failures met
   1.8% fast (394.1 ps against 401.1 ps), because BAND reset to 32 and held
   the 32-unit bank switch open through the supply step (Product logic in the
   loop deck, above). BAND now resets to 0.
+- A cold start that cleared ``SWALLOW_OFFSET`` with the codes-valid bit
+  (for DR-75) kept the logic bench at 0 failures of 46, but hid the planted
+  correlator-sign fault from ``test_cold_start_locks_and_the_planted_fault_is_caught``:
+  with the stand-in plant ``cold_tt_slow`` passed with the fault in place.
+  The bench writes its offset during the bias wait, the clear discarded it,
+  and the stand-in then aligned where D does not read the step, so a
+  correlator of the wrong sign could not walk the code away. The clear is
+  withdrawn, and a stored offset from a retry still reaches the next
+  alignment.
 - With the start writes in the order integrator, width, band, the
   behavioural deck's first injection (cycle 4) took the port ahead of the
   BAND write, so the first injections met the ring at the reset band. The
@@ -1000,10 +1004,11 @@ Attempts with the product logic in the deck
   was not taken, because its lock row at tt had no margin and ss and ff had
   not run.
 - The third attempt, which this tree holds, adds the clock select held from
-  the release with ``slip`` on ``phase_slip``, the reset falling one logic
-  cycle after the injections start, and the swallow offset cleared at a cold
-  start. The logic bench kept 0 failures of 46 (cold lock 13.0 us, wake
+  the release with ``slip`` on ``phase_slip`` and the reset falling one
+  logic cycle after the injections start. The logic bench kept 0 failures of 46 (cold lock 13.0 us, wake
   1.66 us, 89 CPU seconds) and the behavioural loop test passed. The ss loop
   bench met the spur (-32.1 dBc) and the agreement (16.4%) but missed the
-  lock row (2.60 ps), and the tt bench stopped on the lane fixture before its
-  tracking runs completed (loop notes, third attempt).
+  lock row (2.60 ps), the ff bench met the lock row (1.28 ps) and the spur
+  (-34.5 dBc) but missed the agreement (22.0%), and the tt bench stopped on
+  the lane fixture before its tracking runs completed (loop notes, third
+  attempt).

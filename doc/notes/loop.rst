@@ -28,7 +28,7 @@ code. A corner takes five kinds of run, one after the other.
      - a first estimate of the deck's own null, for placing the tracking
        runs
    * - Tracking runs, fast and slow
-     - 45.6 ns each
+     - 58.4 ns each
      - D and the code's move on either side of the lock window, the step
        per injection over the last three cycles of each, and from the two
        the locked ring's null
@@ -308,6 +308,128 @@ yet, and the code never left its preset. The window pulses tell why.
 With a TDC that resolves a fraction of a count and an A window that holds
 the step at both lock points, D's sign and the code's move follow from the
 same runs, and the bench prints them with no change.
+
+Clock select and product logic in the deck, third attempt
+----------------------------------------------------------
+
+The deck now runs the enable generator with the clock select held from the
+release (divider notes) and ``relock_logic`` preset through its register
+port in manual mode (logic notes). The divider takes ``divckp``/``divckn``,
+the enable generator takes ``rst`` and gives ``slip``, and ``slip`` enters
+the logic's input vector as ``phase_slip``. The divider reset falls one
+logic cycle after the injections start (``RELEASE_AFTER``), so two
+injections have loaded the select before it, and the tracking runs last two
+reference cycles longer for it (58.4 ns after the wake). The bench prints
+the reset's fall against the injections on either side
+(``release_after_injection_ns``, ``release_before_injection_ns``), and
+``slip`` and ``lock_phase`` at the end of the main run.
+
+The figures come from ``signoff sim signoff/aalu_relock.toml loop --corner
+X`` on the schematic, the three corners side by side with two ngspice runs
+each, on a shared machine. The last column gives the figures of the
+fixed-edge enable generator with ``loop_logic`` (Figures, above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Before, tt / ss / ff
+   * - Lock drift, last 8 cycles (limit 2 ps)
+     - not run
+     - 2.60 ps
+     - 1.28 ps
+     - 1.26 / 1.33 / 2.53 ps
+   * - Reference spur (limit -30 dBc)
+     - not run
+     - -32.1 dBc
+     - -34.5 dBc
+     - -38.4 / -32.9 / -34.7 dBc
+   * - Response to the 15 ps step against the model (limit 20%)
+     - not run
+     - 16.4%
+     - 22.0%
+     - 17.2 / 9.8 / 30.8%
+   * - Start code (target from the tracking runs), start setting
+     - not run
+     - 40 (39.0, code 39 stopped at every setting), plain
+     - 31 (30.8), plain
+     - 27 / 39 / 31
+   * - Lock point of the main run, delay from injection to ring edge
+     - not run
+     - 0, 153 ps
+     - 0, 132 ps
+     - 1 / 0 / 0
+   * - Step at each injection before the reference step
+     - not run
+     - -9.3 ps
+     - -1.2 ps
+     - 0.1 / -10.0 / 0.4 ps
+   * - A - B and ``correction_share``, main run
+     - not run
+     - -0.3 ps, not given (step 0.2 ps, under 10 ps)
+     - -2.6 ps, not given (step 1.9 ps)
+     -
+   * - Tracking runs, fast / slow: lock point, ``correction_share``
+     - not run
+     - 0, 1.12 / 1, 1.18
+     - 0, 1.02 / not locked (drift 53 ps)
+     - 1, -0.03 / 0, 0.72 (tt), no A / 0, 0.95 (ss)
+   * - D mean and sign, tracking runs and main run
+     - not run
+     - 0, none, in all three
+     - 0, none, in all three
+     - 0 in every locked run
+   * - Capture-to-sample margin
+     - not run
+     - 0.31 ns
+     - 1.26 ns
+     - 1.74 / 0.65 / 2.02 ns
+   * - Reset fall after the injection before it, before the next one
+     - not run
+     - 2.35 ns, 4.05 ns
+     - 2.72 ns, 3.68 ns
+     -
+   * - ``slip``, ``lock_phase`` at the end
+     - not run
+     - 0, 1
+     - 0, 1
+     -
+   * - CPU time of the bench, wall time
+     - 62 min wall when stopped
+     - 4081 s, 3777 s
+     - 6814 s, 5691 s
+     - 4238 / 2873 / 5357 s
+
+- A holds the injection's step at both lock points, as the enable cases
+  placed it. The ss slow tracking run locked at lock point 1 with a share of
+  1.18, where the fixed-edge form held none of the step.
+- D still reads zero. Each tracking run holds only one frame with both
+  windows, and in the main runs the step at each injection is under a TDC
+  count (52 ps at ss, 28 ps at ff), inside the dead zone of DR-64.
+- At ff the lock drift now meets the row (1.28 ps against 2.53 ps) and the
+  agreement is nearer (22.0% against 30.8%, limit 20%). The IP drew 76.6 mW
+  there against 72.0 mW before (limit 70 mW), because the enable generator
+  draws 4.42 mA from vdda against 2.84 mA in the fixed-edge form.
+- The ss lock drift misses the row. The start ran one code fast of its
+  target, because code 39 stopped at every start setting, and its
+  injections stepped the ring by -9.3 ps before the reference step. We have
+  not found whether the select or the later release adds to the drift.
+- The ss capture-to-sample margin fell from 0.65 to 0.31 ns against the
+  2 ns of DR-4.
+- The tt bench was stopped after 62 minutes without figures. Its tracking
+  runs at codes 42 and 18 stopped at every start setting, at 335.1 ns on
+  the bias block's core transistor at one setting and 302 to 303 ns on
+  ``xlane3.xqb`` at others, and it had moved on to code 43. Two single runs
+  at code 42 with the plain start, one with this release and one with the
+  reset falling in the injections' first logic cycle as before, stopped on
+  ``xlane3.xqb`` at 337.1 and 317.2 ns, each about 40 ps after a ring
+  crossing and away from any logic edge. The stop is therefore not tied to
+  the release. In the second of them the reset fell before any injection,
+  the select stayed low and ``slip`` rose at the first injection after the
+  release, as the select's clear intends.
 
 CPU time
 --------

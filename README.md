@@ -47,8 +47,8 @@ The runs behind the figures:
   ff, the three run side by side, with the enable generator that timed A
   from one fixed ring edge and the first-cut loop logic. The tree as it
   stands, with the clock select and relock_logic in the deck, gave 2.60 ps,
-  -32.1 dBc and 16.4% at ss, and its tt run stopped on the lane fixture
-  (`doc/notes/loop.rst`).
+  -32.1 dBc and 16.4% at ss and 1.28 ps, -34.5 dBc and 22.0% at ff, and its
+  tt run stopped on the lane fixture (`doc/notes/loop.rst`).
 - (C) `signoff sim signoff/aalu_relock.toml model` at each corner.
 - (D) `python3 -m benches.logic.run` around the model's stored parameter
   sets.
