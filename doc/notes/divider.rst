@@ -688,7 +688,11 @@ Clock select by the lock phase (not in the design)
   is in the project's history.
 - A third attempt clears the select through the kit latch's reset pin until
   a flop marks an injection in the same reset, so a reset with no injection
-  leaves the select low. The model's enable fit ran 2 ns longer with the
+  leaves the select low. A first form cleared it through an AND in the
+  latch's data path, and at ss the rise case (reset falling 0.8 ns after
+  the priming injection) kept the wrong select, with A a period late,
+  ``endet`` low and ``slip`` set. The clear on the reset pin, off the data
+  path, passes that case. The model's enable fit ran 2 ns longer with the
   reset 1 ns from the injections on either side and finished at every
   corner. The enable cases kept the second attempt's figures (close margin
   48, -17 and 65 ps at tt, ss and ff). In the loop deck with ``relock_logic``
