@@ -65,7 +65,7 @@ def model(processes=2):
 
 
 # LOOP BENCH
-def loop(processes=2, tracking=True):
+def loop(processes=3, tracking=True):
     from aalu import loop as closed_loop
 
     closed_loop.run(spice.corner_name(), run_folder("loop"), emit, processes=processes, tracking=tracking)
@@ -88,16 +88,18 @@ BENCHES = {"model": model, "loop": loop, "behavioural": behavioural}
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--processes", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--processes", type=int, help="ngspice runs at once (model 2, loop 3)")
     parser.add_argument("--free-null", action="store_true",
                         help="loop bench: no tracking runs, the main run from the free run's null")
     args = parser.parse_args(argv)
     if args.free_null and args.bench != "loop":
         parser.error("--free-null is an option of the loop bench")
     options = {"tracking": False} if args.free_null else {}
+    if args.processes is not None:
+        options["processes"] = args.processes
     start = time.time()
     try:
-        BENCHES[args.bench](processes=args.processes, **options)
+        BENCHES[args.bench](**options)
     except spice.SpiceError as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

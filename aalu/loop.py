@@ -84,6 +84,15 @@ NULL_CYCLES = 3
 # tracking runs' null gained by its judged cycles at each corner.
 SPEED_UP = {"tt": 0.5e-12, "ss": 10.6e-12, "ff": 1.1e-12}
 
+# Pretune leaves the ring within 0.2% of 16 fref and D reads zero for a net step
+# within one TDC count, so the spur is judged where the tracking loop can leave
+# the ring as well as at its null: two more runs start OFF_NULL fast and slow of
+# the main run's start, as long as the main run with no reference step and with
+# the logic tracking, and the bench's spur is the worst of the three.
+OFF_NULL = 0.003
+OFF_NULL_SIDES = {"fast": 1.0, "slow": -1.0}
+OFF_NULL_SETTLED_CODES = 0.5
+
 BLOCKS_VDDA = ["bias", "ring", "buf", "pg", "div", "en", "dac"]
 BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
 
@@ -550,6 +559,33 @@ def tracking(time, wave, wake, expected_sign):
     }
 
 
+def off_null_run(time, wave, vddd, wake):
+    """Spur, step per injection, lock and tracking figures of a run started off the null, over its judged cycles.
+
+    code_late_move is the change of the mean code from the first half of the judged
+    cycles to the second, near zero once the code has settled.
+    """
+    figures = late_step(time, wave, vddd, wake, cycles=SETTLED)
+    figures["spur_dbc"] = measure.spur_dbc(time, wave["ring"], FREF, F0, cycles=SETTLED)
+    figures.update(tracking(time, wave, wake, float(np.sign(figures["step_ps"]))))
+    start = time[-1] - SETTLED * TREF
+    middle = time[-1] - SETTLED * TREF / 2
+    figures["code_late_move"] = (mean_over(time, wave["codeval"], time >= middle)
+                                 - mean_over(time, wave["codeval"], (time >= start) & (time <= middle)))
+    return figures
+
+
+def worst_spur(spurs):
+    """The run with the highest spur and its level, from a mapping of run name to dBc."""
+    if not spurs:
+        raise LoopError("no run gave a spur")
+    for name, value in spurs.items():
+        if value is None or not np.isfinite(value):
+            raise LoopError(f"run {name} gave no spur")
+    name = max(spurs, key=lambda key: spurs[key])
+    return name, float(spurs[name])
+
+
 def dac_point(folder, corner, code):
     """Operating point of the bias and DAC at one code: the DAC output and its mirror gate."""
     return fits.preset_point(folder, corner, code)
@@ -661,7 +697,22 @@ def run(corner, workdir, emit, processes=2, tracking=True):
     code = int(round(target))
     if tracking:
         emit("speed_up_ps", SPEED_UP[corner] * 1e12)
-    setting, code = run_code(workdir / "deck", corner, presets, params, code)
+    off_codes = {side: start_code(target, sign * OFF_NULL * TREF, kvco, volts_per_code)
+                 for side, sign in OFF_NULL_SIDES.items()}
+    for side, off_code in off_codes.items():
+        emit(f"off_null_{side}_planned_code", off_code)
+    off_params = dict(params, step_size="0")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        main_job = pool.submit(run_code, workdir / "deck", corner, presets, params, code)
+        off_jobs = {side: pool.submit(run_code, workdir / f"off_null_{side}", corner, presets, off_params, off_code)
+                    for side, off_code in off_codes.items()}
+        setting, code = main_job.result()
+        off_runs = {}
+        for side, job in off_jobs.items():
+            try:
+                off_runs[side] = job.result()
+            except LoopError as error:
+                print(f"off_null_{side}: the run did not complete: {error}", file=sys.stderr)
     emit("start_code", code)
     emit("start_offset_codes", code - target)
     time, wave = waveforms(workdir / "deck" / "loop.txt")
@@ -669,10 +720,38 @@ def run(corner, workdir, emit, processes=2, tracking=True):
     step = {"at": step_at, "size": STEP_S, "fit": fit}
     figures, misses = analyse(time, wave, vdd, vddd, float(np.sign(code - locked)), wake=wake, step=step)
     figures["start_setting"] = float(setting)
+    figures["spur_null_dbc"] = figures.pop("spur_dbc")
     for name, value in figures.items():
         emit(name, value)
     for miss in misses:
         print(f"main run: no window figures: {miss}", file=sys.stderr)
+
+    # runs off the null
+    spurs = {"null": figures["spur_null_dbc"]}
+    for side in OFF_NULL_SIDES:
+        if side not in off_runs:
+            spurs[f"off_null_{side}"] = None
+            continue
+        try:
+            off_time, off_wave = waveforms(workdir / f"off_null_{side}" / "loop.txt")
+            off = off_null_run(off_time, off_wave, vddd, wake)
+        except LoopError as error:
+            print(f"off_null_{side}: no figures: {error}", file=sys.stderr)
+            spurs[f"off_null_{side}"] = None
+            continue
+        off["start_code"] = float(off_runs[side][1])
+        for name, value in off.items():
+            emit(f"off_null_{side}_{name}", value)
+        spurs[f"off_null_{side}"] = off["spur_dbc"]
+        if abs(off["code_late_move"]) > OFF_NULL_SETTLED_CODES:
+            print(f"off_null_{side}: the code still moves by {off['code_late_move']:.2f} over the judged cycles",
+                  file=sys.stderr)
+    try:
+        worst, figures["spur_dbc"] = worst_spur(spurs)
+        emit("spur_dbc", figures["spur_dbc"])
+        print(f"spur_dbc is from the run {worst}", flush=True)
+    except LoopError as error:
+        print(f"spur_dbc: not printed, {error}", file=sys.stderr)
     emit("cpu_main_s", injfit.cpu_seconds())
     return figures
 

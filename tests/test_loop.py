@@ -571,3 +571,55 @@ def test_run_code_fails_when_no_neighbour_starts(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "preset_vtune", lambda folder, corner, code: 1.5)
     with pytest.raises(loop.LoopError, match="code 63 stopped.*code 62 stopped"):
         loop.run_code(tmp_path / "deck", "ss", {}, {}, 63)
+
+
+# RUNS OFF THE NULL
+def sawtooth_run(step_ps, cycles=20, points_per_period=64):
+    """A ring locked with a net step of step_ps at each injection: its phase is a sawtooth of that height."""
+    step = step_ps * 1e-12
+    natural = (loop.TREF - step) / loop.RATIO
+    time = np.arange(0.0, cycles * loop.TREF, loop.T0 / points_per_period)
+    injections = 1e-9 + loop.TREF * np.arange(cycles)
+    held = np.searchsorted(injections, time)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["ring"] = 0.3 * np.sin(2 * np.pi * ((time - step * held) / natural + 0.25))
+    for moment in injections:
+        wave["v(ref)"][(time >= moment - 200e-12) & (time < moment + 3e-9)] = VDDD
+        wave["v(injrep)"][(time >= moment) & (time < moment + 100e-12)] = VDDD
+    wave["codeval"][:] = 30.0
+    return time, wave
+
+
+def test_off_null_run_spur_follows_the_step():
+    # a sawtooth of s peak to peak gives about 20 log10(f0 s)
+    for step_ps in (20.0, 10.0, -16.0):
+        time, wave = sawtooth_run(step_ps)
+        figures = loop.off_null_run(time, wave, VDDD, wake=0.0)
+        assert figures["step_ps"] == pytest.approx(step_ps, abs=0.2)
+        assert figures["spur_dbc"] == pytest.approx(20 * np.log10(loop.F0 * abs(step_ps) * 1e-12), abs=1.0)
+        assert figures["code_late_move"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_off_null_run_reads_a_code_still_moving():
+    time, wave = sawtooth_run(20.0)
+    judged = time[-1] - loop.SETTLED * loop.TREF
+    wave["codeval"] = np.where(time < judged + loop.SETTLED * loop.TREF / 2, 30.0, 28.0)
+    wave["corr"][time > 20e-9] = 1.0
+    figures = loop.off_null_run(time, wave, VDDD, wake=0.0)
+    assert figures["code_late_move"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["d_sign"] == 1.0
+    assert figures["code_towards_null"] == 1.0
+
+
+def test_worst_spur_takes_the_highest_in_either_order():
+    spurs = {"null": -38.4, "off_null_fast": -20.4, "off_null_slow": -27.2}
+    assert loop.worst_spur(spurs) == ("off_null_fast", -20.4)
+    assert loop.worst_spur(dict(reversed(list(spurs.items())))) == ("off_null_fast", -20.4)
+    assert loop.worst_spur({"off_null_slow": -27.2, "null": -38.4}) == ("off_null_slow", -27.2)
+
+
+@pytest.mark.parametrize("spurs", [{}, {"null": -38.4, "off_null_fast": None},
+                                   {"null": float("nan"), "off_null_slow": -27.2}])
+def test_worst_spur_refuses_a_missing_run(spurs):
+    with pytest.raises(loop.LoopError):
+        loop.worst_spur(spurs)
