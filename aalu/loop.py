@@ -749,7 +749,7 @@ def run(corner, workdir, emit, processes=2, tracking=True):
     try:
         worst, figures["spur_dbc"] = worst_spur(spurs)
         emit("spur_dbc", figures["spur_dbc"])
-        print(f"spur_dbc is from the run {worst}", flush=True)
+        print(f"spur_dbc is from the run {worst}", file=sys.stderr)
     except LoopError as error:
         print(f"spur_dbc: not printed, {error}", file=sys.stderr)
     emit("cpu_main_s", injfit.cpu_seconds())
