@@ -258,23 +258,20 @@ sample's margin. Figures from the schematic.
 Closed loop
 -----------
 
-The figures of this section come from the clean-clone sign-off run before
-the start at the locked null went into the loop bench. Loop bench runs of
-the present flow gave 1.26, 1.33 and 2.53 ps of lock drift, -38.4, -32.9 and
--34.7 dBc and 17.2, 9.8 and 30.8% agreement at tt, ss and ff, each from a
-``signoff sim`` of the loop bench at that corner (``doc/notes/loop.rst``).
-
 The loop bench runs every analog block as transistors with the loop logic in
 d_cosim (``doc/notes/loop.rst``). The ring wakes from a 300 ns standby lead-in
 in which the bias block, the DAC and the pulse generator settle and the logic
-closes the hold switch, so the DAC holds vtune through the run. The ring's
-null comes from the ring fit at the bias block's own output currents and is
-then moved by a 12 ns run of the deck with no injection. The run starts at
-that null in the acquire gear, with the track width from the phase transfer,
-and lasts 110 ns after the wake. The reference steps 15 ps late at the fifth
-edge after the wake, and the ring's response is compared with the model's
-from the same phase transfer. The figures are from the ``signoff run`` on a
-clean clone, on the schematic.
+closes the hold switch, so the DAC holds vtune through the run. Two short
+tracking runs on either side of the lock window place the locked ring's
+null, and the main run starts there in the acquire gear with the track width
+from the phase transfer. The reference steps 15 ps late at the seventh edge
+after the wake, and the ring's response is compared with the model's from
+the same phase transfer. Beside the main run, two runs of the same length
+start 0.3% fast and 0.3% slow of the null with the logic tracking, where
+pretune can leave the ring, and the bench's spur is the worst of the three.
+
+The figures are from ``signoff sim signoff/aalu_relock.toml loop --corner
+tt,ss,ff`` on the schematic, the three corners side by side.
 
 .. list-table::
    :header-rows: 1
@@ -291,39 +288,42 @@ clean clone, on the schematic.
      - pw 0 (72.9 ps, 1.27, -5.5 ps)
      - pw 0 (68.0 ps, 1.34, -12.8 ps)
      - pw 2 (88.5 ps, 1.50, -19.8 ps)
-   * - Free-running period at the fitted null's code, and the deck's null
-     - 401.1 ps, code 28.0 (fit 24.2)
-     - 403.8 ps, code 43.4 (fit 29.1)
-     - 399.8 ps, code 31.3 (fit 32.2)
+   * - Free run's null, tracking runs' null, start code
+     - 28.0, 27.1, 27
+     - 43.4, 42.4, 39
+     - 31.4, 31.0, 31
    * - Phase error at the first injection
-     - 22 degrees
-     - 4 degrees
-     - 19 degrees
+     - 27 degrees
+     - 23 degrees
+     - 20 degrees
    * - Lock drift, last 8 reference cycles
-     - 1.16 ps
-     - 2.02 ps
-     - 1.91 ps
-   * - Reference spur, last 8 reference cycles
-     - -33.8 dBc
-     - -25.4 dBc
-     - -34.5 dBc
-   * - Step at each injection, read from the ring's periods
-     - 5.2 ps
-     - 11.5 ps
-     - 2.2 ps
-   * - Injection position in the en_a pulse, and the share of its step that
-       A - B holds
-     - 488 ps, share not given (step under 10 ps)
-     - 118 ps, 0.32
-     - 365 ps, share not given (step under 10 ps)
+     - 1.26 ps
+     - 1.33 ps
+     - 2.53 ps
+   * - Reference spur, worst of the three runs (failing)
+     - -24.5 dBc
+     - -23.5 dBc
+     - -24.0 dBc
+   * - Reference spur, main run preset at the null
+     - -38.4 dBc
+     - -32.9 dBc
+     - -34.7 dBc
+   * - Reference spur, runs 0.3% fast and slow
+     - -24.5 and -25.9 dBc
+     - -23.5 and -24.9 dBc
+     - -24.0 and -24.6 dBc
+   * - Step at each injection, runs 0.3% fast and slow
+     - 19.0 and -16.6 ps
+     - 17.9 and -14.9 ps
+     - 19.1 and -16.1 ps
+   * - Code's move in the runs 0.3% fast and slow
+     - 0 and 0
+     - 0 and 0
+     - -0.25 and +0.99, not settled
    * - Response to the 15 ps step against the model
-     - 197% of the step apart
-     - 144%
-     - 227%
-   * - D over the run, and the code's move (tt also from 13 codes fast)
-     - 0 and 0 (0 and 0)
-     - 0 and 0
-     - 0 and 0
+     - 17.2%
+     - 9.8%
+     - 30.8%
    * - Analog power of the IP, both supplies
      - 58.0 mW
      - 43.8 mW
@@ -334,25 +334,21 @@ clean clone, on the schematic.
      - 23.3 mW
    * - Capture-to-sample margin
      - 1.99 ns
-     - 1.07 ns
-     - 1.95 ns
-   * - D from the captures against D from the window lengths
-     - within 0.03 counts
-     - within 0.22 counts
-     - 0 and 0ERR
-   * - CPU time of the bench (two decks side by side at tt)
-     - 3259 s
-     - 1570 s
-     - 2826 s
+     - 1.04 ns
+     - 1.94 ns
+   * - CPU time of the bench, wall time
+     - 3666 s, 1571 s
+     - 2669 s, 1197 s
+     - 4691 s, 1904 s
 
-The tt lock row is met with the hold closed. The step response is compared
-at the fifth edge, while the lock point is still settling from the first
-injection, so its figure is swamped by that settling. D reads zero in every
-run. At the null the step of each injection is below a TDC count, and in the
-run started 13 codes fast the injection fell 488 ps into the en_a pulse,
-after the ring interval that A measures, so A held none of its step (design
-review DR-63). The phase error at the first injection misses the 90 degrees
-that the plan asks for at every corner.
+The spur meets -30 dBc only in the runs preset at the tracking null. Off
+the null the spur is failing at every corner, because the tracking loop does
+not take the injection's net step out of the ring. At tt both runs locked at
+lock point 1, where window A holds none of the step (design review DR-65).
+At ss and ff they locked at lock point 0, where A holds the step, but D
+reads zero for a step within one TDC count (DR-64). At ff, where a count is
+28 ps, D took the right sign and moved the code by up to one step within
+the run. The row stands in ``signoff/pending``.
 
 Power is specified at tt only, and covers the IP's own supplies. The lane
 loads hang on their own source.

@@ -28,7 +28,8 @@ who had no part in it, DR-72 from the runs of the TDC that holds its state,
 and DR-73 to DR-79 from a reading of the plan changed for DR-65 and DR-70
 (the enable generator's clock select, the divider's release, ``endet`` and
 the direct start) against the specification, by one reader who had no part
-in them, worked by hand with no simulation. No limit was eased for any of
+in them, worked by hand with no simulation. DR-80 came from loop runs started off
+the null. No limit was eased for any of
 them.
 
 Where the covering run is not built yet, the entry says so and the item
@@ -910,3 +911,9 @@ stands in ``signoff/pending``.
      - The sequencer keeps the hold open in the direct start until the last
        INTEGRATOR write is out of the modulator, whatever the order.
      - None yet. Listed under ``deck_product_logic``.
+   * - DR-80
+     - Spur judged only at the null. Started 0.3% off it, -23.5 to -24.5 dBc,
+       because D misses sub-count steps.
+     - serious
+     - TDC resolving sub-count steps, A holding both lock points.
+     - Loop bench spur, worst of three runs.

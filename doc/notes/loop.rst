@@ -7,7 +7,7 @@ and the standby lead-in of ``doc/notes/startup.rst``. The bias block, the
 DAC and the pulse generator come up with the supplies, the logic closes the
 hold switch about 100 ns before the other blocks wake at 300 ns, and the
 ring starts on settled bias lines and a DAC that holds vtune at the start
-code. A corner takes five kinds of run, one after the other.
+code. A corner takes six kinds of run, and the last two run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +36,10 @@ code. A corner takes five kinds of run, one after the other.
      - 116.7 ns
      - lock drift, spur, power, the response to the reference step, the lock
        point, the window figures
+   * - Runs 0.3% fast and slow of the main run's start, beside it
+     - 116.7 ns each, no reference step
+     - the spur, step, lock point, D and the code's move where pretune can
+       leave the ring
 
 Locked null
 -----------
@@ -111,6 +115,84 @@ step: ``correction_step_ps`` is the step read from the ring's periods,
 whole A and B windows prints the reason on stderr and leaves these figures
 out.
 
+Spur off the null
+-----------------
+
+Pretune leaves the ring within 0.2% of 16 fref and then adds the window
+offset, so the tracking loop must find the null on its own. Two runs start
+0.3% fast and 0.3% slow of the main run's start (``OFF_NULL``), counted with
+the fit's gain, with the logic tracking in the acquire gear. They last as
+long as the main run and have no reference step. Each prints its spur,
+step per injection, lock point and delay change over the last eight cycles,
+D's mean and sign, the code's move, and the change of the mean code from the
+first half of the judged cycles to the second (``code_late_move``). A run
+whose code still moves by more than half a code there says so on stderr.
+``spur_dbc`` is the worst of the three runs, and the main run's own spur is
+printed as ``spur_null_dbc``. A run off the null that does not finish or
+gives no figures leaves ``spur_dbc`` out, so the row fails.
+
+The figures below are from ``signoff sim signoff/aalu_relock.toml loop
+--corner tt,ss,ff`` on the schematic, the three corners side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Step
+     - Lock point
+     - Spur
+     - D mean, code's move
+   * - tt fast
+     - 31
+     - 19.0 ps
+     - 1 (331 ps)
+     - -24.5 dBc
+     - 0, 0
+   * - tt slow
+     - 23
+     - -16.6 ps
+     - 1 (325 ps)
+     - -25.9 dBc
+     - 0, 0
+   * - ss fast
+     - 44
+     - 17.9 ps
+     - 0 (152 ps)
+     - -23.5 dBc
+     - 0, 0
+   * - ss slow
+     - 35
+     - -14.9 ps
+     - 0 (172 ps)
+     - -24.9 dBc
+     - 0, 0
+   * - ff fast
+     - 35
+     - 19.1 ps
+     - 0 (131 ps)
+     - -24.0 dBc
+     - +0.12, -0.25, not settled
+   * - ff slow
+     - 27
+     - -16.1 ps
+     - 0 (147 ps)
+     - -24.6 dBc
+     - -0.70, +0.99, not settled
+
+The spur follows the net step that the injection leaves once a reference
+cycle, about 20 log10(f0 s), so -30 dBc needs a step under about 12.6 ps,
+which is 0.2% of 16 fref. The main run meets the row only because it is
+preset at the null. Off the null the step stays in the ring at tt and ss.
+At tt both runs locked at lock point 1, where A holds none of the step
+(DR-65). At ss both locked at lock point 0, where A holds the step, but
+15 to 18 ps is a third of a 53 ps count, inside the TDC's dead zone
+(DR-64). At ff a count is 28 ps, so some frames read the step and D took
+the right sign on both sides, but the code moved one step at most in the
+run. The fix needs a TDC whose mean D resolves a fraction of a count and an
+A window that holds the step at both lock points (``signoff/pending``,
+tdc_dead_zone and enable_clock_select).
+
 Reference step and the model
 ----------------------------
 
@@ -136,8 +218,8 @@ Figures
 -------
 
 The table gives the loop bench's figures at each corner on the schematic,
-from ``signoff sim signoff/aalu_relock.toml loop --corner X`` at tt, ss and
-ff, the three run side by side. Every figure comes from the main run unless
+from ``signoff sim signoff/aalu_relock.toml loop --corner tt,ss,ff``, the
+three corners side by side. Every figure comes from the main run unless
 its row names another run.
 
 .. list-table::
@@ -163,10 +245,14 @@ its row names another run.
      - 1.26 ps
      - 1.33 ps
      - 2.53 ps
-   * - Reference spur (limit -30 dBc)
+   * - Reference spur, main run at the null
      - -38.4 dBc
      - -32.9 dBc
      - -34.7 dBc
+   * - Reference spur, worst with the runs off the null (limit -30 dBc)
+     - -24.5 dBc
+     - -23.5 dBc
+     - -24.0 dBc
    * - Step at each injection, two cycles before the reference step
      - 0.1 ps
      - -10.0 ps
@@ -192,9 +278,9 @@ its row names another run.
      - 43.8 mW, 15.6 mW
      - 72.0 mW, 23.3 mW
    * - CPU time of the bench, wall time
-     - 4238 s, 3447 s
-     - 2873 s, 2155 s
-     - 5357 s, 4356 s
+     - 3666 s, 1571 s
+     - 2669 s, 1197 s
+     - 4691 s, 1904 s
 
 The judged cycles start two cycles after the step's three response cycles
 (``RINGING_CYCLES``). With the judged cycles right after the response the
@@ -316,7 +402,7 @@ The bench prints its CPU seconds after each stage and in all (``cpu_s``).
 The stage times below come from the same flow before the two ringing
 cycles were added, one ngspice run at a time (``--processes 1``). The two
 cycles add about 13 ns to the main run, and the totals of the present runs,
-three corners side by side with two runs each, are in the figures table.
+three corners side by side with up to three runs each, are in the figures table.
 
 .. list-table::
    :header-rows: 1

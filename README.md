@@ -28,7 +28,8 @@ the delta-sigma accumulator and the filter voltage.
 | Highest natural frequency | at least 2.7 GHz | 3.696 GHz | 2.848 GHz | 4.594 GHz | model bench, ring sweep, schematic (A) |
 | Band overlap | at least 0.30 step | 1.30 | 1.35 | 1.66 | model bench, ring sweep, schematic (A) |
 | Lock drift, last 8 reference cycles | at most 2 ps | 1.26 ps | 1.33 ps | 2.53 ps (unmet) | loop bench, transistor deck, schematic (B) |
-| Reference spur | at most -30 dBc | -38.4 dBc | -32.9 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
+| Reference spur, worst of the run at the null and the runs 0.3% off it | at most -30 dBc | -24.5 dBc (unmet) | -23.5 dBc (unmet) | -24.0 dBc (unmet) | loop bench, transistor deck, schematic (B) |
+| Reference spur, run preset at the null | at most -30 dBc | -38.4 dBc | -32.9 dBc | -34.7 dBc | loop bench, transistor deck, schematic (B) |
 | Model agreement, 15 ps reference step | at most 20% | 17.2% | 9.8% | 30.8% (unmet) | loop bench, transistor deck and model (B) |
 | Analog power | at most 70 mW | 58.0 mW | | | loop bench, transistor deck, schematic (B) |
 | Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.86 ps | 2.05 ps | 1.74 ps | model bench, estimate from ISF and .noise (C) |
@@ -37,14 +38,21 @@ the delta-sigma accumulator and the filter voltage.
 | Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model (D) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test (D) |
 
+The spur figures that meet -30 dBc come from the main run, which is preset
+at the tracking null. Started 0.3% fast or slow of the null, as pretune can
+leave the ring, the spur is failing at every corner, because D reads zero for
+a net step within one TDC count (design review DR-64) and window A holds none
+of the step at lock point 1 (DR-65), so the tracking loop leaves the ring
+where it started.
+
 The runs behind the figures:
 
 - (A) The ring sweep of the model bench in a clean-clone `signoff run
   signoff/aalu_relock.toml` at tt and ff, and in a `signoff sim` of it at ss.
   That run's enable generator had the clock select, which the ring sweep
   does not include.
-- (B) `signoff sim signoff/aalu_relock.toml loop --corner X` at tt, ss and
-  ff, the three run side by side.
+- (B) `signoff sim signoff/aalu_relock.toml loop --corner tt,ss,ff`, the
+  three corners side by side.
 - (C) `signoff sim signoff/aalu_relock.toml model` at each corner.
 - (D) `python3 -m benches.logic.run` around the model's stored parameter
   sets.
@@ -70,14 +78,16 @@ the deck with its start through the register port, and a gated ring that
 holds its state were each built and run, and are not in the design yet
 (`doc/notes/divider.rst`, `doc/notes/logic.rst`, `doc/notes/tdc.rst` and the
 loop notes). The tracking loop's sign and the code's move are not shown on
-transistors.
+transistors at tt and ss. At ff D took the right sign in both runs off the
+null and moved the code by up to one step.
 
 Everything not met or not built stands in `signoff/pending` with its reason:
 the injection, phases and standby benches, the logic's flow, the layout,
-two of the four faults, the TDC's dead zone, the window placement, the
-tracking sign and the loop bench's CPU time. Block figures are in
+two of the four faults, the reference spur off the null, the TDC's dead
+zone, the window placement, the tracking sign and the loop bench's CPU
+time. Block figures are in
 the datasheet (`doc/datasheet.rst`), the design review in
-`doc/design_review.rst` (DR-1 to DR-79), and the departures of the
+`doc/design_review.rst` (DR-1 to DR-80), and the departures of the
 transistor design from the plan in `doc/architecture.rst`.
 
 ![Ring tuning at tt](doc/plots/tuning_tt.png)
