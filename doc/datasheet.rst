@@ -29,7 +29,8 @@ Operating conditions
    * - Digital supply ``vddd``
      - 1.2 V, 5% either way
    * - Temperature
-     - -40 to 125 C
+     - -40 to 125 C (a band search holds only near its own temperature, see
+       the logic notes)
    * - Corners simulated
      - tt (2.5 V, 1.2 V, 27 C), ss (2.375 V, 1.14 V, 125 C, worst-case
        passives and HBT), ff (2.625 V, 1.26 V, -40 C, best-case passives and

@@ -268,7 +268,10 @@ stands in ``signoff/pending``.
      - serious if the fine range is near its 1.3-step minimum
      - Subtract a matched reference transistor held at 1.0 V. The ring has a
        fine range of 1.17 to 1.84 steps of overlap at the corners.
-     - Still open. The ring bench at -40, 27 and 125 C is not run.
+     - Still open. With the band held from a search at 27 C the fine code
+       runs out of range at -40 C and at 125 C, so a held band is failing
+       there, and the ring alone with an ideal bias drifts alike. rerun must
+       be written after such a move (logic notes).
    * - DR-25
      - Each injection gave a fixed advance of 21 ps and a restoring step of
        at most 25 ps (120 um switch, tt), so the ring held lock only from 0

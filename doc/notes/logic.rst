@@ -222,6 +222,10 @@ clipped there, ``out_of_range`` and ``loss_of_lock`` are raised, the lock flag
 falls and the integrator holds. Writing ``rerun`` starts the band search
 again.
 
+The band is chosen at the temperature of the search. With the band held, a
+move from 27 C to -40 C or to 125 C is failing (the fine code runs out of
+range), so ``rerun`` must be written after such a move.
+
 Standby and wake-up
 -------------------
 
