@@ -127,11 +127,11 @@ def correlate(capa, capb):
 
 DITHER_BITS = 4
 DITHER_CODES = 1 << DITHER_BITS
-DITHER_STEP = 1 / DITHER_CODES      # stop stretch of one code, in counts
+DITHER_STEP = 1 / DITHER_CODES      # start delay of one code, in counts
 
 
 def dither_code(frame):
-    """The dither word of a frame: a four-bit frame counter read bit-reversed."""
+    """The dither word of a frame: a four-bit frame counter read bit-reversed, as rtl/tdc_dither.sv."""
     if frame is None or isinstance(frame, bool) or not isinstance(frame, int) or frame < 0:
         raise CaptureError(f"frame {frame!r} is no frame number")
     count = frame % DITHER_CODES
@@ -142,18 +142,24 @@ class GatedRing:
     """The TDC as the model runs it: the ring settles a whole stage at every stop.
 
     A window of length L read with dither code c advances the count by
-    floor(L / stage + c * DITHER_STEP + phase), so no residue carries to the
+    floor(L / stage - c * DITHER_STEP + phase), so no residue carries to the
     next window. phase is the part of a count that the decision at the stop
-    adds, a constant of the ring.
+    adds, a constant of the ring. The dither delays the start, so it takes
+    from the window, and a window shorter than its start delay reads 0.
+    dither_at="stop" gives the stop stretch of attempts 13 and 14, which
+    adds to the window instead.
     """
 
-    def __init__(self, count=0, phase=0.5):
+    def __init__(self, count=0, phase=0.5, dither_at="start"):
         if not 0 <= count < MODULUS:
             raise CaptureError(f"count {count} is outside 0 to {MODULUS - 1}")
         if not 0 <= phase < 1:
             raise CaptureError(f"phase {phase} is not a fraction of a count")
+        if dither_at not in ("start", "stop"):
+            raise CaptureError(f"dither at {dither_at!r}, not start or stop")
         self.count = int(count)
         self.phase = float(phase)
+        self.sign = -1 if dither_at == "start" else 1
 
     def window(self, length_s, stage_s, code=0):
         """Run the ring for one window; return the capture that it holds afterwards."""
@@ -163,7 +169,7 @@ class GatedRing:
             raise CaptureError(f"window length {length_s!r}")
         if not 0 <= code < DITHER_CODES:
             raise CaptureError(f"dither code {code} is not {DITHER_BITS} bits wide")
-        steps = math.floor(length_s / stage_s + code * DITHER_STEP + self.phase)
+        steps = max(0, math.floor(length_s / stage_s + self.sign * code * DITHER_STEP + self.phase))
         self.count = (self.count + steps) % MODULUS
         return encode(self.count)
 
@@ -312,6 +318,30 @@ def pwl_pulses(name, node, opens):
     return f"{name} {node} 0 pwl(" + "\n+ ".join(points) + ")\n"
 
 
+DITHER_EDGE = 30e-12
+
+
+def dither_text(changes, codes):
+    """PWL sources dith0 to dith3: codes[k] from changes[k] on, code 0 before the first."""
+    if len(changes) != len(codes):
+        raise CaptureError(f"{len(changes)} dither changes against {len(codes)} codes")
+    text = ""
+    for bit in range(DITHER_BITS):
+        level = 0
+        points = ["0 0"]
+        for time, code in zip(changes, codes):
+            if not 0 <= code < DITHER_CODES:
+                raise CaptureError(f"dither code {code} is not {DITHER_BITS} bits wide")
+            new = code >> bit & 1
+            if new != level:
+                start = "{vddd}" if level else "0"
+                end = "{vddd}" if new else "0"
+                points.append(f"{time:.6e} {start} {time + DITHER_EDGE:.6e} {end}")
+                level = new
+        text += f"vdith{bit} dith{bit} 0 pwl(" + "\n+ ".join(points) + ")\n"
+    return text
+
+
 def windows_text(lengths_a):
     """PWL sources for one run: A of the given lengths, each followed by a B window as in the loop."""
     starts, _ = frame_starts(lengths_a)
@@ -404,13 +434,19 @@ def stage_spacings(time, ring, enable, level, settle=100e-12):
     return np.array(spacings)
 
 
-def _one_run(folder, corner, lengths, stage):
+# The dither moves only the start, so the stop and the ready margin are the
+# same at every code. The sweep holds code 0, as the loop deck does.
+SWEEP_DITHER = 0
+
+
+def _one_run(folder, corner, lengths, stage, dither=SWEEP_DITHER):
     from aalu import spice
 
     _, stop = frame_starts(lengths)
     stop += 0.5e-9                  # the drivers delay the last odd edge past the last frame
+    text = windows_text(lengths) + dither_text([START / 5], [dither])
     spice.run(folder, "benches/tdc.sp", corner=corner,
-              extra={"windows.spice": windows_text(lengths), "run.spice": run_text(stop, 14 * stage / 50)})
+              extra={"windows.spice": text, "run.spice": run_text(stop, 14 * stage / 50)})
     return read_raw(Path(folder) / "tdc.raw")
 
 
@@ -445,8 +481,8 @@ def parallel_cpu(jobs):
     return spent.ru_utime + spent.ru_stime - before.ru_utime - before.ru_stime
 
 
-def characterise(corner=None, workdir=None, processes=2):
-    """Sweep window A in quarter-count steps with B as in the loop; return the TDC figures."""
+def characterise(corner=None, workdir=None, processes=2, dither=SWEEP_DITHER):
+    """Sweep window A in quarter-count steps with B as in the loop and one dither code; return the TDC figures."""
     from aalu import spice
 
     corner = corner or spice.corner_name()
@@ -454,10 +490,11 @@ def characterise(corner=None, workdir=None, processes=2):
     shares = _shares(corner, processes)
     stage = NOMINAL_STAGE[corner]
 
-    cpu = parallel_cpu([lambda run=run: _one_run(workdir / f"run{run}", corner, shares[run], stage)
+    cpu = parallel_cpu([lambda run=run: _one_run(workdir / f"run{run}", corner, shares[run], stage, dither)
                         for run in range(len(shares))])
     figures = analyse(corner, workdir, processes)
     figures["cpu_s"] = cpu
+    figures["tdc_dither_code"] = dither
     return figures
 
 
@@ -535,11 +572,13 @@ def analyse(corner, workdir, processes=2):
 
 # STEP BENCH
 # Window A is stepped against B by an eighth of a count every 64 frames
-# across two counts, with the loop's window timing.
+# across two counts, with the loop's window timing and the dither word
+# stepped once a frame a little after the odd edge, as the logic does.
 
 FRAME = 12.8e-9                     # two reference cycles
 WINDOW = 800e-12                    # B, and A at the null
 A_TO_B = 3.2e-9                     # B opens eight ring periods after A
+DITHER_DELAY = 0.2e-9               # from the odd edge to a new dither word
 FRAMES_PER_STEP = 64
 OFFSETS = [(step - 8) / 8 for step in range(17)]      # A - B in counts
 LEAD_FRAMES = 2
@@ -568,10 +607,12 @@ def run_lengths(offsets, stage):
 
 
 def step_windows_text(lengths_a):
-    """srca and srcb: A of the given lengths, B of 800 ps 3.2 ns after each A."""
+    """srca, srcb and the dither word: A of the given lengths, B of 800 ps 3.2 ns after each A."""
     starts = [START + index * FRAME for index in range(len(lengths_a))]
     text = pwl_pulses("vsrca", "srca", list(zip(starts, lengths_a)))
     text += pwl_pulses("vsrcb", "srcb", [(start + A_TO_B, WINDOW) for start in starts])
+    changes = [START / 5] + [start + A_TO_B + WINDOW + B_TO_ODD_EDGE + DITHER_DELAY for start in starts[:-1]]
+    text += dither_text(changes, [dither_code(frame) for frame in range(len(lengths_a))])
     return text
 
 
@@ -662,6 +703,43 @@ def step_bench(corner=None, workdir=None, processes=2, offsets=OFFSETS):
     return figures
 
 
+def enable_delays(vectors, supply):
+    """Start, stop and skew of every window at the enable lines, all at 50%.
+
+    Returns (frame, side, start, stop, skew) for each window that the run
+    finishes, with frames counted from 0. The start runs from en_a or en_b
+    rising to the mean of en rising and enb falling, and the stop from the
+    window falling to en falling. The skew is the larger of enb against en at
+    the start and at the stop.
+    """
+    time = vectors["time"]
+    level = supply / 2
+    en = vectors["v(xtdc.en)"]
+    enb = vectors["v(xtdc.enb)"]
+    footers_on = _crossings(time, en, level, True)
+    footers_off = _crossings(time, en, level, False)
+    headers_on = _crossings(time, enb, level, False)
+    headers_off = _crossings(time, enb, level, True)
+
+    def first(edges, after):
+        later = edges[edges > after]
+        return later[0] if len(later) else None
+
+    windows = []
+    for side in "ab":
+        wave = vectors[f"v(en_{side})"]
+        for frame, (opened, closed) in enumerate(zip(_crossings(time, wave, level, True),
+                                                     _crossings(time, wave, level, False))):
+            edges = [first(footers_on, opened), first(headers_on, opened),
+                     first(footers_off, closed), first(headers_off, closed)]
+            if any(edge is None for edge in edges):
+                continue
+            on, on_b, off, off_b = edges
+            windows.append((frame, side, (on + on_b) / 2 - opened, off - closed,
+                            max(abs(on_b - on), abs(off_b - off))))
+    return windows
+
+
 def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
     """Step bench figures from the raw files of a finished run."""
     import numpy as np
@@ -674,6 +752,9 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
     shares = plan(processes, offsets)
 
     frame_steps, d, lengths_a, lengths_b, readies, spacings, loads, powers = [], [], [], [], [], [], [], []
+    starts = {code: [] for code in range(DITHER_CODES)}
+    stops = []
+    skews = []
     invalid = 0
     for run, share in enumerate(shares):
         vectors = read_raw(workdir / f"run{run}" / "tdc.raw")
@@ -682,6 +763,13 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
         frames = frames_from_raw(vectors, supply, LEAD_FRAMES + FRAMES_PER_STEP * len(share))
         readies.extend(frame["ready"] for frame in frames[1:])
         spacings.extend(stage_spacings(time, ring, vectors["v(xtdc.en)"], level))
+
+        # start delay by dither code, stop delay after en_b at code 0
+        for frame, side, start, stop, skew in enable_delays(vectors, supply):
+            starts[dither_code(frame)].append(start)
+            if side == "b" and dither_code(frame) == 0:
+                stops.append(stop)
+            skews.append(skew)
 
         run_d, run_invalid = frame_d(frames)
         invalid += run_invalid
@@ -704,6 +792,7 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
     means = np.array([step[2] for step in steps])
     gain = float(np.polyfit(measured, means, 1)[0])
     worst = int(np.argmax(np.abs(means - measured)))
+    delays = np.array([np.mean(starts[code]) for code in range(DITHER_CODES)])
     return {
         "tdc_step_error_counts": float(np.max(np.abs(means - measured))),
         "tdc_worst_step_counts": float(steps[worst][0]),
@@ -716,6 +805,12 @@ def analyse_steps(corner, workdir, processes=2, offsets=OFFSETS):
         "tdc_frames": len(d),
         "tdc_power_mw": float(np.mean(powers)) * 1e3,
         "tdc_enable_load_ff": max(loads) * 1e15,
+        "tdc_start_delay_ps": delays[0] * 1e12,
+        "tdc_stop_delay_ps": float(np.mean(stops)) * 1e12,
+        "tdc_enable_skew_ps": max(skews) * 1e12,
+        "tdc_dither_range_counts": (delays[-1] - delays[0]) / stage,
+        "tdc_dither_largest_step_counts": float(np.max(np.diff(delays))) / stage,
+        "tdc_dither_smallest_step_counts": float(np.min(np.diff(delays))) / stage,
     }
 
 

@@ -28,24 +28,29 @@ xnks   nkeep enb vss   vss  sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 * TAP
-* While the ring runs the tap is a plain inverter pair. Once it stops, a
-* feedback inverter closes the pair into a latch that settles a stage frozen
-* mid-edge, and the stage keeper then drives the ring node to the level the
-* tap reports, so the stage pattern, the counter and the ring always agree.
+* A latch that is transparent while the ring runs and holds once it stops.
+* The input inverter has its own header and footer, so it lets go of the
+* hold node as the ring stops, and the latch decides a stage frozen mid-edge
+* on its own, without the frozen input holding it at the trip point. The
+* stage keeper then drives the ring node to the level the tap reports, so the
+* stage pattern, the counter and the ring always agree.
 .subckt tdc_tap in out hold en enb vddd vss
-xpi  hold   in  vddd   vddd sg13_lv_pmos w=0.6u l=0.13u  $ ring load of the plain tap
-xni  hold   in  vss    vss  sg13_lv_nmos w=0.3u l=0.13u
-xo   out    hold vddd vss sg13g2_inv_1                   $ drives the capture latch and the logic input
-xpl1 platch en  vddd   vddd sg13_lv_pmos w=0.3u l=0.13u
-xpl2 hold   out platch vddd sg13_lv_pmos w=0.3u l=0.13u  $ a quarter of the input inverter, so a settled input always wins
-xnl2 hold   out nlatch vss  sg13_lv_nmos w=0.15u l=0.13u
-xnl1 nlatch enb vss    vss  sg13_lv_nmos w=0.15u l=0.13u
+xph  ptap   enb vddd   vddd sg13_lv_pmos w=2.4u l=0.13u  $ four times the input device, as in the stage
+xpi  hold   in  ptap   vddd sg13_lv_pmos w=0.6u l=0.13u  $ ring load of the plain tap
+xni  hold   in  ntap   vss  sg13_lv_nmos w=0.3u l=0.13u
+xnf  ntap   en  vss    vss  sg13_lv_nmos w=1.2u l=0.13u
+xo   out    hold vddd vss sg13g2_inv_1                   $ drives the capture latch, the logic input and for tap 0 the counter clock
+xpl1 platch en  vddd   vddd sg13_lv_pmos w=0.6u l=0.13u
+xpl2 hold   out platch vddd sg13_lv_pmos w=0.6u l=0.13u  $ as strong as the input inverter, which is off while the latch holds
+xnl2 hold   out nlatch vss  sg13_lv_nmos w=0.3u l=0.13u
+xnl1 nlatch enb vss    vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
 * COUNTER CLOCK
-* Taken from the hold node of tap 0, two gates from stage 0. An inverter held
-* by a weak long one trips at 0.34 V and 0.80 V of the hold node (tt), so a
-* hold node that wanders before its latch settles never clocks the counter.
+* Taken from the output of tap 0, so its hold node carries no more than the
+* other taps' and decides as fast. An inverter held by a weak long one trips
+* at 0.34 V and 0.80 V of its input (tt), so an output that wanders before
+* the tap latch settles never clocks the counter.
 .subckt tdc_clock in clock clockb vddd vss
 xpi clock  in     vddd vddd sg13_lv_pmos w=1.2u l=0.13u  $ three flip-flop clocks and the clockb inverter
 xni clock  in     vss  vss  sg13_lv_nmos w=0.6u l=0.13u
@@ -95,21 +100,69 @@ xpo  q     held  vddd  vddd sg13_lv_pmos w=0.6u l=0.13u   $ drives the logic inp
 xno  q     held  vss   vss  sg13_lv_nmos w=0.3u l=0.13u
 .ends
 
-.subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
-+ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
+* START GATE
+* Takes the place of the first inverter of an enable chain. The pull-down
+* follows stopped alone and the devices on stopped are those of the inverter
+* it replaces, so the ring stops as fast as without a dither. The series
+* pull-up also needs late low, so the ring starts only when late falls.
+* late's device sits at the rail, so its drain and its gate coupling stay off
+* the output. Its node is discharged while late is high, because a charged
+* node would be shared onto the output as stopped falls and start the ring
+* early.
+.subckt tdc_start_gate y stopped late vddd vss wp=2.24u wn=1.48u ngs=2 wl=8.96u ngl=4
+xpl mid late    vddd vddd sg13_lv_pmos w={wl} l=0.13u ng={ngl}   $ four times wp or more, so the stack keeps most of the inverter's pull-up
+xps y   stopped mid  vddd sg13_lv_pmos w={wp} l=0.13u ng={ngs}   $ the replaced inverter's PMOS, fingered as in the kit cell
+xns y   stopped vss  vss  sg13_lv_nmos w={wn} l=0.13u ng={ngs}   $ the replaced inverter's NMOS, the whole stop path
+xnl y   late    vss  vss  sg13_lv_nmos w={wn/5} l=0.13u          $ a fifth, only holds the output low until late falls
+xnm mid late    vss  vss  sg13_lv_nmos w={wn/5} l=0.13u          $ a fifth, only empties mid while late is high
+.ends
+
+* DITHER LOAD
+* One unit of load on ramp. A transmission gate passes the full swing, so the
+* unit loads the whole falling edge at every corner, and an NMOS gate in
+* inversion is the capacitor. Larger units are parallel copies of one unit,
+* so the binary weights stay close.
+.subckt tdc_dither_load node bit bitb vddd vss units=1
+xsn  node  bit   store vss  sg13_lv_nmos w=0.15u l=0.13u m={units}   $ minimum, the switches alone give most of a unit's load
+xsp  node  bitb  store vddd sg13_lv_pmos w=0.15u l=0.13u m={units}   $ minimum, passes the top of the falling edge
+xcap vss   store vss   vss  sg13_lv_nmos w=0.15u l=0.13u m={units}   $ minimum, brings a unit to 1/16 count on a nor2_1 at tt and ss
+.ends
+
+.subckt tdc_dithered en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
++ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 dith0 dith1 dith2 dith3 vddd vss
 
 * ENABLE
 * The footers (en) take three inversions after the NOR and the headers (enb)
 * two, sized so that both edges arrive within 5 ps of each other at every
 * corner. A skew between them shifts a window by the direction of the stage
-* that is due to switch.
+* that is due to switch. The first stage of each chain is a start gate, and
+* the width of its late device sets the skew at the start.
 xstop  stopped en_a en_b  vddd vss sg13g2_nor2_2
-xen1   enx1    stopped    vddd vss sg13g2_inv_2
+xen1   enx1    stopped late vddd vss tdc_start_gate wp=2.24u wn=1.48u ngs=2 wl=8.96u ngl=4   $ inv_2 on stopped
 xen2   enx2    enx1       vddd vss sg13g2_inv_4
 xen3   en      enx2       vddd vss sg13g2_inv_8      $ 28 um of footers
-xenb1  enbx1   stopped    vddd vss sg13g2_inv_2
-xenb1p enbx1   stopped    vddd vss sg13g2_inv_1      $ with xenb1, a three-unit inverter that sets the skew
+xenb1  enbx1   stopped late vddd vss tdc_start_gate wp=3.36u wn=2.22u ngs=3 wl=14.28u ngl=7  $ inv_2 and inv_1 on stopped, the three-unit inverter that sets the skew
 xenb2  enb     enbx1      vddd vss sg13g2_inv_16     $ 56 um of headers
+
+* START DITHER
+* ramp is a second NOR of the windows, loaded by 0 to 15 units of the dither
+* word, and late is ramp restored by two inverters. The start of both windows
+* of a frame waits for late, so both are shortened by the same step. late
+* falls about 120 ps after stopped at code 0 (tt), because of the restoring
+* inverters and the switches of the units that are off, so no fixed units
+* are needed to keep the low codes clear of stopped's own edge. The restored
+* edge is the same at every code, so the skew does not follow the code.
+xlate  ramp    en_a en_b  vddd vss sg13g2_nor2_1      $ half the enable load of a nor2_2, and slow enough for units of minimum devices
+xdi0   dithb0  dith0      vddd vss sg13g2_inv_1
+xdi1   dithb1  dith1      vddd vss sg13g2_inv_1
+xdi2   dithb2  dith2      vddd vss sg13g2_inv_1
+xdi3   dithb3  dith3      vddd vss sg13g2_inv_1
+xdl0   ramp dith0 dithb0 vddd vss tdc_dither_load units=1
+xdl1   ramp dith1 dithb1 vddd vss tdc_dither_load units=2
+xdl2   ramp dith2 dithb2 vddd vss tdc_dither_load units=4
+xdl3   ramp dith3 dithb3 vddd vss tdc_dither_load units=8
+xlr1   rampb   ramp       vddd vss sg13g2_inv_1
+xlr2   late    rampb      vddd vss sg13g2_inv_4      $ drives the late devices of both start gates
 
 * RING
 xs0 r6 r0 h0 en enb vddd vss tdc_stage
@@ -132,8 +185,9 @@ xt6 r6 capb6 h6 en enb vddd vss tdc_tap
 
 * COUNTER
 * Synchronous, clocked through tap 0 as stage 0 rises. Every bit settles one
-* clock-to-output after the last edge.
-xclk   h0 clock clockb vddd vss tdc_clock
+* clock-to-output after the last edge. The clock cell inverts tap 0's output,
+* so its two outputs are taken the other way round.
+xclk   capb0 clockb clock vddd vss tdc_clock
 xc0    d0 capb7 count0 clock clockb vddd vss tdc_flop
 xinc0  d0 count0 vddd vss sg13g2_inv_1
 xc1    d1 capb8 count1 clock clockb vddd vss tdc_flop
@@ -162,4 +216,12 @@ xa6 capb6 capa6 gate gateb vddd vss tdc_latch
 xa7 capb7 capa7 gate gateb vddd vss tdc_latch
 xa8 capb8 capa8 gate gateb vddd vss tdc_latch
 xa9 capb9 capa9 gate gateb vddd vss tdc_latch
+.ends
+
+* The loop deck has no dither word yet, so this form holds it at code 0.
+.subckt tdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
++ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vddd vss
+
+xtdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
++ capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 vss vss vss vss vddd vss tdc_dithered
 .ends

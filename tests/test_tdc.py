@@ -405,6 +405,16 @@ def test_tdc_ports_are_the_interface():
     assert ports == expected
 
 
+def test_dithered_tdc_ports_add_the_dither_word():
+    text = (ROOT / "spice" / "tdc.spice").read_text()
+    start = text.index(".subckt tdc_dithered en_a")
+    line = text[start:text.index("\n\n", start)].replace("\n+", " ")
+    ports = line.split()[2:]
+    expected = (["en_a", "en_b"] + [f"capa{bit}" for bit in range(10)] + [f"capb{bit}" for bit in range(10)]
+                + [f"dith{bit}" for bit in range(4)] + ["vddd", "vss"])
+    assert ports == expected
+
+
 def test_a_frame_with_no_change_is_ready_from_its_opening():
     frames = tdc.frames_from_raw(synthetic_frames([{}, {}]), 1.2, 2)
     expected = 0.8e-9 + tdc.GAP + tdc.B_LENGTH + tdc.B_TO_ODD_EDGE
@@ -479,21 +489,110 @@ def test_step_bench_keeps_the_loop_timing():
     assert tdc.plan(2) == [tdc.OFFSETS[:9], tdc.OFFSETS[9:]]
 
 
+def test_enable_delays_known_answer():
+    step = 1e-12
+    time = np.arange(0, 30e-9, step)
+    vectors = {"time": time}
+
+    def pulse(edges):
+        wave = np.zeros_like(time)
+        for rise, fall in edges:
+            wave[(time >= rise) & (time < fall)] = 1.2
+        return wave
+
+    # two frames: the start 250 and 300 ps after each window opens, the stop 200 ps after it
+    # closes, and enb 4 ps behind en at the start of frame 1's A window
+    opens_a, opens_b = [1e-9, 13.8e-9], [4.2e-9, 17e-9]
+    delays = [250e-12, 300e-12]
+    vectors["v(en_a)"] = pulse([(opened, opened + 0.8e-9) for opened in opens_a])
+    vectors["v(en_b)"] = pulse([(opened, opened + 0.8e-9) for opened in opens_b])
+    windows = sorted(opens_a + opens_b)
+    on = [opened + delays[index // 2] for index, opened in enumerate(windows)]
+    off = [opened + 0.8e-9 + 200e-12 for opened in windows]
+    vectors["v(xtdc.en)"] = pulse(zip(on, off))
+    vectors["v(xtdc.enb)"] = 1.2 - pulse([(rise + (4e-12 if index == 2 else 0), fall)
+                                          for index, (rise, fall) in enumerate(zip(on, off))])
+    found = sorted(tdc.enable_delays(vectors, 1.2))
+    assert [(frame, side) for frame, side, *_ in found] == [(0, "a"), (0, "b"), (1, "a"), (1, "b")]
+    assert [start for _, _, start, _, _ in found] == pytest.approx([250e-12, 250e-12, 302e-12, 300e-12], abs=2e-12)
+    assert [stop for _, _, _, stop, _ in found] == pytest.approx([200e-12] * 4, abs=2e-12)
+    assert [skew for *_, skew in found] == pytest.approx([0, 0, 4e-12, 0], abs=2e-12)
+
+
+def pwl_points(text, name):
+    """(time, level) pairs of one PWL source in a windows file, levels as written."""
+    body = text.replace("\n+ ", " ")
+    line = next(line for line in body.splitlines() if line.startswith(name + " "))
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
+
+
+def test_dither_word_follows_the_codes():
+    text = tdc.dither_text([1e-9, 2e-9, 3e-9], [5, 6, 6])
+    # bit 0 rises at 1 ns and falls at 2 ns, bit 1 rises at 2 ns, bit 2 rises at 1 ns and stays
+    edge = tdc.DITHER_EDGE
+    expected = {
+        "vdith0": [(0.0, "0"), (1e-9, "0"), (1e-9 + edge, "{vddd}"), (2e-9, "{vddd}"), (2e-9 + edge, "0")],
+        "vdith1": [(0.0, "0"), (2e-9, "0"), (2e-9 + edge, "{vddd}")],
+        "vdith2": [(0.0, "0"), (1e-9, "0"), (1e-9 + edge, "{vddd}")],
+        "vdith3": [(0.0, "0")],
+    }
+    for name, points in expected.items():
+        found = pwl_points(text, name)
+        assert [level for _, level in found] == [level for _, level in points]
+        assert [time for time, _ in found] == pytest.approx([time for time, _ in points])
+    for changes, codes in (([1e-9], [16]), ([1e-9, 2e-9], [1]), ([1e-9], [-1])):
+        with pytest.raises(tdc.CaptureError):
+            tdc.dither_text(changes, codes)
+
+
+def test_step_bench_dither_changes_only_between_b_and_the_next_a():
+    frames = 20
+    text = tdc.step_windows_text([tdc.WINDOW] * frames)
+    changes = sorted({time for bit in range(tdc.DITHER_BITS) for time, _ in pwl_points(text, f"vdith{bit}")[1:]})
+    assert changes
+    for time in changes:
+        frame = math.floor((time - tdc.START) / tdc.FRAME)
+        opens = tdc.START + frame * tdc.FRAME
+        odd_edge = opens + tdc.A_TO_B + tdc.WINDOW + tdc.B_TO_ODD_EDGE
+        assert odd_edge < time < opens + tdc.FRAME - tdc.EDGE
+    # the word of frame k is in place when A of frame k opens
+    for frame in range(1, frames):
+        opens = tdc.START + frame * tdc.FRAME
+        code = 0
+        for bit in range(tdc.DITHER_BITS):
+            level = "0"
+            for time, value in pwl_points(text, f"vdith{bit}"):
+                if time <= opens:
+                    level = value
+            code |= (level != "0") << bit
+        assert code == tdc.dither_code(frame)
+
+
 # THE MODEL'S RING
 
 def test_gated_ring_known_counts():
-    # 40 ps a stage, half a count added at the stop, dither codes 0, 8 and 15
+    # 40 ps a stage, half a count added at the stop, the start delayed by code / 16 count
     ring = tdc.GatedRing(count=100, phase=0.5)
-    windows = [(803e-12, 0), (803e-12, 8), (790e-12, 8), (790e-12, 15), (815e-12, 0), (0.0, 0)]
+    windows = [(803e-12, 0), (803e-12, 9), (803e-12, 10), (790e-12, 15), (815e-12, 0), (0.0, 0), (10e-12, 15)]
     counts = [tdc.decode(ring.window(length, 40e-12, code)) for length, code in windows]
-    # floor(20.075 + 0.5), floor(20.075 + 1.0), floor(19.75 + 1.0), floor(19.75 + 1.4375), floor(20.375 + 0.5), 0
-    assert np.diff([100] + counts).tolist() == [20 - 112, 21, 20, 21, 20, 0]
-    assert counts == [8, 29, 49, 70, 90, 90]
+    # floor(20.075 + 0.5), floor(20.075 - 0.5625 + 0.5), floor(20.075 - 0.625 + 0.5),
+    # floor(19.75 - 0.9375 + 0.5), floor(20.375 + 0.5), 0, and 0 for a window inside its start delay
+    assert np.diff([100] + counts).tolist() == [20 - 112, 20, 19, 19, 20, 0, 0]
+    assert counts == [8, 28, 47, 66, 86, 86, 86]
+
+
+def test_gated_ring_stop_stretch_adds_the_code():
+    start = tdc.GatedRing(count=0, phase=0.5)
+    stop = tdc.GatedRing(count=0, phase=0.5, dither_at="stop")
+    # floor(20.075 - 0.5 + 0.5) and floor(20.075 + 0.5 + 0.5)
+    assert tdc.decode(start.window(803e-12, 40e-12, 8)) == 20
+    assert tdc.decode(stop.window(803e-12, 40e-12, 8)) == 21
 
 
 # Frames 1 to 17 of the second tt step bench run of attempt 14 in the TDC notes
-# (schematic, dither stepped, A - B = +1/8 count), captures as read at the odd
-# edge and windows at the 50% crossings of en_a and en_b.
+# (schematic, stop stretch stepped, A - B = +1/8 count), captures as read at the
+# odd edge and windows at the 50% crossings of en_a and en_b.
 TRANSISTOR_CAPA = [470, 813, 74, 469, 809, 82, 437, 682, 84, 425, 730, 21, 427, 722, 53, 298, 724]
 TRANSISTOR_CAPB = [618, 981, 301, 602, 917, 170, 594, 933, 202, 533, 937, 210, 533, 810, 210, 549, 842]
 TRANSISTOR_A_PS = [809.0, 808.4, 808.4, 808.4, 808.3, 808.2, 808.2, 808.2, 808.7, 808.3, 808.3, 808.3, 808.3, 808.3,
@@ -510,7 +609,7 @@ def test_gated_ring_follows_the_transistor_windows():
 
     # 40.55 ps is the slope of the window count over the whole run. The ring runs
     # two counts less than the window between the enable crossings, which cancels in D.
-    ring = tdc.GatedRing(count=(tdc.decode(TRANSISTOR_CAPB[0]) + 2) % tdc.MODULUS, phase=0.5)
+    ring = tdc.GatedRing(count=(tdc.decode(TRANSISTOR_CAPB[0]) + 2) % tdc.MODULUS, phase=0.5, dither_at="stop")
     model_a, model_b = [], []
     before = ring.count
     for frame, (length_a, length_b) in enumerate(zip(TRANSISTOR_A_PS, TRANSISTOR_B_PS)):
@@ -527,8 +626,8 @@ def test_gated_ring_follows_the_transistor_windows():
 def test_gated_ring_frame_uses_one_code_for_both_windows():
     ring = tdc.GatedRing(count=0, phase=0.5)
     capa, capb = ring.frame(800e-12, 780e-12, 40e-12, 12)
-    # floor(20 + 0.75 + 0.5) and floor(19.5 + 0.75 + 0.5)
-    assert (tdc.decode(capa), tdc.decode(capb)) == (21, 41)
+    # floor(20 - 0.75 + 0.5) and floor(19.5 - 0.75 + 0.5)
+    assert (tdc.decode(capa), tdc.decode(capb)) == (19, 38)
 
 
 def test_gated_ring_rejects_bad_inputs():
@@ -540,6 +639,8 @@ def test_gated_ring_rejects_bad_inputs():
         tdc.GatedRing(count=112)
     with pytest.raises(tdc.CaptureError):
         tdc.GatedRing(phase=1.0)
+    with pytest.raises(tdc.CaptureError):
+        tdc.GatedRing(dither_at="middle")
 
 
 def test_common_dither_removes_the_dead_zone():
@@ -615,3 +716,35 @@ def test_frame_d_is_a_minus_b():
     frames[2]["capa"] = 0b0000000
     d, invalid = tdc.frame_d(frames)
     assert d == [None, 1, None, None] and invalid == 1
+
+
+# RTL DITHER
+
+def test_rtl_dither_matches_python(tmp_path):
+    bench = tmp_path / "bench.sv"
+    bench.write_text("""module bench;
+  logic clk = 0, rst_n = 0, enable = 0;
+  logic [3:0] dither;
+  tdc_dither dut (.clk(clk), .rst_n(rst_n), .enable(enable), .dither(dither));
+  always #5 clk = ~clk;
+  initial begin
+    #12 rst_n = 1;
+    @(negedge clk) enable = 1;
+    for (int frame = 0; frame < 40; frame++) begin
+      $display("%0d %0d", frame, dither);
+      @(negedge clk);
+    end
+    enable = 0;
+    @(negedge clk) $display("off %0d", dither);
+    $finish;
+  end
+endmodule
+""")
+    image = tmp_path / "bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(bench), str(ROOT / "rtl" / "tdc_dither.sv")],
+                   check=True, capture_output=True, text=True)
+    output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
+    lines = output.splitlines()
+    results = dict(tuple(map(int, line.split())) for line in lines if line[:1].isdigit())
+    assert results == {frame: tdc.dither_code(frame) for frame in range(40)}
+    assert "off 0" in lines
