@@ -190,9 +190,11 @@ with a gain of 1.05, no invalid capture, ready 2.23 ns before the odd edge,
 dead zone of DR-64 is therefore shown on transistors. ss and ff are not run.
 
 ``GatedRing`` in ``aalu/tdc.py`` is the model's form of this TDC. Each
-window advances the count by floor(L / stage + c / 16 + phase), where c is
+window advances the count by floor(L / stage - c / 16 + phase), where c is
 the dither code (0 in the design) and phase is a constant of the ring, so
-no residue carries to the next window. The model in ``aalu/model.py``
+no residue carries to the next window. The code delays the start, so it
+takes from the window. ``dither_at="stop"`` gives the stop stretch of
+attempts 13 and 14, which adds c / 16 instead. The model in ``aalu/model.py``
 still carries its residue and does not use it yet.
 
 Measured figures
@@ -562,6 +564,123 @@ sweeps before the final one had 28 to 36 lengths from 14 counts and
     77% of the values of D, and the mean of D came within 0.03 count of the
     transistors'. The misses are windows close to a step, whose count also
     depends on the stage that is pending when the window opens.
+
+15. A start dither in place of the stop stretch, on the faster tap of
+    attempt 14. The first gate of each enable chain became a start gate:
+    the devices of the inverter it replaces on ``stopped`` (fingered as in
+    the kit cells), a PMOS on ``late`` in series at the rail, an NMOS on
+    ``late`` that holds the output low, and one that empties the node
+    between the two PMOS devices while ``late`` is high. ``late`` is a
+    nor2_1 of the windows (``ramp``) restored by inv_1 and inv_4. ``ramp``
+    carries 0 to 15 units of the dither word, each unit a transmission gate
+    and an NMOS gate of minimum devices, with the larger units as parallel
+    copies. The late PMOS is 8.96 um in the ``en`` gate and 14.28 um in the
+    ``enb`` gate. ``late`` fell about 120 ps after ``stopped`` at code 0,
+    so no fixed units were needed. ``tdc`` holds the word at code 0.
+
+    The form was found in six short runs, each of two lead-in frames and 16
+    frames at A = B with the word stepped, several variants side by side
+    (schematic). With the late PMOS at the output, its drain and gate
+    coupling slowed the stop by 16 to 28 ps against 213.7 ps for the same
+    netlist with plain inverters, and the stop skew reached 60 ps, with
+    captures that decoded to no ring state. With ``late`` taken unrestored
+    from the loaded NOR, the start skew followed the code by 13 ps. With the
+    late PMOS at the rail and the stopped devices fingered as in the kit,
+    the stop came 214.3 ps after the window closed (tt) and its skew stayed
+    within 1.3 ps. The width of the late PMOS sets the start skew.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Late PMOS, ``en`` / ``enb`` gate
+         - Start skew tt
+         - Start skew ss
+       * - 4.48 / 26.88 um
+         - -21 ps
+         - not run
+       * - 8.96 / 10.08 um
+         - +12 to +14 ps
+         - +9 to +10 ps
+       * - 8.96 / 13.44 um
+         - +5 to +6 ps
+         - -1 to +1 ps
+
+    The 14.28 um of the design lies between the rows and was not run on its
+    own before the step bench. On the 13.44 um variant the dither spanned
+    0.96 count at tt and ss, with single code steps of 0.054 to 0.076 and
+    0.053 to 0.085 count.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Step bench (schematic)
+         - tt
+         - ss
+         - ff
+       * - Step error of the mean of D, worst step
+         - 0.37 count at +3/8
+         - 0.47 count at +1
+         - 0.33 count at +5/8
+       * - Gain, offset
+         - 0.82, -0.07 count
+         - 0.96, +0.08 count
+         - 1.18, +0.01 count
+       * - Ready before the odd edge
+         - 1.997 ns
+         - 1.82 ns
+         - 2.21 ns
+       * - Captures with no ring state
+         - 0 of 1092 frames
+         - 0 of 1092 frames
+         - 0 of 1092 frames
+       * - Stage delay
+         - 41.3 ps
+         - 57.4 ps
+         - 30.2 ps
+       * - Start after the window opens, code 0
+         - 302 ps
+         - 418 ps
+         - 218 ps
+       * - Stop at code 0 after ``en_b`` falls
+         - 210 ps
+         - 289 ps
+         - 152 ps
+       * - Largest ``en`` / ``enb`` skew
+         - 5.0 ps
+         - 5.7 ps
+         - 4.3 ps
+       * - Dither span, single code steps
+         - 0.96 count, 0.055 to 0.072
+         - 0.95 count, 0.048 to 0.077
+         - 0.97 count, 0.058 to 0.076
+       * - vddd power, enable load
+         - 0.20 mW, 16.6 fF
+         - 0.15 mW, 16.2 fF
+         - 0.28 mW, 17.4 fF
+       * - CPU
+         - 1765 s
+         - 1653 s
+         - 2154 s
+
+    The stop came 33 ps (tt) and 46 ps (ss) sooner than in attempt 14, and
+    the enable load fell from 19.7 to 16.6 fF. The attempt missed the step
+    error at every corner and the ready margin at tt and ss, so it is not
+    taken. At tt one frame (code 13) was ready 1.997 ns before the odd
+    edge and the next least 2.20 ns. At ss the least ready frames had
+    code 1 or 2.
+
+    The step error does not come from the span. At tt every window of
+    A - B from -1/4 to +3/8 count read the same count in A and B at every
+    code, so the mean of D stayed at 0. The counts of both windows moved at
+    the same code, as if the start delay changed both by the same whole
+    count whatever their lengths. At ss the mean of D stayed at 0 from 0 to
+    +1/4 count in the same way. Most windows at tt read 14 counts, one
+    ring period, so each started from the stage pattern that it stopped on.
+    The cause was not found. ``GatedRing`` with the bench's windows and the
+    dither (``aalu.tdc.ideal_steps``) has no such dead zone, so the ring's
+    own start, which
+    depends on the pending stage and on how that stage was decided at the
+    last stop, is the likely place to look next.
 
 Design failures
 ---------------
