@@ -22,8 +22,11 @@ TABLE_POINTS = 2048         # net step table over half a ring period
 NULL_POINTS = 5             # measured points behind the slope at a null, as the phase-transfer bench reads it
 MIN_POINTS = 8              # fewest points of a code that injects, the two-harmonic fit's own minimum
 DAC_CODES = 64
+# The tt step bench's captures fit a stop that adds 0.6 of a count (tests/test_tdc.py).
+TDC_PHASE = 0.6
 
-PINS = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en", "even")
+PINS = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en", "even",
+        "tdc_dither")
 
 # divider states of the window decode (A in 2 and 3, B in 10 and 11)
 STATE_A = 2
@@ -576,9 +579,10 @@ class Plant:
         self._open = {"a": None, "b": None}
         self._retime = 0.5      # periods from the retiming crossing to the state edge
 
-        # TDC, from a random residue
-        self._gro = self._random.uniform(0, tdc.MODULUS)
-        self.capa = tdc.encode(int(self._gro) % tdc.MODULUS)
+        # TDC, from a random count
+        self._ring = tdc.GatedRing(count=self._random.randrange(tdc.MODULUS), phase=TDC_PHASE,
+                                   slowing=tdc.DITHER_SLOWING)
+        self.capa = tdc.encode(self._ring.count)
         self.capb = self.capa
         self.endet = 0
         self.lock_phase = 0
@@ -628,7 +632,8 @@ class Plant:
             values = {name: int(pins[name]) for name in PINS}
         except KeyError as error:
             raise ParameterError(f"pin {error.args[0]} is not driven") from error
-        if not (0 <= values["band"] < BANDS and 0 <= values["code"] < DAC_CODES and 0 <= values["pw"] < CODES):
+        if not (0 <= values["band"] < BANDS and 0 <= values["code"] < DAC_CODES and 0 <= values["pw"] < CODES
+                and 0 <= values["tdc_dither"] < tdc.DITHER_CODES):
             raise ParameterError(f"pins out of range: {values}")
         return values
 
@@ -785,15 +790,15 @@ class Plant:
             elif kind == 0:
                 opened, self._open[window] = self._open[window], None
                 if opened is not None and pin["even"]:
-                    self._gro += (time - opened) / p.tdc_stage_s
-                    capture = tdc.encode(int(self._gro) % tdc.MODULUS)
+                    capture = self._ring.window(time - opened, p.tdc_stage_s, pin["tdc_dither"])
                     if window == "a":
                         self.capa = capture
                     else:
                         self.capb = capture
             else:
                 divclk.append(time)
-        self._gro %= tdc.MODULUS
+        # A window still open closes in the next cycle, so its opening is moved onto that cycle's time.
+        self._open = {name: None if start is None else start - REFERENCE_S for name, start in self._open.items()}
 
         return self._outputs(divclk, sampled, error, advance, slipped, period)
 
@@ -812,6 +817,11 @@ class Plant:
             "net_step_s": advance,
             "slipped": slipped,
         }
+
+
+def frame_code(cycle):
+    """Dither word of a reference cycle counted from an odd one, as the logic steps it on clk78."""
+    return tdc.dither_code(cycle // 2)
 
 
 def stable_error(params, period_s, pw, drift_s=0.0, points=512):
@@ -1271,15 +1281,16 @@ def track_bandwidth(params, band, code, shift):
 
 
 def tdc_d_error(params, band, code, frames=4096):
-    """rms error of D in counts at lock, from the model's own TDC with its carried residue."""
+    """rms error of D in counts at lock, from the model's own TDC with the dither stepped as the logic steps it."""
     import numpy as np
 
     plant = Plant(params, seed=3)
     pins = {"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw, "div_rst": 0,
-            "div_arm": 0, "swallow": 0, "analog_en": 1, "even": 0}
+            "div_arm": 0, "swallow": 0, "analog_en": 1, "even": 0, "tdc_dither": 0}
     capa, capb = [], []
     for cycle in range(2 * frames + 64):
         pins["even"] = cycle % 2
+        pins["tdc_dither"] = frame_code(cycle)
         pins["div_rst"] = int(cycle < 4)
         pins["div_arm"] = 1
         out = plant.step(pins)
@@ -1449,10 +1460,11 @@ def plant_speed(params, cycles=2000):
     band, code = params.null()
     plant = Plant(params)
     pins = {"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw, "div_rst": 0,
-            "div_arm": 0, "swallow": 0, "analog_en": 1, "even": 0}
+            "div_arm": 0, "swallow": 0, "analog_en": 1, "even": 0, "tdc_dither": 0}
     start = process_time()
     for cycle in range(cycles):
         pins["even"] = cycle % 2
+        pins["tdc_dither"] = frame_code(cycle)
         plant.step(pins)
     return (process_time() - start) / cycles * 1e6
 
@@ -1468,11 +1480,12 @@ def injection_in_window(params, cycles=200):
     for shift in (0.0, 0.5):
         plant = Plant(params)
         pins = {"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw, "div_rst": 1,
-                "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0}
+                "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0, "tdc_dither": 0}
         for cycle in range(cycles):
             if cycle == 50 and shift:
                 plant.shift_ring_phase(shift / F_TARGET)
             pins["even"] = cycle % 2
+            pins["tdc_dither"] = frame_code(cycle)
             pins["div_rst"] = int(cycle < 100)
             out = plant.step(pins)
             if cycle > cycles - 10 and pins["even"]:

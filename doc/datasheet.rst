@@ -462,10 +462,14 @@ null within 0.3%. It places window A by the lock phase, as an enable
 generator with a clock select would, which the transistor enable generator
 does not yet do (``signoff/pending``, model_window_place). The figures are
 from the model bench in a clean-clone ``bash .ci/run`` at each corner, on the
-schematic, with the model as it stands and the enable generator of the
-design. The model's TDC carries its residue, while the transistor TDC
-settles its stage and takes its resolution from the speed dither (listed). The logic bench runs around the
-parameter sets stored in ``tests/cases`` for all three corners and misses no
-case.
+schematic, with the enable generator of the design and a model whose TDC
+still carried its fraction of a count from one window to the next. The
+model's TDC now settles its stage at every stop and takes its resolution
+from the speed dither, as the transistor TDC does, and the model bench has
+not been run again, so the TDC share of the jitter above is that of the
+earlier model. The logic bench (``python3 -m benches.logic.run``, the RTL
+around the parameter sets stored in ``tests/cases``, model) misses none of
+its 46 cases with the new TDC, and its worst cold-start lock is 12.5, 13.0
+and 12.5 us at tt, ss and ff.
 
 .. image:: plots/phase_noise_tt.png

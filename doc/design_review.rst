@@ -974,9 +974,10 @@ stands in ``signoff/pending``.
      - moderate
      - The model's TDC settles its stage, with the stage delay by code at
        each corner and the word order.
-     - ``GatedRing`` does so and gives 30 of 32 transistor window counts in
-       a known-answer test. ``aalu/model.py`` does not use it yet (listed
-       under ``model_tdc``).
+     - The model's plant runs its TDC as a ``GatedRing`` at the frame's
+       dither code (pin ``tdc_dither``), so every window settles a whole
+       stage. A known-answer test holds the mean of D over 32 frames to a
+       window longer by a fraction of a stage.
    * - DR-87
      - A run of ten reference cycles holds five frames, codes 0, 16, 8, 24
        and 4, so near the null every frame can read zero and D's mean over

@@ -53,9 +53,14 @@ def synthetic(alpha=0.8, **changes):
 
 def pins(**changes):
     values = {"band": BAND, "code": CODE, "hold": 0, "inj_en": 1, "pw": 0, "div_rst": 0, "div_arm": 0,
-              "swallow": 0, "analog_en": 1, "even": 0}
+              "swallow": 0, "analog_en": 1, "even": 0, "tdc_dither": 0}
     values.update(changes)
     return values
+
+
+def framed(cycle, **changes):
+    """Pins of a cycle counted from an odd one, the dither word stepped once a frame."""
+    return pins(even=cycle % 2, tdc_dither=model.frame_code(cycle), **changes)
 
 
 def settled(params, **options):
@@ -67,7 +72,7 @@ def settled(params, **options):
 def run(plant, cycles, **changes):
     outputs = []
     for cycle in range(cycles):
-        outputs.append(plant.step(pins(even=cycle % 2, **changes)))
+        outputs.append(plant.step(framed(cycle, **changes)))
     return outputs
 
 
@@ -402,26 +407,62 @@ def aligned_plant(params, cycles=40):
     return plant
 
 
-def test_tdc_words_decode_to_the_window_lengths_with_the_residue_carried():
-    params = synthetic(window_a_extra_s=13e-12, window_b_extra_s=-7e-12)
-    plant = aligned_plant(params)
+def captures(plant, frames, **changes):
+    """capa and capb of frames from a locked, aligned plant, the odd cycles checked to leave them."""
     capa, capb = [], []
-    for cycle in range(400):
-        even = cycle % 2
-        out = plant.step(pins(even=even, div_arm=1))
-        if even:
+    for cycle in range(2 * frames):
+        out = plant.step(framed(cycle, div_arm=1, **changes))
+        if cycle % 2:
             capa.append(out["capa"])
             capb.append(out["capb"])
-        else:
-            assert (out["capa"], out["capb"]) == (capa[-1], capb[-1]) if capa else True
-    lengths_a, lengths_b = tdc.window_counts(capa, capb)
-    true_a = (2 * PERIOD + 13e-12) / params.tdc_stage_s
-    true_b = (2 * PERIOD - 7e-12) / params.tdc_stage_s
-    assert all(abs(count - true_a) < 1 for count in lengths_a)
-    assert all(abs(count - true_b) < 1 for count in lengths_b)
-    # the residue is carried, so the sum over many windows keeps the fraction
-    assert abs(sum(lengths_a) - true_a * len(lengths_a)) < 1
-    assert abs(sum(lengths_b) - true_b * len(lengths_b)) < 1
+        elif capa:
+            assert (out["capa"], out["capb"]) == (capa[-1], capb[-1])
+    return capa, capb
+
+
+def test_tdc_counts_each_window_at_its_frame_code():
+    params = synthetic(window_a_extra_s=13e-12, window_b_extra_s=-7e-12)
+    lengths_a, lengths_b = tdc.window_counts(*captures(aligned_plant(params), 200))
+    ring = tdc.GatedRing(phase=model.TDC_PHASE)
+    for frame, (count_a, count_b) in enumerate(zip(lengths_a, lengths_b), start=1):
+        stage = ring.stage(params.tdc_stage_s, tdc.dither_code(frame))
+        assert count_a == math.floor((2 * PERIOD + 13e-12) / stage + model.TDC_PHASE)
+        assert count_b == math.floor((2 * PERIOD - 7e-12) / stage + model.TDC_PHASE)
+    # 813 ps over 41 ps reads floor(19.83 + 0.6) at code 0 and floor(17.24 + 0.6) at code 31
+    assert (lengths_a[31], lengths_a[30]) == (20, 17)
+
+
+@pytest.mark.parametrize("fraction", [0.5, -0.25])
+def test_d_follows_the_dither(fraction):
+    # equal windows read D = 0 in every frame
+    params = synthetic()
+    assert tdc.correlate(*captures(aligned_plant(params), 64)) == [0] * 63
+
+    # A longer by a fraction of a stage, one frame cycle of 32 codes
+    params = synthetic(window_a_extra_s=fraction * 41e-12)
+    d = tdc.correlate(*captures(aligned_plant(params), 33))
+    assert np.mean(d) == pytest.approx(fraction, abs=0.1)
+    assert set(d) == {math.floor(fraction), math.floor(fraction) + 1}
+
+
+def test_a_window_across_a_reference_edge_keeps_its_length(monkeypatch):
+    lengths = []
+    window = tdc.GatedRing.window
+
+    def measured_window(ring, length, *rest):
+        lengths.append(length)
+        return window(ring, length, *rest)
+
+    monkeypatch.setattr(tdc.GatedRing, "window", measured_window)
+
+    # a free ring 1.3% fast slides its windows through every place in the cycle
+    params = synthetic(window_a_extra_s=13e-12, window_b_extra_s=13e-12)
+    plant = settled(params, fnat_scale=1.013)
+    run(plant, 4, div_rst=1)
+    run(plant, 600, inj_en=0)
+    period = PERIOD / 1.013
+    assert len(lengths) > 500
+    assert lengths == pytest.approx([2 * period + 13e-12] * len(lengths), abs=1e-15)
 
 
 def test_endet_high_with_the_injection_inside_a_and_low_after_three_swallows():
@@ -440,7 +481,7 @@ def test_window_a_sees_the_injection_step():
     plant.fnat_scale = 1 / (1 + 10e-12 / model.REFERENCE_S)
     capa, capb = [], []
     for cycle in range(800):
-        out = plant.step(pins(even=cycle % 2, div_arm=1))
+        out = plant.step(framed(cycle, div_arm=1))
         if cycle > 100 and cycle % 2:
             capa.append(out["capa"])
             capb.append(out["capb"])
@@ -455,7 +496,7 @@ def injection_lead(plant, cycles=400, **changes):
     lengths = []
     capa, capb = [], []
     for cycle in range(200):
-        out = plant.step(pins(even=cycle % 2, div_arm=1, **changes))
+        out = plant.step(framed(cycle, div_arm=1, **changes))
         if cycle % 2:
             capa.append(out["capa"])
             capb.append(out["capb"])
@@ -574,6 +615,17 @@ def test_missing_pin_fails():
     plant = settled(synthetic())
     values = pins()
     del values["even"]
+    with pytest.raises(model.ParameterError):
+        plant.step(values)
+
+
+def test_dither_pin_out_of_range_or_missing_fails():
+    plant = settled(synthetic())
+    for code in (32, -1):
+        with pytest.raises(model.ParameterError):
+            plant.step(pins(tdc_dither=code))
+    values = pins()
+    del values["tdc_dither"]
     with pytest.raises(model.ParameterError):
         plant.step(values)
 
@@ -750,7 +802,7 @@ def test_generated_parameter_set_locks_at_its_null(corner):
     for cycle in range(400):
         outputs.append(plant.step({"band": band, "code": code, "hold": 0, "inj_en": 1, "pw": params.track_pw,
                                    "div_rst": int(cycle < 4), "div_arm": 1, "swallow": 0, "analog_en": 1,
-                                   "even": cycle % 2}))
+                                   "even": cycle % 2, "tdc_dither": model.frame_code(cycle)}))
     settled = outputs[100:]
     assert not any(out["slipped"] for out in settled)
     assert all(out["endet"] for out in settled[1::2])

@@ -11,7 +11,8 @@ DIVCLK_HIGH_CYCLES = 8              # the retimed d16 falls as the divider enter
 # slow liberty (1.08 V, 125 C), 0.17 ns clock slope, 39 fF.
 COUNT_DELAY_PS = 450
 
-PIN_NAMES = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en")
+PIN_NAMES = ("band", "code", "hold", "inj_en", "pw", "div_rst", "div_arm", "swallow", "analog_en",
+             "tdc_dither")
 
 
 def value(handle):

@@ -223,12 +223,13 @@ def swallow_offset(plant_set, error=0.003, cycles=1200):
         for shift in (0.0, 0.5):
             plant = plant_set.make(fnat_scale=scale)
             pins = {"band": band, "code": 32, "hold": 0, "inj_en": 1, "pw": plant_set.pulse_width(),
-                    "div_rst": 1, "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0}
+                    "div_rst": 1, "div_arm": 1, "swallow": 0, "analog_en": 1, "even": 0, "tdc_dither": 0}
             capa, capb, endets, steps = [], [], [], []
             for cycle in range(cycles):
                 if cycle == 20 and shift:
                     plant.shift_ring_phase(shift / TARGET_HZ)
                 pins["even"] = cycle % 2
+                pins["tdc_dither"] = tdc.dither_code(cycle // 2)
                 pins["div_rst"] = int(cycle < 60)
                 pins["swallow"] = int(70 <= cycle < 70 + 4 * swallows and (cycle - 70) % 4 < 2)
                 out = plant.step(pins)

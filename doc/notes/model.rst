@@ -39,10 +39,15 @@ injection falls at the switch release, ``injection_delay_s`` later.
   alpha = 1 - exp(-w / tau) over the four widths, and tau and the rms misfit
   are printed (``law_tau_ps``, ``law_rms``). The model does not use the law,
   because every code has its own measured transfer.
-- TDC. The gated ring's phase, in stage delays, grows by the window length
-  over the stage delay in every captured window and is never reset, so the
-  residue of one window is carried into the next. A capture is
-  ``aalu.tdc.encode`` of the whole count modulo 112.
+- TDC. The gated ring settles a whole stage at every stop, as the
+  transistor TDC does (``aalu.tdc.GatedRing``). With dither code c the
+  stage delay is ``tdc_stage_s`` (1 + 0.15 c / 31), and every captured
+  window of length L advances the count by floor(L / delay + 0.6), so no
+  fraction carries to the next window. The 0.6 is the part of a count that
+  the stop adds, as fitted to the captures of the tt step bench. Both
+  windows of a frame run at the frame's code (pin ``tdc_dither``), so D
+  reads fractions of a count only on average over the codes. A capture is
+  ``aalu.tdc.encode`` of the count modulo 112.
 - DAC and filter. vtune approaches the DAC's transfer at the code with the
   pole of the DAC bench, once a reference cycle. With ``hold`` high vtune
   stays. In standby with the hold closed vtune decays towards 0 V.
@@ -66,9 +71,10 @@ injection falls at the switch release, ``injection_delay_s`` later.
   same crossing before state 6 (14). ``en_a`` opens ``window_lag_s`` after
   the first crossing and closes ``window_lag_s`` plus ``window_a_extra_s``
   after the second. A window is captured only if it closes in a cycle
-  marked even. ``divclk`` rises ``window_lag_s`` after the edge that enters
-  state 8, and ``divstate`` is the Gray code of the state held
-  ``window_lag_s`` before the next reference edge.
+  marked even, and one that opens before a reference edge and closes after
+  it is measured across that edge. ``divclk`` rises ``window_lag_s`` after
+  the edge that enters state 8, and ``divstate`` is the Gray code of the
+  state held ``window_lag_s`` before the next reference edge.
 - Window place. The lead of A's ring interval on the injection is the same
   at both lock points and lies between zero and one ring period, so the
   injection's whole step, which takes about one ring period, falls inside
@@ -130,8 +136,8 @@ Plant interface
 ---------------
 
 ``Plant(params, seed=1, fnat_scale=1.0, start_phase_s=0.0)`` starts with the
-filter settled at mid code, the divider in a random state and a random TDC
-residue. ``plant.fnat_scale`` and ``plant.reference_running`` may change
+filter settled at mid code, the divider in a random state and the TDC at a
+random count. ``plant.fnat_scale`` and ``plant.reference_running`` may change
 between steps. ``step(pins)`` takes one reference cycle.
 
 .. list-table::
@@ -152,6 +158,9 @@ between steps. ``step(pins)`` takes one reference cycle.
    * - ``even``
      - this reference cycle is the even one, so A and B are captured and
        ``endet`` updates
+   * - ``tdc_dither``
+     - TDC dither code (0 to 31), the logic's ``tdc_dither``, stepped once a
+       frame at the odd edge
 
 .. list-table::
    :header-rows: 1
@@ -224,10 +233,11 @@ table) and integrated from 10 kHz to 78 MHz.
 - DAC. ``benches/dac_noise.sp`` gives the vtune noise at the null code with
   the bias block in place. It moves the ring's frequency through the fine
   gain at the null and is shaped like the ring's own noise.
-- TDC. The model's own TDC at lock gives the rms error of D in counts. It
-  is taken as white at the frame rate, low-passed by the track gear (shift
-  from ``rtl/tracking.sv``, DAC step, fine gain and stage delay, one update
-  a frame) and moved into the lock point by 1/beta.
+- TDC. The model's own TDC at lock, with the dither stepped once a frame
+  as the logic steps it, gives the rms error of D in counts. It is taken as
+  white at the frame rate, low-passed by the track gear (shift from
+  ``rtl/tracking.sv``, DAC step, fine gain and stage delay, one update a
+  frame) and moved into the lock point by 1/beta.
 
 The refrx and pulse generator noise is not in the estimate.
 ``python3 -m aalu.model_plots build/model/tt/phase_noise.json`` draws
@@ -345,7 +355,7 @@ estimate.
        both lock points)
      - 0.58
      - 0.62
-     - 0.59
+     - 0.58
    * - Peak impulse sensitivity
      - 1.37 ps/fC
      - 1.61 ps/fC
@@ -367,13 +377,22 @@ estimate.
      - 2.05 ps
      - 1.74 ps
    * - Cold-start lock, fast and slow placement (specification: at most 60 us)
-     - 12.47 and 13.57 us
-     - 13.02 and 13.02 us
-     - 12.50 and 12.47 us
+     - 12.47 and 12.47 us
+     - 13.02 and 12.47 us
+     - 12.47 and 12.49 us
    * - Wake-up lock, +1% and -1% (specification: at most 2 us)
      - 1.66 and 1.66 us
      - 1.66 and 1.66 us
      - 1.66 and 1.66 us
+
+The D error and the random jitter estimate come from the model bench run
+named above, made while the model's TDC still carried its fraction of a
+count from one window to the next. With the settled stage and the dither
+stepped once a frame, ``tdc_d_error`` at the null of each stored set gives
+0.21, 0.26 and 0.30 counts at tt, ss and ff (model). The model bench, and
+with it the jitter estimate, has not been run again. The injection in A
+(``injection_in_window``) and the lock times are from the stored sets with
+the settled-stage TDC, the lock times from the logic bench around them.
 
 The sets fitted with 100 uA references, which the model used before, are
 kept here once for comparison (third model bench runs, same benches).
@@ -411,7 +430,7 @@ the null lies just over the 1.5 that the track width allows, and no code
 meets both bounds there.
 
 Every wake-up locks in 1.66 us, and the 16 divider start states of the
-logic bench all put the injection 0.56 to 0.61 ring periods into A. With
+logic bench all put the injection 0.57 to 0.58 ring periods into A. With
 the earlier window model (windows timed from one release phase), the same
 ss set gives 2.11 us for the +1% wake-up and 2.02 us for the -1% one.
 
