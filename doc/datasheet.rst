@@ -373,7 +373,10 @@ lock point 0, D took the right sign and the code moved towards the null,
 except in the ss fast run, where the seven frames read zero. Where it locked
 at lock point 1, window A holds none of the step (design review DR-65), D
 took the wrong sign and the code moved away from the null. The row stands
-in ``signoff/pending``.
+in ``signoff/pending`` as unmet after three recorded attempts. An enable
+generator with a clock select gave D the right sign at lock point 1, but
+it raised the ss lock drift to 2.49 ps and is not in the design (loop
+notes).
 
 Power is specified at tt only, and covers the IP's own supplies. The lane
 loads hang on their own source.

@@ -761,7 +761,10 @@ stands in ``signoff/pending``.
        margin, and ss pw 2 and pw 3 closed 6.9 and 16.8 ps early. In one
        sign-off run with it A held 1.04 of the step in the tt and ff fast
        tracking runs and none in the tt slow run, and the tt main run missed
-       the lock row (2.87 ps). Listed under ``enable_clock_select``.
+       the lock row (2.87 ps). With the speed-dithered TDC it held 1.14 and
+       1.02 of the step at lock point 1 at ss and ff, where D took the right
+       sign, but the ss lock drift rose to 2.49 ps and the tt runs stopped
+       (loop notes). Listed under ``enable_clock_select``.
    * - DR-66
      - The drawn ring's top band will fall under 2.7 GHz at ss, because layout
        adds 4 to 34 fF a node beyond the wire estimate against 14 to 15 fF
@@ -913,11 +916,11 @@ stands in ``signoff/pending``.
        INTEGRATOR write is out of the modulator, whatever the order.
      - None yet. Listed under ``deck_product_logic``.
    * - DR-80
-     - Spur judged only at the null. Started 0.3% off it, -23.5 to -24.5 dBc,
-       because D misses sub-count steps.
+     - Spur judged only at the null. 0.3% off it, about -24 dBc.
      - serious
-     - Sub-count TDC, A holding both lock points.
-     - -24.8, -23.5, -22.0 dBc off the null. Wrong D sign at lock point 1.
+     - Sub-count TDC, A at both lock points.
+     - Unmet after three attempts, -22.0 to -24.8 dBc. The clock select
+       fixed D's sign at lock point 1 and is not taken.
    * - DR-81
      - Five bits step the count comb by about 3.9 ps (800 ps times 0.15 over
        31 codes) at every corner, so a noiseless loop can rest up to 3.7 ps

@@ -698,3 +698,8 @@ Clock select by the lock phase (not in the design)
   48, -17 and 65 ps at tt, ss and ff). In the loop deck with ``relock_logic``
   the ss lock drift was 2.60 ps and the tt bench stopped on the lane fixture
   (loop notes), so it is not taken. The design is in the project's history.
+- The third form ran again in the loop deck with the speed-dithered TDC.
+  A held the step at lock point 1 (1.14 of it at ss, 1.02 at ff) and D took
+  the right sign there, but the ss lock drift was 2.49 ps against the
+  design's 1.76 ps and the tt tracking runs stopped on the lane fixture
+  at every code they tried (loop notes), so it is still not taken.

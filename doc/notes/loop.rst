@@ -196,7 +196,9 @@ moved a quarter step away from the null.
 The fix still needs an A window that holds the step at both lock points
 (``signoff/pending``, reference_spur and enable_clock_select), and a run
 long enough to settle, which the transistor deck cannot afford
-(loop_cpu).
+(loop_cpu). The clock select holds the step at lock point 1 and gives D
+the right sign there, but it is not in the design (see Clock select with
+the speed dither below), so the row stands unmet with the figures above.
 
 Reference step and the model
 ----------------------------
@@ -824,3 +826,67 @@ It is not taken, because the ss lock drift, the ff agreement and the tt run
 miss. The stored swallow offset was cleared at a cold start for a while, but
 then the stand-in's cold case passed under the planted correlator fault, so
 the clear was withdrawn. The design is in the project's history.
+
+Clock select with the speed dither
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same clock select (divider notes, third form) ran again in the deck as
+it now stands, with the speed-dithered TDC and the bench-side loop logic,
+to let window A hold the step at lock point 1. The divider took
+``divckp``/``divckn``, the enable generator took ``rst``, and the divider
+reset fell one logic cycle after the injections started, so the tracking
+runs lasted two cycles longer. The figures come from one ``signoff sim
+signoff/aalu_relock.toml loop --corner tt,ss,ff -j 3`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Tracking runs fast / slow: lock point, ``correction_share``
+     - stopped
+     - 0, 0.50 / 1, 1.14
+     - 1, 1.02 / 0, not locked
+   * - Runs off the null fast / slow: lock point, D mean, code's move
+     - not run
+     - 0, 0, 0 / 1, -0.35, +0.11
+     - 0, +0.29, -0.50 / 1, -0.53, +0.12
+   * - Worst spur off the null (limit -30 dBc)
+     - not run
+     - -23.1 dBc
+     - -24.1 dBc
+   * - Main run: lock drift (limit 2 ps), spur at the null
+     - not run
+     - 2.49 ps, -33.0 dBc
+     - 1.93 ps, -34.7 dBc
+   * - Agreement (limit 20%)
+     - not run
+     - 15.6%
+     - 22.7%
+   * - Capture-to-sample margin
+     - not run
+     - 0.33 ns
+     - 1.30 ns
+
+- Every run that locked at lock point 1 held the step in A and read D of
+  the right sign, and its code moved towards the null. With the fixed edge
+  of the design the same runs at tt and ff read the wrong sign.
+- At lock point 0 the ss runs held only half of the step, because A's ring
+  interval opens after the step has begun there, and the ss run off the null
+  read zero in every frame, as in the design.
+- No run settled in its 116.7 ns, so the spur off the null still misses at
+  every corner that ran.
+- The ss main run's lock drift misses the row that the design meets
+  (1.76 ps). Over its judged cycles the delay moves by 1.2 to 1.9 ps with
+  its sign changing from one reference cycle to the next, so a disturbance
+  that follows the frame drives it. The ff drift rose from 1.38 to 1.93 ps.
+  The cause in the select is not found.
+- The tt fast tracking run stopped at every start setting at codes 41 to
+  43, and the slow run at codes 18 and 19, with "Timestep too small" on
+  ``xlane3.xqb`` 1 to 30 ns after the wake, as in the earlier attempt with
+  this select, so the tt bench stopped.
+
+It is not taken, because the ss lock drift misses where the design meets it
+and the tt bench does not finish. The design is in the project's history.

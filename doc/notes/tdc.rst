@@ -260,8 +260,9 @@ window. With 43.75 ps at code 0, s = 0.19 and a phase of 0.6, it gives 30 of
 the 32 window counts of the first 16 frames of the second tt run of the
 faster tap (attempt 16), and the two others sit within 0.1 count of a step.
 ``aalu.tdc.ideal_steps`` puts the bench's windows through it and errs by up
-to 0.16 count with the dither and by 0.88 count without. The model in ``aalu/model.py`` still carries
-its residue and does not use it yet.
+to 0.16 count with the dither and by 0.88 count without. The model's plant in
+``aalu/model.py`` runs its TDC as a ``GatedRing`` with s = 0.15 and a phase
+of 0.6, at the frame's dither code.
 
 Measured figures
 ----------------

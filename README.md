@@ -45,7 +45,10 @@ step of a fraction of a count, and where the ring locked at lock point 0 D
 took the right sign and the code moved towards the null, but the runs are
 too short to settle. Where it locked at lock point 1, window A holds none of
 the step (design review DR-65) and D took the wrong sign, so the code moved
-away from the null.
+away from the null. The row stays unmet after three recorded attempts. An
+enable generator with a clock select held the step at lock point 1 and gave
+D the right sign there, but it raised the ss lock drift to 2.49 ps and its
+tt runs stopped, so it is not in the design (loop notes).
 
 The runs behind the figures:
 
