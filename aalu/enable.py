@@ -1,6 +1,7 @@
-"""Enable generator cases: Gray state sweep, lock phase, runt ring clock and operating point."""
+"""Enable generator cases: window placement at both lock points, Gray state, lock phase, runt ring clock and operating point."""
 
 import argparse
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,8 +19,11 @@ STATES = 16
 REFERENCE = STATES * PERIOD
 EDGE = 30 * PS               # ring clock input edge, end to end
 SWING = 0.2                  # half the input difference, as the pulse sources of benches/enable.sp
-TRST = 2.5 * NS
+TRST = 3.0 * NS             # the priming pulse's lock phase has reached the held select, 1 ns before the release
 INJECTION_WIDTH = 120 * PS   # flat top, plus 30 ps edges
+# injrep of the track code at the corner, at vddd/2, from the pulse generator testbench; the
+# bench's pulses end where the 120 ps pulse ends and start earlier or later
+INJREP_WIDTH = {"tt": 120 * PS, "ss": 192 * PS, "ff": 91 * PS}
 CROSSING_AFTER_INJECTION = 215 * PS   # input crossing that the lock cases place after each injection start
 RUNT = 80 * PS
 
@@ -49,6 +53,21 @@ LOCK_POINTS_PS = {
 }
 UNRESOLVED_MAX = 4           # sweep reads left resolving at the next pulse
 
+# SWITCH TIMING
+# Conduction width of each code and the switch release after the injrep fall, from the
+# pulse generator testbench at the corner (schematic). The release lag is the worst code's.
+CONDUCTION_PS = {
+    "tt": {0: 115, 1: 151, 2: 184, 3: 215},
+    "ss": {0: 167, 1: 208, 2: 250, 3: 284},
+    "ff": {0: 68, 1: 103, 2: 134, 3: 163},
+}
+INJREP_LAG_PS = {"tt": (-26, -21), "ss": (-34, -9), "ff": (-22, -34)}   # rise, fall less the switch's
+STEP_SETTLE = 400 * PS       # the injection's step completes this long after the switch releases
+# A lock crossing later than this after the injrep fall is met after the lock-phase
+# sample, so the selected clock falls at the crossing half a period earlier.
+SAMPLE_NOMINAL = 100 * PS
+PRIME_LEAD = 2.0 * NS        # a pulse before the reset falls sets the lock phase, as the injections before the release do
+
 TOLERANCE = PERIOD / 2       # an edge moved this far by a runt is a mis-step
 COMPARED = ("divclk", "en_a", "en_b", "endet", "lock_phase",
             "divstate0", "divstate1", "divstate2", "divstate3")
@@ -57,7 +76,9 @@ WAVES = ["ring", "injrep", "divclk", "en_a", "en_b", "endet", "lock_phase",
          "divstate0", "divstate1", "divstate2", "divstate3"] \
     + [f"smp{bank}" for bank in range(BANKS)] \
     + [f"q{bank}{bit}" for bank in range(BANKS) for bit in range(4)] + ["idd"] \
-    + [f"g{bit}" for bit in range(4)]
+    + [f"g{bit}" for bit in range(4)] \
+    + ["window", "slot", "phase_clock", "detect_clock", "run", "select", "clk78", "run_slave", "gate", "d2",
+       "slip"]
 
 # Gray bits ahead of their retiming latches, and whether that latch samples on the rising ring edge
 RETIMED = {0: False, 1: False, 2: True, 3: True}
@@ -69,17 +90,20 @@ class EnableError(RuntimeError):
 
 # STIMULUS
 
-def ring_points(stop, runt_crossings=()):
+def ring_points(stop, runt_crossings=(), hop=None):
     """PWL points of the half input difference: rising crossings at 15 ps plus multiples of the period.
 
     Each crossing listed in runt_crossings is replaced by a runt: the input goes to zero 80 ps early,
-    stays there, and finishes its edge on time.
+    stays there, and finishes its edge on time. Every crossing after hop comes half a period late,
+    as where the ring hops to its other lock point.
     """
     runts = [float(time) for time in runt_crossings]
     points = [(0.0, -SWING)]
     count = int(stop / (PERIOD / 2)) + 1
     for k in range(count):
         crossing = EDGE / 2 + k * PERIOD / 2
+        if hop is not None and crossing > hop:
+            crossing += PERIOD / 2
         old, new = (-SWING, SWING) if k % 2 == 0 else (SWING, -SWING)
         if any(abs(crossing - runt) < 1 * PS for runt in runts):
             points += [(crossing - RUNT - EDGE / 2, old), (crossing - RUNT, 0.0),
@@ -167,10 +191,13 @@ def stimulus(case):
     stop = case["tstop"]
     # the input common mode ramps with the supplies, so the stand-in pair never starts saturated
     lines = ["vmid mid 0 pwl(0 0 1n {vdd-0.25})\n"]
-    points = ring_points(stop, case.get("runts", ()))
+    points = ring_points(stop, case.get("runts", ()), case.get("hop"))
     lines.append(pwl("vinp", "inp", "mid", points))
     lines.append(pwl("vinn", "inn", "mid", [(time, -value) for time, value in points]))
-    lines.append(pwl("vinj", "injsrc", "0", pulse_points(case["injections"], INJECTION_WIDTH, EDGE, 1.0), 1.0))
+    pulses = np.array(list(case["injections"]) + ([case["prime"]] if "prime" in case else []))
+    flat = case.get("width", INJECTION_WIDTH + EDGE) - EDGE
+    pulses = pulses + INJECTION_WIDTH - flat
+    lines.append(pwl("vinj", "injsrc", "0", pulse_points(pulses, flat, EDGE, 1.0), 1.0))
     if case["clk78"] == "high":
         lines.append("vclk clksrc 0 {vddd}\n")
     else:
@@ -185,13 +212,18 @@ def cases(names=None):
     for name, start, shift in (("fall", 4.0 * NS, 0.0), ("rise", 4.2 * NS, 100 * PS)):
         injections = [start + k * REFERENCE for k in range(5)]
         stop = start + 4 * REFERENCE + 1.6 * NS
-        base = {"injections": injections, "clk78": start + 7 * NS, "tstop": stop, "tinj": start}
+        base = {"injections": injections, "prime": start - PRIME_LEAD, "clk78": start + 7 * NS, "tstop": stop,
+                "tinj": start}
         table[name] = dict(base, samples=coarse_samples(shift))
         table[name + "_runt"] = dict(base, runts=[time + CROSSING_AFTER_INJECTION for time in injections],
                                      samples=[])
+        if name == "fall":
+            # the ring moves to the other lock point between the second and third injection
+            table["hop"] = dict(base, hop=start + REFERENCE + 2.0 * NS, samples=[])
     sweep = [SWEEP_START + k * (SWEEP_SPACING + SWEEP_STEP) for k in range(SWEEP_POINTS)]
     # the fine samples are placed once the fall case has given the state changes
-    table["sweep"] = {"injections": [4.0 * NS] + sweep, "clk78": "high", "samples": [], "sweep": True,
+    table["sweep"] = {"injections": [4.0 * NS] + sweep, "prime": 4.0 * NS - PRIME_LEAD, "clk78": "high",
+                      "samples": [], "sweep": True,
                       "tstop": sweep[-1] + SWEEP_SPACING, "tinj": 4.0 * NS}
     return {name: table[name] for name in (names or table)}
 
@@ -359,6 +391,104 @@ def retime_margin(time, bit, ring, rising, start):
     return float(min(margins))
 
 
+# WINDOW PLACEMENT
+
+def both_crossings(time, value, level=0.0):
+    return np.sort(np.concatenate([crossings(time, value, level, rising=True),
+                                   crossings(time, value, level, rising=False)]))
+
+
+def last_before(times, when, what="crossing"):
+    earlier = np.asarray(times)[np.asarray(times) < when]
+    if earlier.size == 0:
+        raise EnableError(f"no {what} before {when * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def first_after(times, when, what="crossing"):
+    later = np.asarray(times)[np.asarray(times) > when]
+    if later.size == 0:
+        raise EnableError(f"no {what} after {when * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def lock_crossing(ring_edges, fall, lead=SAMPLE_NOMINAL):
+    """Ring crossing at which the selected clock falls: the last one before the lock-phase sample."""
+    return last_before(ring_edges, fall + lead, "ring crossing")
+
+
+def window_interval(ring_edges, window_rises, window_falls, fall):
+    """Ring crossings that time the window pulse nearest the injection (rise nearest 100 ps before the fall).
+
+    The window's CML edge follows its ring crossing by less than half a period, so that
+    crossing is the last one before the edge.
+    """
+    rises = np.asarray(window_rises)
+    if rises.size == 0:
+        raise EnableError("no window edge")
+    rise = float(rises[np.argmin(np.abs(rises - (fall - 100 * PS)))])
+    close = first_after(window_falls, rise, "window fall")
+    return last_before(ring_edges, rise, "ring crossing"), last_before(ring_edges, close, "ring crossing")
+
+
+def switch_times(corner, code, lock_point):
+    """Switch closing and release of a code relative to its lock crossing, and the injrep width.
+
+    The lock point is the ring crossing after the injrep fall. The selected clock falls at
+    it when it comes before the lock-phase sample, and half a period earlier otherwise.
+    """
+    rise_lag, fall_lag = (lag * PS for lag in INJREP_LAG_PS[corner])
+    point = lock_point if lock_point < SAMPLE_NOMINAL else lock_point - PERIOD / 2
+    release = -fall_lag - point
+    width = CONDUCTION_PS[corner][code] * PS
+    return release - width, release, width + fall_lag - rise_lag, point
+
+
+def code_margins(corner, placement):
+    """Margins of every code with a lock point from one lock point case's placement, all in seconds.
+
+    placement holds, relative to the bench's own lock crossing: start and end (the ring
+    crossings of A), arrival, taken and previous (the release's input and the selected
+    clock's rising crossings either side of it), sample and slot_fall (endet's late sample),
+    early and opened (endet's early sample and the rise of A's CML window before it), plus the
+    bench's own lock point (point) and injrep width (width).
+    """
+    points = LOCK_POINTS_PS.get(corner)
+    if not points:
+        raise EnableError(f"no lock points for corner {corner}")
+    margins = {}
+    for code, lock_point in sorted(points.items()):
+        close, release, width, point = switch_times(corner, code, lock_point * PS)
+        shift = placement["point"] - point
+        arrival = placement["arrival"] + shift + placement["width"] - width
+        sample = placement["sample"] + shift
+        early = placement["early"] + shift
+        margins[code] = {
+            "release": release - placement["start"],
+            "close": close - placement["start"],
+            "settled": placement["end"] - (release + STEP_SETTLE),
+            "release_setup": placement["taken"] - arrival,
+            "release_hold": arrival - placement["previous"],
+            "endet_late": placement["slot_fall"] - sample,
+            "endet_early": sample - (placement["slot_fall"] - PERIOD),
+            "endet_open": early - placement["opened"],
+            "endet_next": placement["opened"] + PERIOD - early,
+        }
+    return margins
+
+
+def window_parity(time, window, falls, even, supply):
+    """Injections whose window is present when odd or missing when even; one that the run ends in is left out."""
+    opens = crossings(time, window, supply / 2, rising=True)
+    errors = 0
+    for fall, marked in zip(falls, even):
+        if fall + 1.5 * NS > time[-1]:
+            continue
+        present = bool(np.any((opens > fall - 1.0 * NS) & (opens < fall + 1.5 * NS)))
+        errors += int(present != marked)
+    return errors
+
+
 def mismatched_edges(clean, runt, tolerance=TOLERANCE):
     """Edges of either run with no edge of the same sense in the other within tolerance, and the largest shift."""
     missing, shift = 0, 0.0
@@ -430,8 +560,11 @@ def case_figures(folder, case):
     changes = state_changes(time, [wave[f"divstate{bit}"] for bit in range(4)], divclk_rises, supply)
 
     starts = np.asarray(case["injections"])
+    # the priming pulse comes before the reset falls
     injrep_rises = crossings(time, wave["injrep"], supply / 2, rising=True)
-    if injrep_rises.size != starts.size:
+    injrep_falls = crossings(time, wave["injrep"], supply / 2, rising=False)
+    injrep_rises, injrep_falls = injrep_rises[injrep_rises > TRST], injrep_falls[injrep_falls > TRST]
+    if injrep_rises.size != starts.size or injrep_falls.size != starts.size:
         raise EnableError(f"{folder}: {injrep_rises.size} injrep pulses, {starts.size} placed")
     # each read is taken just before the next pulse, or at the end
     reads_at = list(starts[1:] - 50 * PS) + [case["tstop"] - 50 * PS]
@@ -440,14 +573,22 @@ def case_figures(folder, case):
     read = level_or_none if case.get("sweep") else level_at
     phase_reads = [read(time, wave["lock_phase"], when, supply) for when in reads_at]
 
-    # window A around the even injections
-    open_a = crossings(time, wave["en_a"], supply / 2, rising=True)
-    inside, endet = [], []
-    for pulse in (2, 4):
-        if pulse < len(injrep_rises) and case["clk78"] != "high":
-            before = open_a[open_a < injrep_rises[pulse]]
-            inside.append(float(injrep_rises[pulse] - before[-1]) if before.size else float("nan"))
-            endet.append(level_at(time, wave["endet"], reads_at[pulse], supply))
+    # window A around the injections after the release
+    placements, inside, endet, parity, even_margin = [], [], [], None, None
+    if not case.get("sweep") and "hop" not in case:
+        placements = [placement(time, wave, injrep_rises, injrep_falls, pulse, supply)
+                      for pulse in range(1, starts.size)]
+        open_a = crossings(time, wave["en_a"], supply / 2, rising=True)
+        if case["clk78"] != "high":
+            for pulse in (2, 4):
+                if pulse < starts.size:
+                    nearest = open_a[np.argmin(np.abs(open_a - injrep_rises[pulse]))] if open_a.size else np.nan
+                    inside.append(float(injrep_rises[pulse] - nearest))
+                    endet.append(level_at(time, wave["endet"], reads_at[pulse], supply))
+            even = [pulse % 2 == 0 for pulse in range(1, starts.size)]
+            parity = window_parity(time, wave["en_a"], injrep_falls[1:], even, supply) \
+                + window_parity(time, wave["en_b"], injrep_falls[1:] + STATES * PERIOD / 2, even, supply)
+            even_margin = clock_sample_margin(time, wave["divclk"], wave["clk78"], starts[1], supply)
 
     # state 3 rise against divclk rise
     state3 = crossings(time, wave["divstate3"], supply / 2, rising=True)
@@ -456,23 +597,76 @@ def case_figures(folder, case):
     window = (time >= case["tstop"] - 2 * REFERENCE) & (time <= case["tstop"])
     integrate = getattr(np, "trapezoid", None) or np.trapz
     current = -float(integrate(wave["idd"][window], time[window]) / (time[window][-1] - time[window][0]))
-    retime = {bit: retime_margin(time, wave[f"g{bit}"], wave["ring"], rising, settle)
-              for bit, rising in RETIMED.items()} if case["samples"] else {}
+    retime = {bit: retime_margin(time, wave[f"g{bit}"], wave["select"], rising, settle)
+              for bit, rising in RETIMED.items()} if case["samples"] and not case.get("sweep") else {}
     return {
         "retime": retime,
         "reads": reads, "errors": errors, "offsets": offsets, "phase_reads": phase_reads,
-        "injrep_rises": injrep_rises,
-        "injrep_falls": crossings(time, wave["injrep"], supply / 2, rising=False),
+        "injrep_rises": injrep_rises, "injrep_falls": injrep_falls,
         "ring_rises": crossings(time, wave["ring"], 0.0, rising=True),
         "edges": {name: edges(time, wave[name], supply, settle) for name in COMPARED},
         "skew": max(skews) if skews else None, "current": current,
         "divclk_rises": divclk_rises, "changes": changes, "inj_in_a": inside, "endet": endet,
+        "placements": placements, "release": release_timing(time, wave, injrep_rises[0], injrep_falls[0]),
+        "parity": parity, "even_margin": even_margin,
+        "slip": level_at(time, wave["slip"], case["tstop"] - 50 * PS, supply),
+        "shortest": shortest_half(time, wave["select"], settle),
     }
+
+
+def shortest_half(time, clock, start):
+    """Shortest time between two crossings of a CML clock after start."""
+    ticks = both_crossings(time, clock)
+    ticks = ticks[ticks > start]
+    if ticks.size < 3:
+        raise EnableError("the selected clock has fewer than three crossings")
+    return float(np.min(np.diff(ticks)))
+
+
+def placement(time, wave, rises, falls, pulse, supply):
+    """Window A, endet's sample and slot around one injection, relative to its lock crossing."""
+    ring_edges = both_crossings(time, wave["ring"])
+    fall = float(falls[pulse])
+    lock = lock_crossing(ring_edges, fall)
+    start, end = window_interval(ring_edges, crossings(time, wave["window"], 0.0, rising=True),
+                                 crossings(time, wave["window"], 0.0, rising=False), fall)
+    sample = first_after(crossings(time, wave["detect_clock"], 0.0, rising=False), fall, "endet sample")
+    slot_fall = first_after(crossings(time, wave["slot"], 0.0, rising=False), fall - 200 * PS, "slot fall")
+    early = first_after(crossings(time, wave["phase_clock"], 0.0, rising=False), fall, "early endet sample")
+    opened = last_before(crossings(time, wave["window"], 0.0, rising=True), early, "window rise")
+    return {"point": lock - fall, "width": fall - float(rises[pulse]),
+            "start": start - lock, "end": end - lock, "sample": sample - lock, "slot_fall": slot_fall - lock,
+            "early": early - lock, "opened": opened - lock}
+
+
+def release_timing(time, wave, rise, fall):
+    """The release's input crossing against the selected clock's rising crossings, relative to the lock crossing."""
+    ring_edges = both_crossings(time, wave["ring"])
+    lock = lock_crossing(ring_edges, fall)
+    arrival = first_after(crossings(time, wave["run"], 0.0, rising=True), rise, "release")
+    if arrival - rise > PERIOD:
+        raise EnableError(f"the release reaches its sample {(arrival - rise) / PS:.0f} ps after injrep")
+    clock = crossings(time, wave["select"], 0.0, rising=True)
+    return {"arrival": arrival - lock, "taken": first_after(clock, arrival, "clock edge") - lock,
+            "previous": last_before(clock, arrival, "clock edge") - lock, "delay": arrival - rise}
+
+
+def clock_sample_margin(time, clock, data, start, supply):
+    """Least time between a rising clock edge after start and an edge of the data."""
+    ticks = crossings(time, clock, supply / 2, rising=True)
+    ticks = ticks[ticks > start]
+    changes = np.concatenate([crossings(time, data, supply / 2, rising=True),
+                              crossings(time, data, supply / 2, rising=False)])
+    if ticks.size == 0 or changes.size == 0:
+        raise EnableError("no clock or data edge for the even-cycle sample")
+    return float(min(np.min(np.abs(changes - tick)) for tick in ticks))
 
 
 def characterise(corner, workdir, jobs=2, names=None, rerun=True):
     """Figures of the cases; with rerun False the waveforms of an earlier run are read again."""
     table = cases(names)
+    for case in table.values():
+        case["width"] = INJREP_WIDTH[corner]
     first = [name for name in ("fall", "rise") if name in table]
     rest = sorted((name for name in table if name not in first), key=lambda name: name != "sweep")
     results = {}
@@ -523,6 +717,54 @@ def lock_level(result):
     return first
 
 
+MARGINS = ("release", "close", "settled", "release_setup", "release_hold", "endet_late", "endet_early",
+           "endet_open", "endet_next")
+PLACEMENT_SPREAD = 5 * PS    # the windows after one release must sit alike at every injection
+
+
+def case_placement(result, name):
+    """Median placement of one lock point case, with the release of its first pulse."""
+    rows = result["placements"]
+    if not rows:
+        raise EnableError(f"{name}: no injection after the release")
+    placed = {}
+    for key in ("point", "width", "start", "end", "sample", "slot_fall", "early", "opened"):
+        values = np.array([row[key] for row in rows])
+        if key in ("start", "end", "slot_fall", "opened") and np.ptp(values) > PLACEMENT_SPREAD:
+            raise EnableError(f"{name}: window {key} moves by {np.ptp(values) / PS:.0f} ps between injections")
+        placed[key] = float(np.median(values))
+    placed.update({key: result["release"][key] for key in ("arrival", "taken", "previous")})
+    return placed
+
+
+def placement_figures(results, corner):
+    """A's ring interval, the release and endet at both lock points, and the margins of every code."""
+    figures = {}
+    worst = {key: [] for key in MARGINS}
+    for name in ("fall", "rise"):
+        if name not in results:
+            continue
+        placed = case_placement(results[name], name)
+        for key in ("start", "end", "arrival", "taken", "sample", "slot_fall", "early", "opened"):
+            figures[f"{name}_{key}_ps"] = placed[key] / PS
+        figures[f"{name}_release_delay_ps"] = results[name]["release"]["delay"] / PS
+        for code, margins in code_margins(corner, placed).items():
+            for key, value in margins.items():
+                worst[key].append(value)
+                label = f"{key}_margin_pw{code}_ps"
+                figures[label] = min(figures.get(label, np.inf), value / PS)
+                label = f"{name}_{key}_margin_ps"
+                figures[label] = min(figures.get(label, np.inf), value / PS)
+        if results[name]["parity"] is not None:
+            figures["window_parity_errors"] = figures.get("window_parity_errors", 0) + results[name]["parity"]
+            margin = results[name]["even_margin"] / PS
+            figures["even_sample_margin_ps"] = min(figures.get("even_sample_margin_ps", np.inf), margin)
+    for key, values in worst.items():
+        if values:
+            figures[f"{key}_margin_ps"] = min(values) / PS
+    return figures
+
+
 def summarise(results, table, corner):
     figures = {}
     clean = [name for name in ("fall", "rise", "sweep") if name in results]
@@ -544,8 +786,18 @@ def summarise(results, table, corner):
             figures[f"lock_phase_{name}"] = lock_level(results[name])
             figures[f"inj_in_a_{name}_ps"] = results[name]["inj_in_a"][-1] / PS
             figures[f"endet_{name}"] = min(results[name]["endet"])
+    for name in ("fall", "rise", "sweep", "hop"):
+        if name in results:
+            figures[f"slip_{name}"] = results[name]["slip"]
+    if "hop" in results:
+        reads = results["hop"]["phase_reads"]
+        figures["lock_phase_hop_before"], figures["lock_phase_hop_after"] = reads[1], reads[-1]
+    shortest = [result["shortest"] for result in results.values() if "shortest" in result]
+    if shortest:
+        figures["select_shortest_half_ps"] = min(shortest) / PS
     if "fall" in results and "rise" in results:
         figures["lock_phase_differs"] = int(figures["lock_phase_fall"] != figures["lock_phase_rise"])
+    figures.update(placement_figures(results, corner))
     if "sweep" in results:
         sweep, case = results["sweep"], table["sweep"]
         falls = np.asarray(sweep["injrep_falls"])
@@ -653,6 +905,8 @@ def main(argv=None):
                     print(f"{name} = {value:.6g}")
         return 0
     figures = characterise(args.corner, workdir, args.jobs, args.cases, rerun=not args.read)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -23,12 +23,17 @@ T0 = 1 / F0
 # within 0.5% after 206 to 272 ns at the three corners). The reference
 # and the logic start REFERENCE_LEAD cycles before the wake, so the logic loads
 # the code and closes the hold switch about 100 ns before the ring runs, and its
-# first injection comes INJECT_AFTER logic cycles after its reset.
+# first injection comes INJECT_AFTER logic cycles after its reset. The divider's
+# reset falls RELEASE_AFTER logic cycles later, because the enable generator loads
+# its clock select from the lock phase that the injections sample while the
+# reset is high. The reset moves on a falling reference edge, about 3 ns from
+# the injections on either side.
 LEAD_IN = 300e-9
 TRAMP = 1e-9
 MAX_STEP = "1n"         # the quiet lead-in takes long steps, the running ring limits its own
 REFERENCE_LEAD = 22
 INJECT_AFTER = 11
+RELEASE_AFTER = 1
 START = 20e-9           # after the wake, the ring runs and the first injection comes before this
 SETTLED = 8             # cycles judged for drift, spur and power
 # The reference steps late by STEP_S at the reference edge STEP_EDGE after the
@@ -72,9 +77,10 @@ START_SETTINGS = ({}, {"tramp": "2e-09"}, {"supply_floor": "0.8"}, {"tramp": "5e
 # code's move, one started TRACKING_PULL of the lock margin fast of the lock
 # window's centre and one as far slow. Their steps per injection, read from the ring's own periods
 # over their last NULL_CYCLES, also place the locked ring's null, from which the
-# main run starts.
+# main run starts. The divider's release comes two reference cycles after the
+# first injection, so the runs last two cycles longer for it.
 TRACKING_PULL = 0.75
-TRACKING_CYCLES = 4
+TRACKING_CYCLES = 6
 NULL_CYCLES = 3
 
 # The ring keeps speeding up after the wake while vtune holds still (0.28% from
@@ -99,7 +105,8 @@ BLOCKS_VDDD = ["bias", "refrx", "ring", "buf", "pg", "div", "en", "tdc", "dac"]
 COLUMNS = (["v(ref)", "v(refclk)", "ring", "v(vtune)", "codeval", "corr", "v(en_a)", "v(en_b)",
             "v(injrep)", "v(endet)", "v(clk78)", "v(hold)", "i(vvdda)", "i(vvddd)", "i(vvlane)"]
            + [f"i(va_{name})" for name in BLOCKS_VDDA] + [f"i(vd_{name})" for name in BLOCKS_VDDD]
-           + [f"v(capa{k})" for k in range(10)] + [f"v(capb{k})" for k in range(10)])
+           + [f"v(capa{k})" for k in range(10)] + [f"v(capb{k})" for k in range(10)]
+           + ["v(rst)", "v(slip)", "v(lock_phase)"])
 
 
 class LoopError(RuntimeError):
@@ -164,6 +171,26 @@ def capture_margin(time, wave, vddd, after):
     if not margins:
         raise LoopError("no capture change before a logic clock edge")
     return min(margins)
+
+
+def release_margins(time, wave, vddd, after):
+    """Time from the divider reset's last fall to the injection before it and to the one after it.
+
+    The enable generator loads its clock select from the lock phase only while the reset is
+    high, so the reset must fall after an injection has been sampled and well before the
+    injection that releases the divider.
+    """
+    falls = measure.crossings(time, wave["v(rst)"], vddd / 2, rising=False)
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise LoopError("the divider reset never falls after the wake")
+    release = falls[-1]
+    injections = measure.crossings(time, wave["v(injrep)"], vddd / 2, rising=True)
+    before, later = injections[injections < release], injections[injections > release]
+    if before.size == 0 or later.size == 0:
+        raise LoopError("no injection on both sides of the divider's release")
+    return {"release_after_injection_ns": (release - before[-1]) * 1e9,
+            "release_before_injection_ns": (later[0] - release) * 1e9}
 
 
 def mean_over(time, signal, window):
@@ -368,10 +395,13 @@ def analyse(time, wave, vdd, vddd, expected_sign, wake, step=None):
 
     figures.update(tracking(time, wave, wake, expected_sign))
     figures["hold_open_share"] = float(np.mean(wave["v(hold)"][time >= logic_start] > vddd / 2))
+    figures["slip_end"] = float(wave["v(slip)"][-1] > vddd / 2)
+    figures["lock_phase_end"] = float(wave["v(lock_phase)"][-1] > vddd / 2)
 
     # windows against the injection
     misses = []
-    for part in (lambda: window_share(time, wave, ring_edges, injections, vddd, logic_start),
+    for part in (lambda: release_margins(time, wave, vddd, wake),
+                 lambda: window_share(time, wave, ring_edges, injections, vddd, logic_start),
                  lambda: {"capture_margin_ns": capture_margin(time, wave, vddd, logic_start) * 1e9},
                  lambda: window_check(time, wave, vddd, logic_start)):
         try:
@@ -623,7 +653,7 @@ def run(corner, workdir, emit, processes=2, tracking=True):
               "step_size": f"{STEP_S:.4e}", "step_at": f"{step_at:.6e}"}
     short = dict(params, tstop=f"{wake + START + TRACKING_CYCLES * TREF:.4e}", step_size="0")
     presets = {"band": null["band"], "track_after": 0, "hold": HOLD_OPEN,
-               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER}
+               "inject_after": INJECT_AFTER, "release_cycles": INJECT_AFTER + RELEASE_AFTER}
 
     # phase transfer beside the free run
     fitted = start_code(null_code, 0.0, kvco, volts_per_code)

@@ -1010,8 +1010,9 @@ def fit_enable(corner, workdir, period):
 
     inject = 4e-9
     measure_from = inject + 2 * 2 * REFERENCE_S - 1.0e-9
-    params = {"trst": "2.5n", "tinj": "4n", "tswallow": "1",
-              "tmeas": f"{measure_from * 1e9:.3f}n", "tstop": f"{(measure_from + 17.8e-9) * 1e9:.3f}n"}
+    # The reset falls 1 ns after the priming injection and 1 ns before the next, as the aligner releases it.
+    params = {"trst": "3n", "tinj": "4n", "tswallow": "1",
+              "tmeas": f"{measure_from * 1e9:.3f}n", "tstop": f"{(measure_from + 19.8e-9) * 1e9:.3f}n"}
     figures = spice.run(workdir, spice.ROOT / "benches" / "enable.sp", params=params, corner=corner)
     needed = ("clock_to_a_open_ps", "clock_to_a_close_ps", "clock_to_b_open_ps", "clock_to_b_close_ps",
               "window_a_ps", "window_b_ps", "inj_in_a_ps", "a_repeat_ns", "endet_level")
@@ -1019,10 +1020,12 @@ def fit_enable(corner, workdir, period):
         if name not in figures:
             raise ParameterError(f"{workdir}: the enable bench printed no {name}")
     # A failed measure keeps its old value, so the windows are checked against the bench clock. The
-    # injection may fall just before A (ss), which still times the release.
+    # injection may fall before en_a rises, because en_a follows A's ring interval by the CMOS path
+    # (about 510 ps at ss with the clock select), and the bench's fixed injection phase lets the
+    # ss release take the later edge, which puts en_a 858 ps after the injection there.
     bench_period = 400e-12
     if abs(figures["a_repeat_ns"] - 2 * REFERENCE_S * 1e9) > 0.05 \
-            or not -2 * bench_period < figures["inj_in_a_ps"] * 1e-12 < figures["window_a_ps"] * 1e-12 \
+            or not -3 * bench_period < figures["inj_in_a_ps"] * 1e-12 < figures["window_a_ps"] * 1e-12 \
             or abs(figures["window_a_ps"] * 1e-12 - 2 * bench_period) > 100e-12:
         raise ParameterError(f"{workdir}: windows not in place "
                              f"(A {figures['window_a_ps']:.0f} ps, injection {figures['inj_in_a_ps']:.0f} ps into A)")

@@ -191,14 +191,18 @@ aout [q2 q2b q4 q4b q8 q8b q16 q16b] [d2p d2n d4p d4n d8p d8n d16p d16n] bhv_cml
 * released the divider. clk78 sampled at c = 12 marks the next injection as
 * even. Window A covers counts 15 and 0, window B counts 7 and 8, each retimed
 * on the rising ring edge.
-.subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
-* The loop logic of the reference loop reads neither the divider state nor the lock phase.
+.subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep rst ibias en en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn vdda vddd vss
+* The loop logic of the reference loop reads neither the divider state, the lock
+* phase nor slip. With the select low the divider takes the ring clock as it is.
 rstate0 divstate0 vss 1meg
 rstate1 divstate1 vss 1meg
 rstate2 divstate2 vss 1meg
 rstate3 divstate3 vss 1meg
 rphase lock_phase vss 1meg
+rslip slip vss 1meg
+edivp divckp vss ckp vss 1
+edivn divckn vss ckn vss 1
 xpin ibias vss bhv_bias_pin
 xc2 d2p d2n c2 vddd vss bhv_cml_in
 xc4 d4p d4n c4 vddd vss bhv_cml_in

@@ -29,21 +29,24 @@ vrst rstsrc 0 pwl(0 {vddd} {trst} {vddd} {trst+40p} 0)
 varm armsrc 0 {arm*vddd}
 vsw swsrc 0 pwl(0 0 {tswallow} 0 {tswallow+40p} {vddd})
 vinj injsrc 0 pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
-vden den 0 {vddd}
+* en_level 0 puts the divider and its enable load in standby.
+vden den 0 {en_level*vddd}
 xbrst rst rstsrc vddd 0 sg13g2_buf_2
 xbarm arm armsrc vddd 0 sg13g2_buf_2
 xbsw swallow swsrc vddd 0 sg13g2_buf_2
 xbinj injrep injsrc vddd 0 sg13g2_buf_4
 
 * DEVICE UNDER TEST
-* Zero-volt sources split the clock current between the divider and its enable load.
-vsdp ckp ckpdiv 0
-vsdn ckn ckndiv 0
+* The divider takes its clock from the enable generator's clock select. Zero-volt
+* sources give the ring clock's load on the enable generator and the select's
+* load on the divider.
 vsep ckp ckpen 0
 vsen ckn cknen 0
+vsdp divckp ckpdiv 0
+vsdn divckn ckndiv 0
 xdut ckpdiv ckndiv swallow rst arm injrep ibias den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
-xload d2p d2n d4p d4n d8p d8n d16p d16n ckpen cknen clk78 injrep ibiasen den en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
+xload d2p d2n d4p d4n d8p d8n d16p d16n ckpen cknen clk78 injrep rst ibiasen den en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn vdden vddd 0 enable
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
 vclk78 clk78 0 0
 xtdca en_a 0 cparasitic c=10f
@@ -76,10 +79,13 @@ xtdcb en_b 0 cparasitic c=10f
 * The clock crosses upwards 22 ps after every multiple of 400 ps.
 .meas tran vbefore find v(ckp) at={tstop-2n+22p-100p}
 .meas tran vafter find v(ckp) at={tstop-2n+22p+100p}
-.meas tran qdiv integ i(vsdp) from={tstop-2n+22p-100p} to={tstop-2n+22p+100p}
 .meas tran qen integ i(vsep) from={tstop-2n+22p-100p} to={tstop-2n+22p+100p}
-.meas tran cin_divider_ff param='qdiv/(vafter-vbefore)*1e15'
 .meas tran cin_enable_ff param='qen/(vafter-vbefore)*1e15'
+* The select crosses a few tens of ps after the ring clock, in either sense.
+.meas tran dbefore find v(divckp) at={tstop-2n+22p-100p}
+.meas tran dafter find v(divckp) at={tstop-2n+22p+150p}
+.meas tran qdiv integ i(vsdp) from={tstop-2n+22p-100p} to={tstop-2n+22p+150p}
+.meas tran cin_divider_ff param='qdiv/(dafter-dbefore)*1e15'
 .meas tran d2high max v(d2p) from={tstop-6.4n} to={tstop}
 .meas tran d2low min v(d2p) from={tstop-6.4n} to={tstop}
 .meas tran d16high max v(d16p) from={tstop-12.8n} to={tstop}

@@ -28,7 +28,10 @@ xwckn ckn 0 cparasitic c=20f
 vrst rstsrc 0 pwl(0 {vddd} {trst} {vddd} {trst+40p} 0)
 varm armsrc 0 {vddd}
 vsw swsrc 0 pulse(0 {vddd} {tswallow} 40p 40p 1.6n 3.2n)
-vinj injsrc 0 pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
+* A pulse 2 ns ahead of the first sets the lock phase before the release, as the
+* injections before the release do in the loop.
+vinj injsrc injprime pulse(0 {vddd} {tinj} 30p 30p 120p 6.4n)
+vprime injprime 0 pulse(0 {vddd} {tinj-2n} 30p 30p 120p 1)
 vclk clksrc 0 pulse(0 {vddd} {tinj+6.0n+1n} 50p 50p 6.35n 12.8n)
 vden den 0 {vddd}
 xbrst rst rstsrc vddd 0 sg13g2_buf_2
@@ -40,9 +43,9 @@ xbclk clk78 clksrc vddd 0 sg13g2_buf_4
 * DIVIDER AND ENABLE
 ibiasdiv vdrive ibiasdiv pwl(0 0 1n 0 1.5n 100u)
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
-xdiv ckp ckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
-xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
+xdiv divckp divckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
+xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep rst ibiasen den en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn vdden vddd 0 enable
 
 * TDC INPUT LOAD
 * Two gated-ring enable gates on each window and 80 um of route.
@@ -66,6 +69,8 @@ xws1 divstate1 0 cparasitic c=10f
 xws2 divstate2 0 cparasitic c=10f
 xws3 divstate3 0 cparasitic c=10f
 xwp lock_phase 0 cparasitic c=10f
+xlslip lslip slip vddd vddd 0 sg13g2_nand2_1
+xwslip slip 0 cparasitic c=10f
 
 .option method=trap
 .tran 2p {tstop} 0 8p uic

@@ -39,9 +39,9 @@ xbclk clk78 clksrc vddd 0 sg13g2_buf_4
 * DIVIDER AND ENABLE
 ibiasdiv vdrive ibiasdiv pwl(0 0 1n 0 1.5n 100u)
 ibiasen vdrive ibiasen pwl(0 0 1n 0 1.5n 100u)
-xdiv ckp ckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
-xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibiasen den en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdden vddd 0 enable
+xdiv divckp divckn swallow rst arm injrep ibiasdiv den d2p d2n d4p d4n d8p d8n d16p d16n vdda vddd 0 divider
+xdut d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep rst ibiasen den en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn vdden vddd 0 enable
 
 * TDC AND LOGIC LOAD
 xla1 tdca1 en_a vddd vddd 0 sg13g2_nand2_1
@@ -53,6 +53,8 @@ xwb en_b 0 cparasitic c=10f
 xwd divclk 0 cparasitic c=10f
 xlp lp lock_phase vddd vddd 0 sg13g2_nand2_1
 xwp lock_phase 0 cparasitic c=10f
+xlslip lslip slip vddd vddd 0 sg13g2_nand2_1
+xwslip slip 0 cparasitic c=10f
 xws0 divstate0 0 cparasitic c=10f
 xws1 divstate1 0 cparasitic c=10f
 xws2 divstate2 0 cparasitic c=10f
@@ -73,5 +75,8 @@ wrdata waves.txt ring v(injrep) v(divclk) v(en_a) v(en_b) v(endet) v(lock_phase)
 + v(divstate0) v(divstate1) v(divstate2) v(divstate3)
 + v(smp0) v(smp1) v(q00) v(q01) v(q02) v(q03) v(q10) v(q11) v(q12) v(q13) i(vdden)
 + v(xdut.g0p)-v(xdut.g0n) v(xdut.g1p)-v(xdut.g1n) v(xdut.g2p)-v(xdut.g2n) v(xdut.d16pd)-v(xdut.d16nd)
++ v(xdut.wrp)-v(xdut.wrn) v(xdut.slotp)-v(xdut.slotn) v(xdut.injcpl)-v(xdut.injcnl)
++ v(xdut.detcpl)-v(xdut.detcnl) v(xdiv.runp)-v(xdiv.runn) v(divckp)-v(divckn) v(clk78)
++ v(xdiv.runsp)-v(xdiv.runsn) v(xdiv.gatep)-v(xdiv.gaten) v(d2p)-v(d2n) v(slip)
 .endc
 .end

@@ -46,5 +46,6 @@ wrdata loop.txt v(ref) v(refclk) ring v(vtune) codeval corr v(en_a) v(en_b) v(in
 + i(vd_bias) i(vd_refrx) i(vd_ring) i(vd_buf) i(vd_pg) i(vd_div) i(vd_en) i(vd_tdc) i(vd_dac)
 + v(capa0) v(capa1) v(capa2) v(capa3) v(capa4) v(capa5) v(capa6) v(capa7) v(capa8) v(capa9)
 + v(capb0) v(capb1) v(capb2) v(capb3) v(capb4) v(capb5) v(capb6) v(capb7) v(capb8) v(capb9)
++ v(rst) v(slip) v(lock_phase)
 .endc
 .end

@@ -49,8 +49,9 @@ xrefrx ref refclk d_refrx 0 refrx
 xring band0 band1 band2 band3 band4 band5 vtune inj_b ib_ring en_core s0p s0n s1p s1n s2p s2n s3p s3n a_ring d_ring 0 ring
 xphasebuf s0p s0n s1p s1n s2p s2n s3p s3n ib_buf en_core ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 a_buf d_buf 0 phasebuf
 xpulsegen refclk pw0 pw1 inj_en ib_pg en inj_b injrep a_pg d_pg 0 pulsegen
-xdivider ph0 ph4 swallow rst arm injrep ib_div en_core d2p d2n d4p d4n d8p d8n d16p d16n a_div d_div 0 divider
-xenable d2p d2n d4p d4n d8p d8n d16p d16n ph0 ph4 clk78 injrep ib_en en_core en_a en_b divclk endet divstate0 divstate1 divstate2 divstate3 lock_phase a_en d_en 0 enable
+xdivider divckp divckn swallow rst arm injrep ib_div en_core d2p d2n d4p d4n d8p d8n d16p d16n a_div d_div 0 divider
+xenable d2p d2n d4p d4n d8p d8n d16p d16n ph0 ph4 clk78 injrep rst ib_en en_core en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn a_en d_en 0 enable
 xtdc en_a en_b capa0 capa1 capa2 capa3 capa4 capa5 capa6 capa7 capa8 capa9
 + capb0 capb1 capb2 capb3 capb4 capb5 capb6 capb7 capb8 capb9 dith0 dith1 dith2 dith3 dith4 d_tdc 0 tdc
 xdac code0 code1 code2 code3 code4 code5 hold ib_dac en vtune a_dac d_dac 0 dac

@@ -69,24 +69,34 @@ xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u   $ tails off when disabled
 
 * RELEASE CONTROL
 * A NOR latch catches the injrep pulse, because a 100 ps pulse is too short to
-* clock a kit flop at the slow corner and a latch sets in two gate delays.
+* clock a kit flop at the slow corner and a latch sets in two gate delays. With
+* arm low the latch is held set, so the reset lets go as rst falls.
+xinvarm armb arm vddd vss sg13g2_inv_1
 xfired fired rst firedb vddd vss sg13g2_nor2_1
-xfiredb firedb injrep fired vddd vss sg13g2_nor2_1
-xholdb holdb arm firedb rst vddd vss sg13g2_a21oi_1
-xinvhold hold holdb vddd vss sg13g2_inv_2
-xinvrun holdc holdb vddd vss sg13g2_inv_1   $ unloaded copy for the converter
+xfiredb firedb injrep armb fired vddd vss sg13g2_nor3_1
+* The clamps are released with en low, so standby draws nothing through them from any state.
+xnorhold hold fired enb vddd vss sg13g2_nor2_2
 xinvsw swallowb swallow vddd vss sg13g2_inv_1
 
+* RELEASE REQUEST
+* injrep raises the request through one gate and the latch keeps it, so the
+* request follows the injrep rise by one gate and the converter. Through the
+* latch it came 140 ps later at ss and met the clock edge that takes it.
+xinvrst rstb rst vddd vss sg13g2_inv_1
+xrunq runq injrep rstb fired vddd vss sg13g2_a21o_1
+xrunqb runqb injrep rstb fired vddd vss sg13g2_a21oi_1
+
 * CMOS INPUTS
-xrunin holdb holdc runp runn en vdda vss divider_entry
+xrunin runq runqb runp runn en vdda vss divider_entry
 xswin swallow swallowb swp swn en vdda vss divider_entry
 
 * RING CLOCK TO LOWER LEVEL
 xckl ckp ckn ckpl cknl ibias vdda vss divider_follower
 
 * RUN SYNCHRONISER
-* Sampled on the rising ring edge. At tt the release path then lands the sample
-* between the two ring phases at which the injection can lock.
+* Sampled on the rising clock edge. The clock is the enable generator's select,
+* which rises half a period after the crossing at the lock point, and the request
+* arrives between that edge and the one before at every corner and width code.
 xrunm runp runn cknl ckpl runmp runmn ibias vdda vss divider_latch
 xruns runmp runmn ckpl cknl runsp runsn ibias vdda vss divider_latch
 
@@ -118,14 +128,14 @@ xcs1 d2n hold vss divider_clamp lclamp=6.97u
 xc2 d2p d2n c2pl c2nl ibias vdda vss divider_follower
 xm2 d4n d4p c2pl c2nl m2p m2n ibias vdda vss divider_latch
 xs2 m2p m2n c2nl c2pl d4p d4n ibias vdda vss divider_latch
-xcm2 m2p hold vss divider_clamp
-xcs2 d4n hold vss divider_clamp
+xcm2 m2n hold vss divider_clamp
+xcs2 d4p hold vss divider_clamp
 
 * STAGE 3
 xc3 d4p d4n c3pl c3nl ibias vdda vss divider_follower
 xm3 d8n d8p c3pl c3nl m3p m3n ibias vdda vss divider_latch
 xs3 m3p m3n c3nl c3pl d8p d8n ibias vdda vss divider_latch
-xcm3 m3p hold vss divider_clamp
+xcm3 m3n hold vss divider_clamp
 xcs3 d8n hold vss divider_clamp
 
 * STAGE 4

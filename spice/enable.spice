@@ -28,14 +28,30 @@ xre emitter vss vss rppd w=0.5u l=3.12u
 .ends enable_and
 
 * LEVEL SHIFT
-.subckt enable_follower ip in op on nb vdda vss
+.subckt enable_follower ip in op on nb vdda vss lsink=7.66u
 xqp vdda ip op vss npn13G2 Nx=1
 xqn vdda in on vss npn13G2 Nx=1
 xsp op nb ep vss npn13G2 Nx=1
 xsn on nb en vss npn13G2 Nx=1
-xrp ep vss vss rppd w=0.5u l=7.66u
-xrn en vss vss rppd w=0.5u l=7.66u
+xrp ep vss vss rppd w=0.5u l={lsink}   $ 50 uA with 7.66u, 100 uA with 3.12u
+xrn en vss vss rppd w=0.5u l={lsink}
 .ends enable_follower
+
+* CLOCK SELECT
+* q = c xor s. The ring clock drives the upper quad and the held select, one
+* follower down, picks the pair. The output drives the divider's clock input.
+.subckt enable_select cp cn sp sn qp qn nb vdda vss
+xrp vdda qp vss rppd w=0.5u l=2.64u   $ 1.75 kohm for 350 mV at 200 uA
+xrn vdda qn vss rppd w=0.5u l=2.64u
+xq1 qn cp keep vss npn13G2 Nx=1   $ 200 uA halves the charge that ph0/ph4 must move
+xq2 qp cn keep vss npn13G2 Nx=1
+xq3 qp cp invert vss npn13G2 Nx=1
+xq4 qn cn invert vss npn13G2 Nx=1
+xq5 keep sn tail vss npn13G2 Nx=1   $ static after the release, so its speed does not matter
+xq6 invert sp tail vss npn13G2 Nx=1
+xqt tail nb emitter vss npn13G2 Nx=2   $ two copies of the 100 uA reference
+xre emitter vss vss rppd w=1u l=3.12u
+.ends enable_select
 
 * CMOS TO CML
 * The pair switches between full-swing complementary inputs, so a resistor tail
@@ -73,8 +89,8 @@ xinv1 ampb amp vddd vss sg13g2_inv_1
 xinv2 out ampb vddd vss sg13g2_inv_2
 .ends enable_exit
 
-.subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep ibias en en_a en_b divclk endet
-+ divstate0 divstate1 divstate2 divstate3 lock_phase vdda vddd vss
+.subckt enable d2p d2n d4p d4n d8p d8n d16p d16n ckp ckn clk78 injrep rst ibias en en_a en_b divclk endet
++ divstate0 divstate1 divstate2 divstate3 lock_phase slip divckp divckn vdda vddd vss
 
 * BIAS
 xqref ibias ibias eref vss npn13G2 Nx=1
@@ -82,16 +98,42 @@ xrref eref vss vss rppd w=0.5u l=3.12u
 xinven enb en vddd vss sg13g2_inv_1
 xmoff ibias enb vss vss sg13_lv_nmos w=1u l=0.13u
 
+* RING CLOCK SELECT
+* The clock is inverted while the held select is high, so the divider and
+* every retiming latch here meet the injection at the same clock phase at
+* both lock points. The lock-phase sample itself takes the ring clock.
+* The select follows lock_phase only while rst holds the divider and keeps
+* the last sample once rst falls. A change on a running divider would put a
+* runt on its clock and add half a count, so it is reported on slip instead.
+* The select is cleared while rst is high until an injection has come in the
+* same reset, so a reset that falls before any injection leaves it low instead
+* of at the sample flop's power-up state, and a ring at the other phase then
+* sets slip. The clear is released through rstb as rst falls, well before seen
+* clears, and it stays off the data path, which must pass a lock phase sampled
+* 0.8 ns before the release at ss.
+xrstinv rstb rst vddd vss sg13g2_inv_1
+xseenrst seenrst rst en vddd vss sg13g2_and2_1
+xseen seen seenb detor vddd seenrst vddd vss sg13g2_dfrbp_1
+xheldrst heldrstb rstb seen vddd vss sg13g2_or2_1
+xheld held lock_phase rst heldrstb vddd vss sg13g2_dlhrq_1
+xheldinv heldb held vddd vss sg13g2_inv_1
+xheldin held heldb heldp heldn en vdda vss enable_entry
+xheldl heldp heldn heldpl heldnl ibias vdda vss enable_follower
+xsel ckp ckn heldpl heldnl divckp divckn ibias vdda vss enable_select
+xwsp divckp vss cparasitic c=4f   $ 30 um to the divider
+xwsn divckn vss cparasitic c=4f
+
 * WINDOW DECODE
-xckl ckp ckn ckpl cknl ibias vdda vss enable_follower
+xckl divckp divckn ckpl cknl ibias vdda vss enable_follower
 xd8l d8p d8n d8pl d8nl ibias vdda vss enable_follower
 xwin d4p d4n d8nl d8pl winp winn ibias vdda vss enable_and
 
 * RETIMING
-* Sampled on the falling ring edge, 400 ps after the divider state changes.
+* Sampled on the falling clock edge, 400 ps after the divider state changes.
 xwm winp winn ckpl cknl wmp wmn ibias vdda vss enable_latch
 xws wmp wmn cknl ckpl wsp wsn ibias vdda vss enable_latch
-* A third latch delays both windows by half a ring period to centre the injection in A.
+* A third latch delays both windows by half a ring period, which opens A's ring
+* interval 200 ps before the lock crossing from the reset state 5.
 xwd wsp wsn ckpl cknl wrp wrn ibias vdda vss enable_latch
 
 * GRAY STATE
@@ -138,7 +180,7 @@ xinjg injg injb vddd vss sg13g2_inv_1
 xinjgb injgb injt vddd vss sg13g2_inv_1
 xinjin injg injgb injcp injcn en vdda vss enable_entry
 xcinj injcp injcn cap_cmim w=2.3u l=2.3u   $ 8 fF, moves the sample later at every corner
-xinjl injcp injcn injcpl injcnl ibias vdda vss enable_follower
+xinjl injcp injcn injcpl injcnl ibias vdda vss enable_follower lsink=3.12u   $ 100 uA, two flops on this clock
 * The master tracks the ring clock while injrep is high and holds as it falls.
 xpm ckp ckn injcpl injcnl pmp pmn ibias vdda vss enable_latch lload=4u
 xps pmp pmn injcnl injcpl psp psn ibias vdda vss enable_latch
@@ -156,8 +198,10 @@ xst3 divstate3 d16 vddd vss sg13g2_buf_2
 xd16b d16b d16 vddd vss sg13g2_inv_1
 
 * EVEN CYCLE
-* clk78 is sampled where the retimed d16 enters the level of window A, about 2.4 ring periods ahead of it.
-xeven even evenb d16b clk78 en vddd vss sg13g2_dfrbp_1
+* clk78 is sampled where the retimed d16 rises, about halfway between two clk78
+* edges, and carried to the fall of d16 that leads into window A.
+xearly early earlyb d16 clk78 en vddd vss sg13g2_dfrbp_1
+xeven even evenb d16b early en vddd vss sg13g2_dfrbp_1
 xsela sela even d16b vddd vss sg13g2_and2_1
 xselb selb even d16 vddd vss sg13g2_and2_1
 
@@ -167,10 +211,37 @@ xena en_a window sela vddd vss sg13g2_and2_2
 xenb en_b window selb vddd vss sg13g2_and2_2
 
 * INJECTION DETECT
-xdetmux detnext endet en_a even vddd vss sg13g2_mux2_1
-* The injrep pulse is stretched before it clocks the flop, because a 100 ps
-* clock pulse is too short for the kit flop at the slow corner.
-xinjdly injdly injrep vddd vss sg13g2_dlygate4sd3_1
-xinjclk injclk injrep injdly vddd vss sg13g2_or2_1
-xdet endet detb injclk detnext en vddd vss sg13g2_dfrbp_1
+* The slot is the window half a ring period ahead of its delay latch, in the
+* half of the divider cycle where d16 is low, so it reads A's ring interval
+* 200 ps early. It is sampled 215 to 464 ps after the injrep fall, which
+* reads A's interval near the end of the injection's step. The sample clock is
+* injrep stretched by a buffer chain, so a narrow pulse keeps its full swing.
+xs3l s3p s3n s3pl s3nl ibias vdda vss enable_follower
+xslot wsp wsn s3nl s3pl slotp slotn ibias vdda vss enable_and
+xdetb1 detb1 injrep vddd vss sg13g2_buf_1
+xdetb2 detb2 detb1 vddd vss sg13g2_buf_1
+xdetb3 detb3 detb2 vddd vss sg13g2_buf_1
+xdetor detor detb1 detb3 vddd vss sg13g2_or2_1
+xdetnor detnor detb1 detb3 vddd vss sg13g2_nor2_1
+xdetin detor detnor detcp detcn en vdda vss enable_entry
+xdetl detcp detcn detcpl detcnl ibias vdda vss enable_follower
+xdm slotp slotn detcpl detcnl dmp dmn ibias vdda vss enable_latch
+xds dmp dmn detcnl detcpl dsp dsn ibias vdda vss enable_latch
+* The late sample alone also reads a window one ring period late as high. The
+* window itself is sampled on the lock-phase clock too, 65 to 130 ps after the
+* injrep fall, where A has been open for about 200 ps and a late A opens 200 ps
+* later, and endet is high only where both read high.
+xem wrp wrn injcpl injcnl emp emn ibias vdda vss enable_latch
+xes emp emn injcnl injcpl esp esn ibias vdda vss enable_latch
+xesl esp esn espl esnl ibias vdda vss enable_follower
+xboth dsp dsn espl esnl bothp bothn ibias vdda vss enable_and
+xdexit bothp bothn endet ibias en vdda vddd vss enable_exit
+
+* SLIP
+* Set at the next injrep by any lock-phase sample that differs from the held
+* select, and kept until rst, so a phase that flips and flips back between two
+* reads of the logic is still seen.
+xslipx differs lock_phase held vddd vss sg13g2_xor2_1
+xslipor slipnext differs slip vddd vss sg13g2_or2_1
+xslipq slip slipb detor slipnext rstb vddd vss sg13g2_dfrbp_1
 .ends enable

@@ -215,6 +215,25 @@ def test_ring_clock_crossings_and_runt():
     assert np.interp(2.175 * NS, t, v) == 0
 
 
+def test_ring_clock_hop_delays_every_later_crossing_by_half_a_period():
+    t, v = np.array(enable.ring_points(4 * NS, hop=1.0 * NS)).T
+    rising = crossings(t, v, 0.0, rising=True)
+    falling = crossings(t, v, 0.0, rising=False)
+    assert rising[:4] == pytest.approx([15 * PS, 415 * PS, 815 * PS, 1415 * PS])
+    assert falling[2:4] == pytest.approx([1215 * PS, 1615 * PS])
+    assert np.min(np.diff(np.sort(np.concatenate([rising, falling])))) == pytest.approx(200 * PS)
+
+
+def test_shortest_half_of_a_clock_with_a_runt():
+    t = np.linspace(0, 4 * NS, 40001)
+    clock = np.sin(2 * np.pi * t / PERIOD)
+    assert enable.shortest_half(t, clock, 0.5 * NS) == pytest.approx(200 * PS, abs=0.5 * PS)
+    clock[(t > 2.05 * NS) & (t < 2.09 * NS)] *= -1
+    assert enable.shortest_half(t, clock, 0.5 * NS) < 50 * PS
+    with pytest.raises(enable.EnableError):
+        enable.shortest_half(t, clock, 3.9 * NS)
+
+
 def test_stimulus_places_every_sample_and_sweep_phase():
     table = enable.cases()
     text = enable.samplers(table["fall"]["samples"])
@@ -316,7 +335,7 @@ def sweep_results(delay, unresolved=0):
     for k in range(unresolved):
         levels[3 + 2 * k] = None
     sweep = {"injrep_falls": falls, "ring_rises": rises, "phase_reads": levels,
-             "offsets": [], "errors": [], "skew": None, "retime": {}}
+             "offsets": [], "errors": [], "skew": None, "retime": {}, "slip": 1}
     return {"sweep": sweep}, table
 
 
@@ -324,6 +343,7 @@ def test_summary_margin_of_each_code():
     results, table = sweep_results(80 * PS)
     figures = enable.summarise(results, table, "tt")
     assert figures["lock_phase_sample0_ps"] == pytest.approx(80, abs=6.3)
+    assert figures["slip_sweep"] == 1
     expected = {code: min(abs(80 - point) % 200, 200 - abs(80 - point) % 200)
                 for code, point in enable.LOCK_POINTS_PS["tt"].items()}
     for code, margin in expected.items():
@@ -347,3 +367,137 @@ def test_runt_case_without_its_clean_case_fails():
     runt = {"offsets": [], "errors": [], "skew": None, "retime": {}, "phase_reads": [0] * 5}
     with pytest.raises(enable.EnableError):
         enable.summarise({"fall_runt": runt}, table, "tt")
+
+
+# WINDOW PLACEMENT
+
+def test_lock_crossing_is_the_last_before_the_sample():
+    ring_edges = np.arange(30) * PERIOD / 2 + 22 * PS
+    fall = 10 * PERIOD / 2 + 22 * PS - 30 * PS          # a crossing 30 ps after the fall
+    assert enable.lock_crossing(ring_edges, fall) == pytest.approx(fall + 30 * PS)
+    fall = 10 * PERIOD / 2 + 22 * PS - 150 * PS         # 150 ps after: the one before serves
+    assert enable.lock_crossing(ring_edges, fall) == pytest.approx(fall - 50 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.lock_crossing(ring_edges, -1 * NS)
+
+
+def test_window_interval_takes_the_crossings_ahead_of_its_edges():
+    ring_edges = np.arange(60) * PERIOD / 2
+    fall = 10 * NS
+    # window edges 95 ps after the crossings 200 ps before and 600 ps after the fall,
+    # and the B window eight periods later
+    rises = [fall - 200 * PS + 95 * PS, fall + 8 * PERIOD - 200 * PS + 95 * PS]
+    falls = [fall + 600 * PS + 95 * PS, fall + 8 * PERIOD + 600 * PS + 95 * PS]
+    start, end = enable.window_interval(ring_edges, rises, falls, fall)
+    assert start == pytest.approx(fall - 200 * PS) and end == pytest.approx(fall + 600 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.window_interval(ring_edges, [], falls, fall)
+    with pytest.raises(enable.EnableError):
+        enable.window_interval(ring_edges, rises[:1], [], fall)
+
+
+def test_switch_times_of_a_code():
+    close, release, width, point = enable.switch_times("tt", 0, 23.7 * PS)
+    assert release == pytest.approx((21 - 23.7) * PS)
+    assert close == pytest.approx((21 - 23.7 - 115) * PS)
+    assert width == pytest.approx((115 - 21 + 26) * PS)
+    assert point == pytest.approx(23.7 * PS)
+    # a lock crossing after the sample is taken half a period earlier
+    assert enable.switch_times("ss", 3, 141.8 * PS)[3] == pytest.approx(-58.2 * PS)
+
+
+def bench_placement():
+    return {"point": 0.0, "width": 120 * PS, "start": -200 * PS, "end": 600 * PS,
+            "arrival": 0.0, "taken": 200 * PS, "previous": -200 * PS,
+            "sample": 250 * PS, "slot_fall": 400 * PS, "early": 90 * PS, "opened": -120 * PS}
+
+
+def test_code_margins_known_answer():
+    margins = enable.code_margins("tt", bench_placement())
+    assert sorted(margins) == [0, 1, 2]
+    pw0 = margins[0]
+    assert pw0["close"] == pytest.approx((200 + 21 - 23.7 - 115) * PS)
+    assert pw0["settled"] == pytest.approx((600 - 21 + 23.7 - 400) * PS)
+    # the bench's pulse is 120 ps wide against 120 ps for pw 0, and its lock crossing 23.7 ps earlier
+    assert pw0["release_setup"] == pytest.approx((200 + 23.7) * PS)
+    assert pw0["release_hold"] == pytest.approx((200 - 23.7) * PS)
+    assert pw0["endet_late"] == pytest.approx((400 - 250 + 23.7) * PS)
+    assert pw0["endet_early"] == pytest.approx((250 - 23.7) * PS)
+    # the early sample moves with the injection, the window's rise with the ring
+    assert pw0["endet_open"] == pytest.approx((90 - 23.7 + 120) * PS)
+    assert pw0["endet_next"] == pytest.approx((-120 + 400 - 90 + 23.7) * PS)
+    assert pw0["release"] == pytest.approx((200 + 21 - 23.7) * PS)
+    # a wider code closes the switch earlier
+    assert margins[2]["close"] < margins[1]["close"] < pw0["close"]
+    with pytest.raises(enable.EnableError):
+        enable.code_margins("nokit", bench_placement())
+
+
+def test_placement_figures_take_the_worse_lock_point_in_either_order():
+    early = dict(bench_placement(), start=-190 * PS)
+    late = dict(bench_placement(), start=-230 * PS)
+
+    def result(placed):
+        rows = [{key: placed[key] for key in ("point", "width", "start", "end", "sample", "slot_fall",
+                                              "early", "opened")}] * 2
+        release = {key: placed[key] for key in ("arrival", "taken", "previous")}
+        return {"placements": rows, "release": dict(release, delay=150 * PS), "parity": 0, "even_margin": 2 * NS}
+
+    for first, second in ((early, late), (late, early)):
+        figures = enable.placement_figures({"fall": result(first), "rise": result(second)}, "tt")
+        assert figures["close_margin_pw0_ps"] == pytest.approx(200 + 21 - 23.7 - 115 - 10, abs=0.01)
+        assert figures["close_margin_ps"] == pytest.approx(200 + 21 + 10.6 - 184 - 10, abs=0.01)
+        assert figures["window_parity_errors"] == 0
+        assert figures["fall_release_margin_ps"] != figures["rise_release_margin_ps"]
+        assert min(figures["fall_release_margin_ps"], figures["rise_release_margin_ps"]) \
+            == pytest.approx(figures["release_margin_ps"])
+
+
+def test_window_that_moves_between_injections_fails():
+    rows = [dict(bench_placement()), dict(bench_placement(), start=-600 * PS)]
+    rows = [{key: row[key] for key in ("point", "width", "start", "end", "sample", "slot_fall", "early", "opened")}
+            for row in rows]
+    result = {"placements": rows, "release": {"arrival": 0, "taken": 0, "previous": 0, "delay": 0}}
+    with pytest.raises(enable.EnableError):
+        enable.case_placement(result, "fall")
+    with pytest.raises(enable.EnableError):
+        enable.case_placement({"placements": [], "release": {}}, "fall")
+
+
+def test_window_parity_counts_missing_and_extra_windows():
+    t = np.linspace(0, 40 * NS, 40001)
+    falls = [10 * NS, 16.4 * NS, 22.8 * NS, 29.2 * NS]
+    opens = [10.3 * NS, 11.1 * NS, 22.8 * NS + 300 * PS, 23.6 * NS]    # windows at the first and third
+    en_a = square(t, opens)
+    assert enable.window_parity(t, en_a, falls, [True, False, True, False], SUPPLY) == 0
+    assert enable.window_parity(t, en_a, falls, [False, True, False, True], SUPPLY) == 4
+    assert enable.window_parity(t, en_a, falls, [True, False, True, True], SUPPLY) == 1
+
+
+def test_clock_sample_margin_is_the_nearest_data_edge():
+    t = np.linspace(0, 20 * NS, 20001)
+    clock = square(t, [5 * NS, 6 * NS, 11.4 * NS, 12.4 * NS])
+    data = square(t, [7 * NS, 13.4 * NS])
+    assert enable.clock_sample_margin(t, clock, data, 1 * NS, SUPPLY) == pytest.approx(2 * NS, abs=5 * PS)
+    data = square(t, [4.7 * NS, 13.4 * NS])
+    assert enable.clock_sample_margin(t, clock, data, 1 * NS, SUPPLY) == pytest.approx(0.3 * NS, abs=5 * PS)
+    with pytest.raises(enable.EnableError):
+        enable.clock_sample_margin(t, clock, data, 15 * NS, SUPPLY)
+
+
+def test_wider_bench_pulse_keeps_its_end():
+    case = dict(enable.cases(["fall"])["fall"])
+    ends = []
+    for width in (150 * PS, 192 * PS):
+        case["width"] = width
+        text = enable.stimulus(case)
+        rows = text[text.index("vinj"):].split("\n+")
+        words = " ".join(rows).replace("vinj injsrc 0 pwl(", "").split(")")[0].split()
+        times = [float(word) for word in words[0::2]]
+        levels = [word for word in words[1::2]]
+        rises = [times[k] for k in range(1, len(times)) if levels[k] == "{1*vddd}" and levels[k - 1] == "{0*vddd}"]
+        falls = [times[k] for k in range(1, len(times)) if levels[k] == "{0*vddd}" and levels[k - 1] == "{1*vddd}"]
+        first = [k for k, rise in enumerate(rises) if rise > enable.TRST][0]
+        assert falls[first] - rises[first] == pytest.approx(width, abs=0.1 * PS)
+        ends.append(falls[first])
+    assert ends[0] == pytest.approx(ends[1], abs=0.1 * PS)

@@ -106,7 +106,7 @@ def test_waveforms_keeps_the_last_row_of_a_repeated_time(tmp_path):
     time, wave = loop.waveforms(path)
     assert time.tolist() == [0.0, 1e-9, 3e-9]
     assert wave["v(ref)"].tolist() == [0.1, 0.7, 0.4]
-    assert wave["v(capb9)"].tolist() == [float(len(loop.COLUMNS) - 1)] * 3
+    assert wave[loop.COLUMNS[-1]].tolist() == [float(len(loop.COLUMNS) - 1)] * 3
 
 
 def test_waveforms_rejects_a_time_that_runs_back(tmp_path):
@@ -623,3 +623,25 @@ def test_worst_spur_takes_the_highest_in_either_order():
 def test_worst_spur_refuses_a_missing_run(spurs):
     with pytest.raises(loop.LoopError):
         loop.worst_spur(spurs)
+
+
+def release_wave(release_at, injections):
+    time = np.arange(0.0, 40e-9, 5e-12)
+    wave = {name: np.zeros_like(time) for name in loop.COLUMNS}
+    wave["v(rst)"] = np.where(time < release_at, 1.2, 0.0)
+    for start in injections:
+        wave["v(injrep)"][(time >= start) & (time < start + 120e-12)] = 1.2
+    return time, wave
+
+
+def test_release_margins_known_answer():
+    time, wave = release_wave(12.0e-9, [2.0e-9, 8.4e-9, 14.8e-9, 21.2e-9])
+    figures = loop.release_margins(time, wave, 1.2, 1e-9)
+    assert figures["release_after_injection_ns"] == pytest.approx(3.6, abs=0.01)
+    assert figures["release_before_injection_ns"] == pytest.approx(2.8, abs=0.01)
+
+
+def test_release_before_any_injection_fails():
+    time, wave = release_wave(5.0e-9, [8.4e-9, 14.8e-9])
+    with pytest.raises(loop.LoopError, match="both sides"):
+        loop.release_margins(time, wave, 1.2, 1e-9)
