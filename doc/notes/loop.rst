@@ -870,18 +870,19 @@ signoff/aalu_relock.toml loop --corner tt,ss,ff -j 3`` on the schematic.
      - 0.33 ns
      - 1.30 ns
 
-- Every run that locked at lock point 1 held the step in A and read D of
-  the right sign, and its code moved towards the null. With the fixed edge
-  of the design the same runs at tt and ff read the wrong sign.
-- At lock point 0 the ss runs held only half of the step, because A's ring
-  interval opens after the step has begun there, and the ss run off the null
-  read zero in every frame, as in the design.
+- The tracking runs at lock point 1 held the whole step in A, and the runs
+  off the null there read D of the right sign and moved the code towards
+  the null. With the fixed edge of the design the runs off the null at lock
+  point 1 (tt and ff) read the wrong sign.
+- At lock point 0 the ss fast tracking run held only half of the step,
+  because A's ring interval opens after the step has begun there, and the
+  ss run off the null read zero in every frame, as in the design.
 - No run settled in its 116.7 ns, so the spur off the null still misses at
   every corner that ran.
 - The ss main run's lock drift misses the row that the design meets
   (1.76 ps). Over its judged cycles the delay moves by 1.2 to 1.9 ps with
-  its sign changing from one reference cycle to the next, so a disturbance
-  that follows the frame drives it. The ff drift rose from 1.38 to 1.93 ps.
+  its sign changing from one reference cycle to the next, so something that
+  differs between the even and the odd cycle drives it. The ff drift rose from 1.38 to 1.93 ps.
   The cause in the select is not found.
 - The tt fast tracking run stopped at every start setting at codes 41 to
   43, and the slow run at codes 18 and 19, with "Timestep too small" on
