@@ -434,21 +434,21 @@ measured jitter.
      - ss
      - ff
    * - Random jitter, 10 kHz to 78 MHz (estimate)
-     - 1.84 ps
-     - 2.06 ps
-     - 1.74 ps
+     - 1.81 ps
+     - 2.03 ps
+     - 1.71 ps
    * - of which ring, reference x16, DAC, TDC
-     - 1.67, 0.70, 0.07, 0.32 ps
-     - 1.91, 0.68, 0.07, 0.39 ps
-     - 1.48, 0.84, 0.07, 0.32 ps
+     - 1.67, 0.70, 0.07, 0.09 ps
+     - 1.91, 0.68, 0.07, 0.11 ps
+     - 1.48, 0.84, 0.07, 0.12 ps
    * - Cold-start lock, worse of the two sides (RTL around the model)
-     - 13.6 us
+     - 12.5 us
      - 13.0 us
      - 12.5 us
    * - Wake-up lock, 1% above and below (RTL around the model)
      - 1.66 us
-     - 1.66 us
-     - 1.66 us
+     - 1.81 us
+     - 1.73 us
    * - Width law, rms misfit of the correction fraction (tau at its bound)
      - 0.24
      - 0.07
@@ -465,14 +465,10 @@ null within 0.3%. It places window A by the lock phase, as an enable
 generator with a clock select would, which the transistor enable generator
 does not yet do (``signoff/pending``, model_window_place). The figures are
 from the model bench in a clean-clone ``bash .ci/run`` at each corner, on the
-schematic, with the enable generator of the design and a model whose TDC
-still carried its fraction of a count from one window to the next. The
-model's TDC now settles its stage at every stop and takes its resolution
-from the speed dither, as the transistor TDC does, and the model bench has
-not been run again, so the TDC share of the jitter above is that of the
-earlier model. The logic bench (``python3 -m benches.logic.run``, the RTL
-around the parameter sets stored in ``tests/cases``, model) misses none of
-its 46 cases with the new TDC, and its worst cold-start lock is 12.5, 13.0
-and 12.5 us at tt, ss and ff.
+schematic, with the enable generator of the design. The model's TDC settles
+its stage at every stop and takes its resolution from the speed dither, as
+the transistor TDC does. The logic bench (``python3 -m benches.logic.run``,
+the RTL around the parameter sets stored in ``tests/cases``, model) misses
+none of its 46 cases.
 
 .. image:: plots/phase_noise_tt.png

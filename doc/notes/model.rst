@@ -339,10 +339,10 @@ estimate.
      - 20 ps, 2
      - 0 ps, 1
      - 20 ps, 4
-   * - TDC stage delay
-     - 39.6 ps
-     - 55.4 ps
-     - 28.9 ps
+   * - TDC stage delay at dither code 0
+     - 44.4 ps
+     - 62.6 ps
+     - 32.2 ps
    * - DAC pole, DAC step
      - 3.39 MHz, 15.7 mV
      - 2.40 MHz, 15.7 mV
@@ -365,34 +365,29 @@ estimate.
      - 2.20 ps
      - 1.61 ps
    * - D error at lock, track gear bandwidth
-     - 0.97 counts, 10.3 kHz
-     - 0.70 counts, 6.4 kHz
-     - 0.93 counts, 15.5 kHz
+     - 0.20 counts, 9.1 kHz
+     - 0.26 counts, 5.6 kHz
+     - 0.30 counts, 13.9 kHz
    * - Random jitter estimate: ring, reference, DAC, TDC
-     - 1.67, 0.70, 0.07, 0.44 ps
-     - 1.91, 0.68, 0.07, 0.31 ps
-     - 1.48, 0.84, 0.07, 0.35 ps
+     - 1.67, 0.70, 0.07, 0.09 ps
+     - 1.91, 0.68, 0.07, 0.11 ps
+     - 1.48, 0.84, 0.07, 0.12 ps
    * - Random jitter estimate, total (specification: at most 4 ps)
-     - 1.86 ps
-     - 2.05 ps
-     - 1.74 ps
+     - 1.81 ps
+     - 2.03 ps
+     - 1.71 ps
    * - Cold-start lock, fast and slow placement (specification: at most 60 us)
      - 12.47 and 12.47 us
      - 13.02 and 12.47 us
-     - 12.47 and 12.49 us
+     - 12.47 and 12.47 us
    * - Wake-up lock, +1% and -1% (specification: at most 2 us)
      - 1.66 and 1.66 us
-     - 1.66 and 1.66 us
-     - 1.66 and 1.66 us
+     - 1.66 and 1.81 us
+     - 1.66 and 1.73 us
 
-The D error and the random jitter estimate come from the model bench run
-named above, made while the model's TDC still carried its fraction of a
-count from one window to the next. With the settled stage and the dither
-stepped once a frame, ``tdc_d_error`` at the null of each stored set gives
-0.21, 0.26 and 0.30 counts at tt, ss and ff (model). The model bench, and
-with it the jitter estimate, has not been run again. The injection in A
-(``injection_in_window``) and the lock times are from the stored sets with
-the settled-stage TDC, the lock times from the logic bench around them.
+The D error comes from the model's own TDC at the null, with the stage
+settled at every stop and the dither stepped once a frame, and the TDC's
+share of the jitter follows it.
 
 The sets fitted with 100 uA references, which the model used before, are
 kept here once for comparison (third model bench runs, same benches).
@@ -429,14 +424,14 @@ points near the fold. At ff the track code is pw 2, whose slope of 1.51 at
 the null lies just over the 1.5 that the track width allows, and no code
 meets both bounds there.
 
-Every wake-up locks in 1.66 us, and the 16 divider start states of the
-logic bench all put the injection 0.57 to 0.58 ring periods into A. With
+The wake-ups lock in 1.66 us but for the -1% ones at ss and ff, and the
+16 divider start states of the logic bench all put the injection 0.56 to
+0.59 ring periods into A. With
 the earlier window model (windows timed from one release phase), the same
 ss set gives 2.11 us for the +1% wake-up and 2.02 us for the -1% one.
 
-The sign-off model bench (``signoff sim signoff/aalu_relock.toml model
---corner NAME``, two processes, the fits and then the logic bench around
-the set it fitted) was run once at each corner after the sets were written.
+The sign-off model bench (the fits and then the logic bench around the set
+it fitted) gave the figures below in the clean-clone ``bash .ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -446,29 +441,27 @@ the set it fitted) was run once at each corner after the sets were written.
      - ss
      - ff
    * - ``cold_lock_us`` (worse of the two placements)
-     - 13.57
-     - 13.04
-     - 12.50
+     - 12.47
+     - 13.02
+     - 12.47
    * - ``wake_lock_us`` (worse of +1% and -1%)
      - 1.664
-     - 1.741
-     - 1.664
+     - 1.805
+     - 1.728
    * - ``rj_ps``
-     - 1.862
-     - 2.047
-     - 1.741
+     - 1.812
+     - 2.027
+     - 1.709
    * - ``lock_margin_ps`` (two-harmonic fit)
      - 72.92
      - 58.78
      - 82.12
    * - CPU of the whole bench
-     - 1197 s
-     - 1424 s
-     - 1901 s
+     - 1291 s
+     - 1420 s
+     - 1890 s
 
-Its sets equal the stored ones but for the ss TDC stage delay, 5 fs
-shorter, with which the ss +1% wake-up takes 12 reference cycles more
-(1.741 us).
+Its lock times equal those of the logic bench around the stored sets.
 
 At tt and ss the ring noise dominates the estimate. The free-running ring
 gathers about 1.9 to 2.2 ps of timing jitter every reference cycle, and the

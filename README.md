@@ -32,9 +32,9 @@ the delta-sigma accumulator and the filter voltage.
 | Reference spur, run preset at the null | at most -30 dBc | -38.5 dBc | -32.9 dBc | -31.8 dBc | loop bench, transistor deck, schematic (B) |
 | Model agreement, 15 ps reference step | at most 20% | 12.8% | 6.1% | 37.2% (unmet) | loop bench, transistor deck and model (B) |
 | Analog power | at most 70 mW | 57.9 mW | | | loop bench, transistor deck, schematic (B) |
-| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.84 ps | 2.06 ps | 1.74 ps | model bench, estimate from ISF and .noise (C) |
-| Cold-start lock | at most 60 us | 13.6 us | 13.0 us | 12.5 us | model bench, RTL around the model (C) |
-| Wake-up lock, 1% either side | at most 2 us | 1.66 us | 1.66 us | 1.66 us | model bench, RTL around the model (C) |
+| Random jitter, 10 kHz to 78 MHz | at most 4 ps (stretch 3 ps) | 1.81 ps | 2.03 ps | 1.71 ps | model bench, estimate from ISF and .noise (C) |
+| Cold-start lock | at most 60 us | 12.5 us | 13.0 us | 12.5 us | model bench, RTL around the model (C) |
+| Wake-up lock, 1% either side | at most 2 us | 1.66 us | 1.81 us | 1.73 us | model bench, RTL around the model (C) |
 | Logic bench failures | 0 | 0 of 46 | | | logic bench, RTL around the model (D) |
 | Outputs unknown after reset | 0 | 0 | | | logic bench, Icarus reset test (D) |
 
