@@ -360,9 +360,9 @@ The figures are from the loop bench in a clean-clone ``bash .ci/run``
      - 1.11 ns
      - 1.94 ns
    * - CPU time of the bench, wall time
-     - 3537 s, 1619 s
-     - 2576 s, 1226 s
-     - 4567 s, 1918 s
+     - 6228 s, 2899 s
+     - 4829 s, 2294 s
+     - 8048 s, 3514 s
 
 The spur meets -30 dBc only in the runs preset at the tracking null. Off
 the null the spur is failing at every corner, because the tracking loop has

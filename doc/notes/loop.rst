@@ -280,9 +280,9 @@ from the main run unless its row names another run.
      - 43.8 mW, 15.6 mW
      - 72.0 mW, 23.3 mW
    * - CPU time of the bench, wall time
-     - 3537 s, 1619 s
-     - 2576 s, 1226 s
-     - 4567 s, 1918 s
+     - 6228 s, 2899 s
+     - 4829 s, 2294 s
+     - 8048 s, 3514 s
 
 The main run starts in lock at the null and its logic runs the track gear
 from the first injection, as the product's does once locked, so its code

@@ -152,7 +152,7 @@ parameter set for `CORNER` in `tests/cases`) and `make tables`.
 
 `bash .ci/run` installs the Python packages, runs the tests, runs
 `signoff run signoff/aalu_relock.toml` and prints `signoff/pending`. The
-last clean-clone run took 40 minutes on 8 cores, most of it the ff closed
+last clean-clone run took 64 minutes on 8 cores, most of it the ff closed
 loop (`signoff/pending`, loop_cpu).
 
 ## Layout of the repository
