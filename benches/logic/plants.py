@@ -214,6 +214,8 @@ def swallow_offset(plant_set, error=0.003, cycles=1200):
     endet alone is not enough, because the window lags the ring edges that
     time it, and past the closing edge D no longer sees the injection.
     """
+    from aalu import model
+
     band = nearest_band(plant_set)
     slow = error if plant_set.advance_s() >= 0 else -error
     scale = TARGET_HZ / (plant_set.band_hz(band) * (1 + slow))
@@ -229,7 +231,7 @@ def swallow_offset(plant_set, error=0.003, cycles=1200):
                 if cycle == 20 and shift:
                     plant.shift_ring_phase(shift / TARGET_HZ)
                 pins["even"] = cycle % 2
-                pins["tdc_dither"] = tdc.dither_code(cycle // 2)
+                pins["tdc_dither"] = model.frame_code(cycle)
                 pins["div_rst"] = int(cycle < 60)
                 pins["swallow"] = int(70 <= cycle < 70 + 4 * swallows and (cycle - 70) % 4 < 2)
                 out = plant.step(pins)
