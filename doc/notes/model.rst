@@ -578,3 +578,7 @@ Design failures
 - At ss the enable bench's injection falls about 50 ps before A opens. The
   check first required it inside A and stopped the fit. It now takes any
   place within two periods before A, which still times the window lag.
+- A window that opened before a reference edge and closed after it kept its
+  opening time on the earlier cycle's time base, so its length came out
+  negative (35840 such windows in one logic bench run), which a settled-stage
+  TDC rejects. An open window's opening is now carried onto the next cycle.
